@@ -8,8 +8,19 @@ from pathlib import Path
 
 import numpy as np
 
+class SimulationError(RuntimeError):
+    pass
+
+
+# The kit comes from PDK_ROOT alone. A bench that fell back to a fixed path could
+# simulate another installation's models without saying so.
+if not os.environ.get("PDK_ROOT"):
+    raise SimulationError("PDK_ROOT is not set: the kit's models and cells can't be found")
+
 ROOT     = Path(__file__).resolve().parent.parent
-KIT      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT      = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+if not KIT.is_dir():
+    raise SimulationError(f"{KIT} is not a folder: PDK_ROOT must hold the ihp-sg13g2 kit")
 STDCELL  = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 KIT_OSDI = tuple(KIT / "libs.tech" / "ngspice" / "osdi" / f"{name}.osdi"
                  for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
@@ -19,10 +30,6 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted d
                    r"unknown subckt|undefined parameter", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def kit_osdi():
@@ -90,12 +97,23 @@ def run(deck, folder, name, minutes=30, links=()):
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = [match.group(0).strip() for match in ERROR.finditer(log)]
-    failed = [match.group(1) or match.group(2) for match in FAILED_MEASURE.finditer(log)]
-    if done.returncode or problems or failed:
-        what = problems[:2] or [f"failed measure {name}" for name in failed[:2]] or [f"exit code {done.returncode}"]
-        raise SimulationError(f"{name}: {'; '.join(what)} (see {folder / (name + '.log')})")
+    check(log, done.returncode, name, folder / f"{name}.log")
     return log
+
+
+def check(log, returncode, name, where):
+    """Raise on a non-zero exit, an error line or a failed measure in an ngspice log."""
+    problems = [_line(log, match.end() - 1) for match in ERROR.finditer(log)]
+    failed = [match.group(1) or match.group(2) for match in FAILED_MEASURE.finditer(log)]
+    if returncode or problems or failed:
+        what = problems[:2] or [f"failed measure {measure}" for measure in failed[:2]] or [f"exit code {returncode}"]
+        raise SimulationError(f"{name}: {'; '.join(what)} (see {where})")
+
+
+def _line(log, position):
+    start = log.rfind("\n", 0, position) + 1
+    end = log.find("\n", position)
+    return log[start:end if end >= 0 else None].strip()
 
 
 def values(log):

@@ -1,9 +1,16 @@
 # ============================================================================
 # test_ngspice.py  tests of the deck runner's own checks
 # ============================================================================
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from pllsim import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_missing_link_raises_before_a_run(tmp_path):
@@ -20,3 +27,58 @@ def test_link_keeps_its_name_in_a_folder_with_capitals(tmp_path):
     link = tmp_path / "Run" / "mash11_word.vvp"
     assert link.is_symlink() and link.read_text() == "image"
     assert "error" not in log.lower()
+
+
+# ---------------------------------------------------------------- kit path
+@pytest.mark.parametrize("root", [None, "", "nokit"])
+def test_import_fails_without_the_kit(tmp_path, root):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    if root is not None:
+        environment["PDK_ROOT"] = str(tmp_path / root) if root else ""
+    done = subprocess.run([sys.executable, "-c", "import pllsim.ngspice"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "PDK_ROOT" in done.stderr
+
+
+# ---------------------------------------------------------------- log patterns
+def _deck(*lines):
+    return "\n".join(["* log pattern check", *lines, ".end", ""])
+
+
+@pytest.mark.parametrize("lines, word", [
+    ((".include nothing_here.sp", "v1 a 0 1", "r1 a 0 1k", ".op"), "include"),
+    (("v1 a 0 1", "r1 a 0 1k", "q1 a b 0 nosuchmodel", ".op"), "modelname"),
+    (("v1 a 0 sin(0 1 1meg)", "r1 a 0 1k", ".tran 10n 2u", ".meas tran crossing when v(a)=5 rise=1"), "crossing"),
+])
+def test_run_raises_on_an_ngspice_error(tmp_path, lines, word):
+    with pytest.raises(ngspice.SimulationError, match=word):
+        ngspice.run(_deck(*lines), tmp_path, "deck")
+    assert (tmp_path / "deck.log").is_file()
+
+
+def test_run_returns_a_clean_log(tmp_path):
+    log = ngspice.run(_deck("v1 a 0 1", "r1 a 0 1k", ".tran 10n 1u",
+                            ".meas tran level find v(a) at=0.5u"), tmp_path, "deck")
+    assert ngspice.values(log)["level"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("log", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"x1.n3\"\n",
+    "Error on line 12 or its substitute:\n  m1 d g s b nmos\n",
+    "Error: measure  tx  when(WHEN) : out of interval\n .meas tran tx when v(a)=5 rise=1 failed!\n",
+    "Error: Could not find include file /tmp/absent.sp\n",
+    "    Simulation interrupted due to error!\n",
+])
+def test_check_raises_on_each_pattern(log):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check("Circuit: * deck\n" + log, 0, "deck", "deck.log")
+
+
+def test_check_raises_on_a_non_zero_exit_alone():
+    with pytest.raises(ngspice.SimulationError, match="exit code 1"):
+        ngspice.check("Circuit: * deck\n", 1, "deck", "deck.log")
+
+
+def test_check_passes_a_clean_log():
+    ngspice.check("Circuit: * deck\nNo. of Data Rows : 1008\nlevel = 1.0\n", 0, "deck", "deck.log")
