@@ -1,0 +1,38 @@
+# ============================================================================
+# pfd.py  detector and pump charge against phase error
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pllsim import detector, ngspice  # noqa: E402
+
+
+def say(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main():
+    sweep = detector.run(ngspice.work_folder("detector"))
+    for offset, charge, overlap in zip(sweep.offsets, sweep.charges, sweep.overlap):
+        print(f"error {offset * 1e12:+6.0f} ps: charge {charge * 1e15:+8.2f} fC, both high {overlap * 1e12:6.1f} ps")
+    zero = int(np.argmin(np.abs(sweep.offsets)))
+    say("gain_ua", detector.gain(sweep.offsets, sweep.charges) * 1e6)
+    say("monotonic", detector.monotonic(sweep.offsets, sweep.charges))
+    say("dead_zone_ps", detector.dead_zone(sweep.offsets, sweep.charges) * 1e12)
+    say("reset_ps", sweep.overlap[zero] * 1e12)
+    say("reset_max_ps", float(sweep.overlap.max()) * 1e12)
+    say("reset_margin_ps", float(sweep.margin.min()) * 1e12)
+    say("stuck_cycles", sweep.stuck)
+    say("cpu_min", sweep.cpu / 60, 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must end the bench with a non-zero status
+        print(f"pfd bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,166 @@
+# ============================================================================
+# detector.py  charge of the PFD and pump against phase error
+# ============================================================================
+"""Transistor runs of the PFD, pump and pump bias on the corner's leaf netlist,
+with REF and FB offset by a different phase error in each reference cycle and the
+pump output held at mid window, and the figures drawn from them.
+
+Times are in seconds, charges in coulombs and voltages in volts. A run that fails,
+or a waveform that does not give a figure, raises rather than return a default.
+"""
+import resource
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, ngspice
+from .measure import MeasurementError
+
+# ---------------------------------------------------------------- bench settings
+PERIOD     = 8e-9
+EDGE       = 50e-12
+SOURCE_R   = 200.0
+STEP       = 5e-12
+LEAD       = 1           # cycle at zero error before the sweep
+CODE       = 3
+OFFSETS    = tuple(value * 1e-12 for value in (-300, -150, -60, -30, -10, -4, 0, 4, 10, 30, 60, 150, 300))
+SHORT      = (0.0,)      # enough for the reset pulse
+LINEAR     = 50e-12      # offsets at least this large set the pump's gain
+DEAD_GAIN  = 0.5         # a step below this share of the gain is dead
+PROBES     = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xpfd.reset_b)", "v(xpfd.reset_d)", "i(vout)"]
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """Figures of one run, one entry for each phase error (REF ahead of FB is positive)."""
+    offsets: np.ndarray      # s
+    charges: np.ndarray      # C into the output over each cycle, bleed included
+    overlap: np.ndarray      # s, UP and DN both high
+    margin: np.ndarray       # s, reset held after the later output has cleared
+    stuck: int               # cycles that end with UP or DN still high
+    cpu: float = 0.0
+
+
+# ---------------------------------------------------------------- deck
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def edges(offsets, vdd):
+    """PWL points of REF and FB: a rising edge at the start of each cycle, FB later by the
+    offset, and a falling edge half a period on."""
+    ref, fb = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, offset in enumerate([0.0] * LEAD + list(offsets)):
+        start = (index + 0.5) * PERIOD
+        for points, at in ((ref, start), (fb, start + offset)):
+            points += [(at - EDGE / 2, 0.0), (at + EDGE / 2, vdd),
+                       (at + PERIOD / 2 - EDGE / 2, vdd), (at + PERIOD / 2 + EDGE / 2, 0.0)]
+    return ref, fb
+
+
+def circuit(offsets, vdd, code=CODE):
+    ref, fb = edges(offsets, vdd)
+    bits = [vdd * ((code >> bit) & 1) for bit in (2, 1, 0)]
+    return [f"vdd vdd 0 {vdd}", f"vout out 0 {vdd / 2}",
+            f"vref ref_s 0 {_pwl(ref)}", f"rref ref_s ref {SOURCE_R}",
+            f"vfb fb_s 0 {_pwl(fb)}", f"rfb fb_s fb {SOURCE_R}",
+            "vhold hold 0 0", f"ven en 0 {vdd}",
+            *[f"vcode{2 - index} code{2 - index} 0 {level}" for index, level in enumerate(bits)],
+            "xpfd ref fb hold up dn vdd 0 pfd",
+            "xbias en ibias vdd 0 cp_bias",
+            "xcp up dn en out ibias code2 code1 code0 vdd 0 cp"]
+
+
+# ---------------------------------------------------------------- measurements
+
+def analyse(table, offsets, vdd):
+    """Charge, overlap, reset margin and stuck cycles of each swept cycle."""
+    offsets = np.asarray(offsets, dtype=float)
+    time = table["time"]
+    half = vdd / 2
+    ref = measure.crossings(time, table["v(ref)"], half, "rising")
+    if ref.size != LEAD + offsets.size:
+        raise MeasurementError(f"{ref.size} REF edges for {LEAD + offsets.size} cycles")
+    ref = ref[LEAD:]
+    begin, end = ref - PERIOD / 2, ref + PERIOD / 2
+    if end[-1] > time[-1]:
+        raise MeasurementError("the run ends inside the last cycle")
+
+    current = table["i(vout)"]
+    charges = np.array([np.trapezoid(current[(time >= low) & (time <= high)], time[(time >= low) & (time <= high)])
+                        for low, high in zip(begin, end)])
+
+    both = np.minimum(table["v(up)"], table["v(dn)"])
+    overlap_start = measure.crossings(time, both, half, "rising")
+    overlap_end = measure.crossings(time, both, half, "falling")
+    released = measure.crossings(time, table["v(xpfd.reset_d)"], half, "rising")
+    up_fall = measure.crossings(time, table["v(up)"], half, "falling")
+    dn_fall = measure.crossings(time, table["v(dn)"], half, "falling")
+    overlap, margin = [], []
+    for low, high in zip(begin, end):
+        inside = [values[(values > low) & (values < high)] for values in (overlap_start, overlap_end, released,
+                                                                          up_fall, dn_fall)]
+        if any(values.size != 1 for values in inside):
+            raise MeasurementError(f"the cycle at {low + PERIOD / 2:.4e} s has not exactly one UP and DN "
+                                   "pulse pair and one reset")
+        rise, fall, release, up, dn = (float(values[0]) for values in inside)
+        overlap.append(fall - rise)
+        margin.append(release - max(up, dn))
+
+    late = np.interp(end - PERIOD / 4, time, np.maximum(table["v(up)"], table["v(dn)"]))
+    return Sweep(offsets, charges, np.array(overlap), np.array(margin), int(np.count_nonzero(late > 0.1 * vdd)))
+
+
+def gain(offsets, charges, linear=LINEAR):
+    """Pump gain (A): slope of a straight line through the cycles with large errors."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    chosen = np.abs(offsets) >= linear
+    if np.count_nonzero(offsets[chosen] > 0) < 1 or np.count_nonzero(offsets[chosen] < 0) < 1:
+        raise MeasurementError("the gain needs large errors of both signs")
+    return float(np.polyfit(offsets[chosen], charges[chosen], 1)[0])
+
+
+def monotonic(offsets, charges):
+    """1 when the charge rises strictly with the error, after sorting by error."""
+    order = np.argsort(offsets)
+    return int(np.all(np.diff(np.asarray(charges, dtype=float)[order]) > 0))
+
+
+def dead_zone(offsets, charges, share=DEAD_GAIN, linear=LINEAR):
+    """Width (s) of the steps between adjacent errors inside +-linear whose slope falls
+    below share of the gain. A slope of the wrong sign counts as dead."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size < 4 or not np.all(np.isfinite(charges)):
+        raise MeasurementError("offsets and charges must be finite and of one length")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("two cycles share one error")
+    slope = gain(offsets, charges, linear)
+    if not slope > 0:
+        raise MeasurementError(f"the pump's gain {slope:.3e} A is not positive")
+    steps = np.diff(charges) / np.diff(offsets)
+    centre = (np.abs(offsets[:-1]) < linear) & (np.abs(offsets[1:]) < linear)
+    dead = centre & (steps < share * slope)
+    return float(np.sum(np.diff(offsets)[dead]))
+
+
+def run(folder, offsets=OFFSETS, vdd=None, name="detector"):
+    """One run over the errors in offsets, one reference cycle each."""
+    vdd = ngspice.vdd() if vdd is None else vdd
+    offsets = [float(offset) for offset in offsets]
+    if any(abs(offset) > PERIOD / 4 for offset in offsets):
+        raise ValueError("an error beyond a quarter period would overlap the next edge")
+    stop = (LEAD + len(offsets) + 0.5) * PERIOD
+    data = f"{name}.dat"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice.run(ngspice.deck(name, circuit(offsets, vdd), ngspice.transient(PROBES, STEP, stop, data)),
+                folder, name, minutes=10)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = analyse(ngspice.read_table(Path(folder) / data), offsets, vdd)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return Sweep(result.offsets, result.charges, result.overlap, result.margin, result.stuck, cpu)
