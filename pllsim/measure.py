@@ -375,6 +375,79 @@ def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lo
                      sign_ok=sign_ok, passed=passed, cycles_ok=int(np.count_nonzero(passed)))
 
 
+@dataclass(frozen=True)
+class Corrections:
+    """Movement of the error in each cycle of the ten-cycle check. errors (s) are the
+    errors at the opening FB edges less the modulator's quantisation phase accumulated
+    since the first; change is the next error less this one, predicted the change that
+    the VCO frequency predicted for the cycle gives; periods (s) are the VCO's mean
+    period in each cycle."""
+    errors: np.ndarray
+    change: np.ndarray
+    predicted: np.ndarray
+    periods: np.ndarray
+    toward: np.ndarray
+    period_ok: np.ndarray
+    ok: np.ndarray
+
+
+CORRECTION_RANGE = (0.5, 2.0)
+
+
+def correction_check(ref_edges, fb_edges, counts, vco_edges, ratio, lock_offset, predicted_frequency,
+                     tolerance=CORRECTION_RANGE):
+    """Whether the loop's error moves toward zero by about what the VCO frequency predicts.
+
+    counts: VCO cycles in each FB cycle (one fewer than FB edges).
+    ratio: the mean divider ratio N.
+    predicted_frequency (Hz): the VCO frequency expected in each cycle from its control
+        voltage, one a cycle.
+
+    The error at FB edge n less the lock offset still holds the modulator's quantisation
+    phase, the sum over the cycles before it of (count - N) VCO periods. Less that sum, the
+    error changes over cycle n by N periods less one reference period. A cycle is ok when
+    this change points toward zero, lies within tolerance times the change that the
+    predicted frequency gives (which must point the same way), and the VCO's period lies on
+    the side of the lock period that shrinks the error. A zero error or change fails.
+    """
+    ref = _increasing("REF edges", ref_edges, 3)
+    fb = _increasing("FB edges", fb_edges, 3)
+    vco = _increasing("VCO edges", vco_edges, 2)
+    count = _array("counts", counts, 2)
+    ratio = _number("ratio", ratio)
+    offset = _number("lock offset", lock_offset)
+    frequency = _array("predicted frequency", predicted_frequency, 2)
+    low, high = (_number("tolerance", value) for value in tolerance)
+    if count.size != fb.size - 1 or frequency.size != count.size:
+        raise MeasurementError(f"{count.size} counts and {frequency.size} frequencies for {fb.size} FB edges")
+    if np.any(count != np.round(count)) or np.any(count < 1) or ratio <= 0 or np.any(frequency <= 0):
+        raise MeasurementError("counts, the ratio and the frequencies must be positive, counts whole")
+    if not 0 < low < 1 < high:
+        raise MeasurementError(f"tolerance {tolerance} must hold 1")
+    if vco[0] >= fb[0] or vco[-1] < fb[-1]:
+        raise MeasurementError("VCO edges do not span the FB edges")
+
+    reference_period = float(np.median(np.diff(ref)))
+    partner = ref[pair_edges(ref, fb)]
+    inside = np.diff(np.searchsorted(vco, fb, side="right"))
+    if np.any(inside != count):
+        raise MeasurementError("the counts do not match the VCO edges between FB edges")
+    periods = np.diff(fb) / count
+    quantisation = np.concatenate(([0.0], np.cumsum((count - ratio) * periods)))
+    errors = (fb - partner) - offset - quantisation
+    change = np.diff(errors)
+    predicted = ratio / frequency - reference_period
+
+    sign = np.sign(errors[:-1])
+    toward = (sign != 0) & (np.sign(change) == -sign)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        share = np.where(predicted != 0, change / predicted, 0.0)
+    toward &= (share >= low) & (share <= high)
+    period_ok = (sign != 0) & (np.sign(periods - reference_period / ratio) == -sign)
+    return Corrections(errors=errors[:-1], change=change, predicted=predicted, periods=periods, toward=toward,
+                       period_ok=period_ok, ok=toward & period_ok)
+
+
 # ---------------------------------------------------------------- settling
 
 def settle_time(time, error, band=50e-12, start=None, average=1, tail=0.25):
@@ -421,6 +494,29 @@ def settle_time(time, error, band=50e-12, start=None, average=1, tail=0.25):
     if settled >= time[-tail_count]:
         raise MeasurementError(f"the error settles at {settled:.6e} s, inside the final {tail:.0%} of the run")
     return float(settled - origin)
+
+
+def peak_deviation(time, error, tail=0.25):
+    """Largest distance (s) of the timing error from its final value, the mean of the
+    last tail share of the run."""
+    time, error = _waveform(time, error, 4)
+    tail = _number("tail", tail)
+    if not 0 < tail < 1:
+        raise MeasurementError(f"tail {tail} must lie between 0 and 1")
+    final = error[-max(2, int(round(tail * error.size))):].mean()
+    return float(np.max(np.abs(error - final)))
+
+
+def model_error_pct(model, transistors):
+    """Worst distance in percent of a model's figures from the transistor runs' figures,
+    taken pair by pair (one pair for each start of a phase step)."""
+    model = _array("model figures", model, 1)
+    transistors = _array("transistor figures", transistors, 1)
+    if model.size != transistors.size:
+        raise MeasurementError(f"{model.size} model figures for {transistors.size} transistor figures")
+    if np.any(transistors <= 0) or np.any(model <= 0):
+        raise MeasurementError("settling times and peaks must be positive")
+    return float(np.max(100.0 * np.abs(model - transistors) / transistors))
 
 
 # ---------------------------------------------------------------- power

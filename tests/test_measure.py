@@ -329,7 +329,8 @@ def parse_case(text):
     rows = csv.reader(line for line in text.splitlines() if not line.startswith("#"))
     if next(rows) != ["signal", "time_s", "value"]:
         raise ValueError("unexpected header")
-    case = {name: [] for name in ("ref", "fb", "word", "vco", "vctrl_time", "vctrl", "pump_time", "pump")}
+    case = {name: [] for name in ("ref", "fb", "word", "vco", "vctrl_time", "vctrl", "pump_time", "pump",
+                                  "frequency_time", "frequency")}
     offsets = []
     for signal, time, value in rows:
         if signal == "lock_offset":
@@ -339,7 +340,7 @@ def parse_case(text):
         elif signal == "fb":
             case["fb"].append(float(time))
             case["word"].append(int(value))
-        elif signal in ("vctrl", "pump"):
+        elif signal in ("vctrl", "pump", "frequency"):
             case[f"{signal}_time"].append(float(time))
             case[signal].append(float(value))
         else:
@@ -417,9 +418,129 @@ def test_loop_cases_match_generator():
     for name in generator.CASES:
         stored, fresh = load_case(name), parse_case(generator.case_text(name))
         for key, values in stored.items():
-            tolerance = 1e-9 if key in ("vctrl", "pump") else 1e-15
+            tolerance = {"vctrl": 1e-9, "pump": 1e-9, "frequency": 1.0}.get(key, 1e-15)
             assert np.shape(fresh[key]) == np.shape(values), f"{name} {key}"
             assert np.allclose(fresh[key], values, rtol=0, atol=tolerance), f"{name} {key}"
+
+
+# ---------------------------------------------------------------- corrections toward lock
+
+RATIO = 29.44
+
+
+def corrections(case):
+    counts = measure.counts_between(case["vco"], case["fb"])
+    return measure.correction_check(case["ref"], case["fb"], counts, case["vco"], RATIO, case["lock_offset"],
+                                    case["frequency"])
+
+
+def test_working_loop_corrects_every_cycle():
+    result = corrections(load_case("working"))
+    assert result.ok.all()
+    assert np.all(result.change < 0)
+    assert result.change == pytest.approx(result.predicted, rel=0.05)
+
+
+def test_negative_step_corrects_every_cycle():
+    result = corrections(load_case("negative"))
+    assert result.ok.all()
+    assert np.all(result.change > 0)
+
+
+@pytest.mark.parametrize("name", ["growing", "swapped"])
+def test_growing_errors_score_zero(name):
+    case = load_case(name)
+    assert not corrections(case).ok.any()
+    if name == "growing":
+        assert check(case, "pump").cycles_ok == 10
+
+
+def small_corrections(period_scale=0.999, errors=(0.5e-9, 0.5e-9), counts=(29, 30, 29)):
+    """Three cycles at N = 29.5, FB lagging by errors (s) plus the word's quantisation phase, VCO
+    period scaled from the lock period."""
+    period = 8e-9
+    ratio = 29.5
+    vco_period = period / ratio * period_scale
+    fb = [errors[0] + 0.4e-9]
+    for count in counts:
+        fb.append(fb[-1] + count * vco_period)
+    fb = np.array(fb)
+    ref = np.arange(fb.size + 1) * period
+    vco = fb[0] - 0.1e-9 + np.arange(sum(counts) + 2) * vco_period
+    return dict(ref_edges=ref, fb_edges=fb, counts=list(counts), vco_edges=vco, ratio=ratio, lock_offset=0.4e-9,
+                predicted_frequency=np.full(len(counts), 1 / vco_period))
+
+
+def test_correction_removes_quantisation():
+    result = measure.correction_check(**small_corrections())
+    expected = 29.5 * 8e-9 / 29.5 * 0.999 - 8e-9
+    assert result.change == pytest.approx([expected] * 3, rel=1e-9)
+    assert result.errors[0] == pytest.approx(0.5e-9, abs=1e-18)
+    assert result.ok.all()
+
+
+def test_correction_wrong_way_or_far_from_prediction_fails():
+    assert not measure.correction_check(**small_corrections(period_scale=1.001)).ok.any()
+    far = {**small_corrections(), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.99)}
+    assert not measure.correction_check(**far).toward.any()
+    near = {**small_corrections(), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.9985)}
+    assert measure.correction_check(**near).ok.all()
+
+
+def test_correction_zero_error_fails():
+    exact = {**small_corrections(), "lock_offset": 0.9e-9}
+    result = measure.correction_check(**exact)
+    assert result.errors[0] == pytest.approx(0.0, abs=1e-18)
+    assert not result.ok[0]
+
+
+@pytest.mark.parametrize("change", [
+    {"counts": [29, 30]},
+    {"counts": [29, 31, 29]},
+    {"counts": [29, 29.5, 29]},
+    {"predicted_frequency": np.array([3.6e9, math.nan, 3.6e9])},
+    {"predicted_frequency": np.array([3.6e9, -3.6e9, 3.6e9])},
+    {"ratio": None},
+    {"lock_offset": math.nan},
+    {"vco_edges": np.arange(10) * 1e-10},
+    {"tolerance": (2.0, 0.5)},
+])
+def test_correction_bad_input_raises(change):
+    with pytest.raises(MeasurementError):
+        measure.correction_check(**{**small_corrections(), **change})
+
+
+# ---------------------------------------------------------------- model against transistors
+
+def test_peak_deviation_of_an_overshoot():
+    time = np.arange(40) * 1e-7
+    error = np.where(time < 1e-6, -2e-9 + time * 2.5e-3, 0.0)
+    error[5] = 0.7e-9
+    assert measure.peak_deviation(time, error) == pytest.approx(2e-9)
+    error[5] = -2.5e-9
+    assert measure.peak_deviation(time, error) == pytest.approx(2.5e-9)
+
+
+def test_model_error_in_both_orders():
+    assert measure.model_error_pct([1.1, 2.0], [1.0, 2.0]) == pytest.approx(10.0)
+    assert measure.model_error_pct([2.0, 1.1], [2.0, 1.0]) == pytest.approx(10.0)
+    assert measure.model_error_pct([1.0, 1.5], [1.0, 2.0]) == pytest.approx(25.0)
+    assert measure.model_error_pct([2.0], [1.0]) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ([1.0], [1.0, 2.0]), ([1.0, math.nan], [1.0, 2.0]), ([1.0], [0.0]), ([-1.0], [1.0]), (["a"], [1.0]), ([], []),
+])
+def test_model_error_bad_input_raises(model, transistors):
+    with pytest.raises(MeasurementError):
+        measure.model_error_pct(model, transistors)
+
+
+def test_peak_deviation_bad_input_raises():
+    with pytest.raises(MeasurementError):
+        measure.peak_deviation([0, 1, 2], [0, 1, 2])
+    with pytest.raises(MeasurementError):
+        measure.peak_deviation(np.arange(8), [0, 1, 2, math.nan, 0, 0, 0, 0])
 
 
 # ---------------------------------------------------------------- settling

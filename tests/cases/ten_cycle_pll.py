@@ -38,10 +38,11 @@ CYCLES           = 10
 CENTRE_FREQUENCY = (INTEGER_RATIO + FRACTION_WORD / ACCUMULATOR) / REFERENCE_PERIOD
 
 CASES = {
-    "working":   {"step": 1e-9,  "pump_sign": 1,  "late_word": False},
-    "swapped":   {"step": 1e-9,  "pump_sign": -1, "late_word": False},
-    "negative":  {"step": -1e-9, "pump_sign": 1,  "late_word": False},
-    "late_word": {"step": 1e-9,  "pump_sign": 1,  "late_word": True},
+    "working":   {"step": 1e-9,  "pump_sign": 1,  "late_word": False, "kvco_sign": 1},
+    "swapped":   {"step": 1e-9,  "pump_sign": -1, "late_word": False, "kvco_sign": 1},
+    "negative":  {"step": -1e-9, "pump_sign": 1,  "late_word": False, "kvco_sign": 1},
+    "late_word": {"step": 1e-9,  "pump_sign": 1,  "late_word": True,  "kvco_sign": 1},
+    "growing":   {"step": 1e-9,  "pump_sign": 1,  "late_word": False, "kvco_sign": -1},
 }
 
 DESCRIPTIONS = {
@@ -49,7 +50,10 @@ DESCRIPTIONS = {
     "swapped":   "UP and DN swapped from the step on, +1 ns reference step",
     "negative":  "working loop, -1 ns reference step",
     "late_word": "divider reads the word of the next FB edge, +1 ns reference step",
+    "growing":   "oscillator slope reversed from the step on, +1 ns reference step",
 }
+
+PREDICTION_POINTS = 64
 
 V1, VP, VC, PHASE, ONE = range(5)
 
@@ -72,8 +76,9 @@ def mash_words(count):
 
 # ---------------------------------------------------------------- state equations
 
-def system_matrix(current):
-    """d/dt of [V(C1), V(pump), VCTRL, VCO phase in cycles, 1] for a pump current."""
+def system_matrix(current, kvco_sign=1):
+    """d/dt of [V(C1), V(pump), VCTRL, VCO phase in cycles, 1] for a pump current. A
+    reversed slope keeps the frequency at the centre voltage."""
     matrix = np.zeros((5, 5))
     matrix[V1, V1], matrix[V1, VP] = -1 / (R1 * C1), 1 / (R1 * C1)
     matrix[VP, V1] = 1 / (R1 * C2)
@@ -81,8 +86,8 @@ def system_matrix(current):
     matrix[VP, VC] = 1 / (R3 * C2)
     matrix[VP, ONE] = current / C2
     matrix[VC, VP], matrix[VC, VC] = 1 / (R3 * C3), -1 / (R3 * C3)
-    matrix[PHASE, VC] = KVCO
-    matrix[PHASE, ONE] = CENTRE_FREQUENCY - KVCO * CENTRE_VOLTAGE
+    matrix[PHASE, VC] = kvco_sign * KVCO
+    matrix[PHASE, ONE] = CENTRE_FREQUENCY - kvco_sign * KVCO * CENTRE_VOLTAGE
     return matrix
 
 
@@ -104,7 +109,7 @@ def phase_crossing(matrix, state, target, limit):
 
 # ---------------------------------------------------------------- loop
 
-def simulate(step, pump_sign, late_word):
+def simulate(step, pump_sign, late_word, kvco_sign):
     """Edge times, words, VCTRL and pump-node samples of the ten cycles after the step."""
     fb_count = SETTLE_CYCLES + CYCLES + 2
     words = mash_words(fb_count + 2)
@@ -122,6 +127,7 @@ def simulate(step, pump_sign, late_word):
     state = np.array([CENTRE_VOLTAGE] * 3 + [-(1e-9 + lead - DIVIDER_DELAY) * CENTRE_FREQUENCY, 1.0])
     time = 0.0
     current = -BLEED_CURRENT
+    slope = 1
     detector = 0
     target = 0.0
     next_reference = 0
@@ -129,7 +135,7 @@ def simulate(step, pump_sign, late_word):
     ref_edges, fb_edges, fb_words, vco_edges, segments = [], [], [], [], []
 
     while len(fb_edges) < fb_count:
-        matrix = system_matrix(current)
+        matrix = system_matrix(current, slope)
         events = {"ref": reference_edge(next_reference),
                   "fb": pending_fb if pending_fb is not None else np.inf}
         kind = min(events, key=events.get)
@@ -162,9 +168,10 @@ def simulate(step, pump_sign, late_word):
                 pending_fb = None
             sign = pump_sign if time >= swap_from else 1
             current = sign * detector * PUMP_CURRENT - BLEED_CURRENT
+            slope = kvco_sign if time >= swap_from else 1
 
         if time >= record_from - REFERENCE_PERIOD:
-            segments.append((time, state.copy(), current))
+            segments.append((time, state.copy(), current, slope))
 
     # state at any time of the record
     starts = np.array([segment[0] for segment in segments])
@@ -172,8 +179,8 @@ def simulate(step, pump_sign, late_word):
     def node(times, which):
         values = []
         for moment in times:
-            begin, known, flowing = segments[int(np.searchsorted(starts, moment, side="right")) - 1]
-            values.append(propagate(system_matrix(flowing), known, moment - begin)[which])
+            begin, known, flowing, sign = segments[int(np.searchsorted(starts, moment, side="right")) - 1]
+            values.append(propagate(system_matrix(flowing, sign), known, moment - begin)[which])
         return np.array(values)
 
     ref_edges, fb_edges = np.array(ref_edges), np.array(fb_edges)
@@ -192,6 +199,12 @@ def simulate(step, pump_sign, late_word):
     pulse_end = np.maximum(fb_record, ref_edges[window]) + PUMP_SAMPLE_LAG
     pump_time = np.sort(np.concatenate((pulse_start, pulse_end)))
 
+    # frequency that the design's slope predicts from the mean VCTRL of each cycle
+    predicted = []
+    for low, high in zip(fb_record[:-1], fb_record[1:]):
+        times = np.linspace(low, high, PREDICTION_POINTS)
+        predicted.append(CENTRE_FREQUENCY + KVCO * (np.trapezoid(node(times, VC), times) / (high - low) - CENTRE_VOLTAGE))
+
     return {
         "ref": ref_record,
         "fb": fb_record,
@@ -202,6 +215,8 @@ def simulate(step, pump_sign, late_word):
         "pump_time": pump_time,
         "pump": node(pump_time, VP),
         "lock_offset": lock_offset,
+        "frequency_time": fb_record[:-1],
+        "frequency": np.array(predicted),
     }
 
 
@@ -217,6 +232,8 @@ def case_text(name):
     lines += [f"vco,{float(time)!r}," for time in result["vco"]]
     lines += [f"vctrl,{float(time)!r},{float(value)!r}" for time, value in zip(result["vctrl_time"], result["vctrl"])]
     lines += [f"pump,{float(time)!r},{float(value)!r}" for time, value in zip(result["pump_time"], result["pump"])]
+    lines += [f"frequency,{float(time)!r},{float(value)!r}"
+              for time, value in zip(result["frequency_time"], result["frequency"])]
     return "\n".join(lines) + "\n"
 
 
