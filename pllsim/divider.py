@@ -30,12 +30,16 @@ SOURCE_R    = 100.0       # source resistance ahead of the clock inverters
 WORD_R      = 1e3         # source resistance ahead of the word buffers
 CLOCK_START = 1e-9        # supplies ramp over RAMP, the clock starts after them
 RAMP        = 0.5e-9
-SETTLE      = 16e-9       # bias, first FB cycles; the word sequence starts here
+SETTLE      = 8e-9        # bias, first FB cycles; the word sequence starts here
 LEAD        = 2           # FB cycles after SETTLE that are not counted
 DELAY       = 0.3e-9      # word change after the falling FB edge
-FB_LOAD     = 2e-15       # wire of the FB net; a kit inverter is its gate load
+FB_LOAD     = 15e-15      # wire of the FB net to the PFD; a kit inverter is its gate load
+CLOCK_LOAD  = 15e-15      # wire of each clock line from the oscillator's buffer
 CYCLE_GUESS = 31 / 3.3e9  # longest FB cycle, to size the run
 FIT_WORDS   = (13, 11, 15, 12)
+TOP         = 4.0e9       # highest band at the top of the window
+WORD_DELAYS = (0.3e-9, 1e-9, 2e-9)
+TOP_WORDS   = (13, 15, 12)
 SAMPLE      = 5e-12       # a flip-flop input is read this long before its clock edge
 
 
@@ -107,7 +111,9 @@ def bench(vdd, frequency, delay, table):
         "xd ckp ckn p3 p2 p1 p0 fb vdd_div 0 divider",
         # FB drives a kit gate, as the PFD's input stage, and a short wire
         "xfbload fbx fb vdd_bench 0 sg13g2_inv_1",
-        f"cfb fb 0 {FB_LOAD}",
+        f"xwfb fb 0 cparasitic C={FB_LOAD:.3g}",
+        f"xwckp ckp 0 cparasitic C={CLOCK_LOAD:.3g}",
+        f"xwckn ckn 0 cparasitic C={CLOCK_LOAD:.3g}",
         # word sequence: steps on each falling FB edge once armed at SETTLE
         f"varm arm 0 pwl(0 0 {SETTLE:.6g} 0 {SETTLE + EDGE:.6g} {vdd})",
         f"afb [fb arm] [dfb darm] fb_bridge",
@@ -265,3 +271,4 @@ def fit(folder, vdd=None, frequency=FREQUENCY, words=FIT_WORDS):
         raise MeasurementError(f"divider counts {result.counts.tolist()} against {result.expected.tolist()}")
     return Fit(float(np.mean(result.latency)), float(np.ptp(result.latency)), result.counts_ok,
                int(result.counts.size), result.cpu)
+

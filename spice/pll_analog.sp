@@ -20,4 +20,13 @@ xcp   up dn pump_en pump ibias code2 code1 code0 vdd_cp vss cp
 xbias bias_en ibias vdd_cp vss cp_bias
 xlpf  pump vctrl preset sel1 sel0 vdd_cp vss lpf
 
+* ---------------------------------------------------------------- wires between the blocks
+* FB is loaded here and not in the divider, so the divider's own bench adds it.
+xwdivp divp  vss cparasitic C=15f
+xwdivn divn  vss cparasitic C=15f
+xwfb   fb    vss cparasitic C=15f
+xwup   up    vss cparasitic C=10f
+xwdn   dn    vss cparasitic C=10f
+xwbias ibias vss cparasitic C=10f
+
 .ends pll_analog

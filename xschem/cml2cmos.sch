@@ -94,3 +94,44 @@ C {lab_pin.sym} 420 550 0 0 {name=l54 lab=out}
 C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdd}
 T {drives one 2/3 cell clock, 25 fF} 440 570 0 0 0.2 0.2 {}
+T {wire loads} 0 890 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 970 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 940 0 0 {name=lw0a lab=ibias}
+C {lab_pin.sym} 0 1000 0 0 {name=lw0b lab=vss}
+T {wire to a pin} -60 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 970 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 500 940 0 0 {name=lw1a lab=inn}
+C {lab_pin.sym} 500 1000 0 0 {name=lw1b lab=vss}
+T {wire to a pin} 440 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 970 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 940 0 0 {name=lw2a lab=inp}
+C {lab_pin.sym} 1000 1000 0 0 {name=lw2b lab=vss}
+T {wire to a pin} 940 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 970 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 940 0 0 {name=lw3a lab=out}
+C {lab_pin.sym} 1500 1000 0 0 {name=lw3b lab=vss}
+T {wire to a pin} 1440 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 970 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 940 0 0 {name=lw4a lab=a}
+C {lab_pin.sym} 2000 1000 0 0 {name=lw4b lab=vss}
+T {local wire} 1940 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 970 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 940 0 0 {name=lw5a lab=b}
+C {lab_pin.sym} 2500 1000 0 0 {name=lw5b lab=vss}
+T {local wire} 2440 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 970 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 940 0 0 {name=lw6a lab=t}
+C {lab_pin.sym} 3000 1000 0 0 {name=lw6b lab=vss}
+T {local wire} 2940 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 970 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 940 0 0 {name=lw7a lab=x}
+C {lab_pin.sym} 3500 1000 0 0 {name=lw7b lab=vss}
+T {local wire} 3440 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1230 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 1200 0 0 {name=lw8a lab=xb}
+C {lab_pin.sym} 0 1260 0 0 {name=lw8b lab=vss}
+T {local wire} -60 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1230 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 1200 0 0 {name=lw9a lab=z}
+C {lab_pin.sym} 500 1260 0 0 {name=lw9b lab=vss}
+T {local wire} 440 1280 0 0 0.2 0.2 {}

@@ -52,3 +52,24 @@ C {sg13g2_pr/rppd.sym} 400 260 0 0 {name=R2 w=0.5e-6 l=200.0e-6 model=rppd body=
 C {lab_pin.sym} 400 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 400 290 0 0 {name=l28 lab=b}
 T {start-up, a few uA} 440 310 0 0 0.2 0.2 {}
+T {wire loads} 0 630 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 710 0 0 {name=CW0 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 680 0 0 {name=lw0a lab=ibias0}
+C {lab_pin.sym} 0 740 0 0 {name=lw0b lab=vss}
+T {wire across the cell} -60 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 710 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 500 680 0 0 {name=lw1a lab=ibias1}
+C {lab_pin.sym} 500 740 0 0 {name=lw1b lab=vss}
+T {wire across the cell} 440 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 710 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 680 0 0 {name=lw2a lab=a}
+C {lab_pin.sym} 1000 740 0 0 {name=lw2b lab=vss}
+T {local wire} 940 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 710 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 680 0 0 {name=lw3a lab=b}
+C {lab_pin.sym} 1500 740 0 0 {name=lw3b lab=vss}
+T {local wire} 1440 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 710 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 680 0 0 {name=lw4a lab=c}
+C {lab_pin.sym} 2000 740 0 0 {name=lw4b lab=vss}
+T {local wire} 1940 760 0 0 0.2 0.2 {}

@@ -475,3 +475,196 @@ C {lab_pin.sym} 20 3410 0 0 {name=l302 lab=en_n}
 C {lab_pin.sym} 20 3350 0 0 {name=l303 lab=vdd}
 C {lab_pin.sym} 20 3380 0 0 {name=l304 lab=vdd}
 T {keeper, loses to the gate} 40 3430 0 0 0.2 0.2 {}
+T {wire loads} 0 3750 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3830 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 3800 0 0 {name=lw0a lab=ckn}
+C {lab_pin.sym} 0 3860 0 0 {name=lw0b lab=vss}
+T {clock wire from the cell's input pins} -60 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 3830 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 500 3800 0 0 {name=lw1a lab=ckp}
+C {lab_pin.sym} 500 3860 0 0 {name=lw1b lab=vss}
+T {clock wire from the cell's input pins} 440 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 3830 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 3800 0 0 {name=lw2a lab=ckgn}
+C {lab_pin.sym} 1000 3860 0 0 {name=lw2b lab=vss}
+T {wire across the cell} 940 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 3830 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1500 3800 0 0 {name=lw3a lab=ckgp}
+C {lab_pin.sym} 1500 3860 0 0 {name=lw3b lab=vss}
+T {wire across the cell} 1440 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 3830 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2000 3800 0 0 {name=lw4a lab=cki}
+C {lab_pin.sym} 2000 3860 0 0 {name=lw4b lab=vss}
+T {wire across the cell} 1940 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 3830 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2500 3800 0 0 {name=lw5a lab=ckib}
+C {lab_pin.sym} 2500 3860 0 0 {name=lw5b lab=vss}
+T {wire across the cell} 2440 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 3830 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3000 3800 0 0 {name=lw6a lab=ibias}
+C {lab_pin.sym} 3000 3860 0 0 {name=lw6b lab=vss}
+T {wire across the cell} 2940 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 3830 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3500 3800 0 0 {name=lw7a lab=outn}
+C {lab_pin.sym} 3500 3860 0 0 {name=lw7b lab=vss}
+T {wire across the cell} 3440 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4090 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 4060 0 0 {name=lw8a lab=outp}
+C {lab_pin.sym} 0 4120 0 0 {name=lw8b lab=vss}
+T {wire across the cell} -60 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 4090 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 500 4060 0 0 {name=lw9a lab=modin}
+C {lab_pin.sym} 500 4120 0 0 {name=lw9b lab=vss}
+T {wire to a pin} 440 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 4090 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 4060 0 0 {name=lw10a lab=p}
+C {lab_pin.sym} 1000 4120 0 0 {name=lw10b lab=vss}
+T {wire to a pin} 940 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 4090 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 4060 0 0 {name=lw11a lab=a_s1}
+C {lab_pin.sym} 1500 4120 0 0 {name=lw11b lab=vss}
+T {local wire} 1440 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 4090 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 4060 0 0 {name=lw12a lab=a_s2}
+C {lab_pin.sym} 2000 4120 0 0 {name=lw12b lab=vss}
+T {local wire} 1940 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 4090 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 4060 0 0 {name=lw13a lab=a_t}
+C {lab_pin.sym} 2500 4120 0 0 {name=lw13b lab=vss}
+T {local wire} 2440 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 4090 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 4060 0 0 {name=lw14a lab=an}
+C {lab_pin.sym} 3000 4120 0 0 {name=lw14b lab=vss}
+T {local wire} 2940 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 4090 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 4060 0 0 {name=lw15a lab=ap}
+C {lab_pin.sym} 3500 4120 0 0 {name=lw15b lab=vss}
+T {local wire} 3440 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4350 0 0 {name=CW16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4320 0 0 {name=lw16a lab=b_s1}
+C {lab_pin.sym} 0 4380 0 0 {name=lw16b lab=vss}
+T {local wire} -60 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 4350 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 4320 0 0 {name=lw17a lab=b_s2}
+C {lab_pin.sym} 500 4380 0 0 {name=lw17b lab=vss}
+T {local wire} 440 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 4350 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 4320 0 0 {name=lw18a lab=b_t}
+C {lab_pin.sym} 1000 4380 0 0 {name=lw18b lab=vss}
+T {local wire} 940 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 4350 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 4320 0 0 {name=lw19a lab=bl_n}
+C {lab_pin.sym} 1500 4380 0 0 {name=lw19b lab=vss}
+T {local wire} 1440 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 4350 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 4320 0 0 {name=lw20a lab=block}
+C {lab_pin.sym} 2000 4380 0 0 {name=lw20b lab=vss}
+T {local wire} 1940 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 4350 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 4320 0 0 {name=lw21a lab=cb_t}
+C {lab_pin.sym} 2500 4380 0 0 {name=lw21b lab=vss}
+T {local wire} 2440 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 4350 0 0 {name=CW22 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 4320 0 0 {name=lw22a lab=cb_x}
+C {lab_pin.sym} 3000 4380 0 0 {name=lw22b lab=vss}
+T {local wire} 2940 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 4350 0 0 {name=CW23 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 4320 0 0 {name=lw23a lab=d1}
+C {lab_pin.sym} 3500 4380 0 0 {name=lw23b lab=vss}
+T {local wire} 3440 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4610 0 0 {name=CW24 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4580 0 0 {name=lw24a lab=d1_m}
+C {lab_pin.sym} 0 4640 0 0 {name=lw24b lab=vss}
+T {local wire} -60 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 4610 0 0 {name=CW25 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 4580 0 0 {name=lw25a lab=d1b}
+C {lab_pin.sym} 500 4640 0 0 {name=lw25b lab=vss}
+T {local wire} 440 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 4610 0 0 {name=CW26 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 4580 0 0 {name=lw26a lab=en_n}
+C {lab_pin.sym} 1000 4640 0 0 {name=lw26b lab=vss}
+T {local wire} 940 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 4610 0 0 {name=CW27 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 4580 0 0 {name=lw27a lab=enable}
+C {lab_pin.sym} 1500 4640 0 0 {name=lw27b lab=vss}
+T {local wire} 1440 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 4610 0 0 {name=CW28 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 4580 0 0 {name=lw28a lab=f1_a}
+C {lab_pin.sym} 2000 4640 0 0 {name=lw28b lab=vss}
+T {local wire} 1940 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 4610 0 0 {name=CW29 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 4580 0 0 {name=lw29a lab=f1_b}
+C {lab_pin.sym} 2500 4640 0 0 {name=lw29b lab=vss}
+T {local wire} 2440 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 4610 0 0 {name=CW30 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 4580 0 0 {name=lw30a lab=f1_c}
+C {lab_pin.sym} 3000 4640 0 0 {name=lw30b lab=vss}
+T {local wire} 2940 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 4610 0 0 {name=CW31 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 4580 0 0 {name=lw31a lab=f1_x}
+C {lab_pin.sym} 3500 4640 0 0 {name=lw31b lab=vss}
+T {local wire} 3440 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4870 0 0 {name=CW32 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4840 0 0 {name=lw32a lab=f1_y}
+C {lab_pin.sym} 0 4900 0 0 {name=lw32b lab=vss}
+T {local wire} -60 4920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 4870 0 0 {name=CW33 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 4840 0 0 {name=lw33a lab=f2_a}
+C {lab_pin.sym} 500 4900 0 0 {name=lw33b lab=vss}
+T {local wire} 440 4920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 4870 0 0 {name=CW34 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 4840 0 0 {name=lw34a lab=f2_b}
+C {lab_pin.sym} 1000 4900 0 0 {name=lw34b lab=vss}
+T {local wire} 940 4920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 4870 0 0 {name=CW35 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 4840 0 0 {name=lw35a lab=f2_c}
+C {lab_pin.sym} 1500 4900 0 0 {name=lw35b lab=vss}
+T {local wire} 1440 4920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 4870 0 0 {name=CW36 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 4840 0 0 {name=lw36a lab=f2_x}
+C {lab_pin.sym} 2000 4900 0 0 {name=lw36b lab=vss}
+T {local wire} 1940 4920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 4870 0 0 {name=CW37 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 4840 0 0 {name=lw37a lab=f2_y}
+C {lab_pin.sym} 2500 4900 0 0 {name=lw37b lab=vss}
+T {local wire} 2440 4920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 4870 0 0 {name=CW38 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 4840 0 0 {name=lw38a lab=f3_a}
+C {lab_pin.sym} 3000 4900 0 0 {name=lw38b lab=vss}
+T {local wire} 2940 4920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 4870 0 0 {name=CW39 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 4840 0 0 {name=lw39a lab=f3_b}
+C {lab_pin.sym} 3500 4900 0 0 {name=lw39b lab=vss}
+T {local wire} 3440 4920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 5130 0 0 {name=CW40 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 5100 0 0 {name=lw40a lab=f3_c}
+C {lab_pin.sym} 0 5160 0 0 {name=lw40b lab=vss}
+T {local wire} -60 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 5130 0 0 {name=CW41 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 5100 0 0 {name=lw41a lab=f3_d}
+C {lab_pin.sym} 500 5160 0 0 {name=lw41b lab=vss}
+T {local wire} 440 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 5130 0 0 {name=CW42 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 5100 0 0 {name=lw42a lab=f3_x}
+C {lab_pin.sym} 1000 5160 0 0 {name=lw42b lab=vss}
+T {local wire} 940 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 5130 0 0 {name=CW43 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 5100 0 0 {name=lw43a lab=f3_y}
+C {lab_pin.sym} 1500 5160 0 0 {name=lw43b lab=vss}
+T {local wire} 1440 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 5130 0 0 {name=CW44 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 5100 0 0 {name=lw44a lab=s0b}
+C {lab_pin.sym} 2000 5160 0 0 {name=lw44b lab=vss}
+T {local wire} 1940 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 5130 0 0 {name=CW45 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 5100 0 0 {name=lw45a lab=s1}
+C {lab_pin.sym} 2500 5160 0 0 {name=lw45b lab=vss}
+T {local wire} 2440 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 5130 0 0 {name=CW46 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 5100 0 0 {name=lw46a lab=y}
+C {lab_pin.sym} 3000 5160 0 0 {name=lw46b lab=vss}
+T {local wire} 2940 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 5130 0 0 {name=CW47 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 5100 0 0 {name=lw47a lab=yb}
+C {lab_pin.sym} 3500 5160 0 0 {name=lw47b lab=vss}
+T {local wire} 3440 5180 0 0 0.2 0.2 {}

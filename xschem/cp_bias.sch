@@ -101,3 +101,48 @@ C {lab_pin.sym} 480 900 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 520 930 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 520 900 0 0 {name=l56 lab=vss}
 T {tail bias off with en} 440 950 0 0 0.2 0.2 {}
+T {wire loads} 0 1270 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1350 0 0 {name=CW0 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1320 0 0 {name=lw0a lab=ibias}
+C {lab_pin.sym} 0 1380 0 0 {name=lw0b lab=vss}
+T {wire across the cell} -60 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1350 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 500 1320 0 0 {name=lw1a lab=en}
+C {lab_pin.sym} 500 1380 0 0 {name=lw1b lab=vss}
+T {wire to a pin} 440 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1350 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 1320 0 0 {name=lw2a lab=pg}
+C {lab_pin.sym} 1000 1380 0 0 {name=lw2b lab=vss}
+T {wire to a pin} 940 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 1350 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 1320 0 0 {name=lw3a lab=vref}
+C {lab_pin.sym} 1500 1380 0 0 {name=lw3b lab=vss}
+T {wire to a pin} 1440 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1350 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 1320 0 0 {name=lw4a lab=amp1}
+C {lab_pin.sym} 2000 1380 0 0 {name=lw4b lab=vss}
+T {local wire} 1940 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 1350 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 1320 0 0 {name=lw5a lab=div1}
+C {lab_pin.sym} 2500 1380 0 0 {name=lw5b lab=vss}
+T {local wire} 2440 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 1350 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 1320 0 0 {name=lw6a lab=divoff}
+C {lab_pin.sym} 3000 1380 0 0 {name=lw6b lab=vss}
+T {local wire} 2940 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 1350 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 1320 0 0 {name=lw7a lab=tail}
+C {lab_pin.sym} 3500 1380 0 0 {name=lw7b lab=vss}
+T {local wire} 3440 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1610 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 1580 0 0 {name=lw8a lab=tb}
+C {lab_pin.sym} 0 1640 0 0 {name=lw8b lab=vss}
+T {local wire} -60 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1610 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 1580 0 0 {name=lw9a lab=tboff}
+C {lab_pin.sym} 500 1640 0 0 {name=lw9b lab=vss}
+T {local wire} 440 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1610 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 1580 0 0 {name=lw10a lab=x}
+C {lab_pin.sym} 1000 1640 0 0 {name=lw10b lab=vss}
+T {local wire} 940 1660 0 0 0.2 0.2 {}

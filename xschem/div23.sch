@@ -203,3 +203,92 @@ C {lab_pin.sym} 420 1330 0 0 {name=l126 lab=out}
 C {lab_pin.sym} 420 1270 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 420 1300 0 0 {name=l128 lab=vdd}
 T {drives the next clock, 25 fF} 440 1350 0 0 0.2 0.2 {}
+T {wire loads} 0 1670 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=CW0 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1720 0 0 {name=lw0a lab=ck}
+C {lab_pin.sym} 0 1780 0 0 {name=lw0b lab=vss}
+T {wire across the cell} -60 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1750 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 500 1720 0 0 {name=lw1a lab=modin}
+C {lab_pin.sym} 500 1780 0 0 {name=lw1b lab=vss}
+T {wire to a pin} 440 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1750 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 1720 0 0 {name=lw2a lab=modout}
+C {lab_pin.sym} 1000 1780 0 0 {name=lw2b lab=vss}
+T {wire to a pin} 940 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 1750 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 1720 0 0 {name=lw3a lab=out}
+C {lab_pin.sym} 1500 1780 0 0 {name=lw3b lab=vss}
+T {wire to a pin} 1440 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1750 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 1720 0 0 {name=lw4a lab=p}
+C {lab_pin.sym} 2000 1780 0 0 {name=lw4b lab=vss}
+T {wire to a pin} 1940 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 1750 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 1720 0 0 {name=lw5a lab=f1_a}
+C {lab_pin.sym} 2500 1780 0 0 {name=lw5b lab=vss}
+T {local wire} 2440 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 1750 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 1720 0 0 {name=lw6a lab=f1_b}
+C {lab_pin.sym} 3000 1780 0 0 {name=lw6b lab=vss}
+T {local wire} 2940 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 1750 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 1720 0 0 {name=lw7a lab=f1_c}
+C {lab_pin.sym} 3500 1780 0 0 {name=lw7b lab=vss}
+T {local wire} 3440 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2010 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 1980 0 0 {name=lw8a lab=f1_d}
+C {lab_pin.sym} 0 2040 0 0 {name=lw8b lab=vss}
+T {local wire} -60 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 2010 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 1980 0 0 {name=lw9a lab=f2_a}
+C {lab_pin.sym} 500 2040 0 0 {name=lw9b lab=vss}
+T {local wire} 440 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 2010 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 1980 0 0 {name=lw10a lab=f2_b}
+C {lab_pin.sym} 1000 2040 0 0 {name=lw10b lab=vss}
+T {local wire} 940 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 2010 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 1980 0 0 {name=lw11a lab=f2_c}
+C {lab_pin.sym} 1500 2040 0 0 {name=lw11b lab=vss}
+T {local wire} 1440 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 2010 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 1980 0 0 {name=lw12a lab=f2_d}
+C {lab_pin.sym} 2000 2040 0 0 {name=lw12b lab=vss}
+T {local wire} 1940 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 2010 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 1980 0 0 {name=lw13a lab=mb}
+C {lab_pin.sym} 2500 2040 0 0 {name=lw13b lab=vss}
+T {local wire} 2440 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 2010 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 1980 0 0 {name=lw14a lab=mp_m}
+C {lab_pin.sym} 3000 2040 0 0 {name=lw14b lab=vss}
+T {local wire} 2940 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 2010 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3500 1980 0 0 {name=lw15a lab=mpb}
+C {lab_pin.sym} 3500 2040 0 0 {name=lw15b lab=vss}
+T {local wire} 3440 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2270 0 0 {name=CW16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 2240 0 0 {name=lw16a lab=q}
+C {lab_pin.sym} 0 2300 0 0 {name=lw16b lab=vss}
+T {local wire} -60 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 2270 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 2240 0 0 {name=lw17a lab=qb}
+C {lab_pin.sym} 500 2300 0 0 {name=lw17b lab=vss}
+T {local wire} 440 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 2270 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 2240 0 0 {name=lw18a lab=x1}
+C {lab_pin.sym} 1000 2300 0 0 {name=lw18b lab=vss}
+T {local wire} 940 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 2270 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 2240 0 0 {name=lw19a lab=x2}
+C {lab_pin.sym} 1500 2300 0 0 {name=lw19b lab=vss}
+T {local wire} 1440 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 2270 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 2240 0 0 {name=lw20a lab=y1}
+C {lab_pin.sym} 2000 2300 0 0 {name=lw20b lab=vss}
+T {local wire} 1940 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 2270 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2500 2240 0 0 {name=lw21a lab=y2}
+C {lab_pin.sym} 2500 2300 0 0 {name=lw21b lab=vss}
+T {local wire} 2440 2320 0 0 0.2 0.2 {}
