@@ -34,12 +34,13 @@ CONTROL := rtl/mash11.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv
            rtl/pll_ctrl.sv
 
 rtl: build/rtl/mash11_cosim.vvp build/rtl/mash11_word.vvp build/rtl/pll_ctrl_cosim.vvp \
-     build/rtl/band_search_tb.vvp build/rtl/pll_ctrl_reset_tb.vvp
+     build/rtl/band_search_tb.vvp build/rtl/lock_detect_tb.vvp build/rtl/pll_ctrl_reset_tb.vvp
 
 build/rtl/mash11_cosim.vvp: model/mash11_cosim.sv model/mash11_word.sv rtl/mash11.sv
 build/rtl/mash11_word.vvp: model/mash11_word.sv rtl/mash11.sv
 build/rtl/pll_ctrl_cosim.vvp: model/pll_ctrl_cosim.sv $(CONTROL)
 build/rtl/band_search_tb.vvp: tests/cases/band_search_tb.sv $(CONTROL)
+build/rtl/lock_detect_tb.vvp: tests/cases/lock_detect_tb.sv $(CONTROL)
 build/rtl/pll_ctrl_reset_tb.vvp: tests/cases/pll_ctrl_reset_tb.sv $(CONTROL)
 build/rtl/%.vvp:
 	@mkdir -p $(@D)

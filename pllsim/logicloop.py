@@ -360,3 +360,85 @@ def lock_time(table: BandTable, ratio: float, folder, *, filter: dict, icp: floa
     case = Case(table=table, ratio=ratio, stop=stop, filter=dict(filter), icp=icp, bleed=bleed, vdd=vdd)
     result = run(case, folder)
     return lock_time_of(result, case.start_time(), ratio * FREF)
+
+
+# ---------------------------------------------------------------- case checks
+
+def best_band(table, target, vctrl=V0):
+    """Band code whose frequency at vctrl lies nearest the target (Hz)."""
+    return int(np.argmin([abs(float(table.at(band, vctrl)) - target) for band in range(BANDS)]))
+
+
+def lock_problems(result, table, ratio, start, stop=None, residual=0.7, lock_limit=20e-6, band=None):
+    """What is wrong with a run that must lock at ratio after start (and before stop): cal_fail, no lock,
+    a loss, a lock later than lock_limit, or a band further than residual steps from the target (or other
+    than band, where one is given)."""
+    stop = result.time[-1] if stop is None else stop
+    window = (result.time >= start) & (result.time <= stop)
+    if np.count_nonzero(window) < 2:
+        return [f"the run holds nothing between {start:.3e} and {stop:.3e} s"]
+    time = result.time[window]
+    problems = []
+    if final(time, result.status["calfail"][window]):
+        problems.append("cal_fail is set")
+    if not final(time, result.status["lock"][window]):
+        problems.append("no lock at the end")
+    flag = rises(time, result.status["lock"][window], start)
+    if flag.size and flag[0] - start > lock_limit:
+        problems.append(f"lock {1e6 * (flag[0] - start):.2f} us after start")
+    if np.any(result.status["loss"][window][np.searchsorted(time, start + 4 / FREF):] > 0.5):
+        problems.append("loss is set")
+    found = band_at(result.time, result.band, stop)
+    distance = search_residual(table, ratio * FREF, found)
+    if band is not None and found != band:
+        problems.append(f"band {found} in place of band {band}")
+    elif band is None and distance > residual:
+        problems.append(f"band {found} lies {distance:.2f} steps from the target")
+    return problems
+
+
+def cal_fail_problems(result, start):
+    """What is wrong with a run whose target no band reaches: cal_fail missing at the end, or a lock or a
+    found band claimed after start."""
+    problems = []
+    if not final(result.time, result.status["calfail"]):
+        problems.append("cal_fail is not set")
+    for key in ("lock", "found"):
+        if rises(result.time, result.status[key], start).size or final(result.time, result.status[key]):
+            problems.append(f"{key} is claimed")
+    return problems
+
+
+def sweep_problems(table, lines, residual=0.7, margin=0.25, vdd=1.2):
+    """Problems and the worst residual (steps) of a search sweep. Each line reads
+    'search ratio=WORD band=B cal_fail=F cycles=C'. Targets between the mid-window frequencies of the end
+    bands must end within residual steps; targets that miss every band's reach by more than margin steps must
+    end in cal_fail, and those inside it by more than margin must not."""
+    pattern = re.compile(r"^search ratio=(\d+) band=(\d+) cal_fail=([01]) cycles=(\d+)$")
+    low, high = reach(table, vdd)
+    bottom, top = float(table.at(BANDS - 1, V0)), float(table.at(0, V0))
+    low_step = abs(float(table.at(BANDS - 2, PRESET_MARGIN)) - low)
+    high_step = abs(high - float(table.at(1, vdd - PRESET_MARGIN)))
+    problems, worst, seen = [], 0.0, 0
+    for line in lines:
+        if not line.startswith("search"):
+            continue
+        match = pattern.match(line.strip())
+        if not match:
+            raise LoopError(f"unreadable sweep line: {line!r}")
+        word, band, failed = int(match.group(1)), int(match.group(2)), match.group(3) == "1"
+        target = word / (1 << FRACTION_BITS) * FREF
+        seen += 1
+        beyond = max((low - target) / low_step, (target - high) / high_step)
+        if beyond > margin and not failed:
+            problems.append(f"{target / 1e9:.5f} GHz misses every band by {beyond:.2f} steps without cal_fail")
+        elif beyond < -margin and failed:
+            problems.append(f"{target / 1e9:.5f} GHz is in reach but ends in cal_fail")
+        if bottom <= target <= top:
+            distance = search_residual(table, target, band)
+            worst = max(worst, distance)
+            if distance > residual:
+                problems.append(f"{target / 1e9:.5f} GHz ends in band {band}, {distance:.2f} steps away")
+    if seen == 0:
+        raise LoopError("the sweep printed no result")
+    return problems, worst

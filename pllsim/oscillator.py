@@ -31,15 +31,18 @@ CTRL_C        = 1e-12
 BAND_R        = 200.0     # buffered register output: each band line carries about 1 pF of gates
 EDGE          = 50e-12
 START         = 5e-9      # kick to full swing, slow corner included
-SETTLE        = 1.8e-9    # after a band change: bottom-plate bias and amplitude
-SETTLE_OCTAVE = 0.4e-9    # more for each octave of the largest bit that turns on
-MEASURE       = 1.0e-9
+SETTLE        = 1.0e-9    # after a band change: bottom-plate bias and amplitude
+SETTLE_OCTAVE = 0.3e-9    # more for each octave of the largest bit that turns on
+MEASURE       = 0.6e-9
 TAIL          = 50e-12    # the run ends a little after its last window
 KICK          = "pulse(0 1m 50p 20p 20p 100p 1)"
 RELEASE       = 0.6e-9    # backward wave: ramp 0.3 ns, hold, release by RELEASE
 TENTH         = 0.1
+TENTH_RANGE   = (0.07, 0.13)
+HOLD          = 30e-9     # a held backward wave and a slow turn look alike for the first 10 ns
+PLATES        = tuple(f"v(xosc.xbank0_{bit}.pa)" for bit in (3, 2, 1, 0))
 NOISE_SIGMA   = 2e-6      # device noise is silent in transient: seeded currents stand in
-NOISE_STEP    = 10e-12
+NOISE_STEP    = 50e-12    # coarse, because every PWL point is a breakpoint that cuts the step
 NOISE_SEED    = 1
 WORKERS       = 2
 
@@ -64,10 +67,12 @@ def _steps(levels, edge=EDGE):
     return points
 
 
-def oscillator(vdd, vctrl, codes, loads=LOAD):
+def oscillator(vdd, vctrl, codes, loads=LOAD, temp=None):
     """Supplies, control sources and loads around one rtw_osc instance (xosc).
-    codes is a list of (time, band code) that the band lines step through."""
-    lines = [f"vdd vdd 0 {vdd}",
+    codes is a list of (time, band code) that the band lines step through.
+    A temperature given here replaces the corner's."""
+    lines = [] if temp is None else [f".temp {temp}"]
+    lines += [f"vdd vdd 0 {vdd}",
              f"vctl ctl 0 {vctrl}",
              f"rctl ctl vctrl {CTRL_R}",
              f"cctl vctrl 0 {CTRL_C}"]
@@ -174,21 +179,25 @@ def schedule(codes, start=START, settle=SETTLE, span=MEASURE):
     return steps, windows, time + TAIL
 
 
-def sweep(vdd, vctrl, codes, folder, name):
+def sweep(vdd, vctrl, codes, folder, name, temp=None):
     """One run at a fixed vctrl through the band codes, started by a kick on node a0.
-    Returns a list of dicts: code, vctrl, frequency, swing, rotation, power."""
+    Returns a list of dicts: code, vctrl, frequency, swing, rotation, power and
+    plate (highest bank bottom-plate voltage of node 0 in the window)."""
     steps, windows, stop = schedule(codes)
-    probes = ["v(ck0)", "v(ck4)", "v(ck1)", "v(xosc.a0)", "v(xosc.b0)", "i(vdd)"]
-    table = _simulate(name, oscillator(vdd, vctrl, steps) + kick(), probes, stop, folder)
+    probes = ["v(ck0)", "v(ck4)", "v(ck1)", "v(xosc.a0)", "v(xosc.b0)", "i(vdd)", *PLATES]
+    table = _simulate(name, oscillator(vdd, vctrl, steps, temp=temp) + kick(), probes, stop, folder)
     time = _column(table, "time")
+    plates = np.max([_column(table, probe) for probe in PLATES], axis=0)
     results = []
     for code, begin, end in windows:
+        inside = (time >= begin) & (time <= end)
         results.append(dict(
             code=code, vctrl=vctrl,
             frequency=frequency(table, begin, end),
             swing=swing(time, _column(table, "v(xosc.a0)"), _column(table, "v(xosc.b0)"), begin, end),
             rotation=rotation(table, vdd, begin, end),
-            power=measure.mean_power(time, -_column(table, "i(vdd)"), vdd, begin, end)))
+            power=measure.mean_power(time, -_column(table, "i(vdd)"), vdd, begin, end),
+            plate=float(plates[inside].max())))
     return results
 
 
@@ -200,16 +209,49 @@ def levels(vdd, count=5):
     return list(np.linspace(low, high, count))
 
 
-def tuning(vdd, folder, codes=range(BANDS), count=5):
+def tuning(vdd, folder, codes=range(BANDS), count=5, voltages=None):
     """Tuning curves: one run for each vctrl level, WORKERS at a time. Returns
-    (vctrl array, curves [band, level] in Hz, list of every window's results)."""
+    (vctrl array, curves [band, level] in Hz with rows in the order of codes,
+    list of every window's results)."""
     codes = list(codes)
-    voltages = levels(vdd, count)
+    voltages = levels(vdd, count) if voltages is None else list(voltages)
     jobs = [(vdd, voltage, codes, folder, f"tune{index}") for index, voltage in enumerate(voltages)]
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = list(pool.map(lambda job: sweep(*job), jobs))
-    curves = np.array([[run[position]["frequency"] for run in runs] for position in range(len(codes))])
-    return np.array(voltages), curves, [result for run in runs for result in run]
+    return np.array(voltages), curves_of(runs, codes), [result for run in runs for result in run]
+
+
+def curves_of(runs, codes):
+    """Frequencies [code, run] from sweeps that each visit every code once."""
+    table = []
+    for code in codes:
+        row = [[result["frequency"] for result in run if result["code"] == code] for run in runs]
+        if any(len(found) != 1 for found in row):
+            raise MeasurementError(f"band {code} is not measured exactly once in every run")
+        table.append([found[0] for found in row])
+    return np.array(table)
+
+
+def search_band(ends, target):
+    """Band that a search settles on for target: among the bands whose window
+    reaches it, the one whose window centre lies nearest. ends holds each
+    band's frequencies at both window ends, rows in code order."""
+    ends = np.asarray(ends, dtype=float)
+    if ends.ndim != 2 or ends.shape[1] != 2 or not np.all(np.isfinite(ends)):
+        raise MeasurementError("window ends must be a finite [band, 2] table")
+    lower, upper = ends.min(axis=1), ends.max(axis=1)
+    reaching = np.flatnonzero((lower <= target) & (target <= upper))
+    if reaching.size == 0:
+        raise MeasurementError(f"no band reaches {target / 1e9:.4f} GHz")
+    centres = (lower + upper) / 2
+    return int(reaching[np.argmin(np.abs(centres[reaching] - target))])
+
+
+def reach_margin(reach, step, drift, residual=0.7):
+    """Varactor reach over twice the search residual plus the frozen-band drift."""
+    if not (reach > 0 and step > 0 and np.isfinite(drift)):
+        raise MeasurementError(f"reach {reach}, step {step} and drift {drift} do not give a margin")
+    return reach / (2 * (residual * step + abs(drift)))
 
 
 # ---------------------------------------------------------------- starts
@@ -221,11 +263,12 @@ def start_from_kick(vdd, vctrl, code, folder, stop=10e-9, name="kick"):
     return rotation(table, vdd, stop - 2e-9, stop)
 
 
-def start_from_backward(vdd, vctrl, code, frequency, full, folder, stop=10e-9, name="backward"):
+def start_from_backward(vdd, vctrl, code, frequency, full, folder, stop=10e-9, name="backward", history=False):
     """Rotation at the end of a start from a backward wave released at a tenth
     of full swing. A short run with a trial current scales the drive, because
     the swing at release grows in proportion to it. Returns (rotation, swing at
-    release as a share of full)."""
+    release as a share of full), and with history also the time the wave has
+    turned forward for good. A release outside TENTH_RANGE raises."""
     probes = ["v(ck0)", "v(ck1)", "v(xosc.a0)", "v(xosc.b0)"]
     base = oscillator(vdd, vctrl, [(0.0, code)])
     trial = 20e-6
@@ -240,7 +283,30 @@ def start_from_backward(vdd, vctrl, code, frequency, full, folder, stop=10e-9, n
     table = _simulate(name, base + wave(frequency, current) + noise(stop), probes, stop, folder)
     time = _column(table, "time")
     share = swing(time, _column(table, "v(xosc.a0)"), _column(table, "v(xosc.b0)"), RELEASE - 0.15e-9, RELEASE) / full
-    return rotation(table, vdd, stop - 2e-9, stop), share
+    if not TENTH_RANGE[0] <= share <= TENTH_RANGE[1]:
+        raise MeasurementError(f"the backward wave was released at {share:.3f} of full swing, not a tenth")
+    final = rotation(table, vdd, stop - 2e-9, stop)
+    if not history:
+        return final, share
+    return final, share, turned(table, vdd, RELEASE, stop)
+
+
+def turned(table, vdd, start, stop, span=1e-9, low=40.0, high=50.0):
+    """Start of the first 1 ns window after which every window reads a forward
+    rotation, or stop when the last window does not."""
+    begins = np.arange(start, stop - span + 1e-15, span)
+    forward = []
+    for begin in begins:
+        try:
+            forward.append(low <= rotation(table, vdd, begin, begin + span) <= high)
+        except MeasurementError:
+            forward.append(False)
+    if not forward or not forward[-1]:
+        return stop
+    last = len(forward) - 1
+    while last > 0 and forward[last - 1]:
+        last -= 1
+    return float(begins[last])
 
 
 # ---------------------------------------------------------------- fits for the loop model

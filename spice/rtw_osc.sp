@@ -4,6 +4,8 @@
 * Node k of line a is ak and of line b is bk. Segment 7 closes the Moebius
 * ring: it joins node 7 (a, b) to node 0 (b, a), so line a runs on into b.
 * Band code 15 switches every bank bit in and gives the lowest frequency.
+* Direction cell k takes node k-2. Cells 0 and 1 reach back across the joint,
+* so they take nodes 6 and 7 with lines a and b exchanged.
 
 .subckt rtw_osc vctrl band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + divp divn vdd vss
@@ -19,25 +21,25 @@ xseg6 a6 b6 a7 b7 rtw_seg
 xseg7 a7 b7 b0 a0 rtw_seg
 
 * ---------------------------------------------------------------- gain and direction
-xgm0  a0 b0 vdd vss rtw_gm
-xgm1  a1 b1 vdd vss rtw_gm
-xgm2  a2 b2 vdd vss rtw_gm
-xgm3  a3 b3 vdd vss rtw_gm
-xgm4  a4 b4 vdd vss rtw_gm
-xgm5  a5 b5 vdd vss rtw_gm
-xgm6  a6 b6 vdd vss rtw_gm
-xgm7  a7 b7 vdd vss rtw_gm
-xdir0 a0 b0 b7 a7 vdd vss rtw_dir
-xdir1 a1 b1 a0 b0 vdd vss rtw_dir
-xdir2 a2 b2 a1 b1 vdd vss rtw_dir
-xdir3 a3 b3 a2 b2 vdd vss rtw_dir
-xdir4 a4 b4 a3 b3 vdd vss rtw_dir
-xdir5 a5 b5 a4 b4 vdd vss rtw_dir
-xdir6 a6 b6 a5 b5 vdd vss rtw_dir
-xdir7 a7 b7 a6 b6 vdd vss rtw_dir
+xgm0  a0 b0 vbn vbp vdd vss rtw_gm
+xgm1  a1 b1 vbn vbp vdd vss rtw_gm
+xgm2  a2 b2 vbn vbp vdd vss rtw_gm
+xgm3  a3 b3 vbn vbp vdd vss rtw_gm
+xgm4  a4 b4 vbn vbp vdd vss rtw_gm
+xgm5  a5 b5 vbn vbp vdd vss rtw_gm
+xgm6  a6 b6 vbn vbp vdd vss rtw_gm
+xgm7  a7 b7 vbn vbp vdd vss rtw_gm
+xdir0 a0 b0 b6 a6 vdd vss rtw_dir
+xdir1 a1 b1 b7 a7 vdd vss rtw_dir
+xdir2 a2 b2 a0 b0 vdd vss rtw_dir
+xdir3 a3 b3 a1 b1 vdd vss rtw_dir
+xdir4 a4 b4 a2 b2 vdd vss rtw_dir
+xdir5 a5 b5 a3 b3 vdd vss rtw_dir
+xdir6 a6 b6 a4 b4 vdd vss rtw_dir
+xdir7 a7 b7 a5 b5 vdd vss rtw_dir
 
 * ---------------------------------------------------------------- tuning
-xbias vbias vdd vss rtw_vbias
+xbias vbias vbn vbp vdd vss rtw_vbias
 xvar0 a0 b0 vctrl vbias vss rtw_var
 xvar1 a1 b1 vctrl vbias vss rtw_var
 xvar2 a2 b2 vctrl vbias vss rtw_var

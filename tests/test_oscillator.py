@@ -117,7 +117,7 @@ def test_schedule():
 def test_settling_grows_with_the_bit_that_turns_on(before, after, wait):
     assert oscillator.settling(before, after, 1.8e-9, 0.4e-9) == pytest.approx(wait)
     steps, windows, _ = oscillator.schedule([before, after], start=5e-9, settle=1.8e-9, span=1e-9)
-    assert windows[1][1] - windows[0][2] == pytest.approx(oscillator.settling(before, after))
+    assert windows[1][1] - windows[0][2] == pytest.approx(oscillator.settling(before, after, 1.8e-9))
 
 
 def test_band_lines_change_only_on_code_changes():
@@ -155,7 +155,7 @@ def test_wave_direction(backward, sign):
 
 
 def test_noise_is_seeded():
-    first, second = oscillator.noise(1e-9), oscillator.noise(1e-9)
+    first, second = oscillator.noise(20e-9), oscillator.noise(20e-9)
     assert first == second and len(first) == 16
     values = np.array([float(x) for x in first[0].split("pwl(")[1].rstrip(")").split()[1::2]])
     assert np.std(values) == pytest.approx(oscillator.NOISE_SIGMA, rel=0.3)
@@ -208,3 +208,100 @@ def test_kvco_table_needs_reaching_bands():
     curves = np.array([[5.0e9, 5.1e9, 5.2e9, 5.3e9, 5.4e9]] * 16)
     with pytest.raises(MeasurementError):
         bench().kvco_lines(vctrl, curves, 0.3, 0.9)
+
+
+# ---------------------------------------------------------------- band choice and margins
+
+def _ends():
+    lower = 3.70e9 - 20e6 * np.arange(16)
+    return np.stack([lower, lower + 150e6], axis=1)
+
+
+def test_search_band_takes_the_nearest_centre():
+    ends = _ends()
+    assert oscillator.search_band(ends, 3.775e9) == 0
+    assert oscillator.search_band(ends, 3.60e9) == 9
+    assert oscillator.search_band(ends, 3.52e9) == 13
+    assert oscillator.search_band(ends[:, ::-1], 3.60e9) == 9
+
+
+def test_search_band_needs_a_reaching_band():
+    with pytest.raises(MeasurementError):
+        oscillator.search_band(_ends(), 4.2e9)
+    with pytest.raises(MeasurementError):
+        oscillator.search_band(_ends()[:, :1], 3.6e9)
+    broken = _ends()
+    broken[3, 1] = np.nan
+    with pytest.raises(MeasurementError):
+        oscillator.search_band(broken, 3.6e9)
+
+
+@pytest.mark.parametrize("drift", [50e6, -50e6])
+def test_reach_margin(drift):
+    assert oscillator.reach_margin(150e6, 20e6, drift) == pytest.approx(150 / (2 * (14 + 50)))
+    assert oscillator.reach_margin(150e6, 20e6, drift) < oscillator.reach_margin(150e6, 20e6, drift / 2)
+    with pytest.raises(MeasurementError):
+        oscillator.reach_margin(0.0, 20e6, drift)
+    with pytest.raises(MeasurementError):
+        oscillator.reach_margin(150e6, 20e6, float("nan"))
+
+
+def test_curves_of_sorts_runs_by_code():
+    runs = [[dict(code=2, frequency=3.5e9), dict(code=0, frequency=3.7e9)],
+            [dict(code=0, frequency=3.8e9), dict(code=2, frequency=3.6e9)]]
+    assert oscillator.curves_of(runs, [0, 2]).tolist() == [[3.7e9, 3.8e9], [3.5e9, 3.6e9]]
+    with pytest.raises(MeasurementError):
+        oscillator.curves_of(runs, [0, 1])
+
+
+def _turning(turn, stop=8e-9):
+    """Taps whose rotation is 315 degrees before turn and 45 after."""
+    time = np.arange(0.0, stop, 2e-12)
+    phase = 2 * np.pi * 3.6e9 * time
+    lag = np.where(time < turn, -np.pi / 4, np.pi / 4)
+    return {"time": time, "v(ck0)": 0.6 + 0.6 * np.sin(phase), "v(ck1)": 0.6 + 0.6 * np.sin(phase - lag)}
+
+
+@pytest.mark.parametrize("turn", [3e-9, 5e-9])
+def test_turned_finds_the_lasting_turn(turn):
+    assert oscillator.turned(_turning(turn), 1.2, 0.0, 8e-9) == pytest.approx(turn)
+
+
+def test_turned_reports_a_held_backward_wave():
+    assert oscillator.turned(_turning(9e-9), 1.2, 0.0, 8e-9) == pytest.approx(8e-9)
+
+
+def test_kvco_table_of_chosen_bands_on_four_levels():
+    vctrl = np.array([0.3, 0.5, 0.7, 0.9])
+    curves = np.array([3.60e9 + 2.4e8 * (vctrl - 0.6), 3.52e9 + 1.2e8 * (vctrl - 0.6)])
+    lines = dict(bench().kvco_lines(vctrl, curves, 0.3, 0.9, codes=[9, 13]))
+    assert lines["kvco_b09_at3600_mhz_v"] == pytest.approx(240.0, rel=1e-6)
+    assert lines["kvco_b13_at3520_mhz_v"] == pytest.approx(120.0, rel=1e-6)
+    assert lines["vlock_b09_at3600_v"] == pytest.approx(0.6, abs=1e-9)
+    assert not any(name.startswith("kvco_b00") for name in lines)
+    assert lines["kvco_lock_spread_pct"] > 30
+
+
+def test_bank_step():
+    assert bench().bank_step(_ends()) == pytest.approx(20e6)
+    assert bench().bank_step(_ends()[::-1]) == pytest.approx(20e6)
+
+
+def test_band_edges_and_overlap():
+    f_low, f_high, overlaps = bench().band_edges(_ends())
+    assert f_low == pytest.approx(3.40e9) and f_high == pytest.approx(3.85e9)
+    assert overlaps == pytest.approx(np.full(15, 100 * 130 / 20))
+    gapped = _ends()
+    gapped[5] += 200e6
+    assert bench().band_edges(gapped)[2].min() < 0
+    assert bench().band_edges(_ends()[:, ::-1])[2] == pytest.approx(overlaps)
+    with pytest.raises(MeasurementError):
+        bench().band_edges(_ends()[:1])
+
+
+def test_kvco_table_keeps_the_chosen_lock_points():
+    vctrl = np.array([0.3, 0.5, 0.7, 0.9])
+    curves = np.array([3.60e9 + 3.0e8 * (vctrl - 0.6), 3.56e9 + 1.5e8 * (vctrl - 0.6)])
+    lines = dict(bench().kvco_lines(vctrl, curves, 0.3, 0.9, codes=[9, 10], chosen={3.52e9: 10, 3.60e9: 9}))
+    assert "kvco_b09_at3520_mhz_v" not in lines and "kvco_b10_at3600_mhz_v" not in lines
+    assert lines["kvco_lock_spread_pct"] == pytest.approx(100 * 150 / 450, rel=1e-6)

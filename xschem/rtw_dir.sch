@@ -10,34 +10,34 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=prev_a}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=prev_b}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
-T {Line a is driven from the complementary line of the previous node through an RC lag, which is a lead of 180 degrees less the lag relative to prev_a.} -400 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Line a is driven from the complementary line of node k-2 through an RC lag. That node leads by 45 degrees in a forward wave, so the lagged injection falls in phase with line a, while a backward wave sees it in quadrature and gets almost no gain.} -400 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=prev_b}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ga}
-T {about 660 ohm into the gate capacitance of M1 and M2: a lag of 60 to 70 degrees} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.5 um of rppd into the gates of M1 and M2: a lag of 46 degrees at 3.6 GHz (AC, tt), so the injection meets line a in phase} 50 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=prev_a}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=gb}
 T {same as R1 for line b} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ga}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 T {twice the nmos, trip point at the line common mode} 350 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 280 200 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 320 230 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
-T {strong enough that a backward wave at a tenth of full swing turns forward at tt and slow} 350 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a backward wave at a tenth of full swing turns forward within 10 ns at every corner} 350 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l13 lab=b}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=gb}
 C {lab_pin.sym} 720 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 720 0 0 0 {name=l16 lab=vdd}
 T {mirror of M1} 750 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M4 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l17 lab=b}
 C {lab_pin.sym} 680 200 0 0 {name=l18 lab=gb}
 C {lab_pin.sym} 720 230 0 0 {name=l19 lab=vss}

@@ -1,0 +1,52 @@
+# ============================================================================
+# pll_ctrl.sdc  timing constraints of the control logic
+# ============================================================================
+
+# ---------------------------------------------------------------- clocks
+# In the search the divider runs at ratio 16, so FB reaches 256 MHz at the top
+# of the oscillator's range, and every FB path is timed at that period even
+# though lock runs near 8 ns.
+set ref_period    8.0
+set fb_period     3.9
+
+# Only the modulator word is launched on the falling FB edge, from rising-edge
+# registers, so the high time is the window for those paths. A high time of a
+# quarter period is assumed until the divider bench measures its worst duty
+# cycle.
+set fb_high_share 0.25
+set fb_high       [expr {$fb_high_share * $fb_period}]
+
+create_clock -name ref -period $ref_period [get_ports ref_clk]
+create_clock -name fb  -period $fb_period -waveform [list 0 $fb_high] [get_ports fb_clk]
+
+set_clock_uncertainty 0.1 [get_clocks {ref fb}]
+
+# ---------------------------------------------------------------- crossings
+# REF and FB are asynchronous. Every crossing goes through a two-flop
+# synchronizer or carries data held still by a handshake, so each is bounded
+# by the period of the capturing clock and never checked for hold.
+set_max_delay -ignore_clock_latency -from [get_clocks ref] -to [get_clocks fb]  $fb_period
+set_max_delay -ignore_clock_latency -from [get_clocks fb]  -to [get_clocks ref] $fb_period
+set_false_path -hold -from [get_clocks ref] -to [get_clocks fb]
+set_false_path -hold -from [get_clocks fb]  -to [get_clocks ref]
+
+# ---------------------------------------------------------------- reset
+# Reset asserts asynchronously and releases through a synchronizer in each
+# clock domain.
+set_false_path -from [get_ports rst_n]
+
+# ---------------------------------------------------------------- ports
+set bus_inputs      [get_ports {write address[*] write_data[*]}]
+set control_outputs [get_ports {read_data[*] bias_en hold pump_en pump_code[*] preset sel1 sel0 band[*]}]
+set status_outputs  [get_ports {searching band_found lock loss cal_fail}]
+
+set_input_delay  2.0 -clock ref $bus_inputs
+set_output_delay 2.0 -clock ref $control_outputs
+set_output_delay 2.0 -clock ref $status_outputs
+
+# The word leaves on the falling edge and must stand before the next rising
+# edge, where the 2/3 cells read it.
+set_output_delay 1.0 -clock fb [get_ports {p[*]}]
+
+set_load          0.01 [all_outputs]
+set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs]

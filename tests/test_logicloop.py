@@ -1,0 +1,233 @@
+# ============================================================================
+# test_logicloop.py  tests of the logic loop's measurements and checks
+# ============================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pllsim import logicloop
+from pllsim.logicloop import FREF, BandTable, LoopError, Result
+
+CASES = Path(__file__).resolve().parent / "cases"
+WORD  = 1 << logicloop.FRACTION_BITS
+
+
+@pytest.fixture(scope="module")
+def table():
+    return BandTable.from_csv(CASES / "band_table_tt.csv")
+
+
+def linear_table(step=40e6, top=3.9e9, gain=140e6):
+    vctrl = np.array([0.3, 0.6, 0.9])
+    rows = [[top - band * step + gain * (v - 0.6) for v in vctrl] for band in range(16)]
+    return BandTable(vctrl, np.array(rows))
+
+
+# ---------------------------------------------------------------- band table
+
+def test_table_reads_the_generated_csv(table):
+    assert table.frequency.shape == (16, 5)
+    assert float(table.at(0, 0.6)) == pytest.approx(3.93e9, rel=1e-9)
+    assert float(table.at(15, 0.6)) == pytest.approx(3.33e9, rel=1e-9)
+    assert float(table.at(8, 0.3)) < float(table.at(8, 0.9))
+
+
+def test_table_fit_gives_known_gain():
+    fit = linear_table(gain=140e6).fit()
+    middle, gain, curve = fit[3]
+    assert middle == pytest.approx(3.9e9 - 3 * 40e6)
+    assert gain == pytest.approx(140e6, rel=1e-6)
+    assert abs(curve) < 1.0
+
+
+@pytest.mark.parametrize("text", [
+    "band,vctrl,frequency\n0,0.3,3.9e9\n",
+    "band,vctrl,frequency\n" + "".join(f"{b},0.3,{3.9e9 - b}\n{b},0.6,x\n" for b in range(16)),
+    "code,v,f\n0,0.3,3.9e9\n",
+    "",
+])
+def test_table_rejects_garbled_csv(tmp_path, text):
+    path = tmp_path / "table.csv"
+    path.write_text(text)
+    with pytest.raises(LoopError):
+        BandTable.from_csv(path)
+
+
+def test_table_rejects_a_missing_file(tmp_path):
+    with pytest.raises(LoopError):
+        BandTable.from_csv(tmp_path / "none.csv")
+
+
+def test_table_rejects_bad_shapes():
+    with pytest.raises(LoopError):
+        BandTable(np.array([0.3, 0.6]), np.ones((15, 2)))
+    with pytest.raises(LoopError):
+        BandTable(np.array([0.6, 0.3]), np.ones((16, 2)))
+    with pytest.raises(LoopError):
+        BandTable(np.array([0.3, 0.6]), -np.ones((16, 2)))
+
+
+# ---------------------------------------------------------------- residual
+
+def test_residual_in_steps_both_sides():
+    table = linear_table(step=40e6)
+    here = float(table.at(5, 0.6))
+    assert logicloop.search_residual(table, here - 0.5 * 40e6, 5) == pytest.approx(0.5)
+    assert logicloop.search_residual(table, here + 0.25 * 40e6, 5) == pytest.approx(0.25)
+    assert logicloop.search_residual(table, here + 0.25 * 40e6, 6) == pytest.approx(1.25)
+
+
+def test_residual_uses_the_step_on_the_targets_side():
+    vctrl = np.array([0.3, 0.9])
+    centres = 3.9e9 - np.array([0, 1, 2, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16]) * 40e6
+    table = BandTable(vctrl, np.column_stack([centres, centres]))
+    # band 2 to 3 is a double step, band 1 to 2 a single one
+    assert logicloop.search_residual(table, centres[2] - 40e6, 2) == pytest.approx(0.5)
+    assert logicloop.search_residual(table, centres[2] + 20e6, 2) == pytest.approx(0.5)
+
+
+def test_residual_at_the_ends_and_bad_input():
+    table = linear_table(step=40e6)
+    assert logicloop.search_residual(table, float(table.at(0, 0.6)) + 20e6, 0) == pytest.approx(0.5)
+    assert logicloop.search_residual(table, float(table.at(15, 0.6)) - 10e6, 15) == pytest.approx(0.25)
+    for band in (-1, 16, 2.5):
+        with pytest.raises(LoopError):
+            logicloop.search_residual(table, 3.6e9, band)
+    for target in (float("nan"), -1.0, "3.6e9"):
+        with pytest.raises(LoopError):
+            logicloop.search_residual(table, target, 3)
+
+
+def test_best_band_and_reach():
+    table = linear_table(step=40e6, top=3.9e9)
+    assert logicloop.best_band(table, 3.9e9 - 3 * 40e6 - 15e6) == 3
+    assert logicloop.best_band(table, 3.9e9 - 3 * 40e6 - 25e6) == 4
+    low, high = logicloop.reach(table, vdd=1.2)
+    assert low == pytest.approx(3.9e9 - 15 * 40e6 - 0.3 * 140e6)
+    assert high == pytest.approx(3.9e9 + 0.3 * 140e6)
+
+
+def test_split_ratio():
+    assert logicloop.split_ratio(28.16) == (28, round(0.16 * WORD))
+    assert logicloop.split_ratio(29.5) == (29, WORD // 2)
+    for ratio in (15.9, 32.0, float("nan")):
+        with pytest.raises(LoopError):
+            logicloop.split_ratio(ratio)
+
+
+# ---------------------------------------------------------------- lock time
+
+def synthetic(lock_at, settle_at, stop=20e-6, calfail=False, loss_at=None, band=7, final_lock=True):
+    time = np.linspace(0.0, stop, 40001)
+    fnom = 28.8 * FREF
+    error = np.where(time < settle_at, 1e-9 * np.cos(2e7 * time), 0.0) + 3e-9
+    lock = ((time >= lock_at) & (final_lock | (time < stop - 1e-6))).astype(float)
+    loss = np.zeros_like(time) if loss_at is None else (time >= loss_at).astype(float)
+    status = {"lock": lock, "loss": loss, "calfail": np.full_like(time, float(calfail)),
+              "found": (time >= 9e-6).astype(float), "searching": np.zeros_like(time)}
+    return Result(time=time, phase=error * fnom, vctrl=np.full_like(time, 0.6), band=np.full_like(time, band),
+                  status=status, cpu=1.0, points=time.size), fnom
+
+
+def test_lock_time_takes_the_later_of_flag_and_settling():
+    start = 0.2e-6
+    result, fnom = synthetic(lock_at=11e-6, settle_at=9e-6)
+    assert logicloop.lock_time_of(result, start, fnom) == pytest.approx(11e-6 - start, abs=2e-9)
+    result, fnom = synthetic(lock_at=9e-6, settle_at=11e-6)
+    assert logicloop.lock_time_of(result, start, fnom) == pytest.approx(11e-6 - start, abs=20e-9)
+
+
+def test_lock_time_refuses_unlocked_and_failed_runs():
+    result, fnom = synthetic(lock_at=11e-6, settle_at=9e-6, calfail=True)
+    with pytest.raises(LoopError):
+        logicloop.lock_time_of(result, 0.2e-6, fnom)
+    result, fnom = synthetic(lock_at=30e-6, settle_at=9e-6)
+    with pytest.raises(LoopError):
+        logicloop.lock_time_of(result, 0.2e-6, fnom)
+    result, fnom = synthetic(lock_at=11e-6, settle_at=19e-6)
+    with pytest.raises(LoopError):
+        logicloop.lock_time_of(result, 0.2e-6, fnom)
+
+
+def test_timing_error_known_ramp_and_bad_input():
+    time = np.linspace(0.0, 1e-6, 1001)
+    edges, error = logicloop.timing_error(time, 3.6e9 * 1e-3 * time, 3.6e9, 0.0, 1e-6)
+    assert edges[1] - edges[0] == pytest.approx(8e-9)
+    assert error == pytest.approx(1e-3 * edges, rel=1e-9, abs=1e-18)
+    with pytest.raises(LoopError):
+        logicloop.timing_error(time, np.full(5, 1.0), 3.6e9, 0.0, 1e-6)
+    with pytest.raises(LoopError):
+        logicloop.timing_error(time, np.full_like(time, np.nan), 3.6e9, 0.0, 1e-6)
+
+
+# ---------------------------------------------------------------- case checks
+
+def test_lock_problems_pass_and_fail():
+    table = linear_table(step=40e6, top=3.9e9)
+    ratio = float(table.at(7, 0.6)) / FREF
+    result, _ = synthetic(lock_at=11e-6, settle_at=9e-6, band=7)
+    assert logicloop.lock_problems(result, table, ratio, 0.2e-6) == []
+    result, _ = synthetic(lock_at=11e-6, settle_at=9e-6, band=9)
+    assert any("band 9" in text for text in logicloop.lock_problems(result, table, ratio, 0.2e-6))
+    result, _ = synthetic(lock_at=11e-6, settle_at=9e-6, loss_at=15e-6)
+    assert "loss is set" in logicloop.lock_problems(result, table, ratio, 0.2e-6)
+    result, _ = synthetic(lock_at=11e-6, settle_at=9e-6, final_lock=False)
+    assert "no lock at the end" in logicloop.lock_problems(result, table, ratio, 0.2e-6)
+
+
+def test_lock_problems_with_a_named_band():
+    table = linear_table(step=40e6, top=3.9e9)
+    ratio = (float(table.at(15, 0.3)) + 8e6) / FREF
+    result, _ = synthetic(lock_at=11e-6, settle_at=9e-6, band=15)
+    assert logicloop.lock_problems(result, table, ratio, 0.2e-6, band=15) == []
+    assert logicloop.lock_problems(result, table, ratio, 0.2e-6) != []
+    result, _ = synthetic(lock_at=11e-6, settle_at=9e-6, band=14)
+    assert logicloop.lock_problems(result, table, ratio, 0.2e-6, band=15) == ["band 14 in place of band 15"]
+
+
+def test_cal_fail_problems():
+    result, _ = synthetic(lock_at=99e-6, settle_at=9e-6, calfail=True)
+    result.status["found"][:] = 0.0
+    assert logicloop.cal_fail_problems(result, 0.2e-6) == []
+    result, _ = synthetic(lock_at=11e-6, settle_at=9e-6, calfail=True)
+    assert "lock is claimed" in logicloop.cal_fail_problems(result, 0.2e-6)
+    result, _ = synthetic(lock_at=99e-6, settle_at=9e-6, calfail=False)
+    assert "cal_fail is not set" in logicloop.cal_fail_problems(result, 0.2e-6)
+
+
+def sweep_line(frequency, band, failed=0):
+    return f"search ratio={round(frequency / FREF * WORD)} band={band} cal_fail={failed} cycles=1083"
+
+
+def test_sweep_problems_judge_bands_and_cal_fail():
+    table = linear_table(step=40e6, top=3.9e9)
+    good = [sweep_line(3.9e9 - 7 * 40e6 - 10e6, 7), sweep_line(3.9e9 - 7 * 40e6 - 30e6, 8)]
+    problems, worst = logicloop.sweep_problems(table, good + ["sweep done"])
+    assert problems == [] and worst == pytest.approx(0.25, abs=1e-3)
+
+    far = [sweep_line(3.9e9 - 7 * 40e6 - 10e6, 9)]
+    problems, worst = logicloop.sweep_problems(table, good + far)
+    assert len(problems) == 1 and worst == pytest.approx(1.75, abs=1e-3)
+
+    low, high = logicloop.reach(table)
+    missed = [sweep_line(low - 20e6, 15, 0), sweep_line(high + 20e6, 0, 0)]
+    assert len(logicloop.sweep_problems(table, good + missed)[0]) == 2
+    wrongly = [sweep_line(3.9e9 - 7 * 40e6, 7, 1)]
+    assert len(logicloop.sweep_problems(table, good + wrongly)[0]) == 1
+
+
+def test_sweep_problems_reject_garbled_output():
+    table = linear_table()
+    with pytest.raises(LoopError):
+        logicloop.sweep_problems(table, ["search ratio=12 band=x cal_fail=0 cycles=1"])
+    with pytest.raises(LoopError):
+        logicloop.sweep_problems(table, ["sweep done"])
+    with pytest.raises(LoopError):
+        logicloop.sweep_problems(table, [])
+
+
+def test_deck_needs_the_logic_image(monkeypatch, tmp_path, table):
+    monkeypatch.setattr(logicloop, "CONTROL", tmp_path / "missing.vvp")
+    with pytest.raises(LoopError):
+        logicloop.deck(logicloop.Case(table, 28.8))
