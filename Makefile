@@ -67,6 +67,12 @@ osc-tt: all venv
 signoff: all venv
 	signoff run signoff/pll.toml -j 8
 
+# ---------------------------------------------------------------- crossings
+# Outside CI. One corner at a time keeps the bench's two ngspice runs the only load.
+.PHONY: crossings
+crossings: netlists venv
+	signoff run benches/crossings.toml -j 1
+
 # ---------------------------------------------------------------- plots
 # The committed PNGs in doc/img are drawn from the tt runs of the last `make signoff`.
 plots: venv
