@@ -60,18 +60,18 @@ def loop_cases():
     railed = ratio_of(float(TT.at(8, 1.2)) * 1.01)
 
     return [
-        LoopCase("lock_28p16", Case(TT, 28.16, stop=12e-6), "lock"),
-        LoopCase("lock_29p44", Case(TT, 29.44, stop=12e-6), "lock"),
+        LoopCase("lock_28p16", Case(TT, 28.16, stop=11.5e-6), "lock"),
+        LoopCase("lock_29p44", Case(TT, 29.44, stop=11.5e-6), "lock"),
         LoopCase("lock_28p8_slip_restart", Case(TT, 28.8, stop=23e-6, again_at=1450, ratio2=second,
                                                 kick=(11.2e-6, 100e-9, 2.5 * 28.8 / 100e-9)),
                  "slip", ratio2=second),
-        LoopCase("band15_reach", Case(TT, ratio_of(low_15 + 0.2 * step_15), stop=12.5e-6), "lock", band=15),
+        LoopCase("band15_reach", Case(TT, ratio_of(low_15 + 0.2 * step_15), stop=11.8e-6), "lock", band=15),
         LoopCase("band15_miss", Case(TT, ratio_of(low_15 - 0.3 * step_15), stop=13e-6), "cal_fail"),
-        LoopCase("band0_reach", Case(LOW, ratio_of(high_0 - 0.2 * step_0), stop=14.5e-6), "lock", band=0),
+        LoopCase("band0_reach", Case(LOW, ratio_of(high_0 - 0.2 * step_0), stop=13.8e-6), "lock", band=0),
         LoopCase("band0_miss", Case(LOW, ratio_of(high_0 + 0.3 * step_0), stop=13e-6), "cal_fail"),
         LoopCase("below_every_band", Case(TT, ratio_of(low_15 * 0.98), stop=13e-6), "cal_fail"),
         LoopCase("above_every_band", Case(LOW, ratio_of(high_0 * 1.02), stop=13e-6), "cal_fail"),
-        LoopCase("railed_1pct", Case(TT, railed, stop=10e-6, override=8), "railed"),
+        LoopCase("railed_1pct", Case(TT, railed, stop=8e-6, override=8), "railed"),
     ]
 
 

@@ -21,6 +21,21 @@ create_clock -name fb  -period $fb_period -waveform [list 0 $fb_high] [get_ports
 
 set_clock_uncertainty 0.1 [get_clocks {ref fb}]
 
+# ---------------------------------------------------------------- modulator
+# The modulator is held in reset through the search and runs only in lock,
+# where FB runs at the REF rate. Paths into its data pins, from its own
+# registers and from the word loaded before release, get two FB periods, and
+# those to its falling-edge word the high time of a lock period. Its reset
+# release comes at the search rate and keeps the plain FB clock. The exception
+# needs mash11 kept as a hierarchy (keep_hierarchy) so that its pins can be
+# found.
+set modulator_data [get_pins -quiet modulator/*/D]
+if {[llength $modulator_data] > 0} {
+    set_multicycle_path 2 -setup -to $modulator_data
+    set_multicycle_path 1 -hold  -to $modulator_data
+    set_max_delay [expr {$fb_high_share * $ref_period}] -through $modulator_data -fall_to [get_clocks fb]
+}
+
 # ---------------------------------------------------------------- crossings
 # REF and FB are asynchronous. Every crossing goes through a two-flop
 # synchronizer or carries data held still by a handshake, so each is bounded

@@ -52,6 +52,7 @@ module pll_ctrl (
 
     logic        modulator_on, run, clear;
     logic [1:0]  modulator_sync;
+    logic        modulator_run;
 
     // ------------------------------------------------------------ resets
     // Reset asserts at once and releases two edges later in each domain.
@@ -191,15 +192,25 @@ module pll_ctrl (
     );
 
     // ------------------------------------------------------------ modulator
-    // The modulator stays in reset, at ratio 16, until release.
+    // The modulator stays in reset, at ratio 16, until release. Its reset is
+    // released from a falling-edge flop, so the word register on the falling
+    // edge recovers over a whole FB cycle and the rising-edge registers over
+    // the low time, rather than the short high time. That flop is reset by
+    // the raw reset, which can release at any time because its input is
+    // still held low by the synchronizer.
     always_ff @(posedge fb_clk or negedge fb_rst_n) begin
         if (!fb_rst_n) modulator_sync <= '0;
         else           modulator_sync <= {modulator_sync[0], modulator_on};
     end
 
+    always_ff @(negedge fb_clk or negedge rst_n) begin
+        if (!rst_n)    modulator_run <= 1'b0;
+        else           modulator_run <= modulator_sync[1];
+    end
+
     mash11 modulator (
         .clk       (fb_clk),
-        .rst_n     (modulator_sync[1]),
+        .rst_n     (modulator_run),
         .n_int     (word_fb[24:20]),
         .n_frac    (word_fb[19:0]),
         .dither_en (1'b1),
