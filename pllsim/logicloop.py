@@ -358,7 +358,7 @@ def run(case, folder, name="logicloop", minutes=10):
 def lock_time(table: BandTable, ratio: float, folder, *, filter: dict, icp: float, bleed: float = 0.05,
               vdd: float = 1.2, stop: float = 20e-6, minutes: int = 10) -> float:
     case = Case(table=table, ratio=ratio, stop=stop, filter=dict(filter), icp=icp, bleed=bleed, vdd=vdd)
-    result = run(case, folder)
+    result = run(case, folder, minutes=minutes)
     return lock_time_of(result, case.start_time(), ratio * FREF)
 
 
