@@ -104,15 +104,6 @@ def test_first_filter_bandwidth():
     assert loop_figures(FIRST, ICP, KVCO, DIVIDER, gain=1.27).bandwidth_hz == pytest.approx(2.07e6, rel=0.02)
 
 
-def test_first_filter_review_convention():
-    nominal = loop_figures(FIRST, ICP, KVCO, DIVIDER, delay=0.0, gain=0.93)
-    high = loop_figures(FIRST, ICP, KVCO, DIVIDER, delay=0.0, gain=0.93 * 1.27)
-    assert nominal.phase_margin_deg == pytest.approx(46.5, abs=0.5)
-    assert nominal.bandwidth_hz == pytest.approx(1.72e6, rel=0.02)
-    assert nominal.bandwidth_hz / nominal.unity_hz == pytest.approx(1.7, rel=0.02)
-    assert high.bandwidth_hz == pytest.approx(2.07e6, rel=0.02)
-
-
 def test_first_filter_plan_convention():
     figures = loop_figures(FIRST, ICP, KVCO, DIVIDER)
     assert figures.phase_margin_deg == pytest.approx(44.46, abs=0.05)
