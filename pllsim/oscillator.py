@@ -33,13 +33,14 @@ EDGE          = 50e-12
 START         = 5e-9      # kick to full swing, slow corner included
 SETTLE        = 1.0e-9    # after a band change: bottom-plate bias and amplitude
 SETTLE_OCTAVE = 0.3e-9    # more for each octave of the largest bit that turns on
-MEASURE       = 0.7e-9    # two whole cycles of the lowest band
+MEASURE       = 0.5e-9
 TAIL          = 50e-12    # the run ends a little after its last window
 KICK          = "pulse(0 1m 50p 20p 20p 100p 1)"
 RELEASE       = 0.6e-9    # backward wave: ramp 0.3 ns, hold, release by RELEASE
 TENTH         = 0.1
 TENTH_RANGE   = (0.07, 0.13)
 HOLD          = 30e-9     # a held backward wave and a slow turn look alike for the first 10 ns
+NOISE_SPAN    = 10e-9     # seeds the contest of the two waves; later it would only cut time steps
 PLATES        = tuple(f"v(xosc.xbank0_{bit}.pa)" for bit in (3, 2, 1, 0))
 NOISE_SIGMA   = 2e-6      # device noise is silent in transient: seeded currents stand in
 NOISE_STEP    = 50e-12    # coarse, because every PWL point is a breakpoint that cuts the step
@@ -133,9 +134,15 @@ def _column(table, probe):
 # ---------------------------------------------------------------- figures of one run
 
 def frequency(table, start, stop):
-    """Oscillation frequency from the differential tap ck0 - ck4."""
+    """Oscillation frequency from the differential tap ck0 - ck4, timed on both
+    edges so that a window of 1.5 cycles still holds three crossings."""
     time = _column(table, "time")
-    return measure.frequency(time, _column(table, "v(ck0)") - _column(table, "v(ck4)"), 0.0, start, stop)
+    difference = _column(table, "v(ck0)") - _column(table, "v(ck4)")
+    edges = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, edge) for edge in ("rising", "falling")]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} crossings of ck0 - ck4 in {start:.3g}-{stop:.3g} s, at least 3 are needed")
+    return float((edges.size - 1) / (2 * (edges[-1] - edges[0])))
 
 
 def rotation(table, vdd, start, stop):
@@ -179,11 +186,12 @@ def schedule(codes, start=START, settle=SETTLE, span=MEASURE):
     return steps, windows, time + TAIL
 
 
-def sweep(vdd, vctrl, codes, folder, name, temp=None):
-    """One run at a fixed vctrl through the band codes, started by a kick on node a0.
-    Returns a list of dicts: code, vctrl, frequency, swing, rotation, power and
-    plate (highest bank bottom-plate voltage of node 0 in the window)."""
-    steps, windows, stop = schedule(codes)
+def sweep(vdd, vctrl, codes, folder, name, temp=None, start=START):
+    """One run at a fixed vctrl through the band codes, started by a kick on node a0
+    and first read after start. Returns a list of dicts: code, vctrl, frequency,
+    swing, rotation, power and plate (highest bank bottom-plate voltage of node 0
+    in the window)."""
+    steps, windows, stop = schedule(codes, start)
     probes = ["v(ck0)", "v(ck4)", "v(ck1)", "v(xosc.a0)", "v(xosc.b0)", "i(vdd)", *PLATES]
     table = _simulate(name, oscillator(vdd, vctrl, steps, temp=temp) + kick(), probes, stop, folder)
     time = _column(table, "time")
@@ -280,7 +288,7 @@ def start_from_backward(vdd, vctrl, code, frequency, full, folder, stop=10e-9, n
         raise MeasurementError("the backward wave did not build up in the trial run")
     current = trial * TENTH * full / reached
 
-    table = _simulate(name, base + wave(frequency, current) + noise(stop), probes, stop, folder)
+    table = _simulate(name, base + wave(frequency, current) + noise(min(stop, NOISE_SPAN)), probes, stop, folder)
     time = _column(table, "time")
     share = swing(time, _column(table, "v(xosc.a0)"), _column(table, "v(xosc.b0)"), RELEASE - 0.15e-9, RELEASE) / full
     if not TENTH_RANGE[0] <= share <= TENTH_RANGE[1]:

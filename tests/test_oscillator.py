@@ -305,3 +305,14 @@ def test_kvco_table_keeps_the_chosen_lock_points():
     lines = dict(bench().kvco_lines(vctrl, curves, 0.3, 0.9, codes=[9, 10], chosen={3.52e9: 10, 3.60e9: 9}))
     assert "kvco_b09_at3520_mhz_v" not in lines and "kvco_b10_at3600_mhz_v" not in lines
     assert lines["kvco_lock_spread_pct"] == pytest.approx(100 * 150 / 450, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [3.27e9, 3.95e9])
+def test_frequency_in_a_short_window(frequency):
+    time = np.arange(0.0, 3e-9, 2e-12)
+    phase = 2 * np.pi * frequency * time + 0.3
+    table = {"time": time, "v(ck0)": 0.6 + 0.5 * np.sin(phase), "v(ck4)": 0.6 - 0.5 * np.sin(phase)}
+    for start in np.arange(1e-9, 1.3e-9, 0.05e-9):
+        assert oscillator.frequency(table, start, start + 0.5e-9) == pytest.approx(frequency, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        oscillator.frequency(table, 1e-9, 1.2e-9)

@@ -24,7 +24,7 @@ C {lab_pin.sym} 320 70 0 0 {name=l5 lab=pa}
 C {lab_pin.sym} 280 100 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 320 130 0 0 {name=l7 lab=pb}
 C {lab_pin.sym} 320 100 0 0 {name=l8 lab=vss}
-T {on-state Q 39 at 3.6 GHz (AC, tt); half the width of the first cut for half the capacitor} 350 80 0 0 0.2 0.2 {}
+T {on-state Q 39 at 3.6 GHz (AC, tt)} 350 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=pa}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=enb}

@@ -30,7 +30,7 @@ C {lab_pin.sym} 320 170 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 280 200 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 320 230 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
-T {a backward wave at a tenth of full swing turns forward within 10 ns at every corner} 350 180 0 0 0.2 0.2 {}
+T {a backward wave released at a tenth of full swing turns forward after 2.6 ns at fast, 3.6 at tt and 6.6 at slow (osc bench); 6 um against 16 um in the first cut, since the injection now adds only to the forward wave} 350 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l13 lab=b}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=gb}

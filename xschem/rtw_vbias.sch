@@ -68,7 +68,7 @@ T {same for vbp, to vdd} 650 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R6 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 0 830 0 0 {name=l32 lab=vplate}
-T {divider top: vplate near 0.7 of vdd, 0.88 V at fast} 50 780 0 0 0.2 0.2 {}
+T {divider top: vplate at 0.90 V at tt and 0.88 V at fast (op and osc bench)} 50 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=R7 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 770 0 0 {name=l33 lab=vplate}
 C {lab_pin.sym} 300 830 0 0 {name=l34 lab=vss}
