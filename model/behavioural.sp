@@ -28,8 +28,8 @@ nlpf in vctrl n1 preset sel1 sel0 vdd vss lpf_behaviour
 
 * ---------------------------------------------------------------- oscillator and divider
 .subckt vco_div_model vctrl e6 e5 e4 e3 e2 e1 e0 c3 c2 c1 c0 fb phase vdd vss
-+ f0=3.6e9 v0=0.6 k1=140e6 k2=0 k3=0 fnom=3.6e9 latency=0 lead=15 trise=50p
++ f0=3.6e9 v0=0.6 k1=140e6 k2=0 k3=0 fnom=3.6e9 latency=0 lead=15 trise=50p cv0=0 cvk=0
 nvco vctrl e6 e5 e4 e3 e2 e1 e0 c3 c2 c1 c0 fb phase vdd vss vco_div_behaviour
 .model vco_div_behaviour vco_div f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} fnom={fnom}
-+ latency={latency} lead={lead} trise={trise}
++ latency={latency} lead={lead} trise={trise} cv0={cv0} cvk={cvk}
 .ends

@@ -10,7 +10,8 @@
 // words, so each FB rising edge falls exactly where the VCO phase reaches the
 // sum of the counts, and only the VCO phase is integrated.
 module vco_div(vctrl, e6, e5, e4, e3, e2, e1, e0, c3, c2, c1, c0, fb, phase, vdd, vss);
-    input vctrl, e6, e5, e4, e3, e2, e1, e0, c3, c2, c1, c0;
+    inout vctrl;
+    input e6, e5, e4, e3, e2, e1, e0, c3, c2, c1, c0;
     output fb, phase;
     inout vdd, vss;
     electrical vctrl, e6, e5, e4, e3, e2, e1, e0, c3, c2, c1, c0, fb, phase, vdd, vss;
@@ -22,6 +23,8 @@ module vco_div(vctrl, e6, e5, e4, e3, e2, e1, e0, c3, c2, c1, c0, fb, phase, vdd
     parameter real k2   = 0.0;                   // Hz/V^2
     parameter real k3   = 0.0;                   // Hz/V^3
     parameter real fnom = 3.6e9;                 // Hz, rate of the phase output's reference
+    parameter real cv0  = 0.0 from [0:inf);      // F, varactor load on vctrl at v0
+    parameter real cvk  = 0.0;                   // 1/V, C(v) = cv0 exp(cvk (v - v0))
 
     // ------------------------------------------------------------ divider
     parameter real latency = 0.0 from [0:inf);   // s, divider input to FB edge
@@ -30,7 +33,7 @@ module vco_div(vctrl, e6, e5, e4, e3, e2, e1, e0, c3, c2, c1, c0, fb, phase, vdd
     parameter real trise   = 50e-12 from (0:inf);
     parameter real tedge   = 25e-12 from [0:inf);  // shortest step bound at an FB edge, 0 for none
 
-    real f, theta, next, cycles, past, phi, sharpness, half, away;
+    real x, f, theta, next, cycles, past, phi, sharpness, half, away;
 
     analog function real bit;
         input x;
@@ -39,8 +42,15 @@ module vco_div(vctrl, e6, e5, e4, e3, e2, e1, e0, c3, c2, c1, c0, fb, phase, vdd
     endfunction
 
     analog begin
-        f = V(vctrl, vss) - v0;
-        f = f0 + f * (k1 + f * (k2 + f * k3));
+        x = V(vctrl, vss) - v0;
+        f = f0 + x * (k1 + x * (k2 + x * k3));
+
+        // The filter's last capacitor is completed by the varactors on vctrl. An
+        // exponential keeps the load positive wherever the loop takes vctrl.
+        if (abs(cvk) > 1e-6)
+            I(vctrl, vss) <+ ddt(cv0 / cvk * (exp(cvk * x) - 1.0));
+        else
+            I(vctrl, vss) <+ ddt(cv0 * x);
 
         // Excess VCO phase in cycles
         V(phase) <+ idt(f - fnom, 0.0);

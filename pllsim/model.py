@@ -65,12 +65,15 @@ def mash_words(n_int, n_frac, dither, count):
 
 @dataclass(frozen=True)
 class Loop:
-    """Settings of one loop run. Frequency f(v) = f0 + k1 x + k2 x^2 + k3 x^3 with x = v - v0."""
+    """Settings of one loop run. Frequency f(v) = f0 + k1 x + k2 x^2 + k3 x^3 and the varactors'
+    load on vctrl C(v) = cv0 exp(cvk x), with x = v - v0."""
     f0: float = 3.6e9
     v0: float = 0.6
     k1: float = 140e6
     k2: float = 0.0
     k3: float = 0.0
+    cv0: float = 0.0
+    cvk: float = 0.0
     latency: float = 0.0
     fref: float = 125e6
     n_int: int = 28
@@ -208,7 +211,7 @@ def deck(loop, header=None, netlist=()):
         "xvco vctrl e6 e5 e4 e3 e2 e1 e0 c3 c2 c1 c0 fb phase vdd 0 vco_div_model",
         f"+ f0={_number(loop.f0)} v0={_number(loop.v0)} k1={_number(loop.k1)} k2={_number(loop.k2)} "
         f"k3={_number(loop.k3)} fnom={_number(loop.ratio * loop.fref)} latency={_number(loop.latency)} "
-        f"lead={_number(lead)}",
+        f"lead={_number(lead)} cv0={_number(loop.cv0)} cvk={_number(loop.cvk)}",
         "rfb fb fbl 200",
         "",
         "* ---------------------------------------------------------------- modulator",
@@ -252,7 +255,8 @@ class Result:
     """Figures of one run: settle time (s) of the timing error into SETTLE_BAND of its final value, the
     initial error (s, negative when the VCO lags), the mean VCTRL over the last 1 us (V), ngspice's
     accepted time points and its CPU time (s). The lock state over the last 1 us: mean pump node, C1
-    node (V) and the mean FB - REF time at the PFD inputs (s)."""
+    node (V) and the mean FB - REF time at the PFD inputs (s). peak is the largest distance (s) of the
+    timing error from its final value."""
     settle: float
     initial_error: float
     final_vctrl: float
@@ -263,6 +267,7 @@ class Result:
     final_pump: float = float("nan")
     final_c1: float = float("nan")
     lock_offset: float = float("nan")
+    peak: float = float("nan")
 
 
 def timing_error(time, phase, ref_edge, loop):
@@ -307,7 +312,8 @@ def run(loop, folder, name="loop", header=None, netlist=(), minutes=30):
             for key in ("v(vctrl)", "v(pump)", f"v({loop.c1_node.lower()})")}
     return Result(settle=settle, initial_error=float(error[0] - error[-tail:].mean()), final_vctrl=mean["v(vctrl)"],
                   points=accepted[-1], cpu=cpu, ref_edges=edges, timing_error=error, final_pump=mean["v(pump)"],
-                  final_c1=mean[f"v({loop.c1_node.lower()})"], lock_offset=lock_offset(table, loop, time[-1] - 1e-6))
+                  final_c1=mean[f"v({loop.c1_node.lower()})"], lock_offset=lock_offset(table, loop, time[-1] - 1e-6),
+                  peak=measure.peak_deviation(edges, error))
 
 
 def lock_offset(table, loop, start):
@@ -321,6 +327,94 @@ def lock_offset(table, loop, start):
         raise ModelError(f"only {fb.size} FB edges after {start:.3e} s")
     partner = ref[measure.pair_edges(ref, fb)]
     return float(np.mean(fb - partner))
+
+
+# ---------------------------------------------------------------- block values at the corner
+
+FILTER_NODES  = {"r1": ("in", "c1"), "r3": ("in", "vctrl"), "c1": "c1", "c2": "in", "c3": "vctrl"}
+AC_FREQUENCY  = 1e6
+RESISTOR      = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+\S+\s+(rppd\b.*)$", re.I | re.M)
+CAPACITOR     = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+((?:cap_cmim|cparasitic)\b.*)$", re.I | re.M)
+
+
+def filter_devices(netlist):
+    """Resistors and capacitors of the lpf subcircuit: (kind, node, node, model and values)."""
+    found = re.search(r"(?ims)^\.subckt\s+lpf\s.*?^\.ends", netlist)
+    if not found:
+        raise ModelError("the leaf netlist holds no lpf subcircuit")
+    body = found.group(0)
+    devices = [("r", a.lower(), b.lower(), model.strip()) for a, b, model in RESISTOR.findall(body)]
+    devices += [("c", a.lower(), b.lower(), model.strip()) for a, b, model in CAPACITOR.findall(body)]
+    return devices
+
+
+def filter_deck_lines(devices):
+    """Each device alone: a resistor from a 1 V source, a capacitor from an AC source."""
+    lines = []
+    for index, (kind, _, _, model) in enumerate(devices):
+        terminals = f"t{index} 0 0" if kind == "r" else f"t{index} 0"
+        source = "dc 1" if kind == "r" else "dc 0 ac 1"
+        lines += [f"vt{index} t{index} 0 {source}", f"xt{index} {terminals} {model}"]
+    return lines
+
+
+def filter_values(folder):
+    """R1, C1, C2, R3 and C3 (ohm, F) of the filter's own devices and wire loads at the corner."""
+    pairs = [set(nodes) for name, nodes in FILTER_NODES.items() if name.startswith("r")]
+    grounded = [{nodes, "vss"} for name, nodes in FILTER_NODES.items() if name.startswith("c")]
+    devices = [(kind, a, b, model) for kind, a, b, model in filter_devices(Path(ngspice.netlist()).read_text())
+               if {a, b} in (pairs if kind == "r" else grounded)]
+    commands = ["op"]
+    for index, (kind, *_) in enumerate(devices):
+        if kind == "r":
+            commands += [f"let device{index} = -1/i(vt{index})", f"print device{index}"]
+    commands.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+    for index, (kind, *_) in enumerate(devices):
+        if kind == "c":
+            commands += [f"let device{index} = imag(-i(vt{index}))/{2 * np.pi * AC_FREQUENCY:.6g}",
+                         f"print device{index}"]
+    log = ngspice.run(ngspice.deck("filter devices at the corner", filter_deck_lines(devices), commands),
+                      folder, "filter_devices")
+    found = ngspice.values(log)
+    missing = [index for index in range(len(devices)) if f"device{index}" not in found]
+    if missing:
+        raise ModelError(f"no value printed for filter devices {missing}")
+    values = [(device, found[f"device{index}"]) for index, device in enumerate(devices)]
+    result = {}
+    for name, nodes in FILTER_NODES.items():
+        if name.startswith("r"):
+            chosen = [value for (kind, a, b, _), value in values if kind == "r" and {a, b} == set(nodes)]
+            if len(chosen) != 1:
+                raise ModelError(f"{len(chosen)} resistors between {' and '.join(nodes)} in the filter")
+        else:
+            chosen = [value for (kind, a, b, _), value in values if kind == "c" and {a, b} == {nodes, "vss"}]
+            if not chosen:
+                raise ModelError(f"no capacitor from {nodes} to ground in the filter")
+        if not all(value > 0 for value in chosen):
+            raise ModelError(f"{name} reads {chosen}")
+        result[name] = float(sum(chosen))
+    return result
+
+
+def varactor_load(vdd, band, levels, folder):
+    """Small-signal capacitance (F) on the oscillator's vctrl at each level, band set, at the
+    loop's bandwidth. The varactor gates are tied to their bias through the rppd at that rate."""
+    bits = [vdd * ((band >> bit) & 1) for bit in (3, 2, 1, 0)]
+    circuit = [f"vdd vdd 0 {vdd}", f"vctl vctrl 0 dc {levels[0]} ac 1",
+               *[f"vband{bit} band{bit} 0 {level}" for bit, level in zip((3, 2, 1, 0), bits)],
+               "xosc vctrl band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 divp divn vdd 0 rtw_osc",
+               *[f"cload{tap} ck{tap} 0 30f" for tap in range(8)], "cdivp divp 0 30f", "cdivn divn 0 30f"]
+    commands = []
+    for index, level in enumerate(levels):
+        commands += [f"alter vctl dc={level:.6g}", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                     f"let load{index} = imag(-i(vctl))/{2 * np.pi * AC_FREQUENCY:.6g}", f"print load{index}"]
+    log = ngspice.run(ngspice.deck(f"varactor load on vctrl, band {band}", circuit, commands,
+                                   includes=(ROOT / "spice" / "rtw_osc.sp",)), folder, "varactor_load")
+    found = ngspice.values(log)
+    loads = [found.get(f"load{index}") for index in range(len(levels))]
+    if any(load is None or not load > 0 for load in loads):
+        raise ModelError(f"varactor loads read {loads}")
+    return np.array(loads)
 
 
 # ---------------------------------------------------------------- command line
