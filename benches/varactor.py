@@ -40,7 +40,7 @@ def deck(vdd, vctrl):
     circuit = [nqs_copy(ngspice.netlist().read_text()),
                f"vdd vdd 0 {vdd}",
                f"vctl vctrl 0 {vctrl}",
-               "xbias vbias vbn vbp vplate vdd 0 rtw_vbias",
+               "xbias vbias vbn vbp vdd 0 rtw_vbias",
                f"vqa qa 0 dc {vdd / 2} ac 0.5",
                f"vqb qb 0 dc {vdd / 2} ac -0.5",
                "xqs qa qb vctrl vbias 0 rtw_var",

@@ -17,7 +17,7 @@ NETLIST = """.subckt rtw_seg a1 b1 a2 b2
 XM1 vctrl ga vctrl vss sg13_lv_nmos w=40u l=0.3u ng=20 m=1 rfmode=0
 XM2 vctrl gb vctrl vss sg13_lv_nmos w=40u l=0.3u ng=20 m=1 rfmode=0
 .ends
-.subckt rtw_vbias vbias vbn vbp vplate vdd vss
+.subckt rtw_vbias vbias vbn vbp vdd vss
 .ends
 """
 

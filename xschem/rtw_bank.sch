@@ -7,10 +7,9 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=a}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=b}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=vplate}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
-T {One bank bit, placed with m = 1, 2, 4 and 8. Bottom plates sit at vss when on and at vplate when off. The line swing rides on the off plates, so vplate sits below vdd to keep their peaks under the device rating, and high enough that their troughs keep the switch junctions reverse biased.} -400 -600 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
+T {One bank bit, placed with m = 1, 2, 4 and 8. Bottom plates sit at vss when on and at vdd when off, so the switch junctions stay reverse biased.} -400 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=2.85e-6 l=2.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=pa}
@@ -36,9 +35,9 @@ T {same as R1} 650 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l13 lab=enb}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vplate}
+C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {minimum inverter from vplate: it only drives the bias resistors} 950 -20 0 0 0.2 0.2 {}
+T {minimum inverter: it only drives the bias resistors} 950 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l17 lab=enb}
 C {lab_pin.sym} 880 200 0 0 {name=l18 lab=en}

@@ -7,10 +7,9 @@ E {}
 C {opin.sym} -400 -400 0 0 {name=p1 lab=vbias}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=vbn}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=vbp}
-C {opin.sym} -400 -280 0 0 {name=p6 lab=vplate}
-C {iopin.sym} -400 -240 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -200 0 0 {name=p5 lab=vss}
-T {Oscillator bias. Varactor gates sit at mid window plus the threshold of a varactor-type nmos with the same body bias. The gain cells mirror a resistor-fed reference pair, 1 to 4. Off bank plates return to vplate.} -400 -600 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
+T {Oscillator bias. Varactor gates sit at mid window plus the threshold of a varactor-type nmos with the same body bias. The gain cells mirror a resistor-fed reference pair, 1 to 4.} -400 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=mid}
@@ -65,15 +64,3 @@ C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 600 570 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 600 630 0 0 {name=l30 lab=vdd}
 T {same for vbp, to vdd} 650 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R6 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 0 830 0 0 {name=l32 lab=vplate}
-T {divider top: vplate at 0.90 V at tt and 0.88 V at fast (op and osc bench)} 50 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=R7 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 770 0 0 {name=l33 lab=vplate}
-C {lab_pin.sym} 300 830 0 0 {name=l34 lab=vss}
-T {divider bottom: off plates peak at 1.39 V and dip to 0.45 V at fast (osc bench windows)} 350 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=C5 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 770 0 0 {name=l35 lab=vplate}
-C {lab_pin.sym} 600 830 0 0 {name=l36 lab=vss}
-T {0.6 pF: supplies the plate charge of a band change} 650 780 0 0 0.2 0.2 {}
