@@ -30,14 +30,15 @@ SOURCE_R    = 200.0        # REF, controls and band lines
 EDGE        = 50e-12
 RSHUNT      = 1e9          # ohm from every node to ground: 1.2 nA at most, 0.1 ps of static phase
 KICK        = "pulse(0 1m 50p 20p 20p 100p 1)"
-ANCHOR      = 2            # FB rising edge after reset that the reference is placed on
-PROBE_STOP  = 26e-9
+ANCHOR      = 1            # FB rising edge after reset that the reference is placed from
+PROBE_STOP  = 17e-9        # the run stops here to place the reference, then resumes
 RELEASE     = 1.5e-9       # hold and pump enable released this long before the first REF edge
+PLACE_AFTER = 0.5e-9       # least time from the stop to the release
 CYCLES      = 10
 BEFORE      = 50e-12       # pump node sampled this long before a REF/FB pair
 AFTER       = 0.8e-9       # and this long after its later edge, past the reset pulse
 LONG_RUN    = 4096         # modulator words for the mean line of the FB edges
-ANCHOR_TOL  = 50e-12       # FB edge of the rerun against the probe
+PLACE_TOL   = 20e-12       # first REF edge against its placement
 
 
 class LoopError(RuntimeError):
@@ -70,9 +71,19 @@ class Result:
     fb_edges: np.ndarray
     words: np.ndarray
     first_ref: float
-    anchor_shift: float    # s, FB edge against the probe run
+    anchor: float          # s, FB edge that the reference is placed from
     vctrl_start: float     # V at the first REF edge
     rotation: float        # degrees of CK1 after CK0 over the ten cycles, 45 when the wave runs forward
+    correction: measure.Corrections
+    start_frequency: float # Hz, VCO over the FB cycle before the release
+
+    @property
+    def passed(self):
+        return self.checks.passed & self.correction.ok
+
+    @property
+    def cycles_ok(self):
+        return int(np.count_nonzero(self.passed))
 
 
 # ---------------------------------------------------------------- deck
@@ -92,19 +103,24 @@ def _kit_cells(names, netlist):
     return cells
 
 
-def deck(lock, first_ref, stop, vdd, data):
-    """Deck of one run. first_ref is None for the run that only finds the FB edges, with the
-    detector held and the pump parked throughout."""
+def _smooth(argument):
+    """Edge of 10-90 % in EDGE as a B-source expression of a time argument."""
+    return f"(0.5+0.5*tanh(({argument})/{EDGE / 2.1972:.4g}))"
+
+
+def deck(lock, placement, stop, vdd, data):
+    """Deck of the run. REF, hold and the pump enable follow the level of vtiming, the time of the
+    first REF edge, which stands at 1 s (detector held, pump parked) until the run stops at
+    PROBE_STOP. The control block then places REF from the FB edge ANCHOR and resumes:
+    placement (s) is added to that edge, and whole reference periods are added until the
+    release comes PLACE_AFTER after the stop."""
     netlist = ngspice.netlist()
     bits = lambda value, count: [(value >> bit) & 1 for bit in reversed(range(count))]
     band = bits(lock.band, 4)
     code = bits(lock.code, 3)
-    release = None if first_ref is None else first_ref - RELEASE
-    hold = f"{vdd}" if release is None else f"pwl(0 {vdd} {release:.6g} {vdd} {release + EDGE:.6g} 0)"
-    enable = "0" if release is None else f"pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {vdd})"
     period = 1 / 125e6
-    ref = "0" if first_ref is None else (
-        f"pulse(0 {vdd} {first_ref - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})")
+    since = f"(time-v(timing)+{period / 4:.6g})"
+    phase = f"({since}-{period:.6g}*floor({since}/{period:.6g}))"
     circuit = [
         *_kit_cells(["sg13g2_buf_1"], Path(netlist).read_text()),
         # Without rshunt the ten cycles at slow stopped with "timestep too small" at a REF edge.
@@ -115,15 +131,18 @@ def deck(lock, first_ref, stop, vdd, data):
         f"vlogic vdd_logic 0 {vdd}",
         "",
         "* controls through the source impedance of their drivers",
-        f"vhold hold_s 0 {hold}", f"rhold hold_s hold {SOURCE_R}",
-        f"vpen pen_s 0 {enable}", f"rpen pen_s pump_en {SOURCE_R}",
+        "vtiming timing 0 1",
+        f"bhold hold_s 0 v={vdd}*{_smooth(f'v(timing)-{RELEASE:.6g}-time')}", f"rhold hold_s hold {SOURCE_R}",
+        f"bpen pen_s 0 v={vdd}*{_smooth(f'time-v(timing)+{RELEASE:.6g}')}", f"rpen pen_s pump_en {SOURCE_R}",
         f"vben ben_s 0 {vdd}", f"rben ben_s bias_en {SOURCE_R}",
         "vpreset preset 0 0", "vsel1 sel1 0 0", f"vsel0 sel0 0 {vdd}",
         *[f"vcode{2 - index} code{2 - index} 0 {vdd * bit}" for index, bit in enumerate(code)],
         *[f"vband{3 - index} band{3 - index} 0 {vdd * bit}" for index, bit in enumerate(band)],
         "",
-        "* reference",
-        f"vref ref_s 0 {ref}", f"rref ref_s ref {SOURCE_R}",
+        "* reference: rising edges at v(timing) and a period apart",
+        f"bref ref_s 0 v={vdd}*{_smooth(f'{since}-{period / 4:.6g}')}*{_smooth(f'{phase}-{period / 4:.6g}')}"
+        f"*{_smooth(f'{3 * period / 4:.6g}-{phase}')}",
+        f"rref ref_s ref {SOURCE_R}",
         "",
         "* loop",
         "xpll ref hold pump_en bias_en preset sel1 sel0 code2 code1 code0 band3 band2 band1 band0",
@@ -145,18 +164,33 @@ def deck(lock, first_ref, stop, vdd, data):
         "* settled state",
         f".ic v(pump)={lock.pump:.6g} v(vctrl)={lock.vctrl:.6g} v(xpll.xlpf.c1)={lock.c1:.6g}",
     ]
+    earliest = PROBE_STOP + PLACE_AFTER + RELEASE
+    commands = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(PROBES)}",
+                f"stop when time = {PROBE_STOP:.6g}",
+                f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+                f"meas tran anchor when v(fb)={vdd / 2:.4g} rise={ANCHOR + 1}",
+                f"let first = anchor + {placement:.6g}",
+                f"let late = ceil(({earliest:.6g} - first) / {period:.6g})",
+                "if late > 0", f"let first = first + {period:.6g} * late", "end",
+                "print anchor first",
+                "alter vtiming dc = first",
+                "resume",
+                f"wrdata {data} {' '.join(PROBES)}"]
     return ngspice.deck(f"whole loop on transistors, band {lock.band}, N = {lock.ratio:.6f}", circuit,
-                        ngspice.transient(PROBES, STEP, stop, data), includes=LEVELS)
+                        commands, includes=LEVELS)
 
 
-def _simulate(lock, first_ref, stop, vdd, folder, name):
+def _simulate(lock, placement, stop, vdd, folder, name):
     data = f"{name}.txt"
-    ngspice.run(deck(lock, first_ref, stop, vdd, data), folder, name, minutes=30, links=[MODULATOR])
+    log = ngspice.run(deck(lock, placement, stop, vdd, data), folder, name, minutes=50, links=[MODULATOR])
     table = ngspice.read_table(Path(folder) / data)
     for key in PROBES:
         if key not in table:
             raise LoopError(f"{name}: {key} is missing from {data}")
-    return table
+    printed = ngspice.values(log)
+    if "anchor" not in printed or "first" not in printed:
+        raise LoopError(f"{name}: the placement of the reference was not printed")
+    return table, printed["anchor"], printed["first"]
 
 
 def _words(table, edges, vdd):
@@ -168,6 +202,15 @@ def _words(table, edges, vdd):
 
 # ---------------------------------------------------------------- reference placement
 
+def line_shift(lock, anchor=ANCHOR):
+    """Time (in VCO periods) from FB rising edge anchor after the modulator's reset to the mean
+    line of the FB edges that follow it."""
+    sequence = model.mash_words(lock.n_int, lock.n_frac, lock.dither, anchor + LONG_RUN)
+    following = np.array(sequence[anchor:anchor + LONG_RUN]) + 16
+    excess = np.concatenate(([0.0], np.cumsum(following - lock.ratio)))[:-1]
+    return float(excess.mean())
+
+
 def mean_line_shift(observed, high_at_reset, lock):
     """Time (in VCO periods) from the last observed FB edge to the mean line of the FB edges.
 
@@ -178,58 +221,41 @@ def mean_line_shift(observed, high_at_reset, lock):
     follow and the mean of their accumulated excess over the mean ratio.
     """
     observed = [int(word) for word in observed]
-    sequence = model.mash_words(lock.n_int, lock.n_frac, lock.dither, len(observed) + LONG_RUN)
-    expected = sequence[:len(observed)]
+    expected = model.mash_words(lock.n_int, lock.n_frac, lock.dither, len(observed))
     if not high_at_reset:
         expected[0] = 0
     if observed != expected:
         raise LoopError(f"the divider's words {observed} do not follow the modulator's sequence {expected}")
-    anchor = len(observed) - 1
-    following = np.array(sequence[anchor:anchor + LONG_RUN]) + 16
-    excess = np.concatenate(([0.0], np.cumsum(following - lock.ratio)))[:-1]
-    return float(excess.mean())
+    return line_shift(lock, len(observed) - 1)
 
 
 # ---------------------------------------------------------------- the runs
 
-@dataclass(frozen=True)
-class Probe:
-    """FB edges of the held loop: the edge that the reference is placed on, and the mean line there."""
-    anchor: float          # s
-    line: float            # s
-
-
-def probe(lock, folder, vdd=None):
-    """Run the loop with the detector held and the pump parked, and find the FB edge that the
-    reference is placed on. The lock's offset is not used, so the settling run need not be done."""
-    vdd = ngspice.vdd() if vdd is None else vdd
-    table = _simulate(lock, None, PROBE_STOP, vdd, Path(folder), "probe")
-    fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rising")
-    if fb.size < ANCHOR + 1:
-        raise LoopError(f"the divider gave {fb.size} FB edges in {PROBE_STOP * 1e9:.0f} ns with the loop held")
-    high_at_reset = table["v(fb)"][0] > vdd / 2
-    shift = mean_line_shift(_words(table, fb[:ANCHOR + 1], vdd), high_at_reset, lock)
-    return Probe(anchor=float(fb[ANCHOR]), line=float(fb[ANCHOR] + shift / (lock.ratio * 125e6)))
-
-
-def cycles(lock, found, folder, step=1e-9, vdd=None):
-    """Rerun with the reference placed at the lock point less step (REF earlier by step) and
-    measure ten cycles. The FB edge that the probe found must come back within ANCHOR_TOL,
-    or the placement does not hold."""
+def cycles(lock, folder, kvco, step=1e-9, vdd=None):
+    """One run: the loop held from the lock state up to PROBE_STOP, then the reference placed
+    at the lock point less step (REF earlier by step) and ten cycles measured. kvco (Hz/V) is
+    the oscillator's fitted slope at the lock voltage, for the predicted corrections."""
     vdd = ngspice.vdd() if vdd is None else vdd
     period = 1 / 125e6
-    first_ref = found.line - lock.offset - step
-    stop = found.anchor + (CYCLES + 1) * period + AFTER + 0.5e-9
-    table = _simulate(lock, first_ref, stop, vdd, Path(folder), "cycles")
+    frequency = lock.ratio * 125e6
+    placement = line_shift(lock) / frequency - lock.offset - step
+    stop = PROBE_STOP + PLACE_AFTER + RELEASE + (CYCLES + 1) * period + step + lock.offset + AFTER + 0.5e-9
+    table, anchor, first_ref = _simulate(lock, placement, stop, vdd, Path(folder), "cycles")
     time = table["time"]
+
+    fb_all = measure.crossings(time, table["v(fb)"], vdd / 2, "rising")
+    if fb_all.size < ANCHOR + 1 or abs(fb_all[ANCHOR] - anchor) > 1e-12:
+        raise LoopError(f"the placement read FB edge {ANCHOR} at {anchor:.6e} s, the waveform does not agree")
+    shift = mean_line_shift(_words(table, fb_all[:ANCHOR + 1], vdd), table["v(fb)"][0] > vdd / 2, lock)
+    if abs(shift - line_shift(lock)) > 1e-9:
+        raise LoopError("the words before the placement change its mean line")
+
     ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rising")
-    fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rising")
-    ref = ref[ref > first_ref - period / 2]
-    fb = fb[fb > found.anchor - period / 2]
-    if ref.size < CYCLES or fb.size < CYCLES + 1:
+    if ref.size < CYCLES or abs(ref[0] - first_ref) > PLACE_TOL:
+        raise LoopError(f"{ref.size} REF edges, the first {(ref[:1] - first_ref) * 1e12} ps from its placement")
+    fb = fb_all[fb_all > first_ref - period / 2]
+    if ref.size < CYCLES + 1 or fb.size < CYCLES + 1:
         raise LoopError(f"{ref.size} REF and {fb.size} FB edges in the run, for {CYCLES} cycles")
-    if abs(fb[0] - found.anchor) > ANCHOR_TOL:
-        raise LoopError(f"the FB edge moved by {(fb[0] - found.anchor) * 1e12:.1f} ps from the probe run")
     ref, fb = ref[:CYCLES + 1], fb[:CYCLES + 1]
     words = _words(table, fb, vdd)
     vco = measure.crossings(time, table["v(divp)"], vdd / 2, "rising")
@@ -239,9 +265,27 @@ def cycles(lock, found, folder, step=1e-9, vdd=None):
     pump = np.interp(pairs, time, table["v(pump)"])
     checks = measure.ten_cycle_check(ref, fb, words, vco, pairs, pump, lock.offset)
 
+    # predicted corrections from the VCO before the release and vctrl in each cycle
+    before = fb_all[fb_all < first_ref - RELEASE]
+    if before.size < 2:
+        raise LoopError("no whole FB cycle before the release")
+    start_frequency = 1 / measure.period(time, table["v(divp)"], vdd / 2, before[-2], before[-1])
+    start_vctrl = _mean(time, table["v(vctrl)"], before[-2], before[-1])
+    vctrl_mean = np.array([_mean(time, table["v(vctrl)"], low, high) for low, high in zip(fb[:-1], fb[1:])])
+    predicted = start_frequency + kvco * (vctrl_mean - start_vctrl)
+    correction = measure.correction_check(ref, fb, checks.counts, vco, lock.ratio, lock.offset, predicted)
+
     window = (time >= ref[0]) & (time <= ref[CYCLES - 1] + period)
     power = {name: measure.mean_power(time[window], -table[f"i(v{name})"][window], vdd)
              for name in SUPPLIES}
     vctrl = float(np.interp(first_ref, time, table["v(vctrl)"]))
     rotation = measure.phase_deg(time, table["v(ck1)"], table["v(ck0)"], vdd / 2, ref[0], ref[CYCLES - 1])
-    return Result(checks, power, ref, fb, words, first_ref, float(fb[0] - found.anchor), vctrl, rotation)
+    return Result(checks, power, ref, fb, words, first_ref, float(anchor), vctrl, rotation, correction,
+                  float(start_frequency))
+
+
+def _mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LoopError(f"no samples between {start:.4e} and {stop:.4e} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))

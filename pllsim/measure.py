@@ -391,11 +391,12 @@ class Corrections:
     ok: np.ndarray
 
 
-CORRECTION_RANGE = (0.5, 2.0)
+CORRECTION_SHARE = 0.5
+CORRECTION_FLOOR = 5e-12
 
 
 def correction_check(ref_edges, fb_edges, counts, vco_edges, ratio, lock_offset, predicted_frequency,
-                     tolerance=CORRECTION_RANGE):
+                     share=CORRECTION_SHARE, floor=CORRECTION_FLOOR):
     """Whether the loop's error moves toward zero by about what the VCO frequency predicts.
 
     counts: VCO cycles in each FB cycle (one fewer than FB edges).
@@ -406,9 +407,10 @@ def correction_check(ref_edges, fb_edges, counts, vco_edges, ratio, lock_offset,
     The error at FB edge n less the lock offset still holds the modulator's quantisation
     phase, the sum over the cycles before it of (count - N) VCO periods. Less that sum, the
     error changes over cycle n by N periods less one reference period. A cycle is ok when
-    this change points toward zero, lies within tolerance times the change that the
-    predicted frequency gives (which must point the same way), and the VCO's period lies on
-    the side of the lock period that shrinks the error. A zero error or change fails.
+    this change points toward zero, lies within share of the change that the predicted
+    frequency gives plus floor (s), and the VCO's period lies on the side of the lock period
+    that shrinks the error. A zero error or change fails. The floor covers the varactor
+    gates' own settling after a fast step of VCTRL, which the prediction leaves out.
     """
     ref = _increasing("REF edges", ref_edges, 3)
     fb = _increasing("FB edges", fb_edges, 3)
@@ -417,13 +419,14 @@ def correction_check(ref_edges, fb_edges, counts, vco_edges, ratio, lock_offset,
     ratio = _number("ratio", ratio)
     offset = _number("lock offset", lock_offset)
     frequency = _array("predicted frequency", predicted_frequency, 2)
-    low, high = (_number("tolerance", value) for value in tolerance)
+    share = _number("share", share)
+    floor = _number("floor", floor)
     if count.size != fb.size - 1 or frequency.size != count.size:
         raise MeasurementError(f"{count.size} counts and {frequency.size} frequencies for {fb.size} FB edges")
     if np.any(count != np.round(count)) or np.any(count < 1) or ratio <= 0 or np.any(frequency <= 0):
         raise MeasurementError("counts, the ratio and the frequencies must be positive, counts whole")
-    if not 0 < low < 1 < high:
-        raise MeasurementError(f"tolerance {tolerance} must hold 1")
+    if not 0 < share < 1 or floor < 0:
+        raise MeasurementError(f"share {share} must lie between 0 and 1 and floor {floor} must not be negative")
     if vco[0] >= fb[0] or vco[-1] < fb[-1]:
         raise MeasurementError("VCO edges do not span the FB edges")
 
@@ -439,10 +442,7 @@ def correction_check(ref_edges, fb_edges, counts, vco_edges, ratio, lock_offset,
     predicted = ratio / frequency - reference_period
 
     sign = np.sign(errors[:-1])
-    toward = (sign != 0) & (np.sign(change) == -sign)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        share = np.where(predicted != 0, change / predicted, 0.0)
-    toward &= (share >= low) & (share <= high)
+    toward = (sign != 0) & (np.sign(change) == -sign) & (np.abs(change - predicted) <= share * np.abs(predicted) + floor)
     period_ok = (sign != 0) & (np.sign(periods - reference_period / ratio) == -sign)
     return Corrections(errors=errors[:-1], change=change, predicted=predicted, periods=periods, toward=toward,
                        period_ok=period_ok, ok=toward & period_ok)

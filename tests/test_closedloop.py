@@ -51,3 +51,10 @@ def test_wrong_words_fail():
     with pytest.raises(closedloop.LoopError):
         closedloop.mean_line_shift(words[:-1] + [words[-1] + 1], True, settled)
 
+
+
+def test_line_shift_matches_the_observed_words():
+    settled = lock(n_frac=838861, dither=1)
+    words = model.mash_words(28, 838861, 1, closedloop.ANCHOR + 1)
+    assert closedloop.line_shift(settled) == pytest.approx(closedloop.mean_line_shift(words, True, settled), abs=1e-12)
+    assert closedloop.line_shift(settled, 3) != pytest.approx(closedloop.line_shift(settled, 2), abs=1e-6)

@@ -481,6 +481,8 @@ def test_correction_removes_quantisation():
 
 def test_correction_wrong_way_or_far_from_prediction_fails():
     assert not measure.correction_check(**small_corrections(period_scale=1.001)).ok.any()
+    stalled = {**small_corrections(period_scale=1.0), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.998)}
+    assert not measure.correction_check(**stalled).ok.any()
     far = {**small_corrections(), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.99)}
     assert not measure.correction_check(**far).toward.any()
     near = {**small_corrections(), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.9985)}
@@ -503,7 +505,8 @@ def test_correction_zero_error_fails():
     {"ratio": None},
     {"lock_offset": math.nan},
     {"vco_edges": np.arange(10) * 1e-10},
-    {"tolerance": (2.0, 0.5)},
+    {"share": 1.5},
+    {"floor": -1e-12},
 ])
 def test_correction_bad_input_raises(change):
     with pytest.raises(MeasurementError):
