@@ -46,7 +46,7 @@ class LoopCase:
     band: int = None
     problems: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)
-    cpu: float = 0.0
+    points: int = 0
 
 
 def loop_cases():
@@ -116,7 +116,7 @@ def run_loop_case(item, folder):
     except logicloop.LoopError as error:
         item.problems.append(str(error))
         return item, False
-    item.cpu = result.cpu
+    item.points = result.points
     try:
         judge(item, result)
     except (logicloop.LoopError, ValueError) as error:
@@ -227,7 +227,7 @@ def main():
     for item, ran in done:
         figures = " ".join(f"{key}={value:.2f}" for key, value in item.figures.items())
         state = "pass" if not item.problems else "FAIL: " + "; ".join(item.problems)
-        print(f"# loop {item.name} (N = {item.case.ratio:.5f}, {item.cpu:.1f} s CPU) {figures} {state}")
+        print(f"# loop {item.name} (N = {item.case.ratio:.5f}, {item.points} points) {figures} {state}")
         if not ran:
             broken.append(item.name)
         failures += [f"{item.name}: {text}" for text in item.problems]
