@@ -7,21 +7,19 @@ non-zero when any run or measurement fails.
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import blocks, divider, logicloop, loopmath, measure, model, ngspice, oscillator, pump  # noqa: E402
+from pllsim import blocks, divider, logicloop, loopmath, measure, ngspice, oscillator, pump  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 TARGETS       = (3.52e9, 3.60e9, 3.68e9)
 FREF          = 125e6
-PUMP_CODE     = 3                # 100 uA
-PROBE_CODES   = (0, 5, 10, 15)   # bands measured at both window ends to choose the rest
-BAND_MARGIN   = 0.25             # of a band step, on the predicted reach
+PUMP_CODE     = 1                # 50 uA
+PROBE_CODES   = (0, 5, 10, 15)   # bands measured at mid window to choose the rest
 WORKERS       = 2
 CHARGE_STEP   = 0.02             # VCTRL step for the varactor load
 CHARGE_WAIT   = 3e-9
@@ -33,11 +31,8 @@ PFD_CYCLES    = 2
 DIVIDER_WORD  = 13               # ratio 29
 DIVIDER_START = 5e-9             # after the start-up edges
 DIVIDER_STOP  = 40e-9            # the first cycle after the start is long at slow
-SPUR_RATIO    = (29, 1 << 14)    # N = 29 + 1/64: the slowest fraction tried, 1.95 MHz
-SPUR_PERIODS  = 12
 SPUR_CYCLES   = 512              # least locked tail of a lock run that is searched for spurs
 LOCK_STOP     = 20e-6
-SPUR_SETTLE   = 3e-6
 
 
 def say(name, value, digits=5):
@@ -85,17 +80,15 @@ def level_run(vdd, vctrl, codes, folder, name, charge=False):
 
 
 def tuning(pool, vdd, folder):
-    """Serving bands at three levels, chosen from the probe bands at the window ends.
-    Returns (levels, measured frequencies by code at each level, varactor loads at the levels)."""
+    """The bands near each target at three levels, chosen from the probe bands at
+    mid window. Returns (levels, measured frequencies by code at each level,
+    varactor loads at the levels)."""
     low, high = oscillator.MARGIN, vdd - oscillator.MARGIN
     levels = (low, 0.5 * (low + high), high)
-    probes = [pool.submit(level_run, vdd, level, list(PROBE_CODES), folder, f"probe{index}")
-              for index, level in enumerate((low, high))]
-    (low_end, _), (high_end, _) = (job.result() for job in probes)
-    candidates = blocks.predict_bands(PROBE_CODES, [low_end[code] for code in PROBE_CODES],
-                                      [high_end[code] for code in PROBE_CODES], TARGETS, margin=BAND_MARGIN)
+    probed, _ = pool.submit(level_run, vdd, levels[1], list(PROBE_CODES), folder, "probe").result()
+    candidates = blocks.predict_bands(PROBE_CODES, [probed[code] for code in PROBE_CODES], TARGETS)
     last = candidates[len(candidates) // 2]
-    known = [low_end, {}, high_end]
+    known = [{}, dict(probed), {}]
     jobs = []
     for index, level in enumerate(levels):
         codes = [code for code in candidates if code not in known[index] and code != last] + [last]
@@ -210,24 +203,6 @@ def lock_run(table, target, filter, icp, bleed, vdd, folder):
     return lock, spur, result.cpu
 
 
-def spur_run(point, filter, pumps, latency, reset, vdd, folder):
-    """Locked model run at the slowest fraction tried, and its worst spur."""
-    n_int, n_frac = SPUR_RATIO
-    ratio = n_int + n_frac / 2 ** model.FRACTION_BITS
-    offset = min(n_frac, 2 ** model.FRACTION_BITS - n_frac) / 2 ** model.FRACTION_BITS * FREF
-    icp, bleed = blocks.pump_at(pumps[PUMP_CODE], point.vlock)
-    quadratic = point.coefficients
-    loop = replace(model.Loop(), f0=float(np.polyval(quadratic, point.vlock)), v0=point.vlock,
-                   k1=point.kvco, k2=quadratic[0], latency=latency, fref=FREF, n_int=n_int, n_frac=n_frac,
-                   dither=1, icp=icp, code=PUMP_CODE, bleed=bleed / icp, treset=reset,
-                   filter=dict(r1=filter.r1, c1=filter.c1, c2=filter.c2, r3=filter.r3, c3=filter.c3),
-                   vctrl0=point.vlock, phase_error=0.5e-9, stop=SPUR_SETTLE + SPUR_PERIODS / offset, vdd=vdd)
-    result = model.run(loop, folder, name="spur")
-    settled = result.ref_edges >= SPUR_SETTLE
-    level, where = blocks.spur_dbc(result.timing_error[settled], FREF, ratio)
-    return level, where, result.cpu
-
-
 # ---------------------------------------------------------------- main
 
 def main():
@@ -250,7 +225,7 @@ def main():
     say("cpu_blocks_min", cpu_minutes(), 3)
 
     # ------------------------------------------------------------ block figures
-    curves = {code: [measured[code] for measured in known] for code in known[1]}
+    curves = {code: [measured[code] for measured in known] for code in known[0]}
     for index, level in enumerate(levels):
         say(f"varactor_load_{index}_pf", loads[index] * 1e12)
         say(f"varactor_level_{index}_v", level)
@@ -272,7 +247,8 @@ def main():
     say("divider_latency_ns", latency * 1e9)
 
     # ------------------------------------------------------------ loop arithmetic
-    points = blocks.lock_points(levels, curves, TARGETS, low, high)
+    serving = blocks.search_bands(known[1], TARGETS)
+    points = blocks.lock_points(levels, curves, serving, low, high)
 
     def loads_at(voltage):
         return blocks.capacitance_at(levels, loads, voltage)
@@ -292,7 +268,6 @@ def main():
 
     # ------------------------------------------------------------ model runs
     middle = min(points, key=lambda point: abs(point.vlock - 0.5 * (low + high)))
-    reset = 0.5 * (widths["up"] + widths["dn"])
     icp, bleed = blocks.pump_at(pumps[PUMP_CODE], middle.vlock)
     loaded = blocks.with_load(filter, loads_at(middle.vlock))
     table, filled = band_table(levels, known)
@@ -301,8 +276,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         locking = [pool.submit(lock_run, table, target, values, icp, bleed, vdd, folder / f"lock{index}")
                    for index, target in enumerate(TARGETS)]
-        spurring = pool.submit(spur_run, middle, loaded, pumps, latency, reset, vdd, folder / "spur")
-        spurs = [spurring.result()[:2]]
+        spurs = []
         for target, job in zip(TARGETS, locking):
             lock, spur, _ = job.result()
             say(f"lock_{target / 1e6:.0f}_us", lock * 1e6)
@@ -311,6 +285,8 @@ def main():
                 spurs.append(spur)
     for level, offset in spurs:
         say(f"spur_at_{offset / 1e6:.3f}_mhz_dbc", level)
+    if not spurs:
+        raise measure.MeasurementError(f"no lock run has {SPUR_CYCLES} locked REF cycles to search for spurs")
     worst = max(spurs)
     say("frac_spur_offset_mhz", worst[1] / 1e6)
     say("frac_spur_dbc", worst[0])

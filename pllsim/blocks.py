@@ -31,31 +31,50 @@ def _vector(name, values, minimum=1):
 
 # ---------------------------------------------------------------- band choice
 
-def predict_bands(codes, low_end, high_end, targets, margin=0.5):
-    """Band codes that may reach a target inside the pump window, from a few bands
-    measured at both window ends. The bank adds capacitance in proportion to the
-    code, so 1/f^2 is close to linear in it. margin widens each band's predicted
-    reach by that share of the mean step between adjacent codes."""
+def predict_bands(codes, frequencies, targets, neighbours=1, bands=16):
+    """Band codes that the search may end in for each target, from a few bands
+    measured at mid window: the two codes whose predicted frequencies bracket
+    the target and neighbours more on either side. The bank adds capacitance in
+    proportion to the code, so 1/f^2 is close to linear in it."""
     codes = _vector("codes", codes, 2)
-    low_end = _vector("low-end frequencies", low_end, 2)
-    high_end = _vector("high-end frequencies", high_end, 2)
+    frequencies = _vector("probe frequencies", frequencies, 2)
     targets = _vector("targets", targets)
-    if not codes.size == low_end.size == high_end.size:
-        raise MeasurementError("codes and end frequencies differ in length")
-    if np.any(low_end <= 0) or np.any(high_end <= 0):
-        raise MeasurementError("end frequencies must be positive")
-    every = np.arange(int(codes.min()), int(codes.max()) + 1)
-    low_fit = np.polyfit(codes, low_end ** -2, 1)
-    high_fit = np.polyfit(codes, high_end ** -2, 1)
-    lower = np.polyval(low_fit, every) ** -0.5
-    upper = np.polyval(high_fit, every) ** -0.5
-    step = float(np.mean(np.abs(np.diff(0.5 * (lower + upper)))))
-    reach_low = np.minimum(lower, upper) - margin * step
-    reach_high = np.maximum(lower, upper) + margin * step
-    chosen = [int(code) for code, bottom, top in zip(every, reach_low, reach_high)
-              if np.any((targets >= bottom) & (targets <= top))]
-    if not chosen:
-        raise MeasurementError("no band is predicted to reach any target")
+    if codes.size != frequencies.size:
+        raise MeasurementError("codes and probe frequencies differ in length")
+    if np.any(frequencies <= 0):
+        raise MeasurementError("probe frequencies must be positive")
+    line = np.polyfit(codes, frequencies ** -2, 1)
+    if line[0] <= 0:
+        raise MeasurementError("the probe bands do not fall in frequency as the code rises")
+    chosen = set()
+    for target in targets:
+        position = (target ** -2 - line[1]) / line[0]
+        if not -1 < position < bands:
+            raise MeasurementError(f"no band is predicted near {target / 1e9:.3f} GHz")
+        first = max(0, math.floor(position) - neighbours)
+        last = min(bands - 1, math.ceil(position) + neighbours)
+        chosen.update(range(first, last + 1))
+    return sorted(chosen)
+
+
+def search_bands(middle, targets, neighbours=1):
+    """For each target, the band whose mid-window frequency lies nearest, where
+    the band search counts, and its neighbours on either side. The search ends
+    within a step of the target, so it can end in any of them. middle maps the
+    measured codes to their mid-window frequency; a neighbour that was not
+    measured raises."""
+    if len(middle) < 2:
+        raise MeasurementError("at least two measured bands are needed")
+    codes = sorted(middle)
+    frequencies = _vector("mid-window frequencies", [middle[code] for code in codes], 2)
+    chosen = {}
+    for target in _vector("targets", targets):
+        nearest = codes[int(np.argmin(np.abs(frequencies - target)))]
+        wanted = [code for code in range(nearest - neighbours, nearest + neighbours + 1) if 0 <= code < 16]
+        missing = [code for code in wanted if code not in middle]
+        if missing:
+            raise MeasurementError(f"bands {missing} next to band {nearest} at {target / 1e9:.3f} GHz were not measured")
+        chosen[float(target)] = wanted
     return chosen
 
 
@@ -89,33 +108,35 @@ class LockPoint:
     coefficients: tuple
 
 
-def lock_points(levels, curves, targets, low, high):
-    """Lock points of every band whose measured frequencies at the window ends
-    (the first and last level) enclose a target. curves maps a band code to its
-    frequencies at the levels; a quadratic through them gives the lock voltage
-    and the slope."""
+def lock_points(levels, curves, serving, low, high):
+    """Lock points of the serving bands (a dict of target to codes) that reach
+    their target between the window ends, the first and last level. curves maps
+    a band code to its frequencies at the levels; a quadratic through them gives
+    the lock voltage and the slope. A target that none of its bands reaches raises."""
     levels = _vector("levels", levels, 3)
-    targets = _vector("targets", targets)
     if not np.all(np.diff(levels) > 0) or not math.isclose(levels[0], low) or not math.isclose(levels[-1], high):
         raise MeasurementError(f"levels must rise from the window's low end {low} V to its high end {high} V")
     points = []
-    for code in sorted(curves):
-        frequencies = _vector(f"band {code}", curves[code], levels.size)
-        if frequencies.size != levels.size:
-            raise MeasurementError(f"band {code} has {frequencies.size} frequencies for {levels.size} levels")
-        coefficients = np.polyfit(levels, frequencies, 2)
-        slope = np.polyder(coefficients)
-        if np.any(np.polyval(slope, np.linspace(low, high, 41)) <= 0):
-            raise MeasurementError(f"band {code} does not rise over the whole window")
-        for target in targets:
+    for target, codes in serving.items():
+        found = 0
+        for code in codes:
+            if code not in curves:
+                raise MeasurementError(f"band {code} was not measured")
+            frequencies = _vector(f"band {code}", curves[code], levels.size)
+            if frequencies.size != levels.size:
+                raise MeasurementError(f"band {code} has {frequencies.size} frequencies for {levels.size} levels")
+            coefficients = np.polyfit(levels, frequencies, 2)
+            slope = np.polyder(coefficients)
+            if np.any(np.polyval(slope, np.linspace(low, high, 41)) <= 0):
+                raise MeasurementError(f"band {code} does not rise over the whole window")
             if not frequencies[0] <= target <= frequencies[-1]:
                 continue
             vlock = brentq(lambda v: np.polyval(coefficients, v) - target, low, high, xtol=1e-6)
             points.append(LockPoint(int(code), float(target), float(vlock),
                                     float(np.polyval(slope, vlock)), tuple(float(c) for c in coefficients)))
-    missing = [target for target in targets if not any(point.target == target for point in points)]
-    if missing:
-        raise MeasurementError(f"no measured band reaches {', '.join(f'{t / 1e9:.3f}' for t in missing)} GHz")
+            found += 1
+        if not found:
+            raise MeasurementError(f"no serving band reaches {target / 1e9:.3f} GHz")
     return points
 
 

@@ -22,36 +22,66 @@ def bands(codes, voltage, base=3.9e9, slope=0.03, gain=0.12):
     return base / np.sqrt(1 + slope * codes) * (1 + gain * (voltage - 0.6))
 
 
-def test_predict_bands_finds_each_serving_code():
-    probes = [0, 5, 10, 15]
-    chosen = blocks.predict_bands(probes, bands(probes, 0.3), bands(probes, 0.9), [3.6e9], margin=0.0)
+PROBES = [0, 5, 10, 15]
+
+
+def test_predict_bands_near_each_target():
+    chosen = blocks.predict_bands(PROBES, bands(PROBES, 0.6), [3.6e9], neighbours=1)
     every = np.arange(16)
-    serving = every[(bands(every, 0.3) <= 3.6e9) & (bands(every, 0.9) >= 3.6e9)]
-    assert chosen == serving.tolist()
-    assert len(chosen) >= 2
+    middle = bands(every, 0.6)
+    below = int(every[middle >= 3.6e9].max())
+    assert chosen == [below - 1, below, below + 1, below + 2]
 
 
-def test_predict_bands_margin_widens():
-    probes = [0, 5, 10, 15]
-    tight = blocks.predict_bands(probes, bands(probes, 0.3), bands(probes, 0.9), [3.6e9], margin=0.0)
-    wide = blocks.predict_bands(probes, bands(probes, 0.3), bands(probes, 0.9), [3.6e9], margin=1.0)
+def test_predict_bands_neighbours_widen():
+    tight = blocks.predict_bands(PROBES, bands(PROBES, 0.6), [3.6e9], neighbours=0)
+    wide = blocks.predict_bands(PROBES, bands(PROBES, 0.6), [3.6e9], neighbours=2)
+    assert len(tight) == 2 and len(wide) == 6
     assert set(tight) < set(wide)
 
 
-@pytest.mark.parametrize("low, high", [
-    ([3.9e9, 3.7e9, math.nan, 3.4e9], [4.0e9, 3.8e9, 3.6e9, 3.5e9]),
-    ([3.9e9, 3.7e9, 3.5e9], [4.0e9, 3.8e9, 3.6e9, 3.5e9]),
-    (["a", 3.7e9, 3.5e9, 3.4e9], [4.0e9, 3.8e9, 3.6e9, 3.5e9]),
-])
-def test_predict_bands_garbled_raises(low, high):
+def test_predict_bands_rising_probes_raise():
     with pytest.raises(MeasurementError):
-        blocks.predict_bands([0, 5, 10, 15], low, high, [3.6e9])
+        blocks.predict_bands(PROBES, bands(PROBES, 0.6)[::-1], [3.6e9])
+
+
+@pytest.mark.parametrize("frequencies", [
+    [3.9e9, 3.7e9, math.nan, 3.4e9],
+    [3.9e9, 3.7e9, 3.5e9],
+    ["a", 3.7e9, 3.5e9, 3.4e9],
+])
+def test_predict_bands_garbled_raises(frequencies):
+    with pytest.raises(MeasurementError):
+        blocks.predict_bands(PROBES, frequencies, [3.6e9])
 
 
 def test_predict_bands_out_of_reach_raises():
-    probes = [0, 5, 10, 15]
     with pytest.raises(MeasurementError):
-        blocks.predict_bands(probes, bands(probes, 0.3), bands(probes, 0.9), [5e9])
+        blocks.predict_bands(PROBES, bands(PROBES, 0.6), [5e9])
+
+
+def middle_of(codes):
+    return {code: float(bands([code], 0.6)[0]) for code in codes}
+
+
+def test_search_bands_nearest_and_neighbours():
+    middle = middle_of(range(16))
+    nearest = int(np.argmin(np.abs(np.array([middle[code] for code in range(16)]) - 3.6e9)))
+    assert blocks.search_bands(middle, [3.6e9]) == {3.6e9: [nearest - 1, nearest, nearest + 1]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_bands_in_either_order(order):
+    middle = middle_of(list(range(16))[::order])
+    assert blocks.search_bands(middle, [3.6e9]) == blocks.search_bands(middle_of(range(16)), [3.6e9])
+
+
+def test_search_bands_unmeasured_neighbour_raises():
+    middle = middle_of(range(16))
+    nearest = blocks.search_bands(middle, [3.6e9])[3.6e9][1]
+    del middle[nearest + 1]
+    with pytest.raises(MeasurementError):
+        blocks.search_bands(middle, [3.6e9])
 
 
 def test_fill_bands_from_the_bank_line():
@@ -83,7 +113,7 @@ def curve(f0, k1, k2, levels=LEVELS, v0=0.6):
 
 def test_lock_point_of_quadratic():
     curves = {7: curve(3.6e9, 150e6, -60e6)}
-    (point,) = blocks.lock_points(LEVELS, curves, [3.62e9], 0.3, 0.9)
+    (point,) = blocks.lock_points(LEVELS, curves, {3.62e9: [7]}, 0.3, 0.9)
     x = (-150e6 + math.sqrt(150e6 ** 2 + 4 * 60e6 * -20e6)) / (2 * -60e6)
     assert point.vlock == pytest.approx(0.6 + x, abs=1e-6)
     assert point.kvco == pytest.approx(150e6 - 2 * 60e6 * x, rel=1e-6)
@@ -92,24 +122,29 @@ def test_lock_point_of_quadratic():
 
 def test_lock_points_skip_bands_out_of_reach():
     curves = {6: curve(3.64e9, 140e6, 0.0), 7: curve(3.60e9, 140e6, 0.0), 8: curve(3.50e9, 140e6, 0.0)}
-    points = blocks.lock_points(LEVELS, curves, [3.6e9], 0.3, 0.9)
+    points = blocks.lock_points(LEVELS, curves, {3.6e9: [6, 7, 8]}, 0.3, 0.9)
     assert [point.code for point in points] == [6, 7]
     assert points[0].vlock < points[1].vlock
 
 
 def test_lock_points_unreached_target_raises():
     with pytest.raises(MeasurementError):
-        blocks.lock_points(LEVELS, {7: curve(3.6e9, 140e6, 0.0)}, [3.6e9, 3.8e9], 0.3, 0.9)
+        blocks.lock_points(LEVELS, {7: curve(3.6e9, 140e6, 0.0)}, {3.6e9: [7], 3.8e9: [7]}, 0.3, 0.9)
 
 
 def test_lock_points_falling_band_raises():
     with pytest.raises(MeasurementError):
-        blocks.lock_points(LEVELS, {7: curve(3.6e9, -140e6, 0.0)}, [3.6e9], 0.3, 0.9)
+        blocks.lock_points(LEVELS, {7: curve(3.6e9, -140e6, 0.0)}, {3.6e9: [7]}, 0.3, 0.9)
 
 
 def test_lock_points_short_curve_raises():
     with pytest.raises(MeasurementError):
-        blocks.lock_points(LEVELS, {7: [3.5e9, 3.6e9]}, [3.55e9], 0.3, 0.9)
+        blocks.lock_points(LEVELS, {7: [3.5e9, 3.6e9]}, {3.55e9: [7]}, 0.3, 0.9)
+
+
+def test_lock_points_unmeasured_band_raises():
+    with pytest.raises(MeasurementError):
+        blocks.lock_points(LEVELS, {7: curve(3.6e9, 140e6, 0.0)}, {3.6e9: [7, 8]}, 0.3, 0.9)
 
 
 # ---------------------------------------------------------------- varactor load
