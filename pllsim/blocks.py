@@ -1,13 +1,8 @@
 # ============================================================================
 # blocks.py  block figures for the loop model
 # ============================================================================
-"""Figures that the model bench draws from its block runs: the bands that serve
-the output range with their lock voltages and tuning slopes, the varactor load
-on VCTRL, the filter values, the pump current at a lock voltage, the PFD reset
-pulse and the fractional spur of a model run.
-
-Units are SI: Hz, V, A, F, ohm and seconds. A figure that the data cannot give
-raises MeasurementError rather than return a default.
+"""Units are SI: Hz, V, A, F, ohm and seconds. A figure that the data cannot
+give raises MeasurementError rather than return a default.
 """
 import math
 from dataclasses import dataclass
@@ -57,7 +52,7 @@ def predict_bands(codes, frequencies, targets, neighbours=1, bands=16):
     return sorted(chosen)
 
 
-def search_bands(middle, targets, neighbours=1):
+def search_bands(middle, targets, neighbours=1, bands=16):
     """For each target, the band whose mid-window frequency lies nearest, where
     the band search counts, and its neighbours on either side. The search ends
     within a step of the target, so it can end in any of them. middle maps the
@@ -70,7 +65,7 @@ def search_bands(middle, targets, neighbours=1):
     chosen = {}
     for target in _vector("targets", targets):
         nearest = codes[int(np.argmin(np.abs(frequencies - target)))]
-        wanted = [code for code in range(nearest - neighbours, nearest + neighbours + 1) if 0 <= code < 16]
+        wanted = [code for code in range(nearest - neighbours, nearest + neighbours + 1) if 0 <= code < bands]
         missing = [code for code in wanted if code not in middle]
         if missing:
             raise MeasurementError(f"bands {missing} next to band {nearest} at {target / 1e9:.3f} GHz were not measured")
