@@ -12,10 +12,10 @@ module lpf_va(in, vctrl, n1, preset, sel1, sel0, vdd, vss);
     inout vdd, vss;
     electrical in, vctrl, n1, preset, sel1, sel0, vdd, vss;
 
-    parameter real r1      = 12e3 from (0:inf);
+    parameter real r1      = 12.8e3 from (0:inf);
     parameter real c1      = 60e-12 from (0:inf);
     parameter real c2      = 0.6e-12 from (0:inf);
-    parameter real r3      = 9e3 from (0:inf);
+    parameter real r3      = 8.5e3 from (0:inf);
     parameter real c3      = 1.6e-12 from (0:inf);
     parameter real rpreset = 600.0 from (0:inf);
     parameter real vmargin = 0.3;                  // low and high taps from the rails
