@@ -42,7 +42,7 @@ module regs (
             n_frac        <= 20'd838861;
             band_code     <= 4'd8;
             band_override <= 1'b0;
-            pump_code     <= 3'd3;
+            pump_code     <= 3'd1;
         end else begin
             start <= write && address == CONTROL && write_data[0];
             if (write) begin
