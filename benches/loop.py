@@ -21,7 +21,7 @@ from pllsim import closedloop, detector, divider, measure, model, ngspice, oscil
 N_INT        = 28
 N_FRAC       = 838861           # 0.8 x 2^20: N = 28.8, 3.6 GHz
 DITHER       = 1
-PUMP_CODE    = 3                # 100 uA
+PUMP_CODE    = 1                # 50 uA, the code the filter is solved for
 FREF         = 125e6
 PHASE_ERROR  = 2e-9             # start of the settling runs, each sign
 MODEL_STOP   = 6e-6

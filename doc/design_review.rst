@@ -26,8 +26,9 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - Fix
      - Test or run, and its state
    * - R1
-     - The first filter (R1 17 kΩ, C1 32 pF, C2 2 pF, R3 5 kΩ, C3 2.6 pF) leaves 46.5° of phase margin, and its
-       closed-loop bandwidth (1.72 MHz) is 1.7 times the crossover that was budgeted.
+     - The first filter (R1 17 kΩ, C1 32 pF, C2 2 pF, R3 5 kΩ, C3 2.6 pF) leaves 44.5° of phase margin, and its
+       closed-loop bandwidth (1.85 MHz) is 1.8 times the crossover that was budgeted. These are the loop arithmetic
+       of the exact network with the 4 ns sampling delay; the plan's review quoted 46.5° and 1.72 MHz.
      - high
      - Filter solved from the exact network with the 4 ns sampling delay and the varactor load in C3: R1 12 kΩ,
        C1 60 pF, C2 0.6 pF, R3 14 kΩ, C3 1.1 pF.

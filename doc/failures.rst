@@ -8,7 +8,8 @@ Design failures
 
 Each note gives what failed, its cause and the fix that the design now carries. Figures come from transistor
 schematics (kit models, junction areas, estimated wire loads) unless a note says model. Unless a note names a
-bench run, they come from the trial decks of that block, run outside CI while it was designed.
+bench run, they come from trial decks of that block, run outside CI while it was designed. Those trial decks were
+not kept, so such a figure can be reproduced only by the bench that now covers the case.
 
 1 Oscillator
 ============
@@ -18,14 +19,15 @@ bench run, they come from the trial decks of that block, run outside CI while it
 
 A first ring of eight tail-less cells and no direction control settled into a standing wave: the taps came out 0 or
 180° apart. The two rotations see the same gain, and a kick excites both. The direction cells of ``rtw_dir`` inject
-from the previous node through an RC phase lead, which gives the forward wave more gain than the backward one.
+from an earlier node through an RC lag, which gives the forward wave more gain than the backward one (see 1.7 for
+the node that the lag must be matched to).
 
 1.2 Direction cell biased from the lines
 ----------------------------------------
 
 A direction cell whose gates were biased by resistors to lines a and b joined the lines through about 2 kΩ and
-added 0.5 mS of differential loss, and the ring stopped oscillating. The gates are now biased from a local node made
-by a self-biased inverter and decoupled by cap_cmim, so the lead network's resistor carries no line current.
+added 0.5 mS of differential loss, and the ring stopped oscillating. The bias resistors were removed. The cell now
+takes its gate drive from the tap node through its RC lag alone, so no resistor joins the two lines.
 
 1.3 Narrow gain cells
 ---------------------
@@ -37,14 +39,19 @@ loss once the direction cells are added. The gain cells were widened.
 -----------------------------------
 
 With ``sg13_lv_nmos`` at ``rfmode=1`` the oscillator bench stopped with "timestep too small" on the sharp edges of
-a start at the fast corner. The varactor uses the quasi-static model (``rfmode=0``); the deviation stands pending.
+a start at the fast corner. The varactor uses the quasi-static model (``rfmode=0``). The ``varactor`` bench now
+bounds the deviation at every corner: at 3.6 GHz the quasi-static branch reads 10.7 to 11.1 % less capacitance than
+``rfmode=1``, and a sixth of its loss (rows ``varactor_model_c`` and ``varactor_model_loss``). A start at ss,
+1.14 V, −40 °C with ``rfmode=1``, run outside CI, took 5.50 ns against 4.90 ns with the quasi-static model, so the
+start-up margin is thinner than the ``startup`` bench shows. The quasi-static model is kept because ``rfmode=1``
+doubles the oscillator bench's CPU.
 
 1.5 Direction devices too small
 -------------------------------
 
 With 14 µm NMOS and 28 µm PMOS direction devices, a backward wave started at a tenth of full swing stayed backward
-at tt (315° between taps, oscillator bench). The devices are 16 µm and 32 µm, which turn it forward at tt and slow;
-at fast it still stays backward, and the rotation row stands pending there.
+at tt (315° between taps, oscillator bench). Devices of 16 µm and 32 µm turned it forward at tt and slow, but at
+fast it still stayed backward. Wider devices feed the backward wave as well, so width was not the fix (1.7).
 
 1.6 Power above its row
 -----------------------
@@ -53,6 +60,40 @@ The first ``loop`` bench run at tt (``signoff sim``, schematic) gave 28.60 mW (o
 the power row. The dummy buffers on nodes 3, 5 and 7 each drove 30 fF that nothing reads: about 0.16 mW each at
 3.6 GHz, 0.93 mW for the six. The loads were removed; a dummy still loads its line node as a tap buffer does, since
 its first inverter isolates the output.
+
+1.7 Injection from the previous node feeds both rotations
+---------------------------------------------------------
+
+At fast a backward start at a tenth of full swing held at 315° and ran at 2.83 GHz, outside every band. Each
+direction cell took node k−1 through a 41° RC lag. Against the 22.5° spacing of the line nodes, that left the
+forward wave 18.5° off the injection and the backward wave 63.5° off, so both gained. Each cell now takes node k−2,
+with lines a and b swapped across the Möbius joint for cells 0 and 1, through a lag of 46° at 3.6 GHz (AC, tt). The
+backward wave then sees the injection in quadrature. Backward starts turn forward within 3.6, 6.6 and 2.6 ns at tt,
+slow and fast (``osc`` bench). The direction devices shrank from 16/32 µm to 6/12 µm, and the tank was retuned for
+the 95 fF of reactive load a side that the old injection had added.
+
+1.8 No start at ss, 1.14 V, −40 °C
+----------------------------------
+
+A kick at band 8 and mid window decayed to nothing at ss, 1.14 V and −40 °C, and the supply drew 1.8 mA. The
+tail-less cells had their gates at mid rail, where Vtn + |Vtp| at ss and cold leaves them nearly off. The gates of
+``rtw_gm`` are now AC-coupled by cap_cmim and biased through rppd from a resistor-fed reference pair in
+``rtw_vbias``, so their current holds over the corners. Band 15, the slowest to start, now reaches 0.9 of full
+swing in 4.90 ns at ss, 1.14 V, −40 °C (``startup`` bench, row ``osc_start``).
+
+1.9 Divided rail for the off bank plates
+----------------------------------------
+
+The off plates of the bank sit at VDD with the line coupled in and peak at 1.74 V at fast, above the device's
+1.6 V. A divided plate rail held the peaks at 1.40 V, but when a bit turned off the rail sagged from 0.9 to 0.6 V,
+and the minimum PMOS, with its body at VDD, took tens of ns to charge the plates. The ``osc`` bench then read bands
+15 MHz low. The plates are back at VDD and the rating stands open (``bank_plate_rating``).
+
+1.10 Time steps of the seeded noise
+-----------------------------------
+
+Seeded noise currents with 10 ps PWL breakpoints halved the time step of the 30 ns backward start, which took
+3 CPU minutes. The noise now steps every 50 ps and lasts for the first 10 ns only.
 
 2 Pump, detector and filter
 ===========================
@@ -183,3 +224,54 @@ made. The two clean-clone CI runs gave equal figures, and no row judges power at
 A clean-clone CI run in a temporary folder whose name held capitals stopped every ``loop`` run at once with
 "Unable to open input file": ngspice lowercases ``.model`` lines, and with them the path of the d_cosim image. The
 image is now linked into each run folder and named there without its path.
+
+6 Logic
+=======
+
+6.1 Unknown test on a concatenation
+-----------------------------------
+
+In the Icarus search testbench every search ended in band 15 with cal_fail. ``$isunknown`` on a concatenation
+returned 1 for known values in Icarus 13, so the testbench's FB fell back to its guard period. The testbench now
+tests a reduction XOR against ``1'bx``.
+
+6.2 Zero-delay loop at time zero
+--------------------------------
+
+The search testbench hung at t = 0, because FB's half period came from a band that was still unknown. FB now keeps a
+fixed period while the band is unknown.
+
+6.3 Slow closed model loop
+--------------------------
+
+The closed model loop with the logic took 12.8 time points a nanosecond (2 s of CPU a microsecond): every FB edge
+bounded the step, and the REF pulse added breakpoints. REF is now a smooth function of time, and the oscillator
+model bounds the step at FB and REF edges only after release. The search costs 0.5 s a microsecond. After release
+the PFD latches hold the loop at about 22,000 points a microsecond.
+
+6.4 End band judged by its residual
+-----------------------------------
+
+An end-band case that locks was flagged at 1.14 steps, because the check measured the residual at mid VCTRL, which
+an end band reached by its varactor can exceed. End-band cases are judged by band and lock.
+
+6.5 Long compare in the lock detector
+-------------------------------------
+
+The lock detector's compare (Gray decode, two 16-bit subtractions and a compare in one REF cycle) took 8.4 ns at the
+slow library corner, timed in OpenSTA on a plain Yosys mapping. It is pipelined in three stages against a REF count
+delayed to match, and the base is read after 12 cycles.
+
+6.6 Reset recovery of the modulator
+-----------------------------------
+
+The modulator's reset release failed recovery by 1.76 ns at the FB high time in the same timing run. The reset is
+now released by a falling-edge flip-flop that takes the raw reset.
+
+6.7 Modulator accumulator at the search rate
+--------------------------------------------
+
+The modulator's accumulator path took 4.4 ns against the 3.9 ns FB period of the search at slow. The modulator is
+held in reset through the search, so it is timed at the lock rate by a multicycle exception. The first exception
+matched nothing, because OpenSTA's ``get_cells -hierarchical modulator/*`` found no cells; the constraints now use
+``get_pins modulator/*/D``.
