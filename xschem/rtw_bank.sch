@@ -44,3 +44,27 @@ C {lab_pin.sym} 880 200 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 920 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=l20 lab=vss}
 T {minimum inverter} 950 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C3 model=cparasitic C=0.4f spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=lw1 lab=a}
+C {lab_pin.sym} 1300 30 0 0 {name=lw2 lab=vss}
+T {per unit bit: its share of the bank feed from line a, 6 fF for the 15 units of a node} 1350 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=C4 model=cparasitic C=0.4f spiceprefix=X}
+C {lab_pin.sym} 1300 170 0 0 {name=lw3 lab=b}
+C {lab_pin.sym} 1300 230 0 0 {name=lw4 lab=vss}
+T {same as C3} 1350 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=C5 model=cparasitic C=0.2f spiceprefix=X}
+C {lab_pin.sym} 1300 370 0 0 {name=lw5 lab=pa}
+C {lab_pin.sym} 1300 430 0 0 {name=lw6 lab=vss}
+T {plate to switch, per unit} 1350 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=C6 model=cparasitic C=0.2f spiceprefix=X}
+C {lab_pin.sym} 1300 570 0 0 {name=lw7 lab=pb}
+C {lab_pin.sym} 1300 630 0 0 {name=lw8 lab=vss}
+T {plate to switch, per unit} 1350 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1300 770 0 0 {name=lw9 lab=en}
+C {lab_pin.sym} 1300 830 0 0 {name=lw10 lab=vss}
+T {band bit tap, per unit} 1350 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1000 0 0 {name=C8 model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 1300 970 0 0 {name=lw11 lab=enb}
+C {lab_pin.sym} 1300 1030 0 0 {name=lw12 lab=vss}
+T {inverter to bias resistors, per unit} 1350 980 0 0 0.2 0.2 {}

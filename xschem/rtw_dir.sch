@@ -10,7 +10,7 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=prev_a}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=prev_b}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
-T {Line a is driven from the complementary line of node k-2 through an RC lag. That node leads by 45 degrees in a forward wave, so the lagged injection falls in phase with line a, while a backward wave sees it in quadrature and gets almost no gain.} -400 -600 0 0 0.2 0.2 {}
+T {Line a is driven from the complementary line of node k-2 through an RC lag. That node leads by 45 degrees in a forward wave, so the lagged injection falls in phase with line a, while a backward wave sees it in quadrature and gets almost no gain. The cell is placed beside node k-1, so its input wires and its output wires each run one segment, about 0.8 mm (0.87 nH of self inductance in a 10 um TopMetal2 strip).} -400 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=prev_b}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ga}
@@ -46,8 +46,24 @@ T {mirror of M2} 750 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l21 lab=ga}
 C {lab_pin.sym} 1100 30 0 0 {name=l22 lab=vss}
-T {gate wire} 1150 -20 0 0 0.2 0.2 {}
+T {gate wire, a few um: the lag resistors sit at the gates, so the long input wire stays on the line side} 1150 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 0 {name=l23 lab=gb}
 C {lab_pin.sym} 1100 230 0 0 {name=l24 lab=vss}
-T {gate wire} 1150 180 0 0 0.2 0.2 {}
+T {same as C1} 1150 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=C3 model=cparasitic C=70f spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=lw1 lab=prev_a}
+C {lab_pin.sym} 1500 30 0 0 {name=lw2 lab=vss}
+T {input wire from node k-2, 0.8 mm of 2 um Metal5 at about 0.09 fF/um} 1550 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C4 model=cparasitic C=70f spiceprefix=X}
+C {lab_pin.sym} 1500 170 0 0 {name=lw3 lab=prev_b}
+C {lab_pin.sym} 1500 230 0 0 {name=lw4 lab=vss}
+T {same as C3} 1550 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=C5 model=cparasitic C=70f spiceprefix=X}
+C {lab_pin.sym} 1500 370 0 0 {name=lw5 lab=a}
+C {lab_pin.sym} 1500 430 0 0 {name=lw6 lab=vss}
+T {output wire to node k, 0.8 mm of 2 um Metal5} 1550 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=C6 model=cparasitic C=70f spiceprefix=X}
+C {lab_pin.sym} 1500 570 0 0 {name=lw7 lab=b}
+C {lab_pin.sym} 1500 630 0 0 {name=lw8 lab=vss}
+T {same as C5} 1550 580 0 0 0.2 0.2 {}

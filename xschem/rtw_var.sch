@@ -31,7 +31,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vctrl}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {inversion-mode varactor, short for Q; the branch reads 43 to 118 fF from the line over VCTRL 0.9 to 0.3 V (AC, tt). Quasi-static model: against rfmode=1 it reads 10 % less capacitance and a sixth of the loss, and runs the oscillator bench in half the time} 650 -20 0 0 0.2 0.2 {}
+T {inversion-mode varactor, short for Q; the branch reads 46 to 121 fF from the line over VCTRL 0.9 to 0.3 V with its wires (varactor bench, tt). Quasi-static model: against rfmode=1 it reads 10 % less capacitance and a sixth of the loss, and runs the oscillator bench in half the time} 650 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2 l=0.3u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {lab_pin.sym} 620 170 0 0 {name=l13 lab=vctrl}
@@ -39,3 +39,27 @@ C {lab_pin.sym} 580 200 0 0 {name=l14 lab=gb}
 C {lab_pin.sym} 620 230 0 0 {name=l15 lab=vctrl}
 C {lab_pin.sym} 620 200 0 0 {name=l16 lab=vss}
 T {same as M1} 650 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=lw1 lab=a}
+C {lab_pin.sym} 1100 30 0 0 {name=lw2 lab=vss}
+T {tap from line a to the coupling cap} 1150 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 170 0 0 {name=lw3 lab=b}
+C {lab_pin.sym} 1100 230 0 0 {name=lw4 lab=vss}
+T {same as C3} 1150 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 400 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1100 370 0 0 {name=lw5 lab=ga}
+C {lab_pin.sym} 1100 430 0 0 {name=lw6 lab=vss}
+T {gate wire} 1150 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1100 570 0 0 {name=lw7 lab=gb}
+C {lab_pin.sym} 1100 630 0 0 {name=lw8 lab=vss}
+T {gate wire} 1150 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 800 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1100 770 0 0 {name=lw9 lab=vctrl}
+C {lab_pin.sym} 1100 830 0 0 {name=lw10 lab=vss}
+T {this cell's share of the control wire} 1150 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 1000 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 970 0 0 {name=lw11 lab=vbias}
+C {lab_pin.sym} 1100 1030 0 0 {name=lw12 lab=vss}
+T {bias tap} 1150 980 0 0 0.2 0.2 {}

@@ -64,3 +64,19 @@ C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 600 570 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 600 630 0 0 {name=l30 lab=vdd}
 T {same for vbp, to vdd} 650 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C5 model=cparasitic C=550f spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=lw1 lab=vbias}
+C {lab_pin.sym} 1000 30 0 0 {name=lw2 lab=vss}
+T {distribution round the ring to the eight varactor cells, 6.4 mm of Metal5} 1050 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C6 model=cparasitic C=550f spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 0 {name=lw3 lab=vbn}
+C {lab_pin.sym} 1000 230 0 0 {name=lw4 lab=vss}
+T {same route to the eight gain cells} 1050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C7 model=cparasitic C=550f spiceprefix=X}
+C {lab_pin.sym} 1000 370 0 0 {name=lw5 lab=vbp}
+C {lab_pin.sym} 1000 430 0 0 {name=lw6 lab=vss}
+T {same route to the eight gain cells} 1050 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 570 0 0 {name=lw7 lab=mid}
+C {lab_pin.sym} 1000 630 0 0 {name=lw8 lab=vss}
+T {divider tap} 1050 580 0 0 0.2 0.2 {}
