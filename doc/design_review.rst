@@ -34,8 +34,8 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
        C1 60 pF, C2 0.6 pF, R3 14 kΩ, C3 1.1 pF.
      - Loop arithmetic tests of the first filter (``tests/test_loopmath.py``): with the 4 ns delay the exact network
        gives 44.5° and 1.85 MHz, so the tests of 46.5° and 1.72 MHz stay in as listed misses; 46.5° and 1.72 MHz follow
-       without the delay at 0.93 of the loop gain, which a passing test holds. Bandwidth and margin in every band at
-       every corner: pending (model bench).
+       without the delay at 0.93 of the loop gain. The filter was solved again for the second cut of the oscillator
+       (L4). Bandwidth and margin in every band at every corner: covered (``model`` bench).
    * - R2
      - An inversion-mode varactor driven rail to rail loses its slope near VCTRL = VDD − Vth, so KVCO varies 1.86:1
        across the window and the bandwidth leaves its range in some bands.
@@ -49,13 +49,16 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - high
      - PFD held in reset and pump currents steered to the dummy during the search; preset from ≤ 600 Ω; counts at
        ratio 16 with 128 and 256 cycle windows and a neighbour compare.
-     - Hold and enable are built into ``pfd`` and ``cp``. Search residual sweep and the preset bench with FB 1 %
-       off: pending (logic and pump benches).
+     - Hold and enable are built into ``pfd`` and ``cp``, and the sequencer holds them through the search. The
+       ``logic`` bench's Icarus sweep of 240 targets on each of two band tables gives a worst residual of 0.55 step:
+       covered. A pump and preset bench with FB 1 % off is not built.
    * - R4
      - The lock detector accepts a loop railed 1 % off and never sets loss.
      - high
      - Running FB − REF count from release; lock after ±1 for 256 cycles; sticky loss at ±2.
-     - Logic bench cases: pending (lock detection not built).
+     - ``logic`` bench: a loop railed 1 % off never reports lock (model loop over 8 µs, Icarus over 50 µs at
+       ±1 %), a 1.5 % step after lock sets loss, 100 µs of fractional lock at 28.16 and 29.44 holds with no loss
+       (Icarus in CI; the model loop outside CI): covered.
    * - R5
      - The modulator word changed while the 2/3 cells still read it, so a mixed word moved the divider phase by up
        to three VCO periods.
@@ -75,15 +78,15 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - The search never counts band 0, so calibration failure can't be decided at that end.
      - medium
      - An end band is counted once more with the preset at the window edge on the target's side.
-     - Logic bench end-band cases: pending (search not built).
+     - ``logic`` bench cases at bands 0 and 15: 0.2 step to spare locks with no cal_fail, 0.3 step beyond the
+       reach gives cal_fail and no lock: covered.
    * - R8
      - Minimum-size direction devices take a real-valued transconductance from the previous node, the same for both
        rotations, so a backward wave can persist.
      - medium
-     - Injection from the previous node through an RC phase lead.
+     - Injection through an RC lag, from node k−2 since the second cut (L1).
      - ``osc`` bench ``rotation_deg`` from a single-node kick and from a backward start at a tenth of full swing, at
-       every corner: covered. The fast corner misses: its backward start stays backward (315°), so the row stands
-       pending. Planted direction fault: pending.
+       every corner: covered. Planted direction fault (``direction_node``): covered.
    * - R9
      - The coverage budget left out the line's ``cparasitic`` and the bank switches' off capacitance, so the top
        band at slow reached only 3.69 GHz.
@@ -104,21 +107,159 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - high
      - Measure a frozen band's drift over −40 to 125 °C and ±5 % supply in the ``osc`` bench, and size the varactor's
        reach to exceed the search residual plus that drift.
-     - Held. A band-7 fit of the oscillator schematic at tt process, run outside CI, reads 3.533 GHz at −40 °C
-       and 1.26 V and 3.584 GHz at 125 °C and 1.14 V at VCTRL 0.3 V: a drift of 51 MHz, 0.59 of the 87 MHz that the
-       window reaches at 27 °C and 1.2 V. Still open: the ``osc`` bench does not print the drift yet and the reach
-       is not resized (pending).
+     - The ``osc`` bench prints the drift of the band that serves 3.60 GHz between those two conditions at each
+       process corner, and the row ``reach_margin`` holds the varactor's reach to twice the sum of 0.7 step and that
+       drift: covered (L2).
    * - R12
      - Reset gives N its default and the sequencer searches at once, so a ratio written after reset two steps away
        never locks, and after a two-cycle slip the running count is never cleared.
      - high
      - A start bit in ``regs``: the sequencer waits for it after reset, and writing it again repeats the search and
        release and clears the running count and sticky loss. Lock time is measured from start.
-     - Pending (sequencer and registers not built).
+     - ``logic`` bench: a second start with a new N two bands away locks; a two-cycle slip sets the sticky loss,
+       which the next start clears; the Icarus reset test finds no unknown output: covered.
    * - R13
      - During the search the chain divides by 16 and clocks ``freq_count`` at up to 256 MHz, while the natural FB
        constraint in lock is 8 ns, so a 5 ns path passes timing and miscounts on silicon.
      - medium
      - The flow constrains every path active in the search to a 3.9 ns FB period, and falling-edge paths to the
        divider's worst duty cycle.
-     - Pending (flow not built).
+     - The constraints are in ``rtl/pll_ctrl.sdc``. A plain Yosys mapping timed in OpenSTA against the slow
+       library met them on every data path. The flow is not built, so the case stays pending.
+
+2 Review of the first landing
+=============================
+
+The first landing was reviewed by reading every leaf and deck, by AC runs of the oscillator cells at tt, by ``osc``
+runs at the crossings of the ranges, and by loop arithmetic on the exact filter network with the 4 ns delay. The
+table lists its findings with the runs that now cover them. *Open* means that the case stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - L1
+     - Each direction cell took node k−1 through a 41° lag, which fed both rotations. At fast a backward start held
+       at 315° and 2.83 GHz, outside every band.
+     - high
+     - Each cell takes node k−2 (lines swapped across the Möbius joint for cells 0 and 1) through a 46° lag, so the
+       backward wave sees the injection in quadrature. Direction devices 6/12 µm, tank retuned.
+     - ``osc`` bench at tt, slow and fast: 45° from a kick and from a backward start held for 30 ns, which turns
+       forward within 2.6 to 6.6 ns. The bench fails when the release is not near a tenth of full swing. Fault
+       ``direction_node``: covered.
+   * - L2
+     - A frozen band drifts 51 MHz from −40 °C at 1.26 V to 125 °C at 1.14 V, more than the varactor had left after
+       a 0.7 step residual.
+     - high
+     - The ``osc`` bench prints the drift of the band that serves 3.60 GHz at its lock voltage, and the varactor
+       reach is sized to twice the residual plus drift.
+     - Row ``reach_margin`` (at least 1) at every corner: 1.28, 1.07 and 1.30 at tt, slow and fast in the ``osc``
+       runs of the second cut: covered.
+   * - L3
+     - The varactor runs with ``rfmode=0``, whose branch capacitance and loss at 3.6 GHz differ from ``rfmode=1``.
+     - medium
+     - ``rfmode=0`` kept, because ``rfmode=1`` doubles the oscillator bench's CPU. The deviation is bounded at each
+       corner instead.
+     - ``varactor`` bench at every corner, rows ``varactor_model_c`` and ``varactor_model_loss``: the quasi-static
+       branch reads 10.7 to 11.1 % less capacitance and a sixth of the loss: covered. A start with ``rfmode=1`` at
+       ss, 1.14 V, −40 °C took 5.50 ns against 4.90 ns (outside CI).
+   * - L4
+     - KVCO at the lock points ran from 99 to 177 MHz/V, so the bandwidth came within 4 % of its lower limit.
+     - high
+     - The second cut of the oscillator holds KVCO within 7.8 % over the lock points at each corner (252 to
+       329 MHz/V over the corners). The filter was solved again for it (R1 12.8 kΩ, R3 8.5 kΩ) at pump code 1.
+     - ``model`` bench, ``bw_mhz`` and ``pm_deg`` in every serving band at every corner: covered. Fault
+       ``bias_resistor`` fails ``bandwidth``: covered.
+   * - L5
+     - The settling run's oscillator block sensed VCTRL only, so the filter saw 0.41 pF instead of its varactor
+       load.
+     - medium
+     - ``vco_div`` carries C(VCTRL), fitted from an AC run of the oscillator at the corner.
+     - ``loop`` bench, every corner: covered. At tt the settling time was 1.276 µs with the load and 1.312 µs
+       without it (development runs on the earlier filter).
+   * - L6
+     - The PFD's reset had no delay, so the first flip-flop to clear released it.
+     - medium
+     - A ``sg13g2_buf_2`` delays the reset, for a 427 ps pulse at tt.
+     - ``pfd`` bench at every corner from −300 to +300 ps: monotonic, no dead zone, no stuck cycle, and the reset
+       held 124, 176 and 87 ps past the later output at tt, slow and fast: covered.
+   * - L7
+     - Several cells and the divider's top level had no wire loads, and the divider was run at 3.6 GHz only.
+     - high
+     - ``cparasitic`` on every net of the divider, pump-bias and oscillator cells and between the divider cells.
+       The divider's word timing is run at 4.0 GHz at slow and fast.
+     - ``loop`` bench, ``divider_top_*`` figures: at slow the first 2/3 cell never divides by 3 at 3.8 or
+       4.0 GHz, with or without the loads. Open (``cml_div23_top_rate``, ``divider_word_2ns``).
+   * - L8
+     - The ten-cycle check passed a broken loop, because with the bleed and a +1 ns step every error and every
+       charge stays positive.
+     - medium
+     - A cycle counts only if its error, less the modulator's quantisation phase, moves toward zero by about the
+       loop's prediction and the VCO period moves the right way.
+     - Tests: a growing-error case scores 0, a working one 10 (``tests/test_measure.py``): covered. In the runs the
+       VCO starts above its lock frequency after the 17 ns hold, and that offset makes most of the correction:
+       open (``cycles_start_drift``).
+   * - L9
+     - The settling time depended on the sign of the start error.
+     - low
+     - Both signs are run side by side, and ``settle_us`` is the worse.
+     - ``loop`` bench at every corner: covered.
+   * - L10
+     - Power was 27.66 mW at tt against 28 mW, and the oscillator showed two supply states at slow.
+     - medium
+     - Direction devices shrank after L1. Power is read at 3.60 and 3.68 GHz.
+     - ``loop`` bench ``power_mw`` at tt and ``osc`` bench ``power_at3600_mw`` and ``power_at3680_mw``: covered.
+       The two supply states were not seen again, and their cause is not found: open (``supply_states_slow``).
+   * - L11
+     - CI took 36 to 41 minutes, with the ``loop`` bench at fast on the critical path.
+     - medium
+     - Few bands near the target, shorter fits, settling runs stopped 2 µs after the model settles, the ten
+       cycles in one deck with their placement, and each phase's wall and CPU time printed.
+     - Whole CI run: open (``ci_cpu_budget``). The ten-cycle transistor run alone takes 25 to 28 CPU minutes a
+       corner.
+   * - L12
+     - CI ran one configuration, the deck runner fell back to a fixed kit path, its error patterns had no tests,
+       and R1's figures came from a fitted test.
+     - low
+     - ``.ci/run`` runs every configuration in ``signoff/`` and keeps the worst status. ``pllsim/ngspice.py``
+       fails without ``PDK_ROOT``. R1 carries the computed figures, and the fitted test was dropped.
+     - ``tests/test_ngspice.py`` (missing kit, include file, model, failed measure, time step, exit code):
+       covered.
+   * - L13
+     - Documents and comments differed from the circuits.
+     - low
+     - Each corrected against a run of its cell. The trial decks that the design failures quote were not kept,
+       and the failure notes say so.
+     - Cell comments of the oscillator from AC runs at tt; ``doc/failures.rst``: covered.
+   * - L14
+     - The ``osc`` bench read each band 1.8 ns after a change.
+     - low
+     - A check run held band 6 for 20 ns at tt (outside CI) and read within 1.28 MHz of the bench, so the settle
+       was kept.
+     - Covered by that run.
+   * - L15
+     - The bank's off plates peak above the device's 1.6 V rating at fast.
+     - low
+     - The ``osc`` bench prints ``plate_max_v``. A divided plate rail held 1.40 V but sagged on band changes, and
+       was taken out.
+     - ``plate_max_v`` 1.738 V at fast: open (``bank_plate_rating``).
+   * - L16
+     - The oscillator did not start at ss, 1.14 V, −40 °C.
+     - high
+     - The −Gm cells' gates are AC-coupled and biased from a resistor-fed reference pair.
+     - ``startup`` bench, row ``osc_start`` (at most 6 ns) at −40 and 125 °C at every corner: 4.90 and 5.18 ns at
+       slow: covered.
+   * - L17
+     - At the crossings of passives against transistors the bands came within 4 MHz of the lower edge, and at
+       fast crossings the backward start held.
+     - medium
+     - ``make crossings`` runs the ``osc`` bench at four crossings.
+     - Run once after the repairs: rotation 45° at every crossing that ran, but ff at 1.26 V and −40 °C with wcs
+       passives misses 3.68 GHz, and ss at 1.14 V and 125 °C with bcs passives keeps less than a step below
+       3.52 GHz: open (``crossing_band_cover``).

@@ -102,8 +102,11 @@ Seeded noise currents with 10 ps PWL breakpoints halved the time step of the 30 
 -------------------------
 
 Three inverters in the reset path gave a 478 ps reset pulse, because the kit flip-flop's reset-to-Q delay alone is
-280 ps at tt. A single ``sg13g2_a21oi_2`` now forms the reset with no added delay, for 362 ps. The plan's 150 ps is
-not reachable with the kit flip-flop.
+280 ps at tt. A single ``sg13g2_a21oi_2`` then formed the reset with no added delay, for 362 ps, but it let the
+reset go as soon as the first flip-flop cleared, while the other could still be clearing. A ``sg13g2_buf_2``
+between the gate and the flip-flops' resets now holds the reset 124, 176 and 87 ps past the later output at tt,
+slow and fast, for a pulse of 427 ps at tt (``pfd`` bench). The plan's 150 ps is not reachable with the kit
+flip-flop.
 
 2.2 Weak steering drivers
 -------------------------
@@ -184,6 +187,40 @@ transistor blocks are in the deck.
 A 200 Ω and 5 fF input network rang for dozens of steps under the trapezoidal rule and cost time points. The
 capacitor was removed and the series resistor kept.
 
+3.8 Bandwidth doubled by the second cut of the oscillator
+---------------------------------------------------------
+
+With the rewired oscillator, KVCO rose from 130–156 to 240–350 MHz/V and the varactor load on VCTRL from 0.45–0.7
+to 0.95–1.9 pF. At pump code 3 the ``model`` bench then gave 2.9 to 3.3 MHz of bandwidth at tt with 47 to 54° of
+margin (model). The pump runs at code 1 (50 µA), and the filter was solved again: R3 first 9 kΩ, then R1 12.8 kΩ and
+R3 8.5 kΩ to centre the bandwidth over the corners.
+
+3.9 Varactor load from an exponential fit
+-----------------------------------------
+
+The charge that a 20 mV step on VCTRL draws into the running oscillator did not settle exponentially: the gates
+settle within 1 ns and then drift about 1 % the other way, and the fit returned a negative time constant. The
+``model`` bench now averages samples taken at the ck0 edges over a window and checks that they are flat.
+
+3.10 Short divider run at slow
+------------------------------
+
+The ``model`` bench's divider latency run found only two FB edges after 5 ns at slow, because the first cycle after
+start-up lasts 15.6 ns there. The run is now 40 ns.
+
+3.11 Band choice that missed a neighbour
+----------------------------------------
+
+Choosing bands within 1.5 predicted steps of the target left out band 8 beside band 9 at 3.52 GHz. The ``model``
+bench now takes the two codes that bracket each target and one more on each side.
+
+3.12 Fractional spur of the modulator
+-------------------------------------
+
+The ``model`` bench finds a spur of −32 to −35 dBc at 5 MHz (fref/25) at N = 28.16 (model), against the −50 dBc of
+the stretch row. The likely cause is that MASH 1-1 with a one-LSB dither keeps the 25-cycle pattern of the fraction
+4/25. It is not mended, and the stretch row gates nothing.
+
 4 Measurements
 ==============
 
@@ -194,6 +231,15 @@ In a discrete charge-pump loop model with the modulator (model), a working loop 
 8 of 10 cycles when the correction's sign was read from VCTRL once a reference cycle. VCTRL follows the filter's
 proportional path, which falls back while the phase error is still positive. The ten-cycle check reads the
 correction on the pump node just before and just after each pump pulse, which gave 10 of 10 in every working case.
+
+4.2 Ten cycles from a stale lock state
+--------------------------------------
+
+A development ten-cycle run started at the first oscillator's lock voltage (0.533 V), and its errors grew for five
+cycles. The count and pump-sign checks still scored 10 of 10, and the new correction check scored 0 of 10. The ten
+cycles now start from the lock state of the model at the corner. The first cycle's correction trailed the prediction
+by about 9 ps, which is taken to be the varactor gates settling through their bias resistors, so the check allows
+5 ps.
 
 5 Closed-loop runs
 ==================
@@ -216,7 +262,8 @@ ten cycles at all three corners with 10 of 10.
 Reruns of one slow ten-cycle deck outside CI settled into two states: the oscillator drew 15.51 mA in some and
 14.83 mA in others, from the first nanoseconds of start-up on, with the same frequency (3.604 GHz), swing and 45°
 rotation. The decks differed only in the vectors they saved or in the stop time. The cause is not found and no fix is
-made. The two clean-clone CI runs gave equal figures, and no row judges power at slow.
+made. The two clean-clone CI runs gave equal figures, and no row judges power at slow. On the second cut of the
+oscillator the ``osc`` windows at slow run smoothly from 11.1 to 12.7 mW, and the two states were not seen again.
 
 5.3 Modulator image not found in a clone with capitals in its path
 ------------------------------------------------------------------
@@ -224,6 +271,26 @@ made. The two clean-clone CI runs gave equal figures, and no row judges power at
 A clean-clone CI run in a temporary folder whose name held capitals stopped every ``loop`` run at once with
 "Unable to open input file": ngspice lowercases ``.model`` lines, and with them the path of the d_cosim image. The
 image is now linked into each run folder and named there without its path.
+
+5.4 Ten-cycle run past its time limit
+-------------------------------------
+
+A development ten-cycle run at tt stopped at ngspice's 30-minute limit on a loaded machine. The whole loop costs
+40 to 55 ms a time point over about 31,000 points. The run's limit is now 50 minutes and the bench's 75.
+
+5.5 Preset band at the end of the sweep
+---------------------------------------
+
+The first ``loop`` run at fast on the second cut stopped, because band 9 was nearest the target at the end of a
+sweep of bands 9 to 5. The retuned oscillator serves 3.60 GHz in band 6 at tt and band 10 at fast, so the sweep now
+covers bands 12 to 3.
+
+5.6 First divider stage at the top band's rate
+----------------------------------------------
+
+At slow the first 2/3 cell never divides by 3 at 3.8 or 4.0 GHz (count 30 for 31), with or without the wire loads,
+and counts right at 3.6 GHz. Fast counts right at 4.0 GHz. The cause is not found and nothing is resized yet. The
+top bands at slow reach 3.77 GHz, so a search at slow can miscount there.
 
 6 Logic
 =======
