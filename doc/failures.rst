@@ -282,8 +282,9 @@ A development ten-cycle run at tt stopped at ngspice's 30-minute limit on a load
 ---------------------------------------
 
 The first ``loop`` run at fast on the second cut stopped, because band 9 was nearest the target at the end of a
-sweep of bands 9 to 5. The retuned oscillator serves 3.60 GHz in band 6 at tt and band 10 at fast, so the sweep now
-covers bands 12 to 3.
+sweep of bands 9 to 5. The retuned oscillator serves 3.60 GHz in band 6 at tt and band 10 at fast, so the sweep
+was widened to bands 12 to 3. A clean-clone CI run on commit 6fd2c20 then stopped the ``loop`` bench at slow, where
+3.60 GHz falls in band 3, at the end of that sweep. The sweep now covers bands 13 to 1.
 
 5.6 First divider stage at the top band's rate
 ----------------------------------------------
