@@ -181,8 +181,8 @@ table lists its findings with the runs that now cover them. *Open* means that th
        load.
      - medium
      - ``vco_div`` carries C(VCTRL), fitted from an AC run of the oscillator at the corner.
-     - ``loop`` bench, every corner: covered. At tt the settling time was 1.276 µs with the load and 1.312 µs
-       without it (development runs on the earlier filter).
+     - ``loop`` bench at tt and fast: covered. At tt the settling time was 1.276 µs with the load and
+       1.312 µs without it (development runs on the earlier filter).
    * - L6
      - The PFD's reset had no delay, so the first flip-flop to clear released it.
      - medium
@@ -195,7 +195,8 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - ``cparasitic`` on every net of the divider, pump-bias and oscillator cells and between the divider cells.
        The divider's word timing is run at 4.0 GHz at slow and fast.
      - ``loop`` bench, ``divider_top_*`` figures: at slow the first 2/3 cell never divides by 3 at 3.8 or
-       4.0 GHz, with or without the loads. Open (``cml_div23_top_rate``, ``divider_word_2ns``).
+       4.0 GHz, with or without the loads, and in the whole-loop run at slow FB never toggles. Open
+       (``cml_div23_top_rate``, ``divider_word_2ns``, ``divider_drive_slow``).
    * - L8
      - The ten-cycle check passed a broken loop, because with the bleed and a +1 ns step every error and every
        charge stays positive.
@@ -209,7 +210,8 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - The settling time depended on the sign of the start error.
      - low
      - Both signs are run side by side, and ``settle_us`` is the worse.
-     - ``loop`` bench at every corner: covered.
+     - ``loop`` bench: covered at tt and fast. At slow the bench stops in its ten-cycle run and gives no
+       figure (``divider_drive_slow``).
    * - L10
      - Power was 27.66 mW at tt against 28 mW, and the oscillator showed two supply states at slow.
      - medium

@@ -293,6 +293,15 @@ At slow the first 2/3 cell never divides by 3 at 3.8 or 4.0 GHz (count 30 for 31
 and counts right at 3.6 GHz. Fast counts right at 4.0 GHz. The cause is not found and nothing is resized yet. The
 top bands at slow reach 3.77 GHz, so a search at slow can miscount there.
 
+5.7 No FB at slow in the whole-loop run
+---------------------------------------
+
+In the clean-clone CI run on commit b361c3d the ten-cycle run at slow stopped at its placement measure, because FB
+never rose. The divider tap buffer's output into the CML stage swung only 0.05 to 0.70 V of 1.14 V over the whole
+110 ns run, while ck0 reached 1.02 V, so the CML stage never toggled. The divider's own bench, which drives the stage
+from its own source, counts right at 3.6 GHz. The cause is taken to be the drive of the tap buffer into the CML
+stage's input and the new wire loads on it at slow; it is not mended, and the slow loop rows stand open.
+
 6 Logic
 =======
 
