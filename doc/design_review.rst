@@ -98,8 +98,8 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - medium
      - Oscillator and dividers fitted as one phase-domain block that emits only FB edges; the loop bench gets
        ``minutes = 60``.
-     - Whole ``signoff run -j 8`` in CI: covered. Clean-clone CI runs took 36 to 40 minutes on 8 cores, above the
-       30 minutes aimed at; the CPU and wall time of each bench are in the README.
+     - Whole ``signoff run -j 8`` in CI: the CPU budget is open (L11, ``ci_cpu_budget``); the CPU and wall time of
+       each bench are in the README.
    * - R11
      - The band is frozen after the search, with 0.2 step of varactor reach left at slow. A part that starts cold at
        1.26 V and warms to 125 °C at 1.14 V drifts by supply pushing alone by about 8 MHz, so VCTRL leaves the
@@ -223,8 +223,9 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - medium
      - Few bands near the target, shorter fits, settling runs stopped 2 µs after the model settles, the ten
        cycles in one deck with their placement, and each phase's wall and CPU time printed.
-     - Whole CI run: open (``ci_cpu_budget``). The ten-cycle transistor run alone takes 25 to 28 CPU minutes a
-       corner.
+     - Whole CI run: 59 minutes on 8 cores and 269 core-minutes on commit 484bd07, above the 30 minutes aimed at
+       and the 180 core-minutes allowed: open (``ci_cpu_budget``). The ten-cycle transistor run alone takes 25 to
+       28 CPU minutes a corner.
    * - L12
      - CI ran one configuration, the deck runner fell back to a fixed kit path, its error patterns had no tests,
        and R1's figures came from a fitted test.
