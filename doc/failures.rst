@@ -95,6 +95,14 @@ and the minimum PMOS, with its body at VDD, took tens of ns to charge the plates
 Seeded noise currents with 10 ps PWL breakpoints halved the time step of the 30 ns backward start, which took
 3 CPU minutes. The noise now steps every 50 ps and lasts for the first 10 ns only.
 
+1.11 No reference cycle in the last window
+------------------------------------------
+
+With line C at 53 fF the ``osc`` bench at slow stopped with "no complete reference cycle opens in the window" in the
+last window of a run, while the lines were at full swing. Each run ended 50 ps after its last 0.5 ns window, so the
+cycle that a late ck0 edge opened there never closed. The line C went to 54 fF for the band centres, and each sweep
+now runs 0.4 ns past its last window (commit 37ba9a6), so that cycle closes.
+
 2 Pump, detector and filter
 ===========================
 
