@@ -27,11 +27,11 @@ C {res.sym} 0 600 0 0 {name=R2 m=1 value=0.9}
 C {lab_pin.sym} 0 570 0 0 {name=l7 lab=nb}
 C {lab_pin.sym} 0 630 0 0 {name=l8 lab=b2}
 T {same as R1 on line b} 50 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=C1 model=cparasitic C=54f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=C1 model=cparasitic C=47.5f spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l9 lab=a1}
 C {lab_pin.sym} 600 430 0 0 {name=l10 lab=b1}
-T {half the line C of the segment at each end, between the lines; 54 fF keeps the bands centred on 3.6 GHz at tt with the 140 fF of direction wires to ground on each line at each node} 650 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C2 model=cparasitic C=54f spiceprefix=X}
+T {half the line C of the segment at each end, between the lines; 47.5 fF centres the bands on 3.60 GHz at tt with the 140 fF of direction wires to ground on each line at each node, and reaches 1.5 bank steps beyond 3.52 and 3.68 GHz at the ss hot and ff cold crossings} 650 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C2 model=cparasitic C=47.5f spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l11 lab=a2}
 C {lab_pin.sym} 600 630 0 0 {name=l12 lab=b2}
 T {other half of the line C} 650 580 0 0 0.2 0.2 {}
