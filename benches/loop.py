@@ -25,7 +25,8 @@ PUMP_CODE    = 1                # 50 uA, the code the filter is solved for
 FREF         = 125e6
 PHASE_ERROR  = 2e-9             # start of the settling runs, each sign
 MODEL_STOP   = 6e-6
-AFTER_SETTLE = 2e-6             # settling runs stop this long after the model's later settling
+AFTER_SETTLE = 2e-6             # settling runs stop this long after the model's later settling, so the
+                                # last quarter that sets the final value lies past the slow tail
 STEP         = 1e-9             # reference step of the transistor cycles
 NEAR_BANDS   = (13, 12, 11, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1)  # descending, so each band step switches few bits on
 FIT_POINTS   = 4
@@ -61,25 +62,28 @@ class Phase:
 
 # ---------------------------------------------------------------- block fits
 
-def oscillator_run(vdd, level, folder):
-    return oscillator.sweep(vdd, level, list(NEAR_BANDS), folder, f"fit_{level:.3f}")
-
-
-def oscillator_fit(runs, levels, target, vdd):
-    """Quadratic of each band near the target, and the band whose curve passes nearest the
-    target at mid window. It stands in for the band search of the logic, which is not part of
-    this bench."""
-    curves = {band: np.array([run[index]["frequency"] for run in runs]) for index, band in enumerate(NEAR_BANDS)}
-    fits = {band: oscillator.fit(levels, curve) for band, curve in curves.items()}
-    middle = {band: float(np.polyval(fit, vdd / 2)) for band, fit in fits.items()}
+def band_probe(vdd, target, folder):
+    """The band whose frequency at mid window lies nearest the target, from one run through
+    NEAR_BANDS. It stands in for the band search of the logic, which is not part of this bench."""
+    run = oscillator.sweep(vdd, vdd / 2, list(NEAR_BANDS), folder, "probe")
+    middle = {result["code"]: result["frequency"] for result in run}
     band = min(middle, key=lambda code: abs(middle[code] - target))
     if band in (NEAR_BANDS[0], NEAR_BANDS[-1]):
         raise RuntimeError(f"band {band}, at the end of the bands swept ({NEAR_BANDS}), lies nearest the target")
-    frequencies = curves[band]
+    return band, middle[band]
+
+
+def oscillator_run(vdd, level, band, folder):
+    return oscillator.sweep(vdd, level, [band], folder, f"fit_{level:.3f}")[0]["frequency"]
+
+
+def oscillator_fit(frequencies, levels, target):
+    """Quadratic of the chosen band over the window; the band must reach the target."""
+    frequencies = np.asarray(frequencies, dtype=float)
     if not frequencies.min() < target < frequencies.max():
-        raise RuntimeError(f"band {band} spans {frequencies.min():.4e}-{frequencies.max():.4e} Hz, "
+        raise RuntimeError(f"the chosen band spans {frequencies.min():.4e}-{frequencies.max():.4e} Hz, "
                            f"missing the target {target:.4e} Hz")
-    return band, frequencies, fits[band]
+    return oscillator.fit(levels, frequencies)
 
 
 def lock_voltage(coefficients, target, vdd):
@@ -124,7 +128,7 @@ def main():
 
     # ------------------------------------------------------------ block fits
     with Phase("fits"), ThreadPoolExecutor(WORKERS) as pool:
-        running = [pool.submit(oscillator_run, vdd, level, folder / "osc") for level in levels]
+        probing = pool.submit(band_probe, vdd, target, folder / "osc")
         dividing = pool.submit(divider.fit, folder / "div", vdd)
         # The word timing at the top band's rate is run at the process extremes only.
         timing = [pool.submit(divider.run, divider.TOP_WORDS, folder / "div", vdd, divider.TOP, delay,
@@ -133,7 +137,10 @@ def main():
         presetting = pool.submit(pump.preset, folder / "preset")
         filtering = pool.submit(model.filter_values, folder / "filter")
         detecting = pool.submit(detector.run, folder / "pfd", detector.SHORT, vdd)
-        band, frequencies, coefficients = oscillator_fit([job.result() for job in running], levels, target, vdd)
+        band, f_probe = probing.result()
+        running = [pool.submit(oscillator_run, vdd, level, band, folder / "osc") for level in levels]
+        frequencies = np.array([job.result() for job in running])
+        coefficients = oscillator_fit(frequencies, levels, target)
         vlock = lock_voltage(coefficients, target, vdd)
         loading = pool.submit(varactor_fit, vdd, band, vlock, v0, folder / "varactor")
         pumping = pool.submit(pump_fit, vlock, folder / "pump")
@@ -151,6 +158,7 @@ def main():
     kvco_lock = float(np.polyval(np.polyder(coefficients), vlock))
     treset = float(reset.overlap[int(np.argmin(np.abs(reset.offsets)))])
     say("band", band)
+    say("f_probe_ghz", f_probe / 1e9)
     say("f_mid_ghz", f0 / 1e9)
     say("kvco_mid_mhz_per_v", k1 / 1e6)
     say("kvco_lock_mhz_per_v", kvco_lock / 1e6)

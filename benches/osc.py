@@ -16,7 +16,7 @@ from pllsim import measure, ngspice, oscillator  # noqa: E402
 TARGETS    = (3.52e9, 3.60e9, 3.68e9)
 MIDDLE     = 3.60e9
 ORDER      = tuple(range(oscillator.BANDS - 1, -1, -1))   # descending: only low bits turn on
-FIRST      = 6e-9                                         # band 15 reaches 0.9 of full swing in 5.2 ns at slow
+FIRST      = 6e-9                                         # band 15 reaches 0.9 of full swing in 5.5 ns at slow
 INNER      = 0.1                                          # inner levels at mid window +- INNER
 DRIFT      = ((-40, 1.26), (125, 1.14))                   # frozen band: cold at high supply, hot at low
 RESIDUAL   = 0.7                                          # search residual in bank steps

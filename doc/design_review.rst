@@ -262,7 +262,9 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - At the crossings of passives against transistors the bands came within 4 MHz of the lower edge, and at
        fast crossings the backward start held.
      - medium
-     - ``make crossings`` runs the ``osc`` bench at four crossings.
-     - Run once after the repairs: rotation 45° at every crossing that ran, but ff at 1.26 V and −40 °C with wcs
-       passives misses 3.68 GHz, and ss at 1.14 V and 125 °C with bcs passives keeps less than a step below
-       3.52 GHz: open (``crossing_band_cover``).
+     - The bank unit grew to 3.15 µm (about 15 fF, a 22 % larger step) with a 5 µm switch, and the line C fell to
+       47.5 fF to keep the bands centred on 3.60 GHz. ``make crossings`` runs the ``osc`` bench at four crossings.
+     - ``make crossings`` with the bank of commit 3a92be5 (schematic): ss 1.14 V −40 °C 3.331–3.937 GHz, ff 1.14 V 125 °C
+       3.285–3.867 GHz, ss 125 °C with bcs passives 3.474–4.075 GHz, ff 1.26 V −40 °C with wcs passives
+       3.135–3.724 GHz, each edge at least one bank step (28 to 29 MHz) past 3.52 and 3.68 GHz, rotation 44.9 to
+       45.1° from both starts: covered. ``reach_margin`` at slow fell to 1.01.

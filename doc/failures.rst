@@ -103,6 +103,14 @@ last window of a run, while the lines were at full swing. Each run ended 50 ps a
 cycle that a late ck0 edge opened there never closed. The line C went to 54 fF for the band centres, and each sweep
 now runs 0.4 ns past its last window (commit 37ba9a6), so that cycle closes.
 
+1.12 Off plates swing more with a larger bank unit
+--------------------------------------------------
+
+Widening the bank for the crossings with the switch scaled in step (3.08 µm unit, 4.1 µm switch) raised the off
+plates' swing from 0.711 to 0.724 of the line's (AC of the cell, tt), because the plate's wire and the bias
+resistor's capacitance stay fixed while the unit grows. The 3.15 µm unit now has a 5.0 µm switch, which brings the
+swing back to 0.709 and raises the on-state Q from 40 to 48.
+
 2 Pump, detector and filter
 ===========================
 
@@ -305,10 +313,27 @@ top bands at slow reach 3.77 GHz, so a search at slow can miscount there.
 ---------------------------------------
 
 In the clean-clone CI run on commit b361c3d the ten-cycle run at slow stopped at its placement measure, because FB
-never rose. The divider tap buffer's output into the CML stage swung only 0.05 to 0.70 V of 1.14 V over the whole
-110 ns run, while ck0 reached 1.02 V, so the CML stage never toggled. The divider's own bench, which drives the stage
-from its own source, counts right at 3.6 GHz. The cause is taken to be the drive of the tap buffer into the CML
-stage's input and the new wire loads on it at slow; it is not mended, and the slow loop rows stand open.
+never rose. The divider tap buffer's output into the CML stage swung only 0.05 to 0.70 V of 1.14 V, while ck0
+reached 1.02 V. A 14 ns deck of the oscillator and divider alone at slow, band 3, showed the cause: the tap
+buffer's 6/3 µm output stage drives the CML stage's 24 µm clock inverter and 18 fF of wire, a fan-out near 4, and
+at ss, 125 °C its edges take about 80 ps a stage, so the output never reaches the rails in a 139 ps half period.
+A third stage (6/3 to 16/8 µm) gave full swing but a duty cycle of 0.33 after the second stage, and the CML stage's
+local clock never rose. Four stages with a fan-out under 2 and a 3:1 PMOS ratio after the first stage (rtw_dbuf:
+2.4/1.2, 4.5/1.5, 9/3, 18/6 µm) give 0.50 duty and full swing up to 4.1 GHz at slow from a sinusoid of the line's
+swing, and FB toggles in the whole-loop deck. The first stage is the tap buffer's own, so node 1 is loaded as every
+other node. The divider's bench now drives the chain through ``rtw_dbuf`` from two sinusoids, as the line does,
+in place of its copy of the old buffer on 20 ps pulses.
+
+5.8 Divide by 3 at slow under the line's drive
+----------------------------------------------
+
+With the line-like drive the divider's bench at slow miscounts every odd word at 3.6 GHz, one cycle short (the
+first cell's swallow never happens: its node y reaches 0.87 V and ``block`` never rises) or, from another start
+phase, two cycles long (a short low phase of ck1 after the swallow, 150 ps against 235 ps, costs the second cell a
+toggle). At 3.8 and 4.0 GHz the chain stops. Even words count right up to 4.0 GHz, so the CML latches keep up and
+the modulus path of the first cell does not. A stronger ``cml2cmos`` tail (20 units for 12) changed nothing;
+wider y, block-latch and block-driver devices made 3.6 GHz stop as well. The 20 ps pulses of the old bench had
+hidden the margin up to 3.6 GHz (5.6).
 
 6 Logic
 =======

@@ -31,7 +31,8 @@ EDGE        = 50e-12
 RSHUNT      = 1e9          # ohm from every node to ground: 1.2 nA at most, 0.1 ps of static phase
 KICK        = "pulse(0 1m 50p 20p 20p 100p 1)"
 ANCHOR      = 1            # FB rising edge after reset that the reference is placed from
-PROBE_STOP  = 17e-9        # the run stops here to place the reference, then resumes
+PROBE_STOP  = 22e-9        # the run stops here to place the reference, then resumes; at slow the
+                           # divider's first two FB edges come near 12 and 20 ns
 RELEASE     = 1.5e-9       # hold and pump enable released this long before the first REF edge
 PLACE_AFTER = 0.5e-9       # least time from the stop to the release
 CYCLES      = 10
@@ -165,8 +166,10 @@ def deck(lock, placement, stop, vdd, data):
         f".ic v(pump)={lock.pump:.6g} v(vctrl)={lock.vctrl:.6g} v(xpll.xlpf.c1)={lock.c1:.6g}",
     ]
     earliest = PROBE_STOP + PLACE_AFTER + RELEASE
-    commands = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(PROBES)}",
-                f"stop when time = {PROBE_STOP:.6g}",
+    # The stop is made first, so that it is debug 1 and can be deleted before the run resumes:
+    # "time =" is missed when no time point lands on it, and "time ge" stays true.
+    commands = [f"set xtrtol={model.XTRTOL}", f"stop when time ge {PROBE_STOP:.6g}",
+                "set wr_singlescale", "set wr_vecnames", f"save {' '.join(PROBES)}",
                 f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
                 f"meas tran anchor when v(fb)={vdd / 2:.4g} rise={ANCHOR + 1}",
                 f"let first = anchor + {placement:.6g}",
@@ -174,6 +177,7 @@ def deck(lock, placement, stop, vdd, data):
                 "if late > 0", f"let first = first + {period:.6g} * late", "end",
                 "print anchor first",
                 "alter vtiming dc = first",
+                "delete 1",
                 "resume",
                 f"wrdata {data} {' '.join(PROBES)}"]
     return ngspice.deck(f"whole loop on transistors, band {lock.band}, N = {lock.ratio:.6f}", circuit,

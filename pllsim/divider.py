@@ -25,8 +25,8 @@ BITS     = 4
 # ---------------------------------------------------------------- bench settings
 FREQUENCY   = 3.6e9
 STEPS       = 50          # time steps a cycle
-EDGE        = 20e-12      # edges of the clock and word sources
-SOURCE_R    = 100.0       # source resistance ahead of the clock inverters
+EDGE        = 20e-12      # edges of the word sources
+LINE_SWING  = 0.385       # amplitude of a line node at the tap over VDD (0.44 V of 1.14 V at slow, whole loop)
 WORD_R      = 1e3         # source resistance ahead of the word buffers
 CLOCK_START = 1e-9        # supplies ramp over RAMP, the clock starts after them
 RAMP        = 0.5e-9
@@ -90,24 +90,15 @@ def state_file(words):
 
 def bench(vdd, frequency, delay, table):
     """Sources, clock inverters, word path and loads around one divider (xd)."""
-    period = 1.0 / frequency
-    high = period / 2 - EDGE
     lines = [
         f"vdiv vdd_div 0 pwl(0 0 {RAMP} {vdd})",
         f"vbench vdd_bench 0 pwl(0 0 {RAMP} {vdd})",
-        # clock: two inverters a phase, sized as the oscillator's buffer
-        f"vclka sa 0 pulse(0 {vdd} {CLOCK_START} {EDGE} {EDGE} {high:.6g} {period:.6g})",
-        f"vclkb sb 0 pulse({vdd} 0 {CLOCK_START} {EDGE} {EDGE} {high:.6g} {period:.6g})",
-        f"rclka sa ia {SOURCE_R}",
-        f"rclkb sb ib {SOURCE_R}",
-        ".subckt bench_buffer in out vdd vss",
-        "xn1 mid in vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1",
-        "xp1 mid in vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1",
-        "xn2 out mid vss vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1",
-        "xp2 out mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 m=1",
-        ".ends bench_buffer",
-        "xbufa ia ckp vdd_bench 0 bench_buffer",
-        "xbufb ib ckn vdd_bench 0 bench_buffer",
+        # clock: the line's two nodes at the divider tap as sinusoids, each through the
+        # oscillator's divider tap buffer (rtw_dbuf)
+        f"vclka sa 0 sin({vdd / 2:.6g} {LINE_SWING * vdd:.6g} {frequency:.6g} {CLOCK_START})",
+        f"vclkb sb 0 sin({vdd / 2:.6g} {LINE_SWING * vdd:.6g} {frequency:.6g} {CLOCK_START} 0 180)",
+        "xbufa sa ckp vdd_bench 0 rtw_dbuf",
+        "xbufb sb ckn vdd_bench 0 rtw_dbuf",
         "xd ckp ckn p3 p2 p1 p0 fb vdd_div 0 divider",
         # FB drives a kit gate, as the PFD's input stage, and a short wire
         "xfbload fbx fb vdd_bench 0 sg13g2_inv_1",
@@ -214,12 +205,14 @@ def analyse(table, vdd, start):
     index, _ = launch([clock, q0, *ck], fb)
     counts = np.diff(index)
     latency = fb - clock[index]
-    words = words_at(time, [table[f"v(p{bit})"] for bit in reversed(range(BITS))], fb[:-1], vdd)
 
     after = np.searchsorted(fall, fb[:-1], side="right")
     if np.any(after >= fall.size) or np.any(fall[after] > fb[1:]):
         raise MeasurementError("an FB cycle has no falling edge")
     fb_high = fall[after] - fb[:-1]
+    # A cycle's word is the one that stands at its own falling FB edge: the next word comes
+    # after that edge, and may land after the next rising edge when FB is low for a short time.
+    words = words_at(time, [table[f"v(p{bit})"] for bit in reversed(range(BITS))], fall[after], vdd)
 
     # cell 0 reads p0 when it samples modin; cells 1-3 when modout and out are high
     windows = {0: reads(edges_while_high(clock, time, table["v(xd.mod1)"], half, SAMPLE), fb)}

@@ -84,8 +84,10 @@ xbank7_0 a7 b7 band0 vdd vss rtw_bank m=1
 * ---------------------------------------------------------------- buffers
 xbufa0 a0 ck0 vdd vss rtw_buf
 xbufb0 b0 ck4 vdd vss rtw_buf
-xbufa1 a1 divp vdd vss rtw_buf
-xbufb1 b1 divn vdd vss rtw_buf
+* The divider taps have a buffer of their own (four stages into the CML stage's clock inverter)
+* with the same input stage, so node 1 is loaded as every other node.
+xbufa1 a1 divp vdd vss rtw_dbuf
+xbufb1 b1 divn vdd vss rtw_dbuf
 xbufa2 a2 ck1 vdd vss rtw_buf
 xbufb2 b2 ck5 vdd vss rtw_buf
 xbufa3 a3 dummy3a vdd vss rtw_buf

@@ -48,8 +48,9 @@ def chain(words):
     return clock, stages
 
 
-def table(words, pins=None):
-    """Probe table of a run that divides by 16 + words while the pins show pins."""
+def table(words, pins=None, lag=WORD_LAG):
+    """Probe table of a run that divides by 16 + words while the pins show pins, each word
+    lag after the falling FB edge that closes the cycle before its own."""
     pins = words if pins is None else pins
     clock, stages = chain(words)
     time = np.arange(0.0, clock[-1], STEP)
@@ -70,7 +71,7 @@ def table(words, pins=None):
     data["v(xd.mod1)"] = mod1
     data["v(xd.mod2)"] = data["v(xd.mod3)"] = np.zeros_like(time)
     # word k stands from the falling edge that closes FB cycle k - 1
-    changes = np.concatenate(([0.0], fb[:-1] + np.diff(fb) / 2 + WORD_LAG))
+    changes = np.concatenate(([0.0], fb[:-1] + np.diff(fb) / 2 + lag))
     for bit in range(divider.BITS):
         level = np.zeros_like(time)
         for change, word in zip(changes, list(pins) + [pins[-1]]):
@@ -145,6 +146,16 @@ def test_analyse_counts_latency_and_windows():
     assert READ[0] - PERIOD <= result.reads[0].min() and result.reads[0].max() <= READ[1] + PERIOD
     assert result.reads[1].size == 0
     assert result.power == pytest.approx(3e-3 * VDD, rel=1e-6)
+
+
+def test_analyse_takes_a_word_that_lands_after_the_rising_edge():
+    # FB is low for half a cycle (about 4 ns here); a word 0.2 ns later than that lands
+    # after the next rising edge and still belongs to the cycle that edge opens
+    words, counts = case()
+    lag = 0.5 * (divider.BASE + words.min()) * PERIOD + 0.2e-9
+    result = divider.analyse(table(words, lag=lag), VDD, START)
+    assert result.words.tolist() == words.tolist()
+    assert result.counts_ok == words.size
 
 
 def test_analyse_sees_a_wrong_count():
