@@ -335,6 +335,15 @@ the modulus path of the first cell does not. A stronger ``cml2cmos`` tail (20 un
 wider y, block-latch and block-driver devices made 3.6 GHz stop as well. The 20 ps pulses of the old bench had
 hidden the margin up to 3.6 GHz (5.6).
 
+5.9 Looser time steps in the loop decks
+---------------------------------------
+
+The modulator's XSPICE bridges make ngspice cut trtol to 1. With xtrtol set to 7, the value with which every
+analog-only bench runs, a 0.6 µs trial of the settling run at tt took 38 % less CPU, but the full transistor
+settling run (3.93 µs, tt, schematic) then carried a 50 ps step in its timing error near 3 µs and settled in
+2.64 µs against the model's 1.92 µs. With trtol at 1 the same run settles smoothly in 1.93 µs. The loop decks keep
+trtol at 1, and the step is taken as an error of the looser truncation control in the pump's charge.
+
 6 Logic
 =======
 

@@ -168,7 +168,7 @@ def deck(lock, placement, stop, vdd, data):
     earliest = PROBE_STOP + PLACE_AFTER + RELEASE
     # The stop is made first, so that it is debug 1 and can be deleted before the run resumes:
     # "time =" is missed when no time point lands on it, and "time ge" stays true.
-    commands = [f"set xtrtol={model.XTRTOL}", f"stop when time ge {PROBE_STOP:.6g}",
+    commands = [f"stop when time ge {PROBE_STOP:.6g}",
                 "set wr_singlescale", "set wr_vecnames", f"save {' '.join(PROBES)}",
                 f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
                 f"meas tran anchor when v(fb)={vdd / 2:.4g} rise={ANCHOR + 1}",

@@ -30,7 +30,6 @@ LFSR_SEED         = 0x2B6D
 FIRST_EDGE_CYCLES = 15.0
 RELEASE_MARGIN    = 0.4e-9
 REF_EDGE          = 50e-12
-XTRTOL            = 7       # truncation error tolerance with XSPICE devices, ngspice's analog default
 SETTLE_BAND       = 50e-12
 
 
@@ -236,9 +235,6 @@ def deck(loop, header=None, netlist=()):
         "",
         ".control",
         "set num_threads=1",
-        # The bridges make XSPICE cut trtol to 1 unless xtrtol is set; 7 is the default
-        # with which every analog-only bench runs.
-        f"set xtrtol={XTRTOL}",
         *[f"pre_osdi {path}" for path in osdi],
         "set wr_singlescale",
         "set wr_vecnames",
