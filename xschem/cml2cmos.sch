@@ -23,13 +23,13 @@ C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
 T {tail, 12 units: edges for 2.15 GHz at slow} 440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l9 lab=inp}
+C {lab_pin.sym} 780 0 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=t}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-T {input pair, full switching on 0.3 V} 840 50 0 0 0.2 0.2 {}
+T {input pair, full switching on 0.3 V; inputs crossed because the output takes one more inversion} 840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=inn}
+C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} 1220 -30 0 0 {name=l14 lab=b}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=t}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
@@ -70,30 +70,30 @@ C {lab_pin.sym} 1220 230 0 0 {name=l38 lab=x}
 C {lab_pin.sym} 1220 290 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 260 0 0 {name=l40 lab=vss}
 T {n mirror: pulls the output down} 1240 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M11 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 260 0 0 {name=l41 lab=x}
 C {lab_pin.sym} 1620 230 0 0 {name=l42 lab=xb}
 C {lab_pin.sym} 1620 290 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1620 260 0 0 {name=l44 lab=vss}
-T {squares up the mirror output} 1640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 260 0 0 {name=M12 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {squares up the mirror output; small, so the slow mirror node drives little} 1640 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 260 0 0 {name=M12 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 260 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 2020 290 0 0 {name=l46 lab=xb}
 C {lab_pin.sym} 2020 230 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2020 260 0 0 {name=l48 lab=vdd}
 T {squares up the mirror output} 2040 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M13 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 520 0 0 {name=l49 lab=xb}
-C {lab_pin.sym} 20 490 0 0 {name=l50 lab=out}
+C {lab_pin.sym} 20 490 0 0 {name=l50 lab=x2}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
-T {drives one 2/3 cell clock, 25 fF} 40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M14 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper to the output stage: a half-period pulse passes at 4 GHz at slow} 40 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M14 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 520 0 0 {name=l53 lab=xb}
-C {lab_pin.sym} 420 550 0 0 {name=l54 lab=out}
+C {lab_pin.sym} 420 550 0 0 {name=l54 lab=x2}
 C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdd}
-T {drives one 2/3 cell clock, 25 fF} 440 570 0 0 0.2 0.2 {}
+T {taper to the output stage} 440 570 0 0 0.2 0.2 {}
 T {wire loads} 0 890 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 970 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 940 0 0 {name=lw0a lab=ibias}
@@ -135,3 +135,19 @@ C {sg13g2_pr/cap_cpara.sym} 500 1230 0 0 {name=CW9 model=cparasitic C=1f spicepr
 C {lab_pin.sym} 500 1200 0 0 {name=lw9a lab=z}
 C {lab_pin.sym} 500 1260 0 0 {name=lw9b lab=vss}
 T {local wire} 440 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M15 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 520 0 0 {name=l201 lab=x2}
+C {lab_pin.sym} 820 490 0 0 {name=l202 lab=out}
+C {lab_pin.sym} 820 550 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 820 520 0 0 {name=l204 lab=vss}
+T {drives one 2/3 cell clock, 25 fF} 840 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M16 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 520 0 0 {name=l205 lab=x2}
+C {lab_pin.sym} 1220 550 0 0 {name=l206 lab=out}
+C {lab_pin.sym} 1220 490 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 1220 520 0 0 {name=l208 lab=vdd}
+T {drives one 2/3 cell clock, 25 fF} 1240 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1230 0 0 {name=CX2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 1200 0 0 {name=lw10a lab=x2}
+C {lab_pin.sym} 1000 1260 0 0 {name=lw10b lab=vss}
+T {local wire} 940 1280 0 0 0.2 0.2 {}

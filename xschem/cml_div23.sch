@@ -69,14 +69,14 @@ C {lab_pin.sym} 1220 230 0 0 {name=l34 lab=ap}
 C {lab_pin.sym} 1220 290 0 0 {name=l35 lab=a_s2}
 C {lab_pin.sym} 1220 260 0 0 {name=l36 lab=vss}
 T {regenerative pair} 1240 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=R3 w=1.0e-6 l=5.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=R3 w=1.0e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 230 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1600 290 0 0 {name=l38 lab=outp}
-T {load, 0.6 V swing with the tail at slow} 1640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 260 0 0 {name=R4 w=1.0e-6 l=5.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.26 V of swing a side at slow, enough for cml2cmos at 4 GHz} 1640 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 260 0 0 {name=R4 w=1.0e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 230 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 2000 290 0 0 {name=l40 lab=outn}
-T {load, 0.6 V swing with the tail at slow} 2040 310 0 0 0.2 0.2 {}
+T {load, 0.26 V of swing a side at slow, enough for cml2cmos at 4 GHz} 2040 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M9 l=0.3u w=2.0u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 520 0 0 {name=l41 lab=ibias}
 C {lab_pin.sym} 20 490 0 0 {name=l42 lab=b_t}
@@ -119,30 +119,6 @@ C {lab_pin.sym} 20 750 0 0 {name=l66 lab=outp}
 C {lab_pin.sym} 20 810 0 0 {name=l67 lab=b_s2}
 C {lab_pin.sym} 20 780 0 0 {name=l68 lab=vss}
 T {regenerative pair} 40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 780 0 0 {name=M16 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 780 0 0 {name=l69 lab=ckn}
-C {lab_pin.sym} 420 750 0 0 {name=l70 lab=cki}
-C {lab_pin.sym} 420 810 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 420 780 0 0 {name=l72 lab=vss}
-T {local clock: 40 ps edges into 40 fF at slow} 440 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=M17 l=0.13u w=16.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 780 0 0 {name=l73 lab=ckn}
-C {lab_pin.sym} 820 810 0 0 {name=l74 lab=cki}
-C {lab_pin.sym} 820 750 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 820 780 0 0 {name=l76 lab=vdd}
-T {local clock: 40 ps edges into 40 fF at slow} 840 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M18 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 780 0 0 {name=l77 lab=ckp}
-C {lab_pin.sym} 1220 750 0 0 {name=l78 lab=ckib}
-C {lab_pin.sym} 1220 810 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 1220 780 0 0 {name=l80 lab=vss}
-T {local clock, same load on ckn} 1240 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=M19 l=0.13u w=16.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 780 0 0 {name=l81 lab=ckp}
-C {lab_pin.sym} 1620 810 0 0 {name=l82 lab=ckib}
-C {lab_pin.sym} 1620 750 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 1620 780 0 0 {name=l84 lab=vdd}
-T {local clock, same load on ckn} 1640 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 780 0 0 {name=R5 w=1.0e-6 l=8.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 750 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2000 810 0 0 {name=l86 lab=ckgp}
@@ -158,29 +134,17 @@ C {lab_pin.sym} 420 1070 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 420 1040 0 0 {name=l92 lab=vss}
 T {clock buffer tail, as a latch tail} 440 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1040 0 0 {name=M21 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1040 0 0 {name=l93 lab=ckib}
+C {lab_pin.sym} 780 1040 0 0 {name=l93 lab=ckn}
 C {lab_pin.sym} 820 1010 0 0 {name=l94 lab=ckgp}
 C {lab_pin.sym} 820 1070 0 0 {name=l95 lab=cb_t}
 C {lab_pin.sym} 820 1040 0 0 {name=l96 lab=vss}
-T {clock pair, full-swing gates} 840 1090 0 0 0.2 0.2 {}
+T {clock pair, driven by the pins: it switches at their crossing whatever their duty} 840 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=M22 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1040 0 0 {name=l97 lab=cki}
+C {lab_pin.sym} 1180 1040 0 0 {name=l97 lab=ckp}
 C {lab_pin.sym} 1220 1010 0 0 {name=l98 lab=cb_x}
 C {lab_pin.sym} 1220 1070 0 0 {name=l99 lab=cb_t}
 C {lab_pin.sym} 1220 1040 0 0 {name=l100 lab=vss}
 T {clock pair} 1240 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=M23 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1040 0 0 {name=l101 lab=enable}
-C {lab_pin.sym} 1620 1010 0 0 {name=l102 lab=ckgn}
-C {lab_pin.sym} 1620 1070 0 0 {name=l103 lab=cb_x}
-C {lab_pin.sym} 1620 1040 0 0 {name=l104 lab=vss}
-T {enable switch, triode, 30 mV drop} 1640 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1040 0 0 {name=M24 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1040 0 0 {name=l105 lab=block}
-C {lab_pin.sym} 2020 1010 0 0 {name=l106 lab=ckgp}
-C {lab_pin.sym} 2020 1070 0 0 {name=l107 lab=cb_t}
-C {lab_pin.sym} 2020 1040 0 0 {name=l108 lab=vss}
-T {hold switch: keeps ckgp low for one pulse} 2040 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M25 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1300 0 0 {name=l109 lab=modin}
 C {lab_pin.sym} 20 1330 0 0 {name=l110 lab=d1b}
@@ -217,264 +181,6 @@ C {lab_pin.sym} 2020 1330 0 0 {name=l130 lab=d1}
 C {lab_pin.sym} 2020 1270 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 2020 1300 0 0 {name=l132 lab=vdd}
 T {and of modin and p} 2040 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M31 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1560 0 0 {name=l133 lab=d1}
-C {lab_pin.sym} 20 1590 0 0 {name=l134 lab=f1_a}
-C {lab_pin.sym} 20 1530 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 20 1560 0 0 {name=l136 lab=vdd}
-T {f1 samples modin: stage 1, sets up in half a 4.3 GHz cycle} 40 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=M32 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1560 0 0 {name=l137 lab=cki}
-C {lab_pin.sym} 420 1590 0 0 {name=l138 lab=f1_x}
-C {lab_pin.sym} 420 1530 0 0 {name=l139 lab=f1_a}
-C {lab_pin.sym} 420 1560 0 0 {name=l140 lab=vdd}
-T {stage 1 clock, as its data device} 440 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1560 0 0 {name=M33 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1560 0 0 {name=l141 lab=d1}
-C {lab_pin.sym} 820 1530 0 0 {name=l142 lab=f1_x}
-C {lab_pin.sym} 820 1590 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 820 1560 0 0 {name=l144 lab=vss}
-T {stage 1 pull-down} 840 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1560 0 0 {name=M34 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 1560 0 0 {name=l145 lab=cki}
-C {lab_pin.sym} 1220 1590 0 0 {name=l146 lab=f1_y}
-C {lab_pin.sym} 1220 1530 0 0 {name=l147 lab=vdd}
-C {lab_pin.sym} 1220 1560 0 0 {name=l148 lab=vdd}
-T {precharge, half a cycle to recharge} 1240 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=M35 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1560 0 0 {name=l149 lab=f1_x}
-C {lab_pin.sym} 1620 1530 0 0 {name=l150 lab=f1_y}
-C {lab_pin.sym} 1620 1590 0 0 {name=l151 lab=f1_b}
-C {lab_pin.sym} 1620 1560 0 0 {name=l152 lab=vss}
-T {stage 2, short evaluation glitch} 1640 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1560 0 0 {name=M36 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1560 0 0 {name=l153 lab=cki}
-C {lab_pin.sym} 2020 1530 0 0 {name=l154 lab=f1_b}
-C {lab_pin.sym} 2020 1590 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 2020 1560 0 0 {name=l156 lab=vss}
-T {stage 2 clock, as its data device} 2040 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=M37 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1820 0 0 {name=l157 lab=f1_y}
-C {lab_pin.sym} 20 1850 0 0 {name=l158 lab=s0b}
-C {lab_pin.sym} 20 1790 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 20 1820 0 0 {name=l160 lab=vdd}
-T {stage 3 pull-up, clock to output near 100 ps at slow} 40 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1820 0 0 {name=M38 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1820 0 0 {name=l161 lab=cki}
-C {lab_pin.sym} 420 1790 0 0 {name=l162 lab=s0b}
-C {lab_pin.sym} 420 1850 0 0 {name=l163 lab=f1_c}
-C {lab_pin.sym} 420 1820 0 0 {name=l164 lab=vss}
-T {stage 3 clock} 440 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1820 0 0 {name=M39 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1820 0 0 {name=l165 lab=f1_y}
-C {lab_pin.sym} 820 1790 0 0 {name=l166 lab=f1_c}
-C {lab_pin.sym} 820 1850 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 820 1820 0 0 {name=l168 lab=vss}
-T {stage 3 pull-down} 840 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1820 0 0 {name=M40 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 1820 0 0 {name=l169 lab=s0b}
-C {lab_pin.sym} 1220 1850 0 0 {name=l170 lab=f2_a}
-C {lab_pin.sym} 1220 1790 0 0 {name=l171 lab=vdd}
-C {lab_pin.sym} 1220 1820 0 0 {name=l172 lab=vdd}
-T {f2 delays f1: stage 1, sets up in half a 4.3 GHz cycle} 1240 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=M41 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1820 0 0 {name=l173 lab=cki}
-C {lab_pin.sym} 1620 1850 0 0 {name=l174 lab=f2_x}
-C {lab_pin.sym} 1620 1790 0 0 {name=l175 lab=f2_a}
-C {lab_pin.sym} 1620 1820 0 0 {name=l176 lab=vdd}
-T {stage 1 clock, as its data device} 1640 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1820 0 0 {name=M42 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1820 0 0 {name=l177 lab=s0b}
-C {lab_pin.sym} 2020 1790 0 0 {name=l178 lab=f2_x}
-C {lab_pin.sym} 2020 1850 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} 2020 1820 0 0 {name=l180 lab=vss}
-T {stage 1 pull-down} 2040 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M43 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 2080 0 0 {name=l181 lab=cki}
-C {lab_pin.sym} 20 2110 0 0 {name=l182 lab=f2_y}
-C {lab_pin.sym} 20 2050 0 0 {name=l183 lab=vdd}
-C {lab_pin.sym} 20 2080 0 0 {name=l184 lab=vdd}
-T {precharge, half a cycle to recharge} 40 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2080 0 0 {name=M44 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 2080 0 0 {name=l185 lab=f2_x}
-C {lab_pin.sym} 420 2050 0 0 {name=l186 lab=f2_y}
-C {lab_pin.sym} 420 2110 0 0 {name=l187 lab=f2_b}
-C {lab_pin.sym} 420 2080 0 0 {name=l188 lab=vss}
-T {stage 2, short evaluation glitch} 440 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2080 0 0 {name=M45 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 2080 0 0 {name=l189 lab=cki}
-C {lab_pin.sym} 820 2050 0 0 {name=l190 lab=f2_b}
-C {lab_pin.sym} 820 2110 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 820 2080 0 0 {name=l192 lab=vss}
-T {stage 2 clock, as its data device} 840 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2080 0 0 {name=M46 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 2080 0 0 {name=l193 lab=f2_y}
-C {lab_pin.sym} 1220 2110 0 0 {name=l194 lab=s1}
-C {lab_pin.sym} 1220 2050 0 0 {name=l195 lab=vdd}
-C {lab_pin.sym} 1220 2080 0 0 {name=l196 lab=vdd}
-T {stage 3 pull-up, clock to output near 100 ps at slow} 1240 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2080 0 0 {name=M47 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2080 0 0 {name=l197 lab=cki}
-C {lab_pin.sym} 1620 2050 0 0 {name=l198 lab=s1}
-C {lab_pin.sym} 1620 2110 0 0 {name=l199 lab=f2_c}
-C {lab_pin.sym} 1620 2080 0 0 {name=l200 lab=vss}
-T {stage 3 clock} 1640 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2080 0 0 {name=M48 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 2080 0 0 {name=l201 lab=f2_y}
-C {lab_pin.sym} 2020 2050 0 0 {name=l202 lab=f2_c}
-C {lab_pin.sym} 2020 2110 0 0 {name=l203 lab=vss}
-C {lab_pin.sym} 2020 2080 0 0 {name=l204 lab=vss}
-T {stage 3 pull-down} 2040 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=M49 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 2340 0 0 {name=l205 lab=cki}
-C {lab_pin.sym} 20 2370 0 0 {name=l206 lab=f3_a}
-C {lab_pin.sym} 20 2310 0 0 {name=l207 lab=vdd}
-C {lab_pin.sym} 20 2340 0 0 {name=l208 lab=vdd}
-T {f3 stage 1 clock, top of a three-high stack} 40 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2340 0 0 {name=M50 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 2340 0 0 {name=l209 lab=s1}
-C {lab_pin.sym} 420 2370 0 0 {name=l210 lab=f3_b}
-C {lab_pin.sym} 420 2310 0 0 {name=l211 lab=f3_a}
-C {lab_pin.sym} 420 2340 0 0 {name=l212 lab=vdd}
-T {f3 stage 1, nor of s0b and s1} 440 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2340 0 0 {name=M51 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 2340 0 0 {name=l213 lab=s0b}
-C {lab_pin.sym} 820 2370 0 0 {name=l214 lab=f3_x}
-C {lab_pin.sym} 820 2310 0 0 {name=l215 lab=f3_b}
-C {lab_pin.sym} 820 2340 0 0 {name=l216 lab=vdd}
-T {f3 stage 1, fast input next to the output} 840 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=M52 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 2340 0 0 {name=l217 lab=s0b}
-C {lab_pin.sym} 1220 2310 0 0 {name=l218 lab=f3_x}
-C {lab_pin.sym} 1220 2370 0 0 {name=l219 lab=vss}
-C {lab_pin.sym} 1220 2340 0 0 {name=l220 lab=vss}
-T {f3 stage 1 pull-down} 1240 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2340 0 0 {name=M53 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2340 0 0 {name=l221 lab=s1}
-C {lab_pin.sym} 1620 2310 0 0 {name=l222 lab=f3_x}
-C {lab_pin.sym} 1620 2370 0 0 {name=l223 lab=vss}
-C {lab_pin.sym} 1620 2340 0 0 {name=l224 lab=vss}
-T {f3 stage 1 pull-down} 1640 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2340 0 0 {name=M54 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 2340 0 0 {name=l225 lab=cki}
-C {lab_pin.sym} 2020 2370 0 0 {name=l226 lab=f3_y}
-C {lab_pin.sym} 2020 2310 0 0 {name=l227 lab=vdd}
-C {lab_pin.sym} 2020 2340 0 0 {name=l228 lab=vdd}
-T {f3 precharge} 2040 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M55 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2600 0 0 {name=l229 lab=f3_x}
-C {lab_pin.sym} 20 2570 0 0 {name=l230 lab=f3_y}
-C {lab_pin.sym} 20 2630 0 0 {name=l231 lab=f3_c}
-C {lab_pin.sym} 20 2600 0 0 {name=l232 lab=vss}
-T {f3 stage 2} 40 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=M56 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 2600 0 0 {name=l233 lab=cki}
-C {lab_pin.sym} 420 2570 0 0 {name=l234 lab=f3_c}
-C {lab_pin.sym} 420 2630 0 0 {name=l235 lab=vss}
-C {lab_pin.sym} 420 2600 0 0 {name=l236 lab=vss}
-T {f3 stage 2 clock} 440 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=M57 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 2600 0 0 {name=l237 lab=f3_y}
-C {lab_pin.sym} 820 2630 0 0 {name=l238 lab=y}
-C {lab_pin.sym} 820 2570 0 0 {name=l239 lab=vdd}
-C {lab_pin.sym} 820 2600 0 0 {name=l240 lab=vdd}
-T {f3 stage 3, y high one cycle after modin rises} 840 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=M58 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 2600 0 0 {name=l241 lab=cki}
-C {lab_pin.sym} 1220 2570 0 0 {name=l242 lab=y}
-C {lab_pin.sym} 1220 2630 0 0 {name=l243 lab=f3_d}
-C {lab_pin.sym} 1220 2600 0 0 {name=l244 lab=vss}
-T {f3 stage 3 clock} 1240 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=M59 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2600 0 0 {name=l245 lab=f3_y}
-C {lab_pin.sym} 1620 2570 0 0 {name=l246 lab=f3_d}
-C {lab_pin.sym} 1620 2630 0 0 {name=l247 lab=vss}
-C {lab_pin.sym} 1620 2600 0 0 {name=l248 lab=vss}
-T {f3 stage 3 pull-down} 1640 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2600 0 0 {name=M60 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 2600 0 0 {name=l249 lab=y}
-C {lab_pin.sym} 2020 2570 0 0 {name=l250 lab=yb}
-C {lab_pin.sym} 2020 2630 0 0 {name=l251 lab=vss}
-C {lab_pin.sym} 2020 2600 0 0 {name=l252 lab=vss}
-T {static drive of the block latch} 2040 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M61 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 2860 0 0 {name=l253 lab=y}
-C {lab_pin.sym} 20 2890 0 0 {name=l254 lab=yb}
-C {lab_pin.sym} 20 2830 0 0 {name=l255 lab=vdd}
-C {lab_pin.sym} 20 2860 0 0 {name=l256 lab=vdd}
-T {static drive of the block latch} 40 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2860 0 0 {name=M62 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 2860 0 0 {name=l257 lab=ckib}
-C {lab_pin.sym} 420 2830 0 0 {name=l258 lab=bl_n}
-C {lab_pin.sym} 420 2890 0 0 {name=l259 lab=yb}
-C {lab_pin.sym} 420 2860 0 0 {name=l260 lab=vss}
-T {block latch gate} 440 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2860 0 0 {name=M63 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 2860 0 0 {name=l261 lab=cki}
-C {lab_pin.sym} 820 2890 0 0 {name=l262 lab=bl_n}
-C {lab_pin.sym} 820 2830 0 0 {name=l263 lab=yb}
-C {lab_pin.sym} 820 2860 0 0 {name=l264 lab=vdd}
-T {block latch gate} 840 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2860 0 0 {name=M64 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 2860 0 0 {name=l265 lab=bl_n}
-C {lab_pin.sym} 1220 2830 0 0 {name=l266 lab=block}
-C {lab_pin.sym} 1220 2890 0 0 {name=l267 lab=vss}
-C {lab_pin.sym} 1220 2860 0 0 {name=l268 lab=vss}
-T {drives the hold switch} 1240 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2860 0 0 {name=M65 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 2860 0 0 {name=l269 lab=bl_n}
-C {lab_pin.sym} 1620 2890 0 0 {name=l270 lab=block}
-C {lab_pin.sym} 1620 2830 0 0 {name=l271 lab=vdd}
-C {lab_pin.sym} 1620 2860 0 0 {name=l272 lab=vdd}
-T {drives the hold switch} 1640 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2860 0 0 {name=M66 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 2860 0 0 {name=l273 lab=block}
-C {lab_pin.sym} 2020 2830 0 0 {name=l274 lab=bl_n}
-C {lab_pin.sym} 2020 2890 0 0 {name=l275 lab=vss}
-C {lab_pin.sym} 2020 2860 0 0 {name=l276 lab=vss}
-T {keeper, loses to the gate} 2040 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=M67 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 3120 0 0 {name=l277 lab=block}
-C {lab_pin.sym} 20 3150 0 0 {name=l278 lab=bl_n}
-C {lab_pin.sym} 20 3090 0 0 {name=l279 lab=vdd}
-C {lab_pin.sym} 20 3120 0 0 {name=l280 lab=vdd}
-T {keeper, loses to the gate} 40 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3120 0 0 {name=M68 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 3120 0 0 {name=l281 lab=ckib}
-C {lab_pin.sym} 420 3090 0 0 {name=l282 lab=en_n}
-C {lab_pin.sym} 420 3150 0 0 {name=l283 lab=y}
-C {lab_pin.sym} 420 3120 0 0 {name=l284 lab=vss}
-T {enable latch gate} 440 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3120 0 0 {name=M69 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 3120 0 0 {name=l285 lab=cki}
-C {lab_pin.sym} 820 3150 0 0 {name=l286 lab=en_n}
-C {lab_pin.sym} 820 3090 0 0 {name=l287 lab=y}
-C {lab_pin.sym} 820 3120 0 0 {name=l288 lab=vdd}
-T {enable latch gate} 840 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3120 0 0 {name=M70 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 3120 0 0 {name=l289 lab=en_n}
-C {lab_pin.sym} 1220 3090 0 0 {name=l290 lab=enable}
-C {lab_pin.sym} 1220 3150 0 0 {name=l291 lab=vss}
-C {lab_pin.sym} 1220 3120 0 0 {name=l292 lab=vss}
-T {drives the enable switch} 1240 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3120 0 0 {name=M71 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 3120 0 0 {name=l293 lab=en_n}
-C {lab_pin.sym} 1620 3150 0 0 {name=l294 lab=enable}
-C {lab_pin.sym} 1620 3090 0 0 {name=l295 lab=vdd}
-C {lab_pin.sym} 1620 3120 0 0 {name=l296 lab=vdd}
-T {drives the enable switch} 1640 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3120 0 0 {name=M72 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 3120 0 0 {name=l297 lab=enable}
-C {lab_pin.sym} 2020 3090 0 0 {name=l298 lab=en_n}
-C {lab_pin.sym} 2020 3150 0 0 {name=l299 lab=vss}
-C {lab_pin.sym} 2020 3120 0 0 {name=l300 lab=vss}
-T {keeper, loses to the gate} 2040 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=M73 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 3380 0 0 {name=l301 lab=enable}
-C {lab_pin.sym} 20 3410 0 0 {name=l302 lab=en_n}
-C {lab_pin.sym} 20 3350 0 0 {name=l303 lab=vdd}
-C {lab_pin.sym} 20 3380 0 0 {name=l304 lab=vdd}
-T {keeper, loses to the gate} 40 3430 0 0 0.2 0.2 {}
 T {wire loads} 0 3750 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3830 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 3800 0 0 {name=lw0a lab=ckn}
@@ -492,14 +198,6 @@ C {sg13g2_pr/cap_cpara.sym} 1500 3830 0 0 {name=CW3 model=cparasitic C=3f spicep
 C {lab_pin.sym} 1500 3800 0 0 {name=lw3a lab=ckgp}
 C {lab_pin.sym} 1500 3860 0 0 {name=lw3b lab=vss}
 T {wire across the cell} 1440 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 3830 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 3800 0 0 {name=lw4a lab=cki}
-C {lab_pin.sym} 2000 3860 0 0 {name=lw4b lab=vss}
-T {wire across the cell} 1940 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 3830 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2500 3800 0 0 {name=lw5a lab=ckib}
-C {lab_pin.sym} 2500 3860 0 0 {name=lw5b lab=vss}
-T {wire across the cell} 2440 3880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 3830 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 3000 3800 0 0 {name=lw6a lab=ibias}
 C {lab_pin.sym} 3000 3860 0 0 {name=lw6b lab=vss}
@@ -552,14 +250,6 @@ C {sg13g2_pr/cap_cpara.sym} 1000 4350 0 0 {name=CW18 model=cparasitic C=1f spice
 C {lab_pin.sym} 1000 4320 0 0 {name=lw18a lab=b_t}
 C {lab_pin.sym} 1000 4380 0 0 {name=lw18b lab=vss}
 T {local wire} 940 4400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 4350 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 4320 0 0 {name=lw19a lab=bl_n}
-C {lab_pin.sym} 1500 4380 0 0 {name=lw19b lab=vss}
-T {local wire} 1440 4400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 4350 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 4320 0 0 {name=lw20a lab=block}
-C {lab_pin.sym} 2000 4380 0 0 {name=lw20b lab=vss}
-T {local wire} 1940 4400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2500 4350 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2500 4320 0 0 {name=lw21a lab=cb_t}
 C {lab_pin.sym} 2500 4380 0 0 {name=lw21b lab=vss}
@@ -580,91 +270,316 @@ C {sg13g2_pr/cap_cpara.sym} 500 4610 0 0 {name=CW25 model=cparasitic C=1f spicep
 C {lab_pin.sym} 500 4580 0 0 {name=lw25a lab=d1b}
 C {lab_pin.sym} 500 4640 0 0 {name=lw25b lab=vss}
 T {local wire} 440 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 4610 0 0 {name=CW26 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 4580 0 0 {name=lw26a lab=en_n}
-C {lab_pin.sym} 1000 4640 0 0 {name=lw26b lab=vss}
-T {local wire} 940 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 4610 0 0 {name=CW27 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 4580 0 0 {name=lw27a lab=enable}
-C {lab_pin.sym} 1500 4640 0 0 {name=lw27b lab=vss}
-T {local wire} 1440 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 4610 0 0 {name=CW28 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 4580 0 0 {name=lw28a lab=f1_a}
-C {lab_pin.sym} 2000 4640 0 0 {name=lw28b lab=vss}
-T {local wire} 1940 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 4610 0 0 {name=CW29 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2500 4580 0 0 {name=lw29a lab=f1_b}
-C {lab_pin.sym} 2500 4640 0 0 {name=lw29b lab=vss}
-T {local wire} 2440 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 4610 0 0 {name=CW30 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 4580 0 0 {name=lw30a lab=f1_c}
-C {lab_pin.sym} 3000 4640 0 0 {name=lw30b lab=vss}
-T {local wire} 2940 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 4610 0 0 {name=CW31 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3500 4580 0 0 {name=lw31a lab=f1_x}
-C {lab_pin.sym} 3500 4640 0 0 {name=lw31b lab=vss}
-T {local wire} 3440 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4870 0 0 {name=CW32 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 4840 0 0 {name=lw32a lab=f1_y}
-C {lab_pin.sym} 0 4900 0 0 {name=lw32b lab=vss}
-T {local wire} -60 4920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 4870 0 0 {name=CW33 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 4840 0 0 {name=lw33a lab=f2_a}
-C {lab_pin.sym} 500 4900 0 0 {name=lw33b lab=vss}
-T {local wire} 440 4920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 4870 0 0 {name=CW34 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 4840 0 0 {name=lw34a lab=f2_b}
-C {lab_pin.sym} 1000 4900 0 0 {name=lw34b lab=vss}
-T {local wire} 940 4920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 4870 0 0 {name=CW35 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 4840 0 0 {name=lw35a lab=f2_c}
-C {lab_pin.sym} 1500 4900 0 0 {name=lw35b lab=vss}
-T {local wire} 1440 4920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 4870 0 0 {name=CW36 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 4840 0 0 {name=lw36a lab=f2_x}
-C {lab_pin.sym} 2000 4900 0 0 {name=lw36b lab=vss}
-T {local wire} 1940 4920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 4870 0 0 {name=CW37 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2500 4840 0 0 {name=lw37a lab=f2_y}
-C {lab_pin.sym} 2500 4900 0 0 {name=lw37b lab=vss}
-T {local wire} 2440 4920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 4870 0 0 {name=CW38 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 4840 0 0 {name=lw38a lab=f3_a}
-C {lab_pin.sym} 3000 4900 0 0 {name=lw38b lab=vss}
-T {local wire} 2940 4920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 4870 0 0 {name=CW39 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3500 4840 0 0 {name=lw39a lab=f3_b}
-C {lab_pin.sym} 3500 4900 0 0 {name=lw39b lab=vss}
-T {local wire} 3440 4920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 5130 0 0 {name=CW40 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 5100 0 0 {name=lw40a lab=f3_c}
-C {lab_pin.sym} 0 5160 0 0 {name=lw40b lab=vss}
-T {local wire} -60 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 5130 0 0 {name=CW41 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 5100 0 0 {name=lw41a lab=f3_d}
-C {lab_pin.sym} 500 5160 0 0 {name=lw41b lab=vss}
-T {local wire} 440 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 5130 0 0 {name=CW42 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 5100 0 0 {name=lw42a lab=f3_x}
-C {lab_pin.sym} 1000 5160 0 0 {name=lw42b lab=vss}
-T {local wire} 940 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 5130 0 0 {name=CW43 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 5100 0 0 {name=lw43a lab=f3_y}
-C {lab_pin.sym} 1500 5160 0 0 {name=lw43b lab=vss}
-T {local wire} 1440 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 5130 0 0 {name=CW44 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 5100 0 0 {name=lw44a lab=s0b}
-C {lab_pin.sym} 2000 5160 0 0 {name=lw44b lab=vss}
-T {local wire} 1940 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 5130 0 0 {name=CW45 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2500 5100 0 0 {name=lw45a lab=s1}
-C {lab_pin.sym} 2500 5160 0 0 {name=lw45b lab=vss}
-T {local wire} 2440 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 5130 0 0 {name=CW46 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 5100 0 0 {name=lw46a lab=y}
-C {lab_pin.sym} 3000 5160 0 0 {name=lw46b lab=vss}
-T {local wire} 2940 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 5130 0 0 {name=CW47 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3500 5100 0 0 {name=lw47a lab=yb}
-C {lab_pin.sym} 3500 5160 0 0 {name=lw47b lab=vss}
-T {local wire} 3440 5180 0 0 0.2 0.2 {}
+T {hold: q1 and not q3 holds the clock buffer for one cycle} 0 4150 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4300 0 0 {name=MH1 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4300 0 0 {name=l1001 lab=q1n}
+C {lab_pin.sym} 20 4270 0 0 {name=l1002 lab=ckgn}
+C {lab_pin.sym} 20 4330 0 0 {name=l1003 lab=cb_x}
+C {lab_pin.sym} 20 4300 0 0 {name=l1004 lab=vss}
+T {lets ckgn fall as usual while q1 is low} 40 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4300 0 0 {name=MH2 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 4300 0 0 {name=l1005 lab=q3p}
+C {lab_pin.sym} 420 4270 0 0 {name=l1006 lab=ckgn}
+C {lab_pin.sym} 420 4330 0 0 {name=l1007 lab=cb_x}
+C {lab_pin.sym} 420 4300 0 0 {name=l1008 lab=vss}
+T {or while q3 is high} 440 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4300 0 0 {name=MH3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 4300 0 0 {name=l1009 lab=q1p}
+C {lab_pin.sym} 820 4270 0 0 {name=l1010 lab=ckgp}
+C {lab_pin.sym} 820 4330 0 0 {name=l1011 lab=hx}
+C {lab_pin.sym} 820 4300 0 0 {name=l1012 lab=vss}
+T {series pair: pulls ckgp low for the held cycle} 840 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4300 0 0 {name=MH4 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 4300 0 0 {name=l1013 lab=q3n}
+C {lab_pin.sym} 1220 4270 0 0 {name=l1014 lab=hx}
+C {lab_pin.sym} 1220 4330 0 0 {name=l1015 lab=cb_t}
+C {lab_pin.sym} 1220 4300 0 0 {name=l1016 lab=vss}
+T {series pair} 1240 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 4300 0 0 {name=CH model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 4270 0 0 {name=l1017 lab=hx}
+C {lab_pin.sym} 1600 4330 0 0 {name=l1018 lab=vss}
+T {wire between the series pair} 1540 4350 0 0 0.2 0.2 {}
+T {modulus latch A: takes d1 while ckp is high} 0 4850 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5000 0 0 {name=MA0 l=0.3u w=2.0u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 5000 0 0 {name=l1019 lab=ibias}
+C {lab_pin.sym} 20 4970 0 0 {name=l1020 lab=la_t}
+C {lab_pin.sym} 20 5030 0 0 {name=l1021 lab=vss}
+C {lab_pin.sym} 20 5000 0 0 {name=l1022 lab=vss}
+T {tail, 5 reference units} 40 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 5000 0 0 {name=MA1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 5000 0 0 {name=l1023 lab=ckp}
+C {lab_pin.sym} 420 4970 0 0 {name=l1024 lab=la_s1}
+C {lab_pin.sym} 420 5030 0 0 {name=l1025 lab=la_t}
+C {lab_pin.sym} 420 5000 0 0 {name=l1026 lab=vss}
+T {track while ckp is high} 440 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 5000 0 0 {name=MA2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 5000 0 0 {name=l1027 lab=ckn}
+C {lab_pin.sym} 820 4970 0 0 {name=l1028 lab=la_s2}
+C {lab_pin.sym} 820 5030 0 0 {name=l1029 lab=la_t}
+C {lab_pin.sym} 820 5000 0 0 {name=l1030 lab=vss}
+T {hold} 840 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5000 0 0 {name=MA3 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 5000 0 0 {name=l1031 lab=d1}
+C {lab_pin.sym} 1220 4970 0 0 {name=l1032 lab=qan}
+C {lab_pin.sym} 1220 5030 0 0 {name=l1033 lab=la_s1}
+C {lab_pin.sym} 1220 5000 0 0 {name=l1034 lab=vss}
+T {data pair} 1240 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 5000 0 0 {name=MA4 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5000 0 0 {name=l1035 lab=d1b}
+C {lab_pin.sym} 1620 4970 0 0 {name=l1036 lab=qap}
+C {lab_pin.sym} 1620 5030 0 0 {name=l1037 lab=la_s1}
+C {lab_pin.sym} 1620 5000 0 0 {name=l1038 lab=vss}
+T {data pair} 1640 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5000 0 0 {name=MA5 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 5000 0 0 {name=l1039 lab=qap}
+C {lab_pin.sym} 2020 4970 0 0 {name=l1040 lab=qan}
+C {lab_pin.sym} 2020 5030 0 0 {name=l1041 lab=la_s2}
+C {lab_pin.sym} 2020 5000 0 0 {name=l1042 lab=vss}
+T {regenerative pair} 2040 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 5260 0 0 {name=MA6 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 5260 0 0 {name=l1043 lab=qan}
+C {lab_pin.sym} 2420 5230 0 0 {name=l1044 lab=qap}
+C {lab_pin.sym} 2420 5290 0 0 {name=l1045 lab=la_s2}
+C {lab_pin.sym} 2420 5260 0 0 {name=l1046 lab=vss}
+T {regenerative pair} 2440 5310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5260 0 0 {name=RA1 w=1.0e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5230 0 0 {name=l1047 lab=vdd}
+C {lab_pin.sym} 0 5290 0 0 {name=l1048 lab=qap}
+T {load} 40 5310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 5260 0 0 {name=RA2 w=1.0e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 5230 0 0 {name=l1049 lab=vdd}
+C {lab_pin.sym} 400 5290 0 0 {name=l1050 lab=qan}
+T {load} 440 5310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 5520 0 0 {name=CA0 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 5490 0 0 {name=l1051 lab=la_t}
+C {lab_pin.sym} 0 5550 0 0 {name=l1052 lab=vss}
+T {local wire} -60 5570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 5520 0 0 {name=CA1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 5490 0 0 {name=l1053 lab=la_s1}
+C {lab_pin.sym} 400 5550 0 0 {name=l1054 lab=vss}
+T {local wire} 340 5570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 5520 0 0 {name=CA2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 5490 0 0 {name=l1055 lab=la_s2}
+C {lab_pin.sym} 800 5550 0 0 {name=l1056 lab=vss}
+T {local wire} 740 5570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 5520 0 0 {name=CA3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 5490 0 0 {name=l1057 lab=qap}
+C {lab_pin.sym} 1200 5550 0 0 {name=l1058 lab=vss}
+T {local wire} 1140 5570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 5520 0 0 {name=CA4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 5490 0 0 {name=l1059 lab=qan}
+C {lab_pin.sym} 1600 5550 0 0 {name=l1060 lab=vss}
+T {local wire} 1540 5570 0 0 0.2 0.2 {}
+T {latch B: q1 changes only while ckp is low; 6 units and a longer load for a full swing on the hold gates} 0 5550 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=MB0 l=0.3u w=2.0u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 5700 0 0 {name=l1061 lab=ibias}
+C {lab_pin.sym} 20 5670 0 0 {name=l1062 lab=lb_t}
+C {lab_pin.sym} 20 5730 0 0 {name=l1063 lab=vss}
+C {lab_pin.sym} 20 5700 0 0 {name=l1064 lab=vss}
+T {tail, 6 reference units} 40 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 5700 0 0 {name=MB1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 5700 0 0 {name=l1065 lab=ckn}
+C {lab_pin.sym} 420 5670 0 0 {name=l1066 lab=lb_s1}
+C {lab_pin.sym} 420 5730 0 0 {name=l1067 lab=lb_t}
+C {lab_pin.sym} 420 5700 0 0 {name=l1068 lab=vss}
+T {track while ckn is high} 440 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 5700 0 0 {name=MB2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 5700 0 0 {name=l1069 lab=ckp}
+C {lab_pin.sym} 820 5670 0 0 {name=l1070 lab=lb_s2}
+C {lab_pin.sym} 820 5730 0 0 {name=l1071 lab=lb_t}
+C {lab_pin.sym} 820 5700 0 0 {name=l1072 lab=vss}
+T {hold} 840 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5700 0 0 {name=MB3 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 5700 0 0 {name=l1073 lab=qap}
+C {lab_pin.sym} 1220 5670 0 0 {name=l1074 lab=q1n}
+C {lab_pin.sym} 1220 5730 0 0 {name=l1075 lab=lb_s1}
+C {lab_pin.sym} 1220 5700 0 0 {name=l1076 lab=vss}
+T {data pair} 1240 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 5700 0 0 {name=MB4 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5700 0 0 {name=l1077 lab=qan}
+C {lab_pin.sym} 1620 5670 0 0 {name=l1078 lab=q1p}
+C {lab_pin.sym} 1620 5730 0 0 {name=l1079 lab=lb_s1}
+C {lab_pin.sym} 1620 5700 0 0 {name=l1080 lab=vss}
+T {data pair} 1640 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5700 0 0 {name=MB5 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 5700 0 0 {name=l1081 lab=q1p}
+C {lab_pin.sym} 2020 5670 0 0 {name=l1082 lab=q1n}
+C {lab_pin.sym} 2020 5730 0 0 {name=l1083 lab=lb_s2}
+C {lab_pin.sym} 2020 5700 0 0 {name=l1084 lab=vss}
+T {regenerative pair} 2040 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 5960 0 0 {name=MB6 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 5960 0 0 {name=l1085 lab=q1n}
+C {lab_pin.sym} 2420 5930 0 0 {name=l1086 lab=q1p}
+C {lab_pin.sym} 2420 5990 0 0 {name=l1087 lab=lb_s2}
+C {lab_pin.sym} 2420 5960 0 0 {name=l1088 lab=vss}
+T {regenerative pair} 2440 6010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5960 0 0 {name=RB1 w=1.0e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5930 0 0 {name=l1089 lab=vdd}
+C {lab_pin.sym} 0 5990 0 0 {name=l1090 lab=q1p}
+T {load} 40 6010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 5960 0 0 {name=RB2 w=1.0e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 5930 0 0 {name=l1091 lab=vdd}
+C {lab_pin.sym} 400 5990 0 0 {name=l1092 lab=q1n}
+T {load} 440 6010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 6220 0 0 {name=CB0 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 6190 0 0 {name=l1093 lab=lb_t}
+C {lab_pin.sym} 0 6250 0 0 {name=l1094 lab=vss}
+T {local wire} -60 6270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 6220 0 0 {name=CB1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 6190 0 0 {name=l1095 lab=lb_s1}
+C {lab_pin.sym} 400 6250 0 0 {name=l1096 lab=vss}
+T {local wire} 340 6270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 6220 0 0 {name=CB2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 6190 0 0 {name=l1097 lab=lb_s2}
+C {lab_pin.sym} 800 6250 0 0 {name=l1098 lab=vss}
+T {local wire} 740 6270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 6220 0 0 {name=CB3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 6190 0 0 {name=l1099 lab=q1p}
+C {lab_pin.sym} 1200 6250 0 0 {name=l1100 lab=vss}
+T {local wire} 1140 6270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 6220 0 0 {name=CB4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 6190 0 0 {name=l1101 lab=q1n}
+C {lab_pin.sym} 1600 6250 0 0 {name=l1102 lab=vss}
+T {local wire} 1540 6270 0 0 0.2 0.2 {}
+T {latch C} 0 6250 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6400 0 0 {name=MC0 l=0.3u w=2.0u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 6400 0 0 {name=l1103 lab=ibias}
+C {lab_pin.sym} 20 6370 0 0 {name=l1104 lab=lc_t}
+C {lab_pin.sym} 20 6430 0 0 {name=l1105 lab=vss}
+C {lab_pin.sym} 20 6400 0 0 {name=l1106 lab=vss}
+T {tail, 5 reference units} 40 6450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 6400 0 0 {name=MC1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 6400 0 0 {name=l1107 lab=ckp}
+C {lab_pin.sym} 420 6370 0 0 {name=l1108 lab=lc_s1}
+C {lab_pin.sym} 420 6430 0 0 {name=l1109 lab=lc_t}
+C {lab_pin.sym} 420 6400 0 0 {name=l1110 lab=vss}
+T {track while ckp is high} 440 6450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 6400 0 0 {name=MC2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 6400 0 0 {name=l1111 lab=ckn}
+C {lab_pin.sym} 820 6370 0 0 {name=l1112 lab=lc_s2}
+C {lab_pin.sym} 820 6430 0 0 {name=l1113 lab=lc_t}
+C {lab_pin.sym} 820 6400 0 0 {name=l1114 lab=vss}
+T {hold} 840 6450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 6400 0 0 {name=MC3 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 6400 0 0 {name=l1115 lab=q1p}
+C {lab_pin.sym} 1220 6370 0 0 {name=l1116 lab=q2n}
+C {lab_pin.sym} 1220 6430 0 0 {name=l1117 lab=lc_s1}
+C {lab_pin.sym} 1220 6400 0 0 {name=l1118 lab=vss}
+T {data pair} 1240 6450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 6400 0 0 {name=MC4 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 6400 0 0 {name=l1119 lab=q1n}
+C {lab_pin.sym} 1620 6370 0 0 {name=l1120 lab=q2p}
+C {lab_pin.sym} 1620 6430 0 0 {name=l1121 lab=lc_s1}
+C {lab_pin.sym} 1620 6400 0 0 {name=l1122 lab=vss}
+T {data pair} 1640 6450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 6400 0 0 {name=MC5 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 6400 0 0 {name=l1123 lab=q2p}
+C {lab_pin.sym} 2020 6370 0 0 {name=l1124 lab=q2n}
+C {lab_pin.sym} 2020 6430 0 0 {name=l1125 lab=lc_s2}
+C {lab_pin.sym} 2020 6400 0 0 {name=l1126 lab=vss}
+T {regenerative pair} 2040 6450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 6660 0 0 {name=MC6 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 6660 0 0 {name=l1127 lab=q2n}
+C {lab_pin.sym} 2420 6630 0 0 {name=l1128 lab=q2p}
+C {lab_pin.sym} 2420 6690 0 0 {name=l1129 lab=lc_s2}
+C {lab_pin.sym} 2420 6660 0 0 {name=l1130 lab=vss}
+T {regenerative pair} 2440 6710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 6660 0 0 {name=RC1 w=1.0e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 6630 0 0 {name=l1131 lab=vdd}
+C {lab_pin.sym} 0 6690 0 0 {name=l1132 lab=q2p}
+T {load} 40 6710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 6660 0 0 {name=RC2 w=1.0e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 6630 0 0 {name=l1133 lab=vdd}
+C {lab_pin.sym} 400 6690 0 0 {name=l1134 lab=q2n}
+T {load} 440 6710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 6920 0 0 {name=CC0 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 6890 0 0 {name=l1135 lab=lc_t}
+C {lab_pin.sym} 0 6950 0 0 {name=l1136 lab=vss}
+T {local wire} -60 6970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 6920 0 0 {name=CC1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 6890 0 0 {name=l1137 lab=lc_s1}
+C {lab_pin.sym} 400 6950 0 0 {name=l1138 lab=vss}
+T {local wire} 340 6970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 6920 0 0 {name=CC2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 6890 0 0 {name=l1139 lab=lc_s2}
+C {lab_pin.sym} 800 6950 0 0 {name=l1140 lab=vss}
+T {local wire} 740 6970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 6920 0 0 {name=CC3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 6890 0 0 {name=l1141 lab=q2p}
+C {lab_pin.sym} 1200 6950 0 0 {name=l1142 lab=vss}
+T {local wire} 1140 6970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 6920 0 0 {name=CC4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 6890 0 0 {name=l1143 lab=q2n}
+C {lab_pin.sym} 1600 6950 0 0 {name=l1144 lab=vss}
+T {local wire} 1540 6970 0 0 0.2 0.2 {}
+T {latch D: q3 is q1 one cycle later} 0 6950 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7100 0 0 {name=MD0 l=0.3u w=2.0u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 7100 0 0 {name=l1145 lab=ibias}
+C {lab_pin.sym} 20 7070 0 0 {name=l1146 lab=ld_t}
+C {lab_pin.sym} 20 7130 0 0 {name=l1147 lab=vss}
+C {lab_pin.sym} 20 7100 0 0 {name=l1148 lab=vss}
+T {tail, 6 reference units} 40 7150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 7100 0 0 {name=MD1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 7100 0 0 {name=l1149 lab=ckn}
+C {lab_pin.sym} 420 7070 0 0 {name=l1150 lab=ld_s1}
+C {lab_pin.sym} 420 7130 0 0 {name=l1151 lab=ld_t}
+C {lab_pin.sym} 420 7100 0 0 {name=l1152 lab=vss}
+T {track while ckn is high} 440 7150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 7100 0 0 {name=MD2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 7100 0 0 {name=l1153 lab=ckp}
+C {lab_pin.sym} 820 7070 0 0 {name=l1154 lab=ld_s2}
+C {lab_pin.sym} 820 7130 0 0 {name=l1155 lab=ld_t}
+C {lab_pin.sym} 820 7100 0 0 {name=l1156 lab=vss}
+T {hold} 840 7150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 7100 0 0 {name=MD3 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 7100 0 0 {name=l1157 lab=q2p}
+C {lab_pin.sym} 1220 7070 0 0 {name=l1158 lab=q3n}
+C {lab_pin.sym} 1220 7130 0 0 {name=l1159 lab=ld_s1}
+C {lab_pin.sym} 1220 7100 0 0 {name=l1160 lab=vss}
+T {data pair} 1240 7150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 7100 0 0 {name=MD4 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 7100 0 0 {name=l1161 lab=q2n}
+C {lab_pin.sym} 1620 7070 0 0 {name=l1162 lab=q3p}
+C {lab_pin.sym} 1620 7130 0 0 {name=l1163 lab=ld_s1}
+C {lab_pin.sym} 1620 7100 0 0 {name=l1164 lab=vss}
+T {data pair} 1640 7150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 7100 0 0 {name=MD5 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 7100 0 0 {name=l1165 lab=q3p}
+C {lab_pin.sym} 2020 7070 0 0 {name=l1166 lab=q3n}
+C {lab_pin.sym} 2020 7130 0 0 {name=l1167 lab=ld_s2}
+C {lab_pin.sym} 2020 7100 0 0 {name=l1168 lab=vss}
+T {regenerative pair} 2040 7150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 7360 0 0 {name=MD6 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 7360 0 0 {name=l1169 lab=q3n}
+C {lab_pin.sym} 2420 7330 0 0 {name=l1170 lab=q3p}
+C {lab_pin.sym} 2420 7390 0 0 {name=l1171 lab=ld_s2}
+C {lab_pin.sym} 2420 7360 0 0 {name=l1172 lab=vss}
+T {regenerative pair} 2440 7410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 7360 0 0 {name=RD1 w=1.0e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 7330 0 0 {name=l1173 lab=vdd}
+C {lab_pin.sym} 0 7390 0 0 {name=l1174 lab=q3p}
+T {load} 40 7410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 7360 0 0 {name=RD2 w=1.0e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 7330 0 0 {name=l1175 lab=vdd}
+C {lab_pin.sym} 400 7390 0 0 {name=l1176 lab=q3n}
+T {load} 440 7410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 7620 0 0 {name=CD0 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 7590 0 0 {name=l1177 lab=ld_t}
+C {lab_pin.sym} 0 7650 0 0 {name=l1178 lab=vss}
+T {local wire} -60 7670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 7620 0 0 {name=CD1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 7590 0 0 {name=l1179 lab=ld_s1}
+C {lab_pin.sym} 400 7650 0 0 {name=l1180 lab=vss}
+T {local wire} 340 7670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 7620 0 0 {name=CD2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 7590 0 0 {name=l1181 lab=ld_s2}
+C {lab_pin.sym} 800 7650 0 0 {name=l1182 lab=vss}
+T {local wire} 740 7670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 7620 0 0 {name=CD3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 7590 0 0 {name=l1183 lab=q3p}
+C {lab_pin.sym} 1200 7650 0 0 {name=l1184 lab=vss}
+T {local wire} 1140 7670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 7620 0 0 {name=CD4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 7590 0 0 {name=l1185 lab=q3n}
+C {lab_pin.sym} 1600 7650 0 0 {name=l1186 lab=vss}
+T {local wire} 1540 7670 0 0 0.2 0.2 {}
