@@ -150,7 +150,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=l109 lab=modin}
 C {lab_pin.sym} 20 1330 0 0 {name=l110 lab=d1b}
 C {lab_pin.sym} 20 1270 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 20 1300 0 0 {name=l112 lab=vdd}
-T {nand of modin and p, drives one inverter} 40 1350 0 0 0.2 0.2 {}
+T {nand of modin and p: d1b, the inverse input of latch A} 40 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=M26 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1300 0 0 {name=l113 lab=p}
 C {lab_pin.sym} 420 1330 0 0 {name=l114 lab=d1b}
