@@ -193,10 +193,13 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - Several cells and the divider's top level had no wire loads, and the divider was run at 3.6 GHz only.
      - high
      - ``cparasitic`` on every net of the divider, pump-bias and oscillator cells and between the divider cells.
-       The divider's word timing is run at 4.0 GHz at slow and fast.
-     - ``loop`` bench, ``divider_top_*`` figures: at slow the first 2/3 cell never divides by 3 at 3.8 or
-       4.0 GHz, with or without the loads, and in the whole-loop run at slow FB never toggles. Open
-       (``cml_div23_top_rate``, ``divider_word_2ns``, ``divider_drive_slow``).
+       The divider taps have a four-stage buffer (``rtw_dbuf``), and the CML 2/3 cell's clock buffer and its
+       modulus latches are driven from the pins (design failures 5.7 and 5.8). The divider's bench drives the
+       chain from two sinusoids through ``rtw_dbuf``, as the line does, and runs the word timing at 4.0 GHz at
+       slow and fast.
+     - ``loop`` bench, ``divider_counts_ok`` and ``divider_top_*`` figures, and trial decks of the chain: every
+       word right at slow to 3.8 GHz, but at 4.0 GHz, above the 3.82 GHz that the slow bands reach, odd words
+       count two long: open (``cml_div23_top_rate``).
    * - L8
      - The ten-cycle check passed a broken loop, because with the bleed and a +1 ns step every error and every
        charge stays positive.

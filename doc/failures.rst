@@ -305,9 +305,9 @@ was widened to bands 12 to 3. A clean-clone CI run on commit 6fd2c20 then stoppe
 5.6 First divider stage at the top band's rate
 ----------------------------------------------
 
-At slow the first 2/3 cell never divides by 3 at 3.8 or 4.0 GHz (count 30 for 31), with or without the wire loads,
-and counts right at 3.6 GHz. Fast counts right at 4.0 GHz. The cause is not found and nothing is resized yet. The
-top bands at slow reach 3.77 GHz, so a search at slow can miscount there.
+At slow the first 2/3 cell never divided by 3 at 3.8 or 4.0 GHz (count 30 for 31), with or without the wire loads,
+and counted right at 3.6 GHz from the old bench's 20 ps pulses. Fast counts right at 4.0 GHz. The line-like drive
+of 5.7 showed the cause, and the cell was reworked (5.8).
 
 5.7 No FB at slow in the whole-loop run
 ---------------------------------------
@@ -327,13 +327,28 @@ in place of its copy of the old buffer on 20 ps pulses.
 5.8 Divide by 3 at slow under the line's drive
 ----------------------------------------------
 
-With the line-like drive the divider's bench at slow miscounts every odd word at 3.6 GHz, one cycle short (the
-first cell's swallow never happens: its node y reaches 0.87 V and ``block`` never rises) or, from another start
-phase, two cycles long (a short low phase of ck1 after the swallow, 150 ps against 235 ps, costs the second cell a
-toggle). At 3.8 and 4.0 GHz the chain stops. Even words count right up to 4.0 GHz, so the CML latches keep up and
-the modulus path of the first cell does not. A stronger ``cml2cmos`` tail (20 units for 12) changed nothing;
-wider y, block-latch and block-driver devices made 3.6 GHz stop as well. The 20 ps pulses of the old bench had
-hidden the margin up to 3.6 GHz (5.6).
+With the line-like drive the divider's bench at slow miscounted every odd word at 3.6 GHz, one cycle short (the
+first cell's swallow never happened: its node y reached 0.87 V and ``block`` never rose) or, from another start
+phase, two cycles long (a short low phase of ck1 after the swallow, 150 ps against 235 ps, cost the second cell a
+toggle), and at 3.8 and 4.0 GHz the chain stopped for every word. The tap buffer's outputs are high for 61 to 70 %
+of the period at slow under the CML stage's load, and the cell's local clock, one inverter from ckn, kept too
+short a phase for its TSPC modulus logic and for the clock buffer, which it drove. These did not help: wider
+devices on the y, block-latch and block-driver path; static CMOS latches on clocks made from ckp by inverters
+(60 to 75 ps phases, counts of 18 to 21); a cross-coupled NAND clock restorer; a small CML buffer with inverters for
+the logic clock; a swallow by a two-level CML AND inside the clock buffer (it held for two cycles); a larger
+``cml2cmos`` tail (16 or 20 units) or input pair.
+
+The clock buffer's pair now takes ckp and ckn straight from the pins, so it switches at their crossing whatever
+their duty. The modulus logic is four CML latches clocked from the same pins (d1 through latch A while ckp is high,
+then B, C and D, giving q1 and q3 one cycle apart, both steady while ckp is high), and the hold, q1 and not q3, sits
+in the clock buffer: q1n or q3p let ckgn fall as usual, and the series pair q1p and q3n pulls ckgp low for exactly
+one cycle each time d1 rises. The core's loads grew from 5 to 7 µm for 0.26 V a side at slow, and ``cml2cmos`` has
+a smaller first inverter and one more stage. Driven as in the oscillator, the chain counts every word tried
+(0, 1, 5, 11, 13, 15) right at slow from 3.3 to 3.8 GHz, at tt to 4.2 GHz and at fast to 4.3 GHz, on 2.4 to
+3.6 mA against 2.7 to 4.1 mA before (trial decks of the schematic, not kept). At 4.0 GHz at slow odd words still
+count two long: the off hold device leaks, its gate 0.3 V above the clock buffer's tail node, so the cycle after a
+hold ends 20 ps late, and ``cml2cmos``, whose ck1 peaks at 0.86 V there, drops the shortened pulse
+(``cml_div23_top_rate``).
 
 5.9 Looser time steps in the loop decks
 ---------------------------------------
@@ -343,6 +358,21 @@ analog-only bench runs, a 0.6 µs trial of the settling run at tt took 38 % less
 settling run (3.93 µs, tt, schematic) then carried a 50 ps step in its timing error near 3 µs and settled in
 2.64 µs against the model's 1.92 µs. With trtol at 1 the same run settles smoothly in 1.93 µs. The loop decks keep
 trtol at 1, and the step is taken as an error of the looser truncation control in the pump's charge.
+
+5.10 CI above its CPU budget
+----------------------------
+
+A whole CI run must stay under 180 core-minutes. Three attempts have not brought it there, and the ``loop`` bench
+is most of it: its two transistor settling runs take 9 to 14 CPU minutes each (about 100 time points a reference
+cycle, at the PFD's flip-flops and the pump), and the ten transistor cycles 12 to 27.
+
+1. On commit 484bd07 the preset band came from a few bands near the target, the fits were shortened, the
+   settling runs stopped 2 µs after the model settled and the ten cycles ran in one deck: 269 core-minutes.
+2. The fits now probe the bands once at mid window and sweep only the chosen band over the window, which cut
+   the fits at tt from 437 to 350 CPU seconds.
+3. The loop decks' truncation control at xtrtol 7 (5.9) and settling runs stopped 1.2 µs after the model
+   settled were both taken out again: the first left a step in the settling run, the second moved the settling
+   figures by 7 to 12 %, because the final value is the mean of the run's last quarter.
 
 6 Logic
 =======
