@@ -36,37 +36,42 @@ the complementary line two nodes back through an RC lag of 46°, which meets the
 backward wave in quadrature. The pump runs at code 1 (50 µA) into R1 12.8 kΩ, C1 60 pF, C2 0.6 pF, R3 8.5 kΩ and
 C3 of 0.28 pF, to which the varactors add 1.2 to 1.9 pF at the lock points.
 
+The divider taps node 1 through a buffer of four inverters whose first stage is the phase buffers' own, so every
+node carries the same load. The first 2/3 cell is CML: its clock buffer and its four modulus latches take the tap
+buffers' outputs directly, so they switch at the crossing of the pair whatever its duty cycle, and a divide by 3
+holds the clock buffer for one cycle. A converter to CMOS levels feeds three CMOS 2/3 cells.
+
 ## 2 Results
 
-Every figure below comes from one run, C3: `.ci/run` on a clean clone of commit b361c3d. C3 was stopped after its
-benches, before its fault runs and its verdict, to free the cores for the final run C4 (section 2.1). The transistor figures come from schematics (kit models, junction areas,
-estimated wire loads); nothing is drawn or extracted yet. Model figures come from the behavioural loop with its
-parameters measured from those schematics at the corner. The `loop` bench's settling runs hold the PFD, pump, bias
-and filter as transistors with the oscillator and divider fitted at the corner, and its ten cycles hold every
-analog block as transistors. The table lists the rows of the specification.
+Every figure below comes from one run, C5: `.ci/run` on a clean clone of commit ba4696f, beside a copy of the shared
+folder, with an empty HOME and a path with capitals (section 2.1). The transistor figures come from schematics
+(kit models, junction areas, estimated wire loads); nothing is drawn or extracted yet. Model figures come from the
+behavioural loop with its parameters measured from those schematics at the corner. The `loop` bench's settling
+runs hold the PFD, pump, bias and filter as transistors with the oscillator and divider fitted at the corner, and
+its ten cycles hold every analog block as transistors. The table lists the rows of the specification.
 
 | Row (limit) | tt | slow | fast | Bench, source |
 |---|---|---|---|---|
-| band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.329 | 3.271 | 3.410 | `osc`, schematic |
-| band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.851 | 3.770 | 3.934 | `osc`, schematic |
-| band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 543 | 303 | 711 | `osc`, schematic |
-| rotation, from a kick and from a backward start (40–50°) | 45.1, 45.0 | 44.9, 45.0 | 45.0, 45.0 | `osc`, schematic |
-| bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.35–1.69 | 1.27–1.57 | 1.46–1.73 | `model`, model |
-| phase_margin, every serving band and frequency (≥ 55°) | 58.9 | 59.8 | 58.3 | `model`, model |
-| lock_time from the start bit, search included (≤ 20 µs) | 11.24 | 11.67 | 10.86 | `model`, model |
-| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 1.80 | **no figure** | 1.73 | `loop`, settling runs |
-| lock_cycles_typical and lock_cycles (10 of 10) | 10 | **no figure** | 10 | `loop`, ten cycles |
-| model_settle, model against transistors (≤ 20 %) | 1.1 | **no figure** | 7.5 | `loop` |
-| model_peak, model against transistors (≤ 20 %) | 3.0 | **no figure** | 4.1 | `loop` |
-| power, ten-cycle run (≤ 28 mW, tt only) | 20.23 |  | 24.66 | `loop`, ten cycles |
+| band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.297 | 3.243 | 3.379 | `osc`, schematic |
+| band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.896 | 3.818 | 3.976 | `osc`, schematic |
+| band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 415 | 201 | 573 | `osc`, schematic |
+| rotation, from a kick and from a backward start (40–50°) | 45.1, 45.0 | 44.9, 45.0 | 44.9, 45.0 | `osc`, schematic |
+| bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.37–1.70 | 1.28–1.67 | 1.51–1.76 | `model`, model |
+| phase_margin, every serving band and frequency (≥ 55°) | 58.2 | 59.2 | 57.7 | `model`, model |
+| lock_time from the start bit, search included (≤ 20 µs) | 10.86 | 11.55 | 10.86 | `model`, model |
+| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 1.93 | 2.13 | 1.54 | `loop`, settling runs |
+| lock_cycles_typical and lock_cycles (10 of 10) | 10 | 10 | 10 | `loop`, ten cycles |
+| model_settle, model against transistors (≤ 20 %) | 7.3 | 3.7 | 5.0 | `loop` |
+| model_peak, model against transistors (≤ 20 %) | 2.3 | 3.3 | 3.3 | `loop` |
+| power, ten-cycle run (≤ 28 mW, tt only) | 20.66 |  |  | `loop`, ten cycles |
 | logic_bench failures (0), logic_cal_fail cases (≥ 1), logic_reset unknowns (0) | 0, 4, 0 | | | `logic`, model and Icarus |
 
 The rows of the project's own configuration are listed below.
 
 | Row (limit) | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| osc_start, time to 0.9 of full swing at −40 and 125 °C (≤ 6 ns) | 2.67, 2.86 | 4.92, 5.18 | 1.64, 1.78 | `startup` |
-| reach_margin, varactor reach over twice (0.7 step + drift) (≥ 1) | 1.29 | 1.08 | 1.30 | `osc` |
+| osc_start, time to 0.9 of full swing at −40 and 125 °C (≤ 6 ns) | 2.72, 2.92 | 5.12, 5.49 | 1.65, 1.82 | `startup` |
+| reach_margin, varactor reach over twice (0.7 step + drift) (≥ 1) | 1.25 | 1.01 | 1.27 | `osc` |
 | varactor_model_c, quasi-static against `rfmode=1` capacitance | 10.6 % | 10.8 % | 10.4 % | `varactor` |
 | varactor_model_loss, `rfmode=1` loss over quasi-static | 6.09 | 6.13 | 6.06 | `varactor` |
 | pfd_monotonic, pfd_dead_zone (ps), pfd_stuck (cycles) | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | `pfd` |
@@ -76,24 +81,26 @@ The following figures of the same run are not judged by any row.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| band serving 3.52, 3.60 and 3.68 GHz | 9, 6, 3 | 6, 3, 0 | 14, 10, 6 | `osc` |
-| KVCO of the band serving 3.60 GHz at its lock voltage (MHz/V) | 286 at 0.586 V | 312 at 0.516 V | 271 at 0.652 V | `osc` |
-| drift of that band from −40 °C, 1.26 V to 125 °C, 1.14 V (MHz) | 48.8 | 58.8 | 52.7 | `osc` |
-| oscillator power at 3.60 and 3.68 GHz (mW) | 15.38, 16.01 | 11.84, 12.25 | 18.69, 19.24 | `osc` |
-| highest off-plate voltage of the bank (V) | 1.62 | 1.50 | **1.73** (above 1.6) | `osc` |
-| PFD reset pulse (ps) | 427 | 605 | 307 | `pfd` |
-| worst fractional spur, stretch row (≤ −50 dBc) | −34.2 | −33.1 | −34.5 | `model` (unmet, gates nothing) |
-| power split: oscillator, divider, pump (mW) | 16.08, 3.85, 0.30 |  | 19.63, 4.65, 0.38 | `loop`, ten cycles |
-| CPU of the `osc`, `model` and `loop` benches (min) | 5.9, 8.0, 49.6 | 5.7, 7.5, stopped | 6.1, 8.3, 63.8 | each bench |
+| band serving 3.52, 3.60 and 3.68 GHz | 9, 6, 4 | 7, 4, 1 | 12, 9, 6 | `osc` |
+| bank step (MHz) | 28.8 | 28.9 | 27.1 | `osc` |
+| KVCO of the band serving 3.60 GHz at its lock voltage (MHz/V) | 290 at 0.568 V | 309 at 0.542 V | 275 at 0.613 V | `osc` |
+| drift of that band from −40 °C, 1.26 V to 125 °C, 1.14 V (MHz) | 48.0 | 58.8 | 51.6 | `osc` |
+| oscillator power at 3.60 and 3.68 GHz (mW) | 16.15, 16.57 | 12.66, 13.45 | 19.74, 20.72 | `osc` |
+| highest off-plate voltage of the bank (V) | 1.62 | 1.50 | **1.72** (above 1.6) | `osc` |
+| PFD reset pulse (ps) | 428 | 605 | 307 | `pfd` |
+| divider latency, tap buffer output to FB (ns) | 0.89 | 1.23 | 0.67 | `loop` |
+| worst fractional spur, stretch row (≤ −50 dBc) | −33.5 | −32.6 | −34.3 | `model` (unmet, gates nothing) |
+| power split: oscillator, divider, pump (mW) | 16.77, 3.58, 0.30 | 12.77, 2.76, 0.24 | 20.36, 4.41, 0.38 | `loop`, ten cycles |
+| CPU of the `osc`, `model` and `loop` benches (min) | 6.1, 7.8, 56.5 | 5.6, 7.2, 49.8 | 6.4, 8.0, 70.1 | each bench |
 
-At slow the `loop` bench stopped in its ten-cycle run: the divider tap buffer's output into the CML stage swung only
-0.05 to 0.70 V of 1.14 V and FB never toggled, so the bench gave no figure there, and its rows stand open at slow
-(`divider_drive_slow`). The benches' own CPU figures add up to about 210 core-minutes for C3, faults included and
-the stopped slow loop run left out, above the 180 that a 2-core machine allows in 120 minutes. The `loop` bench is
-most of it, and the case stands in `signoff/pending` (`ci_cpu_budget`). Every row that is not built or not met stands there with its reason, so the run ends in
-SIGNOFF OPEN. At the crossings (`make crossings`, run once outside CI on the second cut before its last wire loads,
-whose bands lie within 3 MHz of the present ones, schematic) the bands do not reach 3.68 GHz at ff, 1.26 V, −40 °C with wcs passives, and reach 3.508 GHz, half a step
-below 3.52 GHz, at ss, 1.14 V, 125 °C with bcs passives; rotation is 45° at every crossing that ran.
+The whole of C5 took 288 core-minutes (the shell's `times` for the processes that it waited for), above the 180
+that a 2-core machine allows in 120 minutes. The `loop` bench is most of it (56.5, 49.8 and 70.1 CPU minutes at
+tt, slow and fast), and the case stands in `signoff/pending` (`ci_cpu_budget`) with its three attempts in
+`doc/failures.rst`. Every row that is not built or not met stands there with its reason, so the run ends in
+SIGNOFF OPEN. At the crossings (`make crossings`, run once outside CI with the bank of commit 3a92be5, schematic)
+the bands reach 3.331–3.937 GHz at ss, 1.14 V, −40 °C; 3.285–3.867 GHz at ff, 1.14 V, 125 °C; 3.474–4.075 GHz at ss,
+1.14 V, 125 °C with bcs passives; and 3.135–3.724 GHz at ff, 1.26 V, −40 °C with wcs passives. Each edge keeps at
+least one bank step past 3.52 and 3.68 GHz, and rotation is 44.9 to 45.1° from both starts at every crossing.
 
 ![Tuning curves at tt](doc/img/osc_tuning_tt.png)
 
@@ -101,14 +108,14 @@ below 3.52 GHz, at ss, 1.14 V, 125 °C with bcs passives; rotation is 45° at ev
 
 ### 2.1 Final run
 
-C4 is `.ci/run` on a clean clone of commit 484bd07, beside a copy of the shared folder, with an empty HOME and a path
-with capitals. It ended in SIGNOFF OPEN with exit code 0: 352 tests passed with 4 listed misses, 21 of 32
-specification items passed, the three planted faults were caught, and every item that failed is in
-`signoff/pending`. Every figure that C4 printed equals C3's in the tables above. C4 took 59 minutes on 8 cores, and
-its shell counted 269 core-minutes of CPU for the processes that it waited for (`times`), against the 180 that CI
-must stay under. The `loop` bench took 48 and 66 CPU minutes at tt and fast. Only documents changed after 484bd07.
+C5 is `.ci/run` on a clean clone of commit ba4696f, beside a copy of the shared folder, with an empty HOME and a
+path with capitals. It ended in SIGNOFF OPEN with exit code 0: 353 tests passed with 4 listed misses, 25 of 32
+specification items passed (the seven that failed have no bench yet and are in `signoff/pending`), and the three
+planted faults were caught (`direction_node` fails rotation, `bias_resistor` fails bandwidth, `search_compare`
+fails the logic bench). C5 took 67 minutes on 8 cores and 288 core-minutes. Only documents and the two plots
+changed after ba4696f.
 
-Both plots are generated by `make plots` (`benches/plot_tuning.py`, `benches/plot_lock.py`) from C3's tt runs: the
+Both plots are generated by `make plots` (`benches/plot_tuning.py`, `benches/plot_lock.py`) from C5's tt runs: the
 tuning curves of all 16 bands over the pump window, and the timing error at each REF edge of the settling run.
 
 
