@@ -89,7 +89,7 @@ def state_file(words):
 
 
 def bench(vdd, frequency, delay, table):
-    """Sources, clock inverters, word path and loads around one divider (xd)."""
+    """Sources, tap buffers, word path and loads around one divider (xd)."""
     lines = [
         f"vdiv vdd_div 0 pwl(0 0 {RAMP} {vdd})",
         f"vbench vdd_bench 0 pwl(0 0 {RAMP} {vdd})",

@@ -50,7 +50,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=mid3}
 C {lab_pin.sym} 1220 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vdd}
-T {full swing at 4.0 GHz at slow into the CML stage's clock inverter (24 um of gate) and its wire} 1250 -20 0 0 0.2 0.2 {}
+T {drives, to 3.8 GHz at slow where the chain counts every word right (trial decks), the CML cell's clock pair and modulus latches (about 12 um of gate a pin) and the 15 fF wire; sized first for the 24 um clock inverter that the cell had} 1250 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M8 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=mid3}
