@@ -10,9 +10,9 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 VERILOG_A  := $(wildcard model/*.va)
 OSDI       := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOG_A))
 
-.PHONY: all netlists osdi rtl venv test loop-tt osc-tt signoff plots clean
+.PHONY: all netlists layout osdi rtl venv test loop-tt osc-tt signoff plots clean
 
-all: netlists osdi rtl
+all: netlists layout osdi rtl
 
 # ---------------------------------------------------------------- schematics
 netlists: $(NETLISTS)
@@ -21,6 +21,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@
+
+# ---------------------------------------------------------------- layout
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/cml_div23.gds
+
+# Magic exits 0 after an error in its script, so the GDS is removed first and must be written again.
+build/layout/cml_div23.gds: layout/cml_div23.tcl layout/add_extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cml_div23.tcl < /dev/null > build/layout/cml_div23.log 2>&1
+	@test -s $@ || { tail -20 build/layout/cml_div23.log; exit 1; }
+	$(KLAYOUT_PY) layout/add_extblock.py $@
+
+doc/img/cml_div23_layout.png: build/layout/cml_div23.gds layout/plot_layout.py
+	$(KLAYOUT_PY) layout/plot_layout.py $< $@
 
 # ---------------------------------------------------------------- Verilog-A
 osdi: $(OSDI)
@@ -78,6 +95,7 @@ crossings: netlists venv
 plots: venv
 	build/venv/bin/python benches/plot_tuning.py build/signoff/pll/spec/osc/tt doc/img/osc_tuning_tt.png
 	build/venv/bin/python benches/plot_lock.py build/signoff/pll/spec/loop/tt doc/img/lock_tt.png
+	build/venv/bin/python benches/plot_noise.py build/signoff/pll/spec/noise/slow doc/img/noise_slow.png
 
 clean:
 	rm -rf build spec

@@ -194,12 +194,14 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - high
      - ``cparasitic`` on every net of the divider, pump-bias and oscillator cells and between the divider cells.
        The divider taps have a four-stage buffer (``rtw_dbuf``), and the CML 2/3 cell's clock buffer and its
-       modulus latches are driven from the pins (design failures 5.7 and 5.8). The divider's bench drives the
-       chain from two sinusoids through ``rtw_dbuf``, as the line does, and runs the word timing at 4.0 GHz at
-       slow and fast.
-     - ``loop`` bench, ``divider_counts_ok`` and ``divider_top_*`` figures, and trial decks of the chain: every
-       word right at slow to 3.8 GHz, but at 4.0 GHz, above the 3.82 GHz that the slow bands reach, odd words
-       count two long: open (``cml_div23_top_rate``).
+       modulus latches are driven from the pins (design failures 5.7 and 5.8). The CML 2/3 cell is drawn, and
+       every bench simulates its extracted netlist in place of estimated loads; its modulus latches were sped up
+       for it (design failures 7.8). The divider's bench drives the chain from two sinusoids through
+       ``rtw_dbuf``, as the line does, and runs the word timing at 4.0 GHz at slow and fast.
+     - ``loop`` bench with the extracted stage, ``divider_counts_ok`` and ``divider_top_*`` figures: every word
+       right at 4.0 GHz at slow and at fast with the word changed 0.3, 1 and 2 ns after the FB fall; ``cml`` bench
+       of ``signoff/cml_div23.toml``: the stage divides right to 4.4, 4.8 and 5.0 GHz at slow, tt and fast on its
+       extracted layout (row ``toggle_max``): covered.
    * - L8
      - The ten-cycle check passed a broken loop, because with the bleed and a +1 ns step every error and every
        charge stays positive.

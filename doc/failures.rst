@@ -374,6 +374,10 @@ cycle, at the PFD's flip-flops and the pump), and the ten transistor cycles 12 t
    settled were both taken out again: the first left a step in the settling run, the second moved the settling
    figures by 7 to 12 %, because the final value is the mean of the run's last quarter.
 
+Run C6 on 5cc7821 took 352 core-minutes: the drawn stage's configuration adds its ``cml`` bench (5.3 to 5.7 CPU
+minutes a corner) and the ``noise`` bench adds 13.6 at slow, and the ``loop`` bench took 65.4, 61.8 and 82.1 at
+tt, slow and fast on a machine loaded by the other benches. No further attempt was made.
+
 6 Logic
 =======
 
@@ -424,3 +428,127 @@ The modulator's accumulator path took 4.4 ns against the 3.9 ns FB period of the
 held in reset through the search, so it is timed at the lock rate by a multicycle exception. The first exception
 matched nothing, because OpenSTA's ``get_cells -hierarchical modulator/*`` found no cells; the constraints now use
 ``get_pins modulator/*/D``.
+
+7 Layout of the CML 2/3 stage
+=============================
+
+7.1 Finger width against total width
+------------------------------------
+
+LVS reported W = 8 µm against 4 µm on every device with two gates. The kit's MOS generator in Magic takes the width
+of one finger, while the schematic's ``w`` is the total over ``ng``. The script draws ``w/ng``.
+
+7.2 Metal area of lone contacts
+-------------------------------
+
+The kit's KLayout deck found 32 Metal1 minimum-area errors (0.09 µm²) on lone gate contacts that carry a via
+(0.065 µm²), and Metal2 minimum-area errors (0.144 µm²) on tracks with one contact. The gate pads are lengthened
+away from the diffusion, and every Metal2 track is at least 0.8 µm long.
+
+7.3 Spacing after the fingers were halved
+-----------------------------------------
+
+Halving the finger width (7.1) brought the drain track of MH1 and MH2 within 0.17 µm of the clock gate tracks on
+Metal2. The ckgn track was moved 1.08 µm above the gate contacts. The rppd generator's unused upper via pad, drawn
+with ``vias 1``, also broke Metal2 spacing; the resistors are drawn with ``vias 0`` and one via at the lower contact.
+
+7.4 Magic exits 0 after a script error
+--------------------------------------
+
+Magic in batch mode returns 0 after a Tcl error in its script, so a stale GDS could pass for a new one. The make
+target deletes the GDS first, feeds ``/dev/null`` to Magic and requires the GDS to be written again.
+
+7.5 Coupling of the clock pair
+------------------------------
+
+With ckp and ckn 0.5 µm apart their coupling was 5.6 fF in Magic's extraction. Spreading them and running the
+ibias track between them cut it to 3.4 fF, and moving the output tracks apart cut outp to outn from 4.2 to 1.9 fF.
+
+7.6 Command counter of the stage bench
+--------------------------------------
+
+The first stage bench drove modin from a ripple counter of ``d_tff`` flip-flops on the stage's output, with only
+``clk_delay`` set. Their output delays stayed at the 1 ns default, so modin came 0.2 to 0.5 ns late and glitched for
+about 0.15 ns as the counter rippled, and commands two output periods apart were missed or served twice. Every delay
+of the counter is now 1 ps, modin is high one output period in eight, as the chain's next cell raises it once a
+chain cycle, and a ``d_dff`` with its own inverted output as D was dropped because it missed clock edges in a test deck.
+
+7.7 Stage start-up at slow
+--------------------------
+
+At slow the stage's output followed the input cycle by cycle until 10.3 ns, while its bias came up, so the first
+frequency step failed. The bench's lead is 12 ns.
+
+7.8 Slow modulus latch on the extracted layout
+---------------------------------------------
+
+On its extracted layout the stage divided right only to 3.2 GHz at slow (bench ``cml``): at 3.4 GHz commands were
+missed and at 4.4 to 4.6 GHz every command gave a period of four or five cycles. Latch B, with 16.5 µm loads and
+16 µm of hold-device gates on q1n and q3p, had a time constant of about 120 ps at slow, so q1 rose 130 to 175 ps
+after ckp fell, later than half an input cycle (147 ps at 3.4 GHz, 114 ps at 4.4 GHz). The hold window then fell in
+the ckp-high phase: partly, so the hold failed, or for 370 ps, longer than a cycle, so two pulses were swallowed.
+The modulus latches now run on eight tail units with loads of 8.5 µm (A and C) and 12 µm (B and D); q1 rises about
+70 ps after ckp falls (trial deck with 9 units and 11 µm loads) and the stage divides right to 4.4 GHz at slow,
+4.8 GHz at tt and 5.0 GHz at fast on the extracted layout. These attempts failed on the way, all at slow on the
+extracted netlist with device lines edited:
+
+1. Hold devices MH1 and MH2 at 11 µm: the stage was right to 4.8 GHz, but the shifter failed from 3.6 GHz, because
+   a command late in latch A's open phase raised q1 after ckp and the stronger partial hold left a runt on the
+   output. At 9.5 µm the stage reached 4.4 GHz and the shifter 3.4 GHz. They stay at 8 µm.
+2. Hold devices at 5 µm: 4.2 GHz, the hold too weak at 4.4 GHz.
+3. Latches B and D on 11 units with 9 µm loads: wrong from 3.6 GHz, because q1 rose before ckgn and MH3 and MH4
+   pulled ckgp low in the previous clock phase.
+4. A faster clock buffer (R5 and R6 at 6.5 µm, or 7 µm with 15 tail units): wrong from 3.8 GHz, because the
+   earlier clock edges moved against the hold window.
+5. Nine tail units for B and D in the layout broke DRC, because the longer tail row ran into the loads, and LVS,
+   because an odd count splits the shared tail fingers 10 to 8. The count is even and the loads start above the
+   tail row.
+
+The row holds at slow with no step of margin: the bench's next step, 4.6 GHz, fails there, because after the held
+cycle the main latches' outputs swing only 0.15 to 0.27 V while ckgp and ckgn cross about 0.3 V. A current-steering
+hold, a CML AND of q1 and q3 steering the clock buffer's tail, was not tried.
+
+8 Noise estimate
+================
+
+8.1 Phase steps without a control run
+-------------------------------------
+
+Phase steps fitted against a smooth trend of the kicked run's own crossings moved by ±25 % with the fit settings.
+The oscillator's frequency still drifts after start-up, leaving residuals of 2.5 to 8 fs over 16 cycles, while a
+1 fC kick moves the phase by only 2 to 14 fs. An unkicked control run with the same time steps (a kick source of
+zero charge) now serves as the reference; it agrees with the kicked run to 0 fs before the first kick.
+
+8.2 Alternating shifts after a kick
+-----------------------------------
+
+After each kick the shift alternated between rising and falling crossings for two to three cycles (25, −9 and
+12 µcycles for a 5 µcycle step), because the kick on one node moves the tap's duty cycle until the amplitude
+recovers. Consecutive crossings are averaged in pairs and the decay is fitted.
+
+8.3 Kicks over part of the cycle
+--------------------------------
+
+The kicks covered only 0.72 of a cycle, because the start-up estimate of the frequency read 0.3 to 0.6 % high while
+the amplitude was still settling. The kicks now sweep 1.45 cycles, the estimate comes from the last 1 ns of the
+start-up run, and gaps of up to 0.1 cycle are allowed.
+
+8.4 Impulse sensitivity over its CPU budget
+-------------------------------------------
+
+One impulse-sensitivity run took 9.45 CPU minutes at slow: two 31 ns transients at 8.6 s a nanosecond at 125 °C,
+and a 1 mA kick on one node took 5.5 ns to reach full swing. A differential 6 mA start and kicks three cycles apart
+with a fitted decay bring it to 6.0 minutes.
+
+8.5 Integration on a coarse table
+---------------------------------
+
+A trapezoid on a table's own points overstated the integral of a two-point 1/f² table 2.3 times. The budget
+integrates on a grid of 200 points a decade, reading the table log-log between its points; the error is 1e-5.
+
+8.6 Modulator spectrum against its closed form
+----------------------------------------------
+
+The test of the modulator's quantisation spectrum against (2π/N)²·2/(12·fref)·4·sin²(πf/fref) missed by up to 54 %
+at single Welch bins, because the modulator's output at N = 28.3 holds tones. The test compares band integrals,
+which agree within 4 %.

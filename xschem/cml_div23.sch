@@ -181,95 +181,6 @@ C {lab_pin.sym} 2020 1330 0 0 {name=l130 lab=d1}
 C {lab_pin.sym} 2020 1270 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 2020 1300 0 0 {name=l132 lab=vdd}
 T {and of modin and p} 2040 1350 0 0 0.2 0.2 {}
-T {wire loads} 0 3750 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3830 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 3800 0 0 {name=lw0a lab=ckn}
-C {lab_pin.sym} 0 3860 0 0 {name=lw0b lab=vss}
-T {clock wire from the cell's input pins} -60 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 3830 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 3800 0 0 {name=lw1a lab=ckp}
-C {lab_pin.sym} 500 3860 0 0 {name=lw1b lab=vss}
-T {clock wire from the cell's input pins} 440 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 3830 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 3800 0 0 {name=lw2a lab=ckgn}
-C {lab_pin.sym} 1000 3860 0 0 {name=lw2b lab=vss}
-T {wire across the cell} 940 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 3830 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 3800 0 0 {name=lw3a lab=ckgp}
-C {lab_pin.sym} 1500 3860 0 0 {name=lw3b lab=vss}
-T {wire across the cell} 1440 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 3830 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3000 3800 0 0 {name=lw6a lab=ibias}
-C {lab_pin.sym} 3000 3860 0 0 {name=lw6b lab=vss}
-T {wire across the cell} 2940 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 3830 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3500 3800 0 0 {name=lw7a lab=outn}
-C {lab_pin.sym} 3500 3860 0 0 {name=lw7b lab=vss}
-T {wire across the cell} 3440 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4090 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 4060 0 0 {name=lw8a lab=outp}
-C {lab_pin.sym} 0 4120 0 0 {name=lw8b lab=vss}
-T {wire across the cell} -60 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 4090 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 4060 0 0 {name=lw9a lab=modin}
-C {lab_pin.sym} 500 4120 0 0 {name=lw9b lab=vss}
-T {wire to a pin} 440 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 4090 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 4060 0 0 {name=lw10a lab=p}
-C {lab_pin.sym} 1000 4120 0 0 {name=lw10b lab=vss}
-T {wire to a pin} 940 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 4090 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 4060 0 0 {name=lw11a lab=a_s1}
-C {lab_pin.sym} 1500 4120 0 0 {name=lw11b lab=vss}
-T {local wire} 1440 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 4090 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 4060 0 0 {name=lw12a lab=a_s2}
-C {lab_pin.sym} 2000 4120 0 0 {name=lw12b lab=vss}
-T {local wire} 1940 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 4090 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2500 4060 0 0 {name=lw13a lab=a_t}
-C {lab_pin.sym} 2500 4120 0 0 {name=lw13b lab=vss}
-T {local wire} 2440 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 4090 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 4060 0 0 {name=lw14a lab=an}
-C {lab_pin.sym} 3000 4120 0 0 {name=lw14b lab=vss}
-T {local wire} 2940 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 4090 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3500 4060 0 0 {name=lw15a lab=ap}
-C {lab_pin.sym} 3500 4120 0 0 {name=lw15b lab=vss}
-T {local wire} 3440 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4350 0 0 {name=CW16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 4320 0 0 {name=lw16a lab=b_s1}
-C {lab_pin.sym} 0 4380 0 0 {name=lw16b lab=vss}
-T {local wire} -60 4400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 4350 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 4320 0 0 {name=lw17a lab=b_s2}
-C {lab_pin.sym} 500 4380 0 0 {name=lw17b lab=vss}
-T {local wire} 440 4400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 4350 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 4320 0 0 {name=lw18a lab=b_t}
-C {lab_pin.sym} 1000 4380 0 0 {name=lw18b lab=vss}
-T {local wire} 940 4400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 4350 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2500 4320 0 0 {name=lw21a lab=cb_t}
-C {lab_pin.sym} 2500 4380 0 0 {name=lw21b lab=vss}
-T {local wire} 2440 4400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 4350 0 0 {name=CW22 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 4320 0 0 {name=lw22a lab=cb_x}
-C {lab_pin.sym} 3000 4380 0 0 {name=lw22b lab=vss}
-T {local wire} 2940 4400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 4350 0 0 {name=CW23 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3500 4320 0 0 {name=lw23a lab=d1}
-C {lab_pin.sym} 3500 4380 0 0 {name=lw23b lab=vss}
-T {local wire} 3440 4400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4610 0 0 {name=CW24 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 4580 0 0 {name=lw24a lab=d1_m}
-C {lab_pin.sym} 0 4640 0 0 {name=lw24b lab=vss}
-T {local wire} -60 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 4610 0 0 {name=CW25 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 4580 0 0 {name=lw25a lab=d1b}
-C {lab_pin.sym} 500 4640 0 0 {name=lw25b lab=vss}
-T {local wire} 440 4660 0 0 0.2 0.2 {}
 T {hold: q1 and not q3 holds the clock buffer for one cycle} 0 4150 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4300 0 0 {name=MH1 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 4300 0 0 {name=l1001 lab=q1n}
@@ -295,17 +206,13 @@ C {lab_pin.sym} 1220 4270 0 0 {name=l1014 lab=hx}
 C {lab_pin.sym} 1220 4330 0 0 {name=l1015 lab=cb_t}
 C {lab_pin.sym} 1220 4300 0 0 {name=l1016 lab=vss}
 T {series pair} 1240 4350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 4300 0 0 {name=CH model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1600 4270 0 0 {name=l1017 lab=hx}
-C {lab_pin.sym} 1600 4330 0 0 {name=l1018 lab=vss}
-T {wire between the series pair} 1540 4350 0 0 0.2 0.2 {}
 T {modulus latch A: takes d1 while ckp is high} 0 4850 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5000 0 0 {name=MA0 l=0.3u w=2.0u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5000 0 0 {name=MA0 l=0.3u w=2.0u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 5000 0 0 {name=l1019 lab=ibias}
 C {lab_pin.sym} 20 4970 0 0 {name=l1020 lab=la_t}
 C {lab_pin.sym} 20 5030 0 0 {name=l1021 lab=vss}
 C {lab_pin.sym} 20 5000 0 0 {name=l1022 lab=vss}
-T {tail, 5 reference units} 40 5050 0 0 0.2 0.2 {}
+T {tail, 8 reference units} 40 5050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 5000 0 0 {name=MA1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 5000 0 0 {name=l1023 lab=ckp}
 C {lab_pin.sym} 420 4970 0 0 {name=l1024 lab=la_s1}
@@ -342,41 +249,21 @@ C {lab_pin.sym} 2420 5230 0 0 {name=l1044 lab=qap}
 C {lab_pin.sym} 2420 5290 0 0 {name=l1045 lab=la_s2}
 C {lab_pin.sym} 2420 5260 0 0 {name=l1046 lab=vss}
 T {regenerative pair} 2440 5310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 5260 0 0 {name=RA1 w=1.0e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 5260 0 0 {name=RA1 w=1.0e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 5230 0 0 {name=l1047 lab=vdd}
 C {lab_pin.sym} 0 5290 0 0 {name=l1048 lab=qap}
-T {load} 40 5310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 5260 0 0 {name=RA2 w=1.0e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, short with 8 units: A and C keep pace with B and D} 40 5310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 5260 0 0 {name=RA2 w=1.0e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 5230 0 0 {name=l1049 lab=vdd}
 C {lab_pin.sym} 400 5290 0 0 {name=l1050 lab=qan}
 T {load} 440 5310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 5520 0 0 {name=CA0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 5490 0 0 {name=l1051 lab=la_t}
-C {lab_pin.sym} 0 5550 0 0 {name=l1052 lab=vss}
-T {local wire} -60 5570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 5520 0 0 {name=CA1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 5490 0 0 {name=l1053 lab=la_s1}
-C {lab_pin.sym} 400 5550 0 0 {name=l1054 lab=vss}
-T {local wire} 340 5570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 5520 0 0 {name=CA2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 5490 0 0 {name=l1055 lab=la_s2}
-C {lab_pin.sym} 800 5550 0 0 {name=l1056 lab=vss}
-T {local wire} 740 5570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 5520 0 0 {name=CA3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 5490 0 0 {name=l1057 lab=qap}
-C {lab_pin.sym} 1200 5550 0 0 {name=l1058 lab=vss}
-T {local wire} 1140 5570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 5520 0 0 {name=CA4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1600 5490 0 0 {name=l1059 lab=qan}
-C {lab_pin.sym} 1600 5550 0 0 {name=l1060 lab=vss}
-T {local wire} 1540 5570 0 0 0.2 0.2 {}
-T {latch B: q1 changes only while ckp is low; 6 units and a longer load for a full swing on the hold gates} 0 5550 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=MB0 l=0.3u w=2.0u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {latch B: q1 changes only while ckp is low; 8 units on a short load put q1 70 ps after ckp falls at 4.4 GHz at slow, inside the half cycle} 0 5550 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=MB0 l=0.3u w=2.0u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 5700 0 0 {name=l1061 lab=ibias}
 C {lab_pin.sym} 20 5670 0 0 {name=l1062 lab=lb_t}
 C {lab_pin.sym} 20 5730 0 0 {name=l1063 lab=vss}
 C {lab_pin.sym} 20 5700 0 0 {name=l1064 lab=vss}
-T {tail, 6 reference units} 40 5750 0 0 0.2 0.2 {}
+T {tail, 8 reference units} 40 5750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 5700 0 0 {name=MB1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 5700 0 0 {name=l1065 lab=ckn}
 C {lab_pin.sym} 420 5670 0 0 {name=l1066 lab=lb_s1}
@@ -413,41 +300,21 @@ C {lab_pin.sym} 2420 5930 0 0 {name=l1086 lab=q1p}
 C {lab_pin.sym} 2420 5990 0 0 {name=l1087 lab=lb_s2}
 C {lab_pin.sym} 2420 5960 0 0 {name=l1088 lab=vss}
 T {regenerative pair} 2440 6010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 5960 0 0 {name=RB1 w=1.0e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 5960 0 0 {name=RB1 w=1.0e-6 l=12.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 5930 0 0 {name=l1089 lab=vdd}
 C {lab_pin.sym} 0 5990 0 0 {name=l1090 lab=q1p}
-T {load} 40 6010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 5960 0 0 {name=RB2 w=1.0e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.65 V swing at slow: still turns the hold gates off} 40 6010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 5960 0 0 {name=RB2 w=1.0e-6 l=12.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 5930 0 0 {name=l1091 lab=vdd}
 C {lab_pin.sym} 400 5990 0 0 {name=l1092 lab=q1n}
 T {load} 440 6010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 6220 0 0 {name=CB0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 6190 0 0 {name=l1093 lab=lb_t}
-C {lab_pin.sym} 0 6250 0 0 {name=l1094 lab=vss}
-T {local wire} -60 6270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 6220 0 0 {name=CB1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 6190 0 0 {name=l1095 lab=lb_s1}
-C {lab_pin.sym} 400 6250 0 0 {name=l1096 lab=vss}
-T {local wire} 340 6270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 6220 0 0 {name=CB2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 6190 0 0 {name=l1097 lab=lb_s2}
-C {lab_pin.sym} 800 6250 0 0 {name=l1098 lab=vss}
-T {local wire} 740 6270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 6220 0 0 {name=CB3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 6190 0 0 {name=l1099 lab=q1p}
-C {lab_pin.sym} 1200 6250 0 0 {name=l1100 lab=vss}
-T {local wire} 1140 6270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 6220 0 0 {name=CB4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1600 6190 0 0 {name=l1101 lab=q1n}
-C {lab_pin.sym} 1600 6250 0 0 {name=l1102 lab=vss}
-T {local wire} 1540 6270 0 0 0.2 0.2 {}
 T {latch C} 0 6250 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 6400 0 0 {name=MC0 l=0.3u w=2.0u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6400 0 0 {name=MC0 l=0.3u w=2.0u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 6400 0 0 {name=l1103 lab=ibias}
 C {lab_pin.sym} 20 6370 0 0 {name=l1104 lab=lc_t}
 C {lab_pin.sym} 20 6430 0 0 {name=l1105 lab=vss}
 C {lab_pin.sym} 20 6400 0 0 {name=l1106 lab=vss}
-T {tail, 5 reference units} 40 6450 0 0 0.2 0.2 {}
+T {tail, 8 reference units} 40 6450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 6400 0 0 {name=MC1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 6400 0 0 {name=l1107 lab=ckp}
 C {lab_pin.sym} 420 6370 0 0 {name=l1108 lab=lc_s1}
@@ -484,41 +351,21 @@ C {lab_pin.sym} 2420 6630 0 0 {name=l1128 lab=q2p}
 C {lab_pin.sym} 2420 6690 0 0 {name=l1129 lab=lc_s2}
 C {lab_pin.sym} 2420 6660 0 0 {name=l1130 lab=vss}
 T {regenerative pair} 2440 6710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 6660 0 0 {name=RC1 w=1.0e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 6660 0 0 {name=RC1 w=1.0e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 6630 0 0 {name=l1131 lab=vdd}
 C {lab_pin.sym} 0 6690 0 0 {name=l1132 lab=q2p}
-T {load} 40 6710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 6660 0 0 {name=RC2 w=1.0e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, short with 8 units: A and C keep pace with B and D} 40 6710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 6660 0 0 {name=RC2 w=1.0e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 6630 0 0 {name=l1133 lab=vdd}
 C {lab_pin.sym} 400 6690 0 0 {name=l1134 lab=q2n}
 T {load} 440 6710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 6920 0 0 {name=CC0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 6890 0 0 {name=l1135 lab=lc_t}
-C {lab_pin.sym} 0 6950 0 0 {name=l1136 lab=vss}
-T {local wire} -60 6970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 6920 0 0 {name=CC1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 6890 0 0 {name=l1137 lab=lc_s1}
-C {lab_pin.sym} 400 6950 0 0 {name=l1138 lab=vss}
-T {local wire} 340 6970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 6920 0 0 {name=CC2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 6890 0 0 {name=l1139 lab=lc_s2}
-C {lab_pin.sym} 800 6950 0 0 {name=l1140 lab=vss}
-T {local wire} 740 6970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 6920 0 0 {name=CC3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 6890 0 0 {name=l1141 lab=q2p}
-C {lab_pin.sym} 1200 6950 0 0 {name=l1142 lab=vss}
-T {local wire} 1140 6970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 6920 0 0 {name=CC4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1600 6890 0 0 {name=l1143 lab=q2n}
-C {lab_pin.sym} 1600 6950 0 0 {name=l1144 lab=vss}
-T {local wire} 1540 6970 0 0 0.2 0.2 {}
 T {latch D: q3 is q1 one cycle later} 0 6950 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 7100 0 0 {name=MD0 l=0.3u w=2.0u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7100 0 0 {name=MD0 l=0.3u w=2.0u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 7100 0 0 {name=l1145 lab=ibias}
 C {lab_pin.sym} 20 7070 0 0 {name=l1146 lab=ld_t}
 C {lab_pin.sym} 20 7130 0 0 {name=l1147 lab=vss}
 C {lab_pin.sym} 20 7100 0 0 {name=l1148 lab=vss}
-T {tail, 6 reference units} 40 7150 0 0 0.2 0.2 {}
+T {tail, 8 reference units} 40 7150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 7100 0 0 {name=MD1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 7100 0 0 {name=l1149 lab=ckn}
 C {lab_pin.sym} 420 7070 0 0 {name=l1150 lab=ld_s1}
@@ -555,31 +402,11 @@ C {lab_pin.sym} 2420 7330 0 0 {name=l1170 lab=q3p}
 C {lab_pin.sym} 2420 7390 0 0 {name=l1171 lab=ld_s2}
 C {lab_pin.sym} 2420 7360 0 0 {name=l1172 lab=vss}
 T {regenerative pair} 2440 7410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 7360 0 0 {name=RD1 w=1.0e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 7360 0 0 {name=RD1 w=1.0e-6 l=12.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 7330 0 0 {name=l1173 lab=vdd}
 C {lab_pin.sym} 0 7390 0 0 {name=l1174 lab=q3p}
-T {load} 40 7410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 7360 0 0 {name=RD2 w=1.0e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.65 V swing at slow: still turns the hold gates off} 40 7410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 7360 0 0 {name=RD2 w=1.0e-6 l=12.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 7330 0 0 {name=l1175 lab=vdd}
 C {lab_pin.sym} 400 7390 0 0 {name=l1176 lab=q3n}
 T {load} 440 7410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 7620 0 0 {name=CD0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 7590 0 0 {name=l1177 lab=ld_t}
-C {lab_pin.sym} 0 7650 0 0 {name=l1178 lab=vss}
-T {local wire} -60 7670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 7620 0 0 {name=CD1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 7590 0 0 {name=l1179 lab=ld_s1}
-C {lab_pin.sym} 400 7650 0 0 {name=l1180 lab=vss}
-T {local wire} 340 7670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 7620 0 0 {name=CD2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 7590 0 0 {name=l1181 lab=ld_s2}
-C {lab_pin.sym} 800 7650 0 0 {name=l1182 lab=vss}
-T {local wire} 740 7670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 7620 0 0 {name=CD3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 7590 0 0 {name=l1183 lab=q3p}
-C {lab_pin.sym} 1200 7650 0 0 {name=l1184 lab=vss}
-T {local wire} 1140 7670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 7620 0 0 {name=CD4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1600 7590 0 0 {name=l1185 lab=q3n}
-C {lab_pin.sym} 1600 7650 0 0 {name=l1186 lab=vss}
-T {local wire} 1540 7670 0 0 0.2 0.2 {}

@@ -1,0 +1,140 @@
+# ============================================================================
+# cml.py  division check of the CML 2/3 stage over stepped input frequency
+# ============================================================================
+"""Reads the stage bench's table (benches/cml.sp) and finds the highest input
+frequency up to which every step divided right by 2 and by 3.
+
+A command is a rising edge of modin AND p at the stage's pins. It is served by
+the output period in which it arrives or by one of the next two, which must hold
+three input cycles; every other period holds two. The bench spaces commands by
+eight output periods or more, so the windows never overlap.
+"""
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure
+from .measure import MeasurementError
+
+COLUMNS = ("time", "v(kstep)", "v(freq)", "v(ckp)", "v(ckn)", "v(outp)", "v(outn)", "v(ck1)",
+           "v(modin)", "v(p)")
+LATENCY = 2               # output periods from a command's arrival to the period it stretches
+
+
+@dataclass
+class Step:
+    frequency: float             # input frequency of the step (Hz)
+    periods: int                 # output periods that start in the step
+    commands: int                # divide-by-3 commands that arrive in the step
+    right: bool                  # every period of the step divided as commanded
+    shifter_right: bool          # and the shifter gave one edge for each period
+
+
+# ---------------------------------------------------------------- pieces
+
+def counts(input_edges, output_edges):
+    """Input edges in each output period [output_edges[i], output_edges[i + 1])."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if output_edges.size < 2:
+        raise MeasurementError(f"{output_edges.size} output edges, at least 2 are needed")
+    if np.any(np.diff(output_edges) <= 0):
+        raise MeasurementError("output edges are not increasing")
+    index = np.searchsorted(input_edges, output_edges, side="left")
+    return np.diff(index)
+
+
+def commands(time, modin, p, vdd):
+    """Times at which modin AND p rises, each pin read at half the supply."""
+    time = np.asarray(time, dtype=float)
+    both = (np.asarray(modin) > vdd / 2) & (np.asarray(p) > vdd / 2)
+    if both.shape != time.shape:
+        raise MeasurementError("modin, p and time differ in length")
+    rises = np.flatnonzero(both[1:] & ~both[:-1]) + 1
+    return time[rises]
+
+
+def expected(output_edges, command_times, counted):
+    """Whether each output period, given its count, divided as commanded. A command
+    takes the first period of three input cycles that starts no earlier than the
+    period it arrives in and at most LATENCY periods later; a period of three with no
+    command, a command with no such period, or any other count is wrong."""
+    output_edges = np.asarray(output_edges, dtype=float)
+    counted = np.asarray(counted)
+    if counted.size != output_edges.size - 1:
+        raise MeasurementError("one count is needed for each output period")
+    right = np.isin(counted, (2, 3))
+    taken = np.zeros(counted.size, dtype=bool)
+    for moment in np.asarray(command_times, dtype=float):
+        arrival = np.searchsorted(output_edges, moment, side="right") - 1
+        if arrival < 0 or arrival >= counted.size:
+            continue
+        window = [index for index in range(arrival, arrival + LATENCY + 1) if index < counted.size]
+        served = [index for index in window if counted[index] == 3 and not taken[index]]
+        if served:
+            taken[served[0]] = True
+        else:
+            right[window] = False
+    right &= (counted != 3) | taken
+    return right
+
+
+def one_each(output_edges, shifted_edges):
+    """Whether each output period holds exactly one edge of the shifter's output."""
+    index = np.searchsorted(np.asarray(shifted_edges, dtype=float), np.asarray(output_edges, dtype=float),
+                            side="right")
+    return np.diff(index) == 1
+
+
+# ---------------------------------------------------------------- bench
+
+def steps(table, vdd):
+    """Verdict of each frequency step; periods before the first step (kstep < 0) are
+    not counted."""
+    missing = [name for name in COLUMNS if name not in table]
+    if missing:
+        raise MeasurementError(f"the table has no {', '.join(missing)}")
+    time = table["time"]
+    for name in COLUMNS:
+        if not np.all(np.isfinite(table[name])):
+            raise MeasurementError(f"{name} holds a value that is not finite")
+
+    inputs = measure.crossings(time, table["v(ckp)"] - table["v(ckn)"], 0.0, "rising")
+    outputs = measure.crossings(time, table["v(outp)"] - table["v(outn)"], 0.0, "rising")
+    shifted = measure.crossings(time, table["v(ck1)"], vdd / 2, "rising")
+    orders = commands(time, table["v(modin)"], table["v(p)"], vdd)
+
+    counted = counts(inputs, outputs)
+    right = expected(outputs, orders, counted)
+    shifter = one_each(outputs, shifted)
+    starts = outputs[:-1]
+    step_of = np.round(np.interp(starts, time, table["v(kstep)"])).astype(int)
+    frequency_of = np.interp(starts, time, table["v(freq)"])
+    arriving = np.round(np.interp(orders, time, table["v(kstep)"])).astype(int)
+
+    found = []
+    for step in sorted(set(step_of[step_of >= 0])):
+        inside = step_of == step
+        found.append(Step(frequency=float(np.median(frequency_of[inside])),
+                          periods=int(np.count_nonzero(inside)),
+                          commands=int(np.count_nonzero(arriving == step)),
+                          right=bool(np.all(right[inside])),
+                          shifter_right=bool(np.all(right[inside] & shifter[inside]))))
+    if not found:
+        raise MeasurementError("no output period falls in a frequency step")
+    return found
+
+
+def highest_right(found, attribute="right", least_commands=1):
+    """Frequency of the last step of an unbroken run of right steps from the lowest;
+    0 when the lowest step is wrong. A step with fewer commands than least_commands
+    can't show division by 3 and raises."""
+    ordered = sorted(found, key=lambda step: step.frequency)
+    top = 0.0
+    for step in ordered:
+        if step.commands < least_commands:
+            raise MeasurementError(f"the step at {step.frequency / 1e9:.2f} GHz has {step.commands} commands")
+        if not getattr(step, attribute):
+            break
+        top = step.frequency
+    return top

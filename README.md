@@ -39,16 +39,20 @@ C3 of 0.28 pF, to which the varactors add 1.2 to 1.9 pF at the lock points.
 The divider taps node 1 through a buffer of four inverters whose first stage is the phase buffers' own, so every
 node carries the same load. The first 2/3 cell is CML: its clock buffer and its four modulus latches take the tap
 buffers' outputs directly, so they switch at the crossing of the pair whatever its duty cycle, and a divide by 3
-holds the clock buffer for one cycle. A converter to CMOS levels feeds three CMOS 2/3 cells.
+holds the clock buffer for one cycle. A converter to CMOS levels feeds three CMOS 2/3 cells. The CML stage is the
+one drawn block: `layout/cml_div23.tcl` draws it in Magic from the kit's devices (38.0 × 31.6 µm), and every bench
+of the clock generator simulates its extracted netlist.
 
 ## 2 Results
 
-Every figure below comes from one run, C5: `.ci/run` on a clean clone of commit ba4696f, beside a copy of the shared
-folder, with an empty HOME and a path with capitals (section 2.1). The transistor figures come from schematics
-(kit models, junction areas, estimated wire loads); nothing is drawn or extracted yet. Model figures come from the
-behavioural loop with its parameters measured from those schematics at the corner. The `loop` bench's settling
-runs hold the PFD, pump, bias and filter as transistors with the oscillator and divider fitted at the corner, and
-its ten cycles hold every analog block as transistors. The table lists the rows of the specification.
+Every figure below comes from one run, C6: `.ci/run` on a clean clone of commit 5cc7821, beside a copy of the shared
+folder, with an empty HOME and a path with capitals (section 2.1). The transistor figures come from schematics (kit
+models, junction areas, estimated wire loads), except the CML 2/3 stage, which every bench simulates from its
+extracted layout (Magic, capacitance only). Model figures come from the behavioural loop with its parameters
+measured from those netlists at the corner. The `loop` bench's settling runs hold the PFD, pump, bias and filter as
+transistors with the oscillator and divider fitted at the corner, and its ten cycles hold every analog block as
+transistors. The jitter is a model estimate from impulse sensitivity and device noise, not a simulated random
+jitter. The table lists the rows of the specification.
 
 | Row (limit) | tt | slow | fast | Bench, source |
 |---|---|---|---|---|
@@ -59,11 +63,13 @@ its ten cycles hold every analog block as transistors. The table lists the rows 
 | bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.37–1.70 | 1.28–1.67 | 1.51–1.76 | `model`, model |
 | phase_margin, every serving band and frequency (≥ 55°) | 58.2 | 59.2 | 57.7 | `model`, model |
 | lock_time from the start bit, search included (≤ 20 µs) | 10.86 | 11.55 | 10.86 | `model`, model |
-| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 1.93 | 2.13 | 1.54 | `loop`, settling runs |
+| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 1.92 | 2.12 | 1.54 | `loop`, settling runs |
 | lock_cycles_typical and lock_cycles (10 of 10) | 10 | 10 | 10 | `loop`, ten cycles |
-| model_settle, model against transistors (≤ 20 %) | 7.3 | 3.7 | 5.0 | `loop` |
-| model_peak, model against transistors (≤ 20 %) | 2.3 | 3.3 | 3.3 | `loop` |
-| power, ten-cycle run (≤ 28 mW, tt only) | 20.66 |  |  | `loop`, ten cycles |
+| model_settle, model against transistors (≤ 20 %) | 6.3 | 3.8 | 4.9 | `loop` |
+| model_peak, model against transistors (≤ 20 %) | 2.4 | 3.5 | 3.4 | `loop` |
+| power, ten-cycle run (≤ 28 mW, tt only) | 20.99 |  |  | `loop`, ten cycles |
+| jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.54 |  | `noise`, model estimate |
+| toggle_max, CML 2/3 stage alone (≥ 4.4 GHz) | 4.8 | 4.4 | 5.0 | `cml`, extracted layout |
 | logic_bench failures (0), logic_cal_fail cases (≥ 1), logic_reset unknowns (0) | 0, 4, 0 | | | `logic`, model and Icarus |
 
 The rows of the project's own configuration are listed below.
@@ -88,35 +94,67 @@ The following figures of the same run are not judged by any row.
 | oscillator power at 3.60 and 3.68 GHz (mW) | 16.15, 16.57 | 12.66, 13.45 | 19.74, 20.72 | `osc` |
 | highest off-plate voltage of the bank (V) | 1.62 | 1.50 | **1.72** (above 1.6) | `osc` |
 | PFD reset pulse (ps) | 428 | 605 | 307 | `pfd` |
-| divider latency, tap buffer output to FB (ns) | 0.89 | 1.23 | 0.67 | `loop` |
+| divider latency, tap buffer output to FB (ns) | 0.90 | 1.26 | 0.68 | `loop` |
 | worst fractional spur, stretch row (≤ −50 dBc) | −33.5 | −32.6 | −34.3 | `model` (unmet, gates nothing) |
-| power split: oscillator, divider, pump (mW) | 16.77, 3.58, 0.30 | 12.77, 2.76, 0.24 | 20.36, 4.41, 0.38 | `loop`, ten cycles |
-| CPU of the `osc`, `model` and `loop` benches (min) | 6.1, 7.8, 56.5 | 5.6, 7.2, 49.8 | 6.4, 8.0, 70.1 | each bench |
+| power split: oscillator, divider, pump (mW) | 16.77, 3.85, 0.30 | 12.81, 2.91, 0.24 | 20.44, 4.78, 0.38 | `loop`, ten cycles |
+| CML stage: f_max at the CML-to-CMOS shifter's output (GHz) | 4.8 | 4.2 | 5.0 | `cml`, extracted layout |
+| CML stage with its bias and shifter, power at 3.6 GHz (mW) | 3.26 | 2.44 | 4.12 | `cml`, extracted layout |
+| CPU of the `osc`, `model`, `loop` and `cml` benches (min) | 6.9, 9.2, 65.4, 5.4 | 6.4, 8.7, 61.8, 5.3 | 6.9, 9.1, 82.1, 5.7 | each bench |
+| CPU of the `noise` bench (min) |  | 13.6 |  | `noise` |
 
-The whole of C5 took 288 core-minutes (the shell's `times` for the processes that it waited for), above the 180
-that a 2-core machine allows in 120 minutes. The `loop` bench is most of it (56.5, 49.8 and 70.1 CPU minutes at
-tt, slow and fast), and the case stands in `signoff/pending` (`ci_cpu_budget`) with its three attempts in
-`doc/failures.rst`. Every row that is not built or not met stands there with its reason, so the run ends in
-SIGNOFF OPEN. At the crossings (`make crossings`, run once outside CI with the bank of commit 3a92be5, schematic)
-the bands reach 3.331–3.937 GHz at ss, 1.14 V, −40 °C; 3.285–3.867 GHz at ff, 1.14 V, 125 °C; 3.474–4.075 GHz at ss,
-1.14 V, 125 °C with bcs passives; and 3.135–3.724 GHz at ff, 1.26 V, −40 °C with wcs passives. Each edge keeps at
-least one bank step past 3.52 and 3.68 GHz, and rotation is 44.9 to 45.1° from both starts at every crossing.
+The drawn CML 2/3 stage measures 38.0 × 31.6 µm (1,202 µm²), passes the kit's DRC deck and matches its schematic in
+LVS, and Magic's capacitance extraction in C6 gives it 208 fF of wiring, 7.5 to 10.8 fF on each clock and latch
+output net against the 1 to 5 fF that the schematic had assumed. The table compares the divider with the stage's schematic
+(run C5) and with its extracted layout (run C6), both from the `loop` bench.
+
+| Divider figure | tt | slow | fast |
+|---|---|---|---|
+| latency, schematic stage (ns) | 0.89 | 1.23 | 0.67 |
+| latency, extracted stage (ns) | 0.90 | 1.26 | 0.68 |
+| power, schematic stage (mW) | 3.58 | 2.76 | 4.41 |
+| power, extracted stage (mW) | 3.85 | 2.91 | 4.78 |
+
+The extracted stage draws more because its modulus latches now run on eight tail units each (design failures 7.8).
+The stage's own bench steps the input from 3.0 GHz up by 0.2 GHz and fails first at 4.6 GHz at slow, so the
+`toggle_max` row holds with no step of margin there (design failures 7.8).
+
+The jitter estimate at slow (`noise` bench) is 1.42, 1.54 and 1.38 ps at 3.52, 3.60 and 3.68 GHz. At 3.60 GHz the
+modulator's quantisation noise gives 58.7 % of the variance, the pump and its bias 33.2 %, the filter's resistors
+7.0 %, the oscillator 0.8 % (its free-running phase noise is −117.4 dBc/Hz at 1 MHz), the reference 0.3 % and the
+PFD and divider less than 0.1 %. The reference is an assumed floor of −150 dBc/Hz at 125 MHz. The oscillator's
+phase noise is simulated at the 3.60 GHz lock point only and scaled by the square of the frequency to the other two.
+
+The whole of C6 took 352 core-minutes (the shell's `times` for the processes that it waited for), above the 180
+that a 2-core machine allows in 120 minutes. The `loop` bench is most of it, and the case stands in
+`signoff/pending` (`ci_cpu_budget`) with its attempts in `doc/failures.rst`. Every row that is not built or not met
+stands there with its reason, so the run ends in SIGNOFF OPEN. At the crossings (`make crossings`, run once outside
+CI with the bank of commit 3a92be5, schematic) the bands reach 3.331–3.937 GHz at ss, 1.14 V, −40 °C;
+3.285–3.867 GHz at ff, 1.14 V, 125 °C; 3.474–4.075 GHz at ss, 1.14 V, 125 °C with bcs passives; and 3.135–3.724 GHz
+at ff, 1.26 V, −40 °C with wcs passives. Each edge keeps at least one bank step past 3.52 and 3.68 GHz, and rotation
+is 44.9 to 45.1° from both starts at every crossing.
 
 ![Tuning curves at tt](doc/img/osc_tuning_tt.png)
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
+![Phase noise by source at slow](doc/img/noise_slow.png)
+
+![Layout of the CML 2/3 stage](doc/img/cml_div23_layout.png)
+
 ### 2.1 Final run
 
-C5 is `.ci/run` on a clean clone of commit ba4696f, beside a copy of the shared folder, with an empty HOME and a
-path with capitals. It ended in SIGNOFF OPEN with exit code 0: 353 tests passed with 4 listed misses, 25 of 32
-specification items passed (the seven that failed have no bench yet and are in `signoff/pending`), and the three
-planted faults were caught (`direction_node` fails rotation, `bias_resistor` fails bandwidth, `search_compare`
-fails the logic bench). C5 took 67 minutes on 8 cores and 288 core-minutes. After ba4696f only documents, the
-two plots and comments changed; the netlists that the benches read are the same.
+C6 is `.ci/run` on a clean clone of commit 5cc7821, beside a copy of the shared folder, with an empty HOME and a
+path with capitals. It ended with exit code 0: 439 tests passed with 4 listed misses; `signoff/cml_div23.toml`
+ended in SIGNOFF PASS (DRC, LVS, extraction, the `cml` bench at three corners and the contact fault); and
+`signoff/pll.toml` ended in SIGNOFF OPEN, with 26 of 32 specification items passed (the six that failed have no
+bench yet and are in `signoff/pending`) and the three planted faults caught (`direction_node` fails rotation,
+`bias_resistor` fails bandwidth, `search_compare` fails the logic bench). C6 took 78 minutes on 8 cores and 352
+core-minutes.
 
-Both plots are generated by `make plots` (`benches/plot_tuning.py`, `benches/plot_lock.py`) from C5's tt runs: the
-tuning curves of all 16 bands over the pump window, and the timing error at each REF edge of the settling run.
+The tuning curves, the lock transient and the phase noise by source are generated by `make plots`
+(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C6's `osc` and `loop` runs at tt
+and its `noise` run at slow. The layout plot (`layout/plot_layout.py`) is drawn from the GDS that `make layout`
+builds.
 
 
 ## 3 Logic and registers
@@ -159,6 +197,11 @@ One bench at the typical corner while designing, for example the loop:
     make loop-tt
     signoff sim signoff/pll.toml osc --corner tt
 
+The drawn CML stage alone (DRC, LVS, extraction, its `cml` bench and the contact fault), and its layout:
+
+    signoff run signoff/cml_div23.toml
+    make layout
+
 The oscillator bench at the four crossings of the ranges, outside CI:
 
     make crossings
@@ -175,7 +218,8 @@ row. Only a last line of `SIGNOFF PASS` means signed off;
 ## 5 Tools
 
 The project needs ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library
-(`ivlng`), Icarus Verilog 13, OpenVAF, xschem, GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. Python
+(`ivlng`), Icarus Verilog 13, OpenVAF, xschem, Magic, KLayout's Python module (in `$PYTHON_EXE` or `python3`), GNU
+make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. Python
 packages are pinned in `requirements.txt` and installed into `build/venv` by `make venv`.
 
 ## 6 Tree
@@ -186,8 +230,9 @@ packages are pinned in `requirements.txt` and installed into `build/venv` by `ma
 | `spice/` | hand-written SPICE levels above the leaves: `rtw_osc`, `divider`, `pll_analog` |
 | `rtl/` | synthesisable SystemVerilog: `pll_ctrl` with `sequencer`, `band_search`, `freq_count`, `lock_detect`, `regs` and `mash11`, and the constraints `pll_ctrl.sdc` |
 | `model/` | Verilog-A phase-domain oscillator and divider (fitted and banded), behavioural PFD, pump and filter, d_cosim wrappers |
+| `layout/` | the Magic script of the CML 2/3 stage, the EXTBlock step over its resistors and the layout plot |
 | `pllsim/` | bench code and measurements in Python |
-| `benches/` | command benches `osc`, `startup`, `varactor`, `pfd`, `model`, `logic` and `loop`, the crossings configuration, and the plot scripts behind `doc/img` |
-| `signoff/` | `pll.toml`, the locked `pll.limits.toml`, the locked `cml_div23.limits.toml` that waits for the divider's layout, and the open list `pending` |
+| `benches/` | command benches `osc`, `startup`, `varactor`, `pfd`, `model`, `noise`, `logic` and `loop`, the stage deck `cml.sp` with its post script, the crossings configuration, and the plot scripts behind `doc/img` |
+| `signoff/` | `pll.toml` and `cml_div23.toml` with their locked limits files `pll.limits.toml` and `cml_div23.limits.toml`, and the open list `pending` |
 | `tests/` | tests of the measurements, the model loop and the modulator, with their inputs and Icarus testbenches in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures and plots |
