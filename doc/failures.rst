@@ -374,9 +374,16 @@ cycle, at the PFD's flip-flops and the pump), and the ten transistor cycles 12 t
    settled were both taken out again: the first left a step in the settling run, the second moved the settling
    figures by 7 to 12 %, because the final value is the mean of the run's last quarter.
 
-Run C6 on 5cc7821 took 352 core-minutes: the drawn stage's configuration adds its ``cml`` bench (5.3 to 5.7 CPU
-minutes a corner) and the ``noise`` bench adds 13.6 at slow, and the ``loop`` bench took 65.4, 61.8 and 82.1 at
-tt, slow and fast on a machine loaded by the other benches. No further attempt was made.
+Run C6 took 352 core-minutes: the drawn stage's configuration adds its ``cml`` bench (5.3 to 5.7 CPU minutes a
+corner) and the ``noise`` bench adds 13.6 at slow, and the ``loop`` bench took 65.4, 61.8 and 82.1 at tt, slow and
+fast. Run C7, on the same netlists and benches (commit d605e55) on a machine that ran nothing else, took 203
+core-minutes: the ``loop`` bench 36.9, 32.6 and 45.8, the ``osc`` bench 3.6 to 3.9, the ``model`` bench 4.9 to 5.4,
+the ``cml`` bench 3.3 to 3.5 and the ``noise`` bench 8.4. The same work costs up to twice the CPU time when other
+simulations share the machine, so the summed figure of a run depends on what ran beside it; C6 shared the machine
+with simulations outside CI. The ``loop`` bench alone at tt, with nothing beside it, took 34.8 CPU minutes: 3.8 for
+the fits, 0.45 for the model runs, 7.4 and 7.5 for the two settling runs (65,000 accepted and 25,000 rejected time
+points each, nine tenths of the time in loading the device models) and about 15.7 for the ten cycles. No further
+attempt was made.
 
 6 Logic
 =======
