@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import closedloop, detector, divider, measure, model, ngspice, oscillator, pump  # noqa: E402
+from pllsim import closedloop, detector, divider, measure, model, ngspice, oscillator, pump, report  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 N_INT        = 28
@@ -35,7 +35,7 @@ WORKERS      = 3
 
 
 def say(name, value, digits=6):
-    print(f"{name} = {value:.{digits}g}", flush=True)
+    report.say(name, value, digits)
 
 
 class Phase:
@@ -249,8 +249,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        print(f"loop bench failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "loop")

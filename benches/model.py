@@ -4,7 +4,6 @@
 """Command bench `model`. It prints its figures as 'name = value' lines and exits
 non-zero when any run or measurement fails.
 """
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import blocks, fits, logicloop, loopmath, measure, ngspice, oscillator, pump  # noqa: E402
+from pllsim import blocks, fits, logicloop, loopmath, measure, ngspice, oscillator, pump, report  # noqa: E402
+from pllsim.report import cpu_minutes, say  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 TARGETS       = fits.TARGETS
@@ -22,15 +22,6 @@ PUMP_CODE     = 1                # 50 uA
 WORKERS       = 2
 SPUR_CYCLES   = 512              # least locked tail of a lock run that is searched for spurs
 LOCK_STOP     = 20e-6
-
-
-def say(name, value, digits=5):
-    print(f"{name} = {value:.{digits}g}", flush=True)
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 # ---------------------------------------------------------------- loop
@@ -162,8 +153,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "model")

@@ -7,7 +7,6 @@ measurement fails. Its jitter is a model estimate from sensitivities and
 device noise, not a simulated random jitter.
 """
 import csv
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import blocks, fits, isf, jitter, loopmath, measure, ngspice, oscillator, pump  # noqa: E402
+from pllsim import blocks, fits, isf, jitter, loopmath, measure, ngspice, oscillator, pump, report  # noqa: E402
+from pllsim.report import cpu_minutes, note, say  # noqa: E402
 from pllsim.model import FRACTION_BITS, mash_words  # noqa: E402
 
 # ---------------------------------------------------------------- settings
@@ -34,22 +34,6 @@ DITHER         = 1
 DRIVER_WHITE   = (1e9, 1e10)                # span where a driver's noise is read as white
 STATES         = {"off": (0, 0), "up": (1, 0), "both": (1, 1)}
 DRIVERS        = {"div23": "out", "sg13g2_dfrbp_1": "Q"}  # FB, and UP or DN
-
-
-def say(name, value, digits=5):
-    print(f"{name} = {value:.{digits}g}", flush=True)
-
-
-def note(text):
-    print(f"note: {text}", flush=True)
-
-
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 # ---------------------------------------------------------------- noise runs
@@ -255,7 +239,7 @@ def main():
          "the square of the frequency for the other targets")
     note("the divider and the PFD count the noise of their output drivers over each rising edge alone, "
          "not that of the stages ahead of them")
-    for text in getattr(ring, "notes", []):
+    for text in ring.notes:
         note(f"oscillator: {text}")
 
     # ------------------------------------------------------------ table for the plot
@@ -272,8 +256,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        print(f"noise bench failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "noise")

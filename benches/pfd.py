@@ -8,11 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import detector, ngspice  # noqa: E402
+from pllsim import detector, ngspice, report  # noqa: E402
 
 
 def say(name, value, digits=6):
-    print(f"{name} = {value:.{digits}g}", flush=True)
+    report.say(name, value, digits)
 
 
 def main():
@@ -31,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        print(f"pfd bench failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "pfd")

@@ -23,6 +23,7 @@ import numpy as np
 from scipy.signal import welch
 
 from . import loopmath, measure
+from .isf import subcircuit
 from .measure import MeasurementError
 
 LOW_HZ      = 10e3
@@ -323,17 +324,8 @@ def inverter_driver(netlist, cell, output):
     """The inverter that drives output in a subcircuit of a netlist's text, as
     lines of a subcircuit driver_<cell> with ports gate, output, supply and
     ground. Anything else on the output raises. Returns (gate, lines)."""
-    found, inside = [], False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0][:1].upper() in "XM" and len(words) > 5 and words[1] == output:
-            found.append(words)
+    _, body = subcircuit(netlist, cell)
+    found = [words for words in body if words[0][:1].upper() in "XM" and len(words) > 5 and words[1] == output]
     kinds = {words[5]: words for words in found}
     if len(found) != 2 or set(kinds) != {"sg13_lv_nmos", "sg13_lv_pmos"} or found[0][2] != found[1][2]:
         raise MeasurementError(f"{output} of {cell} is not driven by one inverter ({len(found)} devices)")
