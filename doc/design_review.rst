@@ -209,19 +209,19 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - A cycle counts only if its error, less the modulator's quantisation phase, moves toward zero by about the
        loop's prediction and the VCO period moves the right way.
      - Tests: a growing-error case scores 0, a working one 10 (``tests/test_measure.py``): covered. In the runs the
-       VCO starts 15 to 33 MHz above its lock frequency after the 22 ns hold (runs C5 and C7), and that offset makes
+       VCO starts 15 to 33 MHz above its lock frequency after the 22 ns hold (runs C5 and C8), and that offset makes
        much of the correction: open (``cycles_start_drift``).
    * - L9
      - The settling time depended on the sign of the start error.
      - low
      - Both signs are run side by side, and ``settle_us`` is the worse.
-     - ``loop`` bench at every corner, run C7 (extracted CML stage): the worse sign settles in 1.92, 2.12 and
+     - ``loop`` bench at every corner, run C8 (extracted CML stage): the worse sign settles in 1.92, 2.12 and
        1.54 µs at tt, slow and fast: covered.
    * - L10
      - Power was 27.66 mW at tt against 28 mW, and the oscillator showed two supply states at slow.
      - medium
      - Direction devices shrank after L1. Power is read at 3.60 and 3.68 GHz.
-     - ``loop`` bench ``power_mw`` at tt (20.99 mW in run C7, oscillator 16.83 mW) and ``osc`` bench
+     - ``loop`` bench ``power_mw`` at tt (20.99 mW in run C8, oscillator 16.83 mW) and ``osc`` bench
        ``power_at3600_mw`` and ``power_at3680_mw``: covered.
        The two supply states were not seen again, and their cause is not found: open (``supply_states_slow``).
    * - L11
@@ -230,9 +230,9 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - Few bands near the target, a band probe at mid window with fits of the chosen band alone, settling runs
        stopped 2 µs after the model settles, the ten cycles in one deck with their placement, and each phase's
        wall and CPU time printed. Three attempts are recorded in design failures 5.10.
-     - Whole CI run C7 on commit d605e55: 47 minutes on 8 cores and 203 core-minutes, above the 30
-       minutes aimed at and the 180 core-minutes allowed: open (``ci_cpu_budget``). The ``loop`` bench takes
-       36.9, 32.6 and 45.8 CPU minutes at tt, slow and fast.
+     - Whole CI run C8 on commit de0ad02: 52 minutes on 8 cores and 234 core-minutes (C7 on d605e55, the
+       same work: 47 minutes and 203), above the 30 minutes aimed at and the 180 core-minutes allowed: open
+       (``ci_cpu_budget``). The ``loop`` bench takes 43.6, 40.3 and 55.6 CPU minutes at tt, slow and fast.
    * - L12
      - CI ran one configuration, the deck runner fell back to a fixed kit path, its error patterns had no tests,
        and R1's figures came from a fitted test.

@@ -378,7 +378,9 @@ Run C6 took 352 core-minutes: the drawn stage's configuration adds its ``cml`` b
 corner) and the ``noise`` bench adds 13.6 at slow, and the ``loop`` bench took 65.4, 61.8 and 82.1 at tt, slow and
 fast. Run C7, on the same netlists and benches (commit d605e55) on a machine that ran nothing else, took 203
 core-minutes: the ``loop`` bench 36.9, 32.6 and 45.8, the ``osc`` bench 3.6 to 3.9, the ``model`` bench 4.9 to 5.4,
-the ``cml`` bench 3.3 to 3.5 and the ``noise`` bench 8.4. The same work costs up to twice the CPU time when other
+the ``cml`` bench 3.3 to 3.5 and the ``noise`` bench 8.4. Run C8 (commit de0ad02, whose benches print through one
+module and give the same figures) took 234 core-minutes, the ``loop`` bench 43.6, 40.3 and 55.6: two runs of the
+same work on a quiet machine differ by 15 %. The same work costs up to twice the CPU time when other
 simulations share the machine, so the summed figure of a run depends on what ran beside it; C6 shared the machine
 with simulations outside CI. The ``loop`` bench alone at tt, with nothing beside it, took 34.8 CPU minutes: 3.8 for
 the fits, 0.45 for the model runs, 7.4 and 7.5 for the two settling runs (65,000 accepted and 25,000 rejected time
