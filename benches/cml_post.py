@@ -2,13 +2,12 @@
 # cml_post.py  figures of the CML 2/3 stage bench
 # ============================================================================
 """Post script of benches/cml.sp: reads cml.dat in $SIGNOFF_DIR and prints
-f_max_ghz. Exits non-zero when the table is missing or gives no figure."""
+f_max_ghz, f_max_shifter_ghz, power_mw and shifter_ma. Exits non-zero when the
+table is missing or gives no figure."""
 import os
 import re
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -26,15 +25,15 @@ def main():
         print(f"step {step.frequency / 1e9:.2f} GHz: {step.periods} periods, {step.commands} commands, "
               f"stage {'right' if step.right else 'WRONG'}, shifter {'right' if step.shifter_right else 'WRONG'}")
 
-    # stage, bias and shifter over the step nearest 3.6 GHz
+    # stage and bias, and the shifter alone, over the step nearest 3.6 GHz
     nearest = min(found, key=lambda step: abs(step.frequency - POWER_AT))
-    inside = np.abs(table["v(freq)"] - nearest.frequency) < 1e6
-    inside &= table["v(kstep)"] >= 0
-    power = -vdd * float(np.mean(table["i(vdd)"][inside]))
+    shifter = -cml.step_mean(table, "i(vshift)", nearest.frequency)
+    power = vdd * (shifter - cml.step_mean(table, "i(vdd)", nearest.frequency))
 
     print(f"f_max_ghz = {cml.highest_right(found) / 1e9:.4g}")
     print(f"f_max_shifter_ghz = {cml.highest_right(found, 'shifter_right') / 1e9:.4g}")
     print(f"power_mw = {power * 1e3:.4g}")
+    print(f"shifter_ma = {shifter * 1e3:.4g}")
 
     # ngspice's own analysis time of the deck's one transient
     timing = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", (folder / "run.log").read_text())

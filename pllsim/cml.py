@@ -2,12 +2,19 @@
 # cml.py  division check of the CML 2/3 stage over stepped input frequency
 # ============================================================================
 """Reads the stage bench's table (benches/cml.sp) and finds the highest input
-frequency up to which every step divided right by 2 and by 3.
+frequency up to which every step divided right by 2 and by 3, and the highest
+up to which the shifter followed the stage.
 
 A command is a rising edge of modin AND p at the stage's pins. It is served by
 the output period in which it arrives or by one of the next two, which must hold
 three input cycles; every other period holds two. The bench spaces commands by
 eight output periods or more, so the windows never overlap.
+
+The shifter follows an output period when exactly one rising edge of its output
+falls in it, the shifter's cycle from that edge to its next rising edge swings
+below LOW and above HIGH of the supply, and the first CMOS cell, which the bench
+sets to divide by 2, counts that edge right: the output period of the cell in
+which the edge falls holds exactly two shifter edges.
 """
 from dataclasses import dataclass
 
@@ -17,8 +24,11 @@ from . import measure
 from .measure import MeasurementError
 
 COLUMNS = ("time", "v(kstep)", "v(freq)", "v(ckp)", "v(ckn)", "v(outp)", "v(outn)", "v(ck1)",
-           "v(modin)", "v(p)")
+           "v(ck2)", "v(modin)", "v(p)")
 LATENCY = 2               # output periods from a command's arrival to the period it stretches
+LOW     = 0.1             # full swing, as a share of the supply
+HIGH    = 0.9
+TAIL    = 1.5e-9          # end of the table left unjudged (s): cycles that start there run past it
 
 
 @dataclass
@@ -27,7 +37,7 @@ class Step:
     periods: int                 # output periods that start in the step
     commands: int                # divide-by-3 commands that arrive in the step
     right: bool                  # every period of the step divided as commanded
-    shifter_right: bool          # and the shifter gave one edge for each period
+    shifter_right: bool          # and the shifter followed each period
 
 
 # ---------------------------------------------------------------- pieces
@@ -79,18 +89,55 @@ def expected(output_edges, command_times, counted):
     return right
 
 
-def one_each(output_edges, shifted_edges):
-    """Whether each output period holds exactly one edge of the shifter's output."""
-    index = np.searchsorted(np.asarray(shifted_edges, dtype=float), np.asarray(output_edges, dtype=float),
-                            side="right")
-    return np.diff(index) == 1
+def cycles(time, value, vdd):
+    """Rising edges of a CMOS waveform at half the supply, and for the cycle
+    from each edge to the next whether it swings fully."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape:
+        raise MeasurementError("the shifter's output and time differ in length")
+    rising = measure.crossings(time, value, vdd / 2, "rising")
+    full = np.zeros(rising.size, dtype=bool)
+    for index, (start, stop) in enumerate(zip(rising[:-1], rising[1:])):
+        inside = (time >= start) & (time < stop)
+        if np.any(inside):
+            full[index] = value[inside].min() < LOW * vdd and value[inside].max() > HIGH * vdd
+    return rising, full
+
+
+def halved(shifted_edges, next_edges):
+    """Whether each shifter edge falls in an output period of the next cell
+    that holds exactly two shifter edges."""
+    shifted_edges = np.asarray(shifted_edges, dtype=float)
+    next_edges = np.asarray(next_edges, dtype=float)
+    period = np.searchsorted(next_edges, shifted_edges, side="right") - 1
+    inside = (period >= 0) & (period < next_edges.size - 1)
+    held = np.bincount(period[inside], minlength=max(next_edges.size - 1, 0))
+    right = np.zeros(shifted_edges.size, dtype=bool)
+    right[inside] = held[period[inside]] == 2
+    return right
+
+
+def follows(output_edges, shifted_edges, usable):
+    """Whether each output period holds exactly one rising edge of the shifter
+    and that edge starts a usable cycle."""
+    output_edges = np.asarray(output_edges, dtype=float)
+    shifted_edges = np.asarray(shifted_edges, dtype=float)
+    usable = np.asarray(usable, dtype=bool)
+    if usable.size != shifted_edges.size:
+        raise MeasurementError("one verdict is needed for each shifter edge")
+    first = np.searchsorted(shifted_edges, output_edges[:-1], side="left")
+    last = np.searchsorted(shifted_edges, output_edges[1:], side="left")
+    right = (last - first) == 1
+    right[right] = usable[first[right]]
+    return right
 
 
 # ---------------------------------------------------------------- bench
 
 def steps(table, vdd):
-    """Verdict of each frequency step; periods before the first step (kstep < 0) are
-    not counted."""
+    """Verdict of each frequency step. Periods before the first step (kstep < 0)
+    or in the last TAIL of the table are not counted."""
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise MeasurementError(f"the table has no {', '.join(missing)}")
@@ -101,14 +148,17 @@ def steps(table, vdd):
 
     inputs = measure.crossings(time, table["v(ckp)"] - table["v(ckn)"], 0.0, "rising")
     outputs = measure.crossings(time, table["v(outp)"] - table["v(outn)"], 0.0, "rising")
-    shifted = measure.crossings(time, table["v(ck1)"], vdd / 2, "rising")
+    shifted, full = cycles(time, table["v(ck1)"], vdd)
+    after = measure.crossings(time, table["v(ck2)"], vdd / 2, "rising")
+    usable = full & halved(shifted, after)
     orders = commands(time, table["v(modin)"], table["v(p)"], vdd)
 
     counted = counts(inputs, outputs)
     right = expected(outputs, orders, counted)
-    shifter = one_each(outputs, shifted)
+    shifter = follows(outputs, shifted, usable)
     starts = outputs[:-1]
     step_of = np.round(np.interp(starts, time, table["v(kstep)"])).astype(int)
+    step_of[starts > time[-1] - TAIL] = -1
     frequency_of = np.interp(starts, time, table["v(freq)"])
     arriving = np.round(np.interp(orders, time, table["v(kstep)"])).astype(int)
 
@@ -123,6 +173,22 @@ def steps(table, vdd):
     if not found:
         raise MeasurementError("no output period falls in a frequency step")
     return found
+
+
+def step_mean(table, column, frequency):
+    """Time-weighted mean of a column over the step at the given input frequency."""
+    for name in ("time", "v(kstep)", "v(freq)", column):
+        if name not in table:
+            raise MeasurementError(f"the table has no {name}")
+    time = np.asarray(table["time"], dtype=float)
+    inside = (np.abs(table["v(freq)"] - frequency) < 1e6) & (table["v(kstep)"] >= 0)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no step at {frequency / 1e9:.3f} GHz")
+    value = np.asarray(table[column], dtype=float)[inside]
+    if not np.all(np.isfinite(value)):
+        raise MeasurementError(f"{column} holds a value that is not finite")
+    span = time[inside][-1] - time[inside][0]
+    return float(np.sum((value[1:] + value[:-1]) / 2 * np.diff(time[inside])) / span)
 
 
 def highest_right(found, attribute="right", least_commands=1):

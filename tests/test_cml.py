@@ -71,7 +71,17 @@ def divided(frequencies, step_time=16e-9, lead=3e-9, wrong_at=None, sample=2e-12
     return {"time": time, "v(kstep)": kstep, "v(freq)": freq,
             "v(ckp)": VDD / 2 + 0.4 * clock, "v(ckn)": VDD / 2 - 0.4 * clock,
             "v(outp)": VDD / 2 + out / 2, "v(outn)": VDD / 2 - out / 2, "v(ck1)": shifted,
-            "v(modin)": modin, "v(p)": p}
+            "v(ck2)": halves(time, shifted), "v(modin)": modin, "v(p)": p}
+
+
+def halves(time, clock, delay=50e-12, skip=None):
+    """The next cell dividing by 2: it toggles 50 ps after each rising edge of
+    clock; skip = a time after which it misses one edge."""
+    edges = time[np.flatnonzero((clock[1:] > VDD / 2) & (clock[:-1] <= VDD / 2)) + 1]
+    if skip is not None:
+        edges = np.delete(edges, np.searchsorted(edges, skip))
+    toggles = np.searchsorted(edges + delay, time, side="right")
+    return (toggles % 2) * VDD
 
 
 FREQUENCIES = [3.0e9, 3.4e9, 3.8e9, 4.2e9, 4.6e9]
@@ -163,3 +173,81 @@ def test_a_swallow_past_the_latency_is_wrong():
     too_late = cml.expected(edges, [0.5], np.array([2, 2, 2, 3, 2, 2, 2, 2]))
     assert right_late.all()
     assert list(too_late) == [False, False, False, False, True, True, True, True]
+
+
+# ---------------------------------------------------------------- shifter swing and next cell
+
+def square(low=0.0, high=VDD, period=400e-12, cycles=6, sample=2e-12):
+    time = np.arange(0.0, period * cycles, sample)
+    phase = (time / period) % 1.0
+    edge = 20e-12 / period
+    level = np.clip(np.minimum(phase / edge, (0.5 - phase) / edge + 1), 0, 1)
+    level[phase > 0.5 + edge] = 0.0
+    return time, low + (high - low) * level
+
+
+def test_full_swing_square_and_its_rising_edges():
+    time, value = square()
+    edges, full = cml.cycles(time, value, VDD)
+    assert np.diff(edges) == pytest.approx(400e-12, abs=1e-13)
+    assert edges[0] == pytest.approx(10e-12, abs=2e-12)
+    assert full[:-1].all() and not full[-1]
+
+
+@pytest.mark.parametrize("low, high, right", [
+    (0.0, VDD, True), (0.05 * VDD, 0.95 * VDD, True), (0.3, VDD, False), (0.0, 0.8 * VDD, False)])
+def test_swing_bounds(low, high, right):
+    time, value = square(low, high)
+    _, full = cml.cycles(time, value, VDD)
+    assert list(full[:-1]) == [right] * (full.size - 1)
+
+
+def test_next_cell_periods_of_two_edges():
+    edges = np.arange(10.0)
+    assert list(cml.halved(edges, [0.5, 2.5, 4.5, 6.5])) == [False] + [True] * 6 + [False] * 3
+    assert list(cml.halved(edges, [0.5, 3.5, 5.5])) == [False, False, False, False, True, True] + [False] * 4
+
+
+def test_shifter_short_of_full_swing_is_caught():
+    table = divided(FREQUENCIES)
+    late = table["time"] > 3e-9 + 3.5 * 16e-9
+    table["v(ck1)"] = np.where(late, 0.25 * VDD + 0.7 * table["v(ck1)"], table["v(ck1)"])
+    found = cml.steps(table, VDD)
+    assert cml.highest_right(found) == pytest.approx(4.6e9)
+    assert cml.highest_right(found, "shifter_right") == pytest.approx(3.8e9)
+
+
+def test_next_cell_missing_a_count_is_caught():
+    table = divided(FREQUENCIES)
+    table["v(ck2)"] = halves(table["time"], table["v(ck1)"], skip=3e-9 + 2.5 * 16e-9)
+    found = cml.steps(table, VDD)
+    assert cml.highest_right(found) == pytest.approx(4.6e9)
+    assert cml.highest_right(found, "shifter_right") == pytest.approx(3.4e9)
+
+
+def test_follows_needs_one_verdict_for_each_edge():
+    with pytest.raises(MeasurementError):
+        cml.follows([0.0, 1.0, 2.0], [0.5, 1.5], [True])
+
+
+# ---------------------------------------------------------------- supply current
+
+def test_step_mean_is_time_weighted_and_picks_its_step():
+    time = np.concatenate((np.linspace(0, 1e-9, 5), np.linspace(1.001e-9, 2e-9, 500)))
+    step = np.where(time < 1e-9, 0.0, 1.0)
+    table = {"time": time, "v(kstep)": step, "v(freq)": 3.0e9 + 0.2e9 * step,
+             "i(vshift)": np.where(step == 0, -1e-3, -2e-3)}
+    assert cml.step_mean(table, "i(vshift)", 3.2e9) == pytest.approx(-2e-3, rel=1e-6)
+    assert cml.step_mean(table, "i(vshift)", 3.0e9) == pytest.approx(-1e-3, rel=1e-6)
+
+
+def test_step_mean_fails_on_a_missing_or_garbled_column_or_step():
+    table = {"time": np.arange(4.0), "v(kstep)": np.zeros(4), "v(freq)": np.full(4, 3e9),
+             "i(vshift)": np.array([1.0, np.nan, 1.0, 1.0])}
+    with pytest.raises(MeasurementError):
+        cml.step_mean(table, "i(vdd)", 3e9)
+    with pytest.raises(MeasurementError):
+        cml.step_mean(table, "i(vshift)", 3e9)
+    table["i(vshift)"] = np.ones(4)
+    with pytest.raises(MeasurementError):
+        cml.step_mean(table, "i(vshift)", 3.6e9)
