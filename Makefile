@@ -90,6 +90,11 @@ signoff: all venv
 crossings: netlists venv
 	signoff run benches/crossings.toml -j 1
 
+# The CML stage and its shifter at the crossing where the bands reach highest.
+.PHONY: crossings-cml
+crossings-cml: netlists layout venv
+	signoff run benches/crossings_cml.toml -j 1
+
 # ---------------------------------------------------------------- plots
 # The committed PNGs in doc/img are drawn from the tt runs of the last `make signoff`.
 plots: venv

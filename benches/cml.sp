@@ -3,13 +3,14 @@
 * ============================================================================
 * The line's two nodes at the divider tap are sinusoids through the oscillator's divider tap buffers
 * (rtw_dbuf) and 15 fF of wire each, as in the chain. The input frequency steps by 0.2 GHz from
-* 3.0 GHz to 4.0 GHz and by 50 MHz above to 4.7 GHz, 12 ns a step, phase-continuous. A counter on the output
-* raises modin for one output cycle in eight, as the chain's next cell does once a chain cycle, and
-* holds p low for eight output cycles in 32, so the stage is told to divide by 3 about once in every
-* 17 input cycles and by 2 otherwise.
+* 3.0 GHz to 4.0 GHz and by 50 MHz from there to 4.7 GHz, 12 ns a step, phase-continuous. A counter
+* on the output raises modin for one output cycle in eight, as the chain's next cell does once a
+* chain cycle, and holds p low for eight output cycles in 32, so the stage is told to divide by 3
+* about once in every 17 input cycles and by 2 otherwise.
 
+* The lead lets the stage start, near 10 ns at slow, and the first CMOS cell after it settle.
 .param amp={0.385*vdd}
-.param fstart=3.0e9 fcoarse=0.2e9 coarse=5 ffine=0.05e9 tstep=12n tlead=12n steps=20 quiet=1.5n
+.param fstart=3.0e9 fcoarse=0.2e9 coarse=5 ffine=0.05e9 tstep=12n tlead=14n steps=20
 
 * ---------------------------------------------------------------- supplies
 * The shifter has a supply of its own, so its current is read alone.
@@ -29,7 +30,6 @@ bphase  phase  0 v = fstart*tlead
 +                  + tstep*(fstart*v(index) + fcoarse*(v(index)*(v(index) - 1) - v(fine)*(v(fine) - 1))/2
 +                           + ffine*v(fine)*(v(fine) - 1)/2)
 +                  + v(freq)*(time - tlead - tstep*v(index))
-bquiet  quiet  0 v = (v(kstep) >= 0 && time - tlead - tstep*v(index) < quiet) ? 1 : 0
 blinep  linep  0 v = vdd/2 + amp*sin(2*pi*v(phase))
 blinen  linen  0 v = vdd/2 - amp*sin(2*pi*v(phase))
 
@@ -55,10 +55,7 @@ xwmod modout 0 cparasitic C=10f
 
 * ---------------------------------------------------------------- modulus commands
 * The output is read differentially by the bench's own comparator, so the command pattern follows
-* the stage itself even where the shifter fails. No command is sent in the first 1.5 ns of a step,
-* because the stage missed one 0.59 ns after the abrupt step from 3.6 to 3.8 GHz at slow, and the
-* locked loop never steps its frequency so. The hold is taken on the output edge, so that every
-* command keeps the chain's timing.
+* the stage itself even where the shifter fails.
 bsense sense 0 v = v(outp) - v(outn)
 asense [sense] [dout] sense_bridge
 .model sense_bridge adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1p fall_delay=1p)
@@ -70,12 +67,8 @@ acount2 dhigh dq1n  null null dq2 dq2n count_ff
 acount3 dhigh dq2n  null null dq3 dq3n count_ff
 acount4 dhigh dq3n  null null dq4 dq4n count_ff
 .model count_ff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
-aquiet [quiet] [dquiet] quiet_bridge
-.model quiet_bridge adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1p fall_delay=1p)
-ahold dquiet dout null null dhold dholdn hold_ff
-.model hold_ff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
-amod  [dq0 dq1 dq2 dholdn] dmod command_and
-ap    [dq3 dq4]            dpn  command_nand
+amod  [dq0 dq1 dq2] dmod  command_and
+ap    [dq3 dq4]     dpn   command_nand
 .model command_and  d_and(rise_delay=1p fall_delay=1p)
 .model command_nand d_nand(rise_delay=1p fall_delay=1p)
 adrive [dmod dpn] [wmod wp] command_dac
@@ -92,7 +85,7 @@ set wr_vecnames
 option noinit
 save time v(kstep) v(freq) v(ckp) v(ckn) v(outp) v(outn) v(ck1) v(ck2) v(modin) v(p) i(vdd) i(vshift)
 * stop: tlead + steps*tstep
-tran 5p 252n 0 5p uic
+tran 5p 254n 0 5p uic
 rusage time
 wrdata cml.dat v(kstep) v(freq) v(ckp) v(ckn) v(outp) v(outn) v(ck1) v(ck2) v(modin) v(p) i(vdd) i(vshift)
 .endc

@@ -561,3 +561,67 @@ integrates on a grid of 200 points a decade, reading the table log-log between i
 The test of the modulator's quantisation spectrum against (2π/N)²·2/(12·fref)·4·sin²(πf/fref) missed by up to 54 %
 at single Welch bins, because the modulator's output at N = 28.3 holds tones. The test compares band integrals,
 which agree within 4 %.
+
+13 CML-to-CMOS shifter
+======================
+
+13.1 Input pair starved at slow
+-------------------------------
+
+The first shifter (one 3 µm pair on 12 tail units, PMOS diode loads mirrored onto one output node, three inverters)
+followed the stage only to 4.2 GHz at slow (bench ``cml``, inverter load, one edge a period). Into the first CMOS
+2/3 cell and with the full-swing check it failed from 4.0 GHz (bench ``cml`` at slow with the new sweep). At ss,
+1.14 V and 125 °C the pair needs about 0.8 V of gate drive at the stage's 0.92 V common mode, which leaves its tail
+at 0.1 to 0.15 V in triode, and the diode loads pulled the drains down to 0.26 to 0.46 V. The pair steered little
+of its current, and the output node took 150 to 225 ps to cross the supply. Even with two gain stages ahead of the
+same 3 µm pair, the two mirror currents into the output node differed by only about 30 µA. Two resistor-loaded gain
+stages now drive a 12 µm pair on 16 units, whose drains sit on 6 µm diodes, and the mirrors into the output node
+are 1:2.
+
+13.2 Runts after a divide by 3
+------------------------------
+
+In the two half cycles after the held cycle the stage's differential output peaks at only 85 to 89 mV at 4.4 GHz
+at slow, 105 mV at 4.35 GHz and 155 mV at 4.2 GHz (bench ``cml``), against about 0.2 V elsewhere. With one gain
+stage the shifter passed these only to 4.25 GHz. With two stages and 1:1 mirrors it reached 4.35 GHz: at 4.4 GHz one
+runt gave no edge and another a dip to 0.54 V that the next cell did not count, because the inverters after the
+output node could not follow its 180 ps pulse. The 1:2 mirrors and an inverter taper of 1.5, 4 and 6 µm (NMOS) pass
+the 4.4 GHz runts.
+
+13.3 Shifters that were dropped
+-------------------------------
+
+These were tried at slow in trial decks at fixed input frequency, each with the extracted stage:
+
+1. Wider diodes and mirrors in the first shifter (6 µm, and 12 µm mirrors at 1:2): the output node's edges stayed
+   near 175 ps, because the pair stayed in triode.
+2. AC-coupled self-biased inverters at the stage's outputs (37 fF cap_cmim, rhigh feedback): the inverters'
+   Miller capacitance cut the stage's swing at 4.4 GHz from 0.54 to 0.40 V, and cross-coupled keepers between the
+   two sides latched.
+3. One gain stage followed by an AC-coupled self-biased inverter: at its trip point a 1 µm and 2 µm inverter has
+   too little bandwidth at slow, and its output swung 0.3 to 1.0 V.
+4. A wider pair in the second gain stage, 16 or 20 tail units, or longer loads in either gain stage: none of them
+   passed the runts at 4.4 GHz with 1:1 mirrors.
+
+13.4 Commands missed in a window of the input cycle
+---------------------------------------------------
+
+With the finer sweep the stage missed divide-by-3 commands that reached it about 0.84 to 0.88 of an input cycle
+after the rising crossing of ckp and ckn: at slow one of the two at 3.8 GHz (bench ``cml``), and at ss, 1.14 V,
+125 °C with bcs passives six of seven from 3.8 to 4.05 GHz (``make crossings-cml``), with the first shifter as with
+the new one. Commands at 0.81 and from 0.89 of a cycle were served. A hold of the bench's commands for the first
+1.5 ns of each step, tried while the step itself was thought to cause the miss, was dropped. The stage is not
+changed here, so the window stays open for the stage. The shifter's verdict does not include the stage's: it
+must follow every output period, right or not.
+
+13.5 Bench CPU with the CMOS load
+---------------------------------
+
+With the first CMOS 2/3 cell as the shifter's load and 50 MHz steps, 4 ps time steps over 276 ns took 7.3 to 7.8
+CPU minutes a corner. The sweep now ends at 4.7 GHz with 5 ps steps, at least 42 a cycle.
+
+13.6 Start of the first CMOS cell
+---------------------------------
+
+At the crossing the first CMOS 2/3 cell's first output period after the 12 ns lead held three shifter cycles,
+because the cell had started only with the stage, near 10 ns. The lead is 14 ns.

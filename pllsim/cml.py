@@ -3,7 +3,9 @@
 # ============================================================================
 """Reads the stage bench's table (benches/cml.sp) and finds the highest input
 frequency up to which every step divided right by 2 and by 3, and the highest
-up to which the shifter followed the stage.
+up to which the shifter followed every output period that the stage divided
+right. A period that the stage got wrong can be a runt, which no shifter need
+follow.
 
 A command is a rising edge of modin AND p at the stage's pins. It is served by
 the output period in which it arrives or by one of the next two, which must hold
@@ -37,7 +39,7 @@ class Step:
     periods: int                 # output periods that start in the step
     commands: int                # divide-by-3 commands that arrive in the step
     right: bool                  # every period of the step divided as commanded
-    shifter_right: bool          # and the shifter followed each period
+    shifter_right: bool          # the shifter followed every period that divided right
 
 
 # ---------------------------------------------------------------- pieces
@@ -169,7 +171,7 @@ def steps(table, vdd):
                           periods=int(np.count_nonzero(inside)),
                           commands=int(np.count_nonzero(arriving == step)),
                           right=bool(np.all(right[inside])),
-                          shifter_right=bool(np.all(right[inside] & shifter[inside]))))
+                          shifter_right=bool(np.any(inside & right) and np.all(shifter[inside & right]))))
     if not found:
         raise MeasurementError("no output period falls in a frequency step")
     return found

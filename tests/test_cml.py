@@ -251,3 +251,13 @@ def test_step_mean_fails_on_a_missing_or_garbled_column_or_step():
     table["i(vshift)"] = np.ones(4)
     with pytest.raises(MeasurementError):
         cml.step_mean(table, "i(vshift)", 3.6e9)
+
+
+def test_shifter_is_judged_on_the_periods_that_divided_right():
+    found = cml.steps(divided(FREQUENCIES, wrong_at=(1, "missed")), VDD)
+    assert cml.highest_right(found) == pytest.approx(3.0e9)
+    assert cml.highest_right(found, "shifter_right") == pytest.approx(4.6e9)
+    table = divided(FREQUENCIES, wrong_at=(1, "missed"))
+    table["v(ck1)"] = np.full_like(table["time"], VDD)
+    found = cml.steps(table, VDD)
+    assert not any(step.shifter_right for step in found)
