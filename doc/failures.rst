@@ -607,9 +607,9 @@ These were tried at slow in trial decks at fixed input frequency, each with the 
 ---------------------------------------------------
 
 With the finer sweep the stage missed divide-by-3 commands that reached it about 0.84 to 0.89 of an input cycle
-after the rising crossing of ckp and ckn: at slow one of the two at 3.8 GHz (bench ``cml`` with a 12 ns lead), and
-at ss, 1.14 V, 125 °C with bcs passives all four from 3.8 to 4.0 GHz (``make crossings-cml``), with the first
-shifter as with the new one. Commands at 0.81 to 0.82 and from 0.90 of a cycle were served. A hold of the bench's
+after the rising crossing of ckp and ckn: at slow one of the two at 3.8 GHz (bench ``cml`` with a 12 ns lead, with
+the first shifter as with the new one), and at ss, 1.14 V, 125 °C with bcs passives all four from 3.8 to 4.0 GHz
+(``make crossings-cml``). Commands at 0.81 to 0.82 and from 0.90 of a cycle were served. A hold of the bench's
 commands for the first 1.5 ns of each step, tried while the step itself was thought to cause the miss, was
 dropped. The stage is not changed here, so the window stays open for the stage. A missed command can leave a runt
 on the output (3.8 GHz at the crossing), so the shifter is judged only on the periods that the stage divided

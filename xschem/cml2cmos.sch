@@ -37,7 +37,7 @@ T {first pair} 1240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=1.0e-6 l=8.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=firstn}
-T {load: gain near 2 at slow, common mode above 0.8 V} 1640 50 0 0 0.2 0.2 {}
+T {load, 8 squares: about 2.3 kOhm at slow} 1640 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R2 w=1.0e-6 l=8.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=firstp}
