@@ -613,13 +613,16 @@ the first shifter as with the new one), and at ss, 1.14 V, 125 °C with bcs pass
 commands for the first 1.5 ns of each step, tried while the step itself was thought to cause the miss, was
 dropped. The stage is not changed here, so the window stays open for the stage. A missed command can leave a runt
 on the output (3.8 GHz at the crossing), so the shifter is judged only on the periods that the stage divided
-right.
+right. A command in the window can also leave the output within 20 mV of zero for about 0.7 ns while the counts
+stay right: at the crossing with 6 ps time steps this happened at 4.05 GHz, and the shifter gave no edge there.
 
 13.5 Bench CPU with the CMOS load
 ---------------------------------
 
 With the first CMOS 2/3 cell as the shifter's load and 50 MHz steps, 4 ps time steps over 276 ns took 7.3 to 7.8
-CPU minutes a corner. The sweep now ends at 4.7 GHz with 5 ps steps, at least 42 a cycle.
+CPU minutes a corner. The sweep now ends at 4.7 GHz with 5 ps steps, at least 42 a cycle. Steps of 6 ps cut the
+time points by 17 % but not the CPU time at slow, and changed the result at the crossing (13.4), so the step stays
+at 5 ps.
 
 13.6 Start of the first CMOS cell
 ---------------------------------
