@@ -561,3 +561,15 @@ integrates on a grid of 200 points a decade, reading the table log-log between i
 The test of the modulator's quantisation spectrum against (2π/N)²·2/(12·fref)·4·sin²(πf/fref) missed by up to 54 %
 at single Welch bins, because the modulator's output at N = 28.3 holds tones. The test compares band integrals,
 which agree within 4 %.
+
+12 Model and pump
+=================
+
+12.1 Unquoted paths in a clone with a space
+-------------------------------------------
+
+In a clone whose path held a space, every bench of the clock generator failed: the decks wrote their ``.include``
+lines unquoted, so ngspice split the path and reported the oscillator as an unknown subcircuit. Quoting is not
+uniform in ngspice. A netlist line takes a path in double quotes, while a ``.control`` command (``pre_osdi``,
+``wrdata``) keeps double quotes as part of the name and takes single quotes instead. The deck writer now quotes every
+path it writes in the form its parser takes, and refuses a path that holds the quote character.

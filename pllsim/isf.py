@@ -452,7 +452,7 @@ def noise_deck(title, device, biases, vdd, low, high):
                   f"hout{copy} out{copy} 0 vsense{copy} 1",
                   f"x{copy} {' '.join(nodes)} {' '.join(device[0][5:])}"]
         commands += [f"noise v(out{copy}) v{copy}_0 dec {NOISE_POINTS} {low:.4g} {high:.4g}",
-                     f"wrdata {title}_{copy}.dat noise{2 * copy + 1}.onoise_spectrum"]
+                     f"wrdata {ngspice.command_path(f'{title}_{copy}.dat')} noise{2 * copy + 1}.onoise_spectrum"]
     return ngspice.deck(title, [".options klu=0", *lines], ["set wr_singlescale", "set wr_vecnames", *commands])
 
 

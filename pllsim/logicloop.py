@@ -203,7 +203,7 @@ def deck(case):
         f"* model loop with the control logic at N = {case.ratio:.6f}",
         f".param vdd={_number(case.vdd)}",
         ".option method=trap chgtol=1e-12",
-        f".include {BEHAVIOURAL}",
+        ngspice.include(BEHAVIOURAL),
         "",
         "* ---------------------------------------------------------------- supply and reference",
         "* REF is a smooth function of time, with 50 ps edges, so that it sets no",
@@ -249,11 +249,11 @@ def deck(case):
         "",
         ".control",
         "set num_threads=1",
-        *[f"pre_osdi {OSDI / (module + '.osdi')}" for module in MODULES],
+        *[f"pre_osdi {ngspice.command_path(OSDI / (module + '.osdi'))}" for module in MODULES],
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10p {_number(case.stop)} 0 {_number(case.max_step)}",
-        "wrdata loop.txt v(phase) v(vctrl) v(b3) v(b2) v(b1) v(b0) "
+        f"wrdata {ngspice.command_path('loop.txt')} v(phase) v(vctrl) v(b3) v(b2) v(b1) v(b0) "
         + " ".join(f"v({name})" for name in STATUS),
         "rusage all",
         ".endc",

@@ -32,16 +32,38 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
+# ---------------------------------------------------------------- paths in a deck
+# A clone's path may hold spaces. The netlist parser takes a path in double
+# quotes, but a .control command (pre_osdi, wrdata) keeps double quotes as
+# part of the name and takes single quotes instead.
+
+def _path_text(path, quote):
+    text = str(path)
+    if not text or quote in text or "\n" in text:
+        raise SimulationError(f"the path {text!r} can't be written into a deck")
+    return f"{quote}{text}{quote}"
+
+
+def include(path):
+    """An .include line for a file."""
+    return ".include " + _path_text(path, '"')
+
+
+def command_path(path):
+    """A path as a .control command takes it."""
+    return _path_text(path, "'")
+
+
 def kit_osdi():
     """The .control lines that load the kit's compiled device models."""
-    return [f"pre_osdi {path}" for path in KIT_OSDI]
+    return [f"pre_osdi {command_path(path)}" for path in KIT_OSDI]
 
 
 def deck(title, circuit, commands, includes=()):
     """A deck on the corner's header and leaf netlist, with the SPICE levels in includes.
     Raises before any file is written if the header or the netlist is missing."""
-    return "\n".join([f"* {title}", f".include {header()}", f".include {netlist()}",
-                      *[f".include {path}" for path in includes], *circuit,
+    return "\n".join([f"* {title}", include(header()), include(netlist()),
+                      *[include(path) for path in includes], *circuit,
                       ".control", "set num_threads=1", *kit_osdi(), *commands, ".endc", ".end", ""])
 
 
@@ -49,7 +71,7 @@ def transient(probes, step, stop, data, uic=False):
     """Commands of a transient with a fixed step that writes probes to the table data."""
     return ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}{' uic' if uic else ''}",
-            f"wrdata {data} {' '.join(probes)}"]
+            f"wrdata {command_path(data)} {' '.join(probes)}"]
 
 
 def header():

@@ -65,7 +65,7 @@ def currents(code, folder=None):
     for state, (up, down) in STATES.items():
         commands += [f"alter vup dc={up * vdd}", f"alter vdn dc={down * vdd}",
                      f"dc vout {MARGIN} {vdd - MARGIN:.4f} {STEP}",
-                     "let pumped = i(vout)", f"wrdata pump_{state}.txt pumped"]
+                     "let pumped = i(vout)", f"wrdata {ngspice.command_path(f'pump_{state}.txt')} pumped"]
     deck = _deck(f"pump currents at code {code}", circuit, commands)
 
     folder = Path(folder) if folder else ngspice.work_folder("pump")

@@ -281,7 +281,7 @@ def test_noise_deck(tmp_path, monkeypatch):
     assert ".options klu=0" in deck
     assert "x1 n1_0 n1_1 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 m=1" in deck
     assert "v1_0 h1_0 0 dc 0.300000 ac 1" in deck and "v1_1 n1_1 0 dc 0.500000 ac 0" in deck
-    assert "wrdata gm_0.dat noise1.onoise_spectrum" in deck and "wrdata gm_1.dat noise3.onoise_spectrum" in deck
+    assert "wrdata 'gm_0.dat' noise1.onoise_spectrum" in deck and "wrdata 'gm_1.dat' noise3.onoise_spectrum" in deck
 
 
 def test_device_noise_tables(tmp_path, monkeypatch):

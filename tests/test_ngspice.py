@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pllsim import ngspice
@@ -82,3 +83,77 @@ def test_check_raises_on_a_non_zero_exit_alone():
 
 def test_check_passes_a_clean_log():
     ngspice.check("Circuit: * deck\nNo. of Data Rows : 1008\nlevel = 1.0\n", 0, "deck", "deck.log")
+
+
+# ---------------------------------------------------------------- paths with spaces
+BEHAVIOURAL = ROOT / "model" / "behavioural.sp"
+FILTER_OSDI = ROOT / "build" / "osdi" / "lpf.osdi"
+
+
+@pytest.fixture
+def spaced(tmp_path, monkeypatch):
+    """A clone-like folder whose name holds spaces, with a header, a leaf netlist, a level above
+    it and a compiled model in it."""
+    if not FILTER_OSDI.is_file():
+        pytest.fail(f"{FILTER_OSDI} is missing: run make osdi")
+    folder = tmp_path / "clone with space" / "build dir"
+    folder.mkdir(parents=True)
+    (folder / "header.sp").write_text("* header\n.param vdd=1.2\n")
+    (folder / "leaves.sp").write_text(".subckt divider top middle\nr1 top middle 1k\nr2 middle 0 1k\n.ends\n")
+    (folder / "level.sp").write_text(".subckt pair top out\nx1 top out divider\n.ends\n")
+    (folder / "behavioural.sp").write_text(BEHAVIOURAL.read_text())
+    (folder / "lpf.osdi").write_bytes(FILTER_OSDI.read_bytes())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "leaves.sp"))
+    monkeypatch.setattr(ngspice, "KIT_OSDI", (folder / "lpf.osdi",))
+    return folder
+
+
+def test_deck_runs_in_a_folder_with_spaces(spaced):
+    circuit = ["vdd vdd 0 {vdd}", "xpair vdd half pair",
+               "vsel sel 0 0", "xlpf half vctrl sel sel sel vdd 0 lpf_model"]
+    text = ngspice.deck("paths with spaces", circuit,
+                        ngspice.transient(["v(half)", "v(vctrl)"], 1e-9, 20e-9, spaced / "out table.txt"),
+                        includes=(spaced / "level.sp", spaced / "behavioural.sp"))
+    ngspice.run(text, spaced / "run here", "deck")
+    table = ngspice.read_table(spaced / "out table.txt")
+    assert table["v(half)"][-1] == pytest.approx(0.6, rel=1e-6)
+    assert table["v(vctrl)"][-1] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_unquoted_include_with_spaces_fails(spaced):
+    text = "\n".join(["* unquoted", f".include {spaced / 'leaves.sp'}", "vdd top 0 1", "x1 top middle divider",
+                      ".op", ".end", ""])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(text, spaced / "run here", "unquoted")
+
+
+@pytest.mark.parametrize("path", ["with'quote.sp", "line\nbreak.sp", ""])
+def test_a_path_that_cannot_be_quoted_raises(path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.command_path(path)
+
+
+def _unquoted(text):
+    """Lines of a deck whose path argument is not quoted as its parser needs."""
+    wrong = []
+    for line in text.splitlines():
+        word, _, rest = line.strip().partition(" ")
+        if word.lower() == ".include" and not (rest.startswith('"') and rest.endswith('"')):
+            wrong.append(line)
+        elif word.lower() in ("pre_osdi", "wrdata") and not rest.startswith("'"):
+            wrong.append(line)
+    return wrong
+
+
+def test_loop_decks_quote_every_path(spaced):
+    from pllsim import logicloop, model
+    text, _ = model.deck(model.Loop(), header=spaced / "header.sp")
+    table = logicloop.BandTable(np.array([0.3, 0.6, 0.9]),
+                                np.array([[3.6e9 - 30e6 * band + 100e6 * (v - 0.6) for v in (0.3, 0.6, 0.9)]
+                                          for band in range(logicloop.BANDS)]))
+    logic = logicloop.deck(logicloop.Case(table, 28.8))
+    assert _unquoted(text) == [] and _unquoted(logic) == []
+    assert text.count(".include") == 2 and "pre_osdi '" in text and "wrdata 'loop.txt'" in text
+    assert "pre_osdi '" in logic and "wrdata 'loop.txt'" in logic
+    assert _unquoted(".include /a b/c.sp\npre_osdi /x.osdi\nwrdata \"t.txt\" v(a)") != []
