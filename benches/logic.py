@@ -50,7 +50,10 @@ class LoopCase:
 
 
 def loop_cases():
-    low_15, high_0 = float(TT.at(15, PRESET_MARGIN)), float(LOW.at(0, 1.2 - PRESET_MARGIN))
+    # An end band passes its recount only where its preset edge beats the target by the search's margin.
+    edge = logicloop.edge_margin()
+    low_15 = float(TT.at(15, PRESET_MARGIN)) + edge
+    high_0 = float(LOW.at(0, 1.2 - PRESET_MARGIN)) - edge
     step_15, step_0 = edge_step(TT, 15, PRESET_MARGIN), edge_step(LOW, 0, 1.2 - PRESET_MARGIN)
     start_band = logicloop.best_band(TT, 28.8 * FREF)
     second = ratio_of(float(TT.at(start_band - 2, V0)))
@@ -65,12 +68,12 @@ def loop_cases():
         LoopCase("lock_28p8_slip_restart", Case(TT, 28.8, stop=23e-6, again_at=1450, ratio2=second,
                                                 kick=(11.2e-6, 100e-9, 2.5 * 28.8 / 100e-9)),
                  "slip", ratio2=second),
-        LoopCase("band15_reach", Case(TT, ratio_of(low_15 + 0.2 * step_15), stop=11.8e-6), "lock", band=15),
-        LoopCase("band15_miss", Case(TT, ratio_of(low_15 - 0.3 * step_15), stop=13e-6), "cal_fail"),
-        LoopCase("band0_reach", Case(LOW, ratio_of(high_0 - 0.2 * step_0), stop=13.8e-6), "lock", band=0),
-        LoopCase("band0_miss", Case(LOW, ratio_of(high_0 + 0.3 * step_0), stop=13e-6), "cal_fail"),
-        LoopCase("below_every_band", Case(TT, ratio_of(low_15 * 0.98), stop=13e-6), "cal_fail"),
-        LoopCase("above_every_band", Case(LOW, ratio_of(high_0 * 1.02), stop=13e-6), "cal_fail"),
+        LoopCase("band15_reach", Case(TT, ratio_of(low_15 + 0.5 * step_15), stop=13.8e-6), "lock", band=15),
+        LoopCase("band15_miss", Case(TT, ratio_of(low_15 - 0.5 * step_15), stop=13e-6), "cal_fail"),
+        LoopCase("band0_reach", Case(LOW, ratio_of(high_0 - 0.5 * step_0), stop=13.8e-6), "lock", band=0),
+        LoopCase("band0_miss", Case(LOW, ratio_of(high_0 + 0.5 * step_0), stop=13e-6), "cal_fail"),
+        LoopCase("below_every_band", Case(TT, ratio_of((low_15 - edge) * 0.98), stop=13e-6), "cal_fail"),
+        LoopCase("above_every_band", Case(LOW, ratio_of((high_0 + edge) * 1.02), stop=13e-6), "cal_fail"),
         LoopCase("railed_1pct", Case(TT, railed, stop=8e-6, override=8), "railed"),
     ]
 
@@ -221,6 +224,9 @@ def main():
 
     # Closed model loop
     items = loop_cases()
+    first = items[0].case
+    print(f"# loop pump code {first.pump_code} at {first.icp * 1e6:.1f} uA, filter "
+          + ", ".join(f"{key} {value * (1e12 if key.startswith('c') else 1e-3):.3g}" for key, value in first.filter.items()))
     with ThreadPoolExecutor(PROCESSES) as pool:
         done = list(pool.map(lambda item: run_loop_case(item, folder), items))
     flagged = 0

@@ -4,15 +4,18 @@
 """Command bench `model`. It prints its figures as 'name = value' lines and exits
 non-zero when any run or measurement fails.
 """
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import blocks, fits, logicloop, loopmath, measure, ngspice, oscillator, pump, report  # noqa: E402
+from pllsim import (blocks, eventloop, fits, logicloop, loopmath, measure, model, ngspice, oscillator,  # noqa: E402
+                    pump, report, spur)
 from pllsim.report import cpu_minutes, say  # noqa: E402
 
 # ---------------------------------------------------------------- settings
@@ -20,8 +23,18 @@ TARGETS       = fits.TARGETS
 FREF          = fits.FREF
 PUMP_CODE     = 1                # 50 uA
 WORKERS       = 2
-SPUR_CYCLES   = 512              # least locked tail of a lock run that is searched for spurs
 LOCK_STOP     = 20e-6
+SPUR_SETTLE   = 512              # cycles of the stepped loop dropped before its record
+MATCH_AFTER   = 3e-6             # the lock run's tail still settles this long after lock
+MATCH_CYCLES  = 256              # least tail of a lock run that checks the stepped loop
+MATCH_SEARCH  = 6000             # modulator words searched for the tail's place
+MATCH_LEAST   = 0.95             # correlation of the cycle-to-cycle change, stepped loop and lock run
+DRIFT         = ((-40, 1.26), (125, 1.14))   # frozen band: cold at high supply, hot at low
+RAMP_TARGET   = 3.569e9          # N = 28.552, locks in a band whose drift ends past the window at slow
+RAMP_CORNER   = "slow"
+RAMP_START    = 12e-6            # after lock
+RAMP_LENGTH   = 100e-6
+RAMP_HOLD     = 4e-6             # the lock detector judges two windows after the ramp
 
 
 # ---------------------------------------------------------------- loop
@@ -38,6 +51,51 @@ def loop_table(points, filter, loads_at, pumps, latency):
     return rows
 
 
+def drift_runs(pool, vdd, level, codes, folder):
+    """Signed drift (Hz, hot less cold) of each band at one VCTRL, at the corner's process."""
+    runs = [pool.submit(oscillator.sweep, supply, level, codes, folder, f"drift{index}", temp)
+            for index, (temp, supply) in enumerate(DRIFT)]
+    cold, hot = ({result["code"]: result["frequency"] for result in run.result()} for run in runs)
+    return {code: hot[code] - cold[code] for code in codes}
+
+
+def drifted_points(points, drifts, low, high):
+    """Lock points that each band's drift moves the loop to, calibrated at either end: the corner's
+    curve is taken as the calibration and the running frequency differs by the drift. Returns the
+    moved points inside the window and the (point, sign) pairs that leave it."""
+    moved, outside = [], []
+    for point in points:
+        coefficients = np.array(point.coefficients)
+        slope = np.polyder(coefficients)
+        for sign in (1, -1):
+            wanted = point.target - sign * drifts[point.code]
+            ends = np.polyval(coefficients, [low, high]) - wanted
+            if ends[0] > 0 or ends[1] < 0:
+                outside.append((point, sign))
+                continue
+            vlock = brentq(lambda v: np.polyval(coefficients, v) - wanted, low, high, xtol=1e-6)
+            moved.append((sign, blocks.LockPoint(point.code, point.target, float(vlock),
+                                                 float(np.polyval(slope, vlock)), point.coefficients)))
+    return moved, outside
+
+
+def ramp_run(table, drift, filter, icp, bleed, vdd, folder):
+    """Lock at RAMP_TARGET, then move the oscillator by drift (Hz) over RAMP_LENGTH at fixed VCTRL.
+    Returns the final VCTRL, whether the loop ends locked with no loss after the ramp, and the run."""
+    ratio = RAMP_TARGET / FREF
+    case = logicloop.Case(table=table, ratio=ratio, stop=RAMP_START + RAMP_LENGTH + RAMP_HOLD, filter=filter,
+                          icp=icp, code=PUMP_CODE, bleed=bleed / icp, vdd=vdd,
+                          ramp=(RAMP_START, RAMP_LENGTH, drift))
+    result = logicloop.run(case, folder, minutes=20)
+    end = result.time >= result.time[-1] - 1e-6
+    vctrl = float(np.mean(result.vctrl[end]))
+    after = result.time >= RAMP_START
+    held = (logicloop.final(result.time, result.status["lock"]) == 1
+            and not np.any(result.status["loss"][after] > 0.5)
+            and not logicloop.final(result.time, result.status["calfail"]))
+    return vctrl, held, result
+
+
 def band_table(levels, known):
     """Every band at the three levels for the band search, the unmeasured ones filled."""
     rows, filled = [], set()
@@ -49,15 +107,56 @@ def band_table(levels, known):
 
 
 def lock_run(table, target, filter, icp, bleed, vdd, folder):
-    """Lock from reset with the band search, and the worst spur of the locked tail."""
+    """Lock from reset with the band search: the case, its result and the lock time."""
     ratio = target / FREF
-    case = logicloop.Case(table=table, ratio=ratio, stop=LOCK_STOP, filter=filter, icp=icp, bleed=bleed / icp, vdd=vdd)
+    case = logicloop.Case(table=table, ratio=ratio, stop=LOCK_STOP, filter=filter, icp=icp, code=PUMP_CODE,
+                          bleed=bleed / icp, vdd=vdd)
     result = logicloop.run(case, folder)
+    return case, result, logicloop.lock_time_of(result, case.start_time(), ratio * FREF)
+
+
+# ---------------------------------------------------------------- fractional spur
+
+def spur_record(case, result, lock, table, corner):
+    """The modulator's noise and spurs from the stepped loop (pllsim.eventloop) on the bit-exact words.
+
+    A record of 2^14 locked cycles of the whole behavioural loop costs about 4 CPU minutes a target, so it
+    is stepped from edge to edge instead. The stepped loop is first run with the lock run's own values and
+    must match the lock run's settled tail (correlation of the change from cycle to cycle, found where the
+    tail sits in the words). The record then starts at that place, with the pump's own up and down
+    currents and the divider latency.
+    corner holds filter, loads_at, pumps, treset and latency."""
+    n_int, n_frac = logicloop.split_ratio(case.ratio)
+    ratio = n_int + (n_frac + 0.5) / (1 << logicloop.FRACTION_BITS)
+    words = np.array(model.mash_words(n_int, n_frac, 1, MATCH_SEARCH + SPUR_SETTLE + spur.LEAST_CYCLES)) + 16
     start = case.start_time()
-    lock = logicloop.lock_time_of(result, start, ratio * FREF)
-    edges, error = logicloop.timing_error(result.time, result.phase, ratio * FREF, start + lock, result.time[-1])
-    spur = blocks.spur_dbc(error, FREF, ratio) if edges.size >= SPUR_CYCLES else None
-    return lock, spur, result.cpu
+    _, tail = logicloop.timing_error(result.time, result.phase, ratio * FREF, start + lock + MATCH_AFTER,
+                                     result.time[-1])
+    if tail.size < MATCH_CYCLES:
+        raise measure.MeasurementError(f"the lock run at N = {ratio:.5f} holds {tail.size} settled cycles")
+    band = logicloop.band_at(result.time, result.band, result.time[-1])
+    vctrl = float(np.mean(result.vctrl[result.time >= result.time[-1] - 1e-6]))
+    _, gain, curve = table.fit()[band]
+    kvco = gain + 2 * curve * (vctrl - logicloop.V0)
+
+    # stepped loop with the lock run's values
+    deck_filter = loopmath.Filter(**case.filter)
+    own = eventloop.Locked(deck_filter, case.icp, case.icp, case.bleed * case.icp, corner["treset"], kvco, 0.0)
+    stepped = eventloop.run(own, words[:MATCH_SEARCH + 64], ratio, settle=64)
+    # The lock run's tail still settles slowly, so the two are compared on their change from cycle to cycle.
+    place, correlation = spur.align(np.diff(tail), np.diff(stepped))
+    place += 64
+
+    # record on the corner's pump and latency
+    up, down, bleed = (float(np.interp(vctrl, corner["pumps"]["vctrl"], corner["pumps"][name]))
+                       for name in ("up", "down", "bleed"))
+    loaded = blocks.with_load(corner["filter"], corner["loads_at"](vctrl))
+    measured = eventloop.Locked(loaded, up, down, bleed, corner["treset"], kvco, corner["latency"])
+    first = max(0, place - SPUR_SETTLE)
+    record = eventloop.run(measured, words[first:first + SPUR_SETTLE + spur.LEAST_CYCLES], ratio,
+                           settle=place - first)[:spur.LEAST_CYCLES]
+    return dict(band=band, vctrl=vctrl, kvco=kvco, correlation=correlation, place=place,
+                lines=spur.lines(record, FREF, ratio), noise=spur.noise(record, FREF, ratio))
 
 
 # ---------------------------------------------------------------- main
@@ -75,6 +174,9 @@ def main():
         dividing = pool.submit(fits.divider_run, vdd, folder / "div")
         levels, known, loads, last = fits.tuning(pool, vdd, folder / "osc")
         say("varactor_band", last)
+        serving = blocks.search_bands(known[1], TARGETS)
+        codes = sorted({code for bands in serving.values() for code in bands})
+        drifts = drift_runs(pool, vdd, levels[1], codes, folder / "drift")
         pumps = {code: job.result() for code, job in pumping.items()}
         filter, residual = filtering.result()
         widths = resetting.result()
@@ -105,7 +207,6 @@ def main():
     say("divider_latency_ns", latency * 1e9)
 
     # ------------------------------------------------------------ loop arithmetic
-    serving = blocks.search_bands(known[1], TARGETS)
     points = blocks.lock_points(levels, curves, serving, low, high)
 
     def loads_at(voltage):
@@ -124,6 +225,23 @@ def main():
         say("pm_deg", figures.phase_margin_deg)
     say("kvco_lock_spread_pct", measure.kvco_spread_pct([point.kvco for point in points]))
 
+    # ------------------------------------------------------------ lock points moved by the drift
+    for code in codes:
+        say(f"drift_b{code:02d}_mhz", drifts[code] / 1e6)
+    moved, outside = drifted_points(points, drifts, low, high)
+    for (sign, point), (_, icp, c3, figures) in zip(moved, loop_table([point for _, point in moved], filter,
+                                                                       loads_at, pumps, latency)):
+        tag = f"b{point.code:02d}_at{point.target / 1e6:.0f}_{'hot' if sign > 0 else 'cold'}"
+        say(f"vlock_{tag}_v", point.vlock)
+        say(f"kvco_{tag}_mhz_v", point.kvco / 1e6)
+        say(f"unity_{tag}_mhz", figures.unity_hz / 1e6)
+        say("bw_mhz", figures.bandwidth_hz / 1e6)
+        say("pm_deg", figures.phase_margin_deg)
+    for point, sign in outside:
+        report.note(f"band {point.code} at {point.target / 1e9:.2f} GHz, run {'hot' if sign > 0 else 'cold'} after "
+                    f"calibration at the other end, needs a lock voltage outside {low:.2f} to {high:.2f} V")
+    say("drift_points_outside", len(outside))
+
     # ------------------------------------------------------------ model runs
     middle = min(points, key=lambda point: abs(point.vlock - 0.5 * (low + high)))
     icp, bleed = blocks.pump_at(pumps[PUMP_CODE], middle.vlock)
@@ -134,20 +252,55 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         locking = [pool.submit(lock_run, table, target, values, icp, bleed, vdd, folder / f"lock{index}")
                    for index, target in enumerate(TARGETS)]
-        spurs = []
+        runs = []
         for target, job in zip(TARGETS, locking):
-            lock, spur, _ = job.result()
+            case, result, lock = job.result()
             say(f"lock_{target / 1e6:.0f}_us", lock * 1e6)
             say("lock_us", lock * 1e6)
-            if spur:
-                spurs.append(spur)
-    for level, offset in spurs:
-        say(f"spur_at_{offset / 1e6:.3f}_mhz_dbc", level)
-    if not spurs:
-        raise measure.MeasurementError(f"no lock run has {SPUR_CYCLES} locked REF cycles to search for spurs")
-    worst = max(spurs)
-    say("frac_spur_offset_mhz", worst[1] / 1e6)
-    say("frac_spur_dbc", worst[0])
+            runs.append((target, case, result, lock))
+    say("cpu_lock_min", cpu_minutes(), 3)
+
+    # ------------------------------------------------------------ fractional spur and noise
+    corner = dict(filter=filter, loads_at=loads_at, pumps=pumps[PUMP_CODE], latency=latency,
+                  treset=0.5 * (widths["up"] + widths["dn"]))
+    worst = []
+    for target, case, result, lock in runs:
+        found = spur_record(case, result, lock, table, corner)
+        tag = f"{target / 1e6:.0f}"
+        say(f"frac_band_at{tag}", found["band"])
+        say(f"frac_kvco_at{tag}_mhz_v", found["kvco"] / 1e6)
+        say(f"frac_match_at{tag}", found["correlation"], 4)
+        say(f"frac_word_at{tag}", found["place"])
+        if found["correlation"] < MATCH_LEAST:
+            raise measure.MeasurementError(f"the stepped loop matches the lock run at {tag} MHz only to "
+                                           f"{found['correlation']:.3f}")
+        for line in found["lines"]:
+            name = f"at{tag}_{line.offset / 1e6:.3f}mhz"
+            say(f"frac_{name}_dbc", line.level)
+            say(f"frac_{name}_half_dbc", line.half)
+            say(f"frac_{name}_floor_dbc", line.floor)
+            say(f"frac_{name}_half_floor_dbc", line.half_floor)
+            say(f"frac_{name}_line", int(line.found))
+        power, rms = found["noise"]
+        say(f"frac_noise_at{tag}_dbc", power)
+        say(f"frac_noise_at{tag}_ps", rms * 1e12)
+        say("frac_noise_ps", rms * 1e12)
+        worst.append(spur.worst(found["lines"]))
+    chosen = max(worst, key=lambda line: line.bound)
+    say("frac_spur_lines", sum(int(line.found) for line in worst))
+    say("frac_spur_offset_mhz", chosen.offset / 1e6)
+    say("frac_spur_dbc", chosen.bound)
+
+    # ------------------------------------------------------------ drift ramp after lock
+    if os.environ.get("SIGNOFF_CORNER") == RAMP_CORNER:
+        # calibrated hot and running cold: the bands fall by the drift at a fixed VCTRL
+        drift = -max(drifts.values(), key=abs)
+        vctrl, held, result = ramp_run(table, drift, values, icp, bleed, vdd, folder / "ramp")
+        say("drift_ramp_mhz", drift / 1e6)
+        say("drift_ramp_band", logicloop.band_at(result.time, result.band, result.time[-1]))
+        say("drift_ramp_vctrl_v", vctrl)
+        say("drift_ramp_locked", int(held))
+        say("drift_ramp_ok", int(held and low <= vctrl <= high))
 
     say("cpu_min", cpu_minutes(), 3)
 

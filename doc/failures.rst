@@ -573,3 +573,43 @@ lines unquoted, so ngspice split the path and reported the oscillator as an unkn
 uniform in ngspice. A netlist line takes a path in double quotes, while a ``.control`` command (``pre_osdi``,
 ``wrdata``) keeps double quotes as part of the name and takes single quotes instead. The deck writer now quotes every
 path it writes in the form its parser takes, and refuses a path that holds the quote character.
+
+12.2 Model loops on a fixed pump unit
+-------------------------------------
+
+The logic loop gave its behavioural bias a fixed 25 µA, so every model loop with the control logic pumped 50 µA at
+code 1 whatever the corner's pump gave (41.7 µA at slow, 60.6 µA at fast on the transistor pump). The bias current
+is now the measured pump current over (code + 1), as in the loop deck without the logic, and the case carries the
+pump code that the logic writes. The logic bench's closed-loop cases had kept the filter that was replaced (R1
+12 kΩ, R3 14 kΩ, C3 1.1 pF) at 100 µA and code 3. They now run the filter of ``xschem/lpf.sch`` at code 1, and its
+synthetic band tables tune at 300 MHz/V, near the oscillator's gain, in place of 140 MHz/V.
+
+12.3 Detector bench away from the lock point
+--------------------------------------------
+
+The ``pfd`` bench swept ±300 ps at pump code 3, while the loop runs at code 1 and settles with REF about 0.43 ns
+ahead of FB, where the UP pulse cancels the bleed. The bench now runs at code 1 and sweeps −600 to +600 ps with
+points every 20 ps from 400 to 480 ps. It finds the lock point where the net charge crosses zero and judges the
+dead zone within 50 ps of that point as well as of zero error.
+
+12.4 Fractional spur read from shaped noise
+-------------------------------------------
+
+The ``model`` bench read −33.5 dBc at 5 MHz (N = 28.16) from the locked tail of a lock run, about 1,100 cycles
+through a flat-top window. With a noise bandwidth of about 0.4 MHz, that bin held the modulator's shaped noise, not
+a line, and a linear loop had read the same offset 16 dB lower. A loop stepped from edge to edge (``pllsim/eventloop.py``),
+driven by the bit-exact modulator words with the lock run's own filter, pump and gain, was compared with the lock
+run on the same words. Its record fitted the tail of the lock run at word 644 with a correlation of 0.91 (0.99 on
+the change from cycle to cycle) and read −33.7 dBc at 5 MHz, against −33.4 dBc from the lock run (model, tt).
+The same lock run at half the time step (0.5 ns, 12.5 ps at the edges) read −33.5 dBc, and the stepped loop with
+its pump as an impulse at the later edge, which is linear in the phase error, read as with the pulse. The excess
+is therefore no artefact of the model. The level at 5 MHz depends on where a short record sits in the modulator's
+sequence: 754 cycles of the stepped loop read from −33.7 to −56.6 dBc as the start moves through the first 5,000
+words, and the first 8,192 of 16,384 cycles read 6 dB above the whole. Two short records therefore compare only
+on the same words.
+
+The bench now measures on 2^14 locked cycles of the stepped loop, started where the lock run's tail sits in the
+words and run with the pump's own up and down currents and the divider latency. A lock run of 2^14 locked cycles
+would cost about 4 CPU minutes a target. A level counts as a line only where it stands 10 dB above the local noise
+and holds within 1 dB in the first half of the record; elsewhere the figure is the level that a line would need to
+be found in both records. The integrated noise of the record is printed as its own figure.

@@ -23,8 +23,10 @@ EDGE       = 50e-12
 SOURCE_R   = 200.0
 STEP       = 5e-12
 LEAD       = 1           # cycle at zero error before the sweep
-CODE       = 3
-OFFSETS    = tuple(value * 1e-12 for value in (-300, -150, -60, -30, -10, -4, 0, 4, 10, 30, 60, 150, 300))
+CODE       = 1
+# The bleed puts the lock point near +0.4 ns, so the sweep is dense there as well as about zero.
+OFFSETS    = tuple(value * 1e-12 for value in (-600, -300, -150, -60, -30, -10, -4, 0, 4, 10, 30, 60, 150, 300,
+                                               360, 400, 420, 440, 460, 480, 520, 600))
 SHORT      = (0.0,)      # enough for the reset pulse
 LINEAR     = 50e-12      # offsets at least this large set the pump's gain
 DEAD_GAIN  = 0.5         # a step below this share of the gain is dead
@@ -129,8 +131,8 @@ def monotonic(offsets, charges):
     return int(np.all(np.diff(np.asarray(charges, dtype=float)[order]) > 0))
 
 
-def dead_zone(offsets, charges, share=DEAD_GAIN, linear=LINEAR):
-    """Width (s) of the steps between adjacent errors inside +-linear whose slope falls
+def dead_zone(offsets, charges, share=DEAD_GAIN, linear=LINEAR, centre=0.0):
+    """Width (s) of the steps between adjacent errors within linear of centre whose slope falls
     below share of the gain. A slope of the wrong sign counts as dead."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -144,9 +146,29 @@ def dead_zone(offsets, charges, share=DEAD_GAIN, linear=LINEAR):
     if not slope > 0:
         raise MeasurementError(f"the pump's gain {slope:.3e} A is not positive")
     steps = np.diff(charges) / np.diff(offsets)
-    centre = (np.abs(offsets[:-1]) < linear) & (np.abs(offsets[1:]) < linear)
-    dead = centre & (steps < share * slope)
+    near = (np.abs(offsets[:-1] - centre) < linear) & (np.abs(offsets[1:] - centre) < linear)
+    if np.count_nonzero(near) < 2:
+        raise MeasurementError(f"fewer than two steps lie within {linear:.3g} s of {centre:.3g} s")
+    dead = near & (steps < share * slope)
     return float(np.sum(np.diff(offsets)[dead]))
+
+
+def lock_point(offsets, charges):
+    """Error (s) at which the net charge of a cycle, bleed included, crosses zero: where the loop
+    settles. Raises unless the charge changes sign exactly once over the sweep."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size < 2 or not np.all(np.isfinite(charges)):
+        raise MeasurementError("offsets and charges must be finite and of one length")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    sign = np.sign(charges)
+    changes = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
+    if changes.size != 1 or sign[0] >= 0:
+        raise MeasurementError(f"the net charge crosses zero {changes.size} times, not once from below")
+    index = int(changes[0])
+    low, high = charges[index], charges[index + 1]
+    return float(offsets[index] + (0 - low) * (offsets[index + 1] - offsets[index]) / (high - low))
 
 
 def run(folder, offsets=OFFSETS, vdd=None, name="detector"):

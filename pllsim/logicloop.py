@@ -20,6 +20,7 @@ from pllsim import measure, ngspice
 ROOT        = Path(__file__).resolve().parent.parent
 OSDI        = ROOT / "build" / "osdi"
 CONTROL     = ROOT / "build" / "rtl" / "pll_ctrl_cosim.vvp"
+SEARCH      = ROOT / "rtl" / "band_search.sv"
 BEHAVIOURAL = ROOT / "model" / "behavioural.sp"
 MODULES     = ("vco_bands", "pfd", "cp", "cp_bias", "lpf")
 
@@ -32,10 +33,12 @@ REF_EDGE      = 50e-12
 REF_SHARPNESS = REF_EDGE * math.pi * FREF / 1.0986123
 FIRST_START   = 8
 START_DELAY   = 5
-PUMP_UNIT     = 25e-6
 SETTLE_BAND   = 50e-12
 PRESET_MARGIN = 0.3
 STATUS        = ("lock", "loss", "calfail", "found", "searching")
+
+# filter of xschem/lpf.sch at tt, wire loads in C3 and no varactor load
+FILTER = {"r1": 12.8e3, "c1": 60e-12, "c2": 0.6e-12, "r3": 8.5e3, "c3": 0.40e-12}
 
 
 class LoopError(RuntimeError):
@@ -124,6 +127,17 @@ def reach(table, vdd=1.2):
     return float(table.at(BANDS - 1, PRESET_MARGIN)), float(table.at(0, vdd - PRESET_MARGIN))
 
 
+def edge_margin(path=SEARCH):
+    """EDGE_MARGIN of the band search (Hz): how far an end band must pass the target at its preset edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path} is missing")
+    found = re.findall(r"parameter\s+logic\s*\[27:0\]\s*EDGE_MARGIN\s*=\s*28'd(\d+)", path.read_text())
+    if len(found) != 1:
+        raise LoopError(f"{path} gives no single EDGE_MARGIN")
+    return int(found[0]) / (1 << FRACTION_BITS) * FREF
+
+
 # ---------------------------------------------------------------- settings
 
 def split_ratio(ratio):
@@ -137,8 +151,9 @@ def split_ratio(ratio):
 @dataclass(frozen=True)
 class Case:
     """One run: the band table, the ratio written with the first start, an optional second start
-    (REF cycle and ratio), a forced band code, a frequency kick (start, length, Hz) and the loop's
-    filter, pump current, bleed and supply."""
+    (REF cycle and ratio), a forced band code, a frequency kick (start, length, Hz) or a ramp of the
+    oscillator's frequency that then holds (start, length, Hz), and the loop's
+    filter, pump current at the pump code written by the logic, bleed and supply."""
     table: BandTable
     ratio: float
     stop: float = 30e-6
@@ -146,18 +161,26 @@ class Case:
     ratio2: float = 0.0
     override: int = -1
     kick: tuple = ()
-    filter: dict = field(default_factory=lambda: {"r1": 12e3, "c1": 60e-12, "c2": 0.6e-12, "r3": 14e3, "c3": 1.1e-12})
-    icp: float = 100e-6
+    ramp: tuple = ()
+    filter: dict = field(default_factory=lambda: dict(FILTER))
+    icp: float = 50e-6
+    code: int = 1
     bleed: float = 0.05
     vdd: float = 1.2
     max_step: float = 1e-9
 
     @property
     def pump_code(self):
-        code = int(round(self.icp / PUMP_UNIT)) - 1
-        if not 0 <= code <= 7:
-            raise LoopError(f"a pump current of {self.icp:.3e} A is outside the codes 0 to 7")
-        return code
+        if not isinstance(self.code, int) or not 0 <= self.code <= 7:
+            raise LoopError(f"pump code {self.code!r} is not 0 to 7")
+        if not self.icp > 0:
+            raise LoopError(f"a pump current of {self.icp!r} A is not positive")
+        return self.code
+
+    @property
+    def bias_current(self):
+        """Bias of the behavioural pump, which multiplies it by (code + 1)."""
+        return self.icp / (self.pump_code + 1)
 
     def start_time(self, second=False):
         """Time (s) of the REF edge at which the start bit of the first or second write is registered."""
@@ -177,6 +200,8 @@ def deck(case):
     n_int2, n_frac2 = split_ratio(case.ratio2) if case.again_at else (n_int, n_frac)
     if case.again_at and case.again_at <= FIRST_START + START_DELAY:
         raise LoopError("the second start must come after the first")
+    if case.kick and case.ramp:
+        raise LoopError("a run takes a kick or a ramp, not both")
     if case.override >= BANDS:
         raise LoopError(f"band {case.override} does not exist")
     for path in [OSDI / f"{module}.osdi" for module in MODULES] + [CONTROL]:
@@ -192,6 +217,9 @@ def deck(case):
         level = hertz / 1e9
         kick = (f"pwl(0 0 {_number(begin)} 0 {_number(begin + 1e-9)} {_number(level)} "
                 f"{_number(begin + length)} {_number(level)} {_number(begin + length + 1e-9)} 0)")
+    elif case.ramp:
+        begin, length, hertz = case.ramp
+        kick = f"pwl(0 0 {_number(begin)} 0 {_number(begin + length)} {_number(hertz / 1e9)})"
     else:
         kick = "0"
     arguments = [f"+n_int={n_int}", f"+n_frac={n_frac}", f"+pump={case.pump_code}",
@@ -218,7 +246,7 @@ def deck(case):
         "* ---------------------------------------------------------------- loop",
         "xpfd ref fbl hold up dn vdd 0 pfd_model",
         f"xcp up dn en pump ibias code2 code1 code0 vdd 0 cp_model bleed={_number(case.bleed)}",
-        f"xbias biasen ibias vdd 0 cp_bias_model current={_number(PUMP_UNIT)}",
+        f"xbias biasen ibias vdd 0 cp_bias_model current={_number(case.bias_current)}",
         f"xlpf pump vctrl preset sel1 sel0 vdd 0 lpf_model {filter_values}",
         f"nvco vctrl b3 b2 b1 b0 {' '.join(words.split()[:11])} kick hold fb phase vdd 0 bands",
         f".model bands vco_bands {bands}",
@@ -355,9 +383,9 @@ def run(case, folder, name="logicloop", minutes=10):
                   status={key: table[f"v({key})"] for key in STATUS}, cpu=cpu, points=accepted[-1])
 
 
-def lock_time(table: BandTable, ratio: float, folder, *, filter: dict, icp: float, bleed: float = 0.05,
+def lock_time(table: BandTable, ratio: float, folder, *, filter: dict, icp: float, code: int, bleed: float = 0.05,
               vdd: float = 1.2, stop: float = 20e-6, minutes: int = 10) -> float:
-    case = Case(table=table, ratio=ratio, stop=stop, filter=dict(filter), icp=icp, bleed=bleed, vdd=vdd)
+    case = Case(table=table, ratio=ratio, stop=stop, filter=dict(filter), icp=icp, code=code, bleed=bleed, vdd=vdd)
     result = run(case, folder, minutes=minutes)
     return lock_time_of(result, case.start_time(), ratio * FREF)
 
@@ -409,16 +437,20 @@ def cal_fail_problems(result, start):
     return problems
 
 
-def sweep_problems(table, lines, residual=0.7, margin=0.25, vdd=1.2):
+def sweep_problems(table, lines, residual=0.7, margin=0.25, vdd=1.2, edge=None):
     """Problems and the worst residual (steps) of a search sweep. Each line reads
-    'search ratio=WORD band=B cal_fail=F cycles=C'. Targets between the mid-window frequencies of the end
-    bands must end within residual steps; targets that miss every band's reach by more than margin steps must
-    end in cal_fail, and those inside it by more than margin must not."""
+    'search ratio=WORD band=B cal_fail=F cycles=C'. Beyond the mid-window frequency of an end band, its
+    reach is taken edge (Hz, the search's EDGE_MARGIN unless given) inside its preset edge. Targets that
+    miss that reach by more than margin steps must end in cal_fail, and those inside it by more than
+    margin, or between the mid-window frequencies of the end bands, must not. Targets between those
+    frequencies must end within residual steps."""
     pattern = re.compile(r"^search ratio=(\d+) band=(\d+) cal_fail=([01]) cycles=(\d+)$")
+    edge = edge_margin() if edge is None else edge
     low, high = reach(table, vdd)
     bottom, top = float(table.at(BANDS - 1, V0)), float(table.at(0, V0))
     low_step = abs(float(table.at(BANDS - 2, PRESET_MARGIN)) - low)
     high_step = abs(high - float(table.at(1, vdd - PRESET_MARGIN)))
+    low, high = low + edge, high - edge
     problems, worst, seen = [], 0.0, 0
     for line in lines:
         if not line.startswith("search"):
@@ -429,12 +461,13 @@ def sweep_problems(table, lines, residual=0.7, margin=0.25, vdd=1.2):
         word, band, failed = int(match.group(1)), int(match.group(2)), match.group(3) == "1"
         target = word / (1 << FRACTION_BITS) * FREF
         seen += 1
-        beyond = max((low - target) / low_step, (target - high) / high_step)
+        beyond = max((low - target) / low_step if target < bottom else -math.inf,
+                     (target - high) / high_step if target > top else -math.inf)
         if beyond > margin and not failed:
             problems.append(f"{target / 1e9:.5f} GHz misses every band by {beyond:.2f} steps without cal_fail")
         elif beyond < -margin and failed:
             problems.append(f"{target / 1e9:.5f} GHz is in reach but ends in cal_fail")
-        if bottom <= target <= top:
+        if bottom <= target <= top and not failed:
             distance = search_residual(table, target, band)
             worst = max(worst, distance)
             if distance > residual:

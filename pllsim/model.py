@@ -79,11 +79,11 @@ class Loop:
     n_int: int = 28
     n_frac: int = 838861
     dither: int = 1
-    icp: float = 100e-6
-    code: int = 3
+    icp: float = 50e-6
+    code: int = 1
     bleed: float = 0.05
     treset: float = 150e-12
-    filter: dict = field(default_factory=lambda: {"r1": 12e3, "c1": 60e-12, "c2": 0.6e-12, "r3": 14e3, "c3": 1.1e-12})
+    filter: dict = field(default_factory=lambda: {"r1": 12.8e3, "c1": 60e-12, "c2": 0.6e-12, "r3": 8.5e3, "c3": 1.8e-12})
     vctrl0: float = 0.63
     phase_error: float = 2e-9
     release: float = 0.5e-9

@@ -5,7 +5,11 @@
 
 module band_search #(
     parameter int BAND_SETTLE = 16,     // REF cycles after a band change
-    parameter int TAP_SETTLE  = 32      // REF cycles after a preset tap change
+    parameter int TAP_SETTLE  = 32,     // REF cycles after a preset tap change
+    // An end band must beat the target at its preset edge by the frozen band's
+    // drift from -40 C, 1.26 V to 125 C, 1.14 V (58.8 MHz at slow) and 0.2 of
+    // a bank step (28.9 MHz), in units of the target's 20-bit fraction.
+    parameter logic [27:0] EDGE_MARGIN = 28'd541736
 ) (
     input  logic        clk,            // REF
     input  logic        rst_n,
@@ -152,11 +156,13 @@ module band_search #(
                     state        <= EDGE;
                 end
 
-                // An end band is counted again at the preset edge on the
-                // target's side.
+                // An end band whose target lies beyond it is counted again at
+                // the preset edge on the target's side, and must pass the
+                // target there by EDGE_MARGIN. A target between an end band and
+                // its neighbour is served as in any other band.
                 EDGE: begin
                     band <= chosen_code;
-                    if (chosen_code == 4'd0 || chosen_code == 4'd15) begin
+                    if (chosen_code == 4'd15 && chosen_scaled > target || chosen_code == 4'd0 && chosen_scaled < target) begin
                         tap         <= chosen_scaled > target ? TAP_LOW : TAP_HIGH;
                         state       <= SETTLE;
                         wait_cycles <= 6'(TAP_SETTLE);
@@ -167,7 +173,7 @@ module band_search #(
                 end
 
                 JUDGE: begin
-                    cal_fail <= tap == TAP_LOW ? scaled > target : scaled < target;
+                    cal_fail <= tap == TAP_LOW ? scaled + EDGE_MARGIN > target : scaled < target + EDGE_MARGIN;
                     state    <= IDLE;
                     done     <= 1'b1;
                 end

@@ -121,3 +121,35 @@ def test_analyse_needs_every_cycle():
     offsets = [0.0, 50e-12]
     with pytest.raises(MeasurementError):
         detector.analyse(table(offsets), offsets + [100e-12], 1.2)
+
+
+# ---------------------------------------------------------------- lock point
+SWEEP = np.array([-600, -300, -150, -60, -30, -10, -4, 0, 4, 10, 30, 60, 150, 300,
+                  360, 400, 420, 440, 460, 480, 520, 600]) * 1e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_point_where_the_pump_cancels_the_bleed(order):
+    # 40 fC of bleed against 100 uA settles 400 ps early; twice the bleed, 800 ps
+    assert detector.lock_point(SWEEP[::order], charges(SWEEP)[::order]) == pytest.approx(400e-12)
+    assert detector.lock_point(OFFSETS, 0.5 * charges(OFFSETS) + 10e-15) == pytest.approx(200e-12)
+
+
+def test_lock_point_outside_the_sweep_or_reversed_fails():
+    with pytest.raises(MeasurementError):
+        detector.lock_point(OFFSETS, charges(OFFSETS) - 40e-15)
+    with pytest.raises(MeasurementError):
+        detector.lock_point(SWEEP, -charges(SWEEP))
+    with pytest.raises(MeasurementError):
+        detector.lock_point(SWEEP, charges(SWEEP)[:-1])
+
+
+def test_dead_zone_about_the_lock_point():
+    active = SWEEP - 400e-12
+    flat = BLEED + GAIN * (SWEEP + np.sign(active) * np.maximum(np.abs(active) - 30e-12, 0.0) - active)
+    assert detector.dead_zone(SWEEP, charges(SWEEP), centre=400e-12) == 0.0
+    # +-30 ps dead about 400 ps: the steps 360..400 (a quarter of the gain) and 400..420 (none) are dead
+    assert detector.dead_zone(SWEEP, flat, centre=400e-12) == pytest.approx(60e-12)
+    assert detector.dead_zone(SWEEP, flat) == 0.0
+    with pytest.raises(MeasurementError):
+        detector.dead_zone(OFFSETS, charges(OFFSETS), centre=400e-12)

@@ -231,3 +231,50 @@ def test_deck_needs_the_logic_image(monkeypatch, tmp_path, table):
     monkeypatch.setattr(logicloop, "CONTROL", tmp_path / "missing.vvp")
     with pytest.raises(LoopError):
         logicloop.deck(logicloop.Case(table, 28.8))
+
+
+# ---------------------------------------------------------------- end band margin
+def test_edge_margin_of_the_search():
+    # drift 58.8 MHz and 0.2 of a 28.9 MHz step
+    assert logicloop.edge_margin() == pytest.approx(58.8e6 + 0.2 * 28.9e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("text", ["", "parameter logic [27:0] EDGE_MARGIN = 28'hFF;",
+                                  "parameter logic [27:0] EDGE_MARGIN = 28'd5;\nparameter logic [27:0] EDGE_MARGIN = 28'd6;"])
+def test_edge_margin_garbled_or_missing(tmp_path, text):
+    path = tmp_path / "band_search.sv"
+    path.write_text(text)
+    with pytest.raises(LoopError):
+        logicloop.edge_margin(path)
+    with pytest.raises(LoopError):
+        logicloop.edge_margin(tmp_path / "none.sv")
+
+
+def test_sweep_takes_the_edge_margin_inside_the_reach():
+    table = linear_table(step=40e6, top=3.9e9, gain=300e6)
+    low, high = logicloop.reach(table)
+    edge = 60e6
+    # inside the bare reach but within the margin of the end band's edge: must fail calibration
+    near = [sweep_line(low + 20e6, 15, 1), sweep_line(high - 20e6, 0, 1)]
+    assert logicloop.sweep_problems(table, near, edge=edge)[0] == []
+    passed = [sweep_line(low + 20e6, 15, 0), sweep_line(high - 20e6, 0, 0)]
+    assert len(logicloop.sweep_problems(table, passed, edge=edge)[0]) == 2
+    # well past the margin: must pass
+    inside = [sweep_line(low + edge + 20e6, 15, 1), sweep_line(high - edge - 20e6, 0, 1)]
+    assert len(logicloop.sweep_problems(table, inside, edge=edge)[0]) == 2
+    assert logicloop.sweep_problems(table, [sweep_line(low + edge + 20e6, 15, 0)], edge=edge)[0] == []
+
+
+def test_sweep_needs_no_margin_inside_the_end_bands():
+    table = linear_table(step=40e6, top=3.9e9, gain=300e6)
+    bottom = float(table.at(15, logicloop.V0))
+    inward = bottom + 10e6
+    assert logicloop.sweep_problems(table, [sweep_line(inward, 15, 0)], edge=85e6)[0] == []
+    assert len(logicloop.sweep_problems(table, [sweep_line(inward, 15, 1)], edge=85e6)[0]) == 1
+
+
+def test_deck_ramps_the_oscillator_and_refuses_a_kick_with_it(table):
+    deck = logicloop.deck(logicloop.Case(table, 28.552, ramp=(12e-6, 100e-6, -58.8e6)))
+    assert "vkick kick 0 pwl(0 0 1.2e-05 0 0.000112 -0.0588)" in deck
+    with pytest.raises(LoopError):
+        logicloop.deck(logicloop.Case(table, 28.552, ramp=(12e-6, 100e-6, -58.8e6), kick=(1e-6, 1e-7, 1e6)))

@@ -3,7 +3,7 @@
 # ============================================================================
 """Writes band_table_tt.csv and band_table_low.csv: the oscillator frequency for
 each band code and VCTRL, from a bank of four capacitor bits with uneven weights
-on a fixed tank and a varactor gain of 140 MHz/V at 3.6 GHz. Code 0 is the
+on a fixed tank and a varactor gain of 300 MHz/V at 3.6 GHz, near the oscillator's. Code 0 is the
 highest band (3.93 GHz at mid window in the tt table) and code 15 the lowest
 (3.33 GHz). The low table is the tt one 7 % down, so that its top band ends
 inside the divider's range. Rerun after any change:
@@ -15,7 +15,7 @@ import numpy as np
 TOP       = 3.93e9
 BOTTOM    = 3.33e9
 WEIGHTS   = (1.0, 2.03, 3.96, 8.05)
-SLOPE     = 140e6 / 3.6e9
+SLOPE     = 300e6 / 3.6e9
 CURVATURE = -0.012
 MID       = 0.6
 VCTRL     = (0.3, 0.45, 0.6, 0.75, 0.9)
