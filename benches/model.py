@@ -27,7 +27,7 @@ LOCK_STOP     = 20e-6
 SPUR_SETTLE   = 512              # cycles of the stepped loop dropped before its record
 MATCH_AFTER   = 3e-6             # the lock run's tail still settles this long after lock
 MATCH_CYCLES  = 256              # least tail of a lock run that checks the stepped loop
-MATCH_SEARCH  = 6000             # modulator words searched for the tail's place
+MATCH_SEARCH  = 2500             # modulator words searched for the tail's place
 MATCH_LEAST   = 0.95             # correlation of the cycle-to-cycle change, stepped loop and lock run
 DRIFT         = ((-40, 1.26), (125, 1.14))   # frozen band: cold at high supply, hot at low
 RAMP_TARGET   = 3.569e9          # N = 28.552, locks in a band whose drift ends past the window at slow
@@ -86,7 +86,8 @@ def ramp_run(table, drift, filter, icp, bleed, vdd, folder):
     case = logicloop.Case(table=table, ratio=ratio, stop=RAMP_START + RAMP_LENGTH + RAMP_HOLD, filter=filter,
                           icp=icp, code=PUMP_CODE, bleed=bleed / icp, vdd=vdd,
                           ramp=(RAMP_START, RAMP_LENGTH, drift))
-    result = logicloop.run(case, folder, minutes=20)
+    # The run writes about 0.5 GB of traces, so they are not kept.
+    result = logicloop.run(case, folder, minutes=20, keep=False)
     end = result.time >= result.time[-1] - 1e-6
     vctrl = float(np.mean(result.vctrl[end]))
     after = result.time >= RAMP_START

@@ -613,3 +613,32 @@ words and run with the pump's own up and down currents and the divider latency. 
 would cost about 4 CPU minutes a target. A level counts as a line only where it stands 10 dB above the local noise
 and holds within 1 dB in the first half of the record; elsewhere the figure is the level that a line would need to
 be found in both records. The integrated noise of the record is printed as its own figure.
+
+12.5 End-band margin on the inner side
+--------------------------------------
+
+With the margin of drift plus 0.2 step applied to every end-band recount, targets between band 15 and band 14
+(3.104 to 3.111 GHz on the low synthetic table) ended in cal_fail: band 15 was the nearer band, and its recount at
+the high preset edge missed the target plus margin by a count or two although band 14 serves those targets. The
+recount now runs only when the target lies beyond the end band's mid-window count, where no other band can serve
+it. A target between an end band and its neighbour is served as in any other band.
+
+12.6 End-band cases at 0.2 step from the margin
+-----------------------------------------------
+
+The logic bench's case for band 15 set its target 0.2 step inside the end band's reach less the margin, and the
+search ended in cal_fail. One count of the long window is 1/16 of the ratio (7.8 MHz), which is about 0.2 of the
+synthetic table's end step, so the count can read the edge that much low. The reach and miss cases now stand half
+a step either side of the margin.
+
+12.7 Frozen band past the window after the drift
+------------------------------------------------
+
+The bands drift by 48.6 to 57.9 MHz between −40 °C, 1.26 V and 125 °C, 1.14 V at slow (``model`` bench, its own
+oscillator runs at mid window, schematic). The loop was locked at 3.569 GHz (N = 28.552) on the slow corner's band
+table and the oscillator was then moved by −57.9 MHz over 100 µs at fixed VCTRL, as a band calibrated hot runs
+cold. The loop stayed locked in band 6 but ended at a VCTRL of 0.913 V, past the 0.84 V edge of the window, where
+the transistor pump's currents part. The ``drift_ramp`` row stands missed until the oscillator's gain over the
+window and its search point are mended. At the drifted lock points of every serving band that stay inside the
+window, the bandwidth and margin rows hold at tt and slow. Three of the eighteen drifted points at each of those
+corners leave the window, all in a neighbour band of the one that serves its frequency at mid window.

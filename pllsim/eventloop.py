@@ -12,7 +12,6 @@ the loop is linear in the phase error.
 Units are SI. The timing error at each REF edge is the excess VCO phase there
 over N fref, as pllsim.model measures it.
 """
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -82,7 +81,6 @@ class _Network:
         return after, integral
 
 
-
 def _pieces(t_fb, loop, mode):
     """Pieces (length s, current A, charge C added at its end) from half a period before the REF
     edge to half a period after it, for an FB edge at t_fb (s after the REF edge). The impulse pump
@@ -140,6 +138,8 @@ def run(loop, words, ratio, mode=PULSE, settle=512):
         errors[index] = (at_ref + residue) / rate
 
         # The VCO reaches the count at t_vco and FB rises one latency later.
+        if phase >= 0:
+            raise MeasurementError(f"cycle {index}: FB leads REF by more than half a period")
         if at_ref >= 0:
             t_vco = brentq(lambda t: advance(modes, phase, [(t, -loop.bleed, 0.0)])[1], 0.0, half, xtol=1e-19)
             t_vco -= half

@@ -363,8 +363,8 @@ def lock_time_of(result, start, fnom, band=SETTLE_BAND):
 
 # ---------------------------------------------------------------- run
 
-def run(case, folder, name="logicloop", minutes=10):
-    """Write and run the deck in folder. Returns a Result."""
+def run(case, folder, name="logicloop", minutes=10, keep=True):
+    """Write and run the deck in folder. Returns a Result. Without keep, the traces are deleted once read."""
     folder = Path(folder)
     text = deck(case)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -379,6 +379,8 @@ def run(case, folder, name="logicloop", minutes=10):
     if missing := [key for key in wanted if key not in table]:
         raise LoopError(f"{name}: loop.txt lacks {', '.join(missing)}")
     band = sum(weight * np.round(table[f"v(b{bit})"]) for bit, weight in ((3, 8), (2, 4), (1, 2), (0, 1)))
+    if not keep:
+        (folder / "loop.txt").unlink()
     return Result(time=table["time"], phase=table["v(phase)"], vctrl=table["v(vctrl)"], band=band,
                   status={key: table[f"v({key})"] for key in STATUS}, cpu=cpu, points=accepted[-1])
 
