@@ -12,6 +12,7 @@ the loop is linear in the phase error.
 Units are SI. The timing error at each REF edge is the excess VCO phase there
 over N fref, as pllsim.model measures it.
 """
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -57,27 +58,28 @@ class _Network:
         capacitance = np.array([filter.c1, filter.c2, filter.c3])
         matrix = -conductance / capacitance[:, None]
         values, vectors = np.linalg.eig(matrix)
-        self.values = values.real
+        self.values = [float(value) for value in values.real]
         self.vectors = vectors.real
         self.inverse = np.linalg.inv(self.vectors)
-        self.drive = self.inverse @ (np.array([0.0, 1.0, 0.0]) / capacitance)
-        self.output = self.vectors[2]
+        self.drive = [float(value) for value in self.inverse @ (np.array([0.0, 1.0, 0.0]) / capacitance)]
+        self.output = [float(value) for value in self.vectors[2]]
 
-    def _factors(self, span):
-        rate = self.values * span
-        small = np.abs(rate) < 1e-8
-        grow = np.exp(rate)
-        with np.errstate(divide="ignore", invalid="ignore"):
-            first = np.where(small, span * (1 + rate / 2), (grow - 1) / np.where(small, 1, self.values))
-            second = np.where(small, span * span * (0.5 + rate / 6),
-                              (grow - 1 - rate) / np.where(small, 1, self.values) ** 2)
-        return grow, first, second
+    def vctrl(self, modes):
+        return sum(output * mode for output, mode in zip(self.output, modes))
 
     def step(self, modes, current, span):
-        """Modes after span and the integral of VCTRL over it."""
-        grow, first, second = self._factors(span)
-        after = grow * modes + first * self.drive * current
-        integral = float(self.output @ (first * modes + second * self.drive * current))
+        """Modes after span and the integral of VCTRL over it. The three modes are stepped as plain
+        floats, which is several times quicker than arrays this small."""
+        after, integral = [], 0.0
+        for value, mode, drive, output in zip(self.values, modes, self.drive, self.output):
+            rate = value * span
+            if abs(rate) < 1e-8:
+                grow, first, second = 1 + rate, span * (1 + rate / 2), span * span * (0.5 + rate / 6)
+            else:
+                grow = math.exp(rate)
+                first, second = (grow - 1) / value, (grow - 1 - rate) / (value * value)
+            after.append(grow * mode + first * drive * current)
+            integral += output * (first * mode + second * drive * current)
         return after, integral
 
 
@@ -123,12 +125,25 @@ def run(loop, words, ratio, mode=PULSE, settle=512):
             modes, integral = network.step(modes, current, length)
             phase += rate * length + loop.kvco * integral
             if charge:
-                modes = modes + network.drive * charge
+                modes = [mode + drive * charge for mode, drive in zip(modes, network.drive)]
         return modes, phase
+
+    def crossing(modes, phase, current):
+        """Time (s, within half a period) at which the phase from (modes, phase) under current reaches zero."""
+        def phase_at(span):
+            return advance(modes, phase, [(span, current, 0.0)])
+
+        span = min(max(-phase / rate, 0.0), half)
+        for _ in range(8):
+            after, value = phase_at(span)
+            if abs(value) < 1e-13:
+                return span
+            span = min(max(span - value / (rate + loop.kvco * network.vctrl(after)), 0.0), half)
+        return brentq(lambda t: phase_at(t)[1], 0.0, half, xtol=1e-19)
 
     # Start at the lock point: FB lags REF so that the UP charge cancels the bleed.
     lag = loop.bleed / loop.up / loop.fref
-    modes = np.zeros(3)
+    modes = [0.0, 0.0, 0.0]
     phase = -rate * (lag - loop.latency) - rate * half     # VCO phase less the count due, at -T/2
     residue = 0.0                                          # counts due less the mean ratio, cycles
     after_ref = loop.up - loop.bleed if mode == PULSE else -loop.bleed
@@ -141,12 +156,11 @@ def run(loop, words, ratio, mode=PULSE, settle=512):
         if phase >= 0:
             raise MeasurementError(f"cycle {index}: FB leads REF by more than half a period")
         if at_ref >= 0:
-            t_vco = brentq(lambda t: advance(modes, phase, [(t, -loop.bleed, 0.0)])[1], 0.0, half, xtol=1e-19)
-            t_vco -= half
+            t_vco = crossing(modes, phase, -loop.bleed) - half
         else:
             if advance(ref_modes, at_ref, [(half, after_ref, 0.0)])[1] < 0:
                 raise MeasurementError(f"cycle {index}: FB falls more than half a period behind REF")
-            t_vco = brentq(lambda t: advance(ref_modes, at_ref, [(t, after_ref, 0.0)])[1], 0.0, half, xtol=1e-19)
+            t_vco = crossing(ref_modes, at_ref, after_ref)
         modes, phase = advance(modes, phase, _pieces(t_vco + loop.latency, loop, mode))
 
         phase -= count
