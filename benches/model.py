@@ -25,6 +25,7 @@ PUMP_CODE     = 1                # 50 uA
 WORKERS       = 2
 LOCK_STOP     = 20e-6
 SPUR_SETTLE   = 512              # cycles of the stepped loop dropped before its record
+SPUR_CYCLES   = 1 << 16          # the modulator's noise comes in bursts, which a 2^14 record's half can hold
 MATCH_AFTER   = 3e-6             # the lock run's tail still settles this long after lock
 MATCH_CYCLES  = 256              # least tail of a lock run that checks the stepped loop
 MATCH_SEARCH  = 2500             # modulator words searched for the tail's place
@@ -122,14 +123,14 @@ def spur_record(case, result, lock, table, corner):
     """The modulator's noise and spurs from the stepped loop (pllsim.eventloop) on the bit-exact words.
 
     A record of 2^14 locked cycles of the whole behavioural loop costs about 4 CPU minutes a target, so it
-    is stepped from edge to edge instead. The stepped loop is first run with the lock run's own values and
+    is stepped from edge to edge instead, where 2^16 cycles take seconds. The stepped loop is first run with the lock run's own values and
     must match the lock run's settled tail (correlation of the change from cycle to cycle, found where the
     tail sits in the words). The record then starts at that place, with the pump's own up and down
     currents and the divider latency.
     corner holds filter, loads_at, pumps, treset and latency."""
     n_int, n_frac = logicloop.split_ratio(case.ratio)
     ratio = n_int + (n_frac + 0.5) / (1 << logicloop.FRACTION_BITS)
-    words = np.array(model.mash_words(n_int, n_frac, 1, MATCH_SEARCH + SPUR_SETTLE + spur.LEAST_CYCLES)) + 16
+    words = np.array(model.mash_words(n_int, n_frac, 1, MATCH_SEARCH + SPUR_SETTLE + SPUR_CYCLES)) + 16
     start = case.start_time()
     _, tail = logicloop.timing_error(result.time, result.phase, ratio * FREF, start + lock + MATCH_AFTER,
                                      result.time[-1])
@@ -154,8 +155,8 @@ def spur_record(case, result, lock, table, corner):
     loaded = blocks.with_load(corner["filter"], corner["loads_at"](vctrl))
     measured = eventloop.Locked(loaded, up, down, bleed, corner["treset"], kvco, corner["latency"])
     first = max(0, place - SPUR_SETTLE)
-    record = eventloop.run(measured, words[first:first + SPUR_SETTLE + spur.LEAST_CYCLES], ratio,
-                           settle=place - first)[:spur.LEAST_CYCLES]
+    record = eventloop.run(measured, words[first:first + SPUR_SETTLE + SPUR_CYCLES], ratio,
+                           settle=place - first)[:SPUR_CYCLES]
     return dict(band=band, vctrl=vctrl, kvco=kvco, correlation=correlation, place=place,
                 lines=spur.lines(record, FREF, ratio), noise=spur.noise(record, FREF, ratio))
 

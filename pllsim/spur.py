@@ -69,7 +69,8 @@ def amplitudes(phase):
 
 
 def offsets(fref, ratio, harmonics=8):
-    """Distinct fractional offsets (Hz) of the first harmonics of the fraction."""
+    """Distinct fractional offsets (Hz) of the first harmonics of the fraction. Offsets closer than the
+    resolution of the shortest record are one."""
     fraction = ratio - math.floor(ratio)
     if min(fraction, 1 - fraction) < 1e-9:
         raise MeasurementError("an integer ratio has no fractional spur")
@@ -77,7 +78,7 @@ def offsets(fref, ratio, harmonics=8):
     for harmonic in range(1, harmonics + 1):
         offset = (fraction * harmonic) % 1.0
         offset = min(offset, 1.0 - offset) * fref
-        if offset > 0 and not any(math.isclose(offset, seen, rel_tol=1e-9) for seen in found):
+        if offset > 0 and not any(abs(offset - seen) < fref / LEAST_CYCLES for seen in found):
             found.append(offset)
     return found
 

@@ -114,3 +114,11 @@ def test_align_finds_a_stretch_in_both_directions():
     assert spur.align(shaped_noise(600, seed=4), reference)[1] < 0.5
     with pytest.raises(MeasurementError):
         spur.align(reference, reference[:100])
+
+
+def test_offsets_within_a_bin_are_one():
+    # the half LSB of dither parts the images of 0.8 by tens of Hz; its fifth harmonic falls at 417 Hz,
+    # which no record resolves, so lines() passes it by
+    found = spur.offsets(FREF, 28 + (838861 + 0.5) / 2 ** 20, 8)
+    assert found == pytest.approx([25e6, 50e6, 417.2], abs=1e3)
+    assert 417.2 not in [pytest.approx(line.offset, abs=1) for line in spur.lines(shaped_noise(CYCLES), FREF, 28.8)]
