@@ -608,11 +608,16 @@ sequence: 754 cycles of the stepped loop read from −33.7 to −56.6 dBc as the
 words, and the first 8,192 of 16,384 cycles read 6 dB above the whole. Two short records therefore compare only
 on the same words.
 
-The bench now measures on 2^14 locked cycles of the stepped loop, started where the lock run's tail sits in the
-words and run with the pump's own up and down currents and the divider latency. A lock run of 2^14 locked cycles
-would cost about 4 CPU minutes a target. A level counts as a line only where it stands 10 dB above the local noise
-and holds within 1 dB in the first half of the record; elsewhere the figure is the level that a line would need to
-be found in both records. The integrated noise of the record is printed as its own figure.
+The bench now measures on the stepped loop, started where the lock run's tail sits in the words and run with the
+pump's own up and down currents and the divider latency. A lock run of 2^14 locked cycles would cost about 4 CPU
+minutes a target, while the stepped loop takes seconds. A level counts as a line only where it stands 10 dB above
+the local noise and holds within 1 dB in the first half of the record; elsewhere the figure is the level that a
+line would need to be found in both records. The integrated noise of the record is printed as its own figure.
+
+The modulator's noise near the fractional offsets comes in bursts that last thousands of cycles. Over 2^14 cycles
+at N = 28.16 the first half held a local noise 10 dB above that of the whole record, so a line would have had to
+reach −45.4 dBc to be found (stepped loop with the tt corner's values). The record is therefore 2^16 cycles, in
+which a burst weighs less against the noise of each half.
 
 12.5 End-band margin on the inner side
 --------------------------------------
