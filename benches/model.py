@@ -33,7 +33,7 @@ MATCH_LEAST   = 0.95             # correlation of the cycle-to-cycle change, ste
 DRIFT         = ((-40, 1.26), (125, 1.14))   # frozen band: cold at high supply, hot at low
 RAMP_TARGET   = 3.569e9          # N = 28.552, locks in a band whose drift ends past the window at slow
 RAMP_CORNER   = "slow"
-RAMP_START    = 12e-6            # after lock
+RAMP_START    = 14e-6            # after the loop has locked at every corner
 RAMP_LENGTH   = 100e-6
 RAMP_HOLD     = 4e-6             # the lock detector judges two windows after the ramp
 
