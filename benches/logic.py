@@ -225,8 +225,9 @@ def main():
     # Closed model loop
     items = loop_cases()
     first = items[0].case
-    print(f"# loop pump code {first.pump_code} at {first.icp * 1e6:.1f} uA, filter "
-          + ", ".join(f"{key} {value * (1e12 if key.startswith('c') else 1e-3):.3g}" for key, value in first.filter.items()))
+    values = ", ".join(f"{key} {value * (1e12 if key.startswith('c') else 1e-3):.3g}"
+                       for key, value in first.filter.items())
+    print(f"# loop pump code {first.pump_code} at {first.icp * 1e6:.1f} uA, filter {values}")
     with ThreadPoolExecutor(PROCESSES) as pool:
         done = list(pool.map(lambda item: run_loop_case(item, folder), items))
     flagged = 0

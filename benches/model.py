@@ -123,10 +123,10 @@ def spur_record(case, result, lock, table, corner):
     """The modulator's noise and spurs from the stepped loop (pllsim.eventloop) on the bit-exact words.
 
     A record of 2^14 locked cycles of the whole behavioural loop costs about 4 CPU minutes a target, so it
-    is stepped from edge to edge instead, where 2^16 cycles take seconds. The stepped loop is first run with the lock run's own values and
-    must match the lock run's settled tail (correlation of the change from cycle to cycle, found where the
-    tail sits in the words). The record then starts at that place, with the pump's own up and down
-    currents and the divider latency.
+    is stepped from edge to edge instead, where 2^16 cycles take seconds. The stepped loop is first run
+    with the lock run's own values and must match the lock run's settled tail (correlation of the change
+    from cycle to cycle, found where the tail sits in the words). The record then starts at that place,
+    with the pump's own up and down currents and the divider latency.
     corner holds filter, loads_at, pumps, treset and latency."""
     n_int, n_frac = logicloop.split_ratio(case.ratio)
     ratio = n_int + (n_frac + 0.5) / (1 << logicloop.FRACTION_BITS)

@@ -239,8 +239,10 @@ def test_edge_margin_of_the_search():
     assert logicloop.edge_margin() == pytest.approx(58.8e6 + 0.2 * 28.9e6, rel=1e-5)
 
 
-@pytest.mark.parametrize("text", ["", "parameter logic [27:0] EDGE_MARGIN = 28'hFF;",
-                                  "parameter logic [27:0] EDGE_MARGIN = 28'd5;\nparameter logic [27:0] EDGE_MARGIN = 28'd6;"])
+TWICE = "parameter logic [27:0] EDGE_MARGIN = 28'd5;\nparameter logic [27:0] EDGE_MARGIN = 28'd6;"
+
+
+@pytest.mark.parametrize("text", ["", "parameter logic [27:0] EDGE_MARGIN = 28'hFF;", TWICE])
 def test_edge_margin_garbled_or_missing(tmp_path, text):
     path = tmp_path / "band_search.sv"
     path.write_text(text)
