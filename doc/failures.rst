@@ -645,5 +645,5 @@ table and the oscillator was then moved by −57.9 MHz over 100 µs at fixed VCT
 cold. The loop stayed locked in band 6 but ended at a VCTRL of 0.913 V, past the 0.84 V edge of the window, where
 the transistor pump's currents part. The ``drift_ramp`` row stands missed until the oscillator's gain over the
 window and its search point are mended. At the drifted lock points of every serving band that stay inside the
-window, the bandwidth and margin rows hold at tt and slow. Three of the eighteen drifted points at each of those
-corners leave the window, all in a neighbour band of the one that serves its frequency at mid window.
+window, the bandwidth and margin rows hold at every corner. Three of the eighteen drifted points at tt and at slow
+leave the window, all in a neighbour band of the one that serves its frequency at mid window, and none at fast.
