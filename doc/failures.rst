@@ -647,3 +647,11 @@ the transistor pump's currents part. The ``drift_ramp`` row stands missed until 
 window and its search point are mended. At the drifted lock points of every serving band that stay inside the
 window, the bandwidth and margin rows hold at every corner. Three of the eighteen drifted points at tt and at slow
 leave the window, all in a neighbour band of the one that serves its frequency at mid window, and none at fast.
+
+12.8 Planted faults after these changes
+---------------------------------------
+
+The band search fault (``tests/faults/search_compare.patch``) still applies after the end-band margin, and the logic
+bench's sweep on the tt table then finds 219 of its 240 targets wrong (Icarus). With the pump bias resistor at half
+its length (``tests/faults/bias_resistor.patch``) the pump gives 95.7 µA at code 1, and the ``model`` bench reads
+2.30 to 3.14 MHz of bandwidth at tt, with every point outside the ``bandwidth`` row (model).
