@@ -157,3 +157,10 @@ def test_loop_decks_quote_every_path(spaced):
     assert text.count(".include") == 2 and "pre_osdi '" in text and "wrdata 'loop.txt'" in text
     assert "pre_osdi '" in logic and "wrdata 'loop.txt'" in logic
     assert _unquoted(".include /a b/c.sp\npre_osdi /x.osdi\nwrdata \"t.txt\" v(a)") != []
+
+
+def test_include_takes_a_path_already_quoted(tmp_path):
+    path = tmp_path / "a b" / "level.sp"
+    assert ngspice.include(path) == ngspice.include(f'"{path}"') == f'.include "{path}"'
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.include(f'"{tmp_path}/x"y.sp"')
