@@ -2,7 +2,7 @@
 # osc.py  oscillator bench: bands, overlap, KVCO, rotation and drift
 # ============================================================================
 import csv
-import resource
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,15 +11,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import measure, ngspice, oscillator  # noqa: E402
+from pllsim import measure, ngspice, oscillator, report  # noqa: E402
+from pllsim.report import cpu_minutes, note, say  # noqa: E402
 
 TARGETS    = (3.52e9, 3.60e9, 3.68e9)
 MIDDLE     = 3.60e9
 ORDER      = tuple(range(oscillator.BANDS - 1, -1, -1))   # descending: only low bits turn on
-FIRST      = 6e-9                                         # band 15 reaches 0.9 of full swing in 5.5 ns at slow
 INNER      = 0.1                                          # inner levels at mid window +- INNER
-DRIFT      = ((-40, 1.26), (125, 1.14))                   # frozen band: cold at high supply, hot at low
-RESIDUAL   = 0.7                                          # search residual in bank steps
+DRIFT      = (("cold", -40, 1.26), ("hot", 125, 1.14))   # ends of the ranges at the corner's process
+SPREAD     = 3                                            # bands either side of the corner's choices
 
 
 def write_tuning(path, results):
@@ -94,89 +94,161 @@ def bank_step(ends):
     return float(np.mean(np.abs(np.diff(centres))))
 
 
+class Condition:
+    """Bands of one supply and temperature at the corner's process: window ends of
+    every band, the band that a search picks for each target and its lock VCTRL."""
+
+    def __init__(self, name, supply, temp):
+        self.name, self.supply, self.temp = name, supply, temp
+        self.low, self.high = oscillator.MARGIN, supply - oscillator.MARGIN
+
+    def run_ends(self, pool, folder, codes=ORDER):
+        self.codes = sorted(codes)
+        self.end_jobs = [pool.submit(oscillator.sweep, self.supply, voltage, sorted(codes, reverse=True), folder,
+                                     f"{self.name}_end{index}", self.temp)
+                         for index, voltage in enumerate((self.low, self.high))]
+
+    def take_ends(self):
+        """Window ends, indexed by code, and the search's picks. A pick at an edge of
+        the swept codes that is not band 0 or 15 could hide a nearer centre outside,
+        so it raises."""
+        self.end_runs = [job.result() for job in self.end_jobs]
+        swept = oscillator.curves_of(self.end_runs, self.codes)
+        self.ends = np.full((oscillator.BANDS, 2), np.nan)
+        self.ends[self.codes] = swept
+        self.chosen = {target: self.codes[oscillator.search_band(swept, target)] for target in TARGETS}
+        for target, code in self.chosen.items():
+            if code in (self.codes[0], self.codes[-1]) and code not in (0, oscillator.BANDS - 1):
+                raise measure.MeasurementError(f"{self.name}: band {code} for {target / 1e9:.2f} GHz is at the edge "
+                                               f"of the swept bands {self.codes[0]}-{self.codes[-1]}")
+        self.step = bank_step(swept)
+
+    def run_inner(self, pool, folder, levels):
+        self.levels = list(levels)
+        self.visited = [self.chosen[MIDDLE]] + sorted(set(self.chosen.values()) - {self.chosen[MIDDLE]})
+        self.inner_jobs = [pool.submit(oscillator.sweep, self.supply, voltage, self.visited, folder,
+                                       f"{self.name}_inner{index}", self.temp)
+                           for index, voltage in enumerate(self.levels)]
+
+    def take_inner(self):
+        self.inner_runs = [job.result() for job in self.inner_jobs]
+        self.vctrl = np.array([self.low, *self.levels, self.high])
+        self.curves = np.array([[self.ends[code][0], *oscillator.curves_of(self.inner_runs, [code])[0],
+                                 self.ends[code][1]] for code in self.visited])
+        self.lock = {target: oscillator.lock_point(self.vctrl, self.curves[self.visited.index(code)], target)
+                     for target, code in self.chosen.items()}
+
+    def run_frozen(self, pool, folder, calibrated):
+        """The bands that calibrated picked, each at its lock VCTRL there, in one run here."""
+        order = sorted(TARGETS, key=lambda target: -calibrated.chosen[target])
+        codes = [calibrated.chosen[target] for target in order]
+        voltages = [calibrated.lock[target] for target in order]
+        self.frozen_order = order
+        self.frozen_job = pool.submit(oscillator.sweep, self.supply, voltages, codes, folder,
+                                      f"{calibrated.name}_to_{self.name}", self.temp)
+
+    def take_frozen(self, calibrated):
+        """frozen_reach of each target for a band calibrated there and run here."""
+        cases = []
+        for target, result in zip(self.frozen_order, self.frozen_job.result()):
+            code = calibrated.chosen[target]
+            case = oscillator.frozen_reach(target, result["frequency"], self.ends[code], calibrated.step)
+            case.update(target=target, code=code, lock=calibrated.lock[target], tag=f"{calibrated.name}_{self.name}")
+            cases.append(case)
+        return cases
+
+
+def corner_condition(vdd):
+    """The drift condition that the corner itself is, if any."""
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    for name, condition_temp, supply in DRIFT:
+        if temp == condition_temp and abs(vdd - supply) < 1e-6:
+            return name
+    return None
+
+
 def main():
     vdd = ngspice.vdd()
     folder = ngspice.work_folder()
-    low, high = oscillator.MARGIN, vdd - oscillator.MARGIN
-    middle = (low + high) / 2
-    inner = (middle - INNER, middle + INNER)
+    same = corner_condition(vdd)
+    corner = Condition(same or "corner", vdd, None)
+    middle = (corner.low + corner.high) / 2
+    conditions = {name: corner if name == same else Condition(name, supply, temp) for name, temp, supply in DRIFT}
+    others = [condition for condition in conditions.values() if condition is not corner]
 
     with ThreadPoolExecutor(oscillator.WORKERS) as pool:
-        # window ends, every band
-        runs = [pool.submit(oscillator.sweep, vdd, voltage, ORDER, folder, f"end{index}", start=FIRST)
-                for index, voltage in enumerate((low, high))]
-        end_runs = [run.result() for run in runs]
-        codes = list(range(oscillator.BANDS))
-        ends = oscillator.curves_of(end_runs, codes)
-        chosen = {target: oscillator.search_band(ends, target) for target in TARGETS}
-        band = chosen[MIDDLE]
+        # window ends: every band at the corner, the bands near its picks at the other conditions
+        corner.run_ends(pool, folder)
+        corner.take_ends()
+        band = corner.chosen[MIDDLE]
+        picks = corner.chosen.values()
+        near = range(max(0, min(picks) - SPREAD), min(oscillator.BANDS - 1, max(picks) + SPREAD) + 1)
+        for condition in others:
+            condition.run_ends(pool, folder, near)
 
         # backward start in the band that serves 3.60 GHz
-        frequency = float(ends[band].mean())
-        full = float(np.mean([result["swing"] for run in end_runs for result in run if result["code"] == band]))
+        frequency = float(corner.ends[band].mean())
+        full = float(np.mean([result["swing"] for run in corner.end_runs for result in run if result["code"] == band]))
         backward = pool.submit(oscillator.start_from_backward, vdd, middle, band, frequency, full, folder,
                                stop=oscillator.HOLD, history=True)
 
         # inner levels of the chosen bands; the first window closes a kick start
-        visited = [band] + sorted(set(chosen.values()) - {band})
-        runs = [pool.submit(oscillator.sweep, vdd, voltage, visited, folder, f"inner{index}")
-                for index, voltage in enumerate(inner)]
-        inner_runs = [run.result() for run in runs]
-        rotation_kick = inner_runs[0][0]["rotation"]
+        corner.run_inner(pool, folder, (middle - INNER, middle + INNER))
+        for condition in others:
+            condition.take_ends()
+            condition.run_inner(pool, folder, [(condition.low + condition.high) / 2])
+        for condition in [corner] + others:
+            condition.take_inner()
 
-        vctrl = np.array([low, *inner, high])
-        curves = np.array([[ends[code][0], *oscillator.curves_of(inner_runs, [code])[0], ends[code][1]]
-                           for code in visited])
-        lock = measure.lock_voltage(vctrl, curves[0], MIDDLE)
-
-        # frozen band at its lock voltage, cold and hot
-        runs = [pool.submit(oscillator.sweep, supply, lock, [band], folder, f"drift{index}", temp)
-                for index, (temp, supply) in enumerate(DRIFT)]
-        cold, hot = (run.result()[0]["frequency"] for run in runs)
+        # each condition's bands frozen and run at the other
+        cold, hot = conditions["cold"], conditions["hot"]
+        hot.run_frozen(pool, folder, cold)
+        cold.run_frozen(pool, folder, hot)
+        cases = hot.take_frozen(cold) + cold.take_frozen(hot)
         rotation_backward, release_share, turn = backward.result()
 
-    everything = [result for run in end_runs + inner_runs for result in run]
+    everything = [result for run in corner.end_runs + corner.inner_runs for result in run]
     write_tuning(folder / "osc_tuning.csv", everything)
     write_windows(folder / "osc_windows.csv", everything)
 
-    f_low, f_high, overlaps = band_edges(ends)
-    kvcos = kvco_lines(vctrl, curves, low, high, visited, chosen)
-    step = bank_step(ends)
-    reach = float(abs(ends[band][1] - ends[band][0]))
-    drift = hot - cold
-    margin = oscillator.reach_margin(reach, step, drift, RESIDUAL)
-    windows = [result for run in inner_runs for result in run]
-    power = np.mean([result["power"] for run in end_runs for result in run])
+    f_low, f_high, overlaps = band_edges(corner.ends)
+    kvcos = kvco_lines(corner.vctrl, corner.curves, corner.low, corner.high, corner.visited, corner.chosen)
+    windows = [result for run in corner.inner_runs for result in run]
+    power = np.mean([result["power"] for run in corner.end_runs for result in run])
     plate = max(result["plate"] for result in everything)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    worst = oscillator.least_reach(cases)
 
-    print(f"f_low_ghz = {f_low / 1e9:.4f}")
-    print(f"f_high_ghz = {f_high / 1e9:.4f}")
+    say("f_low_ghz", f_low / 1e9)
+    say("f_high_ghz", f_high / 1e9)
     for value in overlaps:
-        print(f"overlap_pct = {value:.1f}")
-    print(f"rotation_deg = {rotation_kick:.1f}")
-    print(f"rotation_deg = {rotation_backward:.1f}")
-    print(f"backward_release_share = {release_share:.3f}")
-    print(f"backward_turn_ns = {turn * 1e9:.1f}")
-    for target, code in chosen.items():
-        print(f"band_at{target / 1e6:.0f} = {code}")
+        say("overlap_pct", value, 4)
+    say("rotation_deg", corner.inner_runs[0][0]["rotation"], 4)
+    say("rotation_deg", rotation_backward, 4)
+    say("backward_release_share", release_share, 3)
+    say("backward_turn_ns", turn * 1e9, 3)
+    for target, code in corner.chosen.items():
+        say(f"band_at{target / 1e6:.0f}", code)
     for name, value in kvcos:
-        print(f"{name} = {value:.4g}")
-    for target, code in chosen.items():
+        say(name, value, 4)
+    for target, code in corner.chosen.items():
         share = np.mean([result["power"] for result in windows if result["code"] == code])
-        print(f"power_at{target / 1e6:.0f}_mw = {share * 1e3:.2f}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"plate_max_v = {plate:.3f}")
-    print(f"step_mhz = {step / 1e6:.1f}")
-    print(f"reach_mhz = {reach / 1e6:.1f}")
-    print(f"drift_mhz = {drift / 1e6:.1f}")
-    print(f"reach_margin = {margin:.2f}")
-    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+        say(f"power_at{target / 1e6:.0f}_mw", share * 1e3, 4)
+    say("power_mw", power * 1e3, 4)
+    say("plate_max_v", plate, 4)
+    say("step_mhz", corner.step / 1e6, 4)
+    for case in cases:
+        tag = f"{case['tag']}_at{case['target'] / 1e6:.0f}"
+        say(f"band_{tag}", case["code"])
+        say(f"vlock_{tag}_v", case["lock"], 4)
+        say(f"drift_{tag}_mhz", case["drift"] / 1e6, 4)
+        say(f"reach_lower_{tag}_mhz", case["lower"] / 1e6, 4)
+        say(f"reach_higher_{tag}_mhz", case["higher"] / 1e6, 4)
+        say(f"frozen_reach_{tag}", case["ratio"], 4)
+    note(f"least frozen reach: band {worst['code']} calibrated {worst['tag'].replace('_', ' and run ')} "
+         f"at {worst['target'] / 1e9:.2f} GHz")
+    say("frozen_reach", worst["ratio"], 4)
+    say("cpu_min", cpu_minutes(), 4)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasurementError, OSError, KeyError, ValueError) as error:
-        print(f"osc bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "osc")

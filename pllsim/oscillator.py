@@ -14,6 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
 from . import measure, ngspice
 from .measure import MeasurementError
 from .ngspice import SimulationError
@@ -25,16 +28,19 @@ NODES    = 8
 # ---------------------------------------------------------------- bench settings
 STEP          = 5e-12     # 50 steps a cycle at 4 GHz
 MARGIN        = 0.3       # pump window is MARGIN to VDD - MARGIN
-LOAD          = 30e-15    # each tap, and the divider input until its cell exists
+LOAD          = 30e-15    # each phase tap
+DIVIDER_WIRE  = 15e-15    # divider tap buffer to the CML stage's clock pins
+DIVIDER_OUT   = 10e-15    # stage output wires; the shifter behind them is left out
 CTRL_R        = 100.0     # filter output seen from vctrl
 CTRL_C        = 1e-12
 BAND_R        = 200.0     # buffered register output: each band line carries about 1 pF of gates
 EDGE          = 50e-12
-START         = 5e-9      # kick to full swing, slow corner included
+START         = 8e-9      # worst start that osc_start allows (6 ns), plus 2 ns
 SETTLE        = 1.0e-9    # after a band change: bottom-plate bias and amplitude
 SETTLE_OCTAVE = 0.3e-9    # more for each octave of the largest bit that turns on
 MEASURE       = 0.5e-9
 TAIL          = 0.4e-9    # past the last window, so the cycle that a late edge opens there closes
+RESIDUAL      = 0.7       # search residual in bank steps
 KICK          = "pulse(0 1m 50p 20p 20p 100p 1)"
 RELEASE       = 0.6e-9    # backward wave: ramp 0.3 ns, hold, release by RELEASE
 TENTH         = 0.1
@@ -51,8 +57,10 @@ WORKERS       = 2
 # ---------------------------------------------------------------- decks
 
 def deck(title, circuit, probes, stop, data):
-    """A transient deck on the corner's header and leaf netlist that writes probes to data."""
-    return ngspice.deck(title, circuit, ngspice.transient(probes, STEP, stop, data), includes=(SPICE,))
+    """A transient deck on the corner's header and leaf netlist that writes probes to data.
+    ngspice's statistics close the log."""
+    commands = ngspice.transient(probes, STEP, stop, data) + ["rusage all"]
+    return ngspice.deck(title, circuit, commands, includes=(f'"{SPICE}"',))
 
 
 def _pwl(points):
@@ -68,23 +76,38 @@ def _steps(levels, edge=EDGE):
     return points
 
 
+def divider(vdd):
+    """The first CML 2/3 stage on the divider taps, with its bias and wires, on a
+    supply of its own so that i(vdd) stays the oscillator's. modin is held low,
+    so the stage divides by 2."""
+    return [f"vdiv vdd_div 0 {vdd}",
+            f"xwdivp divp 0 cparasitic C={DIVIDER_WIRE:.4g}",
+            f"xwdivn divn 0 cparasitic C={DIVIDER_WIRE:.4g}",
+            "xdivbias divb0 divb1 vdd_div 0 cml_bias",
+            "xdiv divp divn 0 vdd_div divqp divqn divb0 vdd_div 0 cml_div23",
+            f"xwdivqp divqp 0 cparasitic C={DIVIDER_OUT:.4g}",
+            f"xwdivqn divqn 0 cparasitic C={DIVIDER_OUT:.4g}",
+            f"xwdivb0 divb0 0 cparasitic C={DIVIDER_WIRE:.4g}"]
+
+
 def oscillator(vdd, vctrl, codes, loads=LOAD, temp=None):
     """Supplies, control sources and loads around one rtw_osc instance (xosc).
-    codes is a list of (time, band code) that the band lines step through.
-    A temperature given here replaces the corner's."""
+    codes is a list of (time, band code) that the band lines step through, and
+    vctrl a level or a list of (time, level) that steps with it. A temperature
+    given here replaces the corner's."""
     lines = [] if temp is None else [f".temp {temp}"]
+    control = _pwl(_steps(vctrl)) if isinstance(vctrl, (list, tuple)) else f"{vctrl}"
     lines += [f"vdd vdd 0 {vdd}",
-             f"vctl ctl 0 {vctrl}",
-             f"rctl ctl vctrl {CTRL_R}",
-             f"cctl vctrl 0 {CTRL_C}"]
+              f"vctl ctl 0 {control}",
+              f"rctl ctl vctrl {CTRL_R}",
+              f"cctl vctrl 0 {CTRL_C}"]
     for bit in (3, 2, 1, 0):
         levels = [(time, vdd * ((code >> bit) & 1)) for time, code in codes]
         lines += [f"vband{bit} drive{bit} 0 {_pwl(_steps(levels))}",
                   f"rband{bit} drive{bit} band{bit} {BAND_R}"]
     lines.append("xosc vctrl band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 divp divn vdd 0 rtw_osc")
     lines += [f"cload{tap} ck{tap} 0 {loads}" for tap in range(8)]
-    lines += [f"cdivp divp 0 {loads}", f"cdivn divn 0 {loads}"]
-    return lines
+    return lines + divider(vdd)
 
 
 def kick():
@@ -187,20 +210,26 @@ def schedule(codes, start=START, settle=SETTLE, span=MEASURE):
 
 
 def sweep(vdd, vctrl, codes, folder, name, temp=None, start=START):
-    """One run at a fixed vctrl through the band codes, started by a kick on node a0
-    and first read after start. Returns a list of dicts: code, vctrl, frequency,
-    swing, rotation, power and plate (highest bank bottom-plate voltage of node 0
-    in the window)."""
+    """One run through the band codes, started by a kick on node a0 and first
+    read after start. vctrl is one level for the whole run or a level for each
+    code, which steps with the band lines. Returns a list of dicts: code, vctrl,
+    frequency, swing, rotation, power and plate (highest bank bottom-plate
+    voltage of node 0 in the window)."""
     steps, windows, stop = schedule(codes, start)
+    voltages = list(vctrl) if isinstance(vctrl, (list, tuple, np.ndarray)) else [vctrl] * len(steps)
+    if len(voltages) != len(steps):
+        raise ValueError(f"{len(voltages)} vctrl levels for {len(steps)} band codes")
+    control = [(time, float(level)) for (time, _), level in zip(steps, voltages)]
+    control = control[0][1] if len(set(voltages)) == 1 else control
     probes = ["v(ck0)", "v(ck4)", "v(ck1)", "v(xosc.a0)", "v(xosc.b0)", "i(vdd)", *PLATES]
-    table = _simulate(name, oscillator(vdd, vctrl, steps, temp=temp) + kick(), probes, stop, folder)
+    table = _simulate(name, oscillator(vdd, control, steps, temp=temp) + kick(), probes, stop, folder)
     time = _column(table, "time")
     plates = np.max([_column(table, probe) for probe in PLATES], axis=0)
     results = []
-    for code, begin, end in windows:
+    for (code, begin, end), level in zip(windows, voltages):
         inside = (time >= begin) & (time <= end)
         results.append(dict(
-            code=code, vctrl=vctrl,
+            code=code, vctrl=float(level),
             frequency=frequency(table, begin, end),
             swing=swing(time, _column(table, "v(xosc.a0)"), _column(table, "v(xosc.b0)"), begin, end),
             rotation=rotation(table, vdd, begin, end),
@@ -255,11 +284,51 @@ def search_band(ends, target):
     return int(reaching[np.argmin(np.abs(centres[reaching] - target))])
 
 
-def reach_margin(reach, step, drift, residual=0.7):
-    """Varactor reach over twice the search residual plus the frozen-band drift."""
-    if not (reach > 0 and step > 0 and np.isfinite(drift)):
-        raise MeasurementError(f"reach {reach}, step {step} and drift {drift} do not give a margin")
-    return reach / (2 * (residual * step + abs(drift)))
+def lock_point(vctrl, curve, target):
+    """VCTRL (V) at which one band reaches target (Hz), on a monotone cubic
+    through the measured levels. The curve must cross the target exactly once."""
+    linear = measure.lock_voltage(vctrl, curve, target)
+    vctrl = np.asarray(vctrl, dtype=float)
+    offset = PchipInterpolator(vctrl, np.asarray(curve, dtype=float) - target)
+    index = int(np.clip(np.searchsorted(vctrl, linear, side="right") - 1, 0, vctrl.size - 2))
+    low, high = vctrl[index], vctrl[index + 1]
+    for end in (low, high):
+        if offset(end) == 0:
+            return float(end)
+    return float(brentq(offset, low, high, xtol=1e-6))
+
+
+def frozen_reach(target, running, ends, step, residual=RESIDUAL):
+    """Reach of a frozen band from its calibration VCTRL after the conditions drift.
+
+    The band was calibrated to target at one condition and held; running is its
+    frequency at the other condition at the calibration VCTRL, and ends are its
+    frequencies there at the two ends of the pump window. The drift (running -
+    target) is signed. The loop must pull the frequency back by the drift and
+    still cover the search residual of residual * step either way, so the side
+    towards lower frequency needs residual * step + drift and the side towards
+    higher frequency residual * step - drift. The ratio is the least, over the
+    sides whose need is positive, of the reach on that side over its need."""
+    values = np.array([target, running, *np.ravel(ends), step], dtype=float)
+    if values.size != 5 or not np.all(np.isfinite(values)):
+        raise MeasurementError("target, running frequency, two window ends and step must be finite numbers")
+    if not (target > 0 and step > 0 and residual > 0):
+        raise MeasurementError(f"target {target}, step {step} and residual {residual} must be positive")
+    lowest, highest = min(ends), max(ends)
+    drift = running - target
+    sides = {"lower": (running - lowest, residual * step + drift),
+             "higher": (highest - running, residual * step - drift)}
+    ratios = {side: reach / need for side, (reach, need) in sides.items() if need > 0}
+    return dict(drift=drift, lower=sides["lower"][0], higher=sides["higher"][0],
+                need_lower=sides["lower"][1], need_higher=sides["higher"][1], ratio=min(ratios.values()))
+
+
+def least_reach(cases):
+    """The case of least ratio among frozen_reach results."""
+    cases = list(cases)
+    if not cases:
+        raise MeasurementError("no frozen-band case to judge")
+    return min(cases, key=lambda case: case["ratio"])
 
 
 # ---------------------------------------------------------------- starts

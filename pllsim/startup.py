@@ -60,10 +60,12 @@ def time_to_swing(time, difference, supply, start=KICK_AT, share=SHARE, window=W
 
 
 def kick_start(vdd, code, vctrl, folder, stop=STOP, name="startup"):
-    """Time to full swing and full swing of a kick start at one band."""
-    probes = ["v(xosc.a0)", "v(xosc.b0)"]
+    """Time to full swing, full swing and rotation (phase of CK1 after CK0 over
+    the last TAIL) of a kick start at one band."""
+    probes = ["v(xosc.a0)", "v(xosc.b0)", "v(ck0)", "v(ck1)"]
     circuit = oscillator.oscillator(vdd, vctrl, [(0.0, code)]) + oscillator.kick()
     ngspice.run(oscillator.deck(name, circuit, probes, stop, f"{name}.dat"), folder, name)
     table = ngspice.read_table(folder / f"{name}.dat")
     difference = oscillator._column(table, "v(xosc.a0)") - oscillator._column(table, "v(xosc.b0)")
-    return time_to_swing(oscillator._column(table, "time"), difference, vdd)
+    start, full = time_to_swing(oscillator._column(table, "time"), difference, vdd)
+    return start, full, oscillator.rotation(table, vdd, stop - TAIL, stop)

@@ -236,14 +236,84 @@ def test_search_band_needs_a_reaching_band():
         oscillator.search_band(broken, 3.6e9)
 
 
-@pytest.mark.parametrize("drift", [50e6, -50e6])
-def test_reach_margin(drift):
-    assert oscillator.reach_margin(150e6, 20e6, drift) == pytest.approx(150 / (2 * (14 + 50)))
-    assert oscillator.reach_margin(150e6, 20e6, drift) < oscillator.reach_margin(150e6, 20e6, drift / 2)
+# ---------------------------------------------------------------- frozen band
+
+def test_frozen_reach_known_answer():
+    # 40 MHz faster after the drift: the lower side needs 21 + 40 MHz and has 140
+    case = oscillator.frozen_reach(3.60e9, 3.64e9, (3.50e9, 3.66e9), 30e6)
+    assert case["drift"] == pytest.approx(40e6)
+    assert case["lower"] == pytest.approx(140e6) and case["higher"] == pytest.approx(20e6)
+    assert case["need_lower"] == pytest.approx(61e6) and case["need_higher"] == pytest.approx(-19e6)
+    assert case["ratio"] == pytest.approx(140 / 61)
+
+
+def test_frozen_reach_slower_band_uses_the_higher_side():
+    case = oscillator.frozen_reach(3.60e9, 3.56e9, (3.54e9, 3.70e9), 30e6)
+    assert case["drift"] == pytest.approx(-40e6)
+    assert case["ratio"] == pytest.approx(140 / 61)
+    assert oscillator.frozen_reach(3.60e9, 3.56e9, (3.70e9, 3.54e9), 30e6)["ratio"] == pytest.approx(140 / 61)
+
+
+def test_frozen_reach_both_sides_limit():
+    # a drift below the residual leaves a need on both sides
+    case = oscillator.frozen_reach(3.60e9, 3.61e9, (3.57e9, 3.65e9), 30e6)
+    assert case["need_lower"] == pytest.approx(31e6) and case["need_higher"] == pytest.approx(11e6)
+    assert case["ratio"] == pytest.approx(min(40 / 31, 40 / 11))
+    case = oscillator.frozen_reach(3.60e9, 3.61e9, (3.65e9, 3.58e9), 30e6)
+    assert case["ratio"] == pytest.approx(30 / 31)
+
+
+def test_frozen_reach_outside_the_window_fails():
+    # calibration VCTRL beyond the running window: the band starts past its own end
+    case = oscillator.frozen_reach(3.60e9, 3.56e9, (3.45e9, 3.55e9), 30e6)
+    assert case["ratio"] < 0
+
+
+def test_frozen_reach_garbled():
     with pytest.raises(MeasurementError):
-        oscillator.reach_margin(0.0, 20e6, drift)
+        oscillator.frozen_reach(3.60e9, float("nan"), (3.5e9, 3.7e9), 30e6)
     with pytest.raises(MeasurementError):
-        oscillator.reach_margin(150e6, 20e6, float("nan"))
+        oscillator.frozen_reach(3.60e9, 3.6e9, (3.5e9,), 30e6)
+    with pytest.raises(MeasurementError):
+        oscillator.frozen_reach(3.60e9, 3.6e9, (3.5e9, 3.7e9), 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_reach_either_order(order):
+    cases = [dict(ratio=1.4, code=3), dict(ratio=0.9, code=7), dict(ratio=2.0, code=5)][::order]
+    assert oscillator.least_reach(cases)["code"] == 7
+    with pytest.raises(MeasurementError):
+        oscillator.least_reach([])
+
+
+def test_lock_point_on_a_lopsided_curve():
+    vctrl = np.array([0.3, 0.5, 0.7, 0.9])
+    curve = 3.5e9 + 4e8 * np.sqrt(vctrl - 0.2)
+    target = 3.5e9 + 4e8 * np.sqrt(0.42)
+    assert oscillator.lock_point(vctrl, curve, target) == pytest.approx(0.62, abs=0.01)
+    assert oscillator.lock_point(vctrl, curve, curve[1]) == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        oscillator.lock_point(vctrl, curve, 3.4e9)
+    with pytest.raises(MeasurementError):
+        oscillator.lock_point(vctrl, curve[:3], target)
+
+
+def test_sweep_steps_vctrl_with_the_band_lines():
+    steps, _, _ = oscillator.schedule([9, 6, 4])
+    control = [(time, level) for (time, _), level in zip(steps, (0.4, 0.6, 0.8))]
+    lines = oscillator.oscillator(1.2, control, steps)
+    source = next(line for line in lines if line.startswith("vctl "))
+    points = [float(value) for value in source[source.index("pwl(") + 4:-1].split()]
+    assert points[1] == pytest.approx(0.4) and points[-1] == pytest.approx(0.8)
+    assert points[-2] == pytest.approx(steps[2][0] + oscillator.EDGE)
+
+
+def test_divider_tap_carries_the_cml_stage():
+    lines = oscillator.oscillator(1.14, 0.5, [(0.0, 6)])
+    stage = [line for line in lines if line.endswith(" cml_div23")]
+    assert len(stage) == 1 and stage[0].split()[1:5] == ["divp", "divn", "0", "vdd_div"]
+    assert not any(line.startswith("c") and " divp " in line for line in lines)
+    assert "vdiv vdd_div 0 1.14" in lines
 
 
 def test_curves_of_sorts_runs_by_code():
@@ -316,3 +386,60 @@ def test_frequency_in_a_short_window(frequency):
         assert oscillator.frequency(table, start, start + 0.5e-9) == pytest.approx(frequency, rel=2e-3)
     with pytest.raises(MeasurementError):
         oscillator.frequency(table, 1e-9, 1.2e-9)
+
+
+# ---------------------------------------------------------------- bench conditions
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def _condition(codes, shift=0.0):
+    """A bench condition whose end runs over codes read _ends() moved by shift."""
+    condition = bench().Condition("cold", 1.26, -40)
+    condition.codes = sorted(codes)
+    condition.end_jobs = [Done([dict(code=code, frequency=_ends()[code][side] + shift) for code in codes])
+                          for side in (0, 1)]
+    return condition
+
+
+def test_condition_picks_bands_from_a_subset():
+    condition = _condition(range(2, 15))
+    condition.take_ends()
+    whole = _condition(range(16))
+    whole.take_ends()
+    assert condition.chosen == whole.chosen
+    assert np.isnan(condition.ends[0]).all() and condition.ends[5] == pytest.approx(_ends()[5])
+
+
+def test_condition_refuses_a_pick_at_the_edge_of_its_subset():
+    chosen = _condition(range(16))
+    chosen.take_ends()
+    edge = max(chosen.chosen.values())
+    condition = _condition(range(edge - 4, edge + 1))
+    with pytest.raises(MeasurementError):
+        condition.take_ends()
+
+
+def test_condition_judges_the_frozen_bands_at_the_other_end():
+    module = bench()
+    cold = _condition(range(16))
+    cold.take_ends()
+    cold.lock = {target: 0.6 for target in module.TARGETS}
+    hot = _condition(range(16), shift=-40e6)
+    hot.name, hot.supply, hot.temp = "hot", 1.14, 125
+    hot.take_ends()
+    hot.frozen_order = sorted(module.TARGETS, key=lambda target: -cold.chosen[target])
+    hot.frozen_job = Done([dict(frequency=target - 40e6) for target in hot.frozen_order])
+    cases = hot.take_frozen(cold)
+    assert [case["target"] for case in cases] == hot.frozen_order
+    for case in cases:
+        assert case["drift"] == pytest.approx(-40e6) and case["tag"] == "cold_hot"
+        lowest, highest = sorted(hot.ends[case["code"]])
+        assert case["higher"] == pytest.approx(highest - case["target"] + 40e6)
+        # 0.7 of a 20 MHz step is less than the drift, so only the higher side needs reach
+        assert case["ratio"] == pytest.approx(case["higher"] / (0.7 * 20e6 + 40e6))

@@ -1,6 +1,9 @@
 # ============================================================================
 # test_startup.py  time to full swing of a kick start
 # ============================================================================
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -54,3 +57,35 @@ def test_garbled_waveforms():
         startup.time_to_swing(time, broken, 1.2)
     with pytest.raises(MeasurementError):
         startup.time_to_swing(time[::-1], difference, 1.2)
+
+
+# ---------------------------------------------------------------- bench figures
+
+def bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "startup.py"
+    spec = importlib.util.spec_from_file_location("startup_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_judges_the_slowest_level(order):
+    levels = [0.3, 0.6, 0.9][::order]
+    starts = [(4.1e-9, 0.50, 45.0), (5.7e-9, 0.48, 44.8), (3.2e-9, 0.52, 45.2)][::order]
+    lines = {name: value for name, value, _ in bench().figures(levels, starts)}
+    assert lines["start_ns"] == pytest.approx(5.7)
+    assert lines["start_600mv_ns"] == pytest.approx(5.7) and lines["start_300mv_ns"] == pytest.approx(4.1)
+
+
+def test_bench_prints_every_rotation():
+    starts = [(4.1e-9, 0.5, 45.0), (5.7e-9, 0.5, 315.0), (3.2e-9, 0.5, 45.2)]
+    rotations = [value for name, value, _ in bench().figures([0.3, 0.6, 0.9], starts) if name == "rotation_deg"]
+    assert rotations == [45.0, 315.0, 45.2]
+
+
+def test_bench_needs_a_start_for_each_level():
+    with pytest.raises(ValueError):
+        bench().figures([0.3, 0.6, 0.9], [(4.1e-9, 0.5, 45.0)])
+    with pytest.raises(ValueError):
+        bench().figures([], [])

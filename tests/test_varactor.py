@@ -1,5 +1,5 @@
 # ============================================================================
-# test_varactor.py  varactor branch comparison
+# test_varactor.py  varactor branch figures
 # ============================================================================
 import importlib.util
 import math
@@ -9,15 +9,17 @@ import pytest
 
 from pllsim.measure import MeasurementError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
+OMEGA = 2 * math.pi * 3.6e9
 
-NETLIST = """.subckt rtw_seg a1 b1 a2 b2
+NETLIST = """.subckt rtw_seg a1 b1 a2 b2 vss
 .ends
 .subckt rtw_var a b vctrl vbias vss
-XM1 vctrl ga vctrl vss sg13_lv_nmos w=40u l=0.3u ng=20 m=1 rfmode=0
-XM2 vctrl gb vctrl vss sg13_lv_nmos w=40u l=0.3u ng=20 m=1 rfmode=0
+XM1 vctrl ga vctrl vss sg13_lv_nmos w=4u l=0.3u ng=2 m=10 rfmode=1
+XM2 vctrl gb vctrl vss sg13_lv_nmos w=4u l=0.3u ng=2 m=10 rfmode=1
 .ends
 .subckt rtw_vbias vbias vbn vbp vdd vss
+XM9 vbias vbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 .ends
 """
 
@@ -29,25 +31,36 @@ def bench():
     return module
 
 
-def test_nqs_copy_renames_and_switches_the_model():
-    text = bench().nqs_copy(NETLIST)
-    assert text.startswith(".subckt rtw_var_nqs a b vctrl vbias vss")
-    assert text.count("rfmode=1") == 2 and "rfmode=0" not in text
-    assert "rtw_vbias" not in text and text.rstrip().endswith(".ends")
+def test_rfmode_check_passes_the_split_varactor():
+    bench().check_rfmode(NETLIST)
 
 
-def test_nqs_copy_needs_the_quasi_static_cell():
+def test_rfmode_check_refuses_the_quasi_static_model():
     with pytest.raises(MeasurementError):
-        bench().nqs_copy(NETLIST.replace("rfmode=0", "rfmode=1"))
+        bench().check_rfmode(NETLIST.replace("m=10 rfmode=1\nXM2", "m=10 rfmode=0\nXM2"))
     with pytest.raises(MeasurementError):
-        bench().nqs_copy(".subckt rtw_seg a b\n.ends\n")
+        bench().check_rfmode(NETLIST.replace(" rfmode=1", ""))
+    with pytest.raises(MeasurementError):
+        bench().check_rfmode(".subckt rtw_seg a b\n.ends\n")
 
 
 def test_branch_reads_capacitance_and_loss():
-    omega = 2 * math.pi * 3.6e9
-    log = f"qs_re = {0.5 * 40e-6:.6e}\nqs_im = {0.5 * omega * 100e-15:.6e}\n"
-    capacitance, conductance = bench().branch(log, "qs")
+    log = f"branch_re = {0.5 * 40e-6:.6e}\nbranch_im = {0.5 * OMEGA * 100e-15:.6e}\n"
+    capacitance, conductance = bench().branch(log, "branch")
     assert capacitance == pytest.approx(100e-15, rel=1e-5)
     assert conductance == pytest.approx(40e-6, rel=1e-5)
     with pytest.raises(MeasurementError):
-        bench().branch(log, "nqs")
+        bench().branch(log, "other")
+
+
+def test_quality_known_answer():
+    # 100 fF at 3.6 GHz is 2.262 mS of susceptance
+    assert bench().quality(100e-15, 150.8e-6) == pytest.approx(15.0, rel=1e-3)
+    assert bench().quality(100e-15, 301.6e-6) == pytest.approx(7.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("capacitance, conductance", [(-1e-13, 1e-4), (1e-13, -1e-4), (1e-13, 0.0),
+                                                      (float("nan"), 1e-4)])
+def test_quality_garbled(capacitance, conductance):
+    with pytest.raises(MeasurementError):
+        bench().quality(capacitance, conductance)
