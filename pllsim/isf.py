@@ -494,8 +494,8 @@ def _children_cpu():
 
 def _transient(name, circuit, probes, step, stop, folder):
     data = f"{name}.dat"
-    ngspice.run(ngspice.deck(name, circuit, ngspice.transient(probes, step, stop, data), includes=(oscillator.SPICE,)),
-                folder, name)
+    commands = ngspice.transient(probes, step, stop, data)
+    ngspice.run(ngspice.deck(name, circuit, commands, includes=(f'"{oscillator.SPICE}"',)), folder, name)
     return ngspice.read_table(Path(folder) / data)
 
 
