@@ -494,7 +494,7 @@ def _children_cpu():
 
 def _transient(name, circuit, probes, step, stop, folder):
     data = f"{name}.dat"
-    commands = ngspice.transient(probes, step, stop, data)
+    commands = ngspice.transient(probes, step, stop, data) + ["rusage all"]
     ngspice.run(ngspice.deck(name, circuit, commands, includes=(f'"{oscillator.SPICE}"',)), folder, name)
     return ngspice.read_table(Path(folder) / data)
 
