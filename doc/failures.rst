@@ -561,3 +561,136 @@ integrates on a grid of 200 points a decade, reading the table log-log between i
 The test of the modulator's quantisation spectrum against (2π/N)²·2/(12·fref)·4·sin²(πf/fref) missed by up to 54 %
 at single Welch bins, because the modulator's output at N = 28.3 holds tones. The test compares band integrals,
 which agree within 4 %.
+
+10 Oscillator benches
+=====================
+
+The figures in this section come from trial runs of the benches on the circuits of commit 967b649 with the varactor
+split into ten parallel ``rfmode=1`` instances (schematic), unless a note names another run.
+
+10.1 First reading before the slowest start
+-------------------------------------------
+
+The oscillator bench read band 15 first 6 ns after its kick, while ``osc_start`` judged the start at mid window
+only. A start is slowest at the bottom of the pump window: at slow, 125 °C, the ``startup`` bench took 6.62 ns at
+VCTRL 0.3 V, 6.06 ns at mid window and 5.24 ns at 0.84 V. The bench now kicks at all three levels and the row takes
+the slowest, and every oscillator sweep reads its first window 8 ns after the kick, 2 ns past the row's limit.
+
+10.2 Frozen-band reach taken as split evenly
+--------------------------------------------
+
+``reach_margin`` divided the whole varactor reach of one band by twice (0.7 step + drift), as if the reach split
+evenly about the lock point, which a lopsided KVCO does not do. The oscillator bench now searches and locks the
+bands for 3.52, 3.60 and 3.68 GHz at −40 °C, 1.26 V and at 125 °C, 1.14 V at the corner's process, runs each band
+at the other condition at its calibration VCTRL, and judges the reach on each side against the signed drift
+(row ``frozen_reach``). At tt the least case was band 8, calibrated hot and run cold at 3.52 GHz, with a drift of
+−57.8 MHz and 1.59 of the need.
+
+10.3 Divider tap loaded by an ideal capacitor
+---------------------------------------------
+
+The oscillator decks loaded the divider tap buffers with an ideal 30 fF, although the CML 2/3 stage was drawn. The
+tap now drives 15 fF of wire and the extracted stage with its own bias, dividing by 2 on a supply of its own so
+that the oscillator's power stays apart. The stage's CML-to-CMOS shifter was left out, because it does not change
+the clock pins' load and cost 9 % of a deck's CPU.
+
+10.4 Rows that bounded the quasi-static varactor
+------------------------------------------------
+
+``varactor_model_c`` and ``varactor_model_loss`` measured how far the quasi-static varactor (``rfmode=0``) was from
+``rfmode=1``, so that the oscillator could run on the cheaper model. Every oscillator run now uses ``rfmode=1``. The
+``varactor`` bench judges the branch Q under ``rfmode=1`` (row ``varactor_q``) and stops on a varactor device
+without ``rfmode=1``. At slow the split varactor gave a least Q of 10.1 at VCTRL 0.57 V.
+
+10.5 Direction fault on the longest oscillator bench
+----------------------------------------------------
+
+The ``direction_node`` fault was aimed at ``rotation``, so it reran the whole oscillator bench at three corners.
+The start-up bench now prints the rotation of each kick start (row ``start_rotation``), and the fault is aimed
+there. With the patch applied, the start-up bench at tt read 315° at all three VCTRL levels.
+
+10.6 CPU of the oscillator decks
+--------------------------------
+
+Each deck now ends with ngspice's ``rusage``. Matrix load takes about 80 % of every oscillator deck's time, at 3.5
+to 3.9 Newton iterations a point. The extracted CML stage with its bias takes 28 % of a deck (a 2,683-point run
+at 125 °C took 59.7 s with the stage and 41.6 s with 30 fF in its place), and ``rfmode=1`` adds 15 % against
+``rfmode=0``. At tt and at −40 °C the decks rejected up to 20 % of their time points at low VCTRL, while at 125 °C
+they rejected almost none. A 10 ps step in the start-up deck cut the time by 19 % only, because it raised the
+rejected points from 3 to 257, so the 5 ps step is kept.
+
+9 Oscillator, third cut
+=======================
+
+9.1 Line capacitance used to centre the bands
+---------------------------------------------
+
+The second cut's ``rtw_seg`` put 47.5 fF between the lines at each end of a 0.87 nH segment, a bare-line velocity
+of 0.29 c, while a line in oxide (εr 4.1) can't run below 0.49 c. The value centred the bands and stood for no
+geometry. The segment is now a stated pair of TopMetal2 strips, 30 µm wide, 20 µm apart and 1.15 mm long. Its
+capacitance to substrate and between the strips comes from the kit's Magic coefficients for metal7 (a Magic
+extract of the pair gives 148.15 fF/mm a strip to substrate and 10.38 fF/mm between them), its inductance from the
+same cross-section in oxide, and its series resistance from the skin depth at 3.6 GHz with aluminium's temperature
+coefficient. The odd-mode Q is 10.6 at 27 °C and 8.2 at 125 °C. ``tests/test_line.py`` reads the built netlist and
+fails if the capacitance leaves the coefficients' bounds or the bare line runs below c/√4.1. Run on the second
+cut's cell, its known-answer case reads 0.293 c and fails.
+
+The free-space inductance of the two strips (Grover's formulas, 0.40 nH/mm a strip in the odd mode) would put the
+extracted capacitance below the oxide bound (0.45 c), because Magic's coefficients take the substrate as the
+field's return. The inductance is therefore taken from L'C' = εr/c² for each mode.
+
+9.2 No start at slow and 125 °C with the line's own loss
+--------------------------------------------------------
+
+With the derived line and ``rfmode=1`` varactors, a kick at band 15 and mid window died out at slow and 125 °C
+(full swing 0.039 V, trial deck). The line's loss seen at a node, R/(ωL)², rose from 4.6 mS to 6.2 mS at 27 °C and
+8.0 mS at 125 °C, because the derived loop inductance (0.62 nH) is below the old 0.87 nH at a similar Q and the
+resistance now follows temperature. Gain cells of 1.5 times the old width started in 5.62 ns and of twice the
+width in 3.33 ns (trial decks, 1.25 mm segments). The cells are now twice as wide (16 µm NMOS, 32 µm PMOS, mirror
+1 to 8) with their coupling capacitors scaled in step.
+
+9.3 Backward wave held by the stronger gain cells
+-------------------------------------------------
+
+With the gain cells doubled and the direction cells left at 6 and 12 µm, a backward start at tt stayed backward
+for the whole 30 ns run (315°, ``osc`` bench, run a1_osc_tt3). Doubled direction cells cost 2.5 mW at tt (trial deck) and
+brought the loop over its 28 mW, so they are 1.5 times as wide (9 and 18 µm), the gain cells' current was cut
+from 0.55 to 0.42 mA a device, and the lag resistors were widened to 0.75 µm so that the lag into the wider gates
+stays near 46°.
+
+9.4 One wide varactor instance
+------------------------------
+
+The kit adds its gate resistance (40 Ω with ``rfmode=1``) once an instance whatever its finger count, so the single
+40 µm varactor had a branch Q near 6 at 3.6 GHz, and the quasi-static model that hid this loss (1.4) overstated
+the start-up margin. Every oscillator run now uses ``rfmode=1``, and each varactor section is six parallel
+instances of 4 µm with two fingers.
+
+9.5 Off plates above the device rating
+--------------------------------------
+
+Off bank plates biased at VDD peaked at 1.72 V at fast. A divided rail was tried before (1.9) and sagged when bits
+turned off. The plates now take their off level from ``rtw_plate`` through a transmission gate a bit. A first
+rail of two 4 kΩ legs and 2 × 20 pF sagged from 0.63 to 0.56 V when bit 3 turned off and did not recover within
+the window (trial deck at fast), and a source follower with 40 pF held no better, since it could not sit above
+0.65 V. The rail is now a wide PMOS diode from VDD with a 0.2 mA standing current and 40 pF, which sits one |Vgs|
+below the supply (about 0.77 V at fast), so a dip leaves the off plates well clear of ground.
+
+9.6 Lopsided KVCO over the window
+---------------------------------
+
+One varactor section per node, gate-biased at mid window plus a threshold, gave 298 and 237 MHz/V over the lower
+and upper halves of the window in band 8 at tt (trial deck), and at slow the plan's ±15 % was missed (424 and
+166 MHz/V). Because an inversion-mode varactor's step lies at its gate bias less a threshold, a gate bias near the
+supply moves a second step into the upper half of the window. Each node now carries two half-size sections, one
+gate-biased from ``vbias`` and one from ``vhigh``, a filtered supply. Band 8 then reads 276 and 301 MHz/V over the
+two halves (trial deck), and the band serving 3.60 GHz at tt spans 295 to 312 MHz/V (``osc`` bench, run
+a1_osc_tt3).
+
+9.7 Varactor branch Q held by its gate bias resistor
+----------------------------------------------------
+
+Split into six instances, a varactor section still read a branch Q of only 8.2 at VCTRL 0.9 V (``varactor``
+bench, tt), where its capacitance is lowest. Twelve instances gave 14.2 and a 0.15 µm channel 13.4 with half the
+capacitance swing, so neither the kit's gate resistance nor the channel set it. The 10 kΩ gate bias resistor did:
+its 0.1 mS is a large share of ωC at 72 fF. At 41 kΩ the least branch Q over the window is 17.4.

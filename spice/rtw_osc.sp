@@ -11,14 +11,14 @@
 + divp divn vdd vss
 
 * ---------------------------------------------------------------- line
-xseg0 a0 b0 a1 b1 rtw_seg
-xseg1 a1 b1 a2 b2 rtw_seg
-xseg2 a2 b2 a3 b3 rtw_seg
-xseg3 a3 b3 a4 b4 rtw_seg
-xseg4 a4 b4 a5 b5 rtw_seg
-xseg5 a5 b5 a6 b6 rtw_seg
-xseg6 a6 b6 a7 b7 rtw_seg
-xseg7 a7 b7 b0 a0 rtw_seg
+xseg0 a0 b0 a1 b1 vss rtw_seg
+xseg1 a1 b1 a2 b2 vss rtw_seg
+xseg2 a2 b2 a3 b3 vss rtw_seg
+xseg3 a3 b3 a4 b4 vss rtw_seg
+xseg4 a4 b4 a5 b5 vss rtw_seg
+xseg5 a5 b5 a6 b6 vss rtw_seg
+xseg6 a6 b6 a7 b7 vss rtw_seg
+xseg7 a7 b7 b0 a0 vss rtw_seg
 
 * ---------------------------------------------------------------- gain and direction
 xgm0  a0 b0 vbn vbp vdd vss rtw_gm
@@ -40,6 +40,7 @@ xdir7 a7 b7 a5 b5 vdd vss rtw_dir
 
 * ---------------------------------------------------------------- tuning
 xbias vbias vbn vbp vdd vss rtw_vbias
+xplate band3 band2 band1 band0 plate3 plate2 plate1 plate0 vhigh vdd vss rtw_plate
 xvar0 a0 b0 vctrl vbias vss rtw_var
 xvar1 a1 b1 vctrl vbias vss rtw_var
 xvar2 a2 b2 vctrl vbias vss rtw_var
@@ -48,38 +49,54 @@ xvar4 a4 b4 vctrl vbias vss rtw_var
 xvar5 a5 b5 vctrl vbias vss rtw_var
 xvar6 a6 b6 vctrl vbias vss rtw_var
 xvar7 a7 b7 vctrl vbias vss rtw_var
-xbank0_3 a0 b0 band3 vdd vss rtw_bank m=8
-xbank0_2 a0 b0 band2 vdd vss rtw_bank m=4
-xbank0_1 a0 b0 band1 vdd vss rtw_bank m=2
-xbank0_0 a0 b0 band0 vdd vss rtw_bank m=1
-xbank1_3 a1 b1 band3 vdd vss rtw_bank m=8
-xbank1_2 a1 b1 band2 vdd vss rtw_bank m=4
-xbank1_1 a1 b1 band1 vdd vss rtw_bank m=2
-xbank1_0 a1 b1 band0 vdd vss rtw_bank m=1
-xbank2_3 a2 b2 band3 vdd vss rtw_bank m=8
-xbank2_2 a2 b2 band2 vdd vss rtw_bank m=4
-xbank2_1 a2 b2 band1 vdd vss rtw_bank m=2
-xbank2_0 a2 b2 band0 vdd vss rtw_bank m=1
-xbank3_3 a3 b3 band3 vdd vss rtw_bank m=8
-xbank3_2 a3 b3 band2 vdd vss rtw_bank m=4
-xbank3_1 a3 b3 band1 vdd vss rtw_bank m=2
-xbank3_0 a3 b3 band0 vdd vss rtw_bank m=1
-xbank4_3 a4 b4 band3 vdd vss rtw_bank m=8
-xbank4_2 a4 b4 band2 vdd vss rtw_bank m=4
-xbank4_1 a4 b4 band1 vdd vss rtw_bank m=2
-xbank4_0 a4 b4 band0 vdd vss rtw_bank m=1
-xbank5_3 a5 b5 band3 vdd vss rtw_bank m=8
-xbank5_2 a5 b5 band2 vdd vss rtw_bank m=4
-xbank5_1 a5 b5 band1 vdd vss rtw_bank m=2
-xbank5_0 a5 b5 band0 vdd vss rtw_bank m=1
-xbank6_3 a6 b6 band3 vdd vss rtw_bank m=8
-xbank6_2 a6 b6 band2 vdd vss rtw_bank m=4
-xbank6_1 a6 b6 band1 vdd vss rtw_bank m=2
-xbank6_0 a6 b6 band0 vdd vss rtw_bank m=1
-xbank7_3 a7 b7 band3 vdd vss rtw_bank m=8
-xbank7_2 a7 b7 band2 vdd vss rtw_bank m=4
-xbank7_1 a7 b7 band1 vdd vss rtw_bank m=2
-xbank7_0 a7 b7 band0 vdd vss rtw_bank m=1
+xvarh0 a0 b0 vctrl vhigh vss rtw_var
+xvarh1 a1 b1 vctrl vhigh vss rtw_var
+xvarh2 a2 b2 vctrl vhigh vss rtw_var
+xvarh3 a3 b3 vctrl vhigh vss rtw_var
+xvarh4 a4 b4 vctrl vhigh vss rtw_var
+xvarh5 a5 b5 vctrl vhigh vss rtw_var
+xvarh6 a6 b6 vctrl vhigh vss rtw_var
+xvarh7 a7 b7 vctrl vhigh vss rtw_var
+xtank0 a0 b0 vss rtw_tank
+xtank1 a1 b1 vss rtw_tank
+xtank2 a2 b2 vss rtw_tank
+xtank3 a3 b3 vss rtw_tank
+xtank4 a4 b4 vss rtw_tank
+xtank5 a5 b5 vss rtw_tank
+xtank6 a6 b6 vss rtw_tank
+xtank7 a7 b7 vss rtw_tank
+xbank0_3 a0 b0 band3 plate3 vss rtw_bank m=8
+xbank0_2 a0 b0 band2 plate2 vss rtw_bank m=4
+xbank0_1 a0 b0 band1 plate1 vss rtw_bank m=2
+xbank0_0 a0 b0 band0 plate0 vss rtw_bank m=1
+xbank1_3 a1 b1 band3 plate3 vss rtw_bank m=8
+xbank1_2 a1 b1 band2 plate2 vss rtw_bank m=4
+xbank1_1 a1 b1 band1 plate1 vss rtw_bank m=2
+xbank1_0 a1 b1 band0 plate0 vss rtw_bank m=1
+xbank2_3 a2 b2 band3 plate3 vss rtw_bank m=8
+xbank2_2 a2 b2 band2 plate2 vss rtw_bank m=4
+xbank2_1 a2 b2 band1 plate1 vss rtw_bank m=2
+xbank2_0 a2 b2 band0 plate0 vss rtw_bank m=1
+xbank3_3 a3 b3 band3 plate3 vss rtw_bank m=8
+xbank3_2 a3 b3 band2 plate2 vss rtw_bank m=4
+xbank3_1 a3 b3 band1 plate1 vss rtw_bank m=2
+xbank3_0 a3 b3 band0 plate0 vss rtw_bank m=1
+xbank4_3 a4 b4 band3 plate3 vss rtw_bank m=8
+xbank4_2 a4 b4 band2 plate2 vss rtw_bank m=4
+xbank4_1 a4 b4 band1 plate1 vss rtw_bank m=2
+xbank4_0 a4 b4 band0 plate0 vss rtw_bank m=1
+xbank5_3 a5 b5 band3 plate3 vss rtw_bank m=8
+xbank5_2 a5 b5 band2 plate2 vss rtw_bank m=4
+xbank5_1 a5 b5 band1 plate1 vss rtw_bank m=2
+xbank5_0 a5 b5 band0 plate0 vss rtw_bank m=1
+xbank6_3 a6 b6 band3 plate3 vss rtw_bank m=8
+xbank6_2 a6 b6 band2 plate2 vss rtw_bank m=4
+xbank6_1 a6 b6 band1 plate1 vss rtw_bank m=2
+xbank6_0 a6 b6 band0 plate0 vss rtw_bank m=1
+xbank7_3 a7 b7 band3 plate3 vss rtw_bank m=8
+xbank7_2 a7 b7 band2 plate2 vss rtw_bank m=4
+xbank7_1 a7 b7 band1 plate1 vss rtw_bank m=2
+xbank7_0 a7 b7 band0 plate0 vss rtw_bank m=1
 
 * ---------------------------------------------------------------- buffers
 xbufa0 a0 ck0 vdd vss rtw_buf

@@ -7,9 +7,9 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=a}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=b}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=bias}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
-T {One bank bit, placed with m = 1, 2, 4 and 8. Bottom plates sit at vss when on and at vdd when off, so the switch junctions stay reverse biased.} -400 -600 0 0 0.2 0.2 {}
+T {One bank bit, placed with m = 1, 2, 4 and 8. Bottom plates are biased through R1 and R2 from the bit's line of rtw_plate: vss when on, the mid-supply plate rail when off. The line swing coupled onto an off plate then stays between the rails, so the switch junctions stay reverse biased and the plate peak stays within the core device's rating.} -400 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=3.15e-6 l=3.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=pa}
@@ -26,24 +26,12 @@ C {lab_pin.sym} 320 100 0 0 {name=l8 lab=vss}
 T {on-state Q 48 at 3.6 GHz; its junctions hold an off plate to 0.71 of the line swing (AC, tt)} 350 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=pa}
-C {lab_pin.sym} 600 30 0 0 {name=l10 lab=enb}
+C {lab_pin.sym} 600 30 0 0 {name=l10 lab=bias}
 T {about 21 kohm: 0.012 mS of loss a unit bit when off (AC, tt)} 650 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l11 lab=pb}
-C {lab_pin.sym} 600 230 0 0 {name=l12 lab=enb}
+C {lab_pin.sym} 600 230 0 0 {name=l12 lab=bias}
 T {same as R1} 650 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=enb}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {minimum inverter: it only drives the bias resistors} 950 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 170 0 0 {name=l17 lab=enb}
-C {lab_pin.sym} 880 200 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 920 230 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 920 200 0 0 {name=l20 lab=vss}
-T {minimum inverter} 950 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C3 model=cparasitic C=0.4f spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=lw1 lab=a}
 C {lab_pin.sym} 1300 30 0 0 {name=lw2 lab=vss}
@@ -65,6 +53,6 @@ C {lab_pin.sym} 1300 770 0 0 {name=lw9 lab=en}
 C {lab_pin.sym} 1300 830 0 0 {name=lw10 lab=vss}
 T {band bit tap, per unit} 1350 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 1000 0 0 {name=C8 model=cparasitic C=0.3f spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 0 {name=lw11 lab=enb}
+C {lab_pin.sym} 1300 970 0 0 {name=lw11 lab=bias}
 C {lab_pin.sym} 1300 1030 0 0 {name=lw12 lab=vss}
-T {inverter to bias resistors, per unit} 1350 980 0 0 0.2 0.2 {}
+T {bias line from rtw_plate, per unit} 1350 980 0 0 0.2 0.2 {}

@@ -9,30 +9,30 @@ C {iopin.sym} -400 -360 0 0 {name=p2 lab=b}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=vctrl}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=vbias}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ga}
-T {about 0.75 pF, five times the varactor at its largest, so the gate sees most of the line swing} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+T {about 0.45 pF, five times the section's varactor at its largest, so the gate sees most of the line swing} 50 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=b}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=gb}
 T {same as C1} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=ga}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=vbias}
-T {about 10 kohm gate bias: 0.03 mS of loss on the line} 350 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 41 kohm gate bias: at 10 kohm its 0.1 mS held the branch Q to 8.2 at VCTRL 0.9 V, at 41 kohm the branch Q stays above 17 over the window (varactor bench, tt)} 350 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R2 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l7 lab=gb}
 C {lab_pin.sym} 300 230 0 0 {name=l8 lab=vbias}
 T {same as R1} 350 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.3u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.3u w=4u ng=2 m=6 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vctrl}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {inversion-mode varactor, short for Q; the branch reads 46 to 121 fF from the line over VCTRL 0.9 to 0.3 V with its wires (varactor bench, tt). Quasi-static model: against rfmode=1 it reads 10 % less capacitance and a sixth of the loss, and runs the oscillator bench in half the time} 650 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2 l=0.3u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=0
+T {inversion-mode varactor, one of two sections at each node. rtw_osc places this cell with its gates at vbias and again at vhigh, near the supply, which moves the second C-V step into the upper half of the window and flattens KVCO. Six instances of 4 um with two fingers: the kit adds its 40 ohm gate resistance (rfmode=1) once an instance, so six in parallel keep the branch Q high (varactor bench)} 650 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2 l=0.3u w=4u ng=2 m=6 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {lab_pin.sym} 620 170 0 0 {name=l13 lab=vctrl}
 C {lab_pin.sym} 580 200 0 0 {name=l14 lab=gb}

@@ -9,7 +9,7 @@ C {opin.sym} -400 -360 0 0 {name=p2 lab=vbn}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=vbp}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
-T {Oscillator bias. Varactor gates sit at mid window plus the threshold of a varactor-type nmos with the same body bias. The gain cells mirror a resistor-fed reference pair, 1 to 4.} -400 -600 0 0 0.2 0.2 {}
+T {Oscillator bias. Varactor gates sit at mid window plus the threshold of a varactor-type nmos with the same body bias. The gain cells mirror a resistor-fed reference pair, 1 to 8. This bias serves the low varactor section; the high section takes its gates from vhigh in rtw_plate.} -400 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=mid}
@@ -36,26 +36,26 @@ C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 600 170 0 0 {name=l13 lab=mid}
 C {lab_pin.sym} 600 230 0 0 {name=l14 lab=vss}
 T {decouples the divider tap} 650 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R4 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R4 w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l16 lab=vbn}
-T {about 8 kohm from vdd: 70 uA at tt, set by the supply less one Vgs} 50 380 0 0 0.2 0.2 {}
+T {about 11 kohm from vdd: 53 uA at tt (op), set by the supply less one Vgs} 50 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 280 400 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 320 430 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l20 lab=vss}
-T {a quarter of a gain cell nmos, same length} 350 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R5 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {an eighth of a gain cell nmos, same length} 350 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R5 w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 0 630 0 0 {name=l22 lab=vss}
-T {about 8 kohm to vss: 70 uA at tt} 50 580 0 0 0.2 0.2 {}
+T {about 11 kohm to vss: 53 uA at tt} 50 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l23 lab=vbp}
 C {lab_pin.sym} 280 600 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 320 570 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 320 600 0 0 {name=l26 lab=vdd}
-T {a quarter of a gain cell pmos, same length} 350 580 0 0 0.2 0.2 {}
+T {an eighth of a gain cell pmos, same length} 350 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 600 430 0 0 {name=l28 lab=vss}
@@ -64,15 +64,15 @@ C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 600 570 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 600 630 0 0 {name=l30 lab=vdd}
 T {same for vbp, to vdd} 650 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C5 model=cparasitic C=550f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C5 model=cparasitic C=791f spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=lw1 lab=vbias}
 C {lab_pin.sym} 1000 30 0 0 {name=lw2 lab=vss}
-T {distribution round the ring to the eight varactor cells, 6.4 mm of Metal5} 1050 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C6 model=cparasitic C=550f spiceprefix=X}
+T {distribution round the ring to the eight low varactor cells, 9.2 mm of Metal5 at about 0.086 fF/um} 1050 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C6 model=cparasitic C=791f spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=lw3 lab=vbn}
 C {lab_pin.sym} 1000 230 0 0 {name=lw4 lab=vss}
 T {same route to the eight gain cells} 1050 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C7 model=cparasitic C=550f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C7 model=cparasitic C=791f spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=lw5 lab=vbp}
 C {lab_pin.sym} 1000 430 0 0 {name=lw6 lab=vss}
 T {same route to the eight gain cells} 1050 380 0 0 0.2 0.2 {}
