@@ -9,12 +9,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import measure, ngspice, oscillator, report  # noqa: E402
+from pllsim import isf, measure, ngspice, oscillator, report  # noqa: E402
 from pllsim.report import cpu_minutes, say  # noqa: E402
 
 FREQUENCY = 3.6e9
 COUNT     = 5
 DEVICE    = re.compile(r"^x\S*\s.*\bsg13_lv_nmos\b.*$", re.M | re.I)
+
+# Cells that set each gate bias net that a varactor section of the oscillator can take
+BIASES = {"vbias": "xbias vbias vbn vbp vdd 0 rtw_vbias",
+          "vhigh": "xplate 0 0 0 0 plate3 plate2 plate1 plate0 vhigh vdd 0 rtw_plate"}
 
 
 def check_rfmode(netlist):
@@ -29,6 +33,17 @@ def check_rfmode(netlist):
     for device in devices:
         if not re.search(r"\brfmode=1\b", device, re.I):
             raise measure.MeasurementError(f"rtw_var device without rfmode=1: {device.strip()}")
+
+
+def sections(level):
+    """Gate bias nets of the varactor sections on line node 0 of the oscillator level."""
+    nets = [nodes[3] for _, nodes in isf.instances(level, "rtw_var") if nodes[:2] == ["a0", "b0"]]
+    if not nets:
+        raise measure.MeasurementError("the oscillator holds no rtw_var on node 0")
+    unknown = sorted(set(nets) - set(BIASES))
+    if unknown:
+        raise measure.MeasurementError(f"no bias cell is known for the varactor gate nets {', '.join(unknown)}")
+    return nets
 
 
 def branch(log, name):
@@ -49,28 +64,30 @@ def quality(capacitance, conductance):
     return 2 * np.pi * FREQUENCY * capacitance / conductance
 
 
-def deck(vdd, vctrl):
+def deck(vdd, vctrl, nets):
+    """AC run of one line node's varactor sections, in parallel between qa and qb."""
     circuit = [f"vdd vdd 0 {vdd}",
                f"vctl vctrl 0 {vctrl}",
-               "xbias vbias vbn vbp vdd 0 rtw_vbias",
+               *[BIASES[net] for net in sorted(set(nets))],
                f"vqa qa 0 dc {vdd / 2} ac 0.5",
                f"vqb qb 0 dc {vdd / 2} ac -0.5",
-               "xvar qa qb vctrl vbias 0 rtw_var"]
+               *[f"xvar{index} qa qb vctrl {net} 0 rtw_var" for index, net in enumerate(nets)]]
     commands = [f"ac lin 1 {FREQUENCY:.4g} {FREQUENCY:.4g}",
                 "let yq = -i(vqa)",
                 "let branch_re = real(yq)", "let branch_im = imag(yq)",
                 "print branch_re branch_im"]
-    return ngspice.deck("varactor branch at 3.6 GHz", circuit, commands)
+    return ngspice.deck("varactor sections of one line node at 3.6 GHz", circuit, commands)
 
 
 def main():
     vdd = ngspice.vdd()
     folder = ngspice.work_folder()
     check_rfmode(ngspice.netlist().read_text())
+    nets = sections(oscillator.SPICE.read_text())
 
     qualities = []
     for index, vctrl in enumerate(oscillator.levels(vdd, COUNT)):
-        log = ngspice.run(deck(vdd, vctrl), folder, f"branch{index}")
+        log = ngspice.run(deck(vdd, vctrl, nets), folder, f"branch{index}")
         capacitance, conductance = branch(log, "branch")
         qualities.append(quality(capacitance, conductance))
         say(f"c_{vctrl * 1000:.0f}mv_ff", capacitance * 1e15, 4)

@@ -64,3 +64,24 @@ def test_quality_known_answer():
 def test_quality_garbled(capacitance, conductance):
     with pytest.raises(MeasurementError):
         bench().quality(capacitance, conductance)
+
+
+LEVEL = """.subckt rtw_osc vctrl a0 b0 vdd vss
+xvar0 a0 b0 vctrl vbias vss rtw_var
+xvar1 a1 b1 vctrl vbias vss rtw_var
+xvarh0 a0 b0 vctrl vhigh vss rtw_var
+xvarh1 a1 b1 vctrl vhigh vss rtw_var
+.ends
+"""
+
+
+def test_sections_follow_the_oscillator():
+    assert bench().sections(LEVEL) == ["vbias", "vhigh"]
+    assert bench().sections(LEVEL.replace("xvarh0 a0 b0", "xvarh0 a3 b3")) == ["vbias"]
+
+
+def test_sections_refuse_an_unknown_bias():
+    with pytest.raises(MeasurementError):
+        bench().sections(LEVEL.replace("xvarh0 a0 b0 vctrl vhigh", "xvarh0 a0 b0 vctrl vmid"))
+    with pytest.raises(MeasurementError):
+        bench().sections(".subckt rtw_osc a0 b0\n.ends\n")
