@@ -226,6 +226,8 @@ def deck(case):
                  f"+override={case.override + 16 if case.override >= 0 else 0}", f"+first_at={FIRST_START}",
                  f"+again_at={case.again_at}", f"+n_int2={n_int2}", f"+n_frac2={n_frac2}"]
     words = "e6 e5 e4 e3 e2 e1 e0 c3 c2 c1 c0 b3 b2 b1 b0"
+    # Only the traces that are read are kept: a 100 us run holds over 1 GB of vectors otherwise.
+    probes = "v(phase) v(vctrl) v(b3) v(b2) v(b1) v(b0) " + " ".join(f"v({name})" for name in STATUS)
     digital_words = "d6 d5 d4 d3 d2 d1 d0 q3 q2 q1 q0 g3 g2 g1 g0"
     lines = [
         f"* model loop with the control logic at N = {case.ratio:.6f}",
@@ -280,9 +282,9 @@ def deck(case):
         *[f"pre_osdi {ngspice.command_path(OSDI / (module + '.osdi'))}" for module in MODULES],
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {probes}",
         f"tran 10p {_number(case.stop)} 0 {_number(case.max_step)}",
-        f"wrdata {ngspice.command_path('loop.txt')} v(phase) v(vctrl) v(b3) v(b2) v(b1) v(b0) "
-        + " ".join(f"v({name})" for name in STATUS),
+        f"wrdata {ngspice.command_path('loop.txt')} {probes}",
         "rusage all",
         ".endc",
         ".end",

@@ -179,6 +179,7 @@ def deck(loop, header=None, netlist=()):
     # trap rings on the gate nodes of the kit flip-flops until the time step
     # collapses, so its damping is set a little below 0.5.
     options = "method=trap " + ("xmu=0.45 klu" if loop.transistors else "chgtol=1e-12")
+    probes = f"v(phase) v(vctrl) v(pump) v({loop.c1_node}) v(ref) v(fbl)"
     described = ", ".join(f"{block} {'transistors' if block in loop.transistors else 'model'}" for block in BLOCKS)
     lines = [
         f"* loop at N = {loop.ratio:.6f} with the phase-domain oscillator and divider, {described}",
@@ -238,8 +239,9 @@ def deck(loop, header=None, netlist=()):
         *[f"pre_osdi {ngspice.command_path(path)}" for path in osdi],
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {probes}",
         f"tran 10p {_number(loop.stop)} 0 {_number(loop.max_step)}",
-        f"wrdata {ngspice.command_path('loop.txt')} v(phase) v(vctrl) v(pump) v({loop.c1_node}) v(ref) v(fbl)",
+        f"wrdata {ngspice.command_path('loop.txt')} {probes}",
         "rusage all",
         ".endc",
         ".end",
