@@ -788,3 +788,12 @@ The band search fault (``tests/faults/search_compare.patch``) still applies afte
 bench's sweep on the tt table then finds 219 of its 240 targets wrong (Icarus). With the pump bias resistor at half
 its length (``tests/faults/bias_resistor.patch``) the pump gives 95.7 µA at code 1, and the ``model`` bench reads
 2.30 to 3.14 MHz of bandwidth at tt, with every point outside the ``bandwidth`` row (model).
+
+12.9 Phase margin after the oscillator's third cut
+--------------------------------------------------
+
+On the third cut of the oscillator the varactors load VCTRL with 2.0 to 3.2 pF over the window in place of 1.3 to
+2.0 pF, which moved the R3 pole down, and the ``model`` bench found 52.8 to 57.2° of margin at tt over the lock
+points and their drifted points (model). The filter was solved again at pump code 1 from that run's gains and
+loads: C1 from 60 to 79 pF lowers the zero, R3 from 8.5 to 5.0 kΩ raises the third pole, and R1 from 12.8 to
+11.8 kΩ keeps the bandwidth inside its row at the fast corner's pump current.

@@ -38,7 +38,7 @@ PRESET_MARGIN = 0.3
 STATUS        = ("lock", "loss", "calfail", "found", "searching")
 
 # filter of xschem/lpf.sch at tt, wire loads in C3 and no varactor load
-FILTER = {"r1": 12.8e3, "c1": 60e-12, "c2": 0.6e-12, "r3": 8.5e3, "c3": 0.40e-12}
+FILTER = {"r1": 11.8e3, "c1": 79e-12, "c2": 0.6e-12, "r3": 5.0e3, "c3": 0.40e-12}
 
 
 class LoopError(RuntimeError):

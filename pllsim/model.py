@@ -83,7 +83,7 @@ class Loop:
     code: int = 1
     bleed: float = 0.05
     treset: float = 150e-12
-    filter: dict = field(default_factory=lambda: {"r1": 12.8e3, "c1": 60e-12, "c2": 0.6e-12, "r3": 8.5e3, "c3": 1.8e-12})
+    filter: dict = field(default_factory=lambda: {"r1": 11.8e3, "c1": 79e-12, "c2": 0.6e-12, "r3": 5.0e3, "c3": 2.8e-12})
     vctrl0: float = 0.63
     phase_error: float = 2e-9
     release: float = 0.5e-9

@@ -12,26 +12,26 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=sel0}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 T {loop filter} 0 -60 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=49.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=45.80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=c1}
-T {12.8 kohm zero resistor, same width as RREF in cp_bias} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1 model=cap_cmim w=50u l=50u m=16 spiceprefix=X}
+T {11.8 kohm zero resistor, same width as RREF in cp_bias} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1 model=cap_cmim w=50u l=50u m=21 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l3 lab=c1}
 C {lab_pin.sym} 500 30 0 0 {name=l4 lab=vss}
-T {60 pF integrating capacitor} 440 50 0 0 0.2 0.2 {}
+T {79 pF integrating capacitor, its zero low enough for 55 deg with the varactor load} 440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C2 model=cap_cmim w=19.9u l=19.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 1000 30 0 0 {name=l6 lab=vss}
 T {0.6 pF ripple capacitor} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R3 w=1e-6 l=32.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R3 w=1e-6 l=19.13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 1500 30 0 0 {name=l8 lab=vctrl}
-T {8.5 kohm third-pole resistor, set against the varactor load on VCTRL} 1440 50 0 0 0.2 0.2 {}
+T {5.0 kohm third-pole resistor, set against the varactor load on VCTRL} 1440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C3 model=cap_cmim w=13.6u l=13.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 2000 30 0 0 {name=l10 lab=vss}
-T {0.28 pF: the varactors add 1.2 to 1.9 pF at the lock points (model bench) and the preset dividers 0.12 pF} 1940 50 0 0 0.2 0.2 {}
+T {0.28 pF: the varactors add 2.0 to 3.2 pF over the window (model bench) and the preset dividers 0.12 pF} 1940 50 0 0 0.2 0.2 {}
 T {preset decode} 0 240 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 300 0 0 {name=xs1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 300 0 0 {name=l11 lab=sel1}
