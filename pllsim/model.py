@@ -79,11 +79,11 @@ class Loop:
     n_int: int = 28
     n_frac: int = 838861
     dither: int = 1
-    icp: float = 100e-6
-    code: int = 3
+    icp: float = 50e-6
+    code: int = 1
     bleed: float = 0.05
     treset: float = 150e-12
-    filter: dict = field(default_factory=lambda: {"r1": 12e3, "c1": 60e-12, "c2": 0.6e-12, "r3": 14e3, "c3": 1.1e-12})
+    filter: dict = field(default_factory=lambda: {"r1": 11.8e3, "c1": 79e-12, "c2": 0.6e-12, "r3": 5.0e3, "c3": 2.8e-12})
     vctrl0: float = 0.63
     phase_error: float = 2e-9
     release: float = 0.5e-9
@@ -179,13 +179,14 @@ def deck(loop, header=None, netlist=()):
     # trap rings on the gate nodes of the kit flip-flops until the time step
     # collapses, so its damping is set a little below 0.5.
     options = "method=trap " + ("xmu=0.45 klu" if loop.transistors else "chgtol=1e-12")
+    probes = f"v(phase) v(vctrl) v(pump) v({loop.c1_node}) v(ref) v(fbl)"
     described = ", ".join(f"{block} {'transistors' if block in loop.transistors else 'model'}" for block in BLOCKS)
     lines = [
         f"* loop at N = {loop.ratio:.6f} with the phase-domain oscillator and divider, {described}",
-        f".include {header}" if header else f".param vdd={_number(loop.vdd)}",
+        ngspice.include(header) if header else f".param vdd={_number(loop.vdd)}",
         f".option {options}",
-        f".include {BEHAVIOURAL}",
-        *[f".include {path}" for path in netlist],
+        ngspice.include(BEHAVIOURAL),
+        *[ngspice.include(path) for path in netlist],
         "",
         "* ---------------------------------------------------------------- supply and controls",
         "vdd vdd 0 {vdd}",
@@ -235,11 +236,12 @@ def deck(loop, header=None, netlist=()):
         "",
         ".control",
         "set num_threads=1",
-        *[f"pre_osdi {path}" for path in osdi],
+        *[f"pre_osdi {ngspice.command_path(path)}" for path in osdi],
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {probes}",
         f"tran 10p {_number(loop.stop)} 0 {_number(loop.max_step)}",
-        f"wrdata loop.txt v(phase) v(vctrl) v(pump) v({loop.c1_node}) v(ref) v(fbl)",
+        f"wrdata {ngspice.command_path('loop.txt')} {probes}",
         "rusage all",
         ".endc",
         ".end",
