@@ -562,63 +562,6 @@ The test of the modulator's quantisation spectrum against (2π/N)²·2/(12·fref
 at single Welch bins, because the modulator's output at N = 28.3 holds tones. The test compares band integrals,
 which agree within 4 %.
 
-10 Oscillator benches
-=====================
-
-The figures in this section come from trial runs of the benches on the circuits of commit 967b649 with the varactor
-split into ten parallel ``rfmode=1`` instances (schematic), unless a note names another run.
-
-10.1 First reading before the slowest start
--------------------------------------------
-
-The oscillator bench read band 15 first 6 ns after its kick, while ``osc_start`` judged the start at mid window
-only. A start is slowest at the bottom of the pump window: at slow, 125 °C, the ``startup`` bench took 6.62 ns at
-VCTRL 0.3 V, 6.06 ns at mid window and 5.24 ns at 0.84 V. The bench now kicks at all three levels and the row takes
-the slowest, and every oscillator sweep reads its first window 8 ns after the kick, 2 ns past the row's limit.
-
-10.2 Frozen-band reach taken as split evenly
---------------------------------------------
-
-``reach_margin`` divided the whole varactor reach of one band by twice (0.7 step + drift), as if the reach split
-evenly about the lock point, which a lopsided KVCO does not do. The oscillator bench now searches and locks the
-bands for 3.52, 3.60 and 3.68 GHz at −40 °C, 1.26 V and at 125 °C, 1.14 V at the corner's process, runs each band
-at the other condition at its calibration VCTRL, and judges the reach on each side against the signed drift
-(row ``frozen_reach``). At tt the least case was band 8, calibrated hot and run cold at 3.52 GHz, with a drift of
-−57.8 MHz and 1.59 of the need.
-
-10.3 Divider tap loaded by an ideal capacitor
----------------------------------------------
-
-The oscillator decks loaded the divider tap buffers with an ideal 30 fF, although the CML 2/3 stage was drawn. The
-tap now drives 15 fF of wire and the extracted stage with its own bias, dividing by 2 on a supply of its own so
-that the oscillator's power stays apart. The stage's CML-to-CMOS shifter was left out, because it does not change
-the clock pins' load and cost 9 % of a deck's CPU.
-
-10.4 Rows that bounded the quasi-static varactor
-------------------------------------------------
-
-``varactor_model_c`` and ``varactor_model_loss`` measured how far the quasi-static varactor (``rfmode=0``) was from
-``rfmode=1``, so that the oscillator could run on the cheaper model. Every oscillator run now uses ``rfmode=1``. The
-``varactor`` bench judges the branch Q under ``rfmode=1`` (row ``varactor_q``) and stops on a varactor device
-without ``rfmode=1``. At slow the split varactor gave a least Q of 10.1 at VCTRL 0.57 V.
-
-10.5 Direction fault on the longest oscillator bench
-----------------------------------------------------
-
-The ``direction_node`` fault was aimed at ``rotation``, so it reran the whole oscillator bench at three corners.
-The start-up bench now prints the rotation of each kick start (row ``start_rotation``), and the fault is aimed
-there. With the patch applied, the start-up bench at tt read 315° at all three VCTRL levels.
-
-10.6 CPU of the oscillator decks
---------------------------------
-
-Each deck now ends with ngspice's ``rusage``. Matrix load takes about 80 % of every oscillator deck's time, at 3.5
-to 3.9 Newton iterations a point. The extracted CML stage with its bias takes 28 % of a deck (a 2,683-point run
-at 125 °C took 59.7 s with the stage and 41.6 s with 30 fF in its place), and ``rfmode=1`` adds 15 % against
-``rfmode=0``. At tt and at −40 °C the decks rejected up to 20 % of their time points at low VCTRL, while at 125 °C
-they rejected almost none. A 10 ps step in the start-up deck cut the time by 19 % only, because it raised the
-rejected points from 3 to 257, so the 5 ps step is kept.
-
 9 Oscillator, third cut
 =======================
 
@@ -687,6 +630,11 @@ gate-biased from ``vbias`` and one from ``vhigh``, a filtered supply. Band 8 the
 two halves (trial deck), and the band serving 3.60 GHz at tt spans 295 to 312 MHz/V (``osc`` bench, run
 a1_osc_tt3).
 
+With the flatter curve the reach splits nearly evenly about the search point at both calibration supplies: from
+the 3.60 GHz lock point at slow, 89.6 MHz lies below and 81.0 MHz above after a cold calibration, and 82.2 and
+96.2 MHz after a hot one (``osc`` bench, run a1_osc_slow1). The preset tap of ``lpf`` therefore stays at VDD/2 and
+``rtw_vbias`` is unchanged apart from the gain cells' reference current.
+
 9.7 Varactor branch Q held by its gate bias resistor
 ----------------------------------------------------
 
@@ -694,3 +642,66 @@ Split into six instances, a varactor section still read a branch Q of only 8.2 a
 bench, tt), where its capacitance is lowest. Twelve instances gave 14.2 and a 0.15 µm channel 13.4 with half the
 capacitance swing, so neither the kit's gate resistance nor the channel set it. The 10 kΩ gate bias resistor did:
 its 0.1 mS is a large share of ωC at 72 fF. At 41 kΩ the least branch Q over the window is 17.4.
+
+10 Oscillator benches
+=====================
+
+The figures in this section come from trial runs of the benches on the circuits of commit 967b649 with the varactor
+split into ten parallel ``rfmode=1`` instances (schematic), unless a note names another run.
+
+10.1 First reading before the slowest start
+-------------------------------------------
+
+The oscillator bench read band 15 first 6 ns after its kick, while ``osc_start`` judged the start at mid window
+only. A start is slowest at the bottom of the pump window: at slow, 125 °C, the ``startup`` bench took 6.62 ns at
+VCTRL 0.3 V, 6.06 ns at mid window and 5.24 ns at 0.84 V. The bench now kicks at all three levels and the row takes
+the slowest, and every oscillator sweep reads its first window 8 ns after the kick, 2 ns past the row's limit.
+
+10.2 Frozen-band reach taken as split evenly
+--------------------------------------------
+
+``reach_margin`` divided the whole varactor reach of one band by twice (0.7 step + drift), as if the reach split
+evenly about the lock point, which a lopsided KVCO does not do. The oscillator bench now searches and locks the
+bands for 3.52, 3.60 and 3.68 GHz at −40 °C, 1.26 V and at 125 °C, 1.14 V at the corner's process, runs each band
+at the other condition at its calibration VCTRL, and judges the reach on each side against the signed drift
+(row ``frozen_reach``). At tt the least case was band 8, calibrated hot and run cold at 3.52 GHz, with a drift of
+−57.8 MHz and 1.59 of the need.
+
+10.3 Divider tap loaded by an ideal capacitor
+---------------------------------------------
+
+The oscillator decks loaded the divider tap buffers with an ideal 30 fF, although the CML 2/3 stage was drawn. The
+tap now drives 15 fF of wire and the extracted stage with its own bias, dividing by 2 on a supply of its own so
+that the oscillator's power stays apart. The stage's CML-to-CMOS shifter was left out, because it does not change
+the clock pins' load and cost 9 % of a deck's CPU.
+
+10.4 Rows that bounded the quasi-static varactor
+------------------------------------------------
+
+``varactor_model_c`` and ``varactor_model_loss`` measured how far the quasi-static varactor (``rfmode=0``) was from
+``rfmode=1``, so that the oscillator could run on the cheaper model. Every oscillator run now uses ``rfmode=1``. The
+``varactor`` bench judges the branch Q under ``rfmode=1`` (row ``varactor_q``) and stops on a varactor device
+without ``rfmode=1``. At slow the split varactor gave a least Q of 10.1 at VCTRL 0.57 V.
+
+10.5 Direction fault on the longest oscillator bench
+----------------------------------------------------
+
+The ``direction_node`` fault was aimed at ``rotation``, so it reran the whole oscillator bench at three corners.
+The start-up bench now prints the rotation of each kick start (row ``start_rotation``), and the fault is aimed
+there. With the patch applied, the start-up bench at tt read 315° at all three VCTRL levels.
+
+10.6 CPU of the oscillator decks
+--------------------------------
+
+Each oscillator deck now ends with ngspice's ``rusage``. Matrix load takes 70 to 80 % of every deck's time, at 3.5
+to 3.9 Newton iterations a point. The extracted CML stage with its bias takes 28 % of a deck (a 2,683-point run at
+125 °C took 59.7 s with the stage and 41.6 s with 30 fF in its place), and ``rfmode=1`` adds 15 % against
+``rfmode=0``. At tt and at −40 °C the decks rejected up to 23 % of their time points at low VCTRL, while at 125 °C
+they rejected almost none. A 10 ps step in the start-up deck cut its time by 19 % only, because it raised the
+rejected points from 3 to 257, so the 5 ps step is kept. The backward start now runs 20 ns instead of 30 ns,
+because the wave turns forward within 7 ns at every corner and a wave still backward at 20 ns fails the row as it
+would at 30 ns.
+
+The frozen-band runs at both end conditions, the 8 ns wait before the first window, the stage on the divider tap
+and ``rfmode=1`` together raise the oscillator bench's CPU four to seven times, most of it in the frozen-band runs, and
+the CI budget stays open (``ci_cpu_budget``).
