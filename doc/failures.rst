@@ -643,6 +643,21 @@ bench, tt), where its capacitance is lowest. Twelve instances gave 14.2 and a 0.
 capacitance swing, so neither the kit's gate resistance nor the channel set it. The 10 kΩ gate bias resistor did:
 its 0.1 mS is a large share of ωC at 72 fF. At 41 kΩ the least branch Q over the window is 17.4.
 
+9.8 Oscillator power against the loop's 28 mW
+---------------------------------------------
+
+With the gain and direction cells sized for the start at slow and 125 °C, the oscillator draws 22.87 mW at
+3.60 GHz at tt (``osc`` bench, run a1_osc_tt4), which leaves the loop's power row about 1 mW short once the
+divider, pump and level shifter are added. Two cuts were tried on the committed sizes (trial decks):
+
+1. Direction cells at 7.5 and 15 µm and the gain cells' reference at 48 µA: 21.44 mW, but band 15 at
+   VCTRL 0.3 V took 6.03 ns to start at slow and 125 °C.
+2. As 1 with the reference resistors at 27 µm: 21.27 mW and 6.93 ns.
+3. Direction cells at the committed widths with a 0.2 µm channel: 23.27 mW and 6.62 ns.
+
+The direction cells carry most of the cut, since their inverters sit at the line's common mode and conduct
+through the whole cycle, and they add to the start-up gain, so the sizes of commit 1afb9f2 are kept.
+
 10 Oscillator benches
 =====================
 

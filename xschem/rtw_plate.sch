@@ -54,7 +54,7 @@ C {lab_pin.sym} 420 670 0 0 {name=l21 lab=p3}
 C {lab_pin.sym} 380 700 0 0 {name=l22 lab=n3}
 C {lab_pin.sym} 420 730 0 0 {name=l23 lab=vplate}
 C {lab_pin.sym} 420 700 0 0 {name=l24 lab=vss}
-T {pass half of the gate to the rail, 4 um a unit bit: only 0.6 V of gate drive less the body effect} 450 680 0 0 0.2 0.2 {}
+T {pass half of the gate to the rail, 4 um a unit bit: only about 0.45 V of gate drive at the 0.75 V rail, less the body effect} 450 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MP3 l=0.13u w=8u ng=4 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l25 lab=vplate}
 C {lab_pin.sym} 380 900 0 0 {name=l26 lab=band3}
@@ -170,7 +170,7 @@ T {same route} 850 3180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=lv1 lab=vdd}
 C {lab_pin.sym} 1200 30 0 0 {name=lv2 lab=vhigh}
-T {about 21 kohm into C3: a 2 MHz corner, so supply ripple above the loop bandwidth stays off the varactor gates} 1250 -20 0 0 0.2 0.2 {}
+T {about 21 kohm into C7: a 2 MHz corner, so supply ripple above the loop bandwidth stays off the varactor gates} 1250 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C7 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=lv3 lab=vhigh}
 C {lab_pin.sym} 1200 230 0 0 {name=lv4 lab=vss}
