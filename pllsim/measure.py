@@ -270,17 +270,22 @@ def kvco_spread_pct(values):
 
 # ---------------------------------------------------------------- ten-cycle check
 
+KINK_WINDOW = 1e-9       # each of the two VCTRL windows on either side of a pump pulse
+KINK_LEAD   = 50e-12     # before the earlier edge of a REF and FB pair
+KINK_LAG    = 0.8e-9     # after the later edge, past the detector's reset pulse
+
+
 @dataclass(frozen=True)
 class TenCycles:
     """Per-cycle results of the ten-cycle check. Cycle n runs from FB edge n to
     FB edge n+1. counts and expected are VCO cycles; errors (s) are FB - REF at
-    the opening edge minus the lock offset; vctrl_steps (V) is the change of
-    the sampled control voltage across the pump pulse of that edge."""
+    the opening edge minus the lock offset; kinks (V/s) are the change of the
+    VCTRL slope across the pump pulse of that edge."""
     counts: np.ndarray
     expected: np.ndarray
     count_ok: np.ndarray
     errors: np.ndarray
-    vctrl_steps: np.ndarray
+    kinks: np.ndarray
     sign_ok: np.ndarray
     passed: np.ndarray
     cycles_ok: int
@@ -307,35 +312,69 @@ def pair_edges(ref_edges, fb_edges):
     return nearest
 
 
-def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lock_offset):
+def _window_mean(time, value, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the waveform {time[0]:.6e}-{time[-1]:.6e} s does not cover {start:.6e}-{stop:.6e} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate((np.interp([start], time, value), value[inside], np.interp([stop], time, value)))
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def slope_kinks(time, value, first, last, window=KINK_WINDOW, lead=KINK_LEAD, lag=KINK_LAG):
+    """Change (V/s) of a waveform's slope across each interval [first, last].
+
+    Three windows end lead before first and two start lag after last. The slope
+    between the means of two neighbouring windows is taken at their common edge,
+    and the slope before the interval is carried across it at the rate at which
+    it was changing, so the decay of an earlier pulse does not count. Window
+    means cancel the oscillator's ripple on VCTRL."""
+    time, value = _waveform(time, value, 4)
+    first = _array("interval starts", first, 1)
+    last = _array("interval ends", last, 1)
+    if first.size != last.size or np.any(last < first):
+        raise MeasurementError("every interval needs a start and an end no earlier than it")
+    kinks = []
+    for begin, end in zip(first, last):
+        early = [_window_mean(time, value, begin - lead - (3 - k) * window, begin - lead - (2 - k) * window)
+                 for k in range(3)]
+        late = [_window_mean(time, value, end + lag + k * window, end + lag + (k + 1) * window) for k in range(2)]
+        before = (early[2] - early[1]) / window
+        rate = (early[2] - 2 * early[1] + early[0]) / window ** 2
+        after = (late[1] - late[0]) / window
+        reach = (end + lag + window) - (begin - lead - window)
+        kinks.append(after - (before + rate * reach))
+    return np.array(kinks)
+
+
+def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lock_offset, floor):
     """Divider count and correction sign of each cycle between successive FB edges.
 
     ref_edges, fb_edges, vco_edges: rising-edge times (s).
     words: P[3:0] sampled at each FB rising edge, one a FB edge.
-    vctrl_time, vctrl: the control voltage (V) sampled away from the pump
-        pulses, once a reference cycle (half a period after each REF edge) or
-        just before and just after each pulse.
+    vctrl_time, vctrl: the control voltage (V) at the oscillator's own pin,
+        sampled densely over the whole record.
     lock_offset: mean FB - REF time (s) in lock.
+    floor: least size (V/s) of a slope change that counts, set above the
+        pin's own noise (kink_floor); it must be positive.
 
     A cycle passes (a) when its count of VCO cycles equals 16 plus the word that
-    stood at the FB edge that opened it, and (b) when the voltage change across
-    the pump pulse of that edge, from the last sample before the earlier of its
-    REF and FB edges to the first sample after the later one, has the sign of
-    its phase error. The error is positive when REF leads FB by more than the
-    lock offset, which must drive the voltage up. A zero error or change fails
-    (b). Note that VCTRL sampled once a cycle follows the proportional path,
-    which in a working loop turns down before the phase error does (near the
-    tenth cycle after a 1 ns step with the fixed filter), while the pump node
-    sampled just around each pulse keeps the sign of the pump's charge.
+    stood at the FB edge that opened it, and (b) when the change of the VCTRL
+    slope across the pump pulse of that edge (slope_kinks) is larger than floor
+    and has the sign of the phase error. The error is positive when REF leads FB
+    by more than the lock offset, which must drive the voltage up. A zero error
+    fails (b). Note that the pulse also carries the lock pulse's charge, so an
+    error of the opposite sign and smaller than the lock offset reads wrong and
+    fails: the steps of the run keep every error well beyond it.
     """
     ref = _increasing("REF edges", ref_edges, 2)
     fb = _increasing("FB edges", fb_edges, 2)
     vco = _increasing("VCO edges", vco_edges, 2)
-    sample_time = _increasing("vctrl time", vctrl_time, 2)
-    sample = _array("vctrl", vctrl, 2)
+    sample_time, sample = _waveform(vctrl_time, vctrl, 4)
     offset = _number("lock offset", lock_offset)
-    if sample.size != sample_time.size:
-        raise MeasurementError(f"vctrl has {sample.size} samples for {sample_time.size} times")
+    floor = _number("floor", floor)
+    if floor <= 0:
+        raise MeasurementError(f"floor {floor} must be positive")
 
     word = _array("words", words, 1)
     if word.size != fb.size:
@@ -353,64 +392,99 @@ def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lo
     opening = fb[:-1]
     errors = (opening - partner) - offset
 
-    # vctrl across each pump pulse
+    # VCTRL slope across each pump pulse, with no other edge inside its windows
     first = np.minimum(opening, partner)
     last = np.maximum(opening, partner)
-    before = np.searchsorted(sample_time, first, side="left") - 1
-    after = np.searchsorted(sample_time, last, side="right")
-    if np.any(before < 0) or np.any(after >= sample_time.size):
-        raise MeasurementError("vctrl samples do not cover every pump pulse on both sides")
     edges = np.sort(np.concatenate((ref, fb)))
-    between = (np.searchsorted(edges, sample_time[after], side="left")
-               - np.searchsorted(edges, sample_time[before], side="right"))
-    if np.any(between != 2):
-        bad = int(np.flatnonzero(between != 2)[0])
-        raise MeasurementError(f"vctrl samples around the FB edge at {opening[bad]:.6e} s enclose "
-                               f"{between[bad]} edges, not the one REF and FB pair")
-    steps = sample[after] - sample[before]
-    sign_ok = (np.sign(steps) == np.sign(errors)) & (errors != 0)
+    span_low = np.searchsorted(edges, first - KINK_LEAD - 3 * KINK_WINDOW, side="left")
+    span_high = np.searchsorted(edges, last + KINK_LAG + 2 * KINK_WINDOW, side="right")
+    if np.any(span_high - span_low != 2):
+        bad = int(np.flatnonzero(span_high - span_low != 2)[0])
+        raise MeasurementError(f"the VCTRL windows around the FB edge at {opening[bad]:.6e} s enclose "
+                               f"{span_high[bad] - span_low[bad]} edges, not the one REF and FB pair")
+    kinks = slope_kinks(sample_time, sample, first, last)
+    sign_ok = (np.sign(kinks) == np.sign(errors)) & (errors != 0) & (np.abs(kinks) > floor)
 
     passed = count_ok & sign_ok
-    return TenCycles(counts=counts, expected=expected, count_ok=count_ok, errors=errors, vctrl_steps=steps,
+    return TenCycles(counts=counts, expected=expected, count_ok=count_ok, errors=errors, kinks=kinks,
                      sign_ok=sign_ok, passed=passed, cycles_ok=int(np.count_nonzero(passed)))
+
+
+def kink_floor(time, value, instants, margin=4.0):
+    """Noise floor (V/s) for the slope changes: margin times the largest slope
+    change of the waveform at instants where no pump pulse acts."""
+    instants = _array("quiet instants", instants, 2)
+    margin = _number("margin", margin)
+    if margin < 1:
+        raise MeasurementError(f"margin {margin} must be at least 1")
+    return float(margin * np.max(np.abs(slope_kinks(time, value, instants, instants))))
 
 
 @dataclass(frozen=True)
 class Corrections:
     """Movement of the error in each cycle of the ten-cycle check. errors (s) are the
     errors at the opening FB edges less the modulator's quantisation phase accumulated
-    since the first; change is the next error less this one, predicted the change that
-    the VCO frequency predicted for the cycle gives; periods (s) are the VCO's mean
-    period in each cycle."""
+    since the first; change is the movement of FB over the cycle against an unstepped
+    reference, predicted the change that the predicted VCO frequency gives; periods (s) are the VCO's mean period in each
+    cycle; start_offset (Hz) is the VCO's start less N times the reference frequency."""
     errors: np.ndarray
     change: np.ndarray
     predicted: np.ndarray
     periods: np.ndarray
-    toward: np.ndarray
-    period_ok: np.ndarray
+    start_offset: float
+    start_ok: bool
+    agree: np.ndarray
     ok: np.ndarray
+
+
+def fb_movement(fb_edges, counts, ratio, reference_period):
+    """Movement (s) of FB against a steady reference over each cycle, less the modulator's
+    quantisation: N mean VCO periods of the cycle less one reference period."""
+    fb = _increasing("FB edges", fb_edges, 2)
+    count = _array("counts", counts, 1)
+    if count.size != fb.size - 1 or np.any(count < 1):
+        raise MeasurementError(f"{count.size} counts for {fb.size} FB edges")
+    return _number("ratio", ratio) * np.diff(fb) / count - _number("reference period", reference_period)
+
+
+def change_error_pct(model, transistors):
+    """Worst distance in percent of the model's FB movement in each cycle from the transistor
+    run's, taken against the transistor run's movement in that cycle."""
+    model = _array("model changes", model, 1)
+    transistors = _array("transistor changes", transistors, 1)
+    if model.size != transistors.size:
+        raise MeasurementError(f"{model.size} model changes for {transistors.size} transistor changes")
+    if np.any(transistors == 0):
+        raise MeasurementError("a transistor change of zero gives no scale")
+    return float(np.max(100.0 * np.abs(model - transistors) / np.abs(transistors)))
 
 
 CORRECTION_SHARE = 0.5
 CORRECTION_FLOOR = 5e-12
+CHANGE_RESOLUTION = 0.5e-12
+START_TOLERANCE = 1e6
 
 
 def correction_check(ref_edges, fb_edges, counts, vco_edges, ratio, lock_offset, predicted_frequency,
-                     share=CORRECTION_SHARE, floor=CORRECTION_FLOOR):
-    """Whether the loop's error moves toward zero by about what the VCO frequency predicts.
+                     start_frequency, share=CORRECTION_SHARE, floor=CORRECTION_FLOOR,
+                     resolution=CHANGE_RESOLUTION, start_tolerance=START_TOLERANCE):
+    """Whether the loop's error moves by what the VCO frequency predicts.
 
     counts: VCO cycles in each FB cycle (one fewer than FB edges).
     ratio: the mean divider ratio N.
-    predicted_frequency (Hz): the VCO frequency expected in each cycle from its control
-        voltage, one a cycle.
+    predicted_frequency (Hz): the VCO frequency expected in each cycle, N times the
+        reference frequency plus the measured gain times VCTRL less its lock value.
+    start_frequency (Hz): the VCO over the last FB cycle before the first step.
 
     The error at FB edge n less the lock offset still holds the modulator's quantisation
-    phase, the sum over the cycles before it of (count - N) VCO periods. Less that sum, the
-    error changes over cycle n by N periods less one reference period. A cycle is ok when
-    this change points toward zero, lies within share of the change that the predicted
-    frequency gives plus floor (s), and the VCO's period lies on the side of the lock period
-    that shrinks the error. A zero error or change fails. The floor covers the varactor
-    gates' own settling after a fast step of VCTRL, which the prediction leaves out.
+    phase, the sum over the cycles before it of (count - N) VCO periods. Less that sum, FB
+    moves over cycle n by N periods less one reference period (the median REF period, so a
+    step of the reference does not count). A cycle is ok when
+    the VCO started within start_tolerance of N times the reference frequency, and this
+    change has the sign of the predicted change, is at least resolution (s) in size and
+    lies within share of the predicted change plus floor (s). The floor covers the
+    varactor gates' own settling after a fast step of VCTRL, which the prediction
+    leaves out.
     """
     ref = _increasing("REF edges", ref_edges, 3)
     fb = _increasing("FB edges", fb_edges, 3)
@@ -419,14 +493,18 @@ def correction_check(ref_edges, fb_edges, counts, vco_edges, ratio, lock_offset,
     ratio = _number("ratio", ratio)
     offset = _number("lock offset", lock_offset)
     frequency = _array("predicted frequency", predicted_frequency, 2)
+    start = _number("start frequency", start_frequency)
     share = _number("share", share)
     floor = _number("floor", floor)
+    resolution = _number("resolution", resolution)
+    start_tolerance = _number("start tolerance", start_tolerance)
     if count.size != fb.size - 1 or frequency.size != count.size:
         raise MeasurementError(f"{count.size} counts and {frequency.size} frequencies for {fb.size} FB edges")
-    if np.any(count != np.round(count)) or np.any(count < 1) or ratio <= 0 or np.any(frequency <= 0):
+    if np.any(count != np.round(count)) or np.any(count < 1) or ratio <= 0 or np.any(frequency <= 0) or start <= 0:
         raise MeasurementError("counts, the ratio and the frequencies must be positive, counts whole")
-    if not 0 < share < 1 or floor < 0:
-        raise MeasurementError(f"share {share} must lie between 0 and 1 and floor {floor} must not be negative")
+    if not 0 < share < 1 or floor < 0 or resolution < 0 or start_tolerance <= 0:
+        raise MeasurementError(f"share {share} must lie between 0 and 1, floor {floor}, resolution {resolution} "
+                               f"and start tolerance {start_tolerance} must not be negative")
     if vco[0] >= fb[0] or vco[-1] < fb[-1]:
         raise MeasurementError("VCO edges do not span the FB edges")
 
@@ -438,14 +516,15 @@ def correction_check(ref_edges, fb_edges, counts, vco_edges, ratio, lock_offset,
     periods = np.diff(fb) / count
     quantisation = np.concatenate(([0.0], np.cumsum((count - ratio) * periods)))
     errors = (fb - partner) - offset - quantisation
-    change = np.diff(errors)
+    change = fb_movement(fb, count, ratio, reference_period)
     predicted = ratio / frequency - reference_period
 
-    sign = np.sign(errors[:-1])
-    toward = (sign != 0) & (np.sign(change) == -sign) & (np.abs(change - predicted) <= share * np.abs(predicted) + floor)
-    period_ok = (sign != 0) & (np.sign(periods - reference_period / ratio) == -sign)
-    return Corrections(errors=errors[:-1], change=change, predicted=predicted, periods=periods, toward=toward,
-                       period_ok=period_ok, ok=toward & period_ok)
+    start_offset = start - ratio / reference_period
+    start_ok = bool(abs(start_offset) <= start_tolerance)
+    agree = ((np.sign(change) == np.sign(predicted)) & (np.abs(change) >= resolution)
+             & (np.abs(change - predicted) <= share * np.abs(predicted) + floor))
+    return Corrections(errors=errors[:-1], change=change, predicted=predicted, periods=periods,
+                       start_offset=float(start_offset), start_ok=start_ok, agree=agree, ok=agree & start_ok)
 
 
 # ---------------------------------------------------------------- settling

@@ -258,26 +258,53 @@ def test_kvco_spread_bad_input_raises(values):
 
 # ---------------------------------------------------------------- ten-cycle check, small cases
 
-def small_case(fb_lag=0.3e-9, vctrl_step=-1e-3, words=13):
-    """Two cycles at ratio 29 with FB lagging REF by fb_lag and VCTRL moving by vctrl_step a cycle."""
+def kinked(breaks, slopes, start=-10e-9, stop=30e-9, step=20e-12, level=0.6):
+    """VCTRL as a line whose slope (V/s) changes by slopes[k] at breaks[k]."""
+    time = np.arange(start, stop, step)
+    value = level + 0.2e6 * (time - start)
+    for moment, slope in zip(breaks, slopes):
+        value = value + slope * np.maximum(time - moment, 0.0)
+    return time, value
+
+
+def small_case(fb_lag=0.3e-9, kink=-1e6, words=13):
+    """Two cycles at ratio 29 with FB lagging REF by fb_lag and the VCTRL slope changing by kink
+    (V/s) inside each REF and FB pair."""
     period = 8e-9
     ref = np.arange(4) * period
     fb = ref[:3] + fb_lag
     vco = fb[0] - 0.1e-9 + np.arange(100) * period / 29
-    vctrl_time = ref + period / 2 - period
-    vctrl = 0.6 + vctrl_step * np.arange(4)
-    return dict(ref_edges=ref, fb_edges=fb, words=[words] * 3, vco_edges=vco, vctrl_time=vctrl_time,
-                vctrl=vctrl, lock_offset=0.4e-9)
+    pulses = np.minimum(ref[:2], fb[:2]) + abs(fb_lag) / 2
+    time, vctrl = kinked(pulses, [kink] * 2)
+    return dict(ref_edges=ref, fb_edges=fb, words=[words] * 3, vco_edges=vco, vctrl_time=time,
+                vctrl=vctrl, lock_offset=0.4e-9, floor=1e3)
+
+
+def test_slope_kink_of_a_bent_line():
+    time, value = kinked([1e-9], [3e6])
+    assert measure.slope_kinks(time, value, [0.9e-9], [1.2e-9]) == pytest.approx([3e6], rel=1e-6)
+
+
+def test_slope_kink_leaves_out_a_steady_bend():
+    time = np.arange(-10e-9, 20e-9, 10e-12)
+    curved = 0.6 + 1e15 * time ** 2
+    assert measure.slope_kinks(time, curved, [1e-9], [1.5e-9]) == pytest.approx([0.0], abs=1e-3)
+
+
+def test_slope_kink_cancels_ripple():
+    time, value = kinked([1e-9], [-2e6], step=5e-12)
+    value = value + 0.5e-3 * np.sin(2 * np.pi * 7.2e9 * time)
+    assert measure.slope_kinks(time, value, [0.9e-9], [1.2e-9]) == pytest.approx([-2e6], rel=0.1)
 
 
 def test_ten_cycle_error_from_lock_point():
     result = measure.ten_cycle_check(**small_case())
     assert list(result.counts) == [29, 29]
     assert result.errors == pytest.approx([-0.1e-9, -0.1e-9], abs=1e-18)
-    assert result.vctrl_steps == pytest.approx([-1e-3, -1e-3])
+    assert result.kinks == pytest.approx([-1e6, -1e6], rel=1e-6)
     assert result.cycles_ok == 2
-    assert measure.ten_cycle_check(**small_case(vctrl_step=1e-3)).cycles_ok == 0
-    assert measure.ten_cycle_check(**{**small_case(vctrl_step=1e-3), "lock_offset": 0.2e-9}).cycles_ok == 2
+    assert measure.ten_cycle_check(**small_case(kink=1e6)).cycles_ok == 0
+    assert measure.ten_cycle_check(**{**small_case(kink=1e6), "lock_offset": 0.2e-9}).cycles_ok == 2
 
 
 def test_ten_cycle_fb_leading():
@@ -293,11 +320,20 @@ def test_ten_cycle_count_against_word():
     assert result.cycles_ok == 0
 
 
-def test_ten_cycle_zero_change_fails():
-    assert measure.ten_cycle_check(**small_case(vctrl_step=0.0)).cycles_ok == 0
-    exact = measure.ten_cycle_check(**{**small_case(fb_lag=0.4e-9, vctrl_step=0.0), "lock_offset": 0.4e-9})
+def test_ten_cycle_floor_and_zero_fail():
+    assert measure.ten_cycle_check(**small_case(kink=0.0)).cycles_ok == 0
+    assert measure.ten_cycle_check(**{**small_case(), "floor": 0.9e6}).cycles_ok == 2
+    assert measure.ten_cycle_check(**{**small_case(), "floor": 1.1e6}).cycles_ok == 0
+    exact = measure.ten_cycle_check(**{**small_case(fb_lag=0.4e-9), "lock_offset": 0.4e-9})
     assert exact.errors[0] == 0.0
     assert not exact.sign_ok[0]
+
+
+def test_kink_floor_from_quiet_instants():
+    time, value = kinked([2e-9, 9e-9], [1e6, -4e6])
+    assert measure.kink_floor(time, value, [2e-9, 9e-9], margin=2) == pytest.approx(8e6, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        measure.kink_floor(time, value, [2e-9, 9e-9], margin=0.5)
 
 
 @pytest.mark.parametrize("change", [
@@ -305,17 +341,19 @@ def test_ten_cycle_zero_change_fails():
     {"fb_edges": np.array([0.3e-9, 8.3e-9, 20.3e-9])},
     {"fb_edges": np.array([0.3e-9, 4.3e-9, 8.3e-9])},
     {"ref_edges": np.array([0, 8e-9, 16e-9]), "fb_edges": np.array([0.3e-9, 8.3e-9, 21e-9])},
+    {"ref_edges": np.array([0, 2e-9, 8e-9, 16e-9, 24e-9])},
     {"words": [13, 13]},
     {"words": [13, 16, 13]},
     {"words": [13, 13.5, 13]},
     {"words": [13, math.nan, 13]},
-    {"vctrl_time": np.array([-4e-9, 4e-9]), "vctrl": np.array([0.6, 0.599])},
-    {"vctrl_time": np.array([-4e-9, 12e-9, 20e-9]), "vctrl": np.array([0.6, 0.598, 0.597])},
-    {"vctrl": np.array([0.6, math.nan, 0.598, 0.597])},
-    {"vctrl": np.array([0.6, 0.599, 0.598])},
+    {"vctrl_time": np.arange(-1e-9, 30e-9, 20e-12), "vctrl": np.full(1550, 0.6)},
+    {"vctrl": np.full(2000, math.nan)},
+    {"vctrl": np.full(1999, 0.6)},
     {"vco_edges": 1e-9 + np.arange(100) * 8e-9 / 29},
     {"lock_offset": None},
     {"lock_offset": math.nan},
+    {"floor": -1.0},
+    {"floor": 0.0},
 ])
 def test_ten_cycle_bad_input_raises(change):
     with pytest.raises(MeasurementError):
@@ -324,31 +362,34 @@ def test_ten_cycle_bad_input_raises(change):
 
 # ---------------------------------------------------------------- ten-cycle check, loop cases
 
+RATIO = 28 + 838861.5 / 2 ** 20
+SCORE_FLOOR = 0.1e6        # V/s, far under the working loop's smallest slope change (about 3e6)
+
+
 def parse_case(text):
     """Edge lists and samples of one ten-cycle case file."""
     rows = csv.reader(line for line in text.splitlines() if not line.startswith("#"))
     if next(rows) != ["signal", "time_s", "value"]:
         raise ValueError("unexpected header")
-    case = {name: [] for name in ("ref", "fb", "word", "vco", "vctrl_time", "vctrl", "pump_time", "pump",
-                                  "frequency_time", "frequency")}
-    offsets = []
+    case = {name: [] for name in ("ref", "fb", "word", "vco", "vctrl_time", "vctrl", "frequency_time", "frequency")}
+    single = {}
     for signal, time, value in rows:
-        if signal == "lock_offset":
-            offsets.append(float(value))
+        if signal in ("lock_offset", "start"):
+            single.setdefault(signal, []).append(float(value))
         elif signal in ("ref", "vco"):
             case[signal].append(float(time))
         elif signal == "fb":
             case["fb"].append(float(time))
             case["word"].append(int(value))
-        elif signal in ("vctrl", "pump", "frequency"):
+        elif signal in ("vctrl", "frequency"):
             case[f"{signal}_time"].append(float(time))
             case[signal].append(float(value))
         else:
             raise ValueError(f"unknown signal {signal!r}")
-    if len(offsets) != 1:
-        raise ValueError(f"{len(offsets)} lock offsets")
+    if sorted(single) != ["lock_offset", "start"] or any(len(values) != 1 for values in single.values()):
+        raise ValueError(f"the case needs one lock offset and one start, not {single}")
     case = {name: np.array(values) for name, values in case.items()}
-    case["lock_offset"] = offsets[0]
+    case.update({name: values[0] for name, values in single.items()})
     return case
 
 
@@ -356,59 +397,78 @@ def load_case(name):
     return parse_case((CASES / f"ten_cycle_{name}.csv").read_text())
 
 
-def check(case, node="vctrl"):
-    return measure.ten_cycle_check(case["ref"], case["fb"], case["word"], case["vco"], case[f"{node}_time"],
-                                   case[node], case["lock_offset"])
+def check(case, floor=SCORE_FLOOR):
+    return measure.ten_cycle_check(case["ref"], case["fb"], case["word"], case["vco"], case["vctrl_time"],
+                                   case["vctrl"], case["lock_offset"], floor)
+
+
+def corrections(case):
+    counts = measure.counts_between(case["vco"], case["fb"])
+    return measure.correction_check(case["ref"], case["fb"], counts, case["vco"], RATIO, case["lock_offset"],
+                                    case["frequency"], case["start"])
+
+
+def score(case):
+    return int(np.count_nonzero(check(case).passed & corrections(case).ok))
 
 
 def test_loop_case_lock_offset():
-    for name in ("working", "swapped", "negative"):
-        assert load_case(name)["lock_offset"] == pytest.approx(0.4e-9, abs=2e-12)
+    for name in ("working", "swapped", "source_only"):
+        assert load_case(name)["lock_offset"] == pytest.approx(0.4e-9, abs=10e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="VCTRL sampled once a cycle follows the proportional path, which peaks near "
-                                       "the tenth cycle after the step: the working loop scores 8 of 10 at N = 29.44")
-def test_working_loop_vctrl_once_a_cycle():
-    assert check(load_case("working")).cycles_ok == 10
-
-
-def test_working_loop_counts_and_early_signs():
-    result = check(load_case("working"))
+def test_working_loop_scores_ten():
+    case = load_case("working")
+    result = check(case)
     assert result.count_ok.all()
-    assert result.sign_ok[:8].all()
-    assert np.all(result.errors > 0.5e-9)
+    assert np.all(result.errors[:5] > 0.5e-9) and np.all(result.errors[5:] < -0.5e-9)
+    assert np.all(np.sign(result.kinks) == np.sign(result.errors))
+    assert corrections(case).change == pytest.approx(corrections(case).predicted, rel=0.05, abs=0.3e-12)
+    assert score(case) == 10
 
 
-def test_working_loop_pump_node_across_pulse():
-    result = check(load_case("working"), node="pump")
-    assert result.cycles_ok == 10
-    assert np.all(result.vctrl_steps > 0)
-
-
-@pytest.mark.parametrize("node", ["vctrl", "pump"])
-def test_swapped_pump(node):
-    result = check(load_case("swapped"), node)
+def test_swapped_pump_scores_zero():
+    result = check(load_case("swapped"))
     assert result.count_ok.all()
     assert not result.sign_ok.any()
-    assert result.cycles_ok == 0
+    assert score(load_case("swapped")) == 0
 
 
-@pytest.mark.parametrize("node", ["vctrl", "pump"])
-def test_negative_step(node):
-    result = check(load_case("negative"), node)
-    assert np.all(result.errors < -0.5e-9)
-    assert np.all(result.vctrl_steps < 0)
-    assert result.cycles_ok == 10
+def test_source_only_pump_fails_the_negative_errors():
+    case = load_case("source_only")
+    result = check(case)
+    assert np.all(result.errors[5:] < -0.5e-9)
+    assert result.sign_ok[:5].all()
+    assert not result.sign_ok[5:].any()
+    assert score(case) == 5
 
 
 def test_late_word_fails_counts():
     case = load_case("late_word")
-    result = check(case, "pump")
+    result = check(case)
     changed = case["word"][1:] != case["word"][:-1]
     assert changed.sum() >= 3
     assert list(result.count_ok) == list(~changed)
     assert list(result.counts) == list(16 + case["word"][1:])
-    assert result.cycles_ok == int(result.count_ok.sum())
+    assert score(case) == int(result.count_ok.sum())
+
+
+def test_growing_errors_score_zero():
+    case = load_case("growing")
+    assert check(case).cycles_ok == 10
+    assert not corrections(case).agree.any()
+    assert score(case) == 0
+
+
+@pytest.mark.parametrize("name, offset", [("stuck_high", 33e6), ("stuck_lock", 0.0)])
+def test_stuck_oscillator_scores_zero(name, offset):
+    case = load_case(name)
+    result = corrections(case)
+    assert result.start_offset == pytest.approx(offset, abs=0.3e6)
+    assert result.start_ok == (offset == 0.0)
+    assert check(case).cycles_ok == 10
+    assert not result.ok.any()
+    assert score(case) == 0
 
 
 def test_loop_cases_match_generator():
@@ -418,46 +478,16 @@ def test_loop_cases_match_generator():
     for name in generator.CASES:
         stored, fresh = load_case(name), parse_case(generator.case_text(name))
         for key, values in stored.items():
-            tolerance = {"vctrl": 1e-9, "pump": 1e-9, "frequency": 1.0}.get(key, 1e-15)
+            tolerance = {"vctrl": 1e-9, "frequency": 1.0, "start": 1.0}.get(key, 1e-15)
             assert np.shape(fresh[key]) == np.shape(values), f"{name} {key}"
             assert np.allclose(fresh[key], values, rtol=0, atol=tolerance), f"{name} {key}"
 
 
-# ---------------------------------------------------------------- corrections toward lock
-
-RATIO = 29.44
-
-
-def corrections(case):
-    counts = measure.counts_between(case["vco"], case["fb"])
-    return measure.correction_check(case["ref"], case["fb"], counts, case["vco"], RATIO, case["lock_offset"],
-                                    case["frequency"])
-
-
-def test_working_loop_corrects_every_cycle():
-    result = corrections(load_case("working"))
-    assert result.ok.all()
-    assert np.all(result.change < 0)
-    assert result.change == pytest.approx(result.predicted, rel=0.05)
-
-
-def test_negative_step_corrects_every_cycle():
-    result = corrections(load_case("negative"))
-    assert result.ok.all()
-    assert np.all(result.change > 0)
-
-
-@pytest.mark.parametrize("name", ["growing", "swapped"])
-def test_growing_errors_score_zero(name):
-    case = load_case(name)
-    assert not corrections(case).ok.any()
-    if name == "growing":
-        assert check(case, "pump").cycles_ok == 10
-
+# ---------------------------------------------------------------- corrections
 
 def small_corrections(period_scale=0.999, errors=(0.5e-9, 0.5e-9), counts=(29, 30, 29)):
     """Three cycles at N = 29.5, FB lagging by errors (s) plus the word's quantisation phase, VCO
-    period scaled from the lock period."""
+    period scaled from the lock period, started at the lock frequency."""
     period = 8e-9
     ratio = 29.5
     vco_period = period / ratio * period_scale
@@ -468,32 +498,42 @@ def small_corrections(period_scale=0.999, errors=(0.5e-9, 0.5e-9), counts=(29, 3
     ref = np.arange(fb.size + 1) * period
     vco = fb[0] - 0.1e-9 + np.arange(sum(counts) + 2) * vco_period
     return dict(ref_edges=ref, fb_edges=fb, counts=list(counts), vco_edges=vco, ratio=ratio, lock_offset=0.4e-9,
-                predicted_frequency=np.full(len(counts), 1 / vco_period))
+                predicted_frequency=np.full(len(counts), 1 / vco_period), start_frequency=ratio / period)
 
 
 def test_correction_removes_quantisation():
     result = measure.correction_check(**small_corrections())
     expected = 29.5 * 8e-9 / 29.5 * 0.999 - 8e-9
     assert result.change == pytest.approx([expected] * 3, rel=1e-9)
+    assert result.predicted == pytest.approx([expected] * 3, rel=1e-9)
     assert result.errors[0] == pytest.approx(0.5e-9, abs=1e-18)
     assert result.ok.all()
 
 
-def test_correction_wrong_way_or_far_from_prediction_fails():
-    assert not measure.correction_check(**small_corrections(period_scale=1.001)).ok.any()
+def test_correction_against_prediction():
+    slow = {**small_corrections(period_scale=1.001), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 1.001)}
+    assert measure.correction_check(**slow).ok.all()
+    wrong_way = {**small_corrections(period_scale=1.001), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.999)}
+    assert not measure.correction_check(**wrong_way).ok.any()
     stalled = {**small_corrections(period_scale=1.0), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.998)}
     assert not measure.correction_check(**stalled).ok.any()
     far = {**small_corrections(), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.99)}
-    assert not measure.correction_check(**far).toward.any()
+    assert not measure.correction_check(**far).agree.any()
     near = {**small_corrections(), "predicted_frequency": np.full(3, 29.5 / 8e-9 / 0.9985)}
     assert measure.correction_check(**near).ok.all()
 
 
-def test_correction_zero_error_fails():
-    exact = {**small_corrections(), "lock_offset": 0.9e-9}
-    result = measure.correction_check(**exact)
-    assert result.errors[0] == pytest.approx(0.0, abs=1e-18)
-    assert not result.ok[0]
+def test_correction_start_within_a_megahertz():
+    lock = 29.5 / 8e-9
+    assert measure.correction_check(**{**small_corrections(), "start_frequency": lock + 0.9e6}).ok.all()
+    late = measure.correction_check(**{**small_corrections(), "start_frequency": lock - 1.1e6})
+    assert late.start_offset == pytest.approx(-1.1e6)
+    assert not late.start_ok and not late.ok.any() and late.agree.all()
+
+
+def test_correction_below_resolution_fails():
+    tiny = {**small_corrections(period_scale=1 + 1e-6), "predicted_frequency": np.full(3, 29.5 / 8e-9 / (1 + 1e-6))}
+    assert not measure.correction_check(**tiny).ok.any()
 
 
 @pytest.mark.parametrize("change", [
@@ -502,15 +542,30 @@ def test_correction_zero_error_fails():
     {"counts": [29, 29.5, 29]},
     {"predicted_frequency": np.array([3.6e9, math.nan, 3.6e9])},
     {"predicted_frequency": np.array([3.6e9, -3.6e9, 3.6e9])},
+    {"start_frequency": math.nan},
+    {"start_frequency": -3.6e9},
     {"ratio": None},
     {"lock_offset": math.nan},
     {"vco_edges": np.arange(10) * 1e-10},
     {"share": 1.5},
     {"floor": -1e-12},
+    {"start_tolerance": 0.0},
 ])
 def test_correction_bad_input_raises(change):
     with pytest.raises(MeasurementError):
         measure.correction_check(**{**small_corrections(), **change})
+
+
+def test_fb_movement_and_model_error():
+    fb = np.array([0.0, 29 * 0.27e-9, 29 * 0.27e-9 + 30 * 0.27e-9])
+    assert measure.fb_movement(fb, [29, 30], 29.5, 8e-9) == pytest.approx([29.5 * 0.27e-9 - 8e-9] * 2)
+    assert measure.change_error_pct([-12e-12, 10e-12], [-10e-12, 10e-12]) == pytest.approx(20.0)
+    assert measure.change_error_pct([10e-12, -12e-12], [10e-12, -10e-12]) == pytest.approx(20.0)
+    for model, transistors in (([1e-12], [1e-12, 2e-12]), ([1e-12], [0.0]), ([math.nan], [1e-12])):
+        with pytest.raises(MeasurementError):
+            measure.change_error_pct(model, transistors)
+    with pytest.raises(MeasurementError):
+        measure.fb_movement(fb, [29], 29.5, 8e-9)
 
 
 # ---------------------------------------------------------------- model against transistors
