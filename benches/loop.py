@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import closedloop, detector, divider, measure, model, ngspice, oscillator, pump, report  # noqa: E402
+from pllsim import blocks, closedloop, detector, divider, fits, measure, model, ngspice, oscillator, pump, report  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 N_INT        = 28
@@ -27,10 +27,8 @@ PHASE_ERROR  = 2e-9             # start of the settling runs, each sign
 MODEL_STOP   = 6e-6
 AFTER_SETTLE = 2e-6             # settling runs stop this long after the model's later settling, so the
                                 # last quarter that sets the final value lies past the slow tail
-STEP         = 1e-9             # reference step of the transistor cycles
 NEAR_BANDS   = (13, 12, 11, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1)  # descending, so each band step switches few bits on
-FIT_POINTS   = 4
-LOAD_SPAN    = 0.06             # varactor load taken this far either side of the lock voltage
+FIT_POINTS   = 3
 WORKERS      = 3
 
 
@@ -73,17 +71,15 @@ def band_probe(vdd, target, folder):
     return band, middle[band]
 
 
-def oscillator_run(vdd, level, band, folder):
-    return oscillator.sweep(vdd, level, [band], folder, f"fit_{level:.3f}")[0]["frequency"]
-
-
-def oscillator_fit(frequencies, levels, target):
-    """Quadratic of the chosen band over the window; the band must reach the target."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    if not frequencies.min() < target < frequencies.max():
-        raise RuntimeError(f"the chosen band spans {frequencies.min():.4e}-{frequencies.max():.4e} Hz, "
-                           f"missing the target {target:.4e} Hz")
-    return oscillator.fit(levels, frequencies)
+def oscillator_fit(levels, frequencies, target, vdd):
+    """Cubic of the chosen band through the settled runs, rising over the window."""
+    coefficients = oscillator.fit(levels, frequencies, order=len(levels) - 1)
+    low, high = oscillator.MARGIN, vdd - oscillator.MARGIN
+    if np.any(np.polyval(np.polyder(coefficients), np.linspace(low, high, 61)) <= 0):
+        raise RuntimeError("the chosen band does not rise over the whole window")
+    if not np.polyval(coefficients, low) < target < np.polyval(coefficients, high):
+        raise RuntimeError(f"the chosen band misses the target {target:.4e} Hz")
+    return coefficients
 
 
 def lock_voltage(coefficients, target, vdd):
@@ -93,14 +89,6 @@ def lock_voltage(coefficients, target, vdd):
     if len(inside) != 1:
         raise RuntimeError(f"the fitted curve reaches {target:.4e} Hz at {len(inside)} points in the window")
     return inside[0]
-
-
-def varactor_fit(vdd, band, vlock, v0, folder):
-    """C(vctrl) = cv0 exp(cvk (vctrl - v0)) through the loads either side of the lock voltage."""
-    levels = [vlock - LOAD_SPAN, vlock, vlock + LOAD_SPAN]
-    loads = model.varactor_load(vdd, band, levels, folder)
-    slope, intercept = np.polyfit(np.array(levels) - v0, np.log(loads), 1)
-    return float(np.exp(intercept)), float(slope), loads
 
 
 def pump_fit(vlock, folder):
@@ -138,35 +126,53 @@ def main():
         filtering = pool.submit(model.filter_values, folder / "filter")
         detecting = pool.submit(detector.run, folder / "pfd", detector.SHORT, vdd)
         band, f_probe = probing.result()
-        running = [pool.submit(oscillator_run, vdd, level, band, folder / "osc") for level in levels]
-        frequencies = np.array([job.result() for job in running])
-        coefficients = oscillator_fit(frequencies, levels, target)
+        running = [pool.submit(fits.settled_run, vdd, level, band, folder / "osc", f"fit_{index}",
+                               closedloop.OPTIONS) for index, level in enumerate(levels)]
+        settled = [job.result() for job in running]
+        frequencies = np.array([run[0] for run in settled])
+        loads = np.array([run[2] for run in settled])
+        guess = lock_voltage(oscillator_fit(levels, frequencies, target, vdd), target, vdd)
+
+        # The lock run sits on the guess, and the cubic through all four runs gives the lock voltage.
+        lock_run = pool.submit(fits.settled_run, vdd, guess, band, folder / "osc", "lock",
+                               closedloop.OPTIONS).result()
+        f_guess, f_guess_early, load_guess, _ = lock_run
+        coefficients = oscillator_fit(levels + [guess], np.append(frequencies, f_guess), target, vdd)
         vlock = lock_voltage(coefficients, target, vdd)
-        loading = pool.submit(varactor_fit, vdd, band, vlock, v0, folder / "varactor")
+        cv0, cvk, load_lock = blocks.exponential_load(levels, loads, vlock, v0)
         pumping = pool.submit(pump_fit, vlock, folder / "pump")
         division = dividing.result()
         top = [job.result() for job in timing]
         taps = presetting.result()
         values = filtering.result()
         reset = detecting.result()
-        cv0, cvk, loads = loading.result()
         icp, bleed = pumping.result()
 
     f0 = float(np.polyval(coefficients, v0))
-    k1 = float(np.polyval(np.polyder(coefficients), v0))
-    k2 = float(coefficients[0])
+    derivatives = [float(np.polyval(np.polyder(coefficients, order), v0)) for order in (1, 2, 3)]
+    k1, k2, k3 = derivatives[0], derivatives[1] / 2, derivatives[2] / 6
     kvco_lock = float(np.polyval(np.polyder(coefficients), vlock))
     treset = float(reset.overlap[int(np.argmin(np.abs(reset.offsets)))])
     say("band", band)
     say("f_probe_ghz", f_probe / 1e9)
+    for index, (level, run) in enumerate(zip(levels, settled)):
+        say(f"fit_{index}_v", level)
+        say(f"fit_{index}_ghz", run[0] / 1e9, 7)
+        say(f"fit_{index}_drift_mhz", (run[0] - run[1]) / 1e6)
+        say(f"varactor_load_{index}_pf", run[2] * 1e12)
+        say(f"fit_{index}_points", run[3][0])
+        say(f"fit_{index}_cpu_s", run[3][1], 4)
+    say("lock_run_v", guess)
+    say("lock_run_offset_mhz", (f_guess - target) / 1e6)
+    say("lock_run_drift_mhz", (f_guess - f_guess_early) / 1e6)
+    say("varactor_load_lock_run_pf", load_guess * 1e12)
+    say("lock_run_points", lock_run[3][0])
+    say("lock_run_cpu_s", lock_run[3][1], 4)
     say("f_mid_ghz", f0 / 1e9)
     say("kvco_mid_mhz_per_v", k1 / 1e6)
     say("kvco_lock_mhz_per_v", kvco_lock / 1e6)
-    say("fit_worst_error_mhz", float(np.max(np.abs(np.polyval(coefficients, levels) - frequencies))) / 1e6)
     say("fit_lock_v", vlock)
-    say("varactor_load_lock_pf", loads[1] * 1e12)
-    say("varactor_load_low_pf", loads[0] * 1e12)
-    say("varactor_load_high_pf", loads[2] * 1e12)
+    say("varactor_load_lock_pf", load_lock * 1e12)
     for name, value in values.items():
         say(f"filter_{name}", value * (1e12 if name.startswith("c") else 1e-3))
     say("pump_lock_ua", icp * 1e6)
@@ -181,7 +187,7 @@ def main():
     say("preset_mid_v", vpreset)
 
     # ------------------------------------------------------------ model, both signs of the phase step
-    base = replace(model.Loop(), f0=f0, v0=v0, k1=k1, k2=k2, cv0=cv0, cvk=cvk, latency=division.latency, fref=FREF,
+    base = replace(model.Loop(), f0=f0, v0=v0, k1=k1, k2=k2, k3=k3, cv0=cv0, cvk=cvk, latency=division.latency, fref=FREF,
                    n_int=N_INT, n_frac=N_FRAC, dither=DITHER, code=PUMP_CODE, vctrl0=vpreset, vdd=vdd)
     behavioural = replace(base, icp=icp, bleed=bleed, treset=treset, filter=values, stop=MODEL_STOP)
     signs = (1, -1)
@@ -195,21 +201,43 @@ def main():
         say(f"model_{tag}_peak_ns", result.peak * 1e9)
     stop = max(result.settle for result in predicted) + AFTER_SETTLE
 
-    # ------------------------------------------------------------ settling runs and ten cycles, side by side
-    # The cycles start from the model's lock state: on the transistor blocks the lock point
-    # differs only by the detector's offset, which the 1 ns step dwarfs.
+    # ------------------------------------------------------------ start of the ten cycles
+    # VCTRL jumps as the oscillation builds up and the varactors' charge moves onto the filter.
+    # The held oscillator and filter give that jump, and the run starts VCTRL below the pump
+    # and C1 nodes by it, so the filter is in balance once the oscillator runs. The whole loop
+    # held up to the release then sets the common level on the oscillator's frequency there,
+    # and the lock voltage of the predictions is VCTRL where that level puts it.
     model_lock = predicted[0]
-    lock = closedloop.Lock(band=band, code=PUMP_CODE, n_int=N_INT, n_frac=N_FRAC, dither=DITHER,
-                           pump=model_lock.final_pump, vctrl=model_lock.final_vctrl, c1=model_lock.final_c1,
-                           offset=model_lock.lock_offset)
+    settled = closedloop.Lock(band=band, code=PUMP_CODE, n_int=N_INT, n_frac=N_FRAC, dither=DITHER,
+                              pump=vlock, vctrl=vlock, c1=vlock, offset=model_lock.lock_offset)
+    with Phase("hold"), ThreadPoolExecutor(1) as pool:
+        first = pool.submit(closedloop.hold_run, settled, folder / "hold", vdd, "hold_0", False).result()
+        balanced = replace(settled, vctrl=vlock - first.jump)
+        second = pool.submit(closedloop.hold_run, balanced, folder / "hold", vdd, "hold_1").result()
+    shift = -(second.frequency - target) / kvco_lock
+    lock = replace(balanced, pump=vlock + shift, c1=vlock + shift, vctrl=vlock + shift - first.jump)
+    vstart = second.pin + shift
+    say("hold_jump_mv", first.jump * 1e3)
+    say("hold_offset_mhz", (second.frequency - target) / 1e6)
+    say("hold_vctrl_v", second.pin)
+    say("hold_slope_mv_per_ns", second.slope * 1e-6)
+    say("hold_jump_left_mv", second.jump * 1e3)
+    say("cycles_lock_v", vstart)
+    say("cycles_pump_v", lock.pump)
+    say("cycles_vctrl_v", lock.vctrl)
+
+    # ------------------------------------------------------------ settling runs and ten cycles, side by side
     transistor = replace(base, phase_error=PHASE_ERROR, stop=stop, transistors=model.BLOCKS, c1_node="xlpf.c1")
     with Phase("loop"), ThreadPoolExecutor(WORKERS) as pool:
+        cycling = pool.submit(closedloop.cycles, lock, folder / "cycles", kvco_lock, vstart, closedloop.STEPS, vdd)
         jobs = [pool.submit(model.run, replace(transistor, phase_error=sign * PHASE_ERROR),
                             folder / f"settle_{'plus' if sign > 0 else 'minus'}", header=ngspice.header(),
                             netlist=[ngspice.netlist()], minutes=40) for sign in signs]
-        cycling = pool.submit(closedloop.cycles, lock, folder / "cycles", kvco_lock, STEP, vdd)
-        settled = [job.result() for job in jobs]
         result = cycling.result()
+        comparing = pool.submit(closedloop.model_cycles, behavioural, settled, folder / "model_cycles",
+                                result.first_index)
+        settled = [job.result() for job in jobs]
+        mirrored = comparing.result()
 
     write_transient(folder / "lock_transient.csv", settled[0])
     for sign, run in zip(signs, settled):
@@ -218,29 +246,44 @@ def main():
         say(f"settle_{tag}_peak_ns", run.peak * 1e9)
         say(f"settle_{tag}_initial_error_ns", run.initial_error * 1e9)
         say(f"settle_{tag}_points", run.points)
+        for name, value in closedloop.statistics((folder / f"settle_{tag}" / "loop.log").read_text()).items():
+            say(f"settle_{tag}_{name}", value, 6)
     say("settle_us", max(run.settle for run in settled) * 1e6)
     say("lock_vctrl_v", settled[0].final_vctrl)
     say("lock_offset_ns", settled[0].lock_offset * 1e9)
     say("model_lock_offset_ns", model_lock.lock_offset * 1e9)
+    say("model_lock_vctrl_v", model_lock.final_vctrl)
     print("# settle_err_pct, peak_err_pct: all-behavioural model runs against the settling runs on transistor "
           "PFD, pump, bias and filter, worse of the two signs of the step")
     say("settle_err_pct", measure.model_error_pct([run.settle for run in predicted], [run.settle for run in settled]))
     say("peak_err_pct", measure.model_error_pct([run.peak for run in predicted], [run.peak for run in settled]))
 
+    # ------------------------------------------------------------ ten cycles
     checks, correction = result.checks, result.correction
+    print(f"# ten cycles on transistors: REF {closedloop.STEPS[0] * 1e9:+.0f} ns from the first edge, "
+          f"{closedloop.STEPS[1] * 1e9:+.0f} ns more from edge {closedloop.SECOND_AFTER}; VCTRL read at "
+          f"{result.pin}, the oscillator's pin")
     for index in range(checks.counts.size):
         print(f"cycle {index}: count {checks.counts[index]} for {checks.expected[index]}, "
-              f"phase error {checks.errors[index] * 1e9:+.3f} ns, pump step {checks.vctrl_steps[index] * 1e3:+.2f} mV, "
-              f"less quantisation {correction.errors[index] * 1e9:+.3f} ns, "
-              f"change {correction.change[index] * 1e12:+.1f} ps for {correction.predicted[index] * 1e12:+.1f} ps")
+              f"phase error {checks.errors[index] * 1e9:+.3f} ns, VCTRL slope change "
+              f"{checks.kinks[index] * 1e-6:+.3f} mV/ns, FB moves {correction.change[index] * 1e12:+.1f} ps "
+              f"for {correction.predicted[index] * 1e12:+.1f} ps, model {mirrored.change[index] * 1e12:+.1f} ps")
     say("cycles_anchor_ns", result.anchor * 1e9)
-    say("cycles_start_ghz", result.start_frequency / 1e9)
+    say("cycles_first_ref_ns", result.first_ref * 1e9)
+    say("cycles_start_ghz", result.start_frequency / 1e9, 7)
+    say("cycles_start_offset_mhz", correction.start_offset / 1e6)
     say("vctrl_start_v", result.vctrl_start)
+    say("cycles_kink_floor_mv_per_ns", result.kink_floor * 1e-6)
     say("cycles_rotation_deg", result.rotation)
     say("cycles_ok", result.cycles_ok)
     say("cycles_count_ok", int(np.count_nonzero(checks.count_ok)))
     say("cycles_sign_ok", int(np.count_nonzero(checks.sign_ok)))
-    say("cycles_toward_ok", int(np.count_nonzero(correction.ok)))
+    say("cycles_agree_ok", int(np.count_nonzero(correction.agree)))
+    print("# cycles_model_err_pct: all-behavioural model from the same lock state, steps and modulator words "
+          "against the ten transistor cycles, worst cycle's FB movement")
+    say("cycles_model_err_pct", measure.change_error_pct(mirrored.change, correction.change))
+    for name, value in result.statistics.items():
+        say(f"cycles_{name}", value, 6)
     for name, watts in result.power.items():
         say(f"power_{name}_mw", watts * 1e3)
     say("power_mw", sum(result.power.values()) * 1e3)

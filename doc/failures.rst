@@ -561,3 +561,88 @@ integrates on a grid of 200 points a decade, reading the table log-log between i
 The test of the modulator's quantisation spectrum against (2π/N)²·2/(12·fref)·4·sin²(πf/fref) missed by up to 54 %
 at single Welch bins, because the modulator's output at N = 28.3 holds tones. The test compares band integrals,
 which agree within 4 %.
+
+11 Loop proof
+=============
+
+11.1 Ten cycles that passed a stalled oscillator
+------------------------------------------------
+
+Fed the bench's own modulator words and an oscillator held at one frequency, the ten-cycle check scored 0, 3, 10
+and 10 cycles at 0, 15, 25 and 33 MHz above lock, and the ``loop`` bench's transistor oscillator started 15 MHz high
+at slow and 33 MHz high at fast. The prediction of each cycle's correction started from the oscillator's measured
+frequency, so an oscillator that ran fast and never tuned moved FB by as much as the prediction asked. The check
+also read the correction's sign on the pump node, and the single +1 ns step never made the pump sink. The run now
+starts from the transistor oscillator's own lock voltage (11.3), and every cycle fails unless the oscillator starts
+within 1 MHz of N·fref. REF steps 1 ns earlier at the first edge and 2 ns later from the sixth, so UP and DN both
+act in one run. Each cycle's FB movement is predicted from N·fref and the measured gain at the lock voltage, and
+its sign is read on VCTRL at the oscillator's pin. The unit cases of an oscillator stuck 33 MHz above lock and one
+stuck at lock now score 0, and a pump that only sources scores 5.
+
+11.2 Correction that turns the wrong way after the second step
+--------------------------------------------------------------
+
+In the event-driven loop of the unit cases (model), the first cycle after the 2 ns step still moved FB earlier by
+20 ps while the error was −1.2 ns, because VCTRL stood above its lock value from the UP pulses before. A rule that
+FB must move toward zero failed that working loop. The check now asks that FB move the way and by the amount that
+VCTRL predicts, within half the prediction and 5 ps, and by at least 0.5 ps.
+
+11.3 Oscillator fit read before its gates settled
+-------------------------------------------------
+
+The fit of the chosen band was read 5 ns after the kick over 0.5 ns. A trial deck of the oscillator alone at tt
+(band 6, 0.6 V, schematic, run outside CI) read 3.6113 GHz at 4 ns, 3.6097 GHz at 30 ns and 3.6083 GHz at 68 ns:
+the varactor gate bias sinks for the first 10 ns and then drifts on by about 0.45 MHz every 10 ns. Each fit run now
+reads the band at 15 and 25 ns and fails unless the two agree within 1 MHz. Three levels across the window and a
+fourth at the lock voltage they give form a cubic, whose root is the lock voltage.
+
+11.4 Varactor load of a still oscillator
+----------------------------------------
+
+The ``loop`` bench took the varactor load from an AC run with the oscillator still, 1.98 pF at fast against 1.69 pF
+in the ``model`` bench from a charge step 3 ns after the kick. Both now take it from the charge of a 20 mV step on
+VCTRL into the running oscillator at 30 ns or later, and the loop model uses the
+quadratic of the three level loads at the lock voltage, in value and slope, as the ``model`` bench does.
+
+11.5 Slope change read across a decaying pulse
+----------------------------------------------
+
+The first version of the VCTRL sign check compared the slopes of two 1 ns windows on either side of each pump
+pulse. In the unit case of a pump that only sources, the first cycle with a negative error read −0.9 mV/ns from
+the decay of the previous UP pulse alone, against 3 to 9 mV/ns from a working pump. The slope before the pulse is
+now carried across it at the rate at which it was changing, from three windows, and that cycle reads +1.2 mV/ns.
+
+11.6 Quoted names in the control block
+--------------------------------------
+
+``wrdata "name"`` wrote a file whose name held the quotes, and ``pre_osdi`` with a quoted path could not open the
+module. Data files are named in the run folder without a path, and the behavioural modules are linked into the run
+folder as the modulator image is.
+
+11.7 Oscillator frequency under the loop deck's integration
+-----------------------------------------------------------
+
+The first ``loop`` run with settled fits (tt, schematic) still started the ten cycles 27 MHz above N·fref. Part
+of it was numerical: the loop decks integrate with trap and ``xmu=0.45``, which the transistor PFD needs, and
+the oscillator fits used plain trap. Trial decks of the oscillator alone (tt, band 6, VCTRL held at 0.615 V, run
+outside CI) read 3.6143 GHz at 34 ns under plain trap at 5 ps, 3.6244 GHz with ``xmu=0.45`` at 5 ps and
+3.6270 GHz with ``xmu=0.45`` at 2.5 ps. The ``loop`` bench's fits now run with the loop deck's own options and
+step, so the fit describes the oscillator as the ten cycles integrate it. The same step error stands in every
+oscillator figure taken with plain trap at 5 ps.
+
+11.8 VCTRL jump as the oscillator starts
+----------------------------------------
+
+In the same run VCTRL rose from its start of 0.570 V to 0.654 V within 2 ns of the kick and was still at 0.613 V
+when the reference was placed (34 ns): the varactors' charge moves onto the filter as the swing builds up, and
+the filter takes about 45 ns to spread it into C1. The ten cycles now start VCTRL below the pump and C1 nodes by
+the jump that a short run of the held oscillator, pump and filter finds. In a trial deck at tt with that start,
+VCTRL stayed within 3 mV and the frequency within 0.3 MHz from 6 to 42 ns. A second held run sets the common
+level from its frequency about the release.
+
+11.9 Oscillator ripple in the VCTRL windows
+-------------------------------------------
+
+In that run the slope changes read 1.7 to 3.0 mV/ns with the right sign in every cycle, but the noise floor read
+before the release was 3.5 mV/ns: 1 ns windows left part of the 5 mV ripple of VCTRL in each mean, and the
+slope's rate multiplies it. Each window now spans four VCO periods, so the ripple cancels.

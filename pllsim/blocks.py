@@ -172,6 +172,20 @@ def capacitance_at(levels, capacitances, voltage):
     return float(np.polyval(coefficients, voltage))
 
 
+def exponential_load(levels, capacitances, voltage, centre):
+    """cv0 and cvk of C(v) = cv0 exp(cvk (v - centre)) that match the quadratic through the
+    loads at voltage in value and slope, as capacitance_at reads them. Returns (cv0, cvk,
+    capacitance at voltage)."""
+    levels = _vector("levels", levels, 3)
+    capacitances = _vector("capacitances", capacitances, 3)
+    load = capacitance_at(levels, capacitances, voltage)
+    if not load > 0:
+        raise MeasurementError(f"the loads give {load:.3g} F at {voltage} V")
+    slope = float(np.polyval(np.polyder(np.polyfit(levels, capacitances, 2)), voltage))
+    cvk = slope / load
+    return load * math.exp(-cvk * (voltage - centre)), cvk, load
+
+
 # ---------------------------------------------------------------- filter
 
 NOMINAL = np.array([1e-4, 1e-4, 1e-11, 1e-12, 1e-12])    # g1, g3 (S), C1, C2, C3 (F)

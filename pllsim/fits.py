@@ -5,6 +5,7 @@
 corner's leaf netlist, shared by the model and noise benches. Units are SI.
 A run that fails, or a waveform that does not give a figure, raises.
 """
+import re
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,11 @@ FREF          = 125e6
 PROBE_CODES   = (0, 5, 10, 15)   # bands measured at mid window to choose the rest
 CHARGE_STEP   = 0.02             # VCTRL step for the varactor load
 CHARGE_WAIT   = 3e-9
+CHARGE_AFTER  = 30e-9            # least running time before the step: the varactor gates' bias settles
+SETTLED_FIRST = 15e-9            # first of two frequency windows after the kick
+SETTLED_APART = 10e-9
+SETTLED_SPAN  = 1e-9
+SETTLED_AGREE = 1e6
 FILTER_BIAS   = 1e9              # holds the floating pump node for the AC run
 SOURCE_R      = 200.0
 EDGE          = 50e-12
@@ -31,15 +37,16 @@ DIVIDER_STOP  = 40e-9            # the first cycle after the start is long at sl
 
 def level_run(vdd, vctrl, codes, folder, name, charge=False):
     """Frequencies of the bands at one VCTRL level, stepping the band code as the
-    oscillator bench does. With charge, the run ends with a small step on VCTRL
-    in the last band, and the varactor load there is returned as well."""
+    oscillator bench does. With charge, the last band is held until at least
+    CHARGE_AFTER, the run ends with a small step on VCTRL, and the varactor load
+    there is returned as well."""
     steps, windows, stop = oscillator.schedule(codes)
     lines = oscillator.oscillator(vdd, vctrl, steps) + oscillator.kick()
     control = [index for index, line in enumerate(lines) if line.startswith("vctl ")]
     if len(control) != 1:
         raise ngspice.SimulationError("the oscillator circuit has no single control source vctl")
     probes = ["v(ck0)", "v(ck4)"]
-    step = stop
+    step = max(stop, CHARGE_AFTER) if charge else stop
     if charge:
         lines[control[0]] = (f"vctl ctl 0 pwl(0 {vctrl:.6g} {step:.6g} {vctrl:.6g} {step + EDGE:.6g} "
                     f"{vctrl + CHARGE_STEP:.6g})")
@@ -52,6 +59,55 @@ def level_run(vdd, vctrl, codes, folder, name, charge=False):
     if not charge:
         return frequencies, None
 
+    return frequencies, _load(table, step, vctrl)
+
+
+def settled_run(vdd, vctrl, band, folder, name, options=()):
+    """One band at one VCTRL level, read once the varactor gates have settled: frequencies in
+    two windows SETTLED_APART apart, which must agree within SETTLED_AGREE, then a small step
+    on VCTRL and the varactor load it finds. Returns (frequency of the later window, that of
+    the earlier, load in F, (accepted time points, analysis time in s)). options are lines put
+    ahead of the circuit, such as the integration settings of the deck that the fit serves."""
+    first = SETTLED_FIRST
+    second = first + SETTLED_APART
+    step = max(second + SETTLED_SPAN, CHARGE_AFTER)
+    stop = step + CHARGE_WAIT
+    lines = list(options) + oscillator.oscillator(vdd, vctrl, [(0.0, band)]) + oscillator.kick()
+    control = [index for index, line in enumerate(lines) if line.startswith("vctl ")]
+    if len(control) != 1:
+        raise ngspice.SimulationError("the oscillator circuit has no single control source vctl")
+    lines[control[0]] = (f"vctl ctl 0 pwl(0 {vctrl:.6g} {step:.6g} {vctrl:.6g} {step + EDGE:.6g} "
+                         f"{vctrl + CHARGE_STEP:.6g})")
+    probes = ["v(ck0)", "v(ck4)", "i(vctl)"]
+    data = f"{name}.dat"
+    text = oscillator.deck(name, lines, probes, stop, data).replace("\n.endc\n", "\nrusage all\n.endc\n")
+    log = ngspice.run(text, folder, name)
+    table = ngspice.read_table(Path(folder) / data)
+    early, late = settled_frequency(table, first, second)
+    return late, early, _load(table, step, vctrl), _statistics(log)
+
+
+def settled_frequency(table, first, second, span=SETTLED_SPAN, agree=SETTLED_AGREE):
+    """Frequencies (Hz) in the windows starting at first and second, which must agree within
+    agree. Returns (earlier, later)."""
+    early = oscillator.frequency(table, first, first + span)
+    late = oscillator.frequency(table, second, second + span)
+    if not abs(late - early) <= agree:
+        raise measure.MeasurementError(f"{early / 1e9:.6f} GHz at {first * 1e9:.1f} ns and {late / 1e9:.6f} GHz "
+                                       f"at {second * 1e9:.1f} ns: not settled")
+    return early, late
+
+
+def _statistics(log):
+    """Accepted time points and analysis time (s) that ngspice reports for the run."""
+    points = re.findall(r"Accepted timepoints\s*=\s*(\d+)", log)
+    seconds = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    if not points or not seconds:
+        raise ngspice.SimulationError("the run printed no statistics")
+    return int(points[-1]), float(seconds[-1])
+
+
+def _load(table, step, vctrl):
     time = table["time"]
     delivered = -np.concatenate(([0.0], np.cumsum(0.5 * np.diff(time) * (table["i(vctl)"][1:] + table["i(vctl)"][:-1]))))
     edges = measure.crossings(time, table["v(ck0)"] - table["v(ck4)"], 0.0, "rising")
@@ -59,7 +115,7 @@ def level_run(vdd, vctrl, codes, folder, name, charge=False):
     load = (after - before) / CHARGE_STEP - oscillator.CTRL_C
     if not load > 0:
         raise measure.MeasurementError(f"varactor load of {load:.3g} F at {vctrl:.3f} V")
-    return frequencies, load
+    return load
 
 
 def tuning(pool, vdd, folder):

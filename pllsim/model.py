@@ -397,22 +397,13 @@ def filter_values(folder):
 
 
 def varactor_load(vdd, band, levels, folder):
-    """Small-signal capacitance (F) on the oscillator's vctrl at each level, band set, at the
-    loop's bandwidth. The varactor gates are tied to their bias through the rppd at that rate."""
-    bits = [vdd * ((band >> bit) & 1) for bit in (3, 2, 1, 0)]
-    circuit = [f"vdd vdd 0 {vdd}", f"vctl vctrl 0 dc {levels[0]} ac 1",
-               *[f"vband{bit} band{bit} 0 {level}" for bit, level in zip((3, 2, 1, 0), bits)],
-               "xosc vctrl band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 divp divn vdd 0 rtw_osc",
-               *[f"cload{tap} ck{tap} 0 30f" for tap in range(8)], "cdivp divp 0 30f", "cdivn divn 0 30f"]
-    commands = []
-    for index, level in enumerate(levels):
-        commands += [f"alter vctl dc={level:.6g}", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                     f"let load{index} = imag(-i(vctl))/{2 * np.pi * AC_FREQUENCY:.6g}", f"print load{index}"]
-    log = ngspice.run(ngspice.deck(f"varactor load on vctrl, band {band}", circuit, commands,
-                                   includes=(ROOT / "spice" / "rtw_osc.sp",)), folder, "varactor_load")
-    found = ngspice.values(log)
-    loads = [found.get(f"load{index}") for index in range(len(levels))]
-    if any(load is None or not load > 0 for load in loads):
+    """Capacitance (F) on the oscillator's vctrl at each level, band set, from the charge that a
+    small VCTRL step draws into the running oscillator once its varactor gates have settled."""
+    from pllsim import fits
+
+    loads = [fits.settled_run(vdd, level, band, folder, f"varactor_load_{index}")[2]
+             for index, level in enumerate(levels)]
+    if any(not load > 0 for load in loads):
         raise ModelError(f"varactor loads read {loads}")
     return np.array(loads)
 

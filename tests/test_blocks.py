@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from pllsim import blocks
+from pllsim import blocks, fits
 from pllsim.loopmath import Filter, loop_figures
 from pllsim.measure import MeasurementError
 
@@ -340,3 +340,44 @@ def test_spur_of_garbled_error_raises():
     error[10] = np.nan
     with pytest.raises(MeasurementError):
         blocks.spur_dbc(error, FREF, RATIO)
+
+
+def test_exponential_load_matches_the_quadratic():
+    levels = [0.3, 0.6, 0.9]
+    loads = [1.8e-12, 1.5e-12, 1.2e-12]
+    cv0, cvk, load = blocks.exponential_load(levels, loads, 0.57, 0.6)
+    assert load == pytest.approx(1.53e-12)
+    assert cvk == pytest.approx(-1e-12 / 1.53e-12)
+    assert cv0 * np.exp(cvk * (0.57 - 0.6)) == pytest.approx(load)
+    rising = blocks.exponential_load(levels, loads[::-1], 0.57, 0.6)
+    assert rising[1] == pytest.approx(-cvk, rel=0.05)
+    with pytest.raises(MeasurementError):
+        blocks.exponential_load(levels, loads[:2], 0.57, 0.6)
+    with pytest.raises(MeasurementError):
+        blocks.exponential_load(levels, loads, 1.1, 0.6)
+
+
+# ---------------------------------------------------------------- settled oscillator
+
+def drifting(rate, start=3.6e9, stop=40e-9, step=5e-12):
+    """ck0 and ck4 of an oscillator whose frequency moves by rate (Hz/s)."""
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * (start * time + 0.5 * rate * time ** 2)
+    return {"time": time, "v(ck0)": 0.6 + 0.4 * np.sin(phase), "v(ck4)": 0.6 - 0.4 * np.sin(phase)}
+
+
+def test_settled_frequency_of_a_slow_drift():
+    early, late = fits.settled_frequency(drifting(-0.05e6 / 1e-9), 15e-9, 25e-9)
+    assert early == pytest.approx(3.6e9 - 0.05e6 * 15.5, abs=20e3)
+    assert late - early == pytest.approx(-0.5e6, abs=20e3)
+
+
+@pytest.mark.parametrize("rate", [0.15e6 / 1e-9, -0.15e6 / 1e-9])
+def test_settled_frequency_of_a_fast_drift_raises(rate):
+    with pytest.raises(MeasurementError):
+        fits.settled_frequency(drifting(rate), 15e-9, 25e-9)
+
+
+def test_settled_frequency_without_a_window_raises():
+    with pytest.raises(MeasurementError):
+        fits.settled_frequency(drifting(0.0, stop=20e-9), 15e-9, 25e-9)

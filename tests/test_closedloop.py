@@ -58,3 +58,41 @@ def test_line_shift_matches_the_observed_words():
     words = model.mash_words(28, 838861, 1, closedloop.ANCHOR + 1)
     assert closedloop.line_shift(settled) == pytest.approx(closedloop.mean_line_shift(words, True, settled), abs=1e-12)
     assert closedloop.line_shift(settled, 3) != pytest.approx(closedloop.line_shift(settled, 2), abs=1e-6)
+
+
+# ---------------------------------------------------------------- oscillator pin and run figures
+
+def test_oscillator_pin_of_the_design():
+    assert closedloop.oscillator_pin() == "v(vctrl)"
+
+
+def test_oscillator_pin_follows_a_cut(tmp_path):
+    text = (closedloop.ROOT / "spice" / "pll_analog.sp").read_text()
+    cut = text.replace("xosc vctrl ", "xosc vctrl_osc ", 1)
+    assert cut != text
+    (tmp_path / "pll_analog.sp").write_text(cut)
+    assert closedloop.oscillator_pin(tmp_path / "pll_analog.sp") == "v(xpll.vctrl_osc)"
+    (tmp_path / "twice.sp").write_text(cut.replace(".ends pll_analog", "xosc vctrl band3\n.ends pll_analog"))
+    with pytest.raises(closedloop.LoopError):
+        closedloop.oscillator_pin(tmp_path / "twice.sp")
+
+
+def test_statistics_of_a_log():
+    log = ("Accepted timepoints = 120\nRejected timepoints = 7\nTransient load time = 1.5\nAC load time = 0\n"
+           "Total analysis time (seconds) = 2.25\nAccepted timepoints = 31000\n")
+    assert closedloop.statistics(log) == {"points": 31000, "rejected": 7, "load_s": 1.5, "cpu_s": 2.25}
+    assert closedloop.statistics("no figures") == {}
+
+
+def test_second_step_only_while_ref_is_low():
+    lines = closedloop._controls(1.2, 1, 2e-9)
+    reference = next(line for line in lines if line.startswith("bref "))
+    assert f"{closedloop.SECOND_AFTER * 8e-9 - closedloop.SWITCH_LEAD:.6g}?2e-09:0" in reference
+    for delay in (0.0, -1e-9, 3e-9):
+        with pytest.raises(closedloop.LoopError):
+            closedloop._controls(1.2, 1, delay)
+
+
+def test_model_cycles_need_an_edge_after_the_anchor(tmp_path):
+    with pytest.raises(closedloop.LoopError):
+        closedloop.model_cycles(model.Loop(), lock(), tmp_path, closedloop.ANCHOR)
