@@ -282,6 +282,7 @@ def main():
     print("# cycles_model_err_pct: all-behavioural model from the same lock state, steps and modulator words "
           "against the ten transistor cycles, worst cycle's FB movement")
     say("cycles_model_err_pct", measure.change_error_pct(mirrored.change, correction.change))
+    say("cycles_model_err_ps", float(np.max(np.abs(mirrored.change - correction.change))) * 1e12)
     for name, value in result.statistics.items():
         say(f"cycles_{name}", value, 6)
     for name, watts in result.power.items():

@@ -646,3 +646,13 @@ level from its frequency about the release.
 In that run the slope changes read 1.7 to 3.0 mV/ns with the right sign in every cycle, but the noise floor read
 before the release was 3.5 mV/ns: 1 ns windows left part of the 5 mV ripple of VCTRL in each mean, and the
 slope's rate multiplies it. Each window now spans four VCO periods, so the ripple cancels.
+
+11.10 Held oscillator and filter against the whole loop
+-------------------------------------------------------
+
+With the start set from a held run of the oscillator, pump and filter alone, the next ``loop`` run at tt started
+the ten cycles 2.85 MHz above N·fref, and every cycle failed on the start although counts, signs and corrections
+held in all ten. The divider's and detector's edges shorten the loop deck's time steps, and with ``xmu=0.45`` a
+shorter step raises the oscillator's frequency (11.7). The common level is now set by the whole loop held up to
+the release, the ten-cycle deck itself without its placement, and the jump alone still comes from the cheaper
+held oscillator and filter.

@@ -347,7 +347,8 @@ def slope_kinks(time, value, first, last, window=KINK_WINDOW, lead=KINK_LEAD, la
     return np.array(kinks)
 
 
-def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lock_offset, floor):
+def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lock_offset, floor,
+                    window=KINK_WINDOW):
     """Divider count and correction sign of each cycle between successive FB edges.
 
     ref_edges, fb_edges, vco_edges: rising-edge times (s).
@@ -357,6 +358,8 @@ def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lo
     lock_offset: mean FB - REF time (s) in lock.
     floor: least size (V/s) of a slope change that counts, set above the
         pin's own noise (kink_floor); it must be positive.
+    window: length (s) of the VCTRL windows, best a whole number of VCO periods, so
+        the oscillator's ripple cancels.
 
     A cycle passes (a) when its count of VCO cycles equals 16 plus the word that
     stood at the FB edge that opened it, and (b) when the change of the VCTRL
@@ -396,13 +399,16 @@ def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lo
     first = np.minimum(opening, partner)
     last = np.maximum(opening, partner)
     edges = np.sort(np.concatenate((ref, fb)))
-    span_low = np.searchsorted(edges, first - KINK_LEAD - 3 * KINK_WINDOW, side="left")
-    span_high = np.searchsorted(edges, last + KINK_LAG + 2 * KINK_WINDOW, side="right")
+    window = _number("window", window)
+    if window <= 0:
+        raise MeasurementError(f"window {window} must be positive")
+    span_low = np.searchsorted(edges, first - KINK_LEAD - 3 * window, side="left")
+    span_high = np.searchsorted(edges, last + KINK_LAG + 2 * window, side="right")
     if np.any(span_high - span_low != 2):
         bad = int(np.flatnonzero(span_high - span_low != 2)[0])
         raise MeasurementError(f"the VCTRL windows around the FB edge at {opening[bad]:.6e} s enclose "
                                f"{span_high[bad] - span_low[bad]} edges, not the one REF and FB pair")
-    kinks = slope_kinks(sample_time, sample, first, last)
+    kinks = slope_kinks(sample_time, sample, first, last, window)
     sign_ok = (np.sign(kinks) == np.sign(errors)) & (errors != 0) & (np.abs(kinks) > floor)
 
     passed = count_ok & sign_ok
@@ -410,14 +416,14 @@ def ten_cycle_check(ref_edges, fb_edges, words, vco_edges, vctrl_time, vctrl, lo
                      sign_ok=sign_ok, passed=passed, cycles_ok=int(np.count_nonzero(passed)))
 
 
-def kink_floor(time, value, instants, margin=4.0):
+def kink_floor(time, value, instants, margin=4.0, window=KINK_WINDOW):
     """Noise floor (V/s) for the slope changes: margin times the largest slope
     change of the waveform at instants where no pump pulse acts."""
     instants = _array("quiet instants", instants, 2)
     margin = _number("margin", margin)
     if margin < 1:
         raise MeasurementError(f"margin {margin} must be at least 1")
-    return float(margin * np.max(np.abs(slope_kinks(time, value, instants, instants))))
+    return float(margin * np.max(np.abs(slope_kinks(time, value, instants, instants, window))))
 
 
 @dataclass(frozen=True)
