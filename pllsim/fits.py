@@ -80,7 +80,9 @@ def settled_run(vdd, vctrl, band, folder, name, options=()):
                          f"{vctrl + CHARGE_STEP:.6g})")
     probes = ["v(ck0)", "v(ck4)", "i(vctl)"]
     data = f"{name}.dat"
-    text = oscillator.deck(name, lines, probes, stop, data).replace("\n.endc\n", "\nrusage all\n.endc\n")
+    text = oscillator.deck(name, lines, probes, stop, data)
+    if "rusage" not in text:
+        text = text.replace("\n.endc\n", "\nrusage all\n.endc\n")
     log = ngspice.run(text, folder, name)
     table = ngspice.read_table(Path(folder) / data)
     early, late = settled_frequency(table, first, second)
