@@ -789,3 +789,13 @@ held in all ten. The divider's and detector's edges shorten the loop deck's time
 shorter step raises the oscillator's frequency (11.7). The common level is now set by the whole loop held up to
 the release, the ten-cycle deck itself without its placement, and the jump alone still comes from the cheaper
 held oscillator and filter.
+
+11.11 Cycle whose predicted movement crosses zero
+-------------------------------------------------
+
+In the ``loop`` run at fast (schematic, oscillator of commit 967b649) the ten cycles started 0.77 MHz above N·fref,
+and all counts and all VCTRL signs held, but cycle 7 failed: FB moved +0.1 ps where VCTRL predicted −2.7 ps. After
+the 2 ns step VCTRL falls back through its lock value, and in the cycle where it does the predicted movement lies
+inside the 5 ps tolerance, so neither its sign nor the 0.5 ps least movement can be judged. The row stays missed at
+9 of 10. Steps that keep every cycle's prediction clear of the tolerance, or a sign judged on VCTRL alone in such a
+cycle, were not tried.
