@@ -703,7 +703,8 @@ without ``rfmode=1``. At slow the split varactor gave a least Q of 10.1 at VCTRL
 
 The ``direction_node`` fault was aimed at ``rotation``, so it reran the whole oscillator bench at three corners.
 The start-up bench now prints the rotation of each kick start (row ``start_rotation``), and the fault is aimed
-there. With the patch applied, the start-up bench at tt read 315° at all three VCTRL levels.
+there. With the patch applied, the start-up bench at tt read 315° at all three VCTRL levels, on those circuits
+and again on commit cf4d454.
 
 10.6 CPU of the oscillator decks
 --------------------------------
@@ -720,3 +721,12 @@ would at 30 ns.
 The frozen-band runs at both end conditions, the 8 ns wait before the first window, the stage on the divider tap
 and ``rfmode=1`` together raise the oscillator bench's CPU four to seven times, most of it in the frozen-band runs, and
 the CI budget stays open (``ci_cpu_budget``).
+
+10.7 Node capacitance of the third-cut line
+-------------------------------------------
+
+On commit cf4d454 the ``noise`` bench stopped at slow: the kick at 17.7 ns "did not move its node the way it was
+pushed". The impulse-sensitivity run finds the line node's capacitance from the voltage step of a 1 fC kick against
+a cubic through the 12 ps before it. With the tank capacitance of the third cut the step is near 1 mV, below the
+error of that extrapolation. The step must be read against the unkicked control run, which shares the kicked run's
+time steps. This is not done yet, and the bench stays open.
