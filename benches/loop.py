@@ -98,6 +98,18 @@ def pump_fit(vlock, folder):
     return 0.5 * (up + down), bleed / (0.5 * (up + down))
 
 
+def quasi_static_netlist(folder):
+    """The corner's netlist with every varactor on rfmode=0."""
+    source = ngspice.netlist()
+    text = source.read_text()
+    count = text.count("rfmode=1")
+    if count == 0:
+        raise ngspice.SimulationError(f"{source} holds no varactor on rfmode=1")
+    path = folder / "netlist_rfmode0.spice"
+    path.write_text(text.replace("rfmode=1", "rfmode=0"))
+    return path, count
+
+
 def write_transient(path, settled):
     """Timing error at each REF edge of the settling run, for the lock transient plot."""
     with open(path, "w") as handle:
@@ -113,6 +125,13 @@ def main():
     target = (N_INT + (N_FRAC + 0.5 * DITHER) / 2**20) * FREF
     v0 = vdd / 2
     levels = list(np.linspace(oscillator.MARGIN, vdd - oscillator.MARGIN, FIT_POINTS))
+
+    # The fits and the ten transistor cycles run the varactors on rfmode=0 together, because
+    # rfmode=1 takes the ten cycles at fast past the run's limit. The osc, startup, varactor
+    # and noise benches hold rfmode=1.
+    quasi_static, varactors = quasi_static_netlist(folder)
+    os.environ["SIGNOFF_NETLIST"] = str(quasi_static)
+    say("rfmode0_varactors", varactors)
 
     # ------------------------------------------------------------ block fits
     with Phase("fits"), ThreadPoolExecutor(WORKERS) as pool:

@@ -489,7 +489,7 @@ At slow the stage's output followed the input cycle by cycle until 10.3 ns, whil
 frequency step failed. The bench's lead is 12 ns.
 
 7.8 Slow modulus latch on the extracted layout
----------------------------------------------
+----------------------------------------------
 
 On its extracted layout the stage divided right only to 3.2 GHz at slow (bench ``cml``): at 3.4 GHz commands were
 missed and at 4.4 to 4.6 GHz every command gave a period of four or five cycles. Latch B, with 16.5 µm loads and
@@ -728,8 +728,9 @@ the CI budget stays open (``ci_cpu_budget``).
 On commit cf4d454 the ``noise`` bench stopped at slow: the kick at 17.7 ns "did not move its node the way it was
 pushed". The impulse-sensitivity run finds the line node's capacitance from the voltage step of a 1 fC kick against
 a cubic through the 12 ps before it. With the tank capacitance of the third cut the step is near 1 mV, below the
-error of that extrapolation. The step must be read against the unkicked control run, which shares the kicked run's
-time steps. This is not done yet, and the bench stays open.
+error of that extrapolation. The step is now read on the kicked node less the control run's, interpolated onto the
+kicked run's time points (``isf.kick_response``), and the cubic is fitted to that difference, which carries only the
+small phase offset of the earlier kicks.
 
 11 Loop proof
 =============

@@ -234,6 +234,15 @@ def node_capacitance(time, voltage, kicks, charge=KICK_CHARGE, flat=KICK_FLAT, e
     return float(np.median(values))
 
 
+def kick_response(time, voltage, control_time, control_voltage):
+    """The kicked node less the control run's, on the kicked run's time points."""
+    time, voltage = measure._waveform(time, voltage, 8)
+    control_time, control_voltage = measure._waveform(control_time, control_voltage, 8)
+    if time[0] < control_time[0] or time[-1] > control_time[-1]:
+        raise MeasurementError("the control run does not span the kicked run")
+    return voltage - np.interp(time, control_time, control_voltage)
+
+
 # ---------------------------------------------------------------- ISF
 
 def isf_samples(steps, charge, qmax):
@@ -520,7 +529,10 @@ def isf_of_run(kicked, control, kicks, probes):
     control_line = oscillator._column(control, "v(xosc.a0)") - oscillator._column(control, "v(xosc.b0)")
     phases = kick_phases(control_time, control_line, kicks)
     amplitude = oscillator.swing(time, node, np.zeros_like(time), lead, kicks[0])
-    qmax = node_capacitance(time, node, kicks) * amplitude
+    # The kick's step is read on the node less the control run's, because a cubic through the
+    # line's own swing misses by more than the 1 mV step once the tank is mostly cmim.
+    response = kick_response(time, node, control_time, oscillator._column(control, "v(xosc.a0)"))
+    qmax = node_capacitance(time, response, kicks) * amplitude
     isf = isf_grid(phases, isf_samples(steps, KICK_CHARGE, qmax))
     return frequency, qmax, isf, tau, samples(time, kicked, line, probes, kicks[0])
 

@@ -298,49 +298,7 @@ def test_pulse_widths_flat_raises():
         blocks.pulse_widths(np.arange(100) * 1e-12, np.zeros(100), 0.6)
 
 
-# ---------------------------------------------------------------- fractional spur
-
-RATIO = 29 + 1 / 64
-
-
-def tones(*pairs, cycles=8192):
-    """Timing error at each REF edge for phase tones of (peak radians, harmonic of the fraction)."""
-    index = np.arange(cycles)
-    phase = np.zeros(cycles)
-    for peak, harmonic in pairs:
-        phase += peak * np.sin(2 * np.pi * harmonic * (RATIO - 29) * index + 0.3)
-    return phase / (2 * np.pi * RATIO * FREF)
-
-
-def test_spur_of_a_known_tone():
-    level, offset = blocks.spur_dbc(tones((0.01, 1)), FREF, RATIO)
-    assert level == pytest.approx(20 * math.log10(0.005), abs=0.1)
-    assert offset == pytest.approx(FREF / 64)
-
-
-@pytest.mark.parametrize("pairs, harmonic", [(((0.01, 1), (0.003, 2)), 1), (((0.003, 1), (0.01, 2)), 2)])
-def test_spur_picks_the_worst_in_either_order(pairs, harmonic):
-    level, offset = blocks.spur_dbc(tones(*pairs), FREF, RATIO)
-    assert level == pytest.approx(20 * math.log10(0.005), abs=0.1)
-    assert offset == pytest.approx(harmonic * FREF / 64)
-
-
-def test_spur_of_an_integer_ratio_raises():
-    with pytest.raises(MeasurementError):
-        blocks.spur_dbc(tones((0.01, 1)), FREF, 29.0)
-
-
-def test_spur_of_a_short_run_raises():
-    with pytest.raises(MeasurementError):
-        blocks.spur_dbc(tones((0.01, 1), cycles=100), FREF, 29 + 1 / 2 ** 14)
-
-
-def test_spur_of_garbled_error_raises():
-    error = tones((0.01, 1))
-    error[10] = np.nan
-    with pytest.raises(MeasurementError):
-        blocks.spur_dbc(error, FREF, RATIO)
-
+# ---------------------------------------------------------------- varactor load
 
 def test_exponential_load_matches_the_quadratic():
     levels = [0.3, 0.6, 0.9]

@@ -117,6 +117,24 @@ def test_node_capacitance():
         isf.node_capacitance(time, voltage, kicks, charge=-isf.KICK_CHARGE)
 
 
+def test_node_capacitance_against_control():
+    time = np.arange(0, 40 * PERIOD, PERIOD / 200)
+    control_time = np.arange(0, 41 * PERIOD, PERIOD / 170)
+    kicks = np.array([10.3, 20.7, 30.1]) * PERIOD
+    swing = lambda at: 0.6 + 0.45 * np.sin(2 * np.pi * FREQUENCY * at)
+    voltage = swing(time)
+    for kick, capacitance in zip(kicks, (2.0e-12, 1.6e-12, 2.4e-12)):
+        begin = kick - isf.KICK_FLAT / 2 - isf.KICK_EDGE
+        voltage = voltage + np.clip((time - begin) / (isf.KICK_FLAT + 2 * isf.KICK_EDGE), 0, 1) * isf.KICK_CHARGE / capacitance
+    response = isf.kick_response(time, voltage, control_time, swing(control_time))
+    assert isf.node_capacitance(time, response, kicks) == pytest.approx(2.0e-12, rel=0.03)
+    assert isf.node_capacitance(time, response, kicks[::-1]) == pytest.approx(2.0e-12, rel=0.03)
+    with pytest.raises(MeasurementError):
+        isf.kick_response(time, voltage, control_time[:1000], swing(control_time[:1000]))
+    with pytest.raises(MeasurementError):
+        isf.kick_response(time, voltage, control_time, np.full(control_time.size, np.nan))
+
+
 # ---------------------------------------------------------------- ISF and S_phi
 
 def test_isf_of_sine():
