@@ -275,3 +275,138 @@ table lists its findings with the runs that now cover them. *Open* means that th
        3.285–3.867 GHz, ss 125 °C with bcs passives 3.474–4.075 GHz, ff 1.26 V −40 °C with wcs passives
        3.135–3.724 GHz, each edge at least one bank step (28 to 29 MHz) past 3.52 and 3.68 GHz, rotation 44.9 to
        45.1° from both starts: covered. ``reach_margin`` at slow fell to 1.01.
+
+3 Review of commit 967b649
+==========================
+
+Commit 967b649 was reviewed by rerunning its met rows on a clean clone, by reading its netlists and waveforms, and
+by cases that no bench ran: a line capacitance from the kit's extraction coefficients, the varactor on
+``rfmode=1``, a frozen band under the drift from calibration to running, a stuck oscillator fed to the ten-cycle
+check, and a clone whose path holds a space. The table lists the findings of the oscillator, the loop proof, the
+model and CI. Figures of the runs named here are given in the README's results. *Open* means that the case stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - S1
+     - ``rtw_seg`` put 47.5 fF between the lines at each end of a 0.87 nH segment, a bare line at 0.29 c where oxide
+       allows no less than 0.49 c. The value centred the bands and stood for no geometry.
+     - high
+     - The segment is a stated TopMetal2 pair (30 µm wide, 20 µm apart, 1.15 mm long). Its capacitances come from
+       the kit's Magic coefficients, its inductance from the same cross-section in oxide, its resistance from the
+       skin depth with aluminium's temperature coefficient (odd-mode Q 10.6 at 27 °C). The rest of the tank is drawn
+       cap_cmim between the lines at each node (``rtw_tank``). Design failures 9.1 and 9.2.
+     - ``tests/test_line.py`` reads the built segment (its known-answer case on the old cell reads 0.293 c and
+       fails); ``osc`` and ``startup`` at every corner in run C9: covered. ``make crossings`` on the third cut
+       finds the bands 5 MHz past 3.52 GHz at ss hot with bcs passives, no band at 3.68 GHz at ff with wcs passives
+       at 125 °C and 1.14 V, and a backward start held at ss cold (design failures 9.9 and 9.10): open
+       (``crossing_band_cover``, ``crossing_backward_start``).
+   * - S2
+     - Every oscillator run used the varactor on ``rfmode=0``, which shows a sixth of its loss; one wide instance
+       gave a branch Q near 6.
+     - high
+     - ``rfmode=1`` in the oscillator, startup, varactor and noise benches. Each varactor section is six parallel
+       instances, its gate bias resistor 41 kΩ (design failures 9.4 and 9.7), and the gain cells are twice as wide.
+       The loop bench runs its fits and its ten cycles on ``rfmode=0`` together, because ``rfmode=1`` takes the
+       ten cycles at fast past the run's limit.
+     - Row ``varactor_q`` (at least 15) at every corner and ``startup`` cold and hot at every corner in run C9:
+       covered.
+   * - S3
+     - ``osc_start`` was judged at mid window only, while ``osc`` read band 15 first at the window ends 6 ns after
+       its kick.
+     - medium
+     - ``startup`` kicks at VCTRL 0.3 V, mid window and VDD − 0.3 V and the row takes the slowest; every sweep's
+       first reading waits 8 ns, the row's limit plus 2 ns (design failures 10.1).
+     - Row ``osc_start`` at −40 and 125 °C at every corner in run C9: covered.
+   * - S4
+     - The oscillator bench loaded the divider tap with an ideal 30 fF.
+     - medium
+     - The tap drives 15 fF of wire and the extracted CML 2/3 stage with its bias, on a supply of its own so that
+       the oscillator's power stays its own (design failures 10.3).
+     - ``osc`` at every corner in run C9: covered.
+   * - S5
+     - The off bank plates peaked at 1.72 V at fast, above the core device's 1.6 V.
+     - medium
+     - The off plates take their bias through one transmission gate a bit from a rail of a wide PMOS diode with
+       40 pF of cmim (``rtw_plate``, design failures 9.5).
+     - Row ``plate_max`` (at most 1.6 V) at every corner in run C9: covered.
+   * - S6
+     - The ten-cycle check scored 10 of 10 on a VCO stuck 25 or 33 MHz above lock and on a loop whose VCTRL pin was
+       cut, because the sign was read on the pump node, only UP acted and the prediction used the measured start.
+     - high
+     - The ten cycles start from the transistor oscillator's own lock state, held as a whole loop to the release,
+       and fail unless it runs within 1 MHz of N·fref (row ``cycles_start``). A +1 ns and a −2 ns step act in one
+       run. Each cycle's sign is read as the change of VCTRL's slope at the oscillator's pin across the pump pulse,
+       and its FB movement must agree with the prediction from N·fref and the measured gain (design failures 11.1
+       to 11.11).
+     - ``tests/test_measure.py``: stuck 33 MHz above lock, stuck at lock, a swapped pump and a reversed gain score 0,
+       a pump that only sources 5. ``loop`` at every corner in run C9: the start lies within 1 MHz of N·fref at
+       every corner (row ``cycles_start``), and slow and fast score 10 of 10, but at tt cycle 7, whose predicted
+       movement is near zero, fails the agreement test: open (``lock_cycles_typical``, ``lock_cycles``). The
+       VCTRL-cut run was not finished: open (``vctrl_cut_run``).
+   * - S7
+     - The fits were read 5 ns after the kick, before the varactor bias settled, and the two benches took the
+       varactor load from a still oscillator and from a charge step 3 ns after the kick.
+     - medium
+     - Each fit reads its band at 15 and 25 ns and fails unless they agree within 1 MHz. Both benches take the
+       varactor load from a 20 mV step into the running oscillator after 30 ns. The model is run on the ten
+       cycles' start, steps and modulator words.
+     - ``loop`` prints ``cycles_model_err_pct`` and ``cycles_model_err_ps`` at every corner in run C9. A per-cycle
+       20 % rule is not met because cycles whose FB barely moves blow up a share: open (``model_ten_cycles``).
+   * - S8
+     - ``frac_spur_dbc`` read shaped quantisation noise in one bin of a 1,140-cycle record as a spur.
+     - high
+     - A loop stepped from edge to edge on the modulator's own words, checked against the lock run (correlation at
+       least 0.95), gives a record of 2^16 locked cycles; a level counts as a line only where it stands 10 dB above
+       the local noise and holds within 1 dB at half the record, and where none does the figure is the level a line
+       would need (an upper bound). The integrated fractional noise is printed apart. The model's 16 dB excess came
+       from where the short record sat in the modulator's sequence, not from the model (design failures 12).
+     - ``tests/test_spur.py`` (a −60 dBc line in shaped noise reads −60 ± 1 dB at both lengths, noise alone reads
+       no line) and ``tests/test_eventloop.py``; ``model`` at every corner in run C9: covered.
+   * - S9
+     - The CML-to-CMOS shifter followed the stage only to 4.2 GHz at slow.
+     - medium
+     - Two resistor-loaded gain stages, a 12 µm pair on 16 tail units and 1:2 mirrors; the ``cml`` bench loads it
+       with ``div23``, steps by 50 MHz above 4.0 GHz and prints its own f_max (design failures 13.1 to 13.6).
+     - Row ``shifter_max`` (at least 4.4 GHz) at every corner in run C9 and ``make crossings-cml`` at ss, 1.14 V,
+       125 °C with bcs passives: covered. The stage itself misses commands in one window of its input cycle
+       there: open (``cml_command_window``).
+   * - S15
+     - ``.ci/run`` in a path with a space failed every bench of ``pll.toml``: the decks wrote their paths unquoted.
+     - medium
+     - ``pllsim/ngspice.py`` quotes every path that a deck writes (``.include`` in double quotes, ``pre_osdi`` and
+       ``wrdata`` in single quotes).
+     - ``tests/test_ngspice.py`` runs a deck in a folder whose name holds spaces; run C9 is in such a path:
+       covered.
+   * - S16
+     - CI took 234 core-minutes, with the ten transistor cycles at fast on the critical path.
+     - medium
+     - Every oscillator deck ends with ngspice's statistics, the backward start runs 20 ns, the loop decks keep only
+       the traces they read, and the direction fault is aimed at the short ``startup`` bench (row
+       ``start_rotation``). The third cut costs more than these save (design failures 10.6).
+     - Run C9's CPU: open (``ci_cpu_budget``).
+   * - S21
+     - KVCO was lopsided over the window, so a band frozen at calibration ran out of reach under the drift to the
+       other end of the ranges, and a drift ramp at slow took VCTRL past the window.
+     - high
+     - Each node has two varactor sections with staggered gate biases (``vbias`` and ``vhigh``), which flattens
+       KVCO. The ``osc`` bench finds the band and lock voltage at each end of the ranges and runs it at the other
+       (design failures 9.6 and 10.2). The ``model`` bench judges bandwidth and margin at the drifted lock points
+       and runs a drift ramp at slow. The band search's end-band recount needs the drift plus 0.2 step.
+     - Rows ``frozen_reach`` (at least 1) at every corner and ``drift_ramp`` at slow, ``model`` rows at the
+       drifted points, and the logic bench's sweeps, in run C9: covered.
+   * - S22
+     - The model loops with the logic pumped 50 µA at every corner, the logic bench used the replaced filter at code
+       3, and the ``pfd`` bench never reached the lock point at code 1.
+     - medium
+     - The bias model's current is the measured pump current over (code + 1); the logic bench uses the built
+       filter at code 1; ``pfd`` runs at code 1 from −600 to +600 ps.
+     - ``tests/test_model_pump.py`` (each model deck's pump within 1 % of the measured current); ``model``,
+       ``logic`` and ``pfd`` in run C9: covered.

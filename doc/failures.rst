@@ -658,6 +658,26 @@ divider, pump and level shifter are added. Two cuts were tried on the committed 
 The direction cells carry most of the cut, since their inverters sit at the line's common mode and conduct
 through the whole cycle, and they add to the start-up gain, so the sizes of commit 1afb9f2 are kept.
 
+9.9 Band cover at the crossings of passives against transistors
+---------------------------------------------------------------
+
+Most of the third cut's tank is cmim, so the bands follow the cap corner more than the second cut's did. ``make
+crossings`` on commit 150a149 (``osc`` bench, schematic) gave 3.326 to 3.777 GHz at ff, 1.14 V, 125 °C with rotation
+45.0°, but at ss, 1.14 V, 125 °C with bcs passives the bands span 3.515 to 3.989 GHz, so band 15 serves 3.52 GHz
+with 5 MHz to spare and ``frozen_reach`` falls to 0.81. At ff, 1.26 V, −40 °C with wcs passives the bench stopped,
+because at the other end of the ranges (125 °C, 1.14 V with the same devices and passives) no band reaches
+3.68 GHz. A wider bank, or a tank with less of its capacitance in cmim, is needed; it is not done, and the case
+stands open (``crossing_band_cover``).
+
+9.10 Backward wave held at ss, 1.14 V, −40 °C
+--------------------------------------------
+
+In the same ``make crossings`` run, at ss, 1.14 V, −40 °C, the bands span 3.384 to 3.861 GHz and a kick starts
+forward (45.0°), but a backward start held at 315° for the whole 20 ns of the bench's backward run. The direction
+cells were sized against the doubled gain cells at the three corners (9.3), where the wave turned within 2.6 to
+5.6 ns, and the cold, slow, low-supply crossing leaves them too weak against the gain cells. It is not mended, and
+the case stands open (``crossing_backward_start``).
+
 10 Oscillator benches
 =====================
 

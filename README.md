@@ -30,108 +30,115 @@ reports lock.
      └────────────────────────────────────────────────────────┘
 ```
 
+The line is a pair of TopMetal2 strips, 30 µm wide and 20 µm apart, in eight segments of 1.15 mm. Each segment's
+inductance, coupling, resistance and capacitance are derived from that geometry with the kit's extraction
+coefficients (odd-mode Q 10.6 at 27 °C), and the rest of the tank is drawn cap_cmim between the lines at each node.
 Each −Gm cell is a pair of tail-less inverters whose gates are AC-coupled to the line and biased from a
 resistor-fed reference pair, so the cells start at ss, 1.14 V and −40 °C. Each direction cell drives its node from
 the complementary line two nodes back through an RC lag of 46°, which meets the forward wave in phase and the
-backward wave in quadrature. The pump runs at code 1 (50 µA) into R1 12.8 kΩ, C1 60 pF, C2 0.6 pF, R3 8.5 kΩ and
-C3 of 0.28 pF, to which the varactors add 1.2 to 1.9 pF at the lock points.
+backward wave in quadrature. Each node carries two varactor sections with staggered gate biases, which keeps KVCO
+flat over the pump's window, and the bank's off plates sit on a rail of their own near 0.75 V. The pump runs at
+code 1 (50 µA) into R1 11.8 kΩ, C1 79 pF, C2 0.6 pF, R3 5.0 kΩ and C3 0.28 pF, to which the varactors add their
+load at the lock point.
 
 The divider taps node 1 through a buffer of four inverters whose first stage is the phase buffers' own, so every
 node carries the same load. The first 2/3 cell is CML: its clock buffer and its four modulus latches take the tap
 buffers' outputs directly, so they switch at the crossing of the pair whatever its duty cycle, and a divide by 3
 holds the clock buffer for one cycle. A converter to CMOS levels feeds three CMOS 2/3 cells. The CML stage is the
 one drawn block: `layout/cml_div23.tcl` draws it in Magic from the kit's devices (38.0 × 31.6 µm), and every bench
-of the clock generator simulates its extracted netlist.
+that holds the stage (`osc`, `startup`, `model`, `noise`, `loop` and `cml`) simulates its extracted netlist.
 
 ## 2 Results
 
-Every figure below comes from one run, C8: `.ci/run` on a clean clone of commit de0ad02, beside a copy of the shared
-folder, with an empty HOME and a path with capitals (section 2.1). The transistor figures come from schematics (kit
-models, junction areas, estimated wire loads), except the CML 2/3 stage, which every bench simulates from its
-extracted layout (Magic, capacitance only). Model figures come from the behavioural loop with its parameters
-measured from those netlists at the corner. The `loop` bench's settling runs hold the PFD, pump, bias and filter as
-transistors with the oscillator and divider fitted at the corner, and its ten cycles hold every analog block as
-transistors. The jitter is a model estimate from impulse sensitivity and device noise, not a simulated random
-jitter. The table lists the rows of the specification.
+Every figure below comes from one run, C9: `.ci/run` on a clean clone of commit 150a149, beside a copy of the shared
+folder, with an empty HOME, CI set, and a path that holds a space and capitals (section 2.1). The transistor figures
+come from schematics (kit models, junction areas, estimated wire loads), except the CML 2/3 stage, which every bench
+that holds it simulates from its extracted layout (Magic, capacitance only). The oscillator, startup, varactor and
+noise benches run the varactors on `rfmode=1`. The `loop` bench runs its oscillator fits and its ten transistor
+cycles on `rfmode=0` together, because `rfmode=1` takes the ten cycles at fast past the run's limit. Model figures
+come from the behavioural loop with its parameters measured from those netlists at the corner. The `loop` bench's
+settling runs hold the PFD, pump, bias and filter as transistors with the oscillator and divider fitted at the
+corner, and its ten cycles hold every analog block as transistors. The jitter is a model estimate from impulse
+sensitivity and device noise, not a simulated random jitter. The table lists every binding row of the
+specification; a row marked *not built* has no bench yet and stands in `signoff/pending`.
 
 | Row (limit) | tt | slow | fast | Bench, source |
 |---|---|---|---|---|
-| band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.297 | 3.243 | 3.379 | `osc`, schematic |
-| band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.896 | 3.818 | 3.976 | `osc`, schematic |
-| band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 415 | 201 | 573 | `osc`, schematic |
-| rotation, from a kick and from a backward start (40–50°) | 45.1, 45.0 | 44.9, 45.0 | 44.9, 45.0 | `osc`, schematic |
-| bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.37–1.70 | 1.28–1.67 | 1.51–1.76 | `model`, model |
-| phase_margin, every serving band and frequency (≥ 55°) | 58.2 | 59.2 | 57.7 | `model`, model |
-| lock_time from the start bit, search included (≤ 20 µs) | 10.86 | 11.55 | 10.86 | `model`, model |
-| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 1.92 | 2.12 | 1.54 | `loop`, settling runs |
-| lock_cycles_typical and lock_cycles (10 of 10) | 10 | 10 | 10 | `loop`, ten cycles |
-| model_settle, model against transistors (≤ 20 %) | 6.3 | 3.8 | 4.9 | `loop` |
-| model_peak, model against transistors (≤ 20 %) | 2.4 | 3.5 | 3.4 | `loop` |
-| power, ten-cycle run (≤ 28 mW, tt only) | 20.99 |  |  | `loop`, ten cycles |
-| jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.54 |  | `noise`, model estimate |
-| toggle_max, CML 2/3 stage alone (≥ 4.4 GHz) | 4.8 | 4.4 | 5.0 | `cml`, extracted layout |
+| band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.346 | 3.276 | 3.419 | `osc`, schematic |
+| band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.817 | 3.746 | 3.885 | `osc`, schematic |
+| band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 651 | 405 | 834 | `osc`, schematic |
+| rotation, from a kick and from a backward start (40–50°) | 45.0, 45.0 | 44.9, 45.0 | 45.0, 45.0 | `osc`, schematic |
+| phase_spacing, worst over ten mismatch samples (≤ 3°) | not built | not built | not built | `phase` |
+| ref_spur and ref_spur_mismatch (≤ −40 dBc) | not built | not built | not built | `spur` |
+| bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.30–1.60 | 1.32–1.73 | 1.20–1.66 | `model`, model |
+| phase_margin, every serving band and frequency (≥ 55°) | 59.3 | 58.0 | 58.5 | `model`, model |
+| lock_time from the start bit, search included (≤ 20 µs) | 11.68 | 14.74 | 11.18 | `model`, model |
+| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 2.35 | 2.28 | 1.97 | `loop`, settling runs |
+| lock_cycles_typical and lock_cycles (10 of 10) | **9** (unmet) | 10 | 10 | `loop`, ten cycles |
+| model_settle, model against transistors (≤ 20 %) | 5.1 | 5.5 | 3.6 | `loop` |
+| model_peak, model against transistors (≤ 20 %) | 2.2 | 3.5 | 3.6 | `loop` |
+| power, ten-cycle run (≤ 28 mW, tt only) | **28.15** (unmet) |  |  | `loop`, ten cycles |
+| jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.40 |  | `noise`, model estimate |
+| frac_spur, stretch row, bound where no line is found (≤ −50 dBc) | −55.4 | −57.0 | −53.7 | `model`, model |
 | logic_bench failures (0), logic_cal_fail cases (≥ 1), logic_reset unknowns (0) | 0, 4, 0 | | | `logic`, model and Icarus |
+| logic_routed, logic_setup, logic_hold | not built | | | flow |
+| toggle_max, CML 2/3 stage alone (≥ 4.4 GHz) | 4.7 | 4.5 | 4.7 | `cml`, extracted layout |
 
-The rows of the project's own configuration are listed below.
+The rows of the project's own configurations are listed below.
 
 | Row (limit) | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| osc_start, time to 0.9 of full swing at −40 and 125 °C (≤ 6 ns) | 2.72, 2.92 | 5.12, 5.49 | 1.65, 1.82 | `startup` |
-| reach_margin, varactor reach over twice (0.7 step + drift) (≥ 1) | 1.25 | 1.01 | 1.27 | `osc` |
-| varactor_model_c, quasi-static against `rfmode=1` capacitance | 10.6 % | 10.8 % | 10.4 % | `varactor` |
-| varactor_model_loss, `rfmode=1` loss over quasi-static | 6.09 | 6.13 | 6.06 | `varactor` |
-| pfd_monotonic, pfd_dead_zone (ps), pfd_stuck (cycles) | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | `pfd` |
+| osc_start, slowest of three VCTRL levels at −40 and 125 °C (≤ 6 ns) | 2.06, 2.63 | 3.16, 4.87 | 1.44, 1.65 | `startup` |
+| start_rotation, CK1 after CK0 after each kick start (40–50°) | 45.0 | 45.0 | 45.0 | `startup` |
+| frozen_reach, least reach over need of a frozen band (≥ 1) | 1.75 | 1.47 | 1.58 | `osc` |
+| plate_max, highest off-plate voltage of the bank (≤ 1.6 V) | 1.13 | 1.00 | 1.25 | `osc` |
+| varactor_q, least branch Q at 3.6 GHz under `rfmode=1` (≥ 15) | 17.4 | 16.3 | 18.9 | `varactor` |
+| drift_ramp, loop held through a −58.8 MHz drift at 3.569 GHz (1) |  | 1 |  | `model`, model |
+| cycles_start, ten cycles' start from N·fref (within ±1 MHz) | +0.06 | +0.13 | +0.10 | `loop` |
+| pfd_monotonic, pfd_dead_zone (ps), pfd_stuck (cycles), at code 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | `pfd` |
 | pfd_reset_margin, reset held past the later output (ps) | 124 | 176 | 87 | `pfd` |
+| shifter_max, CML-to-CMOS shifter's f_max (≥ 4.4 GHz) | 4.7 | 4.4 | 4.7 | `cml`, shifter schematic |
 
 The following figures of the same run are not judged by any row.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| band serving 3.52, 3.60 and 3.68 GHz | 9, 6, 4 | 7, 4, 1 | 12, 9, 6 | `osc` |
-| bank step (MHz) | 28.8 | 28.9 | 27.1 | `osc` |
-| KVCO of the band serving 3.60 GHz at its lock voltage (MHz/V) | 290 at 0.568 V | 309 at 0.542 V | 275 at 0.613 V | `osc` |
-| drift of that band from −40 °C, 1.26 V to 125 °C, 1.14 V (MHz) | 48.0 | 58.8 | 51.6 | `osc` |
-| oscillator power at 3.60 and 3.68 GHz (mW) | 16.15, 16.57 | 12.66, 13.45 | 19.74, 20.72 | `osc` |
-| highest off-plate voltage of the bank (V) | 1.62 | 1.50 | **1.72** (above 1.6) | `osc` |
-| PFD reset pulse (ps) | 428 | 605 | 307 | `pfd` |
-| divider latency, tap buffer output to FB (ns) | 0.90 | 1.26 | 0.68 | `loop` |
-| worst fractional spur, stretch row (≤ −50 dBc) | −33.5 | −32.6 | −34.3 | `model` (unmet, gates nothing) |
-| power split: oscillator, divider, pump (mW) | 16.83, 3.85, 0.30 | 12.81, 2.91, 0.24 | 20.44, 4.78, 0.38 | `loop`, ten cycles |
-| CML stage: f_max at the CML-to-CMOS shifter's output (GHz) | 4.8 | 4.2 | 5.0 | `cml`, extracted layout |
-| CML stage with its bias and shifter, power at 3.6 GHz (mW) | 3.26 | 2.44 | 4.12 | `cml`, extracted layout |
-| CPU of the `osc`, `model`, `loop` and `cml` benches (min) | 4.9, 6.3, 43.6, 3.1 | 4.6, 5.8, 40.3, 2.8 | 5.0, 6.3, 55.6, 3.0 | each bench |
-| CPU of the `noise` bench (min) |  | 8.7 |  | `noise` |
+| band serving 3.52, 3.60 and 3.68 GHz | 10, 6, 2 | 6, 3, 0 | 14, 9, 5 | `osc` |
+| bank step (MHz) | 20.1 | 21.1 | 18.8 | `osc` |
+| KVCO of the band serving 3.60 GHz at its lock voltage (MHz/V) | 289 | 316 | 274 | `osc` |
+| KVCO spread over the three lock points (%) | 6.9 | 4.0 | 6.8 | `osc` |
+| oscillator power at 3.60 and 3.68 GHz (mW) | 22.5, 22.5 | 18.9, 18.9 | 25.7, 26.2 | `osc` |
+| PFD reset pulse, and the lock point that the bleed sets (ps) | 428, 429 | 605, 444 | 307, 424 | `pfd` |
+| integrated fractional noise at 3.52, 3.60 and 3.68 GHz (ps) | 0.90, 1.01, 1.25 | 0.83, 0.95, 1.20 | 1.00, 1.08, 1.34 | `model`, model |
+| ten cycles: model against transistors, worst cycle (ps) | 7.0 | 7.3 | 8.5 | `loop` |
+| power split: oscillator, divider, pump (mW) | 22.69, 5.16, 0.30 | 19.02, 3.94, 0.24 | 25.71, 6.37, 0.38 | `loop`, ten cycles |
+| CML stage with its bias and shifter, power at 3.6 GHz (mW); shifter current (mA) | 4.61; 1.78 | 3.50; 1.48 | 5.72; 2.04 | `cml`, extracted layout |
 
-The drawn CML 2/3 stage measures 38.0 × 31.6 µm (1,202 µm²), passes the kit's DRC deck and matches its schematic in
-LVS, and Magic's capacitance extraction in C8 gives it 208 fF of wiring, 7.5 to 10.8 fF on each clock and latch
-output net against the 1 to 5 fF that the schematic had assumed. The table compares the divider with the stage's schematic
-(run C5) and with its extracted layout (run C8), both from the `loop` bench.
-
-| Divider figure | tt | slow | fast |
-|---|---|---|---|
-| latency, schematic stage (ns) | 0.89 | 1.23 | 0.67 |
-| latency, extracted stage (ns) | 0.90 | 1.26 | 0.68 |
-| power, schematic stage (mW) | 3.58 | 2.76 | 4.41 |
-| power, extracted stage (mW) | 3.85 | 2.91 | 4.78 |
-
-The extracted stage draws more because its modulus latches now run on eight tail units each (design failures 7.8).
-The stage's own bench steps the input from 3.0 GHz up by 0.2 GHz and fails first at 4.6 GHz at slow, so the
-`toggle_max` row holds with no step of margin there (design failures 7.8).
-
-The jitter estimate at slow (`noise` bench) is 1.42, 1.54 and 1.38 ps at 3.52, 3.60 and 3.68 GHz. At 3.60 GHz the
-modulator's quantisation noise gives 58.7 % of the variance, the pump and its bias 33.2 %, the filter's resistors
-7.0 %, the oscillator 0.8 % (its free-running phase noise is −117.4 dBc/Hz at 1 MHz), the reference 0.3 % and the
+The jitter estimate at slow (`noise` bench) is 1.32, 1.40 and 1.27 ps at 3.52, 3.60 and 3.68 GHz. At 3.60 GHz the
+modulator's quantisation noise gives 54.1 % of the variance, the pump and its bias 37.6 %, the filter's resistors
+7.2 %, the oscillator 0.7 % (its free-running phase noise is −119.3 dBc/Hz at 1 MHz), the reference 0.3 % and the
 PFD and divider less than 0.1 %. The reference is an assumed floor of −150 dBc/Hz at 125 MHz. The oscillator's
 phase noise is simulated at the 3.60 GHz lock point only and scaled by the square of the frequency to the other two.
 
-The whole of C8 took 234 core-minutes (the shell's `times` for the processes that it waited for), above the 180
-that a 2-core machine allows in 120 minutes. The `loop` bench is most of it, and the case stands in
-`signoff/pending` (`ci_cpu_budget`) with its attempts in `doc/failures.rst`. Every row that is not built or not met
-stands there with its reason, so the run ends in SIGNOFF OPEN. At the crossings (`make crossings`, run once outside
-CI with the bank of commit 3a92be5, schematic) the bands reach 3.331–3.937 GHz at ss, 1.14 V, −40 °C;
-3.285–3.867 GHz at ff, 1.14 V, 125 °C; 3.474–4.075 GHz at ss, 1.14 V, 125 °C with bcs passives; and 3.135–3.724 GHz
-at ff, 1.26 V, −40 °C with wcs passives. Each edge keeps at least one bank step past 3.52 and 3.68 GHz, and rotation
-is 44.9 to 45.1° from both starts at every crossing.
+The drawn CML 2/3 stage measures 38.0 × 31.6 µm (1,202 µm²), passes the kit's DRC deck and matches its schematic in
+LVS. Its bench steps the input by 0.2 GHz from 3.0 GHz and by 50 MHz above 4.0 GHz, loads the shifter with a
+`div23` cell, and finds both the stage and the shifter right to 4.4 GHz at slow. At ss, 1.14 V, 125 °C with bcs
+passives (`make crossings-cml`, run once outside CI on commit 5c3c585) the shifter follows to 4.65 GHz, while the
+stage misses modulus commands from 3.8 to 4.0 GHz (design failures 13.4).
+
+At the crossings (`make crossings`, run once outside CI on commit 150a149, schematic) the bands reach
+3.384–3.861 GHz at ss, 1.14 V, −40 °C, where a kick starts forward but a backward start holds at 315° for the whole
+20 ns run; 3.326–3.777 GHz at ff, 1.14 V, 125 °C, with rotation 45.0° from both starts and a frozen reach of 1.65;
+and 3.515–3.989 GHz at ss, 1.14 V, 125 °C with bcs passives, only 5 MHz past 3.52 GHz, with a frozen reach of 0.81.
+At ff, 1.26 V, −40 °C with wcs passives the bench stopped, because at 125 °C and 1.14 V with the same devices and
+passives no band reaches 3.68 GHz. These misses stand in `signoff/pending` (design failures 9.9 and 9.10).
+
+The whole of C9 took 403 core-minutes (the shell's `times` for the processes that it waited for) and 84 minutes on
+8 cores, against the 140 core-minutes and 40 minutes aimed at. The budget is set so that a 2-core machine finishes
+within CI's 120 minutes with a quarter left for the build, the tests and uneven packing. The third cut's oscillator
+costs most of the rise: its `osc` bench takes 29.4, 18.0 and 24.6 CPU minutes at tt, slow and fast, the `model`
+bench 21.4, 19.8 and 24.2, the `loop` bench 44.5, 40.7 and 49.1, and the `noise` bench 18.7 at slow. The case
+stands in `signoff/pending` (`ci_cpu_budget`).
 
 ![Tuning curves at tt](doc/img/osc_tuning_tt.png)
 
@@ -143,19 +150,20 @@ is 44.9 to 45.1° from both starts at every crossing.
 
 ### 2.1 Final run
 
-C8 is `.ci/run` on a clean clone of commit de0ad02, beside a copy of the shared folder, with an empty HOME, CI set
-and a path with capitals. It ended with exit code 0: 444 tests passed with 4 listed misses; `signoff/cml_div23.toml`
-ended in SIGNOFF PASS (DRC, LVS, extraction, the `cml` bench at three corners and the contact fault); and
-`signoff/pll.toml` ended in SIGNOFF OPEN, with 26 of 32 specification items passed (the six that failed have no
-bench yet and are in `signoff/pending`) and the three planted faults caught (`direction_node` fails rotation,
-`bias_resistor` fails bandwidth, `search_compare` fails the logic bench). C8 took 52 minutes on 8 cores and 234
-core-minutes. Run C7, on commit d605e55 before the benches' printing moved into `pllsim/report.py`, printed
-the same figures in 47 minutes and 203 core-minutes. The commit after de0ad02 changes only this README,
-`doc/failures.rst`, `doc/design_review.rst` and the reason text of one row of `signoff/pending`, to name C8;
-CI was not run again on it.
+C9 is `.ci/run` on a clean clone of commit 150a149 in a folder named `C9 Clock Gen`, beside a copy of the shared
+folder, with an empty HOME and CI set, under `env -i`. The build and 551 tests passed with 3 listed misses, and
+`signoff/cml_div23.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the `cml` bench at three corners and the
+contact fault). `signoff/pll.toml` ran every bench at every corner and caught the three planted faults
+(`direction_node` fails `start_rotation`, `bias_resistor` fails `bandwidth`, `search_compare` fails the logic
+bench), and 26 of its 36 specification items passed. Of the ten that failed, nine stand in `signoff/pending`: the
+six rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. The tenth was the
+pending row `cycles_start`, which C9 found met at every corner and which had to be removed, so C9 ended in
+SIGNOFF FAIL with exit code 1. The commit after 150a149 removes that row and changes only `signoff/pending`'s
+reason texts, this README, `doc/failures.rst`, `doc/design_review.rst` and the plots; CI was not run again on it,
+because a whole run takes 84 minutes.
 
-The tuning curves, the lock transient and the phase noise by source are generated by `make plots`
-(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C8's `osc` and `loop` runs at tt
+The tuning curves, the lock transient and the phase noise by source are drawn by `make plots`
+(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C9's `osc` and `loop` runs at tt
 and its `noise` run at slow. The layout plot (`layout/plot_layout.py`) is drawn from the GDS that `make layout`
 builds.
 
@@ -167,8 +175,9 @@ to band 8 at mid window, searches the band, releases the loop with the modulator
 and the sticky loss. During the search the PFD is held, both pump currents go to the dummy and VCTRL sits at the mid
 preset. The chain divides by 16, and FB is counted in windows of 128 REF cycles for bits 3 to 1 and 256 for bit 0
 and for a last compare with the neighbour band, which keeps the nearer band. An end band (0 or 15) is counted once
-more with the preset at the window edge on the target's side, and a target that no band reaches ends in cal_fail
-with the preset held and no lock claimed. Lock is asserted when the running FB − REF count stays within ±1 for 256
+more with the preset at the window edge on the target's side when the target lies beyond it, and passes only when
+its edge beats the target by the largest drift from calibration to running plus 0.2 step (58.8 MHz and 5.8 MHz); a
+target that no band reaches ends in cal_fail with the preset held and no lock claimed. Lock is asserted when the running FB − REF count stays within ±1 for 256
 REF cycles, and the sticky loss is set at ±2. Every path active in the search is constrained to a 3.9 ns FB
 period in `rtl/pll_ctrl.sdc`.
 
@@ -205,9 +214,11 @@ The drawn CML stage alone (DRC, LVS, extraction, its `cml` bench and the contact
     signoff run signoff/cml_div23.toml
     make layout
 
-The oscillator bench at the four crossings of the ranges, outside CI:
+The oscillator bench at the four crossings of the ranges, and the CML stage with its shifter at ss, 1.14 V, 125 °C
+with bcs passives, outside CI:
 
     make crossings
+    make crossings-cml
 
 The tests, which `.ci/run` calls:
 
@@ -227,6 +238,8 @@ packages are pinned in `requirements.txt` and installed into `build/venv` by `ma
 
 ## 6 Tree
 
+The table lists the project's folders.
+
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
@@ -235,7 +248,7 @@ packages are pinned in `requirements.txt` and installed into `build/venv` by `ma
 | `model/` | Verilog-A phase-domain oscillator and divider (fitted and banded), behavioural PFD, pump and filter, d_cosim wrappers |
 | `layout/` | the Magic script of the CML 2/3 stage, the EXTBlock step over its resistors and the layout plot |
 | `pllsim/` | bench code and measurements in Python |
-| `benches/` | command benches `osc`, `startup`, `varactor`, `pfd`, `model`, `noise`, `logic` and `loop`, the stage deck `cml.sp` with its post script, the crossings configuration, and the plot scripts behind `doc/img` |
+| `benches/` | command benches `osc`, `startup`, `varactor`, `pfd`, `model`, `noise`, `logic` and `loop`, the stage deck `cml.sp` with its post script, the crossings configurations, and the plot scripts behind `doc/img` |
 | `signoff/` | `pll.toml` and `cml_div23.toml` with their locked limits files `pll.limits.toml` and `cml_div23.limits.toml`, and the open list `pending` |
 | `tests/` | tests of the measurements, the model loop and the modulator, with their inputs and Icarus testbenches in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures and plots |
