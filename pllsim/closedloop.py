@@ -470,7 +470,7 @@ def model_deck(loop, lock, placement, late, stop, data, delay=-STEPS[1]):
     circuit = [
         f".param vdd={vdd:.6g}",
         ".option method=trap chgtol=1e-12",
-        f'.include "{model.BEHAVIOURAL}"',
+        ngspice.include(model.BEHAVIOURAL),
         "",
         "* supply",
         f"vdd vdd 0 {vdd}",

@@ -131,15 +131,20 @@ def monotonic(offsets, charges):
     return int(np.all(np.diff(np.asarray(charges, dtype=float)[order]) > 0))
 
 
+def _sorted_sweep(offsets, charges, minimum):
+    """Offsets and charges as float arrays in order of rising error."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size < minimum or not np.all(np.isfinite(charges)):
+        raise MeasurementError("offsets and charges must be finite and of one length")
+    order = np.argsort(offsets)
+    return offsets[order], charges[order]
+
+
 def dead_zone(offsets, charges, share=DEAD_GAIN, linear=LINEAR, centre=0.0):
     """Width (s) of the steps between adjacent errors within linear of centre whose slope falls
     below share of the gain. A slope of the wrong sign counts as dead."""
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.shape != charges.shape or offsets.size < 4 or not np.all(np.isfinite(charges)):
-        raise MeasurementError("offsets and charges must be finite and of one length")
-    order = np.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
+    offsets, charges = _sorted_sweep(offsets, charges, 4)
     if np.any(np.diff(offsets) <= 0):
         raise MeasurementError("two cycles share one error")
     slope = gain(offsets, charges, linear)
@@ -156,12 +161,7 @@ def dead_zone(offsets, charges, share=DEAD_GAIN, linear=LINEAR, centre=0.0):
 def lock_point(offsets, charges):
     """Error (s) at which the net charge of a cycle, bleed included, crosses zero: where the loop
     settles. Raises unless the charge changes sign exactly once over the sweep."""
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.shape != charges.shape or offsets.size < 2 or not np.all(np.isfinite(charges)):
-        raise MeasurementError("offsets and charges must be finite and of one length")
-    order = np.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
+    offsets, charges = _sorted_sweep(offsets, charges, 2)
     sign = np.sign(charges)
     changes = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
     if changes.size != 1 or sign[0] >= 0:

@@ -45,11 +45,8 @@ def _path_text(path, quote):
 
 
 def include(path):
-    """An .include line for a file. A path that a caller has already put in double quotes is taken as is."""
-    text = str(path)
-    if len(text) > 1 and text[0] == text[-1] == '"':
-        text = text[1:-1]
-    return ".include " + _path_text(text, '"')
+    """An .include line for a file."""
+    return ".include " + _path_text(path, '"')
 
 
 def command_path(path):

@@ -60,7 +60,7 @@ def deck(title, circuit, probes, stop, data):
     """A transient deck on the corner's header and leaf netlist that writes probes to data.
     ngspice's statistics close the log."""
     commands = ngspice.transient(probes, STEP, stop, data) + ["rusage all"]
-    return ngspice.deck(title, circuit, commands, includes=(f'"{SPICE}"',))
+    return ngspice.deck(title, circuit, commands, includes=(SPICE,))
 
 
 def _pwl(points):

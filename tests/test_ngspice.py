@@ -159,8 +159,9 @@ def test_loop_decks_quote_every_path(spaced):
     assert _unquoted(".include /a b/c.sp\npre_osdi /x.osdi\nwrdata \"t.txt\" v(a)") != []
 
 
-def test_include_takes_a_path_already_quoted(tmp_path):
+def test_include_quotes_the_path_once(tmp_path):
     path = tmp_path / "a b" / "level.sp"
-    assert ngspice.include(path) == ngspice.include(f'"{path}"') == f'.include "{path}"'
-    with pytest.raises(ngspice.SimulationError):
-        ngspice.include(f'"{tmp_path}/x"y.sp"')
+    assert ngspice.include(path) == f'.include "{path}"'
+    for quoted in (f'"{path}"', f'{tmp_path}/x"y.sp'):
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.include(quoted)
