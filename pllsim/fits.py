@@ -42,14 +42,10 @@ def level_run(vdd, vctrl, codes, folder, name, charge=False):
     there is returned as well."""
     steps, windows, stop = oscillator.schedule(codes)
     lines = oscillator.oscillator(vdd, vctrl, steps) + oscillator.kick()
-    control = [index for index, line in enumerate(lines) if line.startswith("vctl ")]
-    if len(control) != 1:
-        raise ngspice.SimulationError("the oscillator circuit has no single control source vctl")
     probes = ["v(ck0)", "v(ck4)"]
     step = max(stop, CHARGE_AFTER) if charge else stop
     if charge:
-        lines[control[0]] = (f"vctl ctl 0 pwl(0 {vctrl:.6g} {step:.6g} {vctrl:.6g} {step + EDGE:.6g} "
-                    f"{vctrl + CHARGE_STEP:.6g})")
+        _step_control(lines, vctrl, step)
         stop = step + CHARGE_WAIT
         probes.append("i(vctl)")
     data = f"{name}.dat"
@@ -73,20 +69,22 @@ def settled_run(vdd, vctrl, band, folder, name, options=()):
     step = max(second + SETTLED_SPAN, CHARGE_AFTER)
     stop = step + CHARGE_WAIT
     lines = list(options) + oscillator.oscillator(vdd, vctrl, [(0.0, band)]) + oscillator.kick()
+    _step_control(lines, vctrl, step)
+    probes = ["v(ck0)", "v(ck4)", "i(vctl)"]
+    data = f"{name}.dat"
+    log = ngspice.run(oscillator.deck(name, lines, probes, stop, data), folder, name)
+    table = ngspice.read_table(Path(folder) / data)
+    early, late = settled_frequency(table, first, second)
+    return late, early, _load(table, step, vctrl), _statistics(log)
+
+
+def _step_control(lines, vctrl, step):
+    """Replace the control source in lines by one that steps VCTRL by CHARGE_STEP at step."""
     control = [index for index, line in enumerate(lines) if line.startswith("vctl ")]
     if len(control) != 1:
         raise ngspice.SimulationError("the oscillator circuit has no single control source vctl")
     lines[control[0]] = (f"vctl ctl 0 pwl(0 {vctrl:.6g} {step:.6g} {vctrl:.6g} {step + EDGE:.6g} "
                          f"{vctrl + CHARGE_STEP:.6g})")
-    probes = ["v(ck0)", "v(ck4)", "i(vctl)"]
-    data = f"{name}.dat"
-    text = oscillator.deck(name, lines, probes, stop, data)
-    if "rusage" not in text:
-        text = text.replace("\n.endc\n", "\nrusage all\n.endc\n")
-    log = ngspice.run(text, folder, name)
-    table = ngspice.read_table(Path(folder) / data)
-    early, late = settled_frequency(table, first, second)
-    return late, early, _load(table, step, vctrl), _statistics(log)
 
 
 def settled_frequency(table, first, second, span=SETTLED_SPAN, agree=SETTLED_AGREE):
