@@ -265,7 +265,7 @@ def main():
         say(f"settle_{tag}_peak_ns", run.peak * 1e9)
         say(f"settle_{tag}_initial_error_ns", run.initial_error * 1e9)
         say(f"settle_{tag}_points", run.points)
-        for name, value in closedloop.statistics((folder / f"settle_{tag}" / "loop.log").read_text()).items():
+        for name, value in ngspice.statistics((folder / f"settle_{tag}" / "loop.log").read_text()).items():
             say(f"settle_{tag}_{name}", value, 6)
     say("settle_us", max(run.settle for run in settled) * 1e6)
     say("lock_vctrl_v", settled[0].final_vctrl)

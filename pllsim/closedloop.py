@@ -241,20 +241,6 @@ def deck(lock, placement, stop, vdd, data, pin, delay=-STEPS[1], held=False):
                         commands, includes=[f'"{path}"' for path in LEVELS])
 
 
-STATISTICS = {"points": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
-              "load_s": r"Transient load time\s*=\s*([0-9.eE+-]+)", "cpu_s": r"Total analysis time.*?=\s*([0-9.eE+-]+)"}
-
-
-def statistics(log):
-    """ngspice's own figures of a transient (rusage all): the last of each in the log."""
-    found = {}
-    for name, pattern in STATISTICS.items():
-        values = re.findall(pattern, log, re.I)
-        if values:
-            found[name] = float(values[-1])
-    return found
-
-
 def _simulate(lock, placement, stop, vdd, folder, name, pin):
     data = f"{name}.txt"
     log = ngspice.run(deck(lock, placement, stop, vdd, data, pin), folder, name, minutes=60, links=[MODULATOR])
@@ -265,7 +251,7 @@ def _simulate(lock, placement, stop, vdd, folder, name, pin):
     printed = ngspice.values(log)
     if "anchor" not in printed or "first" not in printed:
         raise LoopError(f"{name}: the placement of the reference was not printed")
-    return table, printed["anchor"], printed["first"], statistics(log)
+    return table, printed["anchor"], printed["first"], ngspice.statistics(log)
 
 
 def _words(table, edges, vdd):

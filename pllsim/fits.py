@@ -5,7 +5,6 @@
 corner's leaf netlist, shared by the model and noise benches. Units are SI.
 A run that fails, or a waveform that does not give a figure, raises.
 """
-import re
 from pathlib import Path
 
 import numpy as np
@@ -100,11 +99,10 @@ def settled_frequency(table, first, second, span=SETTLED_SPAN, agree=SETTLED_AGR
 
 def _statistics(log):
     """Accepted time points and analysis time (s) that ngspice reports for the run."""
-    points = re.findall(r"Accepted timepoints\s*=\s*(\d+)", log)
-    seconds = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    if not points or not seconds:
+    found = ngspice.statistics(log)
+    if "points" not in found or "cpu_s" not in found:
         raise ngspice.SimulationError("the run printed no statistics")
-    return int(points[-1]), float(seconds[-1])
+    return int(found["points"]), found["cpu_s"]
 
 
 def _load(table, step, vctrl):

@@ -89,6 +89,22 @@ def netlist():
     return Path(path)
 
 
+# ---------------------------------------------------------------- run statistics
+
+STATISTICS = {"points": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
+              "load_s": r"Transient load time\s*=\s*([0-9.eE+-]+)", "cpu_s": r"Total analysis time.*?=\s*([0-9.eE+-]+)"}
+
+
+def statistics(log):
+    """ngspice's own figures of a transient (rusage all): the last of each in the log."""
+    found = {}
+    for name, pattern in STATISTICS.items():
+        values = re.findall(pattern, log, re.I)
+        if values:
+            found[name] = float(values[-1])
+    return found
+
+
 def work_folder(*parts):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).joinpath(*parts)
     folder.mkdir(parents=True, exist_ok=True)

@@ -77,13 +77,6 @@ def test_oscillator_pin_follows_a_cut(tmp_path):
         closedloop.oscillator_pin(tmp_path / "twice.sp")
 
 
-def test_statistics_of_a_log():
-    log = ("Accepted timepoints = 120\nRejected timepoints = 7\nTransient load time = 1.5\nAC load time = 0\n"
-           "Total analysis time (seconds) = 2.25\nAccepted timepoints = 31000\n")
-    assert closedloop.statistics(log) == {"points": 31000, "rejected": 7, "load_s": 1.5, "cpu_s": 2.25}
-    assert closedloop.statistics("no figures") == {}
-
-
 def test_second_step_only_while_ref_is_low():
     lines = closedloop._controls(1.2, 1, 2e-9)
     reference = next(line for line in lines if line.startswith("bref "))

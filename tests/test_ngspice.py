@@ -165,3 +165,10 @@ def test_include_quotes_the_path_once(tmp_path):
     for quoted in (f'"{path}"', f'{tmp_path}/x"y.sp'):
         with pytest.raises(ngspice.SimulationError):
             ngspice.include(quoted)
+
+
+def test_statistics_of_a_log():
+    log = ("Accepted timepoints = 120\nRejected timepoints = 7\nTransient load time = 1.5\nAC load time = 0\n"
+           "Total analysis time (seconds) = 2.25\nAccepted timepoints = 31000\n")
+    assert ngspice.statistics(log) == {"points": 31000, "rejected": 7, "load_s": 1.5, "cpu_s": 2.25}
+    assert ngspice.statistics("no figures") == {}
