@@ -158,9 +158,14 @@ contact fault). `signoff/pll.toml` ran every bench at every corner and caught th
 bench), and 26 of its 36 specification items passed. Of the ten that failed, nine stand in `signoff/pending`: the
 six rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. The tenth was the
 pending row `cycles_start`, which C9 found met at every corner and which had to be removed, so C9 ended in
-SIGNOFF FAIL with exit code 1. The commit after 150a149 removes that row and changes only `signoff/pending`'s
-reason texts, this README, `doc/failures.rst`, `doc/design_review.rst` and the plots; CI was not run again on it,
-because a whole run takes 84 minutes.
+SIGNOFF FAIL with exit code 1. Commit e5dc524 removes that row and changes only `signoff/pending`'s reason texts,
+this README, `doc/failures.rst`, `doc/design_review.rst` and the plots. Three commits after it change code without
+changing a figure: deck paths are quoted in the deck writer alone, the detector's two sweep measurements share
+one input check, the oscillator fits share the step of their control source, and ngspice's run statistics are read
+in `pllsim/ngspice.py`. On them the tests passed (551, 3 listed misses), and `pfd` and `startup` at tt, run in a
+clone whose path holds a space, printed C9's figures; a settled fit and a charged level run of the oscillator at tt
+ran through the changed code. CI was not run again on any commit after 150a149, because a whole run takes
+84 minutes.
 
 The tuning curves, the lock transient and the phase noise by source are drawn by `make plots`
 (`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C9's `osc` and `loop` runs at tt
