@@ -238,7 +238,7 @@ def deck(lock, placement, stop, vdd, data, pin, delay=-STEPS[1], held=False):
     if held:
         commands = ngspice.transient(probes(pin), STEP, stop, data) + ["rusage all"]
     return ngspice.deck(f"whole loop on transistors, band {lock.band}, N = {lock.ratio:.6f}", circuit,
-                        commands, includes=[f'"{path}"' for path in LEVELS])
+                        commands, includes=LEVELS)
 
 
 def _simulate(lock, placement, stop, vdd, folder, name, pin):
@@ -397,7 +397,7 @@ def hold_deck(lock, vdd, stop, data):
     probes = ["v(ck0)", "v(ck4)", "v(vctrl)", "v(pump)"]
     commands = ngspice.transient(probes, STEP, stop, data) + ["rusage all"]
     return ngspice.deck(f"oscillator and filter held, band {lock.band}", circuit, commands,
-                        includes=[f'"{LEVELS[0]}"'])
+                        includes=LEVELS[:1])
 
 
 def hold_run(lock, folder, vdd, name="hold", full=True):

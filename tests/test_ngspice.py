@@ -172,3 +172,14 @@ def test_statistics_of_a_log():
            "Total analysis time (seconds) = 2.25\nAccepted timepoints = 31000\n")
     assert ngspice.statistics(log) == {"points": 31000, "rejected": 7, "load_s": 1.5, "cpu_s": 2.25}
     assert ngspice.statistics("no figures") == {}
+
+
+def test_transistor_loop_decks_quote_every_path(spaced):
+    from pllsim import closedloop
+    lock = closedloop.Lock(band=6, code=1, n_int=29, n_frac=461373, dither=1, pump=0.6, vctrl=0.6, c1=0.6,
+                           offset=0.43e-9)
+    held = closedloop.hold_deck(lock, 1.2, 20e-9, spaced / "hold table.txt")
+    whole = closedloop.deck(lock, 1e-9, 100e-9, 1.2, spaced / "loop table.txt", "vctrl", held=True)
+    for text in (held, whole):
+        assert _unquoted(text) == []
+    assert held.count(".include") == 3 and whole.count(".include") == 5
