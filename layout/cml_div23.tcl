@@ -46,11 +46,11 @@ load cml_div23 -silent
 box values 0 0 0 0
 
 # ---------------------------------------------------------------- drawing
-proc f {value} {format %.3f $value}
+proc on_grid {value} {format %.3f $value}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [f [expr {min($x1,$x2)}]] [f [expr {min($y1,$y2)}]] \
-               [f [expr {max($x1,$x2)}]] [f [expr {max($y1,$y2)}]]
+    box values [on_grid [expr {min($x1,$x2)}]] [on_grid [expr {min($y1,$y2)}]] \
+               [on_grid [expr {max($x1,$x2)}]] [on_grid [expr {max($y1,$y2)}]]
     paint $layer
 }
 
@@ -100,7 +100,7 @@ proc hline {layer y x1 x2} {
 # is painted once from its first to its last point.
 proc pass {key x} {
     global track
-    set key [lreplace $key end end [f [lindex $key end]]]
+    set key [lreplace $key end end [on_grid [lindex $key end]]]
     lappend track($key) $x
 }
 
@@ -163,7 +163,7 @@ proc link {y x1 x2} {
 # first strip's centre for nmos and 0.31 um further out, at the nwell, for
 # pmos. Its strips are l + 0.38 um apart.
 proc fet {name type x y w l nf {common 0}} {
-    global sx gx pcy outward joined
+    global strip_x gate_x gate_y outward joined
     set joined($name) $common
     set pitch [expr {$l + 0.38}]
     if {$type eq "n"} {
@@ -171,23 +171,23 @@ proc fet {name type x y w l nf {common 0}} {
         set y0 [expr {$y - 0.18}]
         set top 1
         set outward($name) 1
-        set pcy($name) [expr {$y + $w + 0.22}]
+        set gate_y($name) [expr {$y + $w + 0.22}]
     } else {
         set x0 [expr {$x - 0.46}]
         set y0 [expr {$y - 0.37}]
         set top 0
         set outward($name) -1
-        set pcy($name) [expr {$y - 0.22}]
+        set gate_y($name) [expr {$y - 0.22}]
     }
-    box values [f $x0] [f $y0] [f $x0] [f $y0]
+    box values [on_grid $x0] [on_grid $y0] [on_grid $x0] [on_grid $y0]
     magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l $l nf $nf m 1 \
         guard 0 topc $top botc [expr {1 - $top}] conn_gates $common \
         viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0
     for {set k 0} {$k <= $nf} {incr k} {
-        set sx($name,$k) [expr {$x + $k*$pitch}]
+        set strip_x($name,$k) [expr {$x + $k*$pitch}]
     }
     for {set k 0} {$k < $nf} {incr k} {
-        set gx($name,$k) [expr {$x + ($k + 0.5)*$pitch}]
+        set gate_x($name,$k) [expr {$x + ($k + 0.5)*$pitch}]
     }
 }
 
@@ -195,11 +195,11 @@ proc fet {name type x y w l nf {common 0}} {
 # Returns the centre x, the lower and the upper contact y.
 proc res {name x y l} {
     global r_width
-    box values [f $x] [f $y] [f $x] [f $y]
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
     magic::gencell sg13g2::rppd $name w $r_width l $l m 1 nx 1 snake 0 \
         bar 0 guard 0 vias 0 doports 0
-    set cx [expr {$x + $r_width/2.0}]
-    return [list $cx [expr {$y + 0.15}] [expr {$y + $l + 0.71}]]
+    set x_centre [expr {$x + $r_width/2.0}]
+    return [list $x_centre [expr {$y + 0.15}] [expr {$y + $l + 0.71}]]
 }
 
 # Lower contact of a load up to Metal3, with a Metal2 pad of minimum area
@@ -211,8 +211,8 @@ proc res_tap {x y} {
 
 # Strip k of a device onto a track
 proc hook {dev k key} {
-    global sx
-    set x $sx($dev,$k)
+    global strip_x
+    set x $strip_x($dev,$k)
     via1 $x [lindex $key end] v
     pass $key $x
 }
@@ -221,9 +221,9 @@ proc hook {dev k key} {
 # A level 0 pad of a lone gate is lengthened away from the diffusion to
 # the Metal1 area.
 proc gate {dev k key level} {
-    global gx pcy outward joined
-    set x $gx($dev,$k)
-    set y0 $pcy($dev)
+    global gate_x gate_y outward joined
+    set x $gate_x($dev,$k)
+    set y0 $gate_y($dev)
     set y [lindex $key end]
     if {$level == 0} {
         via1 $x $y h
@@ -239,8 +239,8 @@ proc gate {dev k key level} {
 
 # Metal1 from strip k to a rail
 proc strap {dev k y1 y2} {
-    global sx
-    set x $sx($dev,$k)
+    global strip_x
+    set x $strip_x($dev,$k)
     rect m1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
 }
 
@@ -259,7 +259,7 @@ proc supply_rail {x1 x2 y} {
 # One diffusion of l=0.3 fingers with a common ibias gate. nets holds the net
 # of every strip: vss strips drop to the rail, the others go to their track.
 proc tail {tag x oy nets rows} {
-    global w_tail l_tail sx pcy
+    global w_tail l_tail strip_x gate_y
     set nf [expr {[llength $nets] - 1}]
     set dev ${tag}_tail
     set y [expr {$oy + 1.0}]
@@ -274,9 +274,9 @@ proc tail {tag x oy nets rows} {
         incr k
     }
     for {set k 0} {$k < $nf} {incr k 2} {
-        gate $dev $k [list $tag ibias $pcy($dev)] 0
+        gate $dev $k [list $tag ibias $gate_y($dev)] 0
     }
-    return $pcy($dev)
+    return $gate_y($dev)
 }
 
 # ---------------------------------------------------------------- CML latch
@@ -289,51 +289,51 @@ set row_yp 1.5
 # Clock pair, data pair and cross pair of one latch, each pair one
 # diffusion: ABBA with two gates a device, AB with one. The cross pair's
 # outer strips are the other output's, so both outputs carry the same
-# drain area. Widths are device
-# widths; the generator takes the width of one finger. The loads stand
-# beside the column on the side given (-1 left, 1 right). Clock gate levels
-# are chosen so that one clock phase keeps one level over the whole tile.
-proc latch {tag ox oy nf wck wd wx nets cklevels side rlp rln rbottom rail tailkey} {
-    global sx gx pcy row_yn row_s row_yp
+# drain area. Widths are device widths; the generator takes the width of
+# one finger. The loads stand beside the column on the side given (-1 left,
+# 1 right). Clock gate levels are chosen so that one clock phase keeps one
+# level over the whole tile.
+proc latch {tag ox oy nf w_clock w_data w_cross nets clock_levels side r_load_p r_load_n load_bottom rail tail_key} {
+    global strip_x gate_x gate_y row_yn row_s row_yp
     dict with nets {}
-    set wck [expr {$wck*2.0/$nf}]
-    set wd  [expr {$wd*2.0/$nf}]
-    set wx  [expr {$wx*2.0/$nf}]
-    set wdev [expr {$nf*0.51 + 0.3}]
-    set cx [expr {$ox + $wdev + 0.5}]
-    set yc [expr {$oy + 4.0}]
-    set yd [expr {$yc + $wck + 1.5}]
-    set ck ${tag}_ck
-    set dp ${tag}_dp
-    set xp ${tag}_xp
-    fet $ck n [expr {$ox + 0.15}] $yc $wck 0.13 $nf
-    fet $dp n [expr {$ox + 0.15}] $yd $wd 0.13 $nf
-    fet $xp n [expr {$cx + 0.15}] $yd $wx 0.13 $nf
+    set w_clock [expr {$w_clock*2.0/$nf}]
+    set w_data  [expr {$w_data*2.0/$nf}]
+    set w_cross [expr {$w_cross*2.0/$nf}]
+    set span    [expr {$nf*0.51 + 0.3}]
+    set x_cross [expr {$ox + $span + 0.5}]
+    set y_clock [expr {$oy + 4.0}]
+    set y_data  [expr {$y_clock + $w_clock + 1.5}]
+    set clock_pair ${tag}_ck
+    set data_pair  ${tag}_dp
+    set cross_pair ${tag}_xp
+    fet $clock_pair n [expr {$ox + 0.15}] $y_clock $w_clock 0.13 $nf
+    fet $data_pair n [expr {$ox + 0.15}] $y_data $w_data 0.13 $nf
+    fet $cross_pair n [expr {$x_cross + 0.15}] $y_data $w_cross 0.13 $nf
 
     if {$nf == 4} {
-        set ckstrips [list $s1 $t $s2 $t $s1]
-        set dpstrips [list $yn $s1 $yp $s1 $yn]
-        set xpstrips [list $yp $s2 $yn $s2 $yp]
+        set clock_strips [list $s1 $t $s2 $t $s1]
+        set data_strips [list $yn $s1 $yp $s1 $yn]
+        set cross_strips [list $yp $s2 $yn $s2 $yp]
         set groups {0 1 1 0}
     } else {
-        set ckstrips [list $s1 $t $s2]
-        set dpstrips [list $yn $s1 $yp]
-        set xpstrips [list $yp $s2 $yn]
+        set clock_strips [list $s1 $t $s2]
+        set data_strips [list $yn $s1 $yp]
+        set cross_strips [list $yp $s2 $yn]
         set groups {0 1}
     }
 
     # source and drain tracks
     set row [dict create $t 0.5 $s1 0.95 $s2 1.4]
     set k 0
-    foreach net $ckstrips {
-        hook $ck $k [list $tag $net [expr {$yc + [dict get $row $net]}]]
+    foreach net $clock_strips {
+        hook $clock_pair $k [list $tag $net [expr {$y_clock + [dict get $row $net]}]]
         incr k
     }
     set row [dict create $yn $row_yn $yp $row_yp $s1 $row_s $s2 $row_s]
-    foreach dev [list $dp $xp] strips [list $dpstrips $xpstrips] {
+    foreach dev [list $data_pair $cross_pair] strips [list $data_strips $cross_strips] {
         set k 0
         foreach net $strips {
-            set key [list $tag $net [expr {$yd + [dict get $row $net]}]]
+            set key [list $tag $net [expr {$y_data + [dict get $row $net]}]]
             if {$net eq $s2} {set key [list $tag s2row $net [lindex $key end]]}
             hook $dev $k $key
             incr k
@@ -341,51 +341,51 @@ proc latch {tag ox oy nf wck wd wx nets cklevels side rlp rln rbottom rail tailk
     }
 
     # gates
-    set ckgates [list $ck1 $ck2]
-    set dpgates [list $d1 $d2]
-    set xpgates [list $yn $yp]
+    set clock_gates [list $ck1 $ck2]
+    set data_gates [list $d1 $d2]
+    set cross_gates [list $yn $yp]
     set k 0
     foreach g $groups {
-        set level [lindex $cklevels $g]
-        set net [lindex $ckgates $g]
-        gate $ck $k [list clock $oy $net [expr {$pcy($ck) + 0.5*$level}]] $level
-        gate $dp $k [list $tag data [lindex $dpgates $g] [expr {$pcy($dp) + 0.5*$g}]] $g
-        gate $xp $k [list $tag cross [lindex $xpgates $g] [expr {$pcy($xp) + 0.5*$g}]] $g
+        set level [lindex $clock_levels $g]
+        set net [lindex $clock_gates $g]
+        gate $clock_pair $k [list clock $oy $net [expr {$gate_y($clock_pair) + 0.5*$level}]] $level
+        gate $data_pair $k [list $tag data [lindex $data_gates $g] [expr {$gate_y($data_pair) + 0.5*$g}]] $g
+        gate $cross_pair $k [list $tag cross [lindex $cross_gates $g] [expr {$gate_y($cross_pair) + 0.5*$g}]] $g
         incr k
     }
 
     # tail, s1 and s2 jumps
-    jump $sx($ck,1) $tailkey [list $tag $t [expr {$yc + 0.5}]]
-    jump $sx($ck,0) [list $tag $s1 [expr {$yc + 0.95}]] [list $tag $s1 [expr {$yd + $row_s}]]
-    jump $sx($xp,1) [list $tag $s2 [expr {$yc + 1.4}]] [list $tag s2row $s2 [expr {$yd + $row_s}]]
+    jump $strip_x($clock_pair,1) $tail_key [list $tag $t [expr {$y_clock + 0.5}]]
+    jump $strip_x($clock_pair,0) [list $tag $s1 [expr {$y_clock + 0.95}]] [list $tag $s1 [expr {$y_data + $row_s}]]
+    jump $strip_x($cross_pair,1) [list $tag $s2 [expr {$y_clock + 1.4}]] [list $tag s2row $s2 [expr {$y_data + $row_s}]]
 
     # cross gates to the outputs
-    set xgp [expr {$cx + $wdev + 0.3}]
-    set xgn [expr {$xgp + 0.5}]
-    jump $xgp [list $tag $yp [expr {$yd + $row_yp}]] [list $tag cross $yp [expr {$pcy($xp) + 0.5}]]
-    jump $xgn [list $tag $yn [expr {$yd + $row_yn}]] [list $tag cross $yn $pcy($xp)]
+    set x_gate_p [expr {$x_cross + $span + 0.3}]
+    set x_gate_n [expr {$x_gate_p + 0.5}]
+    jump $x_gate_p [list $tag $yp [expr {$y_data + $row_yp}]] [list $tag cross $yp [expr {$gate_y($cross_pair) + 0.5}]]
+    jump $x_gate_n [list $tag $yn [expr {$y_data + $row_yn}]] [list $tag cross $yn $gate_y($cross_pair)]
 
     # loads, the yp one next to the column
     if {$side > 0} {
-        set xr [expr {$xgn + 0.6}]
+        set x_load [expr {$x_gate_n + 0.6}]
     } else {
-        set xr [expr {$ox - 1.6}]
+        set x_load [expr {$ox - 1.6}]
     }
-    set rp [res ${tag}_rp $xr $rbottom $rlp]
-    set rn [res ${tag}_rn [expr {$xr + 1.8*$side}] $rbottom $rln]
+    set rp [res ${tag}_rp $x_load $load_bottom $r_load_p]
+    set rn [res ${tag}_rn [expr {$x_load + 1.8*$side}] $load_bottom $r_load_n]
     foreach r [list $rp $rn] net [list $yp $yn] dy [list $row_yp $row_yn] {
         lassign $r x ylow yhigh
-        vline m3 $x $ylow [expr {$yd + $dy}]
+        vline m3 $x $ylow [expr {$y_data + $dy}]
         res_tap $x $ylow
-        via2 $x [expr {$yd + $dy}]
-        pass [list $tag $net [expr {$yd + $dy}]] $x
+        via2 $x [expr {$y_data + $dy}]
+        pass [list $tag $net [expr {$y_data + $dy}]] $x
         rect m1 [expr {$x - 0.48}] [expr {$yhigh - 0.1}] [expr {$x + 0.48}] [expr {$rail + 0.3}]
     }
 }
 
 # Lower edge of a tile's supply rail: above its rows and its loads
-proc rail_y {oy wck wd wx rbottom rl} {
-    expr {max($oy + 4.0 + $wck + 1.5 + max($wd, $wx) + 1.2, $rbottom + $rl + 1.11)}
+proc rail_y {oy w_clock w_data w_cross load_bottom r_load} {
+    expr {max($oy + 4.0 + $w_clock + 1.5 + max($w_data, $w_cross) + 1.2, $load_bottom + $r_load + 1.11)}
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -400,10 +400,10 @@ set oy_main  [expr {$rail_cb + 1.1}]
 set rail_main [rail_y $oy_main [expr {$w_main_clock/2}] [expr {$w_main_data/2}] [expr {$w_main_cross/2}] \
     [expr {$oy_main + 3.6}] $r_b]
 # Loads of the modulus latches start above the tail row, which runs under them
-set rb_bd    3.6
-set rail_bd  [rail_y $oy_bd $w_mod_clock $w_mod_data $w_mod_cross $rb_bd $r_bd]
+set load_bottom_bd 3.6
+set rail_bd  [rail_y $oy_bd $w_mod_clock $w_mod_data $w_mod_cross $load_bottom_bd $r_bd]
 set oy_ac    [expr {$rail_bd + 1.1}]
-set rail_ac  [rail_y $oy_ac $w_mod_clock $w_mod_data $w_mod_cross [expr {$oy_ac + $rb_bd}] $r_ac]
+set rail_ac  [rail_y $oy_ac $w_mod_clock $w_mod_data $w_mod_cross [expr {$oy_ac + $load_bottom_bd}] $r_ac]
 
 # ---------------------------------------------------------------- clock buffer
 # Tail M20 and reference M1 share one diffusion; M1 is the last finger.
@@ -420,7 +420,7 @@ for {set k 0} {$k <= $m_clock + 1} {incr k} {
 set pcy_cb [tail cb 4.05 0.0 $nets {cb_t 0.55}]
 set kd [expr {$m_clock + 1}]
 strap cb_tail $kd 2.8 [expr {$pcy_cb + 0.08}]
-rect m1 $gx(cb_tail,[expr {$kd - 1}]) 2.8 [expr {$sx(cb_tail,$kd) + 0.13}] [expr {$pcy_cb + 0.08}]
+rect m1 $gate_x(cb_tail,[expr {$kd - 1}]) 2.8 [expr {$strip_x(cb_tail,$kd) + 0.13}] [expr {$pcy_cb + 0.08}]
 
 # clock pair M21 M22 (ABBA), series hold MH3 MH4, wide hold MH1 MH2
 fet cb_k  n 4.05 4.0 [expr {$w_buf_pair/2}] $l_switch 4
@@ -432,21 +432,21 @@ foreach k {0 1 2 3 4} net {ckgp cb_t cb_x cb_t ckgp} {
 hook cb_hs 0 {cb ckgp 5.4}
 hook cb_hs 2 {cb cb_t 4.5}
 hook cb_hw 0 {cb cb_x 4.95}
-set y_ckgn [expr {$pcy(cb_k) + 1.08}]
+set y_ckgn [expr {$gate_y(cb_k) + 1.08}]
 hook cb_hw 1 [list cb ckgn $y_ckgn]
 hook cb_hw 2 {cb cb_x 4.95}
 foreach k {0 1 2 3} net {ckn ckp ckp ckn} level {0 1 1 0} {
-    gate cb_k $k [list cb $net [expr {$pcy(cb_k) + 0.5*$level}]] $level
+    gate cb_k $k [list cb $net [expr {$gate_y(cb_k) + 0.5*$level}]] $level
 }
-gate cb_hs 0 [list cb q1p $pcy(cb_hs)] 0
-gate cb_hs 1 [list cb q3n [expr {$pcy(cb_hs) + 0.5}]] 1
-gate cb_hw 0 [list cb q1n $pcy(cb_hw)] 0
-gate cb_hw 1 [list cb q3p [expr {$pcy(cb_hw) + 0.5}]] 1
-jump $sx(cb_k,1) {cb cb_t 1.55} {cb cb_t 4.5}
+gate cb_hs 0 [list cb q1p $gate_y(cb_hs)] 0
+gate cb_hs 1 [list cb q3n [expr {$gate_y(cb_hs) + 0.5}]] 1
+gate cb_hw 0 [list cb q1n $gate_y(cb_hw)] 0
+gate cb_hw 1 [list cb q3p [expr {$gate_y(cb_hw) + 0.5}]] 1
+jump $strip_x(cb_k,1) {cb cb_t 1.55} {cb cb_t 4.5}
 
 # loads R5 (ckgp) and R6 (ckgn)
-foreach name {cb_r5 cb_r6} xr {2.1 0.3} key [list {cb ckgp 5.4} [list cb ckgn $y_ckgn]] {
-    lassign [res $name $xr 1.0 $r_buf] x ylow yhigh
+foreach name {cb_r5 cb_r6} x_load {2.1 0.3} key [list {cb ckgp 5.4} [list cb ckgn $y_ckgn]] {
+    lassign [res $name $x_load 1.0 $r_buf] x ylow yhigh
     vline m3 $x $ylow [lindex $key end]
     res_tap $x $ylow
     via2 $x [lindex $key end]
@@ -464,26 +464,26 @@ fet cm_p2 p 15.75 $y_p2 $w_nand_p $l_switch 2
 fet cm_p1 p 17.55 $y_p1 $w_inv_p $l_switch 1
 hook cm_n2 0 {cm d1b 1.55}
 strap cm_n2 2 0.3 1.3
-gate cm_n2 0 [list cm modin $pcy(cm_n2)] 0
-gate cm_n2 1 [list cm p [expr {$pcy(cm_n2) + 0.5}]] 1
+gate cm_n2 0 [list cm modin $gate_y(cm_n2)] 0
+gate cm_n2 1 [list cm p [expr {$gate_y(cm_n2) + 0.5}]] 1
 strap cm_n1 0 0.3 1.3
 hook cm_n1 1 {cm d1 2.0}
-gate cm_n1 0 [list cm d1bn $pcy(cm_n1)] 0
+gate cm_n1 0 [list cm d1bn $gate_y(cm_n1)] 0
 strap cm_p2 0 [expr {$rail_cb - 1.3}] $rail_cb
 strap cm_p2 2 [expr {$rail_cb - 1.3}] $rail_cb
 hook cm_p2 1 [list cm d1b [expr {$rail_cb - 2.45}]]
-gate cm_p2 0 [list cm pmodin $pcy(cm_p2)] 0
-gate cm_p2 1 [list cm pp [expr {$pcy(cm_p2) - 0.5}]] 1
+gate cm_p2 0 [list cm pmodin $gate_y(cm_p2)] 0
+gate cm_p2 1 [list cm pp [expr {$gate_y(cm_p2) - 0.5}]] 1
 strap cm_p1 0 [expr {$rail_cb - 1.3}] $rail_cb
 hook cm_p1 1 [list cm d1p [expr {$rail_cb - 2.0}]]
-gate cm_p1 0 [list cm d1bp $pcy(cm_p1)] 0
+gate cm_p1 0 [list cm d1bp $gate_y(cm_p1)] 0
 rect nwell 15.0 [expr {min($y_p1, $y_p2) - 0.8}] 18.45 [expr {$rail_cb + 0.65}]
 rect nsubdiff 15.3 [expr {$rail_cb - 0.6}] 18.15 [expr {$rail_cb - 0.1}]
 rect nsubdiffcont 15.4 [expr {$rail_cb - 0.5}] 18.05 [expr {$rail_cb - 0.2}]
 rect m1 15.3 [expr {$rail_cb - 0.6}] 18.15 $rail_cb
 
-jump 18.6 [list cm modin $pcy(cm_n2)] [list cm pmodin $pcy(cm_p2)]
-jump 19.1 [list cm p [expr {$pcy(cm_n2) + 0.5}]] [list cm pp [expr {$pcy(cm_p2) - 0.5}]]
+jump 18.6 [list cm modin $gate_y(cm_n2)] [list cm pmodin $gate_y(cm_p2)]
+jump 19.1 [list cm p [expr {$gate_y(cm_n2) + 0.5}]] [list cm pp [expr {$gate_y(cm_p2) - 0.5}]]
 
 # ---------------------------------------------------------------- main latches
 set nets {}
@@ -506,10 +506,10 @@ for {set k 0} {$k <= 2*$m_mod_bd} {incr k} {
 tail bd [expr {$x0 + 3.85}] $oy_bd $nets {lb_t 0.55 ld_t 1.0}
 latch B [expr {$x0 + 3.7}] $oy_bd 2 $w_mod_clock $w_mod_data $w_mod_cross \
     {t lb_t s1 lb_s1 s2 lb_s2 yn q1n yp q1p ck1 ckn ck2 ckp d1 qap d2 qan} {1 0} -1 \
-    $r_bd $r_bd $rb_bd $rail_bd [list bd lb_t 1.55]
+    $r_bd $r_bd $load_bottom_bd $rail_bd [list bd lb_t 1.55]
 latch D [expr {$x0 + 8.3}] $oy_bd 2 $w_mod_clock $w_mod_data $w_mod_cross \
     {t ld_t s1 ld_s1 s2 ld_s2 yn q3n yp q3p ck1 ckn ck2 ckp d1 q2p d2 q2n} {1 0} 1 \
-    $r_bd $r_bd $rb_bd $rail_bd [list bd ld_t 2.0]
+    $r_bd $r_bd $load_bottom_bd $rail_bd [list bd ld_t 2.0]
 
 # MA0 and MC0: the end strips are drains
 set nets {}
@@ -519,21 +519,21 @@ for {set k 0} {$k <= 2*$m_mod_ac} {incr k} {
 tail ac [expr {$x0 + 3.85}] $oy_ac $nets {la_t 0.55 lc_t 1.0}
 latch A [expr {$x0 + 3.7}] $oy_ac 2 $w_mod_clock $w_mod_data $w_mod_cross \
     {t la_t s1 la_s1 s2 la_s2 yn qan yp qap ck1 ckp ck2 ckn d1 d1 d2 d1b} {0 1} -1 \
-    $r_ac $r_ac [expr {$oy_ac + $rb_bd}] $rail_ac [list ac la_t [expr {$oy_ac + 1.55}]]
+    $r_ac $r_ac [expr {$oy_ac + $load_bottom_bd}] $rail_ac [list ac la_t [expr {$oy_ac + 1.55}]]
 latch C [expr {$x0 + 8.3}] $oy_ac 2 $w_mod_clock $w_mod_data $w_mod_cross \
     {t lc_t s1 lc_s1 s2 lc_s2 yn q2n yp q2p ck1 ckp ck2 ckn d1 q1p d2 q1n} {0 1} 1 \
-    $r_ac $r_ac [expr {$oy_ac + $rb_bd}] $rail_ac [list ac lc_t [expr {$oy_ac + 2.0}]]
+    $r_ac $r_ac [expr {$oy_ac + $load_bottom_bd}] $rail_ac [list ac lc_t [expr {$oy_ac + 2.0}]]
 
 # ---------------------------------------------------------------- tile rows
-set yd_main [expr {$oy_main + 5.5 + $w_main_clock/2}]
-set pd_main [expr {$yd_main + $w_main_data/2 + 0.22}]
-set pc_main [expr {$oy_main + 4.22 + $w_main_clock/2}]
-set yd_bd   [expr {$oy_bd + 5.5 + $w_mod_clock}]
-set pd_bd   [expr {$yd_bd + $w_mod_data + 0.22}]
-set pc_bd   [expr {$oy_bd + 4.22 + $w_mod_clock}]
-set yd_ac   [expr {$oy_ac + 5.5 + $w_mod_clock}]
-set pd_ac   [expr {$yd_ac + $w_mod_data + 0.22}]
-set pc_ac   [expr {$oy_ac + 4.22 + $w_mod_clock}]
+set data_y_main         [expr {$oy_main + 5.5 + $w_main_clock/2}]
+set data_gate_y_main    [expr {$data_y_main + $w_main_data/2 + 0.22}]
+set clock_gate_y_main   [expr {$oy_main + 4.22 + $w_main_clock/2}]
+set data_y_bd           [expr {$oy_bd + 5.5 + $w_mod_clock}]
+set data_gate_y_bd      [expr {$data_y_bd + $w_mod_data + 0.22}]
+set clock_gate_y_bd     [expr {$oy_bd + 4.22 + $w_mod_clock}]
+set data_y_ac           [expr {$oy_ac + 5.5 + $w_mod_clock}]
+set data_gate_y_ac      [expr {$data_y_ac + $w_mod_data + 0.22}]
+set clock_gate_y_ac     [expr {$oy_ac + 4.22 + $w_mod_clock}]
 
 # ---------------------------------------------------------------- nand to latch A
 # d1 and d1b rise on Metal3 in the gap between the columns
@@ -547,10 +547,10 @@ proc riser {x keys} {
     set ys [lsort -real $ys]
     vline m3 $x [lindex $ys 0] [lindex $ys end]
 }
-riser 19.6 [list {cm d1b 1.55} [list cm d1bn $pcy(cm_n1)] [list cm d1bp $pcy(cm_p1)] \
+riser 19.6 [list {cm d1b 1.55} [list cm d1bn $gate_y(cm_n1)] [list cm d1bp $gate_y(cm_p1)] \
     [list cm d1b [expr {$rail_cb - 2.45}]] \
-    [list A data d1b [expr {$pd_ac + 0.5}]]]
-riser 20.1 [list {cm d1 2.0} [list cm d1p [expr {$rail_cb - 2.0}]] [list A data d1 $pd_ac]]
+    [list A data d1b [expr {$data_gate_y_ac + 0.5}]]]
+riser 20.1 [list {cm d1 2.0} [list cm d1p [expr {$rail_cb - 2.0}]] [list A data d1 $data_gate_y_ac]]
 
 # ---------------------------------------------------------------- bias
 set y1 [tower 14.0 [list cb ibias $pcy_cb] 1]
@@ -566,7 +566,7 @@ link 4.5 14.0 [expr {$x0 + 7.3}]
 # 1 um apart, to keep their coupling small
 foreach net {ckgn ckgp} x {7.7 8.9} y [list $y_ckgn 5.4] level {0 1} {
     set y1 [tower $x [list cb $net $y] 1]
-    set y2 [tower $x [list clock $oy_main $net [expr {$pc_main + 0.5*$level}]] -1]
+    set y2 [tower $x [list clock $oy_main $net [expr {$clock_gate_y_main + 0.5*$level}]] -1]
     lane $x $y1 $y2
 }
 
@@ -576,10 +576,10 @@ foreach net {ckgn ckgp} x {7.7 8.9} y [list $y_ckgn 5.4] level {0 1} {
 set y_ckp 11.3
 set y_ckn 9.3
 foreach net {ckp ckn} xcb {2.4 3.5} ycb {1 0} x {6.8 7.8} level {0 1} y5 [list $y_ckp $y_ckn] {
-    set ycb [expr {$pcy(cb_k) + 0.5*$ycb}]
+    set ycb [expr {$gate_y(cb_k) + 0.5*$ycb}]
     set x [expr {$x0 + $x}]
-    set y1 [tower $x [list clock $oy_bd $net [expr {$pc_bd + 0.5*$level}]] 1]
-    set y2 [tower $x [list clock $oy_ac $net [expr {$pc_ac + 0.5*$level}]] -1]
+    set y1 [tower $x [list clock $oy_bd $net [expr {$clock_gate_y_bd + 0.5*$level}]] 1]
+    set y2 [tower $x [list clock $oy_ac $net [expr {$clock_gate_y_ac + 0.5*$level}]] -1]
     lane $x $y1 $y2
     set y3 [tower $xcb [list cb $net $ycb] 1]
     lane $xcb $y3 $y5
@@ -590,54 +590,54 @@ foreach net {ckp ckn} xcb {2.4 3.5} ycb {1 0} x {6.8 7.8} level {0 1} y5 [list $
 # qa: A to B, q2: C to D, each down its own column
 foreach net {qap qan} x {5.4 4.9} dy [list $row_yp $row_yn] level {0 1} {
     set x [expr {$x0 + $x}]
-    set y1 [tower $x [list A $net [expr {$yd_ac + $dy}]] -1]
-    set y2 [tower $x [list B data $net [expr {$pd_bd + 0.5*$level}]] 1]
+    set y1 [tower $x [list A $net [expr {$data_y_ac + $dy}]] -1]
+    set y2 [tower $x [list B data $net [expr {$data_gate_y_bd + 0.5*$level}]] 1]
     lane $x $y1 $y2
 }
 foreach net {q2p q2n} x {10.0 9.5} dy [list $row_yp $row_yn] level {0 1} {
     set x [expr {$x0 + $x}]
-    set y1 [tower $x [list C $net [expr {$yd_ac + $dy}]] -1]
-    set y2 [tower $x [list D data $net [expr {$pd_bd + 0.5*$level}]] 1]
+    set y1 [tower $x [list C $net [expr {$data_y_ac + $dy}]] -1]
+    set y2 [tower $x [list D data $net [expr {$data_gate_y_bd + 0.5*$level}]] 1]
     lane $x $y1 $y2
 }
 
 # q1: B to C and to the hold devices MH1 MH3
 set xp [expr {$x0 + 3.2}]
 set xn [expr {$x0 + 1.5}]
-set y1 [tower $xp [list B q1p [expr {$yd_bd + $row_yp}]] -1]
-set y2 [tower [expr {$x0 + 8.2}] [list C data q1p $pd_ac] 1]
-set y5 [expr {$pd_ac + 1.17}]
-set y6 [expr {$pcy(cb_hs) + 1.08}]
+set y1 [tower $xp [list B q1p [expr {$data_y_bd + $row_yp}]] -1]
+set y2 [tower [expr {$x0 + 8.2}] [list C data q1p $data_gate_y_ac] 1]
+set y5 [expr {$data_gate_y_ac + 1.17}]
+set y6 [expr {$gate_y(cb_hs) + 1.08}]
 lane [expr {$x0 + 8.2}] $y2 $y5
 lane $xp $y6 $y5
 link $y5 $xp [expr {$x0 + 8.2}]
-set y3 [tower 6.5 [list cb q1p $pcy(cb_hs)] 1]
+set y3 [tower 6.5 [list cb q1p $gate_y(cb_hs)] 1]
 lane 6.5 $y3 $y6
 link $y6 6.5 $xp
 
-set y1 [tower $xn [list B q1n [expr {$yd_bd + $row_yn}]] 1]
-set y2 [tower [expr {$x0 + 7.7}] [list C data q1n [expr {$pd_ac + 0.5}]] 1]
-set y5 [expr {$pd_ac + 2.17}]
-set y6 [expr {$pcy(cb_hw) + 1.08}]
+set y1 [tower $xn [list B q1n [expr {$data_y_bd + $row_yn}]] 1]
+set y2 [tower [expr {$x0 + 7.7}] [list C data q1n [expr {$data_gate_y_ac + 0.5}]] 1]
+set y5 [expr {$data_gate_y_ac + 2.17}]
+set y6 [expr {$gate_y(cb_hw) + 1.08}]
 lane [expr {$x0 + 7.7}] $y2 $y5
 lane $xn $y1 $y5
 link $y5 $xn [expr {$x0 + 7.7}]
-set y3 [tower 10.4 [list cb q1n $pcy(cb_hw)] 1]
+set y3 [tower 10.4 [list cb q1n $gate_y(cb_hw)] 1]
 lane 10.4 $y3 $y6
 link $y6 10.4 $xn
 
 # q3: D to the hold devices MH2 MH4
 set x [expr {$x0 + 9.5}]
-set y1 [tower $x [list D q3n [expr {$yd_bd + $row_yn}]] -1]
+set y1 [tower $x [list D q3n [expr {$data_y_bd + $row_yn}]] -1]
 lane $x $y1 5.6
-set y3 [tower 6.0 [list cb q3n [expr {$pcy(cb_hs) + 0.5}]] -1]
+set y3 [tower 6.0 [list cb q3n [expr {$gate_y(cb_hs) + 0.5}]] -1]
 lane 6.0 $y3 5.6
 link 5.6 6.0 $x
 set x [expr {$x0 + 12.8}]
-set y1 [tower $x [list D q3p [expr {$yd_bd + $row_yp}]] 1]
-set y6 [expr {$pcy(cb_hw) + 2.08}]
+set y1 [tower $x [list D q3p [expr {$data_y_bd + $row_yp}]] 1]
+set y6 [expr {$gate_y(cb_hw) + 2.08}]
 lane $x $y1 $y6
-set y3 [tower 10.9 [list cb q3p [expr {$pcy(cb_hw) + 0.5}]] 1]
+set y3 [tower 10.9 [list cb q3p [expr {$gate_y(cb_hw) + 0.5}]] 1]
 lane 10.9 $y3 $y6
 link $y6 10.9 $x
 
@@ -646,9 +646,9 @@ link $y6 10.9 $x
 # wires of a pair are kept well apart.
 foreach net {outn outp an ap} xfrom {12.6 11.6 6.4 5.4} from {b b a a} dy [list $row_yn $row_yp $row_yn $row_yp] \
         xto {4.6 3.6 13.3 12.2} to {a a b b} level {0 1 1 0} dy5 {2.15 3.9 1.4 3.3} {
-    set y5 [expr {$yd_main + $dy5}]
-    set y1 [tower $xfrom [list $from $net [expr {$yd_main + $dy}]] 1]
-    set y2 [tower $xto [list $to data $net [expr {$pd_main + 0.5*$level}]] -1]
+    set y5 [expr {$data_y_main + $dy5}]
+    set y1 [tower $xfrom [list $from $net [expr {$data_y_main + $dy}]] 1]
+    set y2 [tower $xto [list $to data $net [expr {$data_gate_y_main + 0.5*$level}]] -1]
     lane $xfrom $y1 $y5
     lane $xto $y5 $y2
     link $y5 $xfrom $xto
@@ -682,16 +682,16 @@ rect m3 21.3 0.05 21.7 [expr {$oy_ac + 0.55}]
 
 # ---------------------------------------------------------------- ports
 proc pin {name layer x y} {
-    box values [f [expr {$x-0.05}]] [f [expr {$y-0.05}]] [f [expr {$x+0.05}]] [f [expr {$y+0.05}]]
+    box values [on_grid [expr {$x-0.05}]] [on_grid [expr {$y-0.05}]] [on_grid [expr {$x+0.05}]] [on_grid [expr {$y+0.05}]]
     label $name c $layer
     port make
 }
 pin ckp   m5 5.0 $y_ckp
 pin ckn   m5 11.0 $y_ckn
-pin modin m2 16.0 $pcy(cm_n2)
-pin p     m2 16.8 [expr {$pcy(cm_p2) - 0.5}]
-pin outp  m2 14.5 [expr {$yd_main + $row_yp}]
-pin outn  m2 17.5 [expr {$yd_main + $row_yn}]
+pin modin m2 16.0 $gate_y(cm_n2)
+pin p     m2 16.8 [expr {$gate_y(cm_p2) - 0.5}]
+pin outp  m2 14.5 [expr {$data_y_main + $row_yp}]
+pin outn  m2 17.5 [expr {$data_y_main + $row_yn}]
 pin ibias m2 10.0 $pcy_cb
 pin vdd   m1 5.0 [expr {$rail_cb + 0.3}]
 pin vss   m1 5.0 0.3
