@@ -1,5 +1,5 @@
 # ============================================================================
-# logic.py  logic bench: closed model loop, search sweep and reset test
+# logic.py  logic bench on the model loop and Icarus
 # ============================================================================
 import re
 import resource

@@ -1,8 +1,6 @@
 # ============================================================================
-# loop.py  closed-loop bench: settling runs, model and ten transistor cycles
+# loop.py  closed-loop bench on transistors and the model
 # ============================================================================
-"""Command bench `loop`. It prints its figures as 'name = value' lines and exits non-zero
-when any run or measurement fails."""
 import os
 import resource
 import sys
@@ -27,7 +25,7 @@ PHASE_ERROR  = 2e-9             # start of the settling runs, each sign
 MODEL_STOP   = 6e-6
 AFTER_SETTLE = 2e-6             # settling runs stop this long after the model's later settling, so the
                                 # last quarter that sets the final value lies past the slow tail
-NEAR_BANDS   = (13, 12, 11, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1)  # descending, so each band step switches few bits on
+PROBE_BANDS  = tuple(range(13, 0, -1))  # descending, so each band step switches few bits on
 FIT_POINTS   = 3
 WORKERS      = 3
 
@@ -62,12 +60,12 @@ class Phase:
 
 def band_probe(vdd, target, folder):
     """The band whose frequency at mid window lies nearest the target, from one run through
-    NEAR_BANDS. It stands in for the band search of the logic, which is not part of this bench."""
-    run = oscillator.sweep(vdd, vdd / 2, list(NEAR_BANDS), folder, "probe")
+    PROBE_BANDS. It stands in for the band search of the logic, which is not part of this bench."""
+    run = oscillator.sweep(vdd, vdd / 2, list(PROBE_BANDS), folder, "probe")
     middle = {result["code"]: result["frequency"] for result in run}
     band = min(middle, key=lambda code: abs(middle[code] - target))
-    if band in (NEAR_BANDS[0], NEAR_BANDS[-1]):
-        raise RuntimeError(f"band {band}, at the end of the bands swept ({NEAR_BANDS}), lies nearest the target")
+    if band in (PROBE_BANDS[0], PROBE_BANDS[-1]):
+        raise RuntimeError(f"band {band}, at the end of the bands swept ({PROBE_BANDS}), lies nearest the target")
     return band, middle[band]
 
 

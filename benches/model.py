@@ -1,9 +1,6 @@
 # ============================================================================
-# model.py  loop model bench: block figures, loop arithmetic, model runs
+# model.py  loop model bench of the clock generator
 # ============================================================================
-"""Command bench `model`. It prints its figures as 'name = value' lines and exits
-non-zero when any run or measurement fails.
-"""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor

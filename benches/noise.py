@@ -1,11 +1,8 @@
 # ============================================================================
 # noise.py  jitter budget bench: device noise shaped by the loop
 # ============================================================================
-"""Command bench `noise`. It prints its figures as 'name = value' lines, writes
-noise_by_source.csv into its folder, and exits non-zero when any run or
-measurement fails. Its jitter is a model estimate from sensitivities and
-device noise, not a simulated random jitter.
-"""
+"""The jitter is a model estimate from impulse sensitivity and device noise,
+not a simulated random jitter."""
 import csv
 import sys
 from concurrent.futures import ThreadPoolExecutor

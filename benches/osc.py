@@ -1,5 +1,5 @@
 # ============================================================================
-# osc.py  oscillator bench: bands, overlap, KVCO, rotation and drift
+# osc.py  oscillator bench: bands, tuning and drift
 # ============================================================================
 import csv
 import os

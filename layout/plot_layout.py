@@ -1,5 +1,5 @@
 # ============================================================================
-# plot_layout.py  PNG of a drawn layout with the kit's layer colours
+# plot_layout.py  picture of a drawn layout in the kit's colours
 # ============================================================================
 """Renders the top cell of a GDS with KLayout in batch. The caption names the
 layout file, so the figure says that it shows the drawn layout."""

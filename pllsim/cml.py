@@ -1,23 +1,8 @@
 # ============================================================================
-# cml.py  division check of the CML 2/3 stage over stepped input frequency
+# cml.py  division check of the CML 2/3 stage
 # ============================================================================
-"""Reads the stage bench's table (benches/cml.sp) and finds the highest input
-frequency up to which every step divided right by 2 and by 3, and the highest
-up to which the shifter followed every output period that the stage divided
-right. A period that the stage got wrong can be a runt, which no shifter need
-follow.
-
-A command is a rising edge of modin AND p at the stage's pins. It is served by
-the output period in which it arrives or by one of the next two, which must hold
-three input cycles; every other period holds two. The bench spaces commands by
-eight output periods or more, so the windows never overlap.
-
-The shifter follows an output period when exactly one rising edge of its output
-falls in it, the shifter's cycle from that edge to its next rising edge swings
-below LOW and above HIGH of the supply, and the first CMOS cell, which the bench
-sets to divide by 2, counts that edge right: the output period of the cell in
-which the edge falls holds exactly two shifter edges.
-"""
+"""The shifter is judged only on output periods that the stage divided right,
+because a wrong period can be a runt, which no shifter need follow."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -70,7 +55,8 @@ def expected(output_edges, command_times, counted):
     """Whether each output period, given its count, divided as commanded. A command
     takes the first period of three input cycles that starts no earlier than the
     period it arrives in and at most LATENCY periods later; a period of three with no
-    command, a command with no such period, or any other count is wrong."""
+    command, a command with no such period, or any other count is wrong. The bench
+    spaces commands by eight output periods or more, so the windows never overlap."""
     output_edges = np.asarray(output_edges, dtype=float)
     counted = np.asarray(counted)
     if counted.size != output_edges.size - 1:

@@ -1,5 +1,5 @@
 # ============================================================================
-# fits.py  block runs that set the loop model at a corner
+# fits.py  block runs that fit the loop model
 # ============================================================================
 """Short transistor runs of the oscillator, filter, PFD and divider on the
 corner's leaf netlist, shared by the model and noise benches. Units are SI.

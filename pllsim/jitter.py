@@ -1,20 +1,11 @@
 # ============================================================================
 # jitter.py  phase-noise and jitter budget of the closed loop
 # ============================================================================
-"""Model estimate of the output's phase noise and rms jitter. Each source's
-spectrum, from .noise, impulse sensitivity or an assumption, is shaped by the
-loop's transfer functions from loopmath, summed and integrated. Nothing here is
-a simulated random jitter.
+"""Model estimate of the output's phase noise and rms jitter from .noise,
+impulse sensitivity and assumed sources. Nothing here is a simulated random
+jitter.
 
-Spectra are single-sided. S_phi is in rad^2/Hz and L = S_phi / 2. A source is
-given as one of these kinds:
-
-    oscillator  free-running output phase (rad^2/Hz), shaped by 1 / (1 + G)
-    current     current into the pump node (A^2/Hz), to VCTRL through the
-                filter's transimpedance Z, then KVCO / f within the loop
-    control     voltage at VCTRL (V^2/Hz), KVCO / f within the loop
-    input       phase at the PFD in reference radians (rad^2/Hz), shaped by
-                N G / (1 + G)
+Spectra are single-sided. S_phi is in rad^2/Hz and L = S_phi / 2.
 """
 import math
 from dataclasses import dataclass, field
@@ -80,6 +71,15 @@ def resample(name, offsets, psd, grid):
 
 @dataclass(frozen=True)
 class Source:
+    """A noise spectrum and where it enters the loop (kind):
+
+    oscillator  free-running output phase (rad^2/Hz), shaped by 1 / (1 + G)
+    current     current into the pump node (A^2/Hz), to VCTRL through the
+                filter's transimpedance Z, then KVCO / f within the loop
+    control     voltage at VCTRL (V^2/Hz), KVCO / f within the loop
+    input       phase at the PFD in reference radians (rad^2/Hz), shaped by
+                N G / (1 + G)
+    """
     name: str
     kind: str
     offsets: np.ndarray

@@ -3,8 +3,7 @@
 # ============================================================================
 """Model loop with pll_ctrl in ngspice: the RTL through d_cosim, a banded
 phase-domain oscillator and divider (model/vco_bands.va) and the behavioural
-PFD, pump, bias and filter of model/behavioural.sp. The loop runs from reset
-through the start bit, bias, band search and release. Times are in seconds,
+PFD, pump, bias and filter of model/behavioural.sp. Times are in seconds,
 frequencies in Hz and voltages in volts."""
 import csv
 import math

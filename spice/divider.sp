@@ -1,5 +1,5 @@
 * ============================================================================
-* divider.sp  feedback divider, ratio 16 + P from 16 to 31
+* divider.sp  feedback divider, ratio 16 + P
 * ============================================================================
 
 .subckt divider ckp ckn p3 p2 p1 p0 fb vdd vss

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_eventloop.py  known answers of the loop stepped from edge to edge
+# test_eventloop.py  known answers of the edge-stepped loop
 # ============================================================================
 import numpy as np
 import pytest

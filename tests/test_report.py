@@ -1,4 +1,6 @@
-"""Tests of how the command benches print their figures and end."""
+# ============================================================================
+# test_report.py  figure lines and exit of the command benches
+# ============================================================================
 import pytest
 
 from pllsim import report

@@ -1,5 +1,5 @@
 // ============================================================================
-// lock_detect_tb.sv  lock and loss of pll_ctrl on a fixed FB rate
+// lock_detect_tb.sv  lock and loss at a fixed FB rate
 // ============================================================================
 `timescale 1ns / 1fs
 
