@@ -31,7 +31,7 @@ T {5.0 kohm third-pole resistor, set against the varactor load on VCTRL} 1440 50
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C3 model=cap_cmim w=13.6u l=13.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 2000 30 0 0 {name=l10 lab=vss}
-T {0.28 pF: the varactors add 2.0 to 3.2 pF over the window (model bench) and the preset dividers 0.12 pF} 1940 50 0 0 0.2 0.2 {}
+T {0.28 pF: the varactors add 2.0 to 3.2 pF over the window (model bench, design failures 12.9) and the preset dividers 0.12 pF} 1940 50 0 0 0.2 0.2 {}
 T {preset decode} 0 240 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 300 0 0 {name=xs1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 300 0 0 {name=l11 lab=sel1}

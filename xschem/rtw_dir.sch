@@ -30,7 +30,7 @@ C {lab_pin.sym} 320 170 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 280 200 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 320 230 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l12 lab=vss}
-T {1.5 times the second cut's 6 um, with the doubled gain cells: at 6 um a backward start at tt held for the whole 30 ns run, and at 12 um the oscillator drew 2.5 mW more (osc bench and trial deck)} 350 180 0 0 0.2 0.2 {}
+T {1.5 times the second cut's 6 um, with the doubled gain cells: at 6 um a backward start at tt held for the whole 30 ns run, and at 12 um the oscillator drew 2.5 mW more (design failures 9.3)} 350 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l13 lab=b}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=gb}

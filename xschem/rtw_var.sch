@@ -20,7 +20,7 @@ T {same as C1} 50 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=ga}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=vbias}
-T {about 41 kohm gate bias: at 10 kohm its 0.1 mS held the branch Q to 8.2 at VCTRL 0.9 V, at 41 kohm the branch Q stays above 17 over the window (varactor bench, tt)} 350 -20 0 0 0.2 0.2 {}
+T {about 41 kohm gate bias: at 10 kohm its 0.1 mS held the branch Q to 8.2 at VCTRL 0.9 V, at 41 kohm the least branch Q over the window meets row varactor_q (varactor bench, design failures 9.7)} 350 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R2 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l7 lab=gb}
 C {lab_pin.sym} 300 230 0 0 {name=l8 lab=vbias}
