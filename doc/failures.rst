@@ -39,12 +39,12 @@ loss once the direction cells are added. The gain cells were widened.
 -----------------------------------
 
 With ``sg13_lv_nmos`` at ``rfmode=1`` the oscillator bench stopped with "timestep too small" on the sharp edges of
-a start at the fast corner. The varactor uses the quasi-static model (``rfmode=0``). The ``varactor`` bench now
-bounds the deviation at every corner: at 3.6 GHz the quasi-static branch reads 10.7 to 11.1 % less capacitance than
-``rfmode=1``, and a sixth of its loss (rows ``varactor_model_c`` and ``varactor_model_loss``). A start at ss,
-1.14 V, −40 °C with ``rfmode=1``, run outside CI, took 5.50 ns against 4.90 ns with the quasi-static model, so the
-start-up margin is thinner than the ``startup`` bench shows. The quasi-static model is kept because ``rfmode=1``
-doubles the oscillator bench's CPU.
+a start at the fast corner. The varactor then used the quasi-static model (``rfmode=0``), and the ``varactor``
+bench bounded its deviation from ``rfmode=1`` at every corner (rows ``varactor_model_c`` and
+``varactor_model_loss``): less capacitance, and a sixth of the loss. A start at ss, 1.14 V, −40 °C with
+``rfmode=1`` (trial deck) took 12 % longer than with the quasi-static model, so the start-up margin was thinner
+than the ``startup`` bench showed. The quasi-static model was kept because ``rfmode=1`` doubled the oscillator
+bench's CPU. The third cut runs every oscillator bench on ``rfmode=1`` (9.4 and 10.4).
 
 1.5 Direction devices too small
 -------------------------------
@@ -65,12 +65,12 @@ its first inverter isolates the output.
 ---------------------------------------------------------
 
 At fast a backward start at a tenth of full swing held at 315° and ran at 2.83 GHz, outside every band. Each
-direction cell took node k−1 through a 41° RC lag. Against the 22.5° spacing of the line nodes, that left the
-forward wave 18.5° off the injection and the backward wave 63.5° off, so both gained. Each cell now takes node k−2,
-with lines a and b swapped across the Möbius joint for cells 0 and 1, through a lag of 46° at 3.6 GHz (AC, tt). The
-backward wave then sees the injection in quadrature. Backward starts turn forward within 3.6, 6.6 and 2.6 ns at tt,
-slow and fast (``osc`` bench). The direction devices shrank from 16/32 µm to 6/12 µm, and the tank was retuned for
-the 95 fF of reactive load a side that the old injection had added.
+direction cell took node k−1 through a 41° RC lag. Against the 22.5° spacing of the line nodes, that left the forward
+wave 18.5° off the injection and the backward wave 63.5° off, so both gained. Each cell now takes node k−2, with
+lines a and b swapped across the Möbius joint for cells 0 and 1, through a lag of 46° at 3.6 GHz (AC, tt). The
+backward wave then sees the injection in quadrature, and backward starts turned forward at tt, slow and fast (``osc``
+bench, row ``rotation``). The direction devices shrank from 16/32 µm to 6/12 µm, and the tank was retuned for the
+95 fF of reactive load a side that the old injection had added.
 
 1.8 No start at ss, 1.14 V, −40 °C
 ----------------------------------
@@ -78,16 +78,17 @@ the 95 fF of reactive load a side that the old injection had added.
 A kick at band 8 and mid window decayed to nothing at ss, 1.14 V and −40 °C, and the supply drew 1.8 mA. The
 tail-less cells had their gates at mid rail, where Vtn + |Vtp| at ss and cold leaves them nearly off. The gates of
 ``rtw_gm`` are now AC-coupled by cap_cmim and biased through rppd from a resistor-fed reference pair in
-``rtw_vbias``, so their current holds over the corners. Band 15, the slowest to start, now reaches 0.9 of full
-swing in 4.90 ns at ss, 1.14 V, −40 °C (``startup`` bench, row ``osc_start``).
+``rtw_vbias``, so their current holds over the corners. Band 15, the slowest to start, then started within the limit
+of row ``osc_start`` at ss, 1.14 V, −40 °C (``startup`` bench). The row now judges a start at −40 and 125 °C at every
+corner (10.1).
 
 1.9 Divided rail for the off bank plates
 ----------------------------------------
 
-The off plates of the bank sit at VDD with the line coupled in and peak at 1.74 V at fast, above the device's
-1.6 V. A divided plate rail held the peaks at 1.40 V, but when a bit turned off the rail sagged from 0.9 to 0.6 V,
-and the minimum PMOS, with its body at VDD, took tens of ns to charge the plates. The ``osc`` bench then read bands
-15 MHz low. The plates are back at VDD and the rating stands open (``bank_plate_rating``).
+The off plates of the bank sat at VDD with the line coupled in and peaked above the device's 1.6 V at fast. A divided
+plate rail held the peaks at 1.40 V, but when a bit turned off the rail sagged from 0.9 to 0.6 V, and the minimum
+PMOS, with its body at VDD, took tens of ns to charge the plates. The ``osc`` bench then read bands 15 MHz low. The
+plates went back to VDD, and the rating stayed open until the plate rail of 9.5.
 
 1.10 Time steps of the seeded noise
 -----------------------------------
@@ -120,9 +121,9 @@ swing back to 0.709 and raises the on-state Q from 40 to 48.
 Three inverters in the reset path gave a 478 ps reset pulse, because the kit flip-flop's reset-to-Q delay alone is
 280 ps at tt. A single ``sg13g2_a21oi_2`` then formed the reset with no added delay, for 362 ps, but it let the
 reset go as soon as the first flip-flop cleared, while the other could still be clearing. A ``sg13g2_buf_2``
-between the gate and the flip-flops' resets now holds the reset 124, 176 and 87 ps past the later output at tt,
-slow and fast, for a pulse of 427 ps at tt (``pfd`` bench). The plan's 150 ps is not reachable with the kit
-flip-flop.
+between the gate and the flip-flops' resets now holds the reset past the later output at every corner (``pfd``
+bench, row ``pfd_reset_margin``). The reset delay of about 150 ps in the Architecture (section 3) is not reachable
+with the kit flip-flop.
 
 2.2 Weak steering drivers
 -------------------------
@@ -298,7 +299,7 @@ A development ten-cycle run at tt stopped at ngspice's 30-minute limit on a load
 ---------------------------------------
 
 The first ``loop`` run at fast on the second cut stopped, because band 9 was nearest the target at the end of a
-sweep of bands 9 to 5. The retuned oscillator serves 3.60 GHz in band 6 at tt and band 10 at fast, so the sweep
+sweep of bands 9 to 5. The retuned oscillator served 3.60 GHz in band 6 at tt and band 10 at fast, so the sweep
 was widened to bands 12 to 3. A clean-clone CI run on commit 6fd2c20 then stopped the ``loop`` bench at slow, where
 3.60 GHz falls in band 3, at the end of that sweep. The sweep now covers bands 13 to 1.
 
@@ -486,7 +487,7 @@ chain cycle, and a ``d_dff`` with its own inverted output as D was dropped becau
 --------------------------
 
 At slow the stage's output followed the input cycle by cycle until 10.3 ns, while its bias came up, so the first
-frequency step failed. The bench's lead is 12 ns.
+frequency step failed. The bench's lead became 12 ns (and later 14 ns, 13.6).
 
 7.8 Slow modulus latch on the extracted layout
 ----------------------------------------------
@@ -495,11 +496,11 @@ On its extracted layout the stage divided right only to 3.2 GHz at slow (bench `
 missed and at 4.4 to 4.6 GHz every command gave a period of four or five cycles. Latch B, with 16.5 µm loads and
 16 µm of hold-device gates on q1n and q3p, had a time constant of about 120 ps at slow, so q1 rose 130 to 175 ps
 after ckp fell, later than half an input cycle (147 ps at 3.4 GHz, 114 ps at 4.4 GHz). The hold window then fell in
-the ckp-high phase: partly, so the hold failed, or for 370 ps, longer than a cycle, so two pulses were swallowed.
-The modulus latches now run on eight tail units with loads of 8.5 µm (A and C) and 12 µm (B and D); q1 rises about
-70 ps after ckp falls (trial deck with 9 units and 11 µm loads) and the stage divides right to 4.4 GHz at slow,
-4.8 GHz at tt and 5.0 GHz at fast on the extracted layout. These attempts failed on the way, all at slow on the
-extracted netlist with device lines edited:
+the ckp-high phase: partly, so the hold failed, or for 370 ps, longer than a cycle, so two pulses were swallowed. The
+modulus latches now run on eight tail units with loads of 8.5 µm (A and C) and 12 µm (B and D); q1 rises about 70 ps
+after ckp falls (trial deck with 9 units and 11 µm loads) and the stage meets row ``toggle_max`` at every corner on
+the extracted layout. These attempts failed on the way, all at slow on the extracted netlist with device lines
+edited:
 
 1. Hold devices MH1 and MH2 at 11 µm: the stage was right to 4.8 GHz, but the shifter failed from 3.6 GHz, because
    a command late in latch A's open phase raised q1 after ckp and the stronger partial hold left a runt on the
@@ -513,9 +514,9 @@ extracted netlist with device lines edited:
    because an odd count splits the shared tail fingers 10 to 8. The count is even and the loads start above the
    tail row.
 
-The row holds at slow with no step of margin: the bench's next step, 4.6 GHz, fails there, because after the held
-cycle the main latches' outputs swing only 0.15 to 0.27 V while ckgp and ckgn cross about 0.3 V. A current-steering
-hold, a CML AND of q1 and q3 steering the clock buffer's tail, was not tried.
+The row holds at slow with little margin. Above it, after the held cycle the main latches' outputs swing only 0.15 to
+0.27 V while ckgp and ckgn cross about 0.3 V. A current-steering hold, a CML AND of q1 and q3 steering the clock
+buffer's tail, was not tried.
 
 8 Noise estimate
 ================
@@ -612,23 +613,23 @@ instances of 4 µm with two fingers.
 9.5 Off plates above the device rating
 --------------------------------------
 
-Off bank plates biased at VDD peaked at 1.72 V at fast. A divided rail was tried before (1.9) and sagged when bits
-turned off. The plates now take their off level from ``rtw_plate`` through a transmission gate a bit. A first
-rail of two 4 kΩ legs and 2 × 20 pF sagged from 0.63 to 0.56 V when bit 3 turned off and did not recover within
-the window (trial deck at fast), and a source follower with 40 pF held no better, since it could not sit above
-0.65 V. The rail is now a wide PMOS diode from VDD with a 0.2 mA standing current and 40 pF, which sits one |Vgs|
-below the supply (about 0.77 V at fast), so a dip leaves the off plates well clear of ground.
+Off bank plates biased at VDD peaked at 1.72 V at fast (row ``plate_max_v``, run C8). A divided rail was tried before
+(1.9) and sagged when bits turned off. The plates now take their off level from ``rtw_plate`` through a transmission
+gate a bit. A first rail of two 4 kΩ legs and 2 × 20 pF sagged from 0.63 to 0.56 V when bit 3 turned off and did not
+recover within the window (trial deck at fast), and a source follower with 40 pF held no better, since it could not
+sit above 0.65 V. The rail is now a wide PMOS diode from VDD with a 0.2 mA standing current and 40 pF, which sits one
+|Vgs| below the supply (about 0.77 V at fast), so a dip leaves the off plates well clear of ground.
 
 9.6 Lopsided KVCO over the window
 ---------------------------------
 
-One varactor section per node, gate-biased at mid window plus a threshold, gave 298 and 237 MHz/V over the lower
-and upper halves of the window in band 8 at tt (trial deck), and at slow the plan's ±15 % was missed (424 and
-166 MHz/V). Because an inversion-mode varactor's step lies at its gate bias less a threshold, a gate bias near the
-supply moves a second step into the upper half of the window. Each node now carries two half-size sections, one
-gate-biased from ``vbias`` and one from ``vhigh``, a filtered supply. Band 8 then reads 276 and 301 MHz/V over the
-two halves (trial deck), and the band serving 3.60 GHz at tt spans 295 to 312 MHz/V (``osc`` bench, run
-a1_osc_tt3).
+One varactor section per node, gate-biased at mid window plus a threshold, gave 298 and 237 MHz/V over the lower and
+upper halves of the window in band 8 at tt (trial deck), and at slow the ±15 % of the Architecture (section 3) was
+missed (424 and 166 MHz/V). Because an inversion-mode varactor's step lies at its gate bias less a threshold, a gate
+bias near the supply moves a second step into the upper half of the window. Each node now carries two half-size
+sections, one gate-biased from ``vbias`` and one from ``vhigh``, a filtered supply. Band 8 then reads 276 and
+301 MHz/V over the two halves (trial deck), and the band serving 3.60 GHz at tt spans 295 to 312 MHz/V (``osc``
+bench, run a1_osc_tt3).
 
 With the flatter curve the reach splits nearly evenly about the search point at both calibration supplies: from
 the 3.60 GHz lock point at slow, 89.6 MHz lies below and 81.0 MHz above after a cold calibration, and 82.2 and
@@ -641,7 +642,8 @@ the 3.60 GHz lock point at slow, 89.6 MHz lies below and 81.0 MHz above after a 
 Split into six instances, a varactor section still read a branch Q of only 8.2 at VCTRL 0.9 V (``varactor``
 bench, tt), where its capacitance is lowest. Twelve instances gave 14.2 and a 0.15 µm channel 13.4 with half the
 capacitance swing, so neither the kit's gate resistance nor the channel set it. The 10 kΩ gate bias resistor did:
-its 0.1 mS is a large share of ωC at 72 fF. At 41 kΩ the least branch Q over the window is 17.4.
+its 0.1 mS is a large share of ωC at 72 fF. At 41 kΩ the least branch Q over the window meets row ``varactor_q``
+at every corner.
 
 9.8 Oscillator power against the loop's 28 mW
 ---------------------------------------------
@@ -674,9 +676,9 @@ stands open (``crossing_band_cover``).
 
 In the same ``make crossings`` run, at ss, 1.14 V, −40 °C, the bands span 3.384 to 3.861 GHz and a kick starts
 forward (45.0°), but a backward start held at 315° for the whole 20 ns of the bench's backward run. The direction
-cells were sized against the doubled gain cells at the three corners (9.3), where the wave turned within 2.6 to
-5.6 ns, and the cold, slow, low-supply crossing leaves them too weak against the gain cells. It is not mended, and
-the case stands open (``crossing_backward_start``).
+cells were sized against the doubled gain cells at the three corners (9.3), where the wave turned forward (row
+``rotation``), and the cold, slow, low-supply crossing leaves them too weak against the gain cells. It is not mended,
+and the case stands open (``crossing_backward_start``).
 
 10 Oscillator benches
 =====================
@@ -729,14 +731,14 @@ and again on commit cf4d454.
 10.6 CPU of the oscillator decks
 --------------------------------
 
-Each oscillator deck now ends with ngspice's ``rusage``. Matrix load takes 70 to 80 % of every deck's time, at 3.5
-to 3.9 Newton iterations a point. The extracted CML stage with its bias takes 28 % of a deck (a 2,683-point run at
+Each oscillator deck now ends with ngspice's ``rusage``. Matrix load takes 70 to 80 % of every deck's time, at 3.5 to
+3.9 Newton iterations a point. The extracted CML stage with its bias takes 28 % of a deck (a 2,683-point run at
 125 °C took 59.7 s with the stage and 41.6 s with 30 fF in its place), and ``rfmode=1`` adds 15 % against
 ``rfmode=0``. At tt and at −40 °C the decks rejected up to 23 % of their time points at low VCTRL, while at 125 °C
 they rejected almost none. A 10 ps step in the start-up deck cut its time by 19 % only, because it raised the
-rejected points from 3 to 257, so the 5 ps step is kept. The backward start now runs 20 ns instead of 30 ns,
-because the wave turns forward within 7 ns at every corner and a wave still backward at 20 ns fails the row as it
-would at 30 ns.
+rejected points from 3 to 257, so the 5 ps step is kept. The backward start now runs 20 ns instead of 30 ns, because
+in these runs the wave turned forward within 7 ns at every corner and a wave still backward at 20 ns fails the row as
+it would at 30 ns.
 
 The frozen-band runs at both end conditions, the 8 ns wait before the first window, the stage on the divider tap
 and ``rfmode=1`` together raise the oscillator bench's CPU four to seven times, most of it in the frozen-band runs, and
@@ -853,9 +855,9 @@ held oscillator and filter.
 In the ``loop`` run at fast (schematic, oscillator of commit 967b649) the ten cycles started 0.77 MHz above N·fref,
 and all counts and all VCTRL signs held, but cycle 7 failed: FB moved +0.1 ps where VCTRL predicted −2.7 ps. After
 the 2 ns step VCTRL falls back through its lock value, and in the cycle where it does the predicted movement lies
-inside the 5 ps tolerance, so neither its sign nor the 0.5 ps least movement can be judged. The row stays missed at
-9 of 10. Steps that keep every cycle's prediction clear of the tolerance, or a sign judged on VCTRL alone in such a
-cycle, were not tried.
+inside the 5 ps tolerance, so neither its sign nor the 0.5 ps least movement can be judged. The row stays missed
+(``lock_cycles``). Steps that keep every cycle's prediction clear of the tolerance, or a sign judged on VCTRL alone
+in such a cycle, were not tried.
 
 12 Model and pump
 =================
@@ -938,10 +940,11 @@ The bands drift by 48.6 to 57.9 MHz between −40 °C, 1.26 V and 125 °C, 1.14 
 oscillator runs at mid window, schematic). The loop was locked at 3.569 GHz (N = 28.552) on the slow corner's band
 table and the oscillator was then moved by −57.9 MHz over 100 µs at fixed VCTRL, as a band calibrated hot runs
 cold. The loop stayed locked in band 6 but ended at a VCTRL of 0.913 V, past the 0.84 V edge of the window, where
-the transistor pump's currents part. The ``drift_ramp`` row stands missed until the oscillator's gain over the
-window and its search point are mended. At the drifted lock points of every serving band that stay inside the
-window, the bandwidth and margin rows hold at every corner. Three of the eighteen drifted points at tt and at slow
-leave the window, all in a neighbour band of the one that serves its frequency at mid window, and none at fast.
+the transistor pump's currents part. At the drifted lock points of every serving band that stayed inside the
+window, the bandwidth and margin rows held at every corner. Three of the eighteen drifted points at tt and at slow
+left the window, all in a neighbour band of the one that serves its frequency at mid window, and none at fast. The
+``drift_ramp`` row stayed missed until the third cut flattened the oscillator's gain over the window (9.6), and it
+is met in run C9.
 
 12.8 Planted faults after these changes
 ---------------------------------------
