@@ -28,7 +28,7 @@ MATCH_CYCLES  = 256              # least tail of a lock run that checks the step
 MATCH_SEARCH  = 2500             # modulator words searched for the tail's place
 MATCH_LEAST   = 0.95             # correlation of the cycle-to-cycle change, stepped loop and lock run
 DRIFT         = ((-40, 1.26), (125, 1.14))   # frozen band: cold at high supply, hot at low
-RAMP_TARGET   = 3.569e9          # N = 28.552, locks in a band whose drift ends past the window at slow
+RAMP_TARGET   = 3.569e9          # N = 28.552: on the second cut its band drifted past the window at slow
 RAMP_CORNER   = "slow"
 RAMP_START    = 14e-6            # after the loop has locked at every corner
 RAMP_LENGTH   = 100e-6

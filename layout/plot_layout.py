@@ -17,7 +17,7 @@ WIDTH = 800
 
 
 def main(gds, png):
-    props = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    layer_properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     if not os.path.isfile(gds):
         sys.exit(f"{gds}: no layout")
 
@@ -40,7 +40,7 @@ def main(gds, png):
     view.set_config("text-color", "#000000")
     view.set_config("text-font", "0")
     view.load_layout(scratch, True)
-    view.load_layer_props(props)
+    view.load_layer_props(layer_properties)
     shown = set(SHOWN)
     node = view.begin_layers()
     while not node.at_end():

@@ -322,9 +322,9 @@ def split_noise(frequency, density, offsets, carrier):
         raise MeasurementError("a noise density is negative")
     if carrier > frequency[-1] or offsets.min() < frequency[0] or offsets.max() > frequency[-1]:
         raise MeasurementError("the noise runs do not span the offsets and the carrier")
-    logf = np.log(frequency)
-    white = np.array([np.interp(math.log(carrier), logf, row) for row in density])
-    total = np.array([np.interp(np.log(offsets), logf, row) for row in density])
+    log_frequency = np.log(frequency)
+    white = np.array([np.interp(math.log(carrier), log_frequency, row) for row in density])
+    total = np.array([np.interp(np.log(offsets), log_frequency, row) for row in density])
     return white, np.clip(total - white[:, None], 0.0, None)
 
 
