@@ -96,7 +96,7 @@ crossings-cml: netlists layout venv
 	signoff run benches/crossings_cml.toml -j 1
 
 # ---------------------------------------------------------------- plots
-# The committed PNGs in doc/img are drawn from the tt runs of the last `make signoff`.
+# The committed PNGs in doc/img are drawn from the runs of the last `make signoff`.
 plots: venv
 	build/venv/bin/python benches/plot_tuning.py build/signoff/pll/spec/osc/tt doc/img/osc_tuning_tt.png
 	build/venv/bin/python benches/plot_lock.py build/signoff/pll/spec/loop/tt doc/img/lock_tt.png
