@@ -38,13 +38,13 @@ loss once the direction cells are added. The gain cells were widened.
 1.4 Non-quasi-static varactor model
 -----------------------------------
 
-With ``sg13_lv_nmos`` at ``rfmode=1`` the oscillator bench stopped with "timestep too small" on the sharp edges of
-a start at the fast corner. The varactor then used the quasi-static model (``rfmode=0``), and the ``varactor``
-bench bounded its deviation from ``rfmode=1`` at every corner (rows ``varactor_model_c`` and
-``varactor_model_loss``): less capacitance, and a sixth of the loss. A start at ss, 1.14 V, −40 °C with
-``rfmode=1`` (trial deck) took 12 % longer than with the quasi-static model, so the start-up margin was thinner
-than the ``startup`` bench showed. The quasi-static model was kept because ``rfmode=1`` doubled the oscillator
-bench's CPU. The third cut runs every oscillator bench on ``rfmode=1`` (9.4 and 10.4).
+With ``sg13_lv_nmos`` at ``rfmode=1`` the oscillator bench stopped with "timestep too small" on the sharp edges of a
+start at the fast corner. The varactor then used the quasi-static model (``rfmode=0``), and the ``varactor`` bench
+bounded its deviation from ``rfmode=1`` at every corner (rows ``varactor_model_c`` and ``varactor_model_loss``): less
+capacitance, and a sixth of the loss. A start at ss, 1.14 V, −40 °C with ``rfmode=1`` (trial deck) took 12 % longer
+than with the quasi-static model, so the start-up margin was thinner than the ``startup`` bench showed. The
+quasi-static model was kept because ``rfmode=1`` doubled the oscillator bench's CPU. The third cut runs the
+oscillator, start-up, varactor and noise benches on ``rfmode=1`` (9.4 and 10.4).
 
 1.5 Direction devices too small
 -------------------------------
@@ -606,9 +606,9 @@ stays near 46°.
 ------------------------------
 
 The kit adds its gate resistance (40 Ω with ``rfmode=1``) once an instance whatever its finger count, so the single
-40 µm varactor had a branch Q near 6 at 3.6 GHz, and the quasi-static model that hid this loss (1.4) overstated
-the start-up margin. Every oscillator run now uses ``rfmode=1``, and each varactor section is six parallel
-instances of 4 µm with two fingers.
+40 µm varactor had a branch Q near 6 at 3.6 GHz, and the quasi-static model that hid this loss (1.4) overstated the
+start-up margin. The oscillator, start-up, varactor and noise benches now use ``rfmode=1``, and each varactor section
+is six parallel instances of 4 µm with two fingers.
 
 9.5 Off plates above the device rating
 --------------------------------------
@@ -716,9 +716,9 @@ the clock pins' load and cost 9 % of a deck's CPU.
 ------------------------------------------------
 
 ``varactor_model_c`` and ``varactor_model_loss`` measured how far the quasi-static varactor (``rfmode=0``) was from
-``rfmode=1``, so that the oscillator could run on the cheaper model. Every oscillator run now uses ``rfmode=1``. The
-``varactor`` bench judges the branch Q under ``rfmode=1`` (row ``varactor_q``) and stops on a varactor device
-without ``rfmode=1``. At slow the split varactor gave a least Q of 10.1 at VCTRL 0.57 V.
+``rfmode=1``, so that the oscillator could run on the cheaper model. The oscillator, start-up, varactor and noise
+benches now use ``rfmode=1``. The ``varactor`` bench judges the branch Q under ``rfmode=1`` (row ``varactor_q``) and
+stops on a varactor device without ``rfmode=1``. At slow the split varactor gave a least Q of 10.1 at VCTRL 0.57 V.
 
 10.5 Direction fault on the longest oscillator bench
 ----------------------------------------------------
