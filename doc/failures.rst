@@ -363,9 +363,9 @@ trtol at 1, and the step is taken as an error of the looser truncation control i
 5.10 CI above its CPU budget
 ----------------------------
 
-A whole CI run must stay under 180 core-minutes. Three attempts have not brought it there, and the ``loop`` bench
-is most of it: its two transistor settling runs take 9 to 14 CPU minutes each (about 100 time points a reference
-cycle, at the PFD's flip-flops and the pump), and the ten transistor cycles 12 to 27.
+A whole CI run takes more core-minutes than its budget (``ci_cpu_budget``). Three attempts did not bring it within
+it, and the ``loop`` bench was most of it: its two transistor settling runs took 9 to 14 CPU minutes each (about
+100 time points a reference cycle, at the PFD's flip-flops and the pump), and the ten transistor cycles 12 to 27.
 
 1. On commit 484bd07 the preset band came from a few bands near the target, the fits were shortened, the
    settling runs stopped 2 µs after the model settled and the ten cycles ran in one deck: 269 core-minutes.
