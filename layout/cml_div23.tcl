@@ -391,9 +391,9 @@ proc rail_y {oy w_clock w_data w_cross load_bottom r_load} {
 # ---------------------------------------------------------------- floorplan
 # Left column: clock buffer with the hold devices, main latches a and b
 # above it; the nand and inverter beside the clock buffer. Right column:
-# modulus latches B and D, A and C above them. x0 is the right column.
-set x0       22.0
-set x_end    [expr {$x0 + 16.0}]
+# modulus latches B and D, A and C above them. x_right is the right column.
+set x_right  22.0
+set x_end    [expr {$x_right + 16.0}]
 set oy_bd    0.0
 set rail_cb  [expr {max(5.3 + $w_hold_wide, 2.11 + $r_buf)}]
 set oy_main  [expr {$rail_cb + 1.1}]
@@ -417,10 +417,10 @@ for {set k 0} {$k <= $m_clock + 1} {incr k} {
         lappend nets cb_t
     }
 }
-set pcy_cb [tail cb 4.05 0.0 $nets {cb_t 0.55}]
-set kd [expr {$m_clock + 1}]
-strap cb_tail $kd 2.8 [expr {$pcy_cb + 0.08}]
-rect m1 $gate_x(cb_tail,[expr {$kd - 1}]) 2.8 [expr {$strip_x(cb_tail,$kd) + 0.13}] [expr {$pcy_cb + 0.08}]
+set gate_y_buffer [tail cb 4.05 0.0 $nets {cb_t 0.55}]
+set last_strip [expr {$m_clock + 1}]
+strap cb_tail $last_strip 2.8 [expr {$gate_y_buffer + 0.08}]
+rect m1 $gate_x(cb_tail,[expr {$last_strip - 1}]) 2.8 [expr {$strip_x(cb_tail,$last_strip) + 0.13}] [expr {$gate_y_buffer + 0.08}]
 
 # clock pair M21 M22 (ABBA), series hold MH3 MH4, wide hold MH1 MH2
 fet cb_k  n 4.05 4.0 [expr {$w_buf_pair/2}] $l_switch 4
@@ -490,7 +490,7 @@ set nets {}
 for {set k 0} {$k <= 2*$m_main} {incr k} {
     lappend nets [expr {$k % 2 == 0 ? "vss" : ($k % 4 == 1 ? "a_t" : "b_t")}]
 }
-set pcy_main [tail main 0.45 $oy_main $nets {a_t 0.55 b_t 1.0}]
+set gate_y_main [tail main 0.45 $oy_main $nets {a_t 0.55 b_t 1.0}]
 latch a 3.7 $oy_main 4 $w_main_clock $w_main_data $w_main_cross \
     {t a_t s1 a_s1 s2 a_s2 yn an yp ap ck1 ckgn ck2 ckgp d1 outn d2 outp} {0 1} -1 \
     $r_a_p $r_a_n [expr {$oy_main + 3.6}] $rail_main [list main a_t [expr {$oy_main + 1.55}]]
@@ -503,11 +503,11 @@ set nets {}
 for {set k 0} {$k <= 2*$m_mod_bd} {incr k} {
     lappend nets [expr {$k % 2 == 0 ? "vss" : ($k % 4 == 1 ? "lb_t" : "ld_t")}]
 }
-tail bd [expr {$x0 + 3.85}] $oy_bd $nets {lb_t 0.55 ld_t 1.0}
-latch B [expr {$x0 + 3.7}] $oy_bd 2 $w_mod_clock $w_mod_data $w_mod_cross \
+tail bd [expr {$x_right + 3.85}] $oy_bd $nets {lb_t 0.55 ld_t 1.0}
+latch B [expr {$x_right + 3.7}] $oy_bd 2 $w_mod_clock $w_mod_data $w_mod_cross \
     {t lb_t s1 lb_s1 s2 lb_s2 yn q1n yp q1p ck1 ckn ck2 ckp d1 qap d2 qan} {1 0} -1 \
     $r_bd $r_bd $load_bottom_bd $rail_bd [list bd lb_t 1.55]
-latch D [expr {$x0 + 8.3}] $oy_bd 2 $w_mod_clock $w_mod_data $w_mod_cross \
+latch D [expr {$x_right + 8.3}] $oy_bd 2 $w_mod_clock $w_mod_data $w_mod_cross \
     {t ld_t s1 ld_s1 s2 ld_s2 yn q3n yp q3p ck1 ckn ck2 ckp d1 q2p d2 q2n} {1 0} 1 \
     $r_bd $r_bd $load_bottom_bd $rail_bd [list bd ld_t 2.0]
 
@@ -516,11 +516,11 @@ set nets {}
 for {set k 0} {$k <= 2*$m_mod_ac} {incr k} {
     lappend nets [expr {$k % 2 == 1 ? "vss" : ($k % 4 == 0 ? "la_t" : "lc_t")}]
 }
-tail ac [expr {$x0 + 3.85}] $oy_ac $nets {la_t 0.55 lc_t 1.0}
-latch A [expr {$x0 + 3.7}] $oy_ac 2 $w_mod_clock $w_mod_data $w_mod_cross \
+tail ac [expr {$x_right + 3.85}] $oy_ac $nets {la_t 0.55 lc_t 1.0}
+latch A [expr {$x_right + 3.7}] $oy_ac 2 $w_mod_clock $w_mod_data $w_mod_cross \
     {t la_t s1 la_s1 s2 la_s2 yn qan yp qap ck1 ckp ck2 ckn d1 d1 d2 d1b} {0 1} -1 \
     $r_ac $r_ac [expr {$oy_ac + $load_bottom_bd}] $rail_ac [list ac la_t [expr {$oy_ac + 1.55}]]
-latch C [expr {$x0 + 8.3}] $oy_ac 2 $w_mod_clock $w_mod_data $w_mod_cross \
+latch C [expr {$x_right + 8.3}] $oy_ac 2 $w_mod_clock $w_mod_data $w_mod_cross \
     {t lc_t s1 lc_s1 s2 lc_s2 yn q2n yp q2p ck1 ckp ck2 ckn d1 q1p d2 q1n} {0 1} 1 \
     $r_ac $r_ac [expr {$oy_ac + $load_bottom_bd}] $rail_ac [list ac lc_t [expr {$oy_ac + 2.0}]]
 
@@ -553,14 +553,14 @@ riser 19.6 [list {cm d1b 1.55} [list cm d1bn $gate_y(cm_n1)] [list cm d1bp $gate
 riser 20.1 [list {cm d1 2.0} [list cm d1p [expr {$rail_cb - 2.0}]] [list A data d1 $data_gate_y_ac]]
 
 # ---------------------------------------------------------------- bias
-set y1 [tower 14.0 [list cb ibias $pcy_cb] 1]
-set y2 [tower 14.0 [list main ibias $pcy_main] -1]
+set y1 [tower 14.0 [list cb ibias $gate_y_buffer] 1]
+set y2 [tower 14.0 [list main ibias $gate_y_main] -1]
 lane 14.0 $y1 $y2
 # In the right column the bias lane runs between the ckp and ckn lanes.
-set y1 [tower [expr {$x0 + 7.3}] [list bd ibias $pcy_cb] 1]
-set y2 [tower [expr {$x0 + 7.3}] [list ac ibias [expr {$oy_ac + 3.22}]] -1]
-lane [expr {$x0 + 7.3}] $y1 $y2
-link 4.5 14.0 [expr {$x0 + 7.3}]
+set y1 [tower [expr {$x_right + 7.3}] [list bd ibias $gate_y_buffer] 1]
+set y2 [tower [expr {$x_right + 7.3}] [list ac ibias [expr {$oy_ac + 3.22}]] -1]
+lane [expr {$x_right + 7.3}] $y1 $y2
+link 4.5 14.0 [expr {$x_right + 7.3}]
 
 # ---------------------------------------------------------------- gated clock to the main latches
 # 1 um apart, to keep their coupling small
@@ -575,65 +575,65 @@ foreach net {ckgn ckgp} x {7.7 8.9} y [list $y_ckgn 5.4] level {0 1} {
 # up the right column on Metal4, and 2 um apart across on Metal5.
 set y_ckp 11.3
 set y_ckn 9.3
-foreach net {ckp ckn} xcb {2.4 3.5} ycb {1 0} x {6.8 7.8} level {0 1} y5 [list $y_ckp $y_ckn] {
-    set ycb [expr {$gate_y(cb_k) + 0.5*$ycb}]
-    set x [expr {$x0 + $x}]
+foreach net {ckp ckn} x_buffer {2.4 3.5} buffer_level {1 0} x {6.8 7.8} level {0 1} y5 [list $y_ckp $y_ckn] {
+    set y_buffer [expr {$gate_y(cb_k) + 0.5*$buffer_level}]
+    set x [expr {$x_right + $x}]
     set y1 [tower $x [list clock $oy_bd $net [expr {$clock_gate_y_bd + 0.5*$level}]] 1]
     set y2 [tower $x [list clock $oy_ac $net [expr {$clock_gate_y_ac + 0.5*$level}]] -1]
     lane $x $y1 $y2
-    set y3 [tower $xcb [list cb $net $ycb] 1]
-    lane $xcb $y3 $y5
-    link $y5 $xcb $x
+    set y3 [tower $x_buffer [list cb $net $y_buffer] 1]
+    lane $x_buffer $y3 $y5
+    link $y5 $x_buffer $x
 }
 
 # ---------------------------------------------------------------- modulus chain
 # qa: A to B, q2: C to D, each down its own column
 foreach net {qap qan} x {5.4 4.9} dy [list $row_yp $row_yn] level {0 1} {
-    set x [expr {$x0 + $x}]
+    set x [expr {$x_right + $x}]
     set y1 [tower $x [list A $net [expr {$data_y_ac + $dy}]] -1]
     set y2 [tower $x [list B data $net [expr {$data_gate_y_bd + 0.5*$level}]] 1]
     lane $x $y1 $y2
 }
 foreach net {q2p q2n} x {10.0 9.5} dy [list $row_yp $row_yn] level {0 1} {
-    set x [expr {$x0 + $x}]
+    set x [expr {$x_right + $x}]
     set y1 [tower $x [list C $net [expr {$data_y_ac + $dy}]] -1]
     set y2 [tower $x [list D data $net [expr {$data_gate_y_bd + 0.5*$level}]] 1]
     lane $x $y1 $y2
 }
 
 # q1: B to C and to the hold devices MH1 MH3
-set xp [expr {$x0 + 3.2}]
-set xn [expr {$x0 + 1.5}]
-set y1 [tower $xp [list B q1p [expr {$data_y_bd + $row_yp}]] -1]
-set y2 [tower [expr {$x0 + 8.2}] [list C data q1p $data_gate_y_ac] 1]
+set x_q1p [expr {$x_right + 3.2}]
+set x_q1n [expr {$x_right + 1.5}]
+set y1 [tower $x_q1p [list B q1p [expr {$data_y_bd + $row_yp}]] -1]
+set y2 [tower [expr {$x_right + 8.2}] [list C data q1p $data_gate_y_ac] 1]
 set y5 [expr {$data_gate_y_ac + 1.17}]
 set y6 [expr {$gate_y(cb_hs) + 1.08}]
-lane [expr {$x0 + 8.2}] $y2 $y5
-lane $xp $y6 $y5
-link $y5 $xp [expr {$x0 + 8.2}]
+lane [expr {$x_right + 8.2}] $y2 $y5
+lane $x_q1p $y6 $y5
+link $y5 $x_q1p [expr {$x_right + 8.2}]
 set y3 [tower 6.5 [list cb q1p $gate_y(cb_hs)] 1]
 lane 6.5 $y3 $y6
-link $y6 6.5 $xp
+link $y6 6.5 $x_q1p
 
-set y1 [tower $xn [list B q1n [expr {$data_y_bd + $row_yn}]] 1]
-set y2 [tower [expr {$x0 + 7.7}] [list C data q1n [expr {$data_gate_y_ac + 0.5}]] 1]
+set y1 [tower $x_q1n [list B q1n [expr {$data_y_bd + $row_yn}]] 1]
+set y2 [tower [expr {$x_right + 7.7}] [list C data q1n [expr {$data_gate_y_ac + 0.5}]] 1]
 set y5 [expr {$data_gate_y_ac + 2.17}]
 set y6 [expr {$gate_y(cb_hw) + 1.08}]
-lane [expr {$x0 + 7.7}] $y2 $y5
-lane $xn $y1 $y5
-link $y5 $xn [expr {$x0 + 7.7}]
+lane [expr {$x_right + 7.7}] $y2 $y5
+lane $x_q1n $y1 $y5
+link $y5 $x_q1n [expr {$x_right + 7.7}]
 set y3 [tower 10.4 [list cb q1n $gate_y(cb_hw)] 1]
 lane 10.4 $y3 $y6
-link $y6 10.4 $xn
+link $y6 10.4 $x_q1n
 
 # q3: D to the hold devices MH2 MH4
-set x [expr {$x0 + 9.5}]
+set x [expr {$x_right + 9.5}]
 set y1 [tower $x [list D q3n [expr {$data_y_bd + $row_yn}]] -1]
 lane $x $y1 5.6
 set y3 [tower 6.0 [list cb q3n [expr {$gate_y(cb_hs) + 0.5}]] -1]
 lane 6.0 $y3 5.6
 link 5.6 6.0 $x
-set x [expr {$x0 + 12.8}]
+set x [expr {$x_right + 12.8}]
 set y1 [tower $x [list D q3p [expr {$data_y_bd + $row_yp}]] 1]
 set y6 [expr {$gate_y(cb_hw) + 2.08}]
 lane $x $y1 $y6
@@ -692,7 +692,7 @@ pin modin m2 16.0 $gate_y(cm_n2)
 pin p     m2 16.8 [expr {$gate_y(cm_p2) - 0.5}]
 pin outp  m2 14.5 [expr {$data_y_main + $row_yp}]
 pin outn  m2 17.5 [expr {$data_y_main + $row_yn}]
-pin ibias m2 10.0 $pcy_cb
+pin ibias m2 10.0 $gate_y_buffer
 pin vdd   m1 5.0 [expr {$rail_cb + 0.3}]
 pin vss   m1 5.0 0.3
 
