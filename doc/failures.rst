@@ -613,12 +613,13 @@ is six parallel instances of 4 µm with two fingers.
 9.5 Off plates above the device rating
 --------------------------------------
 
-Off bank plates biased at VDD peaked at 1.72 V at fast (row ``plate_max_v``, run C8). A divided rail was tried before
-(1.9) and sagged when bits turned off. The plates now take their off level from ``rtw_plate`` through a transmission
-gate a bit. A first rail of two 4 kΩ legs and 2 × 20 pF sagged from 0.63 to 0.56 V when bit 3 turned off and did not
-recover within the window (trial deck at fast), and a source follower with 40 pF held no better, since it could not
-sit above 0.65 V. The rail is now a wide PMOS diode from VDD with a 0.2 mA standing current and 40 pF, which sits one
-|Vgs| below the supply (about 0.77 V at fast), so a dip leaves the off plates well clear of ground.
+Off bank plates biased at VDD peaked at 1.72 V at fast (``osc`` bench, figure ``plate_max_v``, run C8). A divided
+rail was tried before (1.9) and sagged when bits turned off. The plates now take their off level from ``rtw_plate``
+through a transmission gate a bit. A first rail of two 4 kΩ legs and 2 × 20 pF sagged from 0.63 to 0.56 V when bit
+3 turned off and did not recover within the window (trial deck at fast), and a source follower with 40 pF held no
+better, since it could not sit above 0.65 V. The rail is now a wide PMOS diode from VDD with a 0.2 mA standing
+current and 40 pF, which sits one |Vgs| below the supply (about 0.77 V at fast), so a dip leaves the off plates well
+clear of ground.
 
 9.6 Lopsided KVCO over the window
 ---------------------------------
