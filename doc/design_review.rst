@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. design_review.rst  review findings of the clock generator plan
+.. design_review.rst  review findings of the clock generator
 .. ===========================================================================
 
 =============
@@ -86,7 +86,7 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - medium
      - Injection through an RC lag, from node k−2 since the second cut (L1).
      - ``osc`` bench ``rotation_deg`` from a single-node kick and from a backward start at a tenth of full swing, at
-       every corner: covered. Planted direction fault (``direction_node``): covered.
+       every corner: covered. Planted direction fault (``direction_node``, row ``start_rotation``): covered.
    * - R9
      - The coverage budget left out the line's ``cparasitic`` and the bank switches' off capacitance, so the top
        band at slow reached only 3.69 GHz.
@@ -108,8 +108,8 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - Measure a frozen band's drift over −40 to 125 °C and ±5 % supply in the ``osc`` bench, and size the varactor's
        reach to exceed the search residual plus that drift.
      - The ``osc`` bench prints the drift of the band that serves 3.60 GHz between those two conditions at each
-       process corner, and the row ``reach_margin`` holds the varactor's reach to twice the sum of 0.7 step and that
-       drift: covered (L2).
+       process corner, and the row ``frozen_reach`` holds each frozen band's reach on each side against its signed
+       drift: covered (L2, S21).
    * - R12
      - Reset gives N its default and the sequencer searches at once, so a ratio written after reset two steps away
        never locks, and after a two-cycle slip the running count is never cleared.
@@ -150,8 +150,8 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - high
      - Each cell takes node k−2 (lines swapped across the Möbius joint for cells 0 and 1) through a 46° lag, so the
        backward wave sees the injection in quadrature. Direction devices 6/12 µm, tank retuned.
-     - ``osc`` bench at tt, slow and fast: 45° from a kick and from a backward start held for 30 ns, which turns
-       forward within 2.6 to 6.6 ns. The bench fails when the release is not near a tenth of full swing. Fault
+     - ``osc`` bench at tt, slow and fast: 45° from a kick and from a backward start, which turns forward (row
+       ``rotation``, run C9). The bench fails when the release is not near a tenth of full swing. Fault
        ``direction_node``: covered.
    * - L2
      - A frozen band drifts 51 MHz from −40 °C at 1.26 V to 125 °C at 1.14 V, more than the varactor had left after
@@ -159,16 +159,15 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - high
      - The ``osc`` bench prints the drift of the band that serves 3.60 GHz at its lock voltage, and the varactor
        reach is sized to twice the residual plus drift.
-     - Row ``reach_margin`` (at least 1) at every corner: 1.28, 1.07 and 1.30 at tt, slow and fast in the ``osc``
-       runs of the second cut: covered.
+     - Row ``reach_margin`` at every corner on the second cut, replaced on the third by ``frozen_reach`` (S21,
+       design failures 10.2): covered.
    * - L3
      - The varactor runs with ``rfmode=0``, whose branch capacitance and loss at 3.6 GHz differ from ``rfmode=1``.
      - medium
      - ``rfmode=0`` kept, because ``rfmode=1`` doubles the oscillator bench's CPU. The deviation is bounded at each
        corner instead.
-     - ``varactor`` bench at every corner, rows ``varactor_model_c`` and ``varactor_model_loss``: the quasi-static
-       branch reads 10.7 to 11.1 % less capacitance and a sixth of the loss: covered. A start with ``rfmode=1`` at
-       ss, 1.14 V, −40 °C took 5.50 ns against 4.90 ns (outside CI).
+     - Replaced by S2: the oscillator, startup, varactor and noise benches run ``rfmode=1`` and row ``varactor_q``
+       judges the branch Q (design failures 1.4, 9.4 and 10.4): covered.
    * - L4
      - KVCO at the lock points ran from 99 to 177 MHz/V, so the bandwidth came within 4 % of its lower limit.
      - high
@@ -186,43 +185,42 @@ table lists its findings with the runs that now cover them. *Open* means that th
    * - L6
      - The PFD's reset had no delay, so the first flip-flop to clear released it.
      - medium
-     - A ``sg13g2_buf_2`` delays the reset, for a 427 ps pulse at tt.
-     - ``pfd`` bench at every corner from −300 to +300 ps: monotonic, no dead zone, no stuck cycle, and the reset
-       held 124, 176 and 87 ps past the later output at tt, slow and fast: covered.
+     - A ``sg13g2_buf_2`` delays the reset (design failures 2.1).
+     - ``pfd`` bench at every corner from −600 to +600 ps at pump code 1 (S22): rows ``pfd_monotonic``,
+       ``pfd_dead_zone``, ``pfd_stuck`` and ``pfd_reset_margin`` in run C9: covered.
    * - L7
      - Several cells and the divider's top level had no wire loads, and the divider was run at 3.6 GHz only.
      - high
      - ``cparasitic`` on every net of the divider, pump-bias and oscillator cells and between the divider cells.
        The divider taps have a four-stage buffer (``rtw_dbuf``), and the CML 2/3 cell's clock buffer and its
        modulus latches are driven from the pins (design failures 5.7 and 5.8). The CML 2/3 cell is drawn, and
-       every bench simulates its extracted netlist in place of estimated loads; its modulus latches were sped up
+       every bench that holds it simulates its extracted netlist in place of estimated loads; its modulus latches were sped up
        for it (design failures 7.8). The divider's bench drives the chain from two sinusoids through
        ``rtw_dbuf``, as the line does, and runs the word timing at 4.0 GHz at slow and fast.
      - ``loop`` bench with the extracted stage, ``divider_counts_ok`` and ``divider_top_*`` figures: every word
        right at 4.0 GHz at slow and at fast with the word changed 0.3, 1 and 2 ns after the FB fall; ``cml`` bench
-       of ``signoff/cml_div23.toml``: the stage divides right to 4.4, 4.8 and 5.0 GHz at slow, tt and fast on its
-       extracted layout (row ``toggle_max``): covered.
+       of ``signoff/cml_div23.toml``: row ``toggle_max`` at every corner on its extracted layout in run C9: covered.
    * - L8
      - The ten-cycle check passed a broken loop, because with the bleed and a +1 ns step every error and every
        charge stays positive.
      - medium
      - A cycle counts only if its error, less the modulator's quantisation phase, moves toward zero by about the
        loop's prediction and the VCO period moves the right way.
-     - Tests: a growing-error case scores 0, a working one 10 (``tests/test_measure.py``): covered. In the runs the
-       VCO starts 15 to 33 MHz above its lock frequency after the 22 ns hold (runs C5 and C8), and that offset makes
-       much of the correction: open (``cycles_start_drift``).
+     - Tests: a growing-error case scores 0, a working one 10 (``tests/test_measure.py``): covered. In runs C5 and C8
+       the VCO started 15 to 33 MHz above its lock frequency after the 22 ns hold, and that offset made much of the
+       correction. The ten cycles now start from the transistor oscillator's own lock state, row ``cycles_start``
+       (S6): covered.
    * - L9
      - The settling time depended on the sign of the start error.
      - low
      - Both signs are run side by side, and ``settle_us`` is the worse.
-     - ``loop`` bench at every corner, run C8 (extracted CML stage): the worse sign settles in 1.92, 2.12 and
-       1.54 µs at tt, slow and fast: covered.
+     - ``loop`` bench at every corner, rows ``lock_settle_typical`` and ``lock_settle`` (run C9): covered.
    * - L10
      - Power was 27.66 mW at tt against 28 mW, and the oscillator showed two supply states at slow.
      - medium
      - Direction devices shrank after L1. Power is read at 3.60 and 3.68 GHz.
-     - ``loop`` bench ``power_mw`` at tt (20.99 mW in run C8, oscillator 16.83 mW) and ``osc`` bench
-       ``power_at3600_mw`` and ``power_at3680_mw``: covered.
+     - ``loop`` bench ``power_mw`` at tt and ``osc`` bench ``power_at3600_mw`` and ``power_at3680_mw``: the third
+       cut's oscillator puts the loop above 28 mW in run C9 (design failures 9.8): open (``power``).
        The two supply states were not seen again, and their cause is not found: open (``supply_states_slow``).
    * - L11
      - CI took 36 to 41 minutes, with the ``loop`` bench at fast on the critical path.
@@ -230,9 +228,8 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - Few bands near the target, a band probe at mid window with fits of the chosen band alone, settling runs
        stopped 2 µs after the model settles, the ten cycles in one deck with their placement, and each phase's
        wall and CPU time printed. Three attempts are recorded in design failures 5.10.
-     - Whole CI run C8 on commit de0ad02: 52 minutes on 8 cores and 234 core-minutes (C7 on d605e55, the
-       same work: 47 minutes and 203), above the 30 minutes aimed at and the 180 core-minutes allowed: open
-       (``ci_cpu_budget``). The ``loop`` bench takes 43.6, 40.3 and 55.6 CPU minutes at tt, slow and fast.
+     - Whole CI run above its budget in runs C7, C8 and C9 (design failures 5.10 and 10.6): open
+       (``ci_cpu_budget``).
    * - L12
      - CI ran one configuration, the deck runner fell back to a fixed kit path, its error patterns had no tests,
        and R1's figures came from a fitted test.
@@ -258,13 +255,14 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - low
      - The ``osc`` bench prints ``plate_max_v``. A divided plate rail held 1.40 V but sagged on band changes, and
        was taken out.
-     - ``plate_max_v`` 1.738 V at fast: open (``bank_plate_rating``).
+     - Mended on the third cut by the plate rail of ``rtw_plate`` (S5, design failures 9.5): row ``plate_max`` at
+       every corner in run C9: covered.
    * - L16
      - The oscillator did not start at ss, 1.14 V, −40 °C.
      - high
      - The −Gm cells' gates are AC-coupled and biased from a resistor-fed reference pair.
-     - ``startup`` bench, row ``osc_start`` (at most 6 ns) at −40 and 125 °C at every corner: 4.90 and 5.18 ns at
-       slow: covered.
+     - ``startup`` bench, row ``osc_start`` (at most 6 ns) at −40 and 125 °C at every corner in run C9
+       (S3): covered.
    * - L17
      - At the crossings of passives against transistors the bands came within 4 MHz of the lower edge, and at
        fast crossings the backward start held.
@@ -274,7 +272,8 @@ table lists its findings with the runs that now cover them. *Open* means that th
      - ``make crossings`` with the bank of commit 3a92be5 (schematic): ss 1.14 V −40 °C 3.331–3.937 GHz, ff 1.14 V 125 °C
        3.285–3.867 GHz, ss 125 °C with bcs passives 3.474–4.075 GHz, ff 1.26 V −40 °C with wcs passives
        3.135–3.724 GHz, each edge at least one bank step (28 to 29 MHz) past 3.52 and 3.68 GHz, rotation 44.9 to
-       45.1° from both starts: covered. ``reach_margin`` at slow fell to 1.01.
+       45.1° from both starts: covered on that bank; on the third cut the crossings are open again (S1, design failures
+       9.9 and 9.10).
 
 3 Review of commit 967b649
 ==========================
