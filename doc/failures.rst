@@ -860,6 +860,15 @@ inside the 5 ps tolerance, so neither its sign nor the 0.5 ps least movement can
 (``lock_cycles``). Steps that keep every cycle's prediction clear of the tolerance, or a sign judged on VCTRL alone
 in such a cycle, were not tried.
 
+11.12 Ten cycles on rfmode=1 past the run's limit
+-------------------------------------------------
+
+With the third cut's varactors on ``rfmode=1``, the ten-cycle deck at fast did not finish within the run's limit
+of 60 minutes (schematic, in the third cut's first ``loop`` runs). The ``loop`` bench now writes the corner's
+netlist with every varactor on ``rfmode=0`` and runs its fits and its ten cycles on it together, so each fit
+describes the oscillator that the ten cycles hold. The ``osc``, ``startup``, ``varactor`` and ``noise`` benches
+keep ``rfmode=1``, and row ``varactor_q`` holds the branch loss that it adds.
+
 12 Model and pump
 =================
 
