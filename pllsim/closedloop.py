@@ -69,7 +69,7 @@ class Lock:
 
     @property
     def ratio(self):
-        return self.n_int + (self.n_frac + 0.5 * self.dither) / (1 << model.FRACTION_BITS)
+        return self.n_int + (self.n_frac + 0.5 * self.dither * (self.n_frac != 0)) / (1 << model.FRACTION_BITS)
 
 
 @dataclass(frozen=True)

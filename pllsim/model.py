@@ -52,7 +52,7 @@ def mash_words(n_int, n_frac, dither, count):
     words = []
     for _ in range(count):
         words.append(n_int - 16 + carry1_d + carry2 - carry2_d)
-        sum1 = acc1 + n_frac + (lfsr & 1 if dither else 0)
+        sum1 = acc1 + n_frac + (lfsr & 1 if dither and n_frac else 0)
         sum2 = acc2 + acc1
         lfsr = ((lfsr << 1) & 0x7FFF) | (((lfsr >> 14) ^ (lfsr >> 13)) & 1)
         carry1_d, carry2_d = carry1, carry2
@@ -95,8 +95,8 @@ class Loop:
 
     @property
     def ratio(self):
-        """Mean divider ratio, with half an LSB of dither."""
-        return self.n_int + (self.n_frac + 0.5 * self.dither) / (1 << FRACTION_BITS)
+        """Mean divider ratio, with half an LSB of dither on a fractional ratio."""
+        return self.n_int + (self.n_frac + 0.5 * self.dither * (self.n_frac != 0)) / (1 << FRACTION_BITS)
 
     def frequency(self, vctrl):
         x = np.asarray(vctrl, dtype=float) - self.v0

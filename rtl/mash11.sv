@@ -15,6 +15,7 @@ module mash11 (
     localparam logic [14:0] SEED = 15'h2B6D;
 
     logic [14:0] lfsr;
+    logic        dither;
     logic [19:0] acc1, acc2;
     logic        carry1, carry1_d, carry2, carry2_d;
     logic [20:0] sum1, sum2;
@@ -23,9 +24,13 @@ module mash11 (
     /* verilator lint_on UNUSEDSIGNAL */
 
     // ------------------------------------------------------------ accumulators
+    // The dither is held off for an integer ratio, so that its word stays
+    // constant and puts no tone on the divider phase.
+    assign dither = dither_en && n_frac != '0;
+
     // Stage 2 adds the registered residue of stage 1, so the stage 1 carry is
     // delayed once to stay aligned with it.
-    assign sum1 = {1'b0, acc1} + {1'b0, n_frac} + {20'd0, dither_en & lfsr[0]};
+    assign sum1 = {1'b0, acc1} + {1'b0, n_frac} + {20'd0, dither & lfsr[0]};
     assign sum2 = {1'b0, acc2} + {1'b0, acc1};
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -57,6 +57,22 @@ def test_matches_reference_model(image, ratio, dither):
     assert run["words"] == mash_words(run["n_int"], run["n_frac"], dither, 5000)
 
 
+def test_integer_ratio_gives_a_constant_word(image):
+    # The dither is held off at a zero fraction, and only there.
+    assert simulate(image, ratio=29.0, dither=1, cycles=5000)["words"] == [13] * 5000
+    assert simulate(image, n_int=29, n_frac=1, dither=1, cycles=5000)["words"] != [13] * 5000
+    assert mash_words(29, 0, 1, 5000) == [13] * 5000
+
+
+def test_dither_held_on_at_an_integer_ratio_is_caught(tmp_path):
+    text = RTL.read_text()
+    wrong = tmp_path / "mash11.sv"
+    wrong.write_text(text.replace("assign dither = dither_en && n_frac != '0;", "assign dither = dither_en;"))
+    assert wrong.read_text() != text
+    words = simulate(compile_bench(tmp_path, wrong), ratio=29.0, dither=1, cycles=5000)["words"]
+    assert set(words) > {13}
+
+
 # ---------------------------------------------------------------- mean and range
 @pytest.mark.parametrize("dither", [0, 1])
 @pytest.mark.parametrize("ratio", [28.16, 28.8, 29.0, 29.3, 29.44])
