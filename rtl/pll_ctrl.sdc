@@ -22,18 +22,19 @@ create_clock -name fb  -period $fb_period -waveform [list 0 $fb_high] [get_ports
 set_clock_uncertainty 0.1 [get_clocks {ref fb}]
 
 # ---------------------------------------------------------------- modulator
-# The modulator is held in reset through the search and runs only in lock,
-# where FB runs at the REF rate. Paths into its data pins, from its own
-# registers and from the word loaded before release, get two FB periods, and
-# those to its falling-edge word the high time of a lock period. Its reset
-# release comes at the search rate and keeps the plain FB clock. The exception
-# needs mash11 kept as a hierarchy (keep_hierarchy) so that its pins can be
-# found.
+# The modulator is held in reset through the search and runs only in lock.
+# The shortest FB cycle there is 27 VCO periods at the top of a band, about
+# 6.8 ns on a loop railed high, so paths into its data pins, from its own
+# registers and from the word loaded before release, get 6.7 ns, and those to
+# its falling-edge word the high time of that period. Its reset release comes
+# at the search rate and keeps the plain FB clock. The exception needs mash11
+# kept as a hierarchy (keep_hierarchy) so that its pins can be found.
+set lock_period 6.7
+
 set modulator_data [get_pins -quiet modulator/*/D]
 if {[llength $modulator_data] > 0} {
-    set_multicycle_path 2 -setup -to $modulator_data
-    set_multicycle_path 1 -hold  -to $modulator_data
-    set_max_delay [expr {$fb_high_share * $ref_period}] -through $modulator_data -fall_to [get_clocks fb]
+    set_max_delay $lock_period                            -through $modulator_data -rise_to [get_clocks fb]
+    set_max_delay [expr {$fb_high_share * $lock_period}] -through $modulator_data -fall_to [get_clocks fb]
 }
 
 # ---------------------------------------------------------------- crossings
