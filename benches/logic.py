@@ -23,6 +23,8 @@ WORD      = 1 << logicloop.FRACTION_BITS
 RESIDUAL  = 0.7
 SWEEP     = 240
 PROCESSES = 2
+NO_LOCK   = 2048            # REF cycles from release to cal_fail
+BIAS      = 63              # REF cycles from start to search or release
 
 
 def ratio_of(frequency):
@@ -78,6 +80,17 @@ def loop_cases():
     ]
 
 
+def search_loop_cases():
+    # N = 28.16 started again with 29.44 at 6.5 us, four bands away, and
+    # 29.44 with band 12 forced, which its top can't reach.
+    again = logicloop.FIRST_START + round(6.5e-6 * FREF)
+    return [
+        LoopCase("restart_28p16_29p44", Case(TT, 28.16, stop=19e-6, again_at=again, ratio2=29.44), "restart",
+                 ratio2=29.44),
+        LoopCase("forced_band12_29p44", Case(TT, 29.44, stop=17.6e-6, override=12), "timeout"),
+    ]
+
+
 def judge(item, result):
     case = item.case
     start = case.start_time()
@@ -108,6 +121,19 @@ def judge(item, result):
                 item.problems.append("loss does not stay set until the next start")
         item.problems += [f"second start: {text}" for text in
                           logicloop.lock_problems(result, case.table, item.ratio2, again, residual=RESIDUAL)]
+    elif item.kind == "restart":
+        again = case.start_time(second=True)
+        item.problems += logicloop.lock_problems(result, case.table, item.ratio2, again, residual=RESIDUAL)
+        flag = logicloop.rises(result.time, result.status["lock"], again)
+        if flag.size:
+            item.figures["lock_us"] = 1e6 * (flag[0] - again)
+    elif item.kind == "timeout":
+        item.problems += logicloop.cal_fail_problems(result, start)
+        failed = logicloop.rises(result.time, result.status["calfail"], start)
+        if failed.size:
+            item.figures["cal_fail_us"] = 1e6 * (failed[0] - start)
+            if not (BIAS + NO_LOCK) / FREF < failed[0] - start < (BIAS + NO_LOCK + 16) / FREF:
+                item.problems.append(f"cal_fail {1e6 * (failed[0] - start):.2f} us after start")
 
 
 def run_loop_case(item, folder):
@@ -156,6 +182,44 @@ def sweep(table, name, seed):
     output = vvp("band_search_tb.vvp", f"+table={CASES / name}", f"+targets={SWEEP}", f"+first={first}",
                  f"+last={last}", f"+seed={seed}")
     return logicloop.sweep_problems(table, output.splitlines(), residual=RESIDUAL)
+
+
+def restart_cases():
+    """Rows of name and testbench arguments: a second start 1, 2.4, 5 and 7 us after the first, with the same
+    N and with N two bands away, then the same two pairs both ways over the whole search in 300 ns steps."""
+    near, far = round(29.44 * WORD), round(ratio_of(float(TT.at(7, V0))) * WORD)
+    table = f"+table={CASES / 'band_table_tt.csv'}"
+    rows = []
+    for again in (1000, 2400, 5000, 7000):
+        rows.append((f"restart_same_{again}ns", [table, f"+first={near}", f"+last={near}", f"+again_ns={again}"]))
+        rows.append((f"restart_two_bands_{again}ns", [table, f"+first={far}", f"+last={near}", f"+again_ns={again}"]))
+    for again in range(300, 9600, 300):
+        for first, last, seed in ((far, near, again), (near, far, again + 1)):
+            rows.append((f"restart_sweep_{first}_{again}ns", [table, f"+first={first}", f"+last={last}",
+                                                             f"+again_ns={again}", f"+seed={seed}"]))
+    return rows
+
+
+def restart(name, arguments):
+    output = vvp("band_search_tb.vvp", *arguments)
+    fields = logicloop.status_fields(output.splitlines(), "restart")
+    return logicloop.restart_problems(fields), fields
+
+
+def unlocked_cases():
+    """Rows of name, testbench arguments and whether the band is forced: N = 29.44 with band 12 forced, and
+    searched with the oscillator moved 2 % after release."""
+    table, ratio = f"+table={CASES / 'band_table_tt.csv'}", f"+first={round(29.44 * WORD)}"
+    return [
+        ("forced_band12", [table, ratio, "+unlocked", "+override=12"], True),
+        ("searched_2pct_off", [table, ratio, "+unlocked", "+offset_ppm=20000"], False),
+    ]
+
+
+def unlocked(name, arguments, forced):
+    output = vvp("band_search_tb.vvp", *arguments)
+    fields = logicloop.status_fields(output.splitlines(), "unlocked")
+    return logicloop.unlocked_problems(fields, NO_LOCK, forced), fields
 
 
 def detector_cases():
@@ -211,6 +275,31 @@ def main():
         print(f"# sweep {name}: {SWEEP} targets, worst residual {residual:.3f} steps, {len(problems)} problems")
         failures += [f"sweep {name}: {text}" for text in problems]
 
+    # Search started again, and releases that never lock
+    restarts = restart_cases()
+    missed = 0
+    for name, arguments in restarts:
+        try:
+            problems, fields = restart(name, arguments)
+        except (ngspice.SimulationError, logicloop.LoopError) as error:
+            broken.append(f"{name}: {error}")
+            continue
+        if not name.startswith("restart_sweep") or problems:
+            print(f"# {name}: band {fields['band']} (single start {fields['single_band']}), "
+                  f"{fields['cycles']} cycles (single {fields['single_cycles']})")
+        missed += bool(problems)
+        failures += [f"{name}: {text}" for text in problems]
+    print(f"# restarts: {len(restarts)} cases, {missed} ending unlike a single start")
+    for name, arguments, forced in unlocked_cases():
+        try:
+            problems, fields = unlocked(name, arguments, forced)
+        except (ngspice.SimulationError, logicloop.LoopError) as error:
+            broken.append(f"{name}: {error}")
+            continue
+        print(f"# {name}: cal_fail {fields['cal_fail']} {fields['cycles']} cycles after release, "
+              f"lock {fields['lock_seen']}, found {fields['found_seen']}")
+        failures += [f"{name}: {text}" for text in problems]
+
     # Lock detector on held FB rates
     for name, arguments, check in detector_cases():
         try:
@@ -223,7 +312,7 @@ def main():
             failures.append(f"{name}: {got}")
 
     # Closed model loop
-    items = loop_cases()
+    items = loop_cases() + search_loop_cases()
     first = items[0].case
     values = ", ".join(f"{key} {value * (1e12 if key.startswith('c') else 1e-3):.3g}"
                        for key, value in first.filter.items())

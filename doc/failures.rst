@@ -1027,3 +1027,52 @@ at 5 ps.
 
 At the crossing the first CMOS 2/3 cell's first output period after the 12 ns lead held three shifter cycles,
 because the cell had started only with the stage, near 10 ns. The lead is 14 ns.
+
+14 Band search and modulator
+============================
+
+14.1 Start written during the band search
+-----------------------------------------
+
+The band search and the frequency counter took a start only when idle. A start written while a search ran
+restarted the bias time, the old search went on counting under its own trial band, the new search start was
+dropped, and the sequencer took the old search's done with the new target. The restart cases of the ``logic``
+bench (Icarus, tt band table) showed it on the earlier logic: N = 29.44 started again 2.4 µs after the first start
+ended in band 4, where a single start gives band 5, and a first start two bands away (band 7) moved to 29.44 at
+2.4, 5 and 7 µs ended in bands 4, 6 and 7. All eight cases ended 206 to 956 REF cycles after the second start, where
+a single search takes 1083, and 60 of the 70 restart cases failed. In the closed model loop of the same bench,
+N = 28.16 started again with 29.44 at 6.5 µs ended in band 9, 3.84 steps from the target.
+
+Each start now aborts the search with the sequencer's clear, and the search also restarts from any state at its
+own start. An abort drops the count window: the counter closes it with no done and opens no new one until FB has
+shown the old one closed, which it awaits for at least 6 REF cycles because a window of one REF cycle can raise
+the FB flag a few FB cycles late. A window asked for in that time opens after it.
+
+14.2 Forced band that can't reach
+---------------------------------
+
+With the band override set, ``band_found`` read 1 although no search ran, and a forced band that could not reach
+the target gave neither lock nor cal_fail (band 12 forced for N = 29.44). ``band_found`` now stays low in override,
+and the sequencer ends in cal_fail when no lock shows within 2048 REF cycles of release, with a forced or a
+searched band. A lock seen once stops that count, so a later loss is reported as loss only. The searched
+time-out case moves the bench's oscillator 2 % after release, because the oscillator held at its tap voltage in
+band 5 for N = 29.44 raised lock 269 REF cycles after release.
+
+14.3 Dither at an integer ratio
+-------------------------------
+
+The modulator's dither was tied on, so at N = 29.000 the word left 13 on 4.8 % of 100,000 cycles (reference model
+of the earlier logic). The dither is now held off while the fraction is zero, and the modulator test finds P = 13
+on each of 5000 cycles there.
+
+14.4 Modulator timed at two search periods
+------------------------------------------
+
+The constraints gave the modulator a multicycle of two 3.9 ns FB periods, 7.8 ns, while the shortest FB cycle in
+lock, 27 VCO periods at the top of a band on a loop railed high, is about 6.8 ns. Its data paths are now timed at
+6.7 ns and its falling-edge word at a quarter of that, 1.675 ns. A plain Yosys mapping timed in OpenSTA against the
+slow library (ideal clocks, no wire load, not the flow) then missed the falling-edge word by 0.13 ns: the word
+summed three registered carries with the integer part inside that window. The carries' sum is now registered on
+the rising edge from the values about to be stored, so the falling edge adds one small term to the integer part.
+The word sequence is unchanged (the modulator test compares it with the reference model), and the same mapping
+meets the falling-edge window by 0.24 ns and the 6.7 ns paths by 2.1 ns.

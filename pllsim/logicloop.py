@@ -479,3 +479,58 @@ def sweep_problems(table, lines, residual=0.7, margin=0.25, vdd=1.2, edge=None):
     if seen == 0:
         raise LoopError("the sweep printed no result")
     return problems, worst
+
+
+# ---------------------------------------------------------------- restart and time-out checks
+
+def status_fields(lines, kind):
+    """Integer fields of the one testbench line that reads 'kind key=value ...'."""
+    found = [line.strip() for line in lines if line.startswith(kind + " ")]
+    if len(found) != 1:
+        raise LoopError(f"the testbench printed {len(found)} '{kind}' lines, not one")
+    fields = {}
+    for item in found[0].split()[1:]:
+        key, equals, value = item.partition("=")
+        if not equals or not re.fullmatch(r"-?\d+", value):
+            raise LoopError(f"unreadable field {item!r} in {found[0]!r}")
+        fields[key] = int(value)
+    return fields
+
+
+def restart_problems(fields, slack=2):
+    """What is wrong with a search started again while one ran: no band found, or a band, tap, cal_fail or
+    search time (REF cycles, within slack) other than those of a single start of the same ratio."""
+    needed = ("single_band", "single_tap", "single_fail", "single_cycles", "band", "tap", "cal_fail", "cycles", "found")
+    if missing := [key for key in needed if key not in fields]:
+        raise LoopError(f"the restart result lacks {', '.join(missing)}")
+    problems = []
+    if not fields["found"] and not fields["cal_fail"]:
+        problems.append(f"no result {fields['cycles']} cycles after the second start")
+    for key in ("band", "tap"):
+        if fields[key] != fields[f"single_{key}"]:
+            problems.append(f"{key} {fields[key]} in place of {fields[f'single_{key}']}")
+    if fields["cal_fail"] != fields["single_fail"]:
+        problems.append(f"cal_fail {fields['cal_fail']} in place of {fields['single_fail']}")
+    if abs(fields["cycles"] - fields["single_cycles"]) > slack:
+        problems.append(f"the search took {fields['cycles']} cycles against {fields['single_cycles']}")
+    return problems
+
+
+def unlocked_problems(fields, lock_cycles, forced, slack=2):
+    """What is wrong with a release that never locks: cal_fail not set within slack REF cycles of
+    lock_cycles, a lock shown, or band_found set with a forced band (or never set with a searched one)."""
+    needed = ("cycles", "found_seen", "lock", "lock_seen", "cal_fail")
+    if missing := [key for key in needed if key not in fields]:
+        raise LoopError(f"the time-out result lacks {', '.join(missing)}")
+    problems = []
+    if not fields["cal_fail"]:
+        problems.append("cal_fail is not set")
+    elif not lock_cycles <= fields["cycles"] <= lock_cycles + slack:
+        problems.append(f"cal_fail {fields['cycles']} cycles after release, not {lock_cycles}")
+    if fields["lock"] or fields["lock_seen"]:
+        problems.append("lock is claimed")
+    if forced and fields["found_seen"]:
+        problems.append("band_found is set with a forced band")
+    if not forced and not fields["found_seen"]:
+        problems.append("band_found never rose in the search")
+    return problems

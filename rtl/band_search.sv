@@ -13,11 +13,13 @@ module band_search #(
 ) (
     input  logic        clk,            // REF
     input  logic        rst_n,
-    input  logic        start,
+    input  logic        start,          // restarts from any state
+    input  logic        abort,          // back to idle, with no done
     input  logic [4:0]  n_int,
     input  logic [19:0] n_frac,
 
     output logic        count_start,
+    output logic        count_abort,
     output logic        long_window,
     input  logic        count_done,
     input  logic [10:0] count,
@@ -65,6 +67,10 @@ module band_search #(
     assign chosen_code   = take_second ? second_code : first_code;
     assign chosen_scaled = take_second ? second_scaled : first_scaled;
 
+    // A window still open when the search starts again or stops is dropped
+    // by the counter, so no count from before reaches the new search.
+    assign count_abort = start || abort;
+
     // ------------------------------------------------------------ sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -87,18 +93,21 @@ module band_search #(
             count_start <= 1'b0;
             done        <= 1'b0;
 
-            case (state)
-                IDLE: if (start) begin
-                    state          <= SETTLE;
-                    wait_cycles    <= 6'(BAND_SETTLE);
-                    bit_index      <= 2'd3;
-                    searching_bits <= 1'b1;
-                    code           <= 4'd0;
-                    band           <= 4'd8;
-                    tap            <= TAP_MID;
-                    long_window    <= 1'b0;
-                    cal_fail       <= 1'b0;
-                end
+            // The sequencer aborts the search with each start bit and starts
+            // it again after bias, so its done comes only from that search.
+            if (start || abort) begin
+                state          <= IDLE;
+                if (start) state <= SETTLE;
+                wait_cycles    <= 6'(BAND_SETTLE);
+                bit_index      <= 2'd3;
+                searching_bits <= start;
+                code           <= 4'd0;
+                band           <= 4'd8;
+                tap            <= TAP_MID;
+                long_window    <= 1'b0;
+                cal_fail       <= 1'b0;
+            end else case (state)
+                IDLE: ;
 
                 SETTLE: begin
                     if (wait_cycles == 6'd0) begin

@@ -3,22 +3,26 @@
 // ============================================================================
 `timescale 1ns / 1ps
 
-module freq_count (
+module freq_count #(
+    parameter int DRAIN_CYCLES = 6      // REF cycles, over 4 FB cycles at ratio 16 and the flag's two flops
+) (
     input  logic        ref_clk,
     input  logic        ref_rst_n,
     input  logic        fb_clk,
     input  logic        fb_rst_n,
     input  logic        start,          // REF pulse
+    input  logic        abort,          // REF pulse, drops the window
     input  logic        long_window,    // 256 REF cycles when set, else 128
     output logic        done,           // REF pulse, count valid with it
     output logic [10:0] count
 );
 
-    typedef enum logic [1:0] {IDLE, OPEN, CLOSE} state_t;
+    typedef enum logic [1:0] {IDLE, OPEN, CLOSE, DRAIN} state_t;
 
     state_t      state;
     logic [8:0]  cycles;
     logic        window;
+    logic        pending;
     logic        seen;
     logic [1:0]  ready_sync;
 
@@ -33,20 +37,27 @@ module freq_count (
     // FB cycle. The count is read only after FB has shown that it stopped.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            state  <= IDLE;
-            cycles <= '0;
-            window <= 1'b0;
-            seen   <= 1'b0;
-            done   <= 1'b0;
-            count  <= '0;
+            state   <= IDLE;
+            cycles  <= '0;
+            window  <= 1'b0;
+            pending <= 1'b0;
+            seen    <= 1'b0;
+            done    <= 1'b0;
+            count   <= '0;
         end else begin
             done <= 1'b0;
-            case (state)
-                IDLE: if (start) begin
-                    state  <= OPEN;
-                    cycles <= long_window ? 9'd255 : 9'd127;
-                    window <= 1'b1;
-                    seen   <= 1'b0;
+            if (abort) begin
+                state   <= DRAIN;
+                cycles  <= 9'(DRAIN_CYCLES);
+                window  <= 1'b0;
+                pending <= 1'b0;
+            end else case (state)
+                IDLE: if (start || pending) begin
+                    state   <= OPEN;
+                    cycles  <= long_window ? 9'd255 : 9'd127;
+                    window  <= 1'b1;
+                    pending <= 1'b0;
+                    seen    <= 1'b0;
                 end
                 OPEN: begin
                     if (ready_sync[1]) seen <= 1'b1;
@@ -64,6 +75,17 @@ module freq_count (
                         done  <= 1'b1;
                         count <= seen ? edges : '0;
                     end
+                end
+
+                // An aborted window closes with no done. FB must have seen it
+                // close before the next one opens, or its edges would carry
+                // on from the old count, and a window of one REF cycle may
+                // raise the FB flag only after a few FB cycles, so the flag
+                // is awaited low only once those have passed.
+                DRAIN: begin
+                    if (start) pending <= 1'b1;
+                    if (cycles != 9'd0)      cycles <= cycles - 9'd1;
+                    else if (!ready_sync[1]) state  <= IDLE;
                 end
                 default: state <= IDLE;
             endcase

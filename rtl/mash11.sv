@@ -17,11 +17,9 @@ module mash11 (
     logic [14:0] lfsr;
     logic        dither;
     logic [19:0] acc1, acc2;
-    logic        carry1, carry1_d, carry2, carry2_d;
+    logic        carry1, carry2;
     logic [20:0] sum1, sum2;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [5:0]  word;
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic [2:0]  shift, shift_next;
 
     // ------------------------------------------------------------ accumulators
     // The dither is held off for an integer ratio, so that its word stays
@@ -33,33 +31,34 @@ module mash11 (
     assign sum1 = {1'b0, acc1} + {1'b0, n_frac} + {20'd0, dither & lfsr[0]};
     assign sum2 = {1'b0, acc2} + {1'b0, acc1};
 
+    // The word's shift y = carry1 delayed + carry2 - carry2 delayed, from -1
+    // to +2, is summed on the rising edge from the carries about to be
+    // registered. The falling-edge word then adds only y to the integer
+    // part, which fits in the FB high time of a lock cycle.
+    assign shift_next = {2'd0, carry1} + {2'd0, sum2[20]} - {2'd0, carry2};
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            lfsr     <= SEED;
-            acc1     <= '0;
-            acc2     <= '0;
-            carry1   <= 1'b0;
-            carry1_d <= 1'b0;
-            carry2   <= 1'b0;
-            carry2_d <= 1'b0;
+            lfsr   <= SEED;
+            acc1   <= '0;
+            acc2   <= '0;
+            carry1 <= 1'b0;
+            carry2 <= 1'b0;
+            shift  <= '0;
         end else begin
-            lfsr               <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
-            {carry1, acc1}     <= sum1;
-            {carry2, acc2}     <= sum2;
-            carry1_d           <= carry1;
-            carry2_d           <= carry2;
+            lfsr           <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            {carry1, acc1} <= sum1;
+            {carry2, acc2} <= sum2;
+            shift          <= shift_next;
         end
     end
 
     // ------------------------------------------------------------ divider word
-    // y = carry1_d + carry2 - carry2_d lies in -1..+2, so P = n_int - 16 + y.
-    assign word = {1'b0, n_int} - 6'd16 + {5'd0, carry1_d} + {5'd0, carry2} - {5'd0, carry2_d};
-
-    // The 2/3 cells read P around the FB rising edge, so P moves on the falling
-    // edge only. Reset gives P = 0, which is ratio 16.
+    // P = n_int - 16 + y. The 2/3 cells read P around the FB rising edge, so
+    // P moves on the falling edge only. Reset gives P = 0, which is ratio 16.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) p <= 4'd0;
-        else        p <= word[3:0];
+        else        p <= 4'({1'b0, n_int} - 6'd16 + {{3{shift[2]}}, shift});
     end
 
 endmodule

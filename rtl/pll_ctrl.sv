@@ -47,7 +47,7 @@ module pll_ctrl (
     logic        search_start, search_done, search_cal_fail;
     logic [3:0]  search_band;
     logic [1:0]  search_tap, tap;
-    logic        count_start, long_window, count_done;
+    logic        count_start, count_abort, long_window, count_done;
     logic [10:0] count;
 
     logic        modulator_on, run, clear;
@@ -133,6 +133,7 @@ module pll_ctrl (
         .search_cal_fail,
         .search_band,
         .search_tap,
+        .lock,
         .word_request,
         .word_ack,
         .bias_en,
@@ -156,9 +157,11 @@ module pll_ctrl (
         .clk         (ref_clk),
         .rst_n       (ref_rst_n),
         .start       (search_start),
+        .abort       (clear),
         .n_int       (word_ref[24:20]),
         .n_frac      (word_ref[19:0]),
         .count_start,
+        .count_abort,
         .long_window,
         .count_done,
         .count,
@@ -174,6 +177,7 @@ module pll_ctrl (
         .fb_clk,
         .fb_rst_n,
         .start       (count_start),
+        .abort       (count_abort),
         .long_window,
         .done        (count_done),
         .count

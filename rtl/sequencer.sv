@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BIAS_CYCLES = 63      // 0.5 us at 125 MHz
+    parameter int BIAS_CYCLES = 63,     // 0.5 us at 125 MHz
+    parameter int LOCK_CYCLES = 2048    // from release to cal_fail without lock
 ) (
     input  logic       clk,             // REF
     input  logic       rst_n,
@@ -17,6 +18,7 @@ module sequencer #(
     input  logic       search_cal_fail,
     input  logic [3:0] search_band,
     input  logic [1:0] search_tap,
+    input  logic       lock,
 
     output logic       word_request,    // toggles once for each transfer
     input  logic       word_ack,        // REF-synchronous copy of the FB side's toggle
@@ -40,15 +42,19 @@ module sequencer #(
 
     typedef enum logic [2:0] {IDLE, BIAS, SEARCH, LOAD, RUN, FAIL} state_t;
 
-    state_t     state;
-    logic [6:0] cycles;
-    logic       override;
+    state_t      state;
+    logic [6:0]  cycles;
+    logic [10:0] lock_wait;
+    logic        locked;
+    logic        override;
 
     // ------------------------------------------------------------ states
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             cycles       <= '0;
+            lock_wait    <= '0;
+            locked       <= 1'b0;
             override     <= 1'b0;
             search_start <= 1'b0;
             word_request <= 1'b0;
@@ -85,7 +91,21 @@ module sequencer #(
                         end
                     end
 
-                    LOAD: if (word_ack == word_request) state <= RUN;
+                    LOAD: if (word_ack == word_request) begin
+                        state     <= RUN;
+                        lock_wait <= 11'(LOCK_CYCLES - 1);
+                        locked    <= 1'b0;
+                    end
+
+                    // A loop that shows no lock in time, with a searched or a
+                    // forced band, fails its calibration. A later loss of lock
+                    // is reported as loss instead.
+                    RUN: if (lock) begin
+                        locked <= 1'b1;
+                    end else if (!locked) begin
+                        if (lock_wait == 11'd0) state     <= FAIL;
+                        else                    lock_wait <= lock_wait - 11'd1;
+                    end
 
                     default: ;
                 endcase
@@ -106,7 +126,7 @@ module sequencer #(
         modulator_on = state == RUN;
         run          = state == RUN;
         searching    = state == SEARCH || (state == BIAS && !override);
-        band_found   = state == LOAD || state == RUN;
+        band_found   = (state == LOAD || state == RUN) && !override;
         cal_fail     = state == FAIL;
     end
 

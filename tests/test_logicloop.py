@@ -280,3 +280,66 @@ def test_deck_ramps_the_oscillator_and_refuses_a_kick_with_it(table):
     assert "vkick kick 0 pwl(0 0 1.2e-05 0 0.000112 -0.0588)" in deck
     with pytest.raises(LoopError):
         logicloop.deck(logicloop.Case(table, 28.552, ramp=(12e-6, 100e-6, -58.8e6), kick=(1e-6, 1e-7, 1e6)))
+
+
+# ---------------------------------------------------------------- restart and time-out checks
+
+RESTART = ("restart again_ns=2400 single_band=5 single_tap=1 single_fail=0 single_cycles=1083 band=5 tap=1 "
+           "cal_fail=0 cycles=1084 found=1")
+
+
+def test_restart_matching_a_single_start_passes():
+    fields = logicloop.status_fields(["sweep done", RESTART], "restart")
+    assert fields["again_ns"] == 2400 and fields["cycles"] == 1084
+    assert logicloop.restart_problems(fields) == []
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"band": 4}, "band 4 in place of 5"),
+    ({"tap": 0}, "tap 0 in place of 1"),
+    ({"cal_fail": 1}, "cal_fail 1 in place of 0"),
+    ({"cycles": 781}, "781 cycles against 1083"),
+    ({"cycles": 1086}, "1086 cycles against 1083"),
+    ({"found": 0}, "no result"),
+])
+def test_restart_unlike_a_single_start_fails(change, words):
+    fields = {**logicloop.status_fields([RESTART], "restart"), **change}
+    assert any(words in text for text in logicloop.restart_problems(fields))
+
+
+@pytest.mark.parametrize("lines", [[], [RESTART, RESTART], [RESTART.replace("band=5", "band=x")],
+                                   [RESTART.replace(" tap=1", " tap")]])
+def test_restart_line_missing_or_garbled(lines):
+    with pytest.raises(LoopError):
+        logicloop.status_fields(lines, "restart")
+
+
+def test_restart_result_missing_a_field():
+    fields = logicloop.status_fields([RESTART.replace(" found=1", "")], "restart")
+    with pytest.raises(LoopError):
+        logicloop.restart_problems(fields)
+
+
+UNLOCKED = "unlocked override=12 band=12 cycles=2048 found_seen=0 lock=0 lock_seen=0 cal_fail=1"
+
+
+def test_unlocked_forced_band_passes_and_fails():
+    fields = logicloop.status_fields([UNLOCKED], "unlocked")
+    assert logicloop.unlocked_problems(fields, 2048, forced=True) == []
+    assert logicloop.unlocked_problems(fields, 2048, forced=False) == ["band_found never rose in the search"]
+    assert logicloop.unlocked_problems({**fields, "found_seen": 1}, 2048, forced=True) == [
+        "band_found is set with a forced band"]
+    assert logicloop.unlocked_problems({**fields, "cal_fail": 0}, 2048, forced=True) == ["cal_fail is not set"]
+    assert logicloop.unlocked_problems({**fields, "lock_seen": 1}, 2048, forced=True) == ["lock is claimed"]
+
+
+@pytest.mark.parametrize("cycles", [1024, 2047, 2051, 4096])
+def test_unlocked_time_out_early_or_late_fails(cycles):
+    fields = {**logicloop.status_fields([UNLOCKED], "unlocked"), "cycles": cycles}
+    assert logicloop.unlocked_problems(fields, 2048, forced=True)
+
+
+def test_unlocked_result_missing_a_field():
+    with pytest.raises(LoopError):
+        logicloop.unlocked_problems(logicloop.status_fields([UNLOCKED.replace(" lock_seen=0", "")], "unlocked"),
+                                    2048, forced=True)
