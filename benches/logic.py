@@ -194,9 +194,9 @@ def restart_cases():
         rows.append((f"restart_same_{again}ns", [table, f"+first={near}", f"+last={near}", f"+again_ns={again}"]))
         rows.append((f"restart_two_bands_{again}ns", [table, f"+first={far}", f"+last={near}", f"+again_ns={again}"]))
     for again in range(300, 9600, 300):
-        for first, last, seed in ((far, near, again), (near, far, again + 1)):
-            rows.append((f"restart_sweep_{first}_{again}ns", [table, f"+first={first}", f"+last={last}",
-                                                             f"+again_ns={again}", f"+seed={seed}"]))
+        for first, last, seed, way in ((far, near, again, "up"), (near, far, again + 1, "down")):
+            rows.append((f"restart_sweep_{way}_{again}ns", [table, f"+first={first}", f"+last={last}",
+                                                           f"+again_ns={again}", f"+seed={seed}"]))
     return rows
 
 
@@ -290,6 +290,7 @@ def main():
         missed += bool(problems)
         failures += [f"{name}: {text}" for text in problems]
     print(f"# restarts: {len(restarts)} cases, {missed} ending unlike a single start")
+    unlocked_missed = 0
     for name, arguments, forced in unlocked_cases():
         try:
             problems, fields = unlocked(name, arguments, forced)
@@ -298,6 +299,7 @@ def main():
             continue
         print(f"# {name}: cal_fail {fields['cal_fail']} {fields['cycles']} cycles after release, "
               f"lock {fields['lock_seen']}, found {fields['found_seen']}")
+        unlocked_missed += bool(problems)
         failures += [f"{name}: {text}" for text in problems]
 
     # Lock detector on held FB rates
@@ -329,6 +331,10 @@ def main():
         failures += [f"{item.name}: {text}" for text in item.problems]
         if item.kind == "cal_fail" and ran and not item.problems:
             flagged += 1
+        if item.kind == "restart" and item.problems:
+            missed += 1
+        if item.kind == "timeout" and item.problems:
+            unlocked_missed += 1
 
     for text in failures:
         print(f"# failure: {text}")
@@ -338,6 +344,8 @@ def main():
     print(f"cal_fail_flagged = {flagged}")
     print(f"reset_unknowns = {unknowns}")
     print(f"search_residual_steps = {worst:.4f}")
+    print(f"restart_missed = {missed}")
+    print(f"no_lock_missed = {unlocked_missed}")
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60:.3f}")
     if broken:
         print(f"# could not run: {', '.join(broken)}")

@@ -1041,7 +1041,8 @@ bench (Icarus, tt band table) showed it on the earlier logic: N = 29.44 started 
 ended in band 4, where a single start gives band 5, and a first start two bands away (band 7) moved to 29.44 at
 2.4, 5 and 7 µs ended in bands 4, 6 and 7. All eight cases ended 206 to 956 REF cycles after the second start, where
 a single search takes 1083, and 60 of the 70 restart cases failed. In the closed model loop of the same bench,
-N = 28.16 started again with 29.44 at 6.5 µs ended in band 9, 3.84 steps from the target.
+N = 28.16 started again with 29.44 at 6.5 µs ended in band 9, 3.84 steps from the target. The ``logic_restart`` row
+read 61 cases on that logic.
 
 Each start now aborts the search with the sequencer's clear, and the search also restarts from any state at its
 own start. An abort drops the count window: the counter closes it with no done and opens no new one until FB has
@@ -1056,7 +1057,9 @@ the target gave neither lock nor cal_fail (band 12 forced for N = 29.44). ``band
 and the sequencer ends in cal_fail when no lock shows within 2048 REF cycles of release, with a forced or a
 searched band. A lock seen once stops that count, so a later loss is reported as loss only. The searched
 time-out case moves the bench's oscillator 2 % after release, because the oscillator held at its tap voltage in
-band 5 for N = 29.44 raised lock 269 REF cycles after release.
+band 5 for N = 29.44 raised lock 269 REF cycles after release. On the earlier logic the ``logic_no_lock`` row read
+3 cases: both Icarus cases and the model loop with band 12 forced ended with no cal_fail, and the forced case
+set ``band_found``.
 
 14.3 Dither at an integer ratio
 -------------------------------
