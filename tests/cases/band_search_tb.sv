@@ -1,5 +1,5 @@
 // ============================================================================
-// band_search_tb.sv  search sweep on a behavioural oscillator
+// band_search_tb.sv  search, restart and time-out on a behavioural oscillator
 // ============================================================================
 `timescale 1ns / 1fs
 
@@ -164,7 +164,7 @@ module band_search_tb;
                  override_band, band, cycles, found_seen, lock, lock_seen, cal_fail);
     endtask
 
-    // ------------------------------------------------------------ sweep
+    // ------------------------------------------------------------ run
     initial begin
         if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table");
         if (!$value$plusargs("targets=%d", targets))  targets = 100;
