@@ -673,7 +673,7 @@ because at the other end of the ranges (125 °C, 1.14 V with the same devices an
 stands open (``crossing_band_cover``).
 
 9.10 Backward wave held at ss, 1.14 V, −40 °C
---------------------------------------------
+---------------------------------------------
 
 In the same ``make crossings`` run, at ss, 1.14 V, −40 °C, the bands span 3.384 to 3.861 GHz and a kick starts
 forward (45.0°), but a backward start held at 315° for the whole 20 ns of the bench's backward run. The direction
