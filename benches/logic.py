@@ -159,7 +159,8 @@ def vvp(image, *arguments):
     path = RTL / image
     if not path.is_file():
         raise ngspice.SimulationError(f"{path} is missing: run make rtl")
-    done = subprocess.run(["vvp", "-n", str(path), *arguments], capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(path), *arguments], capture_output=True, text=True,
+                          preexec_fn=ngspice.cpu_limit(10))
     if done.returncode or "$finish" not in done.stdout + done.stderr:
         raise ngspice.SimulationError(f"{image} stopped: {(done.stdout + done.stderr)[-400:]}")
     return done.stdout

@@ -3,6 +3,8 @@
 # ============================================================================
 import os
 import re
+import resource
+import signal
 import subprocess
 from pathlib import Path
 
@@ -115,10 +117,26 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
+def cpu_limit(minutes):
+    """A preexec function that bounds a child's CPU time (not its wall time, which follows the
+    machine's load)."""
+    seconds = max(1, int(round(minutes * 60)))
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
+    return limit
+
+
+def over_limit(returncode):
+    """Whether a child was stopped by its CPU limit."""
+    return returncode in (-signal.SIGXCPU, -signal.SIGKILL)
+
+
 def run(deck, folder, name, minutes=30, links=()):
-    """Write the deck, run ngspice in batch mode and return its log. Any error or failed measure raises.
-    Each file in links is linked into the folder under its own name. ngspice lowercases .model
-    lines, so a d_cosim image must be named there without its path, which may hold capitals."""
+    """Write the deck, run ngspice in batch mode and return its log. Any error or failed measure raises,
+    and so does a run past minutes of CPU time. Each file in links is linked into the folder under its
+    own name. ngspice lowercases .model lines, so a d_cosim image must be named there without its
+    path, which may hold capitals."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in map(Path, links):
@@ -129,10 +147,10 @@ def run(deck, folder, name, minutes=30, links=()):
         link.symlink_to(path.resolve())
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          preexec_fn=cpu_limit(minutes))
+    if over_limit(done.returncode):
+        raise SimulationError(f"{name}: ngspice used more than {minutes} CPU minutes")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     check(log, done.returncode, name, folder / f"{name}.log")

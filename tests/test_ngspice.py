@@ -183,3 +183,16 @@ def test_transistor_loop_decks_quote_every_path(spaced):
     for text in (held, whole):
         assert _unquoted(text) == []
     assert held.count(".include") == 3 and whole.count(".include") == 5
+
+
+def test_run_past_its_cpu_limit_raises(tmp_path):
+    text = "\n".join(["* long run", "v1 a 0 sin(0 1 1g)", "r1 a b 1k", "c1 b 0 1p",
+                      ".control", "tran 1p 1m", ".endc", ".end", ""])
+    with pytest.raises(ngspice.SimulationError, match="CPU minutes"):
+        ngspice.run(text, tmp_path, "long", minutes=1 / 60)
+
+
+def test_cpu_limit_reads_a_stopped_child():
+    import signal
+    assert ngspice.over_limit(-signal.SIGXCPU) and ngspice.over_limit(-signal.SIGKILL)
+    assert not ngspice.over_limit(0) and not ngspice.over_limit(1)
