@@ -388,6 +388,15 @@ the fits, 0.45 for the model runs, 7.4 and 7.5 for the two settling runs (65,000
 points each, nine tenths of the time in loading the device models) and about 15.7 for the ten cycles. No further
 attempt was made.
 
+5.11 Wall-clock time-outs under load
+------------------------------------
+
+Run C10 (``.ci/run`` on commit 40c1984, 8 cores shared with three other jobs, load 18 to 24) stopped the ``model``
+bench at fast after its 30 minutes and the ``noise`` bench at slow after its 20, although each needs about a third
+of that in CPU time. Both limits were wall-clock times, which stretch with the machine's load and on a machine with
+fewer cores. Every ngspice and vvp run now carries a CPU-time limit in place of a wall-clock one, and the sign-off
+configuration triples its bench time-outs (``patience``), which only guard against a hung bench.
+
 6 Logic
 =======
 
