@@ -175,16 +175,20 @@ builds.
 
 ## 3 Logic and registers
 
-After reset the sequencer waits for the start bit. Each write of it runs the bias (0.5 µs), presets the oscillator
-to band 8 at mid window, searches the band, releases the loop with the modulator on, and clears the running count
-and the sticky loss. During the search the PFD is held, both pump currents go to the dummy and VCTRL sits at the mid
+After reset the sequencer waits for the start bit. Each write of it aborts a search or count window that is
+running, runs the bias (0.5 µs), presets the oscillator to band 8 at mid window, searches the band, releases the
+loop with the modulator on, and clears the running count and the sticky loss. A count window opened before the
+abort gives no result. During the search the PFD is held, both pump currents go to the dummy and VCTRL sits at the mid
 preset. The chain divides by 16, and FB is counted in windows of 128 REF cycles for bits 3 to 1 and 256 for bit 0
 and for a last compare with the neighbour band, which keeps the nearer band. An end band (0 or 15) is counted once
 more with the preset at the window edge on the target's side when the target lies beyond it, and passes only when
 its edge beats the target by the largest drift from calibration to running plus 0.2 step (58.8 MHz and 5.8 MHz); a
 target that no band reaches ends in cal_fail with the preset held and no lock claimed. Lock is asserted when the running FB − REF count stays within ±1 for 256
-REF cycles, and the sticky loss is set at ±2. Every path active in the search is constrained to a 3.9 ns FB
-period in `rtl/pll_ctrl.sdc`.
+REF cycles, and the sticky loss is set at ±2. A loop that shows no lock within 2048 REF cycles of release sets cal_fail,
+whether its band was searched or forced, and with the band override set band found stays low. The modulator dithers
+only while the fraction is not zero, so an integer ratio gives a constant word. Every path active in the search is
+constrained to a 3.9 ns FB period in `rtl/pll_ctrl.sdc`, and the modulator's paths to 6.7 ns, the shortest FB cycle
+in lock.
 
 The registers sit on a 20-bit bus with a 3-bit address, clocked by REF. The ratio and fraction are taken when the
 start bit is written. The table lists them.
