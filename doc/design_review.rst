@@ -409,3 +409,76 @@ in ``signoff/pending``.
        filter at code 1; ``pfd`` runs at code 1 from −600 to +600 ps.
      - ``tests/test_model_pump.py`` (each model deck's pump within 1 % of the measured current); ``model``,
        ``logic`` and ``pfd`` in run C9: covered.
+
+The second table lists the findings of the same review in the logic and the records. The logic cases run in the
+``logic`` bench and in Icarus under ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - S10
+     - A start written during the band search was lost: N = 29.44 written again 2.4 µs into the search ended in
+       band 4 where a single start gives band 5, and 28.16 changed to 29.44 at 6.5 µs ended 3.8 steps off in the
+       model loop, railed with no flag.
+     - high
+     - Each start aborts the search and its count window. An aborted window gives no ``done``, and the counter
+       waits until its FB flag is quiet before it opens the next. The sequencer takes ``search_done`` only from the
+       search that it started after bias.
+     - Row ``logic_restart`` (at most 0) in the ``logic`` bench: 70 Icarus cases restarting at 1, 2.4, 5 and 7 µs
+       and every 300 ns from 0.3 to 9.3 µs, with the same N and with a new N two bands away, and the model-loop
+       case at 6.5 µs; ``tests/test_band_search.py``. On the logic before the repair the row read 61 (design
+       failures 14.1): covered.
+   * - S12
+     - With the band override set, band found read 1 though no search ran, and a forced band that can't reach the
+       target never set lock or cal_fail.
+     - medium
+     - Band found stays low in override. No lock within 2048 REF cycles of release sets cal_fail in every mode;
+       once lock has been seen, a later miss is reported as loss.
+     - Row ``logic_no_lock`` (at most 0): a forced band 12 for N = 29.44 in Icarus and in the model loop, and a
+       searched band whose oscillator moves 2 % after release in Icarus. The logic before the repair read 3
+       (design failures 14.2): covered.
+   * - S13
+     - The modulator's dither was tied on, so an integer ratio gave a changing word.
+     - low
+     - Dither only while the fraction is not zero, in the RTL and in the Python reference of the modulator.
+     - ``tests/test_mash11.py``: N = 29.000 with dither on gives P = 13 on each of 5,000 cycles, and a copy with
+       the dither tied on fails it: covered.
+   * - S14
+     - ``rtl/pll_ctrl.sdc`` gave the modulator two 3.9 ns periods, while the shortest FB cycle in lock is about
+       6.8 ns.
+     - low
+     - The modulator's paths are timed at 6.7 ns and its falling-edge word at a quarter of that. The word's carry
+       sum is registered on the rising edge, so that word meets it (design failures 14.3).
+     - The flow that reads the constraints is not built: open (``logic_setup``, ``logic_hold``,
+       ``fb_search_constraint``).
+   * - S17
+     - Figures that stood as the state of covered rows predated the bank change and disagreed with run C8, and each
+       was kept in up to four places.
+     - high
+     - The README's results give each run figure once and name its run. ``doc/failures.rst``, this review and the
+       schematics' texts keep reasons and cite the row and its run; a failure note keeps the figures of the
+       failing case that it records.
+     - Reading of ``doc/failures.rst``, this review and the schematic texts; the netlists built from the edited
+       schematics are byte-identical: covered.
+   * - S18
+     - The README named one run for figures of three, left out the rows with no bench, claimed the extracted stage
+       in benches that did not hold it, and gave the CPU budget with the wrong reason.
+     - medium
+     - The README lists every binding row, marks those not built, names the run of each figure and states the
+       budget once with its reason.
+     - Reading: covered.
+   * - S19
+     - Banners of ten words or more, openings that summarised steps, and names that are not whole words in the CML
+       deck and the layout script.
+     - low
+     - Every source file has one ruled banner of fewer than ten words; the openings keep only what a reader
+       would not expect; the deck's and the layout script's names are whole words, and ``NEAR_BANDS`` is
+       ``PROBE_BANDS``.
+     - The GDS before and after the renames XOR empty on every layer, the netlists are byte-identical, the ``cml``
+       bench at tt gives the same figures, and the tests pass: covered.
