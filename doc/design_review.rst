@@ -454,7 +454,7 @@ The second table lists the findings of the same review in the logic and the reco
        6.8 ns.
      - low
      - The modulator's paths are timed at 6.7 ns and its falling-edge word at a quarter of that. The word's carry
-       sum is registered on the rising edge, so that word meets it (design failures 14.3).
+       sum is registered on the rising edge, so that word meets it (design failures 14.4).
      - The flow that reads the constraints is not built: open (``logic_setup``, ``logic_hold``,
        ``fb_search_constraint``).
    * - S17
