@@ -866,8 +866,17 @@ In the ``loop`` run at fast (schematic, oscillator of commit 967b649) the ten cy
 and all counts and all VCTRL signs held, but cycle 7 failed: FB moved +0.1 ps where VCTRL predicted −2.7 ps. After
 the 2 ns step VCTRL falls back through its lock value, and in the cycle where it does the predicted movement lies
 inside the 5 ps tolerance, so neither its sign nor the 0.5 ps least movement can be judged. The row stays missed
-(``lock_cycles``). Steps that keep every cycle's prediction clear of the tolerance, or a sign judged on VCTRL alone
-in such a cycle, were not tried.
+(``lock_cycles``).
+
+On the third cut (runs C9 and C10 at tt, schematic, the same figures in both) cycle 7 fails the same way: FB moved
++1.5 ps against −0.3 ps predicted, while the behavioural model from the same start, steps and words moved it
++1.4 ps. Over the ten cycles FB moves by about 0.92 of the prediction plus 1.9 ps, so a cycle whose prediction lies
+between about −2.4 and 0 ps fails on its sign or on the 0.5 ps least movement. Summing the run's own responses to
+the two steps, with the +1 ns response extended flat past cycle 4, places the crossing cycle at −0.3 ps for the
+second step at edge 4, 5 or 6, at −2.8 ps for a −2.5 ns second step and at +0.3 ps for −2.9 ns, the largest that
+fits while REF is low. None keeps that cycle clear of the band at one corner, let alone three, so no new schedule
+was run. The test that a correction below the resolution fails, which catches a stalled oscillator, is kept, so the
+rule was not relaxed either.
 
 11.12 Ten cycles on rfmode=1 past the run's limit
 -------------------------------------------------
