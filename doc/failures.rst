@@ -887,6 +887,17 @@ netlist with every varactor on ``rfmode=0`` and runs its fits and its ten cycles
 describes the oscillator that the ten cycles hold. The ``osc``, ``startup``, ``varactor`` and ``noise`` benches
 keep ``rfmode=1``, and row ``varactor_q`` holds the branch loss that it adds.
 
+11.13 Ten cycles with the oscillator's VCTRL pin cut
+----------------------------------------------------
+
+The ten-cycle check was run once on a broken copy at fast (commit 40c1984, schematic, outside CI): in
+``spice/pll_analog.sp`` the oscillator's VCTRL pin was moved to a node of its own, held at its starting value by
+1 GΩ from the filter and 10 nF to ground. The whole-loop hold could not bring the oscillator to N·fref, and the ten
+cycles started 37.0 MHz above it. Every count held, but the slope change at the oscillator's pin read zero in every
+cycle and had the error's sign in one only, and the start failed all ten, so ``cycles_ok`` read 0. FB moved −75 to
+−79 ps a cycle, as the frozen pin predicted (agreement 10 of 10), which is why the start and the sign are judged
+apart from the agreement.
+
 12 Model and pump
 =================
 
