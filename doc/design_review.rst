@@ -348,8 +348,8 @@ in ``signoff/pending``.
      - ``tests/test_measure.py``: stuck 33 MHz above lock, stuck at lock, a swapped pump and a reversed gain score 0,
        a pump that only sources 5. ``loop`` at every corner in run C9: the start lies within 1 MHz of N·fref at
        every corner (row ``cycles_start``), and slow and fast score 10 of 10, but at tt cycle 7, whose predicted
-       movement is near zero, fails the agreement test: open (``lock_cycles_typical``, ``lock_cycles``). The
-       VCTRL-cut run was not finished: open (``vctrl_cut_run``).
+       movement is near zero, fails the agreement test: open (``lock_cycles_typical``, ``lock_cycles``).  A copy
+       with the oscillator's VCTRL pin cut scores 0 at fast, outside CI (design failures 11.13).
    * - S7
      - The fits were read 5 ns after the kick, before the varactor bias settled, and the two benches took the
        varactor load from a still oscillator and from a charge step 3 ns after the kick.
