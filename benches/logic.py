@@ -9,6 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pllsim import logicloop, ngspice  # noqa: E402
@@ -61,12 +63,23 @@ def loop_cases():
     # Railed: band 8 forced while the target sits 1 % above what it gives
     # with VCTRL at the supply.
     railed = ratio_of(float(TT.at(8, 1.2)) * 1.01)
+    # Railed a little off: the pump leaves VCTRL short of the rails, so the
+    # offset reached depends on the run, and each case prints the one it
+    # measures and is judged on it.
+    railed_slow = ratio_of(float(TT.at(8, 1.2)) * 1.001)
+    railed_fast = ratio_of(float(TT.at(8, 0.0)) * 1.00001)
+
+    # REF stops: 2 us while locked, then a new start (the writes count REF
+    # cycles, so it comes 2 us late); 12 cycles in bias, in the first count
+    # window and 1 us after release.
+    lost = round(16.2e-6 * FREF)
+    gap = 12 / FREF
 
     return [
         LoopCase("lock_28p16", Case(TT, 28.16, stop=11.5e-6), "lock"),
         LoopCase("lock_29p44", Case(TT, 29.44, stop=11.5e-6), "lock"),
-        LoopCase("lock_28p8_slip_restart", Case(TT, 28.8, stop=23e-6, again_at=1450, ratio2=second,
-                                                kick=(11.2e-6, 100e-9, 2.5 * 28.8 / 100e-9)),
+        LoopCase("lock_28p8_slip_restart", Case(TT, 28.8, stop=24e-6, again_at=1525, ratio2=second,
+                                                kick=(11.8e-6, 100e-9, 2.5 * 28.8 / 100e-9)),
                  "slip", ratio2=second),
         LoopCase("band15_reach", Case(TT, ratio_of(low_15 + 0.5 * step_15), stop=13.8e-6), "lock", band=15),
         LoopCase("band15_miss", Case(TT, ratio_of(low_15 - 0.5 * step_15), stop=13e-6), "cal_fail"),
@@ -75,6 +88,13 @@ def loop_cases():
         LoopCase("below_every_band", Case(TT, ratio_of((low_15 - edge) * 0.98), stop=13e-6), "cal_fail"),
         LoopCase("above_every_band", Case(LOW, ratio_of((high_0 + edge) * 1.02), stop=13e-6), "cal_fail"),
         LoopCase("railed_1pct", Case(TT, railed, stop=8e-6, override=8), "railed"),
+        LoopCase("railed_slow", Case(TT, railed_slow, stop=10e-6, override=8), "offset"),
+        LoopCase("railed_fast", Case(TT, railed_fast, stop=14e-6, override=8), "offset"),
+        LoopCase("ref_lost_2us", Case(TT, 28.8, stop=30.5e-6, ref_gap=(14e-6, 2e-6, 0), again_at=lost, ratio2=28.8),
+                 "ref_lost", ratio2=28.8),
+        LoopCase("ref_gap_in_bias", Case(TT, 28.8, stop=14e-6, ref_gap=(0.4e-6, gap, 0)), "gap"),
+        LoopCase("ref_gap_in_count", Case(TT, 28.8, stop=15e-6, ref_gap=(1.3e-6, gap, 1)), "gap"),
+        LoopCase("ref_gap_in_pull_in", Case(TT, 28.8, stop=16e-6, ref_gap=(9.8e-6, gap, 0)), "gap"),
     ]
 
 
@@ -93,6 +113,47 @@ def judge(item, result):
         if logicloop.rises(result.time, result.status["lock"], start).size or logicloop.final(result.time,
                                                                                                result.status["lock"]):
             item.problems.append("a loop railed 1 % off reports lock")
+    elif item.kind == "offset":
+        # No lock at 1000 ppm or more, and a lock shown nearer drops with loss within 8 us.
+        item.figures["offset_ppm"] = 1e6 * logicloop.final_offset(result) / (case.ratio * FREF)
+        flag = logicloop.rises(result.time, result.status["lock"], start)
+        if abs(item.figures["offset_ppm"]) >= 1000 and flag.size:
+            item.problems.append("a loop 1000 ppm or more off shows lock")
+        elif flag.size:
+            loss = logicloop.rises(result.time, result.status["loss"], flag[0])
+            if not loss.size or loss[0] - flag[0] > 8e-6 or logicloop.final(result.time, result.status["lock"]):
+                item.problems.append("a lock shown off frequency does not drop with loss within 8 us")
+            else:
+                item.figures["loss_after_lock_us"] = 1e6 * (loss[0] - flag[0])
+    elif item.kind == "gap":
+        item.problems += logicloop.lock_problems(result, case.table, case.ratio, start, residual=RESIDUAL,
+                                                 lock_limit=25e-6)
+    elif item.kind == "ref_lost":
+        begin, end = case.gap_times()
+        again = case.start_time(second=True)
+        last_edge = begin - 0.75 / FREF
+        item.problems += [f"first start: {text}" for text in
+                          logicloop.lock_problems(result, case.table, case.ratio, start, stop=begin,
+                                                  residual=RESIDUAL)]
+        loss = logicloop.rises(result.time, result.status["loss"], begin)
+        if not loss.size or loss[0] > last_edge + 20 / FREF:
+            item.problems.append("no loss within 20 FB cycles of the last REF edge")
+        else:
+            item.figures["loss_after_ref_ns"] = 1e9 * (loss[0] - last_edge)
+            # The filter settles from the last DN pulse within 100 ns of parking.
+            parked = (result.time >= loss[0] + 100e-9) & (result.time <= end)
+            held = (result.time > loss[0]) & (result.time < again)
+            if result.status["lock"][held].max() > 0.5 or result.status["loss"][held].min() < 0.5:
+                item.problems.append("lock or loss changes before the new start")
+            drift = float(np.ptp(result.vctrl[parked]))
+            item.figures["vctrl_parked_mv"] = 1e3 * drift
+            item.figures["vctrl_before_park_mv"] = 1e3 * (float(np.interp(begin, result.time, result.vctrl))
+                                                          - float(np.interp(loss[0] + 100e-9, result.time,
+                                                                            result.vctrl)))
+            if drift > 0.02:
+                item.problems.append(f"VCTRL moves {1e3 * drift:.1f} mV while the pump is parked")
+        item.problems += [f"second start: {text}" for text in
+                          logicloop.lock_problems(result, case.table, item.ratio2, again, residual=RESIDUAL)]
     elif item.kind == "slip":
         kick = case.kick[0]
         again = case.start_time(second=True)
@@ -158,23 +219,75 @@ def sweep(table, name, seed):
     return logicloop.sweep_problems(table, output.splitlines(), residual=RESIDUAL)
 
 
+# Lead and lag limits (ps) of the PFD block's phase window and its lock point, from the detector bench
+# on the schematic at fast, where the window is narrowest, and at slow, where it is widest.
+WINDOW = {"fast": (130, 840, 429), "slow": (250, 1690, 451)}
+WATCH_RATIOS = (28.16, 28.49, 28.5, 28.51, 29.44)
+
+
+def window(corner, track=True):
+    """Plusargs of the window at a corner, with FB held about the lock point as a locked loop holds it."""
+    lead, lag, lock = WINDOW[corner]
+    return [f"+lead_ps={lead}", f"+lag_ps={lag}", f"+phase_ps={lock}", f"+track={int(track)}"]
+
+
+def offset_case(ppm):
+    """A loop held ppm off: no lock at 1000 ppm or more, and a lock shown nearer drops with loss within 8 us."""
+    def check(got):
+        if abs(ppm) >= 1000 or got["first_lock_ns"] < 0:
+            return got["first_lock_ns"] < 0 and got["lock"] == 0
+        return got["lock"] == 0 and got["loss"] == 1 and 0 < got["first_loss_ns"] - got["first_lock_ns"] < 8000
+    name = f"offset_{'plus' if ppm > 0 else 'minus'}_{abs(ppm)}ppm"
+    return name, [f"+ratio={round(28.16 * WORD)}", f"+offset_ppm={ppm}", "+run_ns=40000", *window("slow", False)], check
+
+
 def detector_cases():
-    """Lock and loss on an FB rate held in the testbench: rows of name, arguments and the check of the result."""
-    r1, r2 = round(28.16 * WORD), round(29.44 * WORD)
-    return [
-        ("fractional_28p16_100us", [f"+ratio={r1}", "+run_ns=100000"], lambda got: got["lock"] == 1 and got["loss"] == 0
-         and 0 < got["first_lock_ns"] < 5000),
-        ("fractional_29p44_100us", [f"+ratio={r2}", "+run_ns=100000"], lambda got: got["lock"] == 1 and got["loss"] == 0
-         and 0 < got["first_lock_ns"] < 5000),
-        ("railed_plus_1pct_50us", [f"+ratio={r1}", "+offset_ppm=10000", "+run_ns=50000"],
+    """Lock, loss and the REF watchdog on an FB rate held in the testbench: rows of name, arguments and the
+    check of the result."""
+    r1, r2, r3 = round(28.16 * WORD), round(29.44 * WORD), round(28.8 * WORD)
+    locked = lambda got: got["lock"] == 1 and got["loss"] == 0 and 0 < got["first_lock_ns"] < 5000
+    parked = lambda got: (got["lock"] == 0 and got["loss"] == 1 and got["hold_in_gap"] == 1 and got["trips"] == 1
+                          and got["restarts"] == 0 and 0 < got["loss_fb_cycles"] <= 20)
+    relocked = lambda got: (got["lock"] == 1 and got["loss"] == 0 and got["cal_fail"] == 0 and got["trips"] == 1
+                            and got["restarts"] == 1)
+    cases = [
+        ("fractional_28p16_100us_fast", [f"+ratio={r1}", "+run_ns=100000", *window("fast")], locked),
+        ("fractional_29p44_100us_fast", [f"+ratio={r2}", "+run_ns=100000", *window("fast")], locked),
+        ("fractional_28p16_100us_slow", [f"+ratio={r1}", "+run_ns=100000", *window("slow")], locked),
+        ("fractional_29p44_100us_slow", [f"+ratio={r2}", "+run_ns=100000", *window("slow")], locked),
+        ("railed_plus_1pct_50us", [f"+ratio={r1}", "+offset_ppm=10000", "+run_ns=50000", *window("slow", False)],
          lambda got: got["first_lock_ns"] < 0),
-        ("railed_minus_1pct_50us", [f"+ratio={r2}", "+offset_ppm=-10000", "+run_ns=50000"],
+        ("railed_minus_1pct_50us", [f"+ratio={r2}", "+offset_ppm=-10000", "+run_ns=50000",
+                                    *window("slow", False)],
          lambda got: got["first_lock_ns"] < 0),
-        ("step_1p5pct", [f"+ratio={r1}", "+step_ppm=15000", "+step_ns=10000", "+run_ns=20000"],
+        ("step_1p5pct", [f"+ratio={r1}", "+step_ppm=15000", "+step_ns=10000", "+run_ns=20000",
+                         *window("fast", False)],
          lambda got: got["loss"] == 1 and 10000 < got["first_loss_ns"] < 15000),
-        ("slip_then_start", [f"+ratio={r1}", "+slip_ns=10000", "+again_ns=15000", "+run_ns=25000"],
+        ("slip_then_start", [f"+ratio={r1}", "+slip_ns=10000", "+again_ns=15000", "+run_ns=25000", *window("fast")],
          lambda got: got["loss"] == 0 and got["lock"] == 1 and 10000 < got["first_loss_ns"] < 15000),
+        *[offset_case(sign * ppm) for ppm in (300, 500, 1000, 3000, 5000) for sign in (1, -1)],
+
+        # REF watchdog
+        ("ref_stopped_low_2us", [f"+ratio={r3}", "+stop_ns=14000", "+gap_ns=2000", "+stop_level=0", "+run_ns=20000",
+                                 *window("fast")], parked),
+        ("ref_stopped_high_2us", [f"+ratio={r3}", "+stop_ns=14000", "+gap_ns=2000", "+stop_level=1",
+                                  "+run_ns=20000", *window("fast")], parked),
+        ("ref_stopped_for_good", [f"+ratio={r3}", "+stop_ns=14000", "+run_ns=20000", *window("fast")],
+         lambda got: got["lock"] == 0 and got["loss"] == 1 and got["hold"] == 1 and got["trips"] == 1),
+        ("ref_stopped_then_start", [f"+ratio={r3}", "+stop_ns=14000", "+gap_ns=2000", "+again_ns=17000",
+                                    "+run_ns=25000", *window("fast")],
+         lambda got: got["lock"] == 1 and got["loss"] == 0 and got["hold"] == 0 and got["trips"] == 1),
+        ("ref_gap_in_bias", [f"+ratio={r3}", "+stop_ns=300", "+gap_ns=96", "+run_ns=8000", *window("fast")], relocked),
+        ("ref_gap_in_pull_in", [f"+ratio={r3}", "+stop_ns=1500", "+gap_ns=96", "+run_ns=8000", *window("fast")],
+         lambda got: got["lock"] == 1 and got["loss"] == 0 and got["cal_fail"] == 0),
     ]
+    # FB edges from the modulator's own words, offset from -0.5 to +0.5 ns in 50 ps steps of 100 us each
+    for ratio in WATCH_RATIOS:
+        cases.append((f"watchdog_{ratio:.2f}".replace(".", "p"),
+                      [f"+ratio={round(ratio * WORD)}", "+run_ns=2101000", "+sweep_ps=50", "+sweep_ns=100000",
+                       *window("slow")[:2], "+phase_ps=-500", "+track=0"],
+                      lambda got: got["trips"] == 0 and got["restarts"] == 0))
+    return cases
 
 
 def detector(name, arguments, check):
@@ -212,15 +325,20 @@ def main():
         failures += [f"sweep {name}: {text}" for text in problems]
 
     # Lock detector on held FB rates
-    for name, arguments, check in detector_cases():
+    def held(case):
         try:
-            passed, got = detector(name, arguments, check)
+            return case[0], *detector(*case), None
         except ngspice.SimulationError as error:
-            broken.append(f"{name}: {error}")
-            continue
-        print(f"# {name}: {' '.join(f'{key}={value:g}' for key, value in got.items())}")
-        if not passed:
-            failures.append(f"{name}: {got}")
+            return case[0], False, {}, error
+
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        for name, passed, got, error in pool.map(held, detector_cases()):
+            if error:
+                broken.append(f"{name}: {error}")
+                continue
+            print(f"# {name}: {' '.join(f'{key}={value:g}' for key, value in got.items())}")
+            if not passed:
+                failures.append(f"{name}: {got}")
 
     # Closed model loop
     items = loop_cases()

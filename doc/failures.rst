@@ -1027,3 +1027,88 @@ at 5 ps.
 
 At the crossing the first CMOS 2/3 cell's first output period after the 12 ns lead held three shifter cycles,
 because the cell had started only with the stage, near 10 ns. The lead is 14 ns.
+
+15 Lock detection
+=================
+
+15.1 Window shorter than a locked UP pulse
+------------------------------------------
+
+The first window delay was two of the kit's long delay cells, 0.52 ns at fast. A locked loop's UP lasts until
+the PFD clears, up to about 1.2 ns after REF at fast (FB up to 0.70 ns late, then the flip-flop and the clear), so
+the window flip-flop found UP high in every cycle and flagged each one (trial deck, fast, every offset from -700
+to +2000 ps). The delay is sized from the detector bench's lag limit instead.
+
+15.2 Window too wide at slow
+----------------------------
+
+With six long delay cells the window ran from about 475 ps of FB lead to about 1775 ps of lag at slow (detector
+bench, a first sweep in 50 ps steps): 2.25 ns, which a loop 1000 ppm slow crosses in 281 cycles, so such a loop with
+a constant divider word could show lock. The delay cells scale by about 2 from fast to slow, as the PFD's clear
+does, so the lag side can't be shortened without losing the fast margin. The lead sample now comes one short delay
+cell after REF, and the chain is that cell, five long ones and the shortest, which keeps the window within 256
+cycles at slow and the margin above 100 ps at fast (rows pfd_window_width and pfd_window_margin).
+
+15.3 Lock cleared on one miss
+-----------------------------
+
+In the first RTL a single miss after lock took the branch meant for the climb to lock and cleared lock without
+setting loss (Icarus, N = 28.16 held 300 ppm slow with a trial window: lock rose at 2.81 us and fell at 3.38 us with
+loss 0). Once locked, only a count two off, four misses in eight cycles or a REF gap now end lock, and each sets
+loss.
+
+15.4 Count base stuck off after a short REF gap
+-----------------------------------------------
+
+A gap of 12 REF cycles in pull-in is shorter than the watchdog's 16 FB cycles at the lock ratio, so the sequence
+goes on, but the FB count gained 12 on the REF count for good, and lock never came (Icarus case
+ref_gap_in_pull_in of the logic bench). The count base is now read again whenever the count is off before lock.
+
+15.5 Watchdog on REF/2
+----------------------
+
+The watchdog was run once on a copy that sampled REF/2 instead of REF/4, with FB edges from the modulator's words
+swept from -0.5 to +0.5 ns in 50 ps steps of 100 us: it tripped 5 times at N = 28.5 and 51 times at N = 28.51, and
+not at 28.49 (Icarus, watchdog cases of the logic bench). With REF/4 no case trips.
+
+15.6 Window rows on a short window
+----------------------------------
+
+The window rows were run once on a copy whose window chain skipped one long delay cell (detector bench at fast):
+the lag limit fell from 840 to 610 ps, and a locked loop missed 1228 of the 24576 cycles (margin -90 ps), so
+pfd_window_misses and pfd_window_margin failed.
+
+15.7 Detector bench CPU
+-----------------------
+
+The window's delay cells and flip-flops more than doubled the devices of the PFD block, and with them the CPU of
+the charge sweep at its fixed 5 ps step. The charge sweep and the window sweeps now take their own steps (at most
+50 ps) under a relative tolerance of 1e-4. At every corner this moved the gain by less than 0.1 %, the lock point
+by 3 ps or less, the reset pulse by 4 ps or less and the reset margin by 0.5 ps, and left the dead zone and
+monotonicity unchanged.
+
+15.8 Model loop settles earlier than the transistor block
+---------------------------------------------------------
+
+With the model PFD's window set to the transistor block's limits at tt, the model loop at N = 29.44 missed 32 of 313
+cycles in lock, and lock never rose (that case of the logic bench, rerun with the window flag saved): its FB settles
+about 0.2 ns after REF, not 0.43 ns, because the model's clear is shorter, and the modulator's excursion took FB up
+to 0.32 ns ahead of REF. The model's window is now placed about its own lock point, as the transistor block's is
+about its own.
+
+15.9 Bleed moved VCTRL while parked
+-----------------------------------
+
+With only hold raised after a REF loss, the pump's bleed went on charging the filter and VCTRL moved 55 mV over
+the 2 us outage (logic bench case ref_lost_2us). The watchdog now also drops pump_en, so the pump parks on its
+dummy as in the other held states.
+
+15.10 VCTRL step before the pump parks
+--------------------------------------
+
+With REF held low, DN stays on from the first FB edge after the last REF edge until the watchdog parks the pump,
+about 150 ns later at the lock ratio (16 FB cycles with no REF/4 change, the synchronizer and the parking flop).
+In that time the pump moves the filter's integrator by about 80 mV (logic bench case ref_lost_2us, model loop at
+50 uA); once parked, VCTRL holds within 1 mV. The 20 mV asked of the outage holds only from the parking on:
+parking within about 30 ns would need a watchdog of about four FB cycles, while REF/4 itself changes only every
+second cycle, so it is left at 16 and the step stays open.

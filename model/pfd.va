@@ -7,21 +7,32 @@
 // Each flip-flop (D tied high) is a master and a slave latch whose states are
 // nodes from 0 to 1, so edges are taken from the continuous inputs with no
 // event timing. The latches have no regeneration, because a bistable node
-// lets Newton settle on a spurious root within a long time step.
-module pfd_va(ref, fb, hold, up, dn, vdd, vss);
+// lets Newton settle on a spurious root within a long time step. The phase
+// window has the transistor block's structure: DN sampled at the REF edge,
+// and UP, DN or that sample taken again at a delayed REF edge.
+module pfd_va(ref, fb, hold, up, dn, miss, vdd, vss);
     input ref, fb, hold;
-    output up, dn;
+    output up, dn, miss;
     inout vdd, vss;
-    electrical ref, fb, hold, up, dn, vdd, vss;
+    electrical ref, fb, hold, up, dn, miss, vdd, vss;
     electrical master_up, slave_up, master_dn, slave_dn, stage1, stage2;
+    electrical dn_age, wait1, wait2, master_early, slave_early, master_late, slave_late;
 
     parameter real tslave  = 40e-12 from (0:inf);    // slave time constant
     parameter real tmaster = 100e-12 from (0:inf);   // master time constant
     parameter real tclear  = 10e-12 from (0:inf);    // reset time constant
     parameter real treset  = 150e-12 from (0:inf);   // both outputs high to reset
     parameter real vsharp  = 0.05 from (0:inf);      // input threshold width, V
+    // The model loop settles with FB about 0.2 ns after REF, against 0.43 ns
+    // for the transistor block (detector bench at tt), because its clear is
+    // shorter. Its window is placed about its own lock point as the
+    // transistor block's is about its own: a lead sample that sees DN only
+    // once it has been high for tlead, and the window sample twait after REF.
+    parameter real tlead   = 0.3e-9 from (0:inf);    // DN age that the lead sample sees
+    parameter real twait   = 1.53e-9 from (0:inf);   // REF to the window sample
 
     real supply, open_up, open_dn, pass_up, pass_dn, held, fire, clear, tstage;
+    real open_late, pass_late, busy;
 
     analog function real logic;
         input x;
@@ -61,8 +72,26 @@ module pfd_va(ref, fb, hold, up, dn, vdd, vss);
         I(slave_dn) <+ ddt(tslave * V(slave_dn))
             - (1.0 - clear) * pass_dn * (V(master_dn) - V(slave_dn)) + clear * V(slave_dn) * tslave / tclear;
 
+        // ------------------------------------------------------------ window
+        // First-order stages, each crossing half way in 0.69 of its time constant, delay DN and REF.
+        I(dn_age) <+ ddt(1.44 * tlead * V(dn_age)) - (logic((V(slave_dn) - 0.5) / 0.05) - V(dn_age));
+        // While the PFD is held the delayed REF rests, so that it sets no time steps.
+        I(wait1) <+ ddt(0.72 * twait * V(wait1))
+            - ((1.0 - held) * logic((V(ref, vss) - 0.5 * supply) / vsharp) - V(wait1));
+        I(wait2) <+ ddt(0.72 * twait * V(wait2)) - (logic((V(wait1) - 0.5) / 0.05) - V(wait2));
+        open_late = logic((0.35 - V(wait2)) / 0.05);
+        pass_late = logic((V(wait2) - 0.65) / 0.05);
+        busy = 1.0 - (1.0 - V(slave_up)) * (1.0 - V(slave_dn)) * (1.0 - logic((V(slave_early) - 0.5) / 0.05));
+
+        I(master_early) <+ ddt(tmaster * V(master_early))
+            - open_up * (logic((V(dn_age) - 0.5) / 0.05) - V(master_early));
+        I(slave_early) <+ ddt(tslave * V(slave_early)) - pass_up * (V(master_early) - V(slave_early));
+        I(master_late) <+ ddt(tmaster * V(master_late)) - open_late * (busy - V(master_late));
+        I(slave_late) <+ ddt(tslave * V(slave_late)) - pass_late * (V(master_late) - V(slave_late));
+
         V(up, vss) <+ supply * V(slave_up);
         V(dn, vss) <+ supply * V(slave_dn);
+        V(miss, vss) <+ supply * logic((V(slave_late) - 0.5) / 0.02);
     end
 
 endmodule

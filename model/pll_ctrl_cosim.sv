@@ -7,6 +7,7 @@ module pll_ctrl_cosim (
     input  logic       ref_clk,
     input  logic       fb,
     input  logic       rst_n,
+    input  logic       miss,
     output logic [6:0] next_edge,   // VCO phase of the next FB rising edge, mod 128
     output logic [3:0] count,       // VCO cycles in the present FB cycle, less 16
     output logic [3:0] band,
@@ -84,6 +85,7 @@ module pll_ctrl_cosim (
         .ref_clk,
         .fb_clk     (fb),
         .rst_n,
+        .miss,
         .write,
         .address,
         .write_data,

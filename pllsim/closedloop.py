@@ -22,7 +22,7 @@ MODULATOR = ROOT / "build" / "rtl" / "mash11_word.vvp"
 SUPPLIES  = ("osc", "div", "cp")
 PINS      = ["ref", "hold", "pump_en", "bias_en", "preset", "sel1", "sel0", "code2", "code1", "code0",
              "band3", "band2", "band1", "band0", "p3", "p2", "p1", "p0", *[f"ck{tap}" for tap in range(8)],
-             "divp", "divn", "fb", "pump", "vctrl", "vdd_osc", "vdd_div", "vdd_cp", "0"]
+             "divp", "divn", "fb", "miss", "pump", "vctrl", "vdd_osc", "vdd_div", "vdd_cp", "0"]
 
 # ---------------------------------------------------------------- bench settings
 STEP        = 5e-12        # 50 steps a cycle at 4 GHz
@@ -464,7 +464,7 @@ def model_deck(loop, lock, placement, late, stop, data, delay=-STEPS[1]):
         *_controls(vdd, lock.code, delay),
         "",
         "* loop",
-        f"xpfd ref fbl hold up dn vdd 0 pfd_model treset={loop.treset:.10g}",
+        f"xpfd ref fbl hold up dn miss vdd 0 pfd_model treset={loop.treset:.10g}",
         f"xcp up dn pump_en pump ibias code2 code1 code0 vdd 0 cp_model bleed={loop.bleed:.10g}",
         f"xbias bias_en ibias vdd 0 cp_bias_model current={loop.icp / (loop.code + 1):.10g}",
         f"xlpf pump vctrl preset sel1 sel0 vdd 0 lpf_model {filter_values}",

@@ -31,6 +31,10 @@ SHORT      = (0.0,)      # enough for the reset pulse
 LINEAR     = 50e-12      # offsets at least this large set the pump's gain
 DEAD_GAIN  = 0.5         # a step below this share of the gain is dead
 PROBES     = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xpfd.reset_b)", "v(xpfd.reset_d)", "i(vout)"]
+# Runs take their own steps under a tight relative tolerance. Against a fixed 5 ps step this moved the
+# window's edges by 2 ps, the lock point by 3 ps and the reset by 4 ps, with a tenth of the time points.
+MAX_STEP   = 50e-12
+RELTOL     = 1e-4
 
 
 @dataclass(frozen=True)
@@ -70,7 +74,7 @@ def circuit(offsets, vdd, code=CODE):
             f"vfb fb_s 0 {_pwl(fb)}", f"rfb fb_s fb {SOURCE_R}",
             "vhold hold 0 0", f"ven en 0 {vdd}",
             *[f"vcode{2 - index} code{2 - index} 0 {level}" for index, level in enumerate(bits)],
-            "xpfd ref fb hold up dn vdd 0 pfd",
+            "xpfd ref fb hold up dn miss vdd 0 pfd",
             "xbias en ibias vdd 0 cp_bias",
             "xcp up dn en out ibias code2 code1 code0 vdd 0 cp"]
 
@@ -177,12 +181,113 @@ def run(folder, offsets=OFFSETS, vdd=None, name="detector"):
     offsets = [float(offset) for offset in offsets]
     if any(abs(offset) > PERIOD / 4 for offset in offsets):
         raise ValueError("an error beyond a quarter period would overlap the next edge")
-    stop = (LEAD + len(offsets) + 0.5) * PERIOD
-    data = f"{name}.dat"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(ngspice.deck(name, circuit(offsets, vdd), ngspice.transient(PROBES, STEP, stop, data)),
-                folder, name, minutes=10)
+    table = _simulate(folder, offsets, vdd, name, PROBES)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = analyse(ngspice.read_table(Path(folder) / data), offsets, vdd)
+    result = analyse(table, offsets, vdd)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return Sweep(result.offsets, result.charges, result.overlap, result.margin, result.stuck, cpu)
+
+
+# ---------------------------------------------------------------- phase window
+# FB ahead of REF is a negative error. Each limit is found in rounds, each of
+# which splits the bracket that the one before found into finer steps.
+LEAD_SPAN   = (-600e-12, 0.0)
+LAG_SPAN    = (200e-12, 2400e-12)
+ROUNDS      = (200e-12, 40e-12, 10e-12)
+MISS_AT     = 0.6 * PERIOD      # after REF, once the window flip-flop has settled
+
+
+@dataclass(frozen=True)
+class Window:
+    """Errors (s) at which the window flag turns on, and the CPU (s) of its runs."""
+    lead: float                 # least FB lead that misses, positive
+    lag: float                  # least FB lag that misses
+    cpu: float = 0.0
+
+
+def misses(table, offsets, vdd):
+    """Window flag (0 or 1) of each swept cycle, read MISS_AT after its REF edge."""
+    offsets = np.asarray(offsets, dtype=float)
+    time = table["time"]
+    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rising")
+    if ref.size != LEAD + offsets.size:
+        raise MeasurementError(f"{ref.size} REF edges for {LEAD + offsets.size} cycles")
+    at = ref[LEAD:] + MISS_AT
+    if at[-1] > time[-1]:
+        raise MeasurementError("the run ends before the last window flag")
+    level = np.interp(at, time, table["v(miss)"])
+    if np.any((level > 0.1 * vdd) & (level < 0.9 * vdd)):
+        raise MeasurementError("the window flag is between levels when read")
+    return (level > vdd / 2).astype(int)
+
+
+def step_of(offsets, flags, outward):
+    """Bracket (s) of the single step of the flag along a sweep: the last error inside and the first
+    that misses, going outward (+1 towards later FB, -1 towards earlier FB) from the inside."""
+    order = np.argsort(offsets)[::outward]
+    offsets, flags = np.asarray(offsets, dtype=float)[order], np.asarray(flags)[order]
+    if offsets.size < 2 or flags[0] or not flags[-1]:
+        raise MeasurementError("the sweep does not start inside the window and end outside it")
+    changes = np.flatnonzero(np.diff(flags) != 0)
+    if changes.size != 1:
+        raise MeasurementError(f"the window flag changes {changes.size} times along the sweep")
+    return float(offsets[changes[0]]), float(offsets[changes[0] + 1])
+
+
+def _simulate(folder, offsets, vdd, name, probes):
+    """Table of one run over the errors in offsets, one reference cycle each."""
+    stop = (LEAD + len(offsets) + 0.5) * PERIOD
+    data = f"{name}.dat"
+    commands = [f"tran {STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g}" if line.startswith("tran") else line
+                for line in ngspice.transient(probes, STEP, stop, data)]
+    ngspice.run(ngspice.deck(name, circuit(offsets, vdd) + [f".option reltol={RELTOL:.4g}"], commands),
+                folder, name, minutes=10)
+    return ngspice.read_table(Path(folder) / data)
+
+
+def _window_sweep(folder, offsets, vdd, name):
+    return misses(_simulate(folder, offsets, vdd, name, ["v(ref)", "v(fb)", "v(miss)"]), offsets, vdd)
+
+
+def window(folder, vdd=None, name="window"):
+    """Lead and lag limits of the phase window on the transistor block, within the last round's step."""
+    vdd = ngspice.vdd() if vdd is None else vdd
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lead, lag = (LEAD_SPAN[1], LEAD_SPAN[0]), LAG_SPAN
+    for index, step in enumerate(ROUNDS):
+        # The first round takes both ends of each span, later ones only the points between.
+        lead_points = np.arange(lead[0], lead[1] - step / 2, -step)
+        lag_points = np.arange(lag[0], lag[1] + step / 2, step)
+        if index:
+            lead_points, lag_points = lead_points[1:-1], lag_points[1:-1]
+        flags = _window_sweep(folder, list(lead_points) + list(lag_points), vdd, f"{name}_{index}")
+        lead_flags, lag_flags = flags[:lead_points.size], flags[lead_points.size:]
+        if index:
+            lead_points, lead_flags = np.r_[lead[0], lead_points, lead[1]], np.r_[0, lead_flags, 1]
+            lag_points, lag_flags = np.r_[lag[0], lag_points, lag[1]], np.r_[0, lag_flags, 1]
+        lead, lag = step_of(lead_points, lead_flags, -1), step_of(lag_points, lag_flags, +1)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return Window(lead=-lead[1], lag=lag[1], cpu=cpu)
+
+
+def locked_errors(ratio, lock, cycles=4096, dither=1, fref=1 / PERIOD):
+    """Timing error (s) of FB at each REF edge in lock: the lock point plus the divider's phase
+    excursion under the modulator's words (the bit-exact model of rtl/mash11.sv), about its mean."""
+    from .model import mash_words
+    if not 16 <= ratio < 32 or cycles < 16:
+        raise MeasurementError(f"ratio {ratio!r} or {cycles!r} cycles out of range")
+    word = round(ratio * (1 << 20))
+    words = mash_words(word >> 20, word & ((1 << 20) - 1), dither, cycles + 64)[64:]
+    phase = np.cumsum(16 + np.asarray(words, dtype=float)) - ratio * np.arange(1, cycles + 1)
+    return lock + (phase - phase.mean()) / (ratio * fref)
+
+
+def window_misses(errors, limits):
+    """Cycles whose error lies outside the window, and the least margin (s) to its limits."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)) or not (limits.lead >= 0 and limits.lag > 0):
+        raise MeasurementError("errors must be finite and the limits positive")
+    outside = (errors >= limits.lag) | (errors <= -limits.lead)
+    return int(np.count_nonzero(outside)), float(min(limits.lag - errors.max(), errors.min() + limits.lead))

@@ -172,7 +172,7 @@ def pfd_run(vdd, folder):
                f"vrefs refs 0 {clock}", f"vfbs fbs 0 {clock}",
                f"rref refs ref {SOURCE_R}", f"rfb fbs fb {SOURCE_R}",
                "vc2 code2 0 0", f"vc1 code1 0 {vdd}", f"vc0 code0 0 {vdd}", f"vout out 0 {vdd / 2}",
-               "xpfd ref fb hold up dn vdd 0 pfd",
+               "xpfd ref fb hold up dn miss vdd 0 pfd",
                "xbias en ibias vdd 0 cp_bias",
                "xcp up dn en out ibias code2 code1 code0 vdd 0 cp"]
     commands = ngspice.transient(["v(up)", "v(dn)"], PFD_STEP, stop, "pfd.dat")

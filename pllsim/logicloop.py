@@ -152,7 +152,8 @@ def split_ratio(ratio):
 class Case:
     """One run: the band table, the ratio written with the first start, an optional second start
     (REF cycle and ratio), a forced band code, a frequency kick (start, length, Hz) or a ramp of the
-    oscillator's frequency that then holds (start, length, Hz), and the loop's
+    oscillator's frequency that then holds (start, length, Hz), a REF stop (start and length in s,
+    level 0 or 1), and the loop's
     filter, pump current at the pump code written by the logic, bleed and supply."""
     table: BandTable
     ratio: float
@@ -162,6 +163,7 @@ class Case:
     override: int = -1
     kick: tuple = ()
     ramp: tuple = ()
+    ref_gap: tuple = ()
     filter: dict = field(default_factory=lambda: dict(FILTER))
     icp: float = 50e-6
     code: int = 1
@@ -182,10 +184,28 @@ class Case:
         """Bias of the behavioural pump, which multiplies it by (code + 1)."""
         return self.icp / (self.pump_code + 1)
 
+    def gap_times(self):
+        """Start and end (s) of the REF stop, moved to the middle of a REF phase at its level so that
+        the stop adds no edge, and a whole number of REF cycles long."""
+        if not self.ref_gap:
+            return ()
+        begin, length, level = self.ref_gap
+        if level not in (0, 1) or not length > 0 or not begin > REF_DELAY:
+            raise LoopError(f"REF stop {self.ref_gap!r} is not a start, a length and a level 0 or 1")
+        middle = REF_DELAY + (0.25 if level else 0.75) / FREF
+        begin = middle + round((begin - middle) * FREF) / FREF
+        return begin, begin + max(1, round(length * FREF)) / FREF
+
     def start_time(self, second=False):
-        """Time (s) of the REF edge at which the start bit of the first or second write is registered."""
+        """Time (s) of the REF edge at which the start bit of the first or second write is registered.
+        The writes count REF cycles, so a REF stop before them delays them by its length."""
         cycle = (self.again_at if second else FIRST_START) + START_DELAY
-        return REF_DELAY + cycle / FREF
+        when = REF_DELAY + cycle / FREF
+        if self.ref_gap:
+            begin, end = self.gap_times()
+            if begin < when:
+                when += end - begin
+        return when
 
 
 # ---------------------------------------------------------------- deck
@@ -222,6 +242,13 @@ def deck(case):
         kick = f"pwl(0 0 {_number(begin)} 0 {_number(begin + length)} {_number(hertz / 1e9)})"
     else:
         kick = "0"
+    if case.ref_gap:
+        begin, end = case.gap_times()
+        gate = (f"pwl(0 0 {_number(begin - REF_EDGE)} 0 {_number(begin)} 1 {_number(end - REF_EDGE)} 1 "
+                f"{_number(end)} 0)")
+        level = case.ref_gap[2]
+    else:
+        gate, level = "0", 0
     arguments = [f"+n_int={n_int}", f"+n_frac={n_frac}", f"+pump={case.pump_code}",
                  f"+override={case.override + 16 if case.override >= 0 else 0}", f"+first_at={FIRST_START}",
                  f"+again_at={case.again_at}", f"+n_int2={n_int2}", f"+n_frac2={n_frac2}"]
@@ -238,15 +265,16 @@ def deck(case):
         "* ---------------------------------------------------------------- supply and reference",
         "* REF is a smooth function of time, with 50 ps edges, so that it sets no",
         "* breakpoints. The oscillator model bounds the step at its edges once the",
-        "* PFD is released.",
+        "* PFD is released. A stop holds it at one level while the gate is high.",
         "vdd vdd 0 {vdd}",
-        f"bref refs 0 v={{vdd}}*0.5*(1+tanh(sin({_number(2 * math.pi * FREF)}*(time-{_number(REF_DELAY)}))"
-        f"/{_number(REF_SHARPNESS)}))",
+        f"vgate gate 0 {gate}",
+        f"bref refs 0 v={{vdd}}*(0.5*(1+tanh(sin({_number(2 * math.pi * FREF)}*(time-{_number(REF_DELAY)}))"
+        f"/{_number(REF_SHARPNESS)}))*(1-v(gate))+{level}*v(gate))",
         "rref refs ref 200",
         f"vkick kick 0 {kick}",
         "",
         "* ---------------------------------------------------------------- loop",
-        "xpfd ref fbl hold up dn vdd 0 pfd_model",
+        "xpfd ref fbl hold up dn miss vdd 0 pfd_model",
         f"xcp up dn en pump ibias code2 code1 code0 vdd 0 cp_model bleed={_number(case.bleed)}",
         f"xbias biasen ibias vdd 0 cp_bias_model current={_number(case.bias_current)}",
         f"xlpf pump vctrl preset sel1 sel0 vdd 0 lpf_model {filter_values}",
@@ -256,14 +284,15 @@ def deck(case):
         "rfb fb fbl 200",
         "",
         "* ---------------------------------------------------------------- logic",
-        "* The bridges clock the logic only and time no loop edge. Reset is a",
-        "* pulse because a level held from t = 0 gives Icarus no edge. The outputs",
+        "* The bridges clock the logic and carry the window flag, and time no loop",
+        "* edge. Reset is a pulse because a level held from t = 0 gives Icarus no",
+        "* edge. The outputs",
         "* come 0.5 ns after the clock, longer than the steps near it, because a",
         "* shorter delay lets d_cosim ask Icarus to go back in time.",
         "vrst rsts 0 pwl(0 {vdd} 10p {vdd} 20p 0 40p 0 50p {vdd})",
-        "aclock [ref fbl rsts] [ref_d fb_d rst_d] clock_bridge",
+        "aclock [ref fbl rsts miss] [ref_d fb_d rst_d miss_d] clock_bridge",
         ".model clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p",
-        f"alogic [ref_d fb_d rst_d] [{digital_words} hold_d en_d biasen_d preset_d sel1_d sel0_d k2 k1 k0 "
+        f"alogic [ref_d fb_d rst_d miss_d] [{digital_words} hold_d en_d biasen_d preset_d sel1_d sel0_d k2 k1 k0 "
         "searching_d found_d lock_d loss_d fail_d] control",
         f".model control d_cosim simulation=\"ivlng\" sim_args=[\"{CONTROL.name}\" "
         + " ".join(f'"{argument}"' for argument in arguments) + "] delay=0.5n",
@@ -319,6 +348,17 @@ def final(time, flag):
     if flag.size == 0 or not np.all(np.isfinite(flag)):
         raise LoopError("the trace is empty or not finite")
     return int(flag[-1] > 0.5)
+
+
+def final_offset(result, cycles=64):
+    """Oscillator frequency less fnom (Hz) over the last cycles REF cycles of a run: the slope of the
+    excess phase."""
+    time, phase = np.asarray(result.time, dtype=float), np.asarray(result.phase, dtype=float)
+    begin = time[-1] - cycles / FREF
+    if begin <= time[0] or not np.all(np.isfinite(phase)):
+        raise LoopError("the run is shorter than the cycles asked for, or its phase is not finite")
+    chosen = time >= begin
+    return float(np.polyfit(time[chosen], phase[chosen], 1)[0])
 
 
 def band_at(time, band, when):

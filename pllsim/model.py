@@ -203,7 +203,7 @@ def deck(loop, header=None, netlist=()):
         "rref refs ref 200",
         "",
         "* ---------------------------------------------------------------- loop",
-        f"xpfd ref fbl hold up dn vdd 0 {name['pfd']}" + (f" treset={_number(loop.treset)}" if model["pfd"] else ""),
+        f"xpfd ref fbl hold up dn miss vdd 0 {name['pfd']}" + (f" treset={_number(loop.treset)}" if model["pfd"] else ""),
         f"xcp up dn en pump ibias code2 code1 code0 vdd 0 {name['cp']}"
         + (f" bleed={_number(loop.bleed)}" if model["cp"] else ""),
         f"xbias en ibias vdd 0 {name['cp_bias']}"

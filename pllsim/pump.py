@@ -82,7 +82,7 @@ def preset(folder=None):
     vdd = _supply()
     circuit = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vh hold 0 {vdd}", "Vr ref 0 0", "Vf fb 0 0", "Ven en 0 0",
                f"Vp preset 0 {vdd}", "Vs1 sel1 0 0", "Vs0 sel0 0 0",
-               "xpfd ref fb hold up dn vdd vss pfd",
+               "xpfd ref fb hold up dn miss vdd vss pfd",
                "xbias vdd ibias vdd vss cp_bias",
                "xcp up dn en out ibias vss vdd vdd vdd vss cp",
                "xlpf out vctrl preset sel1 sel0 vdd vss lpf"]

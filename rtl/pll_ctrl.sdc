@@ -50,6 +50,13 @@ set_false_path -hold -from [get_clocks fb]  -to [get_clocks ref]
 # clock domain.
 set_false_path -from [get_ports rst_n]
 
+# ---------------------------------------------------------------- lock
+# The PFD's window flag enters through a two-flop synchronizer. The REF
+# watchdog drives hold, pump_en, lock and loss from FB registers while REF is
+# missing, where no REF timing applies.
+set_false_path -from [get_ports miss]
+set_false_path -from [get_clocks fb] -to [get_ports {hold pump_en lock loss}]
+
 # ---------------------------------------------------------------- ports
 set bus_inputs      [get_ports {write address[*] write_data[*]}]
 set control_outputs [get_ports {read_data[*] bias_en hold pump_en pump_code[*] preset sel1 sel0 band[*]}]

@@ -7,6 +7,7 @@ module pll_ctrl (
     input  logic        ref_clk,
     input  logic        fb_clk,
     input  logic        rst_n,
+    input  logic        miss,           // PFD window flag
 
     input  logic        write,
     input  logic [2:0]  address,
@@ -51,6 +52,7 @@ module pll_ctrl (
     logic [10:0] count;
 
     logic        modulator_on, run, clear;
+    logic        sequence_hold, sequence_pump_en, parked, restart;
     logic [1:0]  modulator_sync;
     logic        modulator_run;
 
@@ -122,10 +124,11 @@ module pll_ctrl (
     assign word_ack = ack_sync[1];
 
     // ------------------------------------------------------------ sequence
+    // A REF gap before lock repeats the sequence from bias with the same word.
     sequencer control (
         .clk             (ref_clk),
         .rst_n           (ref_rst_n),
-        .start,
+        .start           (start || restart && bias_en && !cal_fail),
         .band_override,
         .band_code,
         .search_start,
@@ -136,8 +139,8 @@ module pll_ctrl (
         .word_request,
         .word_ack,
         .bias_en,
-        .hold,
-        .pump_en,
+        .hold            (sequence_hold),
+        .pump_en         (sequence_pump_en),
         .preset,
         .tap,
         .band,
@@ -187,9 +190,17 @@ module pll_ctrl (
         .fb_rst_n,
         .clear,
         .run,
+        .miss,
         .lock,
-        .loss
+        .loss,
+        .parked,
+        .restart
     );
+
+    // With REF lost after lock the PFD is held and the pump parks on its
+    // dummy, bleed included, so VCTRL stays where it was.
+    assign hold    = sequence_hold || parked;
+    assign pump_en = sequence_pump_en && !parked;
 
     // ------------------------------------------------------------ modulator
     // The modulator stays in reset, at ratio 16, until release. Its reset is

@@ -5,7 +5,7 @@
 * dummy can stay settled while the pump itself is parked.
 
 .subckt pll_analog ref hold pump_en bias_en preset sel1 sel0 code2 code1 code0
-+ band3 band2 band1 band0 p3 p2 p1 p0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 divp divn fb pump vctrl
++ band3 band2 band1 band0 p3 p2 p1 p0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 divp divn fb miss pump vctrl
 + vdd_osc vdd_div vdd_cp vss
 
 * ---------------------------------------------------------------- oscillator
@@ -15,7 +15,7 @@ xosc vctrl band3 band2 band1 band0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 divp divn vdd
 xdiv divp divn p3 p2 p1 p0 fb vdd_div vss divider
 
 * ---------------------------------------------------------------- detector, pump and filter
-xpfd  ref fb hold up dn vdd_cp vss pfd
+xpfd  ref fb hold up dn miss vdd_cp vss pfd
 xcp   up dn pump_en pump ibias code2 code1 code0 vdd_cp vss cp
 xbias bias_en ibias vdd_cp vss cp_bias
 xlpf  pump vctrl preset sel1 sel0 vdd_cp vss lpf
@@ -25,6 +25,7 @@ xlpf  pump vctrl preset sel1 sel0 vdd_cp vss lpf
 xwdivp divp  vss cparasitic C=15f
 xwdivn divn  vss cparasitic C=15f
 xwfb   fb    vss cparasitic C=15f
+xwmiss miss  vss cparasitic C=10f
 xwup   up    vss cparasitic C=10f
 xwdn   dn    vss cparasitic C=10f
 xwbias ibias vss cparasitic C=10f

@@ -153,3 +153,81 @@ def test_dead_zone_about_the_lock_point():
     assert detector.dead_zone(SWEEP, flat) == 0.0
     with pytest.raises(MeasurementError):
         detector.dead_zone(OFFSETS, charges(OFFSETS), centre=400e-12)
+
+
+# ---------------------------------------------------------------- phase window
+LIMITS = detector.Window(lead=200e-12, lag=900e-12)
+
+
+def window_table(offsets, lead=LIMITS.lead, lag=LIMITS.lag, vdd=1.2, garble=None):
+    """REF edges one period apart and a window flag that rises after each REF edge whose error misses."""
+    period = detector.PERIOD
+    time = np.arange(0.0, (detector.LEAD + len(offsets) + 0.4) * period, 20e-12)
+    ref = np.where((time >= period / 2) & (((time - period / 2) % period) < period / 2), vdd, 0.0)
+    miss = np.zeros_like(time)
+    for index, offset in enumerate(offsets):
+        start = (detector.LEAD + index + 0.5) * period
+        if offset <= -lead or offset >= lag:
+            miss[(time >= start + 2e-9) & (time < start + period + 2e-9)] = vdd
+    if garble is not None:
+        start = (detector.LEAD + garble + 0.5) * period
+        miss[(time > start + 4e-9) & (time < start + 6e-9)] = vdd / 2
+    return {"time": time, "v(ref)": ref, "v(miss)": miss}
+
+
+def test_misses_read_each_cycle():
+    offsets = [-300e-12, -100e-12, 500e-12, 1000e-12]
+    flags = detector.misses(window_table(offsets), offsets, 1.2)
+    assert list(flags) == [1, 0, 0, 1]
+
+
+def test_misses_refuse_a_flag_between_levels():
+    offsets = [-300e-12, -100e-12, 500e-12]
+    with pytest.raises(MeasurementError):
+        detector.misses(window_table(offsets, garble=1), offsets, 1.2)
+
+
+def test_misses_refuse_a_missing_cycle():
+    offsets = [-300e-12, -100e-12, 500e-12]
+    with pytest.raises(MeasurementError):
+        detector.misses(window_table(offsets), offsets + [600e-12], 1.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_of_in_both_orders(order):
+    lag = np.array([600, 800, 1000, 1200]) * 1e-12
+    assert detector.step_of(lag[::order], np.array([0, 0, 1, 1])[::order], +1) == pytest.approx((800e-12, 1000e-12))
+    lead = np.array([0, -200, -400, -600]) * 1e-12
+    assert detector.step_of(lead[::order], np.array([0, 1, 1, 1])[::order], -1) == pytest.approx((0.0, -200e-12))
+
+
+def test_step_of_refuses_two_steps_or_none():
+    lag = np.array([600, 800, 1000, 1200]) * 1e-12
+    for flags in ([0, 1, 0, 1], [0, 0, 0, 0], [1, 1, 1, 1]):
+        with pytest.raises(MeasurementError):
+            detector.step_of(lag, np.array(flags), +1)
+
+
+def test_locked_errors_of_half_ratio():
+    # At N = 28.5 the words alternate about 12.5, so FB moves half a VCO period either side of the lock point.
+    errors = detector.locked_errors(28.5, 400e-12, cycles=256, dither=0)
+    vco = detector.PERIOD / 28.5
+    assert errors.mean() == pytest.approx(400e-12)
+    assert np.ptp(errors) == pytest.approx(vco, rel=1e-6)
+
+
+def test_locked_errors_span_at_most_three_vco_periods():
+    errors = detector.locked_errors(28.16, 0.0)
+    assert 1.0 < np.ptp(errors) / (detector.PERIOD / 28.16) <= 3.0
+
+
+def test_window_misses_count_and_margin():
+    errors = np.array([100, 400, 850, -150]) * 1e-12
+    assert detector.window_misses(errors, LIMITS) == (0, pytest.approx(50e-12))
+    assert detector.window_misses(errors[::-1], LIMITS) == (0, pytest.approx(50e-12))
+    count, margin = detector.window_misses(np.r_[errors, 950e-12, -250e-12], LIMITS)
+    assert count == 2 and margin == pytest.approx(-50e-12)
+    with pytest.raises(MeasurementError):
+        detector.window_misses(np.r_[errors, np.nan], LIMITS)
+    with pytest.raises(MeasurementError):
+        detector.window_misses([], LIMITS)

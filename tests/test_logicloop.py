@@ -280,3 +280,48 @@ def test_deck_ramps_the_oscillator_and_refuses_a_kick_with_it(table):
     assert "vkick kick 0 pwl(0 0 1.2e-05 0 0.000112 -0.0588)" in deck
     with pytest.raises(LoopError):
         logicloop.deck(logicloop.Case(table, 28.552, ramp=(12e-6, 100e-6, -58.8e6), kick=(1e-6, 1e-7, 1e6)))
+
+
+# ---------------------------------------------------------------- REF stops and offsets
+
+@pytest.mark.parametrize("level, phase", [(0, 0.75), (1, 0.25)])
+def test_gap_times_land_mid_phase_and_whole_cycles(table, level, phase):
+    begin, end = logicloop.Case(table, 28.8, ref_gap=(14.003e-6, 2.001e-6, level)).gap_times()
+    cycles = (begin - logicloop.REF_DELAY) * FREF
+    assert cycles - np.floor(cycles) == pytest.approx(phase)
+    assert abs(begin - 14.003e-6) <= 0.5 / FREF + 1e-15
+    assert (end - begin) * FREF == pytest.approx(250)
+
+
+def test_gap_times_refuse_a_garbled_stop(table):
+    for gap in ((14e-6, 2e-6, 2), (14e-6, 0.0, 0), (0.5e-9, 1e-6, 1)):
+        with pytest.raises(LoopError):
+            logicloop.Case(table, 28.8, ref_gap=gap).gap_times()
+
+
+def test_deck_gates_ref_only_with_a_stop(table):
+    deck = logicloop.deck(logicloop.Case(table, 28.8, ref_gap=(14e-6, 2e-6, 1)))
+    begin, end = logicloop.Case(table, 28.8, ref_gap=(14e-6, 2e-6, 1)).gap_times()
+    assert f"{begin:.10g} 1" in deck and "+1*v(gate)" in deck
+    assert "vgate gate 0 0\n" in logicloop.deck(logicloop.Case(table, 28.8))
+
+
+@pytest.mark.parametrize("hertz", [3.6e5, -1.8e6])
+def test_final_offset_is_the_phase_slope(hertz):
+    result, _ = synthetic(lock_at=11e-6, settle_at=9e-6)
+    ramp = Result(time=result.time, phase=hertz * result.time + 5.0, vctrl=result.vctrl, band=result.band,
+                  status=result.status, cpu=1.0, points=result.points)
+    assert logicloop.final_offset(ramp) == pytest.approx(hertz, rel=1e-6)
+    short = Result(time=result.time[:10], phase=ramp.phase[:10], vctrl=result.vctrl[:10], band=result.band[:10],
+                   status=result.status, cpu=1.0, points=10)
+    with pytest.raises(LoopError):
+        logicloop.final_offset(short)
+
+
+def test_start_time_waits_out_a_ref_stop(table):
+    plain = logicloop.Case(table, 28.8, again_at=2125)
+    stopped = logicloop.Case(table, 28.8, again_at=2125, ref_gap=(14e-6, 2e-6, 0))
+    late = logicloop.Case(table, 28.8, again_at=2125, ref_gap=(20e-6, 2e-6, 0))
+    assert stopped.start_time(second=True) - plain.start_time(second=True) == pytest.approx(2e-6)
+    assert late.start_time(second=True) == pytest.approx(plain.start_time(second=True))
+    assert stopped.start_time() == pytest.approx(plain.start_time())

@@ -11,6 +11,7 @@ module band_search_tb;
     localparam real   FREF   = 0.125;       // GHz
 
     logic        ref_clk = 1'b0, fb_clk = 1'b0, rst_n = 1'b0;
+    logic        miss = 1'b0;
     logic        write = 1'b0;
     logic [2:0]  address = '0;
     logic [19:0] write_data = '0;

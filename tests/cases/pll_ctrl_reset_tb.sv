@@ -6,6 +6,7 @@
 module pll_ctrl_reset_tb;
 
     logic        ref_clk = 1'b0, fb_clk = 1'b0, rst_n = 1'b0;
+    logic        miss = 1'b0;
     logic        write = 1'b0;
     logic [2:0]  address = '0;
     logic [19:0] write_data = '0;
@@ -19,7 +20,13 @@ module pll_ctrl_reset_tb;
 
     pll_ctrl dut (.*);
 
-    always #4.0  ref_clk = !ref_clk;
+    logic        ref_stopped = 1'b0, ref_level = 1'b0, nominal = 1'b0;
+
+    // A stop holds REF at ref_level, reached by an ordinary edge.
+    always #4.0 begin
+        nominal = !nominal;
+        if (!ref_stopped || nominal == ref_level) ref_clk = nominal;
+    end
     always #2.22 fb_clk  = !fb_clk;
 
     // ------------------------------------------------------------ check
@@ -62,6 +69,28 @@ module pll_ctrl_reset_tb;
         rst_n = 1'b1;
         repeat (8) @(posedge ref_clk);
         #1 check_all("after reset");
+
+        // REF stopped low, stopped high and stopped for good, in a sequence
+        @(negedge ref_clk);
+        write      = 1'b1;
+        address    = 3'd0;
+        write_data = 20'd1;
+        @(negedge ref_clk);
+        write      = 1'b0;
+        #100;
+        ref_level   = 1'b0;
+        ref_stopped = 1'b1;
+        #200 check_all("REF stopped low");
+        ref_stopped = 1'b0;
+        #200;
+        ref_level   = 1'b1;
+        ref_stopped = 1'b1;
+        #200 check_all("REF stopped high");
+        ref_stopped = 1'b0;
+        #200;
+        ref_level   = 1'b0;
+        ref_stopped = 1'b1;
+        #2000 check_all("REF stopped for good");
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end
