@@ -232,10 +232,12 @@ def window(corner, track=True):
 
 
 def offset_case(ppm):
-    """A loop held ppm off: no lock at 1000 ppm or more, and a lock shown nearer drops with loss within 8 us."""
+    """A loop held ppm off: no lock at 1000 ppm or more, and a lock shown nearer drops with loss within 8 us.
+    A cal_fail may come only once 2048 REF cycles have passed since release."""
     def check(got):
+        early = 0 <= got["first_cal_fail_ns"] < got["release_ns"] + 2048 * 8
         if abs(ppm) >= 1000 or got["first_lock_ns"] < 0:
-            return got["first_lock_ns"] < 0 and got["lock"] == 0
+            return got["first_lock_ns"] < 0 and got["lock"] == 0 and not early
         return got["lock"] == 0 and got["loss"] == 1 and 0 < got["first_loss_ns"] - got["first_lock_ns"] < 8000
     name = f"offset_{'plus' if ppm > 0 else 'minus'}_{abs(ppm)}ppm"
     return name, [f"+ratio={round(28.16 * WORD)}", f"+offset_ppm={ppm}", "+run_ns=40000", *window("slow", False)], check

@@ -4,9 +4,10 @@
 * The Verilog-A modules come from build/osdi (make osdi).
 
 * ---------------------------------------------------------------- PFD
-.subckt pfd_model ref fb hold up dn miss vdd vss treset=150p tslave=40p tlead=0.3n twait=1.53n
+.subckt pfd_model ref fb hold up dn miss vdd vss treset=150p tslave=40p tlead=0.3n twait=1.53n window=0
 npfd ref fb hold up dn miss vdd vss pfd_behaviour
 .model pfd_behaviour pfd_va treset={treset} tslave={tslave} tlead={tlead} twait={twait}
++ window={window}
 .ends
 
 * ---------------------------------------------------------------- pump and bias

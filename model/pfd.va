@@ -30,6 +30,7 @@ module pfd_va(ref, fb, hold, up, dn, miss, vdd, vss);
     // once it has been high for tlead, and the window sample twait after REF.
     parameter real tlead   = 0.3e-9 from (0:inf);    // DN age that the lead sample sees
     parameter real twait   = 1.53e-9 from (0:inf);   // REF to the window sample
+    parameter real window  = 0 from [0:1];           // 1 runs the window, which costs time steps
 
     real supply, open_up, open_dn, pass_up, pass_dn, held, fire, clear, tstage;
     real open_late, pass_late, busy;
@@ -75,9 +76,10 @@ module pfd_va(ref, fb, hold, up, dn, miss, vdd, vss);
         // ------------------------------------------------------------ window
         // First-order stages, each crossing half way in 0.69 of its time constant, delay DN and REF.
         I(dn_age) <+ ddt(1.44 * tlead * V(dn_age)) - (logic((V(slave_dn) - 0.5) / 0.05) - V(dn_age));
-        // While the PFD is held the delayed REF rests, so that it sets no time steps.
+        // While the PFD is held, or the window is off, the delayed REF rests, so
+        // that it sets no time steps.
         I(wait1) <+ ddt(0.72 * twait * V(wait1))
-            - ((1.0 - held) * logic((V(ref, vss) - 0.5 * supply) / vsharp) - V(wait1));
+            - (window * (1.0 - held) * logic((V(ref, vss) - 0.5 * supply) / vsharp) - V(wait1));
         I(wait2) <+ ddt(0.72 * twait * V(wait2)) - (logic((V(wait1) - 0.5) / 0.05) - V(wait2));
         open_late = logic((0.35 - V(wait2)) / 0.05);
         pass_late = logic((V(wait2) - 0.65) / 0.05);

@@ -274,7 +274,7 @@ def deck(case):
         f"vkick kick 0 {kick}",
         "",
         "* ---------------------------------------------------------------- loop",
-        "xpfd ref fbl hold up dn miss vdd 0 pfd_model",
+        "xpfd ref fbl hold up dn miss vdd 0 pfd_model window=1",
         f"xcp up dn en pump ibias code2 code1 code0 vdd 0 cp_model bleed={_number(case.bleed)}",
         f"xbias biasen ibias vdd 0 cp_bias_model current={_number(case.bias_current)}",
         f"xlpf pump vctrl preset sel1 sel0 vdd 0 lpf_model {filter_values}",

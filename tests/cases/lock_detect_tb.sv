@@ -22,7 +22,7 @@ module lock_detect_tb;
     int          phase_ps, lead_ps, lag_ps, stop_ns, gap_ns, stop_level, sweep_ps, sweep_ns, track;
     real         vco_ghz, next_fb, period;
     real         first_lock = -1.0, last_lock_fall = -1.0, first_loss = -1.0, loss_after_again = -1.0;
-    real         again_at = -1.0, last_ref = -1.0, origin = -1.0;
+    real         again_at = -1.0, last_ref = -1.0, origin = -1.0, first_cal_fail = -1.0, release_at = -1.0;
     int          steps = 0;
     int          misses = 0, trips = 0, restarts = 0, loss_fb_cycles = -1, fb_since_ref = 0, hold_in_gap = -1;
     logic        align = 1'b0, stopped = 1'b0;
@@ -151,6 +151,8 @@ module lock_detect_tb;
         if (stopped && loss_fb_cycles < 0) loss_fb_cycles = fb_since_ref;
     end
 
+    always @(posedge cal_fail) if (first_cal_fail < 0) first_cal_fail = $realtime;
+    always @(posedge pump_en)  if (release_at < 0) release_at = $realtime;
     always @(dut.detector.gap_toggle) if (rst_n) trips++;
     always @(posedge dut.detector.restart) restarts++;
     always @(negedge stopped) hold_in_gap = hold;
@@ -194,9 +196,9 @@ module lock_detect_tb;
         #(run_ns - $realtime);
         $display({"result first_lock_ns=%0.1f last_lock_fall_ns=%0.1f first_loss_ns=%0.1f loss_after_again_ns=%0.1f ",
                   "lock=%0d loss=%0d cal_fail=%0d hold=%0d misses=%0d trips=%0d restarts=%0d loss_fb_cycles=%0d ",
-                  "hold_in_gap=%0d"},
+                  "hold_in_gap=%0d release_ns=%0.1f first_cal_fail_ns=%0.1f"},
                  first_lock, last_lock_fall, first_loss, loss_after_again, lock, loss, cal_fail, hold, misses, trips,
-                 restarts, loss_fb_cycles, hold_in_gap);
+                 restarts, loss_fb_cycles, hold_in_gap, release_at, first_cal_fail);
         $finish;
     end
 
