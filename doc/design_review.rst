@@ -410,7 +410,7 @@ in ``signoff/pending``.
      - ``tests/test_model_pump.py`` (each model deck's pump within 1 % of the measured current); ``model``,
        ``logic`` and ``pfd`` in run C9: covered.
 
-The second table lists the findings of the same review in the logic and the records. The logic cases run in the
+The second table lists the findings of the same review in the logic and the records (S10 to S14 and S17 to S20). The logic cases run in the
 ``logic`` bench and in Icarus under ``make test``.
 
 .. list-table::
@@ -434,6 +434,20 @@ The second table lists the findings of the same review in the logic and the reco
        and every 300 ns from 0.3 to 9.3 µs, with the same N and with a new N two bands away, and the model-loop
        case at 6.5 µs; ``tests/test_band_search.py``. On the logic before the repair the row read 61 (design
        failures 14.1): covered.
+   * - S11
+     - The lock flag rose on loops hundreds of ppm off (``lock_detect_tb`` at N = 28.8: at +0.5 %, −0.3 %, +0.1 %,
+       +500 and +300 ppm), because the count catches only a two-cycle slip.
+     - medium
+     - The PFD block flags a miss when DN is already high one delay cell after the REF edge or when UP or DN is
+       still high at the end of a chain of kit delay cells, sized at fast for a locked loop's longest UP. Lock
+       needs 256 cycles in a row inside the window and within ±1 count; after lock, four misses in eight cycles
+       set the sticky loss.
+     - ``pfd`` at every corner: rows ``pfd_window_misses`` (no miss in 4096 locked cycles at each of six ratios,
+       from the measured window limits and the modulator's words), ``pfd_window_margin`` and
+       ``pfd_window_width`` (a loop 1000 ppm off misses within 256 cycles). ``logic`` bench: Icarus cases at
+       ±300, ±500, ±1000, ±3000 and ±5000 ppm (no lock at 1000 ppm or more, cal_fail after 2048 cycles, a lock
+       shown at −300 or −500 ppm drops with loss) and two railed model loops. A window one long cell short
+       fails ``pfd_window_margin`` (design failures 15.6): covered.
    * - S12
      - With the band override set, band found read 1 though no search ran, and a forced band that can't reach the
        target never set lock or cal_fail.
@@ -457,6 +471,19 @@ The second table lists the findings of the same review in the logic and the reco
        sum is registered on the rising edge, so that word meets it (design failures 14.4).
      - The flow that reads the constraints is not built: open (``logic_setup``, ``logic_hold``,
        ``fb_search_constraint``).
+   * - S20
+     - A missing reference was reported as lock: with REF held low or high, lock read 1 and loss 0 through the
+       outage while VCTRL collapsed, because every register of ``lock_detect`` is clocked by REF.
+     - high
+     - A REF watchdog clocked by FB: REF divided by 4 is sampled by two FB flops, and 16 FB cycles with no change
+       in RUN after lock clear lock, set the sticky loss and park the pump (hold and pump off). A gap at any other
+       time restarts the sequence from bias once REF returns.
+     - ``logic`` bench: Icarus cases with REF stopped low, high and for good (loss 18 FB cycles after the last REF
+       edge), gaps in bias and pull-in, and FB from the modulator's words at N = 28.16, 28.49, 28.5, 28.51 and
+       29.44 swept over ±0.5 ns with no trip (a watchdog on REF/2 trips, design failures 15.5); model loops with
+       REF lost 2 µs while locked and 12-cycle gaps in bias, a count window and pull-in; the reset test with REF
+       stopped. VCTRL moves about 80 mV before the pump parks, against 20 mV: open (``ref_loss_vctrl_step``,
+       design failures 15.10).
    * - S17
      - Figures that stood as the state of covered rows predated the bank change and disagreed with run C8, and each
        was kept in up to four places.

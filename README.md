@@ -183,8 +183,13 @@ preset. The chain divides by 16, and FB is counted in windows of 128 REF cycles 
 and for a last compare with the neighbour band, which keeps the nearer band. An end band (0 or 15) is counted once
 more with the preset at the window edge on the target's side when the target lies beyond it, and passes only when
 its edge beats the target by the largest drift from calibration to running plus 0.2 step (58.8 MHz and 5.8 MHz); a
-target that no band reaches ends in cal_fail with the preset held and no lock claimed. Lock is asserted when the running FB − REF count stays within ±1 for 256
-REF cycles, and the sticky loss is set at ±2. A loop that shows no lock within 2048 REF cycles of release sets cal_fail,
+target that no band reaches ends in cal_fail with the preset held and no lock claimed. The PFD block flags a miss in each REF cycle whose FB edge
+falls outside a two-sided phase window: DN already high one delay cell after the REF edge (FB leads), or UP or DN
+still high at the end of a chain of kit delay cells. Lock is asserted after 256 REF cycles in a row inside the
+window with the running FB − REF count within ±1. After lock the sticky loss is set by a count two off, by four
+misses in eight cycles, or by a REF watchdog: REF divided by 4 is sampled by FB, and 16 FB cycles with no change
+clear lock, set loss and park the pump (hold, pump off) so that VCTRL stays put. A REF gap before lock restarts the
+sequence from bias once REF returns. Only a start clears the sticky loss. A loop that shows no lock within 2048 REF cycles of release sets cal_fail,
 whether its band was searched or forced, and with the band override set band found stays low. The modulator dithers
 only while the fraction is not zero, so an integer ratio gives a constant word. Every path active in the search is
 constrained to a 3.9 ns FB period in `rtl/pll_ctrl.sdc`, and the modulator's paths to 6.7 ns, the shortest FB cycle
@@ -207,6 +212,7 @@ The ports of `pll_ctrl` are listed below.
 | Group | Ports |
 |---|---|
 | Clocks and reset | ref_clk, fb_clk, rst_n |
+| PFD window | miss |
 | Bus | write, address[2:0], write_data[19:0], read_data[19:0] |
 | Analog controls | bias_en, hold, pump_en, pump_code[2:0], preset, sel1, sel0, band[3:0], p[3:0] |
 | Status | searching, band_found, lock, loss, cal_fail |
