@@ -1206,4 +1206,12 @@ about 150 ns later at the lock ratio (16 FB cycles with no REF/4 change, the syn
 In that time the pump moves the filter's integrator by about 80 mV (logic bench case ref_lost_2us, model loop at
 50 uA); once parked, VCTRL holds within 1 mV. The 20 mV asked of the outage holds only from the parking on:
 parking within about 30 ns would need a watchdog of about four FB cycles, while REF/4 itself changes only every
-second cycle, so it is left at 16 and the step stays open.
+second cycle.
+
+Once lock has been seen, FB stays inside the phase window, and a REF/4 change reaches the FB side every second or
+third edge, so the watchdog now trips after five silent FB edges there and keeps sixteen before lock, where the
+search runs FB at ratio 16. In the same case the loss comes 7 FB cycles after the last REF edge in Icarus and
+59 ns after it in the model loop, and VCTRL moves 33.5 mV before the pump parks. The FB offset sweeps at the five
+ratios and the locked fractional cases still trip nothing. Four edges would leave one edge of margin over the
+longest normal interval, so the step stays open at about 34 mV.
+

@@ -21,6 +21,7 @@ module lock_detect (
     localparam int BASE_CYCLES = 12;
     localparam int LOSS_MISSES = 4;     // within the last 8 REF cycles
     localparam int SILENT_FB   = 16;    // FB cycles with no REF/4 change
+    localparam int SILENT_LOCK = 5;     // the same once lock has been seen
 
     logic [1:0]  run_sync;
     logic [15:0] fb_count, fb_gray;
@@ -43,6 +44,7 @@ module lock_detect (
     logic [2:0]  quarter_sync;
     logic [4:0]  silent;
     logic        gap_toggle, trip;
+    logic [4:0]  silent_limit;
     logic [1:0]  seen_sync;
     logic [2:0]  gap_sync;
     logic        gap;
@@ -179,7 +181,11 @@ module lock_detect (
 
     // ------------------------------------------------------------ REF watchdog
     // REF divided by 4 changes every second REF edge, so FB, which runs near
-    // REF in lock, never samples it on two transitions in a row. Every REF
+    // REF in lock, never samples it on two transitions in a row. Once lock has
+    // been seen FB stays inside the phase window, where a change reaches the
+    // FB side every second or third edge, so five silent edges are enough and
+    // DN runs for only about 40 ns before the pump parks. Before lock FB may
+    // run far from REF (ratio 16 in the search), and sixteen stand. Every REF
     // register stops with the reference, so the FB side clears lock, holds
     // the pump and shows the loss itself.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -208,7 +214,8 @@ module lock_detect (
         end
     end
 
-    assign trip = quarter_sync[2] == quarter_sync[1] && silent == 5'(SILENT_FB - 1);
+    assign silent_limit = seen_sync[1] ? 5'(SILENT_LOCK) : 5'(SILENT_FB);
+    assign trip = quarter_sync[2] == quarter_sync[1] && silent == silent_limit - 5'd1;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) gap_sync <= '0;
