@@ -476,13 +476,14 @@ The second table lists the findings of the same review in the logic and the reco
        outage while VCTRL collapsed, because every register of ``lock_detect`` is clocked by REF.
      - high
      - A REF watchdog clocked by FB: REF divided by 4 is sampled by two FB flops, and 16 FB cycles with no change
-       in RUN after lock clear lock, set the sticky loss and park the pump (hold and pump off). A gap at any other
+       in RUN clear lock, set the sticky loss and park the pump (hold and pump off); once lock has been seen five
+       silent edges are enough. A gap at any other
        time restarts the sequence from bias once REF returns.
-     - ``logic`` bench: Icarus cases with REF stopped low, high and for good (loss 18 FB cycles after the last REF
+     - ``logic`` bench: Icarus cases with REF stopped low, high and for good (loss 7 FB cycles after the last REF
        edge), gaps in bias and pull-in, and FB from the modulator's words at N = 28.16, 28.49, 28.5, 28.51 and
        29.44 swept over ±0.5 ns with no trip (a watchdog on REF/2 trips, design failures 15.5); model loops with
        REF lost 2 µs while locked and 12-cycle gaps in bias, a count window and pull-in; the reset test with REF
-       stopped. VCTRL moves about 80 mV before the pump parks, against 20 mV: open (``ref_loss_vctrl_step``,
+       stopped. VCTRL moves 33.5 mV before the pump parks, against 20 mV: open (``ref_loss_vctrl_step``,
        design failures 15.10).
    * - S17
      - Figures that stood as the state of covered rows predated the bank change and disagreed with run C8, and each

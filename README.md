@@ -175,25 +175,27 @@ builds.
 
 ## 3 Logic and registers
 
-After reset the sequencer waits for the start bit. Each write of it aborts a search or count window that is
-running, runs the bias (0.5 µs), presets the oscillator to band 8 at mid window, searches the band, releases the
-loop with the modulator on, and clears the running count and the sticky loss. A count window opened before the
-abort gives no result. During the search the PFD is held, both pump currents go to the dummy and VCTRL sits at the mid
-preset. The chain divides by 16, and FB is counted in windows of 128 REF cycles for bits 3 to 1 and 256 for bit 0
-and for a last compare with the neighbour band, which keeps the nearer band. An end band (0 or 15) is counted once
-more with the preset at the window edge on the target's side when the target lies beyond it, and passes only when
-its edge beats the target by the largest drift from calibration to running plus 0.2 step (58.8 MHz and 5.8 MHz); a
-target that no band reaches ends in cal_fail with the preset held and no lock claimed. The PFD block flags a miss in each REF cycle whose FB edge
-falls outside a two-sided phase window: DN already high one delay cell after the REF edge (FB leads), or UP or DN
-still high at the end of a chain of kit delay cells. Lock is asserted after 256 REF cycles in a row inside the
-window with the running FB − REF count within ±1. After lock the sticky loss is set by a count two off, by four
-misses in eight cycles, or by a REF watchdog: REF divided by 4 is sampled by FB, and 16 FB cycles with no change
-clear lock, set loss and park the pump (hold, pump off) so that VCTRL stays put. A REF gap before lock restarts the
-sequence from bias once REF returns. Only a start clears the sticky loss. A loop that shows no lock within 2048 REF cycles of release sets cal_fail,
-whether its band was searched or forced, and with the band override set band found stays low. The modulator dithers
-only while the fraction is not zero, so an integer ratio gives a constant word. Every path active in the search is
-constrained to a 3.9 ns FB period in `rtl/pll_ctrl.sdc`, and the modulator's paths to 6.7 ns, the shortest FB cycle
-in lock.
+After reset the sequencer waits for the start bit. Each write of it aborts a search or count window that is running,
+runs the bias (0.5 µs), presets the oscillator to band 8 at mid window, searches the band, releases the loop with
+the modulator on, and clears the running count and the sticky loss. A count window opened before the abort gives no
+result. During the search the PFD is held, both pump currents go to the dummy and VCTRL sits at the mid preset. The
+chain divides by 16, and FB is counted in windows of 128 REF cycles for bits 3 to 1 and 256 for bit 0 and for a last
+compare with the neighbour band, which keeps the nearer band. An end band (0 or 15) is counted once more with the
+preset at the window edge on the target's side when the target lies beyond it, and passes only when its edge beats
+the target by the largest drift from calibration to running plus 0.2 step (58.8 MHz and 5.8 MHz); a target that no
+band reaches ends in cal_fail with the preset held and no lock claimed. A loop that shows no lock within 2048 REF
+cycles of release sets cal_fail, whether its band was searched or forced, and with the band override set band found
+stays low. The modulator dithers only while the fraction is not zero, so an integer ratio gives a constant word.
+Every path active in the search is constrained to a 3.9 ns FB period in `rtl/pll_ctrl.sdc`, and the modulator's
+paths to 6.7 ns, the shortest FB cycle in lock.
+
+The PFD block flags a miss in each REF cycle whose FB edge falls outside a two-sided phase window: DN already high
+one delay cell after the REF edge (FB leads), or UP or DN still high at the end of a chain of kit delay cells. Lock
+is asserted after 256 REF cycles in a row inside the window with the running FB − REF count within ±1. After lock
+the sticky loss is set by a count two off, by four misses in eight cycles, or by a REF watchdog: REF divided by 4 is
+sampled by FB, and five FB cycles with no change (sixteen before lock) clear lock, set loss and park the pump (hold,
+pump off) so that VCTRL stays put. A REF gap before lock restarts the sequence from bias once REF returns. Only a
+start clears the sticky loss.
 
 The registers sit on a 20-bit bus with a 3-bit address, clocked by REF. The ratio and fraction are taken when the
 start bit is written. The table lists them.
