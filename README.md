@@ -50,7 +50,7 @@ that holds the stage (`osc`, `startup`, `model`, `noise`, `loop` and `cml`) simu
 
 ## 2 Results
 
-Every figure below comes from one run, C9: `.ci/run` on a clean clone of commit 150a149, beside a copy of the shared
+Every figure below comes from one run, C11: `.ci/run` on a clean clone of commit 71c107a, beside a copy of the shared
 folder, with an empty HOME, CI set, and a path that holds a space and capitals (section 2.1). The transistor figures
 come from schematics (kit models, junction areas, estimated wire loads), except the CML 2/3 stage, which every bench
 that holds it simulates from its extracted layout (Magic, capacitance only). The oscillator, startup, varactor and
@@ -72,14 +72,14 @@ specification; a row marked *not built* has no bench yet and stands in `signoff/
 | ref_spur and ref_spur_mismatch (≤ −40 dBc) | not built | not built | not built | `spur` |
 | bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.30–1.60 | 1.32–1.73 | 1.20–1.66 | `model`, model |
 | phase_margin, every serving band and frequency (≥ 55°) | 59.3 | 58.0 | 58.5 | `model`, model |
-| lock_time from the start bit, search included (≤ 20 µs) | 11.68 | 14.74 | 11.18 | `model`, model |
-| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 2.35 | 2.28 | 1.97 | `loop`, settling runs |
+| lock_time from the start bit, search included (≤ 20 µs) | 12.20 | 14.76 | 12.28 | `model`, model |
+| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 2.36 | 2.31 | 1.98 | `loop`, settling runs |
 | lock_cycles_typical and lock_cycles (10 of 10) | **9** (unmet) | 10 | 10 | `loop`, ten cycles |
-| model_settle, model against transistors (≤ 20 %) | 5.1 | 5.5 | 3.6 | `loop` |
-| model_peak, model against transistors (≤ 20 %) | 2.2 | 3.5 | 3.6 | `loop` |
-| power, ten-cycle run (≤ 28 mW, tt only) | **28.15** (unmet) |  |  | `loop`, ten cycles |
-| jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.40 |  | `noise`, model estimate |
-| frac_spur, stretch row, bound where no line is found (≤ −50 dBc) | −55.4 | −57.0 | −53.7 | `model`, model |
+| model_settle, model against transistors (≤ 20 %) | 4.2 | 5.1 | 3.7 | `loop` |
+| model_peak, model against transistors (≤ 20 %) | 2.6 | 4.2 | 3.8 | `loop` |
+| power, ten-cycle run (≤ 28 mW, tt only) | **28.20** (unmet) |  |  | `loop`, ten cycles |
+| jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.41 |  | `noise`, model estimate |
+| frac_spur, stretch row, bound where no line is found (≤ −50 dBc) | −55.7 | −56.7 | −53.7 | `model`, model |
 | logic_bench failures (0), logic_cal_fail cases (≥ 1), logic_reset unknowns (0) | 0, 4, 0 | | | `logic`, model and Icarus |
 | logic_routed, logic_setup, logic_hold | not built | | | flow |
 | toggle_max, CML 2/3 stage alone (≥ 4.4 GHz) | 4.7 | 4.5 | 4.7 | `cml`, extracted layout |
@@ -96,7 +96,12 @@ The rows of the project's own configurations are listed below.
 | drift_ramp, loop held through a −58.8 MHz drift at 3.569 GHz (1) |  | 1 |  | `model`, model |
 | cycles_start, ten cycles' start from N·fref (within ±1 MHz) | +0.06 | +0.13 | +0.10 | `loop` |
 | pfd_monotonic, pfd_dead_zone (ps), pfd_stuck (cycles), at code 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | `pfd` |
-| pfd_reset_margin, reset held past the later output (ps) | 124 | 176 | 87 | `pfd` |
+| pfd_reset_margin, reset held past the later output (ps) | 124 | 177 | 88 | `pfd` |
+| pfd_window_misses, window misses over 4096 locked cycles at six ratios (0) | 0 | 0 | 0 | `pfd` |
+| pfd_window_margin, least margin of the window over a locked loop's FB edges (≥ 100 ps) | 340 | 427 | 139 | `pfd` |
+| pfd_window_width, cycles to a miss for a loop 1000 ppm off (≤ 255) | 169 | 243 | 121 | `pfd` |
+| logic_restart, starts written again during the search that end off band (0) | 0 | | | `logic`, model and Icarus |
+| logic_no_lock, loops with no lock that miss cal_fail or show band found (0) | 0 | | | `logic`, model and Icarus |
 | shifter_max, CML-to-CMOS shifter's f_max (≥ 4.4 GHz) | 4.7 | 4.4 | 4.7 | `cml`, shifter schematic |
 
 The following figures of the same run are not judged by any row.
@@ -108,15 +113,16 @@ The following figures of the same run are not judged by any row.
 | KVCO of the band serving 3.60 GHz at its lock voltage (MHz/V) | 289 | 316 | 274 | `osc` |
 | KVCO spread over the three lock points (%) | 6.9 | 4.0 | 6.8 | `osc` |
 | oscillator power at 3.60 and 3.68 GHz (mW) | 22.5, 22.5 | 18.9, 18.9 | 25.7, 26.2 | `osc` |
-| PFD reset pulse, and the lock point that the bleed sets (ps) | 428, 429 | 605, 444 | 307, 424 | `pfd` |
-| integrated fractional noise at 3.52, 3.60 and 3.68 GHz (ps) | 0.90, 1.01, 1.25 | 0.83, 0.95, 1.20 | 1.00, 1.08, 1.34 | `model`, model |
-| ten cycles: model against transistors, worst cycle (ps) | 7.0 | 7.3 | 8.5 | `loop` |
-| power split: oscillator, divider, pump (mW) | 22.69, 5.16, 0.30 | 19.02, 3.94, 0.24 | 25.71, 6.37, 0.38 | `loop`, ten cycles |
+| PFD reset pulse, and the lock point that the bleed sets (ps) | 442, 433 | 626, 450 | 318, 428 | `pfd` |
+| PFD phase window, lead and lag limits (ps) | 180, 1170 | 250, 1690 | 130, 840 | `pfd` |
+| integrated fractional noise at 3.52, 3.60 and 3.68 GHz (ps) | 1.01, 1.25, 0.90 | 0.95, 1.20, 0.83 | 1.08, 1.34, 1.00 | `model`, model |
+| ten cycles: model against transistors, worst cycle (ps) | 7.2 | 7.5 | 8.9 | `loop` |
+| power split: oscillator, divider, pump with detector (mW) | 22.69, 5.16, 0.35 | 19.02, 3.94, 0.28 | 25.71, 6.37, 0.44 | `loop`, ten cycles |
 | CML stage with its bias and shifter, power at 3.6 GHz (mW); shifter current (mA) | 4.61; 1.78 | 3.50; 1.48 | 5.72; 2.04 | `cml`, extracted layout |
 
-The jitter estimate at slow (`noise` bench) is 1.32, 1.40 and 1.27 ps at 3.52, 3.60 and 3.68 GHz. At 3.60 GHz the
-modulator's quantisation noise gives 54.1 % of the variance, the pump and its bias 37.6 %, the filter's resistors
-7.2 %, the oscillator 0.7 % (its free-running phase noise is −119.3 dBc/Hz at 1 MHz), the reference 0.3 % and the
+The jitter estimate at slow (`noise` bench) is 1.33, 1.41 and 1.28 ps at 3.52, 3.60 and 3.68 GHz. At 3.60 GHz the
+modulator's quantisation noise gives 53.8 % of the variance, the pump and its bias 38.0 %, the filter's resistors
+7.1 %, the oscillator 0.7 % (its free-running phase noise is −119.3 dBc/Hz at 1 MHz), the reference 0.3 % and the
 PFD and divider less than 0.1 %. The reference is an assumed floor of −150 dBc/Hz at 125 MHz. The oscillator's
 phase noise is simulated at the 3.60 GHz lock point only and scaled by the square of the frequency to the other two.
 
@@ -133,12 +139,15 @@ and 3.515–3.989 GHz at ss, 1.14 V, 125 °C with bcs passives, only 5 MHz past 
 At ff, 1.26 V, −40 °C with wcs passives the bench stopped, because at 125 °C and 1.14 V with the same devices and
 passives no band reaches 3.68 GHz. These misses stand in `signoff/pending` (design failures 9.9 and 9.10).
 
-The whole of C9 took 403 core-minutes (the shell's `times` for the processes that it waited for) and 84 minutes on
-8 cores, against the 140 core-minutes and 40 minutes aimed at. The budget is set so that a 2-core machine finishes
-within CI's 120 minutes with a quarter left for the build, the tests and uneven packing. The third cut's oscillator
-costs most of the rise: its `osc` bench takes 29.4, 18.0 and 24.6 CPU minutes at tt, slow and fast, the `model`
-bench 21.4, 19.8 and 24.2, the `loop` bench 44.5, 40.7 and 49.1, and the `noise` bench 18.7 at slow. The case
-stands in `signoff/pending` (`ci_cpu_budget`).
+The whole of C11 took 325 core-minutes (the shell's `times` for the processes that it waited for, user and system)
+and 56 minutes on 8 cores, against the 140 core-minutes and 40 minutes aimed at. The budget is set so that a 2-core
+machine finishes within CI's 120 minutes with a quarter left for the build, the tests and uneven packing. The `loop`
+bench takes 50.3, 46.5 and 52.3 CPU minutes at tt, slow and fast, the `osc` bench 17.0, 9.8 and 13.8, the `model`
+bench 12.4, 12.7 and 14.3 (nearly all of it transistor oscillator sweeps), the `noise` bench 10.4 at slow, the nine
+`startup` runs 1.4 to 2.8 each, the `logic` bench 5.0, the `pfd` bench 1.7 to 2.0 and the `cml` bench about 3 a
+corner, and the `bias_resistor` and `direction_node` faults run the `model` bench and the `startup` runs again. A
+bench's CPU minutes rise when the machine's cores are shared by more processes than they hold (the `loop` bench
+read 31.5, 28.0 and 36.0 in run C10). The case stands in `signoff/pending` (`ci_cpu_budget`).
 
 ![Tuning curves at tt](doc/img/osc_tuning_tt.png)
 
@@ -150,25 +159,25 @@ stands in `signoff/pending` (`ci_cpu_budget`).
 
 ### 2.1 Final run
 
-C9 is `.ci/run` on a clean clone of commit 150a149 in a folder named `C9 Clock Gen`, beside a copy of the shared
-folder, with an empty HOME and CI set, under `env -i`. The build and 551 tests passed with 3 listed misses, and
+C11 is `.ci/run` on a clean clone of commit 71c107a in a folder named `C11 Clock Gen`, beside a copy of the shared
+folder, with an empty HOME and CI set, under `env -i`. The build and 600 tests passed with 3 listed misses, and
 `signoff/cml_div23.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the `cml` bench at three corners and the
 contact fault). `signoff/pll.toml` ran every bench at every corner and caught the three planted faults
 (`direction_node` fails `start_rotation`, `bias_resistor` fails `bandwidth`, `search_compare` fails the logic
-bench), and 26 of its 36 specification items passed. Of the ten that failed, nine stand in `signoff/pending`: the
-six rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. The tenth was the
-pending row `cycles_start`, which C9 found met at every corner and which had to be removed, so C9 ended in
-SIGNOFF FAIL with exit code 1. Commit e5dc524 removes that row and changes only `signoff/pending`'s reason texts,
-this README, `doc/failures.rst`, `doc/design_review.rst` and the plots. Three commits after it change code without
-changing a figure: deck paths are quoted in the deck writer alone, the detector's two sweep measurements share
-one input check, the oscillator fits share the step of their control source, and ngspice's run statistics are read
-in `pllsim/ngspice.py`. On them the tests passed (551, 3 listed misses), and `pfd` and `startup` at tt, run in a
-clone whose path holds a space, printed C9's figures; a settled fit and a charged level run of the oscillator at tt
-ran through the changed code. CI was not run again on any commit after 150a149, because a whole run takes
-84 minutes.
+bench), and 31 of its 40 specification items passed. The nine that failed all stand in `signoff/pending`: the six
+rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. C11 ended in
+SIGNOFF OPEN with exit code 0. The commits after 71c107a change the REF watchdog alone, which now trips after five
+silent FB edges once lock has been seen, with this README, `doc/failures.rst`, `doc/design_review.rst` and the
+reason of one open item. On them the tests passed (600, 3 listed misses), the `logic` bench at tt met its rows
+with no failure, and the `model` bench at tt printed C11's lock time and bandwidth.
+
+The run before it, C10 on commit 40c1984, shared its 8 cores with three other jobs, and the `model` bench at fast
+and the `noise` bench at slow ran past their wall-clock time-outs (design failures 5.11), so every simulation is
+now bounded by its CPU time. The ten-cycle check was also run once outside CI on a copy whose oscillator VCTRL pin
+was cut from the filter, at fast: it scored 0 (design failures 11.13).
 
 The tuning curves, the lock transient and the phase noise by source are drawn by `make plots`
-(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C9's `osc` and `loop` runs at tt
+(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C11's `osc` and `loop` runs at tt
 and its `noise` run at slow. The layout plot (`layout/plot_layout.py`) is drawn from the GDS that `make layout`
 builds.
 
