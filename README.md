@@ -145,9 +145,9 @@ machine finishes within CI's 120 minutes with a quarter left for the build, the 
 bench takes 50.3, 46.5 and 52.3 CPU minutes at tt, slow and fast, the `osc` bench 17.0, 9.8 and 13.8, the `model`
 bench 12.4, 12.7 and 14.3 (nearly all of it transistor oscillator sweeps), the `noise` bench 10.4 at slow, the nine
 `startup` runs 1.4 to 2.8 each, the `logic` bench 5.0, the `pfd` bench 1.7 to 2.0 and the `cml` bench about 3 a
-corner, and the `bias_resistor` and `direction_node` faults run the `model` bench and the `startup` runs again. A
-bench's CPU minutes rise when the machine's cores are shared by more processes than they hold (the `loop` bench
-read 31.5, 28.0 and 36.0 in run C10). The case stands in `signoff/pending` (`ci_cpu_budget`).
+corner, and the `bias_resistor` and `direction_node` faults run the `model` bench and the `startup` runs again. The
+`loop` bench read 31.5, 28.0 and 36.0 in run C10, before the PFD's phase window: its delay chain and flops take the
+settling run at tt from 72,155 to 115,031 time points. The case stands in `signoff/pending` (`ci_cpu_budget`).
 
 ![Tuning curves at tt](doc/img/osc_tuning_tt.png)
 
