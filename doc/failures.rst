@@ -1215,3 +1215,11 @@ search runs FB at ratio 16. In the same case the loss comes 7 FB cycles after th
 ratios and the locked fractional cases still trip nothing. Four edges would leave one edge of margin over the
 longest normal interval, so the step stays open at about 34 mV.
 
+
+15.11 Settling runs slowed by the window
+----------------------------------------
+
+The ``loop`` bench's settling runs hold the transistor PFD, so the window's delay chain and flops switch in every
+REF cycle there too. In run C11 the settling run at tt took 115,031 time points against 72,155 in run C10, and the
+bench's CPU rose from 31.5, 28.0 and 36.0 to 50.3, 46.5 and 52.3 minutes at tt, slow and fast. The window stays in
+the block that the loop runs, and the cost stands in the open CPU budget.
