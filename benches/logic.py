@@ -348,6 +348,14 @@ def detector_cases():
         ("ref_gap_in_pull_in", [f"+ratio={r3}", "+stop_ns=1500", "+gap_ns=96", "+run_ns=8000", *window("fast")],
          lambda got: got["lock"] == 1 and got["loss"] == 0 and got["cal_fail"] == 0),
     ]
+    # Locked at the ratios nearest a half, where the modulator's words move FB most, so the watchdog's
+    # shorter count after lock meets its worst FB intervals
+    for ratio in (28.49, 28.5, 28.51):
+        for corner in ("fast", "slow"):
+            cases.append((f"locked_{ratio:.2f}_100us_{corner}".replace(".", "p"),
+                          [f"+ratio={round(ratio * WORD)}", "+run_ns=100000", *window(corner)],
+                          lambda got: locked(got) and got["trips"] == 0))
+
     # FB edges from the modulator's own words, offset from -0.5 to +0.5 ns in 50 ps steps of 100 us each
     for ratio in WATCH_RATIOS:
         cases.append((f"watchdog_{ratio:.2f}".replace(".", "p"),

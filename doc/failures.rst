@@ -1208,12 +1208,15 @@ In that time the pump moves the filter's integrator by about 80 mV (logic bench 
 parking within about 30 ns would need a watchdog of about four FB cycles, while REF/4 itself changes only every
 second cycle.
 
-Once lock has been seen, FB stays inside the phase window, and a REF/4 change reaches the FB side every second or
-third edge, so the watchdog now trips after five silent FB edges there and keeps sixteen before lock, where the
-search runs FB at ratio 16. In the same case the loss comes 7 FB cycles after the last REF edge in Icarus and
-59 ns after it in the model loop, and VCTRL moves 33.5 mV before the pump parks. The FB offset sweeps at the five
-ratios and the locked fractional cases still trip nothing. Four edges would leave one edge of margin over the
-longest normal interval, so the step stays open at about 34 mV.
+Once lock has been seen, FB stays inside the phase window, and a REF/4 change reaches the FB side every second
+edge, so the watchdog now trips after five silent FB edges there and keeps sixteen before lock, where the search
+runs FB at ratio 16. In the same case the loss comes 7 FB cycles after the last REF edge in Icarus and 59 ns after
+it in the model loop, and VCTRL moves 33.5 mV before the pump parks. The FB offset sweeps run without lock, so they
+hold the sixteen-edge count; the locked cases at N = 28.16, 28.49, 28.5, 28.51 and 29.44 (100 µs each at the fast
+and slow windows) trip nothing, while a count of one edge trips 5,110 times in the locked case at 28.5. Four edges
+(a trial of the ``logic`` bench at tt) parked the pump 50 ns after the last REF edge with 29.2 mV moved, still above
+20 mV, so five stand, and the step stays open. Parking within 20 mV needs the pump stopped within about 30 ns,
+which only a detector of DN held past an FB edge, in the PFD block, could give.
 
 
 15.11 Settling runs slowed by the window
