@@ -481,7 +481,8 @@ The second table lists the findings of the same review in the logic and the reco
        time restarts the sequence from bias once REF returns.
      - ``logic`` bench: Icarus cases with REF stopped low, high and for good (loss 7 FB cycles after the last REF
        edge), gaps in bias and pull-in, and FB from the modulator's words at N = 28.16, 28.49, 28.5, 28.51 and
-       29.44 swept over ±0.5 ns with no trip (a watchdog on REF/2 trips, design failures 15.5); model loops with
+       29.44 swept over ±0.5 ns with no trip (a watchdog on REF/2 trips, design failures 15.5), and loops locked
+       for 100 µs at 28.16, 28.49, 28.5, 28.51 and 29.44 with no trip after lock; model loops with
        REF lost 2 µs while locked and 12-cycle gaps in bias, a count window and pull-in; the reset test with REF
        stopped. VCTRL moves 33.5 mV before the pump parks, against 20 mV: open (``ref_loss_vctrl_step``,
        design failures 15.10).
