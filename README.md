@@ -167,8 +167,8 @@ contact fault). `signoff/pll.toml` ran every bench at every corner and caught th
 bench), and 31 of its 40 specification items passed. The nine that failed all stand in `signoff/pending`: the six
 rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. C11 ended in
 SIGNOFF OPEN with exit code 0. The commits after 71c107a change the REF watchdog alone, which now trips after five
-silent FB edges once lock has been seen, with this README, `doc/failures.rst`, `doc/design_review.rst` and the
-reason of one open item. On them the tests passed (600, 3 listed misses), the `logic` bench at tt met its rows
+silent FB edges once lock has been seen, add six locked cases to the `logic` bench, and change this README,
+`doc/failures.rst`, `doc/design_review.rst`, the plots and the reasons of open items. On them the tests passed (600, 3 listed misses), the `logic` bench at tt met its rows
 with no failure, and the `model` bench at tt printed C11's lock time and bandwidth.
 
 The run before it, C10 on commit 40c1984, shared its 8 cores with three other jobs, and the `model` bench at fast
