@@ -389,8 +389,9 @@ in ``signoff/pending``.
      - medium
      - Every oscillator deck ends with ngspice's statistics, the backward start runs 20 ns, the loop decks keep only
        the traces they read, and the direction fault is aimed at the short ``startup`` bench (row
-       ``start_rotation``). The third cut costs more than these save (design failures 10.6).
-     - Run C9's CPU: open (``ci_cpu_budget``).
+       ``start_rotation``). The third cut costs more than these save (design failures 10.6), and the PFD's phase
+       window adds to the settling runs (15.11). Simulations are bounded by CPU time, not wall time (5.11).
+     - Run C11's CPU, 325 core-minutes: open (``ci_cpu_budget``).
    * - S21
      - KVCO was lopsided over the window, so a band frozen at calibration ran out of reach under the drift to the
        other end of the ranges, and a drift ramp at slow took VCTRL past the window.
