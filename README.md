@@ -168,8 +168,11 @@ bench), and 31 of its 40 specification items passed. The nine that failed all st
 rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. C11 ended in
 SIGNOFF OPEN with exit code 0. The commits after 71c107a change the REF watchdog alone, which now trips after five
 silent FB edges once lock has been seen, add six locked cases to the `logic` bench, and change this README,
-`doc/failures.rst`, `doc/design_review.rst`, the plots and the reasons of open items. On them the tests passed (600, 3 listed misses), the `logic` bench at tt met its rows
-with no failure, and the `model` bench at tt printed C11's lock time and bandwidth.
+`doc/failures.rst`, `doc/design_review.rst`, the plots and the reasons of open items. C13, `.ci/run` on a clean clone of 4b73602, the last of them that
+changes more than documents, in a folder named `C13 Clock Gen` under the same conditions, passed the build and 600
+tests, ended `signoff/cml_div23.toml` in SIGNOFF PASS and `signoff/pll.toml` in SIGNOFF OPEN with the three faults
+caught, and every one of its 40 specification items read as in C11. It took 366 core-minutes and 61 minutes; the
+same benches take a few CPU minutes more or less from run to run as the machine's cores are shared.
 
 The run before it, C10 on commit 40c1984, shared its 8 cores with three other jobs, and the `model` bench at fast
 and the `noise` bench at slow ran past their wall-clock time-outs (design failures 5.11), so every simulation is
