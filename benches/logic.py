@@ -3,7 +3,6 @@
 # ============================================================================
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -220,8 +219,7 @@ def vvp(image, *arguments):
     path = RTL / image
     if not path.is_file():
         raise ngspice.SimulationError(f"{path} is missing: run make rtl")
-    done = subprocess.run(["vvp", "-n", str(path), *arguments], capture_output=True, text=True,
-                          preexec_fn=ngspice.cpu_limit(10))
+    done = ngspice.limited_run(["vvp", "-n", str(path), *arguments], 10)
     if done.returncode or "$finish" not in done.stdout + done.stderr:
         raise ngspice.SimulationError(f"{image} stopped: {(done.stdout + done.stderr)[-400:]}")
     return done.stdout

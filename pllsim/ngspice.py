@@ -117,14 +117,19 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def cpu_limit(minutes):
-    """A preexec function that bounds a child's CPU time (not its wall time, which follows the
-    machine's load)."""
+def limited_run(command, minutes, **options):
+    """subprocess.run with output captured as text and the child's CPU time (not its wall time,
+    which follows the machine's load) bounded to minutes. The limit is set on the running child
+    from outside, because a preexec function is not safe beside the benches' worker threads."""
     seconds = max(1, int(round(minutes * 60)))
-
-    def limit():
-        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
-    return limit
+    with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                          **options) as child:
+        try:
+            resource.prlimit(child.pid, resource.RLIMIT_CPU, (seconds, seconds + 5))
+        except ProcessLookupError:
+            pass
+        stdout, stderr = child.communicate()
+    return subprocess.CompletedProcess(command, child.returncode, stdout, stderr)
 
 
 def over_limit(returncode):
@@ -147,8 +152,7 @@ def run(deck, folder, name, minutes=30, links=()):
         link.symlink_to(path.resolve())
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          preexec_fn=cpu_limit(minutes))
+    done = limited_run(["ngspice", "-b", path.name], minutes, cwd=folder)
     if over_limit(done.returncode):
         raise SimulationError(f"{name}: ngspice used more than {minutes} CPU minutes")
     log = done.stdout + done.stderr

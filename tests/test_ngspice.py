@@ -196,3 +196,10 @@ def test_cpu_limit_reads_a_stopped_child():
     import signal
     assert ngspice.over_limit(-signal.SIGXCPU) and ngspice.over_limit(-signal.SIGKILL)
     assert not ngspice.over_limit(0) and not ngspice.over_limit(1)
+
+
+def test_limited_run_returns_output_and_status():
+    done = ngspice.limited_run(["sh", "-c", "echo out; echo err >&2; exit 3"], 1)
+    assert (done.stdout, done.stderr, done.returncode) == ("out\n", "err\n", 3)
+    spinning = ngspice.limited_run(["sh", "-c", "while :; do :; done"], 1 / 60)
+    assert ngspice.over_limit(spinning.returncode)
