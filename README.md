@@ -165,14 +165,17 @@ folder, with an empty HOME and CI set, under `env -i`. The build and 600 tests p
 contact fault). `signoff/pll.toml` ran every bench at every corner and caught the three planted faults
 (`direction_node` fails `start_rotation`, `bias_resistor` fails `bandwidth`, `search_compare` fails the logic
 bench), and 31 of its 40 specification items passed. The nine that failed all stand in `signoff/pending`: the six
-rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. C11 ended in
-SIGNOFF OPEN with exit code 0. The commits after 71c107a change the REF watchdog alone, which now trips after five
-silent FB edges once lock has been seen, add six locked cases to the `logic` bench, and change this README,
-`doc/failures.rst`, `doc/design_review.rst`, the plots and the reasons of open items. C13, `.ci/run` on a clean clone of 4b73602, the last of them that
-changes more than documents, in a folder named `C13 Clock Gen` under the same conditions, passed the build and 600
-tests, ended `signoff/cml_div23.toml` in SIGNOFF PASS and `signoff/pll.toml` in SIGNOFF OPEN with the three faults
-caught, and every one of its 40 specification items read as in C11. It took 366 core-minutes and 61 minutes; the
-same benches take a few CPU minutes more or less from run to run as the machine's cores are shared.
+rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. C11 ended in SIGNOFF OPEN
+with exit code 0. The commits after 71c107a change the REF watchdog alone, which now trips after five silent FB
+edges once lock has been seen, add six locked cases to the `logic` bench, and change this README,
+`doc/failures.rst`, `doc/design_review.rst`, the plots and the reasons of open items. C13, `.ci/run` on a clean
+clone of 4b73602, in a folder named `C13 Clock Gen` under the same conditions, passed the build and 600 tests, ended
+`signoff/cml_div23.toml` in SIGNOFF PASS and `signoff/pll.toml` in SIGNOFF OPEN with the three faults caught, and
+every one of its 40 specification items read as in C11. It took 366 core-minutes and 61 minutes; the same benches
+take a few CPU minutes more or less from run to run as the machine's cores are shared. One commit after C13 sets the
+CPU limit on the running ngspice or vvp process from outside instead of in a function run before it starts, which is
+not safe beside the benches' worker threads; on it the tests passed and the `logic`, `pfd` and `startup` benches at
+tt printed C13's figures. CI was not run on it whole.
 
 The run before it, C10 on commit 40c1984, shared its 8 cores with three other jobs, and the `model` bench at fast
 and the `noise` bench at slow ran past their wall-clock time-outs (design failures 5.11), so every simulation is
