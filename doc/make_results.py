@@ -202,7 +202,7 @@ def condition_text(condition):
         key, _, value = item.partition("=")
         value = value.replace("-", MINUS)
         words.append({"temp": f"{value} °C", "vdd": f"{value} V"}.get(key, item))
-    return ", ".join(words)
+    return " and ".join(words)
 
 
 def worst(values, low, high):
@@ -317,7 +317,11 @@ def judge(config_name, config, report, values, pending):
             else:
                 row.cells[corner] = "not run"
 
-        if row.stretch:
+        silent = all(row.cells[corner] == "not run" for corner in applies)
+        if silent and (row.stretch or item["status"] != "pass"):
+            row.outcome = "not run"
+            row.state = row.outcome + (f", open as ``{row.key}``" if row.key else "")
+        elif row.stretch:
             row.outcome = "stretch, missed" if missed else "stretch, met"
             row.state = row.outcome
         elif item["status"] == "pass":

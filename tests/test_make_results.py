@@ -167,3 +167,19 @@ def test_pass_with_a_value_outside_its_limit_fails(tmp_path):
         handle.write("band_low,slow,3.60,GHz,schematic\n")
     with pytest.raises(make_results.ResultsError, match="band_low passed with a value outside its limit"):
         make_results.build([run], "D1", root=tmp_path)
+
+
+def test_failed_row_without_values_is_not_run(tmp_path):
+    run = demo_project(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "bandwidth", "status": "fail",
+                                              "text": "bench model stopped at tt", "pending": ""})
+    (run / "report.json").write_text(json.dumps(report))
+    text = make_results.build([run], "D1", root=tmp_path)
+    assert table_row(text, "bandwidth")[2:] == ["not run", "not run", "not run", "model", "model", "not run"]
+
+
+def test_conditions_read_as_temperature_and_supply():
+    assert make_results.condition_text("temp=-40 vdd=1.14") == "−40 °C and 1.14 V"
+    text, _ = make_results.corner_cell([("temp=-40", 2.0), ("temp=125", 3.0), ("temp=125", 2.5)], None, 6.0)
+    assert text == "2 at −40 °C, 3 at 125 °C"
