@@ -76,7 +76,7 @@ The divider divides by 16 + P, with P from 0 to 15. Its first 2/3 cell is CML (`
 drawn block of the design. Its clock buffer and modulus latches take the divider tap's outputs directly, so they
 switch at the crossing of the pair whatever its duty cycle. A CML-to-CMOS shifter (``cml2cmos``) feeds three CMOS
 2/3 cells (``div23``), and the last cell's output is FB. The CML stage is drawn in Magic by ``layout/cml_div23.tcl``
-and measures 38.0 × 31.6 µm. Every bench that holds the stage simulates its extracted netlist. The first cell takes
+on 38.0 × 31.6 µm, and passed DRC and LVS in run C13. Every bench that holds the stage simulates its extracted netlist. The first cell takes
 its modulus input at CMOS levels, so the chain has no CMOS-to-CML shifter.
 
 1.4 Detector, pump and filter
@@ -111,9 +111,9 @@ VDD/2 or 0.73 VDD) chosen by ``sel1`` and ``sel0``.
 ``pll_ctrl`` runs on two clocks. The registers, the sequencer, the band search with its frequency count and the
 lock detector run on REF. The MASH 1-1 modulator and the REF watchdog run on FB. The ratio word crosses from REF
 to FB by handshake. The search's count is read once FB has shown that its window closed, and the lock detector's
-running FB count crosses in Gray code. Every path active in the search is constrained to
-a 3.9 ns FB period in ``rtl/pll_ctrl.sdc``, because the chain then divides by 16, and the modulator's paths to
-6.7 ns, the shortest FB cycle in lock.
+running FB count crosses in Gray code. Every path active in the search is constrained to a 3.9 ns FB period in
+``rtl/pll_ctrl.sdc``, because the chain then divides by 16, and the modulator's paths to 6.7 ns, the shortest FB
+cycle in lock.
 
 2 Operation
 ===========
@@ -132,9 +132,9 @@ ratio and starts the sequence. The bias runs for 63 REF cycles (0.5 µs) before 
 
 During the search the PFD is held, both pump currents go to the dummy and VCTRL sits at the mid preset. The
 modulator is held in reset, so the chain divides by 16, and FB is counted over a window that REF opens and
-closes. The band is found by successive approximation from the most significant bit, each trial counted after 16
-REF cycles of settling over 128 REF cycles for bits 3 to 1 and 256 for bit 0. The neighbour band on the target's
-side is then counted over 256 cycles, and the nearer of the two is kept.
+closes. The band is found by successive approximation from the most significant bit. Each trial band settles for
+16 REF cycles and is then counted over 128 REF cycles for bits 3 to 1 and 256 for bit 0. The neighbour band on
+the target's side is then counted over 256 cycles, and the nearer of the two is kept.
 
 2.3 Release and lock
 --------------------
@@ -169,17 +169,18 @@ stays low in this mode.
 A search that ends in band 0 or 15 counts that band once more with the preset at the window edge on the target's
 side, when the target lies beyond it. The band passes only when its edge beats the target by the largest drift
 from calibration to running plus 0.2 bank step (58.8 MHz and 5.8 MHz). Otherwise cal_fail is set, the preset and
-band are held, the PFD is held, the pump is off and no lock is claimed. A loop that shows no lock within 2048 REF cycles
-(16.4 µs) of release also sets cal_fail, whether its band was searched or forced, and the preset is then applied
-again. The state holds until the next start.
+band are held, the PFD is held, the pump is off and no lock is claimed. A loop that shows no lock within 2048 REF
+cycles (16.4 µs) of release also sets cal_fail, whether its band was searched or forced, and the preset is then
+applied again. The state holds until the next start.
 
 2.7 Loss of the reference
 -------------------------
 
 Every REF-clocked register stops with the reference, so the REF watchdog runs on FB. It samples REF divided by 4,
 and counts FB cycles with no change. Once lock has been seen, five silent FB cycles clear lock, set the loss and
-park the pump (``hold`` high, ``pump_en`` low), so VCTRL stays where it was. The part stays parked until the next
-start. Before lock, sixteen silent FB cycles mark a gap, and once REF returns the sequence starts again from the
+park the pump (``hold`` high, ``pump_en`` low), so VCTRL stays where it was. DN still runs until the pump parks,
+and the step that it leaves on VCTRL is larger than the 20 mV aimed at (open item ``ref_loss_vctrl_step``). The
+part stays parked until the next start. Before lock, sixteen silent FB cycles mark a gap, and once REF returns the sequence starts again from the
 bias with the same ratio. A gap in idle or after cal_fail restarts nothing.
 
 3 Interface
