@@ -7,7 +7,7 @@ Each REPORT_FOLDER is what `signoff run` leaves in build/signoff/CONFIG: its
 report.json and spec/values.csv. The rows come from signoff/CONFIG.toml, so a
 row that the run left out is still listed. The output, doc/results.rst by
 default, holds the results first and the open items of signoff/pending after
-the line OPEN_MARK, so the datasheet includes it twice."""
+the comment line ".. open items", so the datasheet includes it twice."""
 import argparse
 import csv
 import fnmatch
