@@ -183,3 +183,20 @@ def test_conditions_read_as_temperature_and_supply():
     assert make_results.condition_text("temp=-40 vdd=1.14") == "−40 °C and 1.14 V"
     text, _ = make_results.corner_cell([("temp=-40", 2.0), ("temp=125", 3.0), ("temp=125", 2.5)], None, 6.0)
     assert text == "2 at −40 °C, 3 at 125 °C"
+
+
+# ---------------------------------------------------------------- committed datasheet
+def test_committed_open_items_follow_the_pending_list():
+    text = (ROOT / "doc" / "results.rst").read_text()
+    listed = re.findall(r"^   \* - ``(.+)``$", text.split(make_results.OPEN_MARK)[1], re.MULTILINE)
+    pending = make_results.read_pending(ROOT / "signoff" / "pending")
+    assert listed == [key for _, entries in pending for key, _ in entries]
+
+
+def test_datasheet_includes_the_results_and_the_pending_marks():
+    text = (ROOT / "doc" / "datasheet.rst").read_text()
+    assert text.count(".. include:: results.rst") == 2
+    assert f":end-before: {make_results.OPEN_MARK}" in text
+    assert f":start-after: {make_results.OPEN_MARK}" in text
+    for name in ("flow", "spur", "phase", "crossings"):
+        assert f"\n.. results pending: {name}\n" in text
