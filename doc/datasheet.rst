@@ -372,9 +372,9 @@ picks the band before each lock.
 
 The oscillation frequency of a rotary ring is set by the delay around it (section II, equation 3). At 3.6 GHz each
 of the eight segments must delay the wave by 1/(16 f), about 17.4 ps, four times as long as in the original. Eight
-segments are kept. With a segment delay t the Bragg frequency of the segmented line is 1/(π t), near 18 GHz here,
-which keeps it above the third harmonic as section II (equation 9) asks, while more segments would add gain cells
-and their loss (section II).
+segments are kept. With a segment delay t the Bragg frequency of the segmented line is 1/(π t) (section II,
+equation 1), near 18 GHz here, which keeps it above the third harmonic as equation 9 asks. More segments would add
+gain cells, whose gate resistance lowers the loaded Q (section II).
 
 A bare line in oxide runs at 0.49 c or faster, so 17.4 ps would take about 2.6 mm of line a segment. The line is
 1.15 mm a segment, and the rest of the delay comes from the capacitance drawn at the nodes: cap_cmim between the
@@ -389,12 +389,12 @@ no shield is drawn.
 7.3 Supply
 ----------
 
-The original runs from a single 1.2 V supply at room temperature. This design must start and hold at 1.2 V ±5 %
-from −40 to 125 °C. Tail-less cells with their gates at mid rail were nearly off at ss, 1.14 V and −40 °C (design
+The original is given at a single 1.2 V supply (section IV). This design must start and hold at 1.2 V ±5 % from
+−40 to 125 °C. Tail-less cells with their gates at mid rail were nearly off at ss, 1.14 V and −40 °C (design
 failures 1.8), so the gates of the −Gm cells are AC-coupled and biased from a reference that tracks the corner.
 Without a tail source the frequency moves with the supply (section III.3). The loop tracks that drift after
-calibration, and row ``frozen_reach`` holds the varactor's reach against it. The oscillator,
-the divider and the pump have supply pins of their own.
+calibration, and row ``frozen_reach`` holds the varactor's reach against it. The oscillator, the divider and the
+pump have supply pins of their own.
 
 7.4 Devices
 -----------
@@ -403,7 +403,7 @@ The −Gm and direction devices are the 1.2 V core devices of SG13G2. The PDK's 
 transient run above 50 °C in ngspice, so the varactors are ``sg13_lv_nmos`` devices in inversion with
 ``rfmode=1``, split into parallel instances because the PDK adds a fixed gate resistance to each instance. The
 original's minimum-size direction transistors (section III.3) let a backward wave persist in this ring (design
-review R8), so each direction cell injects from node k−2 through an RC lag. The tap buffers are CMOS inverters that
+review, finding R8), so each direction cell injects from node k−2 through an RC lag. The tap buffers are CMOS inverters that
 give full-swing clocks into 30 fF for the receiver's lanes, in place of the original's resistor-loaded
 common-source buffers (section III.3).
 
@@ -418,7 +418,7 @@ drift (row ``frozen_reach``).
 7.6 Duty-cycle trim
 -------------------
 
-The original trims nothing. A duty-cycle trim per phase is left to a later step, and the phase spacing row is
+The original describes no trim. A duty-cycle trim per phase is left to a later step, and the phase spacing row is
 judged before any trim.
 
 8 Open items
