@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh  control logic through the stock ORFS flow
+# ============================================================================
+set -euo pipefail
+
+project="$(cd "$(dirname "$0")/.." && pwd)"
+work="${1:-$project/build/flow}"
+mkdir -p "$work"
+work="$(cd "$work" && pwd)"
+
+: "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
+results="$work/results/ihp-sg13g2/pll_ctrl/base"
+reports="$work/reports/ihp-sg13g2/pll_ctrl/base"
+
+# ---------------------------------------------------------------- flow
+# Results, reports and logs go under the work folder, never into FLOW_HOME.
+make -C "$FLOW_HOME" \
+    DESIGN_CONFIG="$project/flow/config.mk" \
+    WORK_HOME="$work" \
+    PROJECT_DIR="$project" \
+    FLOW_DIR="$project/flow" \
+    finish
+
+# ---------------------------------------------------------------- power
+rm -f "$reports/6_power_typ.rpt"
+RESULTS_DIR="$results" REPORTS_DIR="$reports" \
+TYP_LIB_FILES="$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib" \
+    openroad -exit -no_init -no_splash -threads 2 "$project/flow/power.tcl" > "$work/power.log" 2>&1 \
+    || { tail -20 "$work/power.log" >&2; exit 1; }
