@@ -9,10 +9,12 @@
 set ref_period    8.0
 set fb_period     3.9
 
-# Only the modulator word is launched on the falling FB edge, from rising-edge
-# registers, so the high time is the window for those paths. A high time of a
-# quarter period is assumed until the divider bench measures its worst duty
-# cycle.
+# The modulator word and its reset release are stored on the falling FB edge
+# from rising-edge registers, so the FB high time is the window for those
+# paths. A trial of the loop bench's divider deck (schematic, clocked at
+# 4 GHz) gave high times of at least 0.48 of the period at ratio 16 and 0.69
+# at ratio 27 over tt, slow and fast. No CI bench prints that figure, so the
+# window is kept at a quarter period, below both.
 set fb_high_share 0.25
 set fb_high       [expr {$fb_high_share * $fb_period}]
 
@@ -27,15 +29,17 @@ set_clock_uncertainty 0.1 [get_clocks {ref fb}]
 # 6.8 ns on a loop railed high, so paths into its data pins, from its own
 # registers and from the word loaded before release, get 6.7 ns, and those to
 # its falling-edge word the high time of that period. Its reset release comes
-# at the search rate and keeps the plain FB clock. The exception needs mash11
-# kept as a hierarchy (keep_hierarchy) so that its pins can be found.
+# at the search rate and keeps the plain FB clock. The flow flattens the
+# design, so the registers are found by their prefix, and a name that matches
+# nothing stops the run rather than leave the paths at the search period.
 set lock_period 6.7
 
-set modulator_data [get_pins -quiet modulator/*/D]
-if {[llength $modulator_data] > 0} {
-    set_max_delay $lock_period                            -through $modulator_data -rise_to [get_clocks fb]
-    set_max_delay [expr {$fb_high_share * $lock_period}] -through $modulator_data -fall_to [get_clocks fb]
+set modulator_data [get_pins -quiet {modulator.*/D modulator/*/D}]
+if {[llength $modulator_data] == 0} {
+    error "pll_ctrl.sdc: no modulator register found"
 }
+set_max_delay $lock_period                            -through $modulator_data -rise_to [get_clocks fb]
+set_max_delay [expr {$fb_high_share * $lock_period}] -through $modulator_data -fall_to [get_clocks fb]
 
 # ---------------------------------------------------------------- crossings
 # REF and FB are asynchronous. Every crossing goes through a two-flop
@@ -73,3 +77,8 @@ set_output_delay 1.0 -clock fb [get_ports {p[*]}]
 
 set_load          0.01 [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs]
+
+# ---------------------------------------------------------------- derates
+# The slow and fast corners carry 5 % on every cell and net delay.
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
