@@ -10,11 +10,24 @@ mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 
 : "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
+
+# make splits paths at spaces, so a clone whose path holds one is reached through links.
+if [[ "$project$work" == *" "* ]]; then
+    links="$(mktemp -d)"
+    trap 'rm -rf "$links"' EXIT
+    ln -s "$project" "$links/project"
+    ln -s "$work" "$links/work"
+    project="$links/project"
+    work="$links/work"
+fi
+
 results="$work/results/ihp-sg13g2/pll_ctrl/base"
 reports="$work/reports/ihp-sg13g2/pll_ctrl/base"
 
 # ---------------------------------------------------------------- flow
 # Results, reports and logs go under the work folder, never into FLOW_HOME.
+# The flow's make does not track the configuration, so every run starts clean.
+rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
 make -C "$FLOW_HOME" \
     DESIGN_CONFIG="$project/flow/config.mk" \
     WORK_HOME="$work" \
