@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import blocks, closedloop, detector, divider, fits, measure, model, ngspice, oscillator, pump, report  # noqa: E402
+from pllsim import blocks, closedloop, detector, divider, fits, flow, measure, model, ngspice, oscillator, pump, report  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 N_INT        = 28
@@ -304,7 +304,10 @@ def main():
         say(f"cycles_{name}", value, 6)
     for name, watts in result.power.items():
         say(f"power_{name}_mw", watts * 1e3)
-    say("power_mw", sum(result.power.values()) * 1e3)
+    # The logic's share is the routed netlist's figure that the flow bench commits and checks.
+    logic_mw = flow.read_power_file()
+    say("power_logic_mw", logic_mw)
+    say("power_mw", flow.supply_sum_mw(result.power, logic_mw))
     say("bench_wall_s", clock.monotonic() - start, 4)
     say("cpu_min", Phase._children() / 60, 4)
 
