@@ -63,6 +63,13 @@ build/rtl/%.vvp:
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# ---------------------------------------------------------------- routed logic
+# The stock ORFS flow into build/flow, then the committed logic power and picture from that run.
+.PHONY: flow
+flow: venv
+	$(PY) benches/flow.py --work build/flow --write
+	$(KLAYOUT_PY) layout/plot_flow.py build/flow/results/ihp-sg13g2/pll_ctrl/base/6_final.gds doc/img/pll_ctrl_routed.png
+
 # ---------------------------------------------------------------- python
 venv: build/venv/.done
 
