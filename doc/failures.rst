@@ -1226,3 +1226,32 @@ The ``loop`` bench's settling runs hold the transistor PFD, so the window's dela
 REF cycle there too. In run C11 the settling run at tt took 115,031 time points against 72,155 in run C10, and the
 bench's CPU rose from 31.5, 28.0 and 36.0 to 50.3, 46.5 and 52.3 minutes at tt, slow and fast. The window stays in
 the block that the loop runs, and the cost stands in the open CPU budget.
+
+
+16 Logic flow
+=============
+
+16.1 Modulator exception lost in the flat netlist
+-------------------------------------------------
+
+The constraints looked for the modulator's registers as ``modulator/*/D`` and left the exception out quietly when
+nothing matched. The stock flow flattens the design and names those registers ``modulator.p[3]`` and so on, so the
+first trial run of the flow timed the falling-edge word at a quarter of the 3.9 ns search period, and setup missed
+by 0.37 ns at slow. The constraints now find the registers under either name and stop the run when none is found.
+
+16.2 Setup row on a shortened FB period
+---------------------------------------
+
+The flow was run once on a copy of the constraints with the FB period at 2.0 ns instead of 3.9 ns. The readers of
+the ``flow`` bench gave a worst setup slack of -1.016 ns at slow and -0.410 ns at fast on that run, so
+``logic_setup`` fails on it, while violations and hold slack stayed in their limits.
+
+16.3 Logic power
+----------------
+
+The routed logic draws 7.49 mW at the typical corner (``flow`` bench, run flow_a: OpenSTA on the extracted netlist,
+REF and FB at 125 MHz, a data activity of 0.1 a cycle), and the flip-flops and the clock tree take 95 % of it. All
+493 registers are clocked in every cycle, although in lock many of them hold still (the band search, the frequency
+counter and the register file). The loop bench adds this figure to the analog blocks, so the ``power`` row moves further above its
+28 mW, to about 35.7 mW with run C11's analog figure. Gating the clocks of the search's blocks once lock is reached
+would remove most of it. The RTL is unchanged here, and the row stays open.

@@ -11,14 +11,16 @@ work="$(cd "$work" && pwd)"
 
 : "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
 
-# make splits paths at spaces, so a clone whose path holds one is reached through links.
+# The flow's make and scripts split paths at spaces, so a clone or work folder
+# whose path holds one is run from a staged copy and moved back afterwards.
+target="$work"
 if [[ "$project$work" == *" "* ]]; then
-    links="$(mktemp -d)"
-    trap 'rm -rf "$links"' EXIT
-    ln -s "$project" "$links/project"
-    ln -s "$work" "$links/work"
-    project="$links/project"
-    work="$links/work"
+    stage="$(mktemp -d)"
+    trap 'rm -rf "$stage"' EXIT
+    mkdir -p "$stage/project" "$stage/work"
+    cp -r "$project/rtl" "$project/flow" "$stage/project/"
+    project="$stage/project"
+    work="$stage/work"
 fi
 
 results="$work/results/ihp-sg13g2/pll_ctrl/base"
@@ -41,3 +43,9 @@ RESULTS_DIR="$results" REPORTS_DIR="$reports" \
 TYP_LIB_FILES="$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib" \
     openroad -exit -no_init -no_splash -threads 2 "$project/flow/power.tcl" > "$work/power.log" 2>&1 \
     || { tail -20 "$work/power.log" >&2; exit 1; }
+
+# ---------------------------------------------------------------- staged copy
+if [[ "$work" != "$target" ]]; then
+    rm -rf "$target/results" "$target/logs" "$target/reports" "$target/objects" "$target/power.log"
+    mv "$work"/* "$target/"
+fi
