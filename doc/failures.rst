@@ -1251,7 +1251,9 @@ the ``flow`` bench gave a worst setup slack of -1.016 ns at slow and -0.410 ns a
 
 The routed logic draws 7.49 mW at the typical corner (``flow`` bench, run flow_a: OpenSTA on the extracted netlist,
 REF and FB at 125 MHz, a data activity of 0.1 a cycle), and the flip-flops and the clock tree take 95 % of it. All
-493 registers are clocked in every cycle, although in lock many of them hold still (the band search, the frequency
-counter and the register file). The loop bench adds this figure to the analog blocks, so the ``power`` row moves further above its
-28 mW, to about 35.7 mW with run C11's analog figure. Gating the clocks of the search's blocks once lock is reached
-would remove most of it. The RTL is unchanged here, and the row stays open.
+493 registers are clocked in every cycle. The lock detector holds 204 of them and the modulator 64, and both run in
+lock, while the band search, the frequency counter, the sequencer and the register file (164 together) hold still
+there. The loop bench adds this figure to the analog blocks, so the ``power`` row moves further above its 28 mW, to
+about 35.7 mW with run C11's analog figure. Gating the clocks of the idle blocks in lock would remove about a third
+of the logic's power, and a lock detector with fewer registers more. The RTL is unchanged here, and the row stays
+open.
