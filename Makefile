@@ -85,15 +85,15 @@ signoff: all venv
 	signoff run signoff/pll.toml -j 8
 
 # ---------------------------------------------------------------- crossings
-# Outside CI. One corner at a time keeps the bench's two ngspice runs the only load.
-.PHONY: crossings
-crossings: netlists venv
-	signoff run benches/crossings.toml -j 1
+# Outside CI. Each benches/crossings_BENCH.toml includes the four crossings of benches/crossings_corners.toml,
+# and runs one corner at a time so that a bench's own workers are the only load. `make crossings` runs them all.
+CROSSINGS := $(filter-out corners,$(patsubst benches/crossings_%.toml,%,$(wildcard benches/crossings_*.toml)))
 
-# The CML stage and its shifter at the crossing where the bands reach highest.
-.PHONY: crossings-cml
-crossings-cml: netlists layout venv
-	signoff run benches/crossings_cml.toml -j 1
+.PHONY: crossings $(addprefix crossings-,$(CROSSINGS))
+crossings: $(addprefix crossings-,$(CROSSINGS))
+
+$(addprefix crossings-,$(CROSSINGS)): crossings-%: all venv
+	signoff run benches/crossings_$*.toml -j 1
 
 # ---------------------------------------------------------------- plots
 # The committed PNGs in doc/img are drawn from the runs of the last `make signoff`.
