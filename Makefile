@@ -86,7 +86,8 @@ signoff: all venv
 
 # ---------------------------------------------------------------- crossings
 # Outside CI. Each benches/crossings_BENCH.toml includes the four crossings of benches/crossings_corners.toml,
-# and runs one corner at a time so that a bench's own workers are the only load. `make crossings` runs them all.
+# and runs one corner at a time so that a bench's own workers are the only load. `make -k crossings` runs them
+# all past a configuration that fails.
 CROSSINGS := $(filter-out corners,$(patsubst benches/crossings_%.toml,%,$(wildcard benches/crossings_*.toml)))
 
 .PHONY: crossings $(addprefix crossings-,$(CROSSINGS))
