@@ -1,0 +1,170 @@
+.. ===========================================================================
+.. crossings.rst  block benches at the crossings of the ranges
+.. ===========================================================================
+
+=========================
+Crossings of the ranges
+=========================
+
+1 Crossings and runs
+====================
+
+The three sign-off corners tie process, supply, temperature and passives together. Four further corners cross
+them, and each block's shortest bench is run once at every one of them, outside CI. The crossings are listed in
+the table below.
+
+=============  =======  ====================  ==========  ===========
+Crossing       Devices  Resistors, caps, HBT  Supply (V)  Temperature
+=============  =======  ====================  ==========  ===========
+ss_cold_low    ss       typical               1.14        −40 °C
+ff_hot_low     ff       typical               1.14        125 °C
+ss_hot_bcs     ss       bcs                   1.14        125 °C
+ff_cold_wcs    ff       wcs                   1.26        −40 °C
+=============  =======  ====================  ==========  ===========
+
+The passives crossings keep the supply and temperature of the sign-off corner with the same devices, so that only
+the passives move against it. Slow devices with the smallest passives give the highest bands, and fast devices
+with the largest passives the lowest.
+
+Each bench has a configuration ``benches/crossings_BENCH.toml`` that includes the crossings from
+``benches/crossings_corners.toml`` and repeats the cells, the ``[spice]`` settings and the bench of
+``signoff/pll.toml``. Its rows carry the limits of the locked rows that judge the same figures. ``make
+crossings-BENCH`` runs one configuration, one corner at a time, and ``make -k crossings`` runs them all. Every
+run below is on the circuits of commit b6e7086, which no later commit changes, on 22 December 2026. The figures
+come from the schematics, with the drawn CML 2/3 stage extracted.
+
+2 Oscillator
+============
+
+The ``osc`` bench (``signoff run benches/crossings.toml -j 1`` on commit 5b94496, since renamed
+``crossings_osc.toml``) gave the figures below. Overlap is the least over the adjacent pairs, rotation is read
+after the kick and after the backward start, and the CPU is the bench's own.
+
+=============  ==========  ==========  ===========  ===============  ========  =========  =====  ====
+Crossing       f_low       f_high      Overlap (%)  Rotation (°)     Frozen    Plate max  CPU    Rows
+               (GHz)       (GHz)                                     reach     (V)        (min)
+=============  ==========  ==========  ===========  ===============  ========  =========  =====  ====
+ss_cold_low    3.384       3.861       589          45.0, **315.1**  1.57      0.97       20.0   fail
+ff_hot_low     3.326       3.777       552          45.0, 45.0       1.65      1.13       14.4   pass
+ss_hot_bcs     3.515       3.989       638          44.9, 45.0       **0.81**  0.90       11.2   fail
+ff_cold_wcs    3.188       **3.647**   —            —                —         —          —      fail
+=============  ==========  ==========  ===========  ===============  ========  =========  =====  ====
+
+At ss_cold_low a backward wave released at a tenth of full swing still rotated backward at the end of the 20 ns run
+(design failures 19.1). At ss_hot_bcs band 15 serves both 3.52 and 3.60 GHz, and, calibrated at −40 °C, 1.26 V
+for 3.52 GHz, it drifts 27.6 MHz up at 125 °C, 1.14 V with no lower band to fall back on (design failures 19.2).
+At ff_cold_wcs the bench stopped after its first two sweeps, because no band reaches 3.68 GHz. The band edges in
+that row are read from those two sweeps (band 15 at VCTRL 0.3 V and band 0 at 0.96 V).
+
+3 Oscillator start-up
+=====================
+
+The ``startup`` bench (``make crossings-startup``) kicks one node at band 15 and times the start to 0.9 of full
+swing at three VCTRL levels. Its figures are given in the table below.
+
+=============  ===========================  ==============  ============  =====  ====
+Crossing       Start at 0.3 V, mid, top     Slowest (ns)    Rotation (°)  CPU    Rows
+               (ns)                                                       (min)
+=============  ===========================  ==============  ============  =====  ====
+ss_cold_low    2.75, 2.53, 2.19             2.75            45.0          1.98   pass
+ff_hot_low     2.47, 2.22, 2.13             2.47            45.0          1.55   pass
+ss_hot_bcs     3.18, 3.03, 2.66             3.18            45.0          1.66   pass
+ff_cold_wcs    1.70, 1.68, 1.62             1.70            45.0          2.29   pass
+=============  ===========================  ==============  ============  =====  ====
+
+4 Varactor
+==========
+
+The ``varactor`` bench (``make crossings-varactor``) gave the least branch Q at 3.6 GHz over five VCTRL levels
+shown below.
+
+=============  ===========  ======  ====
+Crossing       Least Q      CPU     Rows
+                            (min)
+=============  ===========  ======  ====
+ss_cold_low    16.6         0.04    pass
+ff_hot_low     16.1         0.03    pass
+ss_hot_bcs     15.7         0.03    pass
+ff_cold_wcs    19.4         0.03    pass
+=============  ===========  ======  ====
+
+5 Detector, pump and pump bias
+==============================
+
+The ``pfd`` bench (``make crossings-pfd``) holds the PFD block, the pump and the pump's bias cell, so the bias cell
+is judged through the pump gain at code 1. Its figures are listed below.
+
+=============  =====  ======  =========  =====  ======  =======  ======  ======  =====  ====
+Crossing       Gain   Lock    Dead zone  Stuck  Reset   Window   Window  Window  CPU    Rows
+               (µA)   point   (ps)              margin  misses   margin  width   (min)
+                      (ps)                      (ps)             (ps)    (cyc.)
+=============  =====  ======  =========  =====  ======  =======  ======  ======  =====  ====
+ss_cold_low    46.2   392     0          0      173     0        389     175     2.24   pass
+ff_hot_low     46.5   460     0          0      109     0        337     195     2.31   pass
+ss_hot_bcs     49.7   457     **4**      0      173     0        434     243     2.10   fail
+ff_cold_wcs    49.8   420     0          0      90      0        147     121     2.25   pass
+=============  =====  ======  =========  =====  ======  =======  ======  ======  =====  ====
+
+The first run stopped at ss_cold_low, where the operating point failed (design failures 19.3). The row for that
+crossing comes from ``signoff sim benches/crossings_pfd.toml pfd --corner ss_cold_low``, with ``noopiter`` in the
+configuration. The 4 ps at ss_hot_bcs lies in the bench's integration error, as design failures 19.4 shows.
+
+6 CML stage and shifter
+=======================
+
+The ``cml`` bench (``make crossings-cml``) runs the extracted CML 2/3 stage with its bias and the shifter
+schematic, loaded with a ``div23`` cell. It gave the highest input frequencies listed below. The power is that of
+the stage, bias and shifter at 3.6 GHz.
+
+=============  ==============  ==============  ==========  =====  ====
+Crossing       Stage f_max     Shifter f_max   Power (mW)  CPU    Rows
+               (GHz)           (GHz)                       (min)
+=============  ==============  ==============  ==========  =====  ====
+ss_cold_low    **4.25**        **4.20**        3.89        2.72   fail
+ff_hot_low     4.60            4.45            3.63        2.90   pass
+ss_hot_bcs     **3.60**        4.65            4.02        2.95   fail
+ff_cold_wcs    4.70            4.70            4.79        3.06   pass
+=============  ==============  ==============  ==========  =====  ====
+
+The stage and shifter rows ask for the stage's own 4.4 GHz. At ss_cold_low the stage follows to 4.25 GHz and the
+shifter to 4.20 GHz, 8.8 % above the band top there (design failures 19.5). At ss_hot_bcs the stage misses the
+modulus commands that reach it late in the input cycle at 3.8 and 4.0 GHz, inside that crossing's bands, as
+design failures 13.4 describes. Its shifter follows to 4.65 GHz there and meets the row set 10 % above that
+crossing's band top.
+
+7 Divider chain
+===============
+
+The ``divider`` bench (``make crossings-divider``) runs the divider chain of the loop bench alone. The stage is the
+extracted CML 2/3 stage, and the shifter and the three CMOS 2/3 cells are schematics, clocked through the
+oscillator's tap buffers. It counts the FB cycles of the loop's fit words (13, 11, 15, 12) at 3.6 GHz and of its
+top words (13, 15, 12) at 4.0 GHz, with each word changed 0.3 ns after the falling FB edge. The counts are shown
+below.
+
+=============  ==============  ==============  =============  ==========  =====  ====
+Crossing       Right at        Right at        Latency (ns)   Power (mW)  CPU    Rows
+               3.6 GHz         4.0 GHz                                    (min)
+=============  ==============  ==============  =============  ==========  =====  ====
+ss_cold_low    6 of 6          5 of 5          1.14           4.37        2.64   pass
+ff_hot_low     5 of 5          **3 of 4**      0.88           4.15        2.23   fail
+ss_hot_bcs     5 of 5          4 of 4          1.18           4.49        1.92   pass
+ff_cold_wcs    6 of 6          4 of 4          0.74           5.45        2.28   pass
+=============  ==============  ==============  =============  ==========  =====  ====
+
+At ff_hot_low the chain counted 30 for word 15 at 4.0 GHz. The bands there end at 3.777 GHz, and a trial of the
+same words at 3.8 GHz counted every cycle right (design failures 19.6).
+
+8 Filter and loop model
+=======================
+
+The loop filter is drawn from the kit's resistors and MIM capacitors only, so its values follow the res and cap
+corners. The ``model`` bench reads them at the corner and judges the loop's bandwidth, phase margin and lock time
+with them (``make crossings-model``).
+
+9 Adding a bench
+================
+
+A bench is added to the crossings by a configuration ``benches/crossings_BENCH.toml`` that includes
+``benches/crossings_corners.toml`` and copies the bench's ``[library]``, ``[spice]``, ``[[bench]]`` and rows from
+``signoff/pll.toml``, with each row renamed ``crossing_ROW``. The Makefile finds it by its name, so ``make
+crossings-BENCH`` runs it and ``make crossings`` includes it. The spur and phase benches will be added this way.
