@@ -1250,1158 +1250,20 @@ the lag resistor shortened in proportion so that the lag stays put, gave these r
 - 1.5 times (13.5 µm NMOS): forward at 45.0° from 5 ns on, released at 0.083;
 - 2 times (18 µm NMOS): forward at 45.0° from 5 ns on, released at 0.071.
 
-
-
-10 Oscillator benches
-=====================
-
-The figures in this section come from trial runs of the benches on the circuits of commit 967b649 with the varactor
-split into ten parallel ``rfmode=1`` instances (schematic), unless a note names another run.
-
-10.1 First reading before the slowest start
--------------------------------------------
-
-The oscillator bench read band 15 first 6 ns after its kick, while ``osc_start`` judged the start at mid window
-only. A start is slowest at the bottom of the pump window: at slow, 125 °C, the ``startup`` bench took 6.62 ns at
-VCTRL 0.3 V, 6.06 ns at mid window and 5.24 ns at 0.84 V. The bench now kicks at all three levels and the row takes
-the slowest, and every oscillator sweep reads its first window 8 ns after the kick, 2 ns past the row's limit.
-
-10.2 Frozen-band reach taken as split evenly
---------------------------------------------
-
-``reach_margin`` divided the whole varactor reach of one band by twice (0.7 step + drift), as if the reach split
-evenly about the lock point, which a lopsided KVCO does not do. The oscillator bench now searches and locks the
-bands for 3.52, 3.60 and 3.68 GHz at −40 °C, 1.26 V and at 125 °C, 1.14 V at the corner's process, runs each band
-at the other condition at its calibration VCTRL, and judges the reach on each side against the signed drift
-(row ``frozen_reach``). At tt the least case was band 8, calibrated hot and run cold at 3.52 GHz, with a drift of
-−57.8 MHz and 1.59 of the need.
-
-10.3 Divider tap loaded by an ideal capacitor
----------------------------------------------
-
-The oscillator decks loaded the divider tap buffers with an ideal 30 fF, although the CML 2/3 stage was drawn. The
-tap now drives 15 fF of wire and the extracted stage with its own bias, dividing by 2 on a supply of its own so
-that the oscillator's power stays apart. The stage's CML-to-CMOS shifter was left out, because it does not change
-the clock pins' load and cost 9 % of a deck's CPU.
-
-10.4 Rows that bounded the quasi-static varactor
-------------------------------------------------
-
-``varactor_model_c`` and ``varactor_model_loss`` measured how far the quasi-static varactor (``rfmode=0``) was from
-``rfmode=1``, so that the oscillator could run on the cheaper model. The oscillator, start-up, varactor and noise
-benches now use ``rfmode=1``. The ``varactor`` bench judges the branch Q under ``rfmode=1`` (row ``varactor_q``) and
-stops on a varactor device without ``rfmode=1``. At slow the split varactor gave a least Q of 10.1 at VCTRL 0.57 V.
-
-10.5 Direction fault on the longest oscillator bench
-----------------------------------------------------
-
-The ``direction_node`` fault was aimed at ``rotation``, so it reran the whole oscillator bench at three corners.
-The start-up bench now prints the rotation of each kick start (row ``start_rotation``), and the fault is aimed
-there. With the patch applied, the start-up bench at tt read 315° at all three VCTRL levels, on those circuits
-and again on commit cf4d454.
-
-10.6 CPU of the oscillator decks
---------------------------------
-
-Each oscillator deck now ends with ngspice's ``rusage``. Matrix load takes 70 to 80 % of every deck's time, at 3.5 to
-3.9 Newton iterations a point. The extracted CML stage with its bias takes 28 % of a deck (a 2,683-point run at
-125 °C took 59.7 s with the stage and 41.6 s with 30 fF in its place), and ``rfmode=1`` adds 15 % against
-``rfmode=0``. At tt and at −40 °C the decks rejected up to 23 % of their time points at low VCTRL, while at 125 °C
-they rejected almost none. A 10 ps step in the start-up deck cut its time by 19 % only, because it raised the
-rejected points from 3 to 257, so the 5 ps step is kept. The backward start now runs 20 ns instead of 30 ns, because
-in these runs the wave turned forward within 7 ns at every corner and a wave still backward at 20 ns fails the row as
-it would at 30 ns.
-
-The frozen-band runs at both end conditions, the 8 ns wait before the first window, the stage on the divider tap
-and ``rfmode=1`` together raise the oscillator bench's CPU four to seven times, most of it in the frozen-band runs, and
-the CI budget stays open (``ci_cpu_budget``).
-
-10.7 Node capacitance of the third-cut line
--------------------------------------------
-
-On commit cf4d454 the ``noise`` bench stopped at slow: the kick at 17.7 ns "did not move its node the way it was
-pushed". The impulse-sensitivity run finds the line node's capacitance from the voltage step of a 1 fC kick against
-a cubic through the 12 ps before it. With the tank capacitance of the third cut the step is near 1 mV, below the
-error of that extrapolation. The step is now read on the kicked node less the control run's, interpolated onto the
-kicked run's time points (``isf.kick_response``), and the cubic is fitted to that difference, which carries only the
-small phase offset of the earlier kicks.
-
-11 Loop proof
-=============
-
-11.1 Ten cycles that passed a stalled oscillator
-------------------------------------------------
-
-Fed the bench's own modulator words and an oscillator held at one frequency, the ten-cycle check scored 0, 3, 10
-and 10 cycles at 0, 15, 25 and 33 MHz above lock, and the ``loop`` bench's transistor oscillator started 15 MHz high
-at slow and 33 MHz high at fast. The prediction of each cycle's correction started from the oscillator's measured
-frequency, so an oscillator that ran fast and never tuned moved FB by as much as the prediction asked. The check
-also read the correction's sign on the pump node, and the single +1 ns step never made the pump sink. The run now
-starts from the transistor oscillator's own lock voltage (11.3), and every cycle fails unless the oscillator starts
-within 1 MHz of N·fref. REF steps 1 ns earlier at the first edge and 2 ns later from the sixth, so UP and DN both
-act in one run. Each cycle's FB movement is predicted from N·fref and the measured gain at the lock voltage, and
-its sign is read on VCTRL at the oscillator's pin. The unit cases of an oscillator stuck 33 MHz above lock and one
-stuck at lock now score 0, and a pump that only sources scores 5.
-
-11.2 Correction that turns the wrong way after the second step
---------------------------------------------------------------
-
-In the event-driven loop of the unit cases (model), the first cycle after the 2 ns step still moved FB earlier by
-20 ps while the error was −1.2 ns, because VCTRL stood above its lock value from the UP pulses before. A rule that
-FB must move toward zero failed that working loop. The check now asks that FB move the way and by the amount that
-VCTRL predicts, within half the prediction and 5 ps, and by at least 0.5 ps.
-
-11.3 Oscillator fit read before its gates settled
--------------------------------------------------
-
-The fit of the chosen band was read 5 ns after the kick over 0.5 ns. A trial deck of the oscillator alone at tt
-(band 6, 0.6 V, schematic, run outside CI) read 3.6113 GHz at 4 ns, 3.6097 GHz at 30 ns and 3.6083 GHz at 68 ns:
-the varactor gate bias sinks for the first 10 ns and then drifts on by about 0.45 MHz every 10 ns. Each fit run now
-reads the band at 15 and 25 ns and fails unless the two agree within 1 MHz. Three levels across the window and a
-fourth at the lock voltage they give form a cubic, whose root is the lock voltage.
-
-11.4 Varactor load of a still oscillator
-----------------------------------------
-
-The ``loop`` bench took the varactor load from an AC run with the oscillator still, 1.98 pF at fast against 1.69 pF
-in the ``model`` bench from a charge step 3 ns after the kick. Both now take it from the charge of a 20 mV step on
-VCTRL into the running oscillator at 30 ns or later, and the loop model uses the
-quadratic of the three level loads at the lock voltage, in value and slope, as the ``model`` bench does.
-
-11.5 Slope change read across a decaying pulse
-----------------------------------------------
-
-The first version of the VCTRL sign check compared the slopes of two 1 ns windows on either side of each pump
-pulse. In the unit case of a pump that only sources, the first cycle with a negative error read −0.9 mV/ns from
-the decay of the previous UP pulse alone, against 3 to 9 mV/ns from a working pump. The slope before the pulse is
-now carried across it at the rate at which it was changing, from three windows, and that cycle reads +1.2 mV/ns.
-
-11.6 Quoted names in the control block
---------------------------------------
-
-``wrdata "name"`` wrote a file whose name held the quotes, and ``pre_osdi`` with a quoted path could not open the
-module. Data files are named in the run folder without a path, and the behavioural modules are linked into the run
-folder as the modulator image is.
-
-11.7 Oscillator frequency under the loop deck's integration
------------------------------------------------------------
-
-The first ``loop`` run with settled fits (tt, schematic) still started the ten cycles 27 MHz above N·fref. Part
-of it was numerical: the loop decks integrate with trap and ``xmu=0.45``, which the transistor PFD needs, and
-the oscillator fits used plain trap. Trial decks of the oscillator alone (tt, band 6, VCTRL held at 0.615 V, run
-outside CI) read 3.6143 GHz at 34 ns under plain trap at 5 ps, 3.6244 GHz with ``xmu=0.45`` at 5 ps and
-3.6270 GHz with ``xmu=0.45`` at 2.5 ps. The ``loop`` bench's fits now run with the loop deck's own options and
-step, so the fit describes the oscillator as the ten cycles integrate it. The same step error stands in every
-oscillator figure taken with plain trap at 5 ps.
-
-11.8 VCTRL jump as the oscillator starts
-----------------------------------------
-
-In the same run VCTRL rose from its start of 0.570 V to 0.654 V within 2 ns of the kick and was still at 0.613 V
-when the reference was placed (34 ns): the varactors' charge moves onto the filter as the swing builds up, and
-the filter takes about 45 ns to spread it into C1. The ten cycles now start VCTRL below the pump and C1 nodes by
-the jump that a short run of the held oscillator, pump and filter finds. In a trial deck at tt with that start,
-VCTRL stayed within 3 mV and the frequency within 0.3 MHz from 6 to 42 ns. A second held run sets the common
-level from its frequency about the release.
-
-11.9 Oscillator ripple in the VCTRL windows
--------------------------------------------
-
-In that run the slope changes read 1.7 to 3.0 mV/ns with the right sign in every cycle, but the noise floor read
-before the release was 3.5 mV/ns: 1 ns windows left part of the 5 mV ripple of VCTRL in each mean, and the
-slope's rate multiplies it. Each window now spans four VCO periods, so the ripple cancels.
-
-11.10 Held oscillator and filter against the whole loop
--------------------------------------------------------
-
-With the start set from a held run of the oscillator, pump and filter alone, the next ``loop`` run at tt started
-the ten cycles 2.85 MHz above N·fref, and every cycle failed on the start although counts, signs and corrections
-held in all ten. The divider's and detector's edges shorten the loop deck's time steps, and with ``xmu=0.45`` a
-shorter step raises the oscillator's frequency (11.7). The common level is now set by the whole loop held up to
-the release, the ten-cycle deck itself without its placement, and the jump alone still comes from the cheaper
-held oscillator and filter.
-
-11.11 Cycle whose predicted movement crosses zero
--------------------------------------------------
-
-In the ``loop`` run at fast (schematic, oscillator of commit 967b649) the ten cycles started 0.77 MHz above N·fref,
-and all counts and all VCTRL signs held, but cycle 7 failed: FB moved +0.1 ps where VCTRL predicted −2.7 ps. After
-the 2 ns step VCTRL falls back through its lock value, and in the cycle where it does the predicted movement lies
-inside the 5 ps tolerance, so neither its sign nor the 0.5 ps least movement can be judged. The row stays missed
-(``lock_cycles``).
-
-On the third cut (runs C9 and C10 at tt, schematic, the same figures in both) cycle 7 fails the same way: FB moved
-+1.5 ps against −0.3 ps predicted, while the behavioural model from the same start, steps and words moved it
-+1.4 ps. Over the ten cycles FB moves by about 0.92 of the prediction plus 1.9 ps, so a cycle whose prediction lies
-between about −2.4 and 0 ps fails on its sign or on the 0.5 ps least movement. Summing the run's own responses to
-the two steps, with the +1 ns response extended flat past cycle 4, places the crossing cycle at −0.3 ps for the
-second step at edge 4, 5 or 6, at −2.8 ps for a −2.5 ns second step and at +0.3 ps for −2.9 ns, the largest that
-fits while REF is low. None keeps that cycle clear of the band at one corner, let alone three, so no new schedule
-was run. The test that a correction below the resolution fails, which catches a stalled oscillator, is kept, so the
-rule was not relaxed either.
-
-11.12 Ten cycles on rfmode=1 past the run's limit
--------------------------------------------------
-
-With the third cut's varactors on ``rfmode=1``, the ten-cycle deck at fast did not finish within the run's limit
-of 60 minutes (schematic, in the third cut's first ``loop`` runs). The ``loop`` bench now writes the corner's
-netlist with every varactor on ``rfmode=0`` and runs its fits and its ten cycles on it together, so each fit
-describes the oscillator that the ten cycles hold. The ``osc``, ``startup``, ``varactor`` and ``noise`` benches
-keep ``rfmode=1``, and row ``varactor_q`` holds the branch loss that it adds.
-
-11.13 Ten cycles with the oscillator's VCTRL pin cut
-----------------------------------------------------
-
-The ten-cycle check was run once on a broken copy at fast (commit 40c1984, schematic, outside CI): in
-``spice/pll_analog.sp`` the oscillator's VCTRL pin was moved to a node of its own, held at its starting value by
-1 GΩ from the filter and 10 nF to ground. The whole-loop hold could not bring the oscillator to N·fref, and the ten
-cycles started 37.0 MHz above it. Every count held, but the slope change at the oscillator's pin read zero in every
-cycle and had the error's sign in one only, and the start failed all ten, so ``cycles_ok`` read 0. FB moved −75 to
-−79 ps a cycle, as the frozen pin predicted (agreement 10 of 10), which is why the start and the sign are judged
-apart from the agreement.
-
-12 Model and pump
-=================
-
-12.1 Unquoted paths in a clone with a space
--------------------------------------------
-
-In a clone whose path held a space, every bench of the clock generator failed: the decks wrote their ``.include``
-lines unquoted, so ngspice split the path and reported the oscillator as an unknown subcircuit. Quoting is not
-uniform in ngspice. A netlist line takes a path in double quotes, while a ``.control`` command (``pre_osdi``,
-``wrdata``) keeps double quotes as part of the name and takes single quotes instead. The deck writer now quotes every
-path it writes in the form its parser takes, and refuses a path that holds the quote character.
-
-12.2 Model loops on a fixed pump unit
--------------------------------------
-
-The logic loop gave its behavioural bias a fixed 25 µA, so every model loop with the control logic pumped 50 µA at
-code 1 whatever the corner's pump gave (41.7 µA at slow, 60.6 µA at fast on the transistor pump). The bias current
-is now the measured pump current over (code + 1), as in the loop deck without the logic, and the case carries the
-pump code that the logic writes. The logic bench's closed-loop cases had kept the filter that was replaced (R1
-12 kΩ, R3 14 kΩ, C3 1.1 pF) at 100 µA and code 3. They now run the filter of ``xschem/lpf.sch`` at code 1, and its
-synthetic band tables tune at 300 MHz/V, near the oscillator's gain, in place of 140 MHz/V.
-
-12.3 Detector bench away from the lock point
---------------------------------------------
-
-The ``pfd`` bench swept ±300 ps at pump code 3, while the loop runs at code 1 and settles with REF about 0.43 ns
-ahead of FB, where the UP pulse cancels the bleed. The bench now runs at code 1 and sweeps −600 to +600 ps with
-points every 20 ps from 400 to 480 ps. It finds the lock point where the net charge crosses zero and judges the
-dead zone within 50 ps of that point as well as of zero error.
-
-12.4 Fractional spur read from shaped noise
--------------------------------------------
-
-The ``model`` bench read −33.5 dBc at 5 MHz (N = 28.16) from the locked tail of a lock run, about 1,100 cycles
-through a flat-top window. With a noise bandwidth of about 0.4 MHz, that bin held the modulator's shaped noise, not
-a line, and a linear loop had read the same offset 16 dB lower. A loop stepped from edge to edge (``pllsim/eventloop.py``),
-driven by the bit-exact modulator words with the lock run's own filter, pump and gain, was compared with the lock
-run on the same words. Its record fitted the tail of the lock run at word 644 with a correlation of 0.91 (0.99 on
-the change from cycle to cycle) and read −33.7 dBc at 5 MHz, against −33.4 dBc from the lock run (model, tt).
-The same lock run at half the time step (0.5 ns, 12.5 ps at the edges) read −33.5 dBc, and the stepped loop with
-its pump as an impulse at the later edge, which is linear in the phase error, read as with the pulse. The excess
-is therefore no artefact of the model. The level at 5 MHz depends on where a short record sits in the modulator's
-sequence: 754 cycles of the stepped loop read from −33.7 to −56.6 dBc as the start moves through the first 5,000
-words, and the first 8,192 of 16,384 cycles read 6 dB above the whole. Two short records therefore compare only
-on the same words.
-
-The bench now measures on the stepped loop, started where the lock run's tail sits in the words and run with the
-pump's own up and down currents and the divider latency. A lock run of 2^14 locked cycles would cost about 4 CPU
-minutes a target, while the stepped loop takes seconds. A level counts as a line only where it stands 10 dB above
-the local noise and holds within 1 dB in the first half of the record; elsewhere the figure is the level that a
-line would need to be found in both records. The integrated noise of the record is printed as its own figure.
-
-The modulator's noise near the fractional offsets comes in bursts that last thousands of cycles. Over 2^14 cycles
-at N = 28.16 the first half held a local noise 10 dB above that of the whole record, so a line would have had to
-reach −45.4 dBc to be found (stepped loop with the tt corner's values). The record is therefore 2^16 cycles, in
-which a burst weighs less against the noise of each half.
-
-12.5 End-band margin on the inner side
---------------------------------------
-
-With the margin of drift plus 0.2 step applied to every end-band recount, targets between band 15 and band 14
-(3.104 to 3.111 GHz on the low synthetic table) ended in cal_fail: band 15 was the nearer band, and its recount at
-the high preset edge missed the target plus margin by a count or two although band 14 serves those targets. The
-recount now runs only when the target lies beyond the end band's mid-window count, where no other band can serve
-it. A target between an end band and its neighbour is served as in any other band.
-
-12.6 End-band cases at 0.2 step from the margin
------------------------------------------------
-
-The logic bench's case for band 15 set its target 0.2 step inside the end band's reach less the margin, and the
-search ended in cal_fail. One count of the long window is 1/16 of the ratio (7.8 MHz), which is about 0.2 of the
-synthetic table's end step, so the count can read the edge that much low. The reach and miss cases now stand half
-a step either side of the margin.
-
-12.7 Frozen band past the window after the drift
-------------------------------------------------
-
-The bands drift by 48.6 to 57.9 MHz between −40 °C, 1.26 V and 125 °C, 1.14 V at slow (``model`` bench, its own
-oscillator runs at mid window, schematic). The loop was locked at 3.569 GHz (N = 28.552) on the slow corner's band
-table and the oscillator was then moved by −57.9 MHz over 100 µs at fixed VCTRL, as a band calibrated hot runs
-cold. The loop stayed locked in band 6 but ended at a VCTRL of 0.913 V, past the 0.84 V edge of the window, where
-the transistor pump's currents part. At the drifted lock points of every serving band that stayed inside the
-window, the bandwidth and margin rows held at every corner. Three of the eighteen drifted points at tt and at slow
-left the window, all in a neighbour band of the one that serves its frequency at mid window, and none at fast. The
-``drift_ramp`` row stayed missed until the third cut flattened the oscillator's gain over the window (9.6), and it
-is met in run C9.
-
-12.8 Planted faults after these changes
----------------------------------------
-
-The band search fault (``tests/faults/search_compare.patch``) still applies after the end-band margin, and the logic
-bench's sweep on the tt table then finds 219 of its 240 targets wrong (Icarus). With the pump bias resistor at half
-its length (``tests/faults/bias_resistor.patch``) the pump gives 95.7 µA at code 1, and the ``model`` bench reads
-2.30 to 3.14 MHz of bandwidth at tt, with every point outside the ``bandwidth`` row (model).
-
-12.9 Phase margin after the oscillator's third cut
---------------------------------------------------
-
-On the third cut of the oscillator the varactors load VCTRL with 2.0 to 3.2 pF over the window in place of 1.3 to
-2.0 pF, which moved the R3 pole down, and the ``model`` bench found 52.8 to 57.2° of margin at tt over the lock
-points and their drifted points (model). The filter was solved again at pump code 1 from that run's gains and
-loads: C1 from 60 to 79 pF lowers the zero, R3 from 8.5 to 5.0 kΩ raises the third pole, and R1 from 12.8 to
-11.8 kΩ keeps the bandwidth inside its row at the fast corner's pump current.
-
-13 CML-to-CMOS shifter
-======================
-
-13.1 Input pair starved at slow
--------------------------------
-
-The first shifter (one 3 µm pair on 12 tail units, PMOS diode loads mirrored onto one output node, three inverters)
-followed the stage only to 4.2 GHz at slow (bench ``cml``, inverter load, one edge a period). Into the first CMOS
-2/3 cell and with the full-swing check it failed from 4.0 GHz (bench ``cml`` at slow with the new sweep). At ss,
-1.14 V and 125 °C the pair needs about 0.8 V of gate drive at the stage's 0.92 V common mode, which leaves its tail
-at 0.1 to 0.15 V in triode, and the diode loads pulled the drains down to 0.26 to 0.46 V. The pair steered little
-of its current, and the output node took 150 to 225 ps to cross the supply. Even with two gain stages ahead of the
-same 3 µm pair, the two mirror currents into the output node differed by only about 30 µA. Two resistor-loaded gain
-stages now drive a 12 µm pair on 16 units, whose drains sit on 6 µm diodes, and the mirrors into the output node
-are 1:2.
-
-13.2 Runts after a divide by 3
-------------------------------
-
-In the two half cycles after the held cycle the stage's differential output peaks at only 85 to 89 mV at 4.4 GHz
-at slow, 105 mV at 4.35 GHz and 155 mV at 4.2 GHz (bench ``cml``), against about 0.2 V elsewhere. With one gain
-stage the shifter passed these only to 4.25 GHz. With two stages and 1:1 mirrors it reached 4.35 GHz: at 4.4 GHz one
-runt gave no edge and another a dip to 0.54 V that the next cell did not count, because the inverters after the
-output node could not follow its 180 ps pulse. The 1:2 mirrors and an inverter taper of 1.5, 4 and 6 µm (NMOS) pass
-the 4.4 GHz runts.
-
-13.3 Shifters that were dropped
--------------------------------
-
-These were tried at slow in trial decks at fixed input frequency, each with the extracted stage:
-
-1. Wider diodes and mirrors in the first shifter (6 µm, and 12 µm mirrors at 1:2): the output node's edges stayed
-   near 175 ps, because the pair stayed in triode.
-2. AC-coupled self-biased inverters at the stage's outputs (37 fF cap_cmim, rhigh feedback): the inverters'
-   Miller capacitance cut the stage's swing at 4.4 GHz from 0.54 to 0.40 V, and cross-coupled keepers between the
-   two sides latched.
-3. One gain stage followed by an AC-coupled self-biased inverter: at its trip point a 1 µm and 2 µm inverter has
-   too little bandwidth at slow, and its output swung 0.3 to 1.0 V.
-4. A wider pair in the second gain stage, 16 or 20 tail units, or longer loads in either gain stage: none of them
-   passed the runts at 4.4 GHz with 1:1 mirrors.
-
-13.4 Commands missed in a window of the input cycle
----------------------------------------------------
-
-With the finer sweep the stage missed divide-by-3 commands that reached it about 0.84 to 0.89 of an input cycle
-after the rising crossing of ckp and ckn: at slow one of the two at 3.8 GHz (bench ``cml`` with a 12 ns lead, with
-the first shifter as with the new one), and at ss, 1.14 V, 125 °C with bcs passives all four from 3.8 to 4.0 GHz
-(``make crossings-cml``). Commands at 0.81 to 0.82 and from 0.90 of a cycle were served. A hold of the bench's
-commands for the first 1.5 ns of each step, tried while the step itself was thought to cause the miss, was
-dropped. The stage is not changed here, so the window stays open for the stage. A missed command can leave a runt
-on the output (3.8 GHz at the crossing), so the shifter is judged only on the periods that the stage divided
-right. A command in the window can also leave the output within 20 mV of zero for about 0.7 ns while the counts
-stay right: at the crossing with 6 ps time steps this happened at 4.05 GHz, and the shifter gave no edge there.
-
-13.5 Bench CPU with the CMOS load
----------------------------------
-
-With the first CMOS 2/3 cell as the shifter's load and 50 MHz steps, 4 ps time steps over 276 ns took 7.3 to 7.8
-CPU minutes a corner. The sweep now ends at 4.7 GHz with 5 ps steps, at least 42 a cycle. Steps of 6 ps cut the
-time points by 17 % but not the CPU time at slow, and changed the result at the crossing (13.4), so the step stays
-at 5 ps.
-
-13.6 Start of the first CMOS cell
----------------------------------
-
-At the crossing the first CMOS 2/3 cell's first output period after the 12 ns lead held three shifter cycles,
-because the cell had started only with the stage, near 10 ns. The lead is 14 ns.
-
-14 Band search and modulator
-============================
-
-14.1 Start written during the band search
------------------------------------------
-
-The band search and the frequency counter took a start only when idle. A start written while a search ran
-restarted the bias time, the old search went on counting under its own trial band, the new search start was
-dropped, and the sequencer took the old search's done with the new target. The restart cases of the ``logic``
-bench (Icarus, tt band table) showed it on the earlier logic: N = 29.44 started again 2.4 µs after the first start
-ended in band 4, where a single start gives band 5, and a first start two bands away (band 7) moved to 29.44 at
-2.4, 5 and 7 µs ended in bands 4, 6 and 7. All eight cases ended 206 to 956 REF cycles after the second start, where
-a single search takes 1083, and 60 of the 70 restart cases failed. In the closed model loop of the same bench,
-N = 28.16 started again with 29.44 at 6.5 µs ended in band 9, 3.84 steps from the target. The ``logic_restart`` row
-read 61 cases on that logic.
-
-Each start now aborts the search with the sequencer's clear, and the search also restarts from any state at its
-own start. An abort drops the count window: the counter closes it with no done and opens no new one until FB has
-shown the old one closed, which it awaits for at least 6 REF cycles because a window of one REF cycle can raise
-the FB flag a few FB cycles late. A window asked for in that time opens after it.
-
-14.2 Forced band that can't reach
----------------------------------
-
-With the band override set, ``band_found`` read 1 although no search ran, and a forced band that could not reach
-the target gave neither lock nor cal_fail (band 12 forced for N = 29.44). ``band_found`` now stays low in override,
-and the sequencer ends in cal_fail when no lock shows within 2048 REF cycles of release, with a forced or a
-searched band. A lock seen once stops that count, so a later loss is reported as loss only. The searched
-time-out case moves the bench's oscillator 2 % after release, because the oscillator held at its tap voltage in
-band 5 for N = 29.44 raised lock 269 REF cycles after release. On the earlier logic the ``logic_no_lock`` row read
-3 cases: both Icarus cases and the model loop with band 12 forced ended with no cal_fail, and the forced case
-set ``band_found``.
-
-14.3 Dither at an integer ratio
--------------------------------
-
-The modulator's dither was tied on, so at N = 29.000 the word left 13 on 4.8 % of 100,000 cycles (reference model
-of the earlier logic). The dither is now held off while the fraction is zero, and the modulator test finds P = 13
-on each of 5000 cycles there.
-
-14.4 Modulator timed at two search periods
-------------------------------------------
-
-The constraints gave the modulator a multicycle of two 3.9 ns FB periods, 7.8 ns, while the shortest FB cycle in
-lock, 27 VCO periods at the top of a band on a loop railed high, is about 6.8 ns. Its data paths are now timed at
-6.7 ns and its falling-edge word at a quarter of that, 1.675 ns. A plain Yosys mapping timed in OpenSTA against the
-slow library (ideal clocks, no wire load, not the flow) then missed the falling-edge word by 0.13 ns: the word
-summed three registered carries with the integer part inside that window. The carries' sum is now registered on
-the rising edge from the values about to be stored, so the falling edge adds one small term to the integer part.
-The word sequence is unchanged (the modulator test compares it with the reference model), and the same mapping
-meets the falling-edge window by 0.24 ns and the 6.7 ns paths by 2.1 ns.
-
-
-15 Lock detection
-=================
-
-15.1 Window shorter than a locked UP pulse
-------------------------------------------
-
-The first window delay was two of the kit's long delay cells, 0.52 ns at fast. A locked loop's UP lasts until
-the PFD clears, up to about 1.2 ns after REF at fast (FB up to 0.70 ns late, then the flip-flop and the clear), so
-the window flip-flop found UP high in every cycle and flagged each one (trial deck, fast, every offset from -700
-to +2000 ps). The delay is sized from the detector bench's lag limit instead.
-
-15.2 Window too wide at slow
-----------------------------
-
-With six long delay cells the window ran from about 475 ps of FB lead to about 1775 ps of lag at slow (detector
-bench, a first sweep in 50 ps steps): 2.25 ns, which a loop 1000 ppm slow crosses in 281 cycles, so such a loop with
-a constant divider word could show lock. The delay cells scale by about 2 from fast to slow, as the PFD's clear
-does, so the lag side can't be shortened without losing the fast margin. The lead sample now comes one short delay
-cell after REF, and the chain is that cell, five long ones and the shortest, which keeps the window within 256
-cycles at slow and the margin above 100 ps at fast (rows pfd_window_width and pfd_window_margin).
-
-15.3 Lock cleared on one miss
------------------------------
-
-In the first RTL a single miss after lock took the branch meant for the climb to lock and cleared lock without
-setting loss (Icarus, N = 28.16 held 300 ppm slow with a trial window: lock rose at 2.81 us and fell at 3.38 us with
-loss 0). Once locked, only a count two off, four misses in eight cycles or a REF gap now end lock, and each sets
-loss.
-
-15.4 Count base stuck off after a short REF gap
------------------------------------------------
-
-A gap of 12 REF cycles in pull-in is shorter than the watchdog's 16 FB cycles at the lock ratio, so the sequence
-goes on, but the FB count gained 12 on the REF count for good, and lock never came (Icarus case
-ref_gap_in_pull_in of the logic bench). The count base is now read again whenever the count is off before lock.
-
-15.5 Watchdog on REF/2
-----------------------
-
-The watchdog was run once on a copy that sampled REF/2 instead of REF/4, with FB edges from the modulator's words
-swept from -0.5 to +0.5 ns in 50 ps steps of 100 us: it tripped 5 times at N = 28.5 and 51 times at N = 28.51, and
-not at 28.49 (Icarus, watchdog cases of the logic bench). With REF/4 no case trips.
-
-15.6 Window rows on a short window
-----------------------------------
-
-The window rows were run once on a copy whose window chain skipped one long delay cell (detector bench at fast):
-the lag limit fell from 840 to 610 ps, and a locked loop missed 1228 of the 24576 cycles (margin -90 ps), so
-pfd_window_misses and pfd_window_margin failed.
-
-15.7 Detector bench CPU
------------------------
-
-The window's delay cells and flip-flops more than doubled the devices of the PFD block, and with them the CPU of
-the charge sweep at its fixed 5 ps step. The charge sweep and the window sweeps now take their own steps (at most
-50 ps) under a relative tolerance of 1e-4. At every corner this moved the gain by less than 0.1 %, the lock point
-by 3 ps or less, the reset pulse by 4 ps or less and the reset margin by 0.5 ps, and left the dead zone and
-monotonicity unchanged.
-
-15.8 Model loop settles earlier than the transistor block
----------------------------------------------------------
-
-With the model PFD's window set to the transistor block's limits at tt, the model loop at N = 29.44 missed 32 of 313
-cycles in lock, and lock never rose (that case of the logic bench, rerun with the window flag saved): its FB settles
-about 0.2 ns after REF, not 0.43 ns, because the model's clear is shorter, and the modulator's excursion took FB up
-to 0.32 ns ahead of REF. The model's window is now placed about its own lock point, as the transistor block's is
-about its own.
-
-15.9 Bleed moved VCTRL while parked
------------------------------------
-
-With only hold raised after a REF loss, the pump's bleed went on charging the filter and VCTRL moved 55 mV over
-the 2 us outage (logic bench case ref_lost_2us). The watchdog now also drops pump_en, so the pump parks on its
-dummy as in the other held states.
-
-15.10 VCTRL step before the pump parks
---------------------------------------
-
-With REF held low, DN stays on from the first FB edge after the last REF edge until the watchdog parks the pump,
-about 150 ns later at the lock ratio (16 FB cycles with no REF/4 change, the synchronizer and the parking flop).
-In that time the pump moves the filter's integrator by about 80 mV (logic bench case ref_lost_2us, model loop at
-50 uA); once parked, VCTRL holds within 1 mV. The 20 mV asked of the outage holds only from the parking on:
-parking within about 30 ns would need a watchdog of about four FB cycles, while REF/4 itself changes only every
-second cycle.
-
-Once lock has been seen, FB stays inside the phase window, and a REF/4 change reaches the FB side every second
-edge, so the watchdog now trips after five silent FB edges there and keeps sixteen before lock, where the search
-runs FB at ratio 16. In the same case the loss comes 7 FB cycles after the last REF edge in Icarus and 59 ns after
-it in the model loop, and VCTRL moves 33.5 mV before the pump parks. The FB offset sweeps run without lock, so they
-hold the sixteen-edge count; the locked cases at N = 28.16, 28.49, 28.5, 28.51 and 29.44 (100 µs each at the fast
-and slow windows) trip nothing, while a count of one edge trips 5,110 times in the locked case at 28.5. Four edges
-(a trial of the ``logic`` bench at tt) parked the pump 50 ns after the last REF edge with 29.2 mV moved, still above
-20 mV, so five stand, and the step stays open. Parking within 20 mV needs the pump stopped within about 30 ns,
-which only a detector of DN held past an FB edge, in the PFD block, could give.
-
-
-15.11 Settling runs slowed by the window
-----------------------------------------
-
-The ``loop`` bench's settling runs hold the transistor PFD, so the window's delay chain and flops switch in every
-REF cycle there too. In run C11 the settling run at tt took 115,031 time points against 72,155 in run C10, and the
-bench's CPU rose from 31.5, 28.0 and 36.0 to 50.3, 46.5 and 52.3 minutes at tt, slow and fast. The window stays in
-the block that the loop runs, and the cost stands in the open CPU budget.
-
-
-19 Crossings
-============
-
-The figures in this section come from the crossing runs of the benches (Crossings of the ranges, section 1) on the
-circuits of commit b6e7086, schematics with the drawn CML 2/3 stage extracted, unless a note names a trial.
-
-19.1 Backward wave held at ss, 1.14 V, −40 °C
----------------------------------------------
-
-The oscillator bench at ss_cold_low again held a backward start at 315.1° for the whole 20 ns, while a kick started
-forward at 45.0°, as in 9.10. The lag of the direction cells does not cause it: a small-signal trial of one
-``rtw_dir`` cell at 3.6 GHz, inputs and outputs held at VDD/2, gives a lag of 43.4° there against 45.9° at tt. Its
-transconductance falls instead, to 1.15 mS against 2.93 mS at tt and 1.93 mS at slow, because the raised
-threshold of ss devices at −40 °C leaves little overdrive at a 0.57 V common mode.
-
-Trials of the bench's own backward deck at ss_cold_low, with the four devices of every direction cell widened and
-the lag resistor shortened in proportion so that the lag stays put, gave these results:
-
-- 1.25 times (11.25 µm NMOS): held at 315.1° to the end, released at 0.090 of full swing;
-- 1.5 times (13.5 µm NMOS): forward at 45.0° from 5 ns on, released at 0.083;
-- 2 times (18 µm NMOS): forward at 45.0° from 5 ns on, released at 0.071.
-
-By the 2.5 mW that 9.3 measured for 6 µm more NMOS in each cell, 1.5 times (4.5 µm more) would cost roughly 2 mW
-at tt, and the power row is already missed there, so the case is not mended and stays open (``crossing_backward_start``).
-
-19.2 Band cover at the passives crossings
------------------------------------------
-
-
-
-9.10 Backward wave held at ss, 1.14 V, −40 °C
----------------------------------------------
-
-In the same ``make crossings`` run, at ss, 1.14 V, −40 °C, the bands span 3.384 to 3.861 GHz and a kick starts
-forward (45.0°), but a backward start held at 315° for the whole 20 ns of the bench's backward run. The direction
-cells were sized against the doubled gain cells at the three corners (9.3), where the wave turned forward (row
-``rotation``), and the cold, slow, low-supply crossing leaves them too weak against the gain cells. It is not mended,
-and the case stands open (``crossing_backward_start``).
-
-10 Oscillator benches
-=====================
-
-The figures in this section come from trial runs of the benches on the circuits of commit 967b649 with the varactor
-split into ten parallel ``rfmode=1`` instances (schematic), unless a note names another run.
-
-10.1 First reading before the slowest start
--------------------------------------------
-
-The oscillator bench read band 15 first 6 ns after its kick, while ``osc_start`` judged the start at mid window
-only. A start is slowest at the bottom of the pump window: at slow, 125 °C, the ``startup`` bench took 6.62 ns at
-VCTRL 0.3 V, 6.06 ns at mid window and 5.24 ns at 0.84 V. The bench now kicks at all three levels and the row takes
-the slowest, and every oscillator sweep reads its first window 8 ns after the kick, 2 ns past the row's limit.
-
-10.2 Frozen-band reach taken as split evenly
---------------------------------------------
-
-``reach_margin`` divided the whole varactor reach of one band by twice (0.7 step + drift), as if the reach split
-evenly about the lock point, which a lopsided KVCO does not do. The oscillator bench now searches and locks the
-bands for 3.52, 3.60 and 3.68 GHz at −40 °C, 1.26 V and at 125 °C, 1.14 V at the corner's process, runs each band
-at the other condition at its calibration VCTRL, and judges the reach on each side against the signed drift
-(row ``frozen_reach``). At tt the least case was band 8, calibrated hot and run cold at 3.52 GHz, with a drift of
-−57.8 MHz and 1.59 of the need.
-
-10.3 Divider tap loaded by an ideal capacitor
----------------------------------------------
-
-The oscillator decks loaded the divider tap buffers with an ideal 30 fF, although the CML 2/3 stage was drawn. The
-tap now drives 15 fF of wire and the extracted stage with its own bias, dividing by 2 on a supply of its own so
-that the oscillator's power stays apart. The stage's CML-to-CMOS shifter was left out, because it does not change
-the clock pins' load and cost 9 % of a deck's CPU.
-
-10.4 Rows that bounded the quasi-static varactor
-------------------------------------------------
-
-``varactor_model_c`` and ``varactor_model_loss`` measured how far the quasi-static varactor (``rfmode=0``) was from
-``rfmode=1``, so that the oscillator could run on the cheaper model. The oscillator, start-up, varactor and noise
-benches now use ``rfmode=1``. The ``varactor`` bench judges the branch Q under ``rfmode=1`` (row ``varactor_q``) and
-stops on a varactor device without ``rfmode=1``. At slow the split varactor gave a least Q of 10.1 at VCTRL 0.57 V.
-
-10.5 Direction fault on the longest oscillator bench
-----------------------------------------------------
-
-The ``direction_node`` fault was aimed at ``rotation``, so it reran the whole oscillator bench at three corners.
-The start-up bench now prints the rotation of each kick start (row ``start_rotation``), and the fault is aimed
-there. With the patch applied, the start-up bench at tt read 315° at all three VCTRL levels, on those circuits
-and again on commit cf4d454.
-
-10.6 CPU of the oscillator decks
---------------------------------
-
-Each oscillator deck now ends with ngspice's ``rusage``. Matrix load takes 70 to 80 % of every deck's time, at 3.5 to
-3.9 Newton iterations a point. The extracted CML stage with its bias takes 28 % of a deck (a 2,683-point run at
-125 °C took 59.7 s with the stage and 41.6 s with 30 fF in its place), and ``rfmode=1`` adds 15 % against
-``rfmode=0``. At tt and at −40 °C the decks rejected up to 23 % of their time points at low VCTRL, while at 125 °C
-they rejected almost none. A 10 ps step in the start-up deck cut its time by 19 % only, because it raised the
-rejected points from 3 to 257, so the 5 ps step is kept. The backward start now runs 20 ns instead of 30 ns, because
-in these runs the wave turned forward within 7 ns at every corner and a wave still backward at 20 ns fails the row as
-it would at 30 ns.
-
-The frozen-band runs at both end conditions, the 8 ns wait before the first window, the stage on the divider tap
-and ``rfmode=1`` together raise the oscillator bench's CPU four to seven times, most of it in the frozen-band runs, and
-the CI budget stays open (``ci_cpu_budget``).
-
-10.7 Node capacitance of the third-cut line
--------------------------------------------
-
-On commit cf4d454 the ``noise`` bench stopped at slow: the kick at 17.7 ns "did not move its node the way it was
-pushed". The impulse-sensitivity run finds the line node's capacitance from the voltage step of a 1 fC kick against
-a cubic through the 12 ps before it. With the tank capacitance of the third cut the step is near 1 mV, below the
-error of that extrapolation. The step is now read on the kicked node less the control run's, interpolated onto the
-kicked run's time points (``isf.kick_response``), and the cubic is fitted to that difference, which carries only the
-small phase offset of the earlier kicks.
-
-11 Loop proof
-=============
-
-11.1 Ten cycles that passed a stalled oscillator
-------------------------------------------------
-
-Fed the bench's own modulator words and an oscillator held at one frequency, the ten-cycle check scored 0, 3, 10
-and 10 cycles at 0, 15, 25 and 33 MHz above lock, and the ``loop`` bench's transistor oscillator started 15 MHz high
-at slow and 33 MHz high at fast. The prediction of each cycle's correction started from the oscillator's measured
-frequency, so an oscillator that ran fast and never tuned moved FB by as much as the prediction asked. The check
-also read the correction's sign on the pump node, and the single +1 ns step never made the pump sink. The run now
-starts from the transistor oscillator's own lock voltage (11.3), and every cycle fails unless the oscillator starts
-within 1 MHz of N·fref. REF steps 1 ns earlier at the first edge and 2 ns later from the sixth, so UP and DN both
-act in one run. Each cycle's FB movement is predicted from N·fref and the measured gain at the lock voltage, and
-its sign is read on VCTRL at the oscillator's pin. The unit cases of an oscillator stuck 33 MHz above lock and one
-stuck at lock now score 0, and a pump that only sources scores 5.
-
-11.2 Correction that turns the wrong way after the second step
---------------------------------------------------------------
-
-In the event-driven loop of the unit cases (model), the first cycle after the 2 ns step still moved FB earlier by
-20 ps while the error was −1.2 ns, because VCTRL stood above its lock value from the UP pulses before. A rule that
-FB must move toward zero failed that working loop. The check now asks that FB move the way and by the amount that
-VCTRL predicts, within half the prediction and 5 ps, and by at least 0.5 ps.
-
-11.3 Oscillator fit read before its gates settled
--------------------------------------------------
-
-The fit of the chosen band was read 5 ns after the kick over 0.5 ns. A trial deck of the oscillator alone at tt
-(band 6, 0.6 V, schematic, run outside CI) read 3.6113 GHz at 4 ns, 3.6097 GHz at 30 ns and 3.6083 GHz at 68 ns:
-the varactor gate bias sinks for the first 10 ns and then drifts on by about 0.45 MHz every 10 ns. Each fit run now
-reads the band at 15 and 25 ns and fails unless the two agree within 1 MHz. Three levels across the window and a
-fourth at the lock voltage they give form a cubic, whose root is the lock voltage.
-
-11.4 Varactor load of a still oscillator
-----------------------------------------
-
-The ``loop`` bench took the varactor load from an AC run with the oscillator still, 1.98 pF at fast against 1.69 pF
-in the ``model`` bench from a charge step 3 ns after the kick. Both now take it from the charge of a 20 mV step on
-VCTRL into the running oscillator at 30 ns or later, and the loop model uses the
-quadratic of the three level loads at the lock voltage, in value and slope, as the ``model`` bench does.
-
-11.5 Slope change read across a decaying pulse
-----------------------------------------------
-
-The first version of the VCTRL sign check compared the slopes of two 1 ns windows on either side of each pump
-pulse. In the unit case of a pump that only sources, the first cycle with a negative error read −0.9 mV/ns from
-the decay of the previous UP pulse alone, against 3 to 9 mV/ns from a working pump. The slope before the pulse is
-now carried across it at the rate at which it was changing, from three windows, and that cycle reads +1.2 mV/ns.
-
-11.6 Quoted names in the control block
---------------------------------------
-
-``wrdata "name"`` wrote a file whose name held the quotes, and ``pre_osdi`` with a quoted path could not open the
-module. Data files are named in the run folder without a path, and the behavioural modules are linked into the run
-folder as the modulator image is.
-
-11.7 Oscillator frequency under the loop deck's integration
------------------------------------------------------------
-
-The first ``loop`` run with settled fits (tt, schematic) still started the ten cycles 27 MHz above N·fref. Part
-of it was numerical: the loop decks integrate with trap and ``xmu=0.45``, which the transistor PFD needs, and
-the oscillator fits used plain trap. Trial decks of the oscillator alone (tt, band 6, VCTRL held at 0.615 V, run
-outside CI) read 3.6143 GHz at 34 ns under plain trap at 5 ps, 3.6244 GHz with ``xmu=0.45`` at 5 ps and
-3.6270 GHz with ``xmu=0.45`` at 2.5 ps. The ``loop`` bench's fits now run with the loop deck's own options and
-step, so the fit describes the oscillator as the ten cycles integrate it. The same step error stands in every
-oscillator figure taken with plain trap at 5 ps.
-
-11.8 VCTRL jump as the oscillator starts
-----------------------------------------
-
-In the same run VCTRL rose from its start of 0.570 V to 0.654 V within 2 ns of the kick and was still at 0.613 V
-when the reference was placed (34 ns): the varactors' charge moves onto the filter as the swing builds up, and
-the filter takes about 45 ns to spread it into C1. The ten cycles now start VCTRL below the pump and C1 nodes by
-the jump that a short run of the held oscillator, pump and filter finds. In a trial deck at tt with that start,
-VCTRL stayed within 3 mV and the frequency within 0.3 MHz from 6 to 42 ns. A second held run sets the common
-level from its frequency about the release.
-
-11.9 Oscillator ripple in the VCTRL windows
--------------------------------------------
-
-In that run the slope changes read 1.7 to 3.0 mV/ns with the right sign in every cycle, but the noise floor read
-before the release was 3.5 mV/ns: 1 ns windows left part of the 5 mV ripple of VCTRL in each mean, and the
-slope's rate multiplies it. Each window now spans four VCO periods, so the ripple cancels.
-
-11.10 Held oscillator and filter against the whole loop
--------------------------------------------------------
-
-With the start set from a held run of the oscillator, pump and filter alone, the next ``loop`` run at tt started
-the ten cycles 2.85 MHz above N·fref, and every cycle failed on the start although counts, signs and corrections
-held in all ten. The divider's and detector's edges shorten the loop deck's time steps, and with ``xmu=0.45`` a
-shorter step raises the oscillator's frequency (11.7). The common level is now set by the whole loop held up to
-the release, the ten-cycle deck itself without its placement, and the jump alone still comes from the cheaper
-held oscillator and filter.
-
-11.11 Cycle whose predicted movement crosses zero
--------------------------------------------------
-
-In the ``loop`` run at fast (schematic, oscillator of commit 967b649) the ten cycles started 0.77 MHz above N·fref,
-and all counts and all VCTRL signs held, but cycle 7 failed: FB moved +0.1 ps where VCTRL predicted −2.7 ps. After
-the 2 ns step VCTRL falls back through its lock value, and in the cycle where it does the predicted movement lies
-inside the 5 ps tolerance, so neither its sign nor the 0.5 ps least movement can be judged. The row stays missed
-(``lock_cycles``).
-
-On the third cut (runs C9 and C10 at tt, schematic, the same figures in both) cycle 7 fails the same way: FB moved
-+1.5 ps against −0.3 ps predicted, while the behavioural model from the same start, steps and words moved it
-+1.4 ps. Over the ten cycles FB moves by about 0.92 of the prediction plus 1.9 ps, so a cycle whose prediction lies
-between about −2.4 and 0 ps fails on its sign or on the 0.5 ps least movement. Summing the run's own responses to
-the two steps, with the +1 ns response extended flat past cycle 4, places the crossing cycle at −0.3 ps for the
-second step at edge 4, 5 or 6, at −2.8 ps for a −2.5 ns second step and at +0.3 ps for −2.9 ns, the largest that
-fits while REF is low. None keeps that cycle clear of the band at one corner, let alone three, so no new schedule
-was run. The test that a correction below the resolution fails, which catches a stalled oscillator, is kept, so the
-rule was not relaxed either.
-
-11.12 Ten cycles on rfmode=1 past the run's limit
--------------------------------------------------
-
-With the third cut's varactors on ``rfmode=1``, the ten-cycle deck at fast did not finish within the run's limit
-of 60 minutes (schematic, in the third cut's first ``loop`` runs). The ``loop`` bench now writes the corner's
-netlist with every varactor on ``rfmode=0`` and runs its fits and its ten cycles on it together, so each fit
-describes the oscillator that the ten cycles hold. The ``osc``, ``startup``, ``varactor`` and ``noise`` benches
-keep ``rfmode=1``, and row ``varactor_q`` holds the branch loss that it adds.
-
-11.13 Ten cycles with the oscillator's VCTRL pin cut
-----------------------------------------------------
-
-The ten-cycle check was run once on a broken copy at fast (commit 40c1984, schematic, outside CI): in
-``spice/pll_analog.sp`` the oscillator's VCTRL pin was moved to a node of its own, held at its starting value by
-1 GΩ from the filter and 10 nF to ground. The whole-loop hold could not bring the oscillator to N·fref, and the ten
-cycles started 37.0 MHz above it. Every count held, but the slope change at the oscillator's pin read zero in every
-cycle and had the error's sign in one only, and the start failed all ten, so ``cycles_ok`` read 0. FB moved −75 to
-−79 ps a cycle, as the frozen pin predicted (agreement 10 of 10), which is why the start and the sign are judged
-apart from the agreement.
-
-12 Model and pump
-=================
-
-12.1 Unquoted paths in a clone with a space
--------------------------------------------
-
-In a clone whose path held a space, every bench of the clock generator failed: the decks wrote their ``.include``
-lines unquoted, so ngspice split the path and reported the oscillator as an unknown subcircuit. Quoting is not
-uniform in ngspice. A netlist line takes a path in double quotes, while a ``.control`` command (``pre_osdi``,
-``wrdata``) keeps double quotes as part of the name and takes single quotes instead. The deck writer now quotes every
-path it writes in the form its parser takes, and refuses a path that holds the quote character.
-
-12.2 Model loops on a fixed pump unit
--------------------------------------
-
-The logic loop gave its behavioural bias a fixed 25 µA, so every model loop with the control logic pumped 50 µA at
-code 1 whatever the corner's pump gave (41.7 µA at slow, 60.6 µA at fast on the transistor pump). The bias current
-is now the measured pump current over (code + 1), as in the loop deck without the logic, and the case carries the
-pump code that the logic writes. The logic bench's closed-loop cases had kept the filter that was replaced (R1
-12 kΩ, R3 14 kΩ, C3 1.1 pF) at 100 µA and code 3. They now run the filter of ``xschem/lpf.sch`` at code 1, and its
-synthetic band tables tune at 300 MHz/V, near the oscillator's gain, in place of 140 MHz/V.
-
-12.3 Detector bench away from the lock point
---------------------------------------------
-
-The ``pfd`` bench swept ±300 ps at pump code 3, while the loop runs at code 1 and settles with REF about 0.43 ns
-ahead of FB, where the UP pulse cancels the bleed. The bench now runs at code 1 and sweeps −600 to +600 ps with
-points every 20 ps from 400 to 480 ps. It finds the lock point where the net charge crosses zero and judges the
-dead zone within 50 ps of that point as well as of zero error.
-
-12.4 Fractional spur read from shaped noise
--------------------------------------------
-
-The ``model`` bench read −33.5 dBc at 5 MHz (N = 28.16) from the locked tail of a lock run, about 1,100 cycles
-through a flat-top window. With a noise bandwidth of about 0.4 MHz, that bin held the modulator's shaped noise, not
-a line, and a linear loop had read the same offset 16 dB lower. A loop stepped from edge to edge (``pllsim/eventloop.py``),
-driven by the bit-exact modulator words with the lock run's own filter, pump and gain, was compared with the lock
-run on the same words. Its record fitted the tail of the lock run at word 644 with a correlation of 0.91 (0.99 on
-the change from cycle to cycle) and read −33.7 dBc at 5 MHz, against −33.4 dBc from the lock run (model, tt).
-The same lock run at half the time step (0.5 ns, 12.5 ps at the edges) read −33.5 dBc, and the stepped loop with
-its pump as an impulse at the later edge, which is linear in the phase error, read as with the pulse. The excess
-is therefore no artefact of the model. The level at 5 MHz depends on where a short record sits in the modulator's
-sequence: 754 cycles of the stepped loop read from −33.7 to −56.6 dBc as the start moves through the first 5,000
-words, and the first 8,192 of 16,384 cycles read 6 dB above the whole. Two short records therefore compare only
-on the same words.
-
-The bench now measures on the stepped loop, started where the lock run's tail sits in the words and run with the
-pump's own up and down currents and the divider latency. A lock run of 2^14 locked cycles would cost about 4 CPU
-minutes a target, while the stepped loop takes seconds. A level counts as a line only where it stands 10 dB above
-the local noise and holds within 1 dB in the first half of the record; elsewhere the figure is the level that a
-line would need to be found in both records. The integrated noise of the record is printed as its own figure.
-
-The modulator's noise near the fractional offsets comes in bursts that last thousands of cycles. Over 2^14 cycles
-at N = 28.16 the first half held a local noise 10 dB above that of the whole record, so a line would have had to
-reach −45.4 dBc to be found (stepped loop with the tt corner's values). The record is therefore 2^16 cycles, in
-which a burst weighs less against the noise of each half.
-
-12.5 End-band margin on the inner side
---------------------------------------
-
-With the margin of drift plus 0.2 step applied to every end-band recount, targets between band 15 and band 14
-(3.104 to 3.111 GHz on the low synthetic table) ended in cal_fail: band 15 was the nearer band, and its recount at
-the high preset edge missed the target plus margin by a count or two although band 14 serves those targets. The
-recount now runs only when the target lies beyond the end band's mid-window count, where no other band can serve
-it. A target between an end band and its neighbour is served as in any other band.
-
-12.6 End-band cases at 0.2 step from the margin
------------------------------------------------
-
-The logic bench's case for band 15 set its target 0.2 step inside the end band's reach less the margin, and the
-search ended in cal_fail. One count of the long window is 1/16 of the ratio (7.8 MHz), which is about 0.2 of the
-synthetic table's end step, so the count can read the edge that much low. The reach and miss cases now stand half
-a step either side of the margin.
-
-12.7 Frozen band past the window after the drift
-------------------------------------------------
-
-The bands drift by 48.6 to 57.9 MHz between −40 °C, 1.26 V and 125 °C, 1.14 V at slow (``model`` bench, its own
-oscillator runs at mid window, schematic). The loop was locked at 3.569 GHz (N = 28.552) on the slow corner's band
-table and the oscillator was then moved by −57.9 MHz over 100 µs at fixed VCTRL, as a band calibrated hot runs
-cold. The loop stayed locked in band 6 but ended at a VCTRL of 0.913 V, past the 0.84 V edge of the window, where
-the transistor pump's currents part. At the drifted lock points of every serving band that stayed inside the
-window, the bandwidth and margin rows held at every corner. Three of the eighteen drifted points at tt and at slow
-left the window, all in a neighbour band of the one that serves its frequency at mid window, and none at fast. The
-``drift_ramp`` row stayed missed until the third cut flattened the oscillator's gain over the window (9.6), and it
-is met in run C9.
-
-12.8 Planted faults after these changes
----------------------------------------
-
-The band search fault (``tests/faults/search_compare.patch``) still applies after the end-band margin, and the logic
-bench's sweep on the tt table then finds 219 of its 240 targets wrong (Icarus). With the pump bias resistor at half
-its length (``tests/faults/bias_resistor.patch``) the pump gives 95.7 µA at code 1, and the ``model`` bench reads
-2.30 to 3.14 MHz of bandwidth at tt, with every point outside the ``bandwidth`` row (model).
-
-12.9 Phase margin after the oscillator's third cut
---------------------------------------------------
-
-On the third cut of the oscillator the varactors load VCTRL with 2.0 to 3.2 pF over the window in place of 1.3 to
-2.0 pF, which moved the R3 pole down, and the ``model`` bench found 52.8 to 57.2° of margin at tt over the lock
-points and their drifted points (model). The filter was solved again at pump code 1 from that run's gains and
-loads: C1 from 60 to 79 pF lowers the zero, R3 from 8.5 to 5.0 kΩ raises the third pole, and R1 from 12.8 to
-11.8 kΩ keeps the bandwidth inside its row at the fast corner's pump current.
-
-13 CML-to-CMOS shifter
-======================
-
-13.1 Input pair starved at slow
--------------------------------
-
-The first shifter (one 3 µm pair on 12 tail units, PMOS diode loads mirrored onto one output node, three inverters)
-followed the stage only to 4.2 GHz at slow (bench ``cml``, inverter load, one edge a period). Into the first CMOS
-2/3 cell and with the full-swing check it failed from 4.0 GHz (bench ``cml`` at slow with the new sweep). At ss,
-1.14 V and 125 °C the pair needs about 0.8 V of gate drive at the stage's 0.92 V common mode, which leaves its tail
-at 0.1 to 0.15 V in triode, and the diode loads pulled the drains down to 0.26 to 0.46 V. The pair steered little
-of its current, and the output node took 150 to 225 ps to cross the supply. Even with two gain stages ahead of the
-same 3 µm pair, the two mirror currents into the output node differed by only about 30 µA. Two resistor-loaded gain
-stages now drive a 12 µm pair on 16 units, whose drains sit on 6 µm diodes, and the mirrors into the output node
-are 1:2.
-
-13.2 Runts after a divide by 3
-------------------------------
-
-In the two half cycles after the held cycle the stage's differential output peaks at only 85 to 89 mV at 4.4 GHz
-at slow, 105 mV at 4.35 GHz and 155 mV at 4.2 GHz (bench ``cml``), against about 0.2 V elsewhere. With one gain
-stage the shifter passed these only to 4.25 GHz. With two stages and 1:1 mirrors it reached 4.35 GHz: at 4.4 GHz one
-runt gave no edge and another a dip to 0.54 V that the next cell did not count, because the inverters after the
-output node could not follow its 180 ps pulse. The 1:2 mirrors and an inverter taper of 1.5, 4 and 6 µm (NMOS) pass
-the 4.4 GHz runts.
-
-13.3 Shifters that were dropped
--------------------------------
-
-These were tried at slow in trial decks at fixed input frequency, each with the extracted stage:
-
-1. Wider diodes and mirrors in the first shifter (6 µm, and 12 µm mirrors at 1:2): the output node's edges stayed
-   near 175 ps, because the pair stayed in triode.
-2. AC-coupled self-biased inverters at the stage's outputs (37 fF cap_cmim, rhigh feedback): the inverters'
-   Miller capacitance cut the stage's swing at 4.4 GHz from 0.54 to 0.40 V, and cross-coupled keepers between the
-   two sides latched.
-3. One gain stage followed by an AC-coupled self-biased inverter: at its trip point a 1 µm and 2 µm inverter has
-   too little bandwidth at slow, and its output swung 0.3 to 1.0 V.
-4. A wider pair in the second gain stage, 16 or 20 tail units, or longer loads in either gain stage: none of them
-   passed the runts at 4.4 GHz with 1:1 mirrors.
-
-13.4 Commands missed in a window of the input cycle
----------------------------------------------------
-
-With the finer sweep the stage missed divide-by-3 commands that reached it about 0.84 to 0.89 of an input cycle
-after the rising crossing of ckp and ckn: at slow one of the two at 3.8 GHz (bench ``cml`` with a 12 ns lead, with
-the first shifter as with the new one), and at ss, 1.14 V, 125 °C with bcs passives all four from 3.8 to 4.0 GHz
-(``make crossings-cml``). Commands at 0.81 to 0.82 and from 0.90 of a cycle were served. A hold of the bench's
-commands for the first 1.5 ns of each step, tried while the step itself was thought to cause the miss, was
-dropped. The stage is not changed here, so the window stays open for the stage. A missed command can leave a runt
-on the output (3.8 GHz at the crossing), so the shifter is judged only on the periods that the stage divided
-right. A command in the window can also leave the output within 20 mV of zero for about 0.7 ns while the counts
-stay right: at the crossing with 6 ps time steps this happened at 4.05 GHz, and the shifter gave no edge there.
-
-13.5 Bench CPU with the CMOS load
----------------------------------
-
-With the first CMOS 2/3 cell as the shifter's load and 50 MHz steps, 4 ps time steps over 276 ns took 7.3 to 7.8
-CPU minutes a corner. The sweep now ends at 4.7 GHz with 5 ps steps, at least 42 a cycle. Steps of 6 ps cut the
-time points by 17 % but not the CPU time at slow, and changed the result at the crossing (13.4), so the step stays
-at 5 ps.
-
-13.6 Start of the first CMOS cell
----------------------------------
-
-At the crossing the first CMOS 2/3 cell's first output period after the 12 ns lead held three shifter cycles,
-because the cell had started only with the stage, near 10 ns. The lead is 14 ns.
-
-14 Band search and modulator
-============================
-
-14.1 Start written during the band search
------------------------------------------
-
-The band search and the frequency counter took a start only when idle. A start written while a search ran
-restarted the bias time, the old search went on counting under its own trial band, the new search start was
-dropped, and the sequencer took the old search's done with the new target. The restart cases of the ``logic``
-bench (Icarus, tt band table) showed it on the earlier logic: N = 29.44 started again 2.4 µs after the first start
-ended in band 4, where a single start gives band 5, and a first start two bands away (band 7) moved to 29.44 at
-2.4, 5 and 7 µs ended in bands 4, 6 and 7. All eight cases ended 206 to 956 REF cycles after the second start, where
-a single search takes 1083, and 60 of the 70 restart cases failed. In the closed model loop of the same bench,
-N = 28.16 started again with 29.44 at 6.5 µs ended in band 9, 3.84 steps from the target. The ``logic_restart`` row
-read 61 cases on that logic.
-
-Each start now aborts the search with the sequencer's clear, and the search also restarts from any state at its
-own start. An abort drops the count window: the counter closes it with no done and opens no new one until FB has
-shown the old one closed, which it awaits for at least 6 REF cycles because a window of one REF cycle can raise
-the FB flag a few FB cycles late. A window asked for in that time opens after it.
-
-14.2 Forced band that can't reach
----------------------------------
-
-With the band override set, ``band_found`` read 1 although no search ran, and a forced band that could not reach
-the target gave neither lock nor cal_fail (band 12 forced for N = 29.44). ``band_found`` now stays low in override,
-and the sequencer ends in cal_fail when no lock shows within 2048 REF cycles of release, with a forced or a
-searched band. A lock seen once stops that count, so a later loss is reported as loss only. The searched
-time-out case moves the bench's oscillator 2 % after release, because the oscillator held at its tap voltage in
-band 5 for N = 29.44 raised lock 269 REF cycles after release. On the earlier logic the ``logic_no_lock`` row read
-3 cases: both Icarus cases and the model loop with band 12 forced ended with no cal_fail, and the forced case
-set ``band_found``.
-
-14.3 Dither at an integer ratio
--------------------------------
-
-The modulator's dither was tied on, so at N = 29.000 the word left 13 on 4.8 % of 100,000 cycles (reference model
-of the earlier logic). The dither is now held off while the fraction is zero, and the modulator test finds P = 13
-on each of 5000 cycles there.
-
-14.4 Modulator timed at two search periods
-------------------------------------------
-
-The constraints gave the modulator a multicycle of two 3.9 ns FB periods, 7.8 ns, while the shortest FB cycle in
-lock, 27 VCO periods at the top of a band on a loop railed high, is about 6.8 ns. Its data paths are now timed at
-6.7 ns and its falling-edge word at a quarter of that, 1.675 ns. A plain Yosys mapping timed in OpenSTA against the
-slow library (ideal clocks, no wire load, not the flow) then missed the falling-edge word by 0.13 ns: the word
-summed three registered carries with the integer part inside that window. The carries' sum is now registered on
-the rising edge from the values about to be stored, so the falling edge adds one small term to the integer part.
-The word sequence is unchanged (the modulator test compares it with the reference model), and the same mapping
-meets the falling-edge window by 0.24 ns and the 6.7 ns paths by 2.1 ns.
-
-
-15 Lock detection
-=================
-
-15.1 Window shorter than a locked UP pulse
-------------------------------------------
-
-The first window delay was two of the kit's long delay cells, 0.52 ns at fast. A locked loop's UP lasts until
-the PFD clears, up to about 1.2 ns after REF at fast (FB up to 0.70 ns late, then the flip-flop and the clear), so
-the window flip-flop found UP high in every cycle and flagged each one (trial deck, fast, every offset from -700
-to +2000 ps). The delay is sized from the detector bench's lag limit instead.
-
-15.2 Window too wide at slow
-----------------------------
-
-With six long delay cells the window ran from about 475 ps of FB lead to about 1775 ps of lag at slow (detector
-bench, a first sweep in 50 ps steps): 2.25 ns, which a loop 1000 ppm slow crosses in 281 cycles, so such a loop with
-a constant divider word could show lock. The delay cells scale by about 2 from fast to slow, as the PFD's clear
-does, so the lag side can't be shortened without losing the fast margin. The lead sample now comes one short delay
-cell after REF, and the chain is that cell, five long ones and the shortest, which keeps the window within 256
-cycles at slow and the margin above 100 ps at fast (rows pfd_window_width and pfd_window_margin).
-
-15.3 Lock cleared on one miss
------------------------------
-
-In the first RTL a single miss after lock took the branch meant for the climb to lock and cleared lock without
-setting loss (Icarus, N = 28.16 held 300 ppm slow with a trial window: lock rose at 2.81 us and fell at 3.38 us with
-loss 0). Once locked, only a count two off, four misses in eight cycles or a REF gap now end lock, and each sets
-loss.
-
-15.4 Count base stuck off after a short REF gap
------------------------------------------------
-
-A gap of 12 REF cycles in pull-in is shorter than the watchdog's 16 FB cycles at the lock ratio, so the sequence
-goes on, but the FB count gained 12 on the REF count for good, and lock never came (Icarus case
-ref_gap_in_pull_in of the logic bench). The count base is now read again whenever the count is off before lock.
-
-15.5 Watchdog on REF/2
-----------------------
-
-The watchdog was run once on a copy that sampled REF/2 instead of REF/4, with FB edges from the modulator's words
-swept from -0.5 to +0.5 ns in 50 ps steps of 100 us: it tripped 5 times at N = 28.5 and 51 times at N = 28.51, and
-not at 28.49 (Icarus, watchdog cases of the logic bench). With REF/4 no case trips.
-
-15.6 Window rows on a short window
-----------------------------------
-
-The window rows were run once on a copy whose window chain skipped one long delay cell (detector bench at fast):
-the lag limit fell from 840 to 610 ps, and a locked loop missed 1228 of the 24576 cycles (margin -90 ps), so
-pfd_window_misses and pfd_window_margin failed.
-
-15.7 Detector bench CPU
------------------------
-
-The window's delay cells and flip-flops more than doubled the devices of the PFD block, and with them the CPU of
-the charge sweep at its fixed 5 ps step. The charge sweep and the window sweeps now take their own steps (at most
-50 ps) under a relative tolerance of 1e-4. At every corner this moved the gain by less than 0.1 %, the lock point
-by 3 ps or less, the reset pulse by 4 ps or less and the reset margin by 0.5 ps, and left the dead zone and
-monotonicity unchanged.
-
-15.8 Model loop settles earlier than the transistor block
----------------------------------------------------------
-
-With the model PFD's window set to the transistor block's limits at tt, the model loop at N = 29.44 missed 32 of 313
-cycles in lock, and lock never rose (that case of the logic bench, rerun with the window flag saved): its FB settles
-about 0.2 ns after REF, not 0.43 ns, because the model's clear is shorter, and the modulator's excursion took FB up
-to 0.32 ns ahead of REF. The model's window is now placed about its own lock point, as the transistor block's is
-about its own.
-
-15.9 Bleed moved VCTRL while parked
------------------------------------
-
-With only hold raised after a REF loss, the pump's bleed went on charging the filter and VCTRL moved 55 mV over
-the 2 us outage (logic bench case ref_lost_2us). The watchdog now also drops pump_en, so the pump parks on its
-dummy as in the other held states.
-
-15.10 VCTRL step before the pump parks
---------------------------------------
-
-With REF held low, DN stays on from the first FB edge after the last REF edge until the watchdog parks the pump,
-about 150 ns later at the lock ratio (16 FB cycles with no REF/4 change, the synchronizer and the parking flop).
-In that time the pump moves the filter's integrator by about 80 mV (logic bench case ref_lost_2us, model loop at
-50 uA); once parked, VCTRL holds within 1 mV. The 20 mV asked of the outage holds only from the parking on:
-parking within about 30 ns would need a watchdog of about four FB cycles, while REF/4 itself changes only every
-second cycle.
-
-Once lock has been seen, FB stays inside the phase window, and a REF/4 change reaches the FB side every second
-edge, so the watchdog now trips after five silent FB edges there and keeps sixteen before lock, where the search
-runs FB at ratio 16. In the same case the loss comes 7 FB cycles after the last REF edge in Icarus and 59 ns after
-it in the model loop, and VCTRL moves 33.5 mV before the pump parks. The FB offset sweeps run without lock, so they
-hold the sixteen-edge count; the locked cases at N = 28.16, 28.49, 28.5, 28.51 and 29.44 (100 µs each at the fast
-and slow windows) trip nothing, while a count of one edge trips 5,110 times in the locked case at 28.5. Four edges
-(a trial of the ``logic`` bench at tt) parked the pump 50 ns after the last REF edge with 29.2 mV moved, still above
-20 mV, so five stand, and the step stays open. Parking within 20 mV needs the pump stopped within about 30 ns,
-which only a detector of DN held past an FB edge, in the PFD block, could give.
-
-
-15.11 Settling runs slowed by the window
-----------------------------------------
-
-The ``loop`` bench's settling runs hold the transistor PFD, so the window's delay chain and flops switch in every
-REF cycle there too. In run C11 the settling run at tt took 115,031 time points against 72,155 in run C10, and the
-bench's CPU rose from 31.5, 28.0 and 36.0 to 50.3, 46.5 and 52.3 minutes at tt, slow and fast. The window stays in
-the block that the loop runs, and the cost stands in the open CPU budget.
-
-
-19 Crossings
-============
-
-The figures in this section come from the crossing runs of the benches (Crossings of the ranges, section 1) on the
-circuits of commit b6e7086, schematics with the drawn CML 2/3 stage extracted, unless a note names a trial.
-
-19.1 Backward wave held at ss, 1.14 V, −40 °C
----------------------------------------------
-
-The oscillator bench at ss_cold_low again held a backward start at 315.1° for the whole 20 ns, while a kick started
-forward at 45.0°, as in 9.10. The lag of the direction cells does not cause it: a small-signal trial of one
-``rtw_dir`` cell at 3.6 GHz, inputs and outputs held at VDD/2, gives a lag of 43.4° there against 45.9° at tt. Its
-transconductance falls instead, to 1.15 mS against 2.93 mS at tt and 1.93 mS at slow, because the raised
-threshold of ss devices at −40 °C leaves little overdrive at a 0.57 V common mode.
-
-Trials of the bench's own backward deck at ss_cold_low, with the four devices of every direction cell widened and
-the lag resistor shortened in proportion so that the lag stays put, gave these results:
-
-- 1.25 times (11.25 µm NMOS): held at 315.1° to the end, released at 0.090 of full swing;
-- 1.5 times (13.5 µm NMOS): forward at 45.0° from 5 ns on, released at 0.083;
-- 2 times (18 µm NMOS): forward at 45.0° from 5 ns on, released at 0.071.
-
-By the 2.5 mW that 9.3 measured for 6 µm more NMOS in each cell, 1.5 times (4.5 µm more) would cost roughly 2 mW
-at tt, and the power row is already missed there, so the case is not mended and stays open (``crossing_backward_start``).
+By the 2.5 mW that 9.3 measured for 6 µm more NMOS in each cell, 1.5 times (4.5 µm more) would cost roughly 2 mW at
+tt, and the power row is already missed there, so the case is not mended and stays open
+(``crossing_backward_start``).
 
 19.2 Band cover at the passives crossings
 -----------------------------------------
 
 The bands span 450 to 480 MHz at every crossing, but most of the tank is cmim, so the cap corner moves them all
 together. With the same devices, supply and temperature, the bands at ss_hot_bcs lie about 7 % above those of the
-slow corner, which has wcs passives. At ff_cold_wcs the bands reach only 3.188 to 3.647 GHz, so no band serves 3.68 GHz and the oscillator
-bench stops. At ss_hot_bcs they reach 3.515 to 3.989 GHz. Band 15 then serves both 3.52 and 3.60 GHz, and when
-it is calibrated at −40 °C, 1.26 V for 3.52 GHz and held at 125 °C, 1.14 V, it moves 27.6 MHz up with no lower
-band behind it, so ``frozen_reach`` reads 0.81. Both cases need a wider bank, or a tank with less of its
-capacitance in cmim, so that every corner's span covers the output range with the drift on both sides. This is a
+slow corner, which has wcs passives. At ff_cold_wcs the bands reach only 3.188 to 3.647 GHz, so no band serves 3.68
+GHz and the oscillator bench stops. At ss_hot_bcs they reach 3.515 to 3.989 GHz. Band 15 then serves both 3.52 and
+3.60 GHz, and when it is calibrated at −40 °C, 1.26 V for 3.52 GHz and held at 125 °C, 1.14 V, it moves 27.6 MHz up
+with no lower band behind it, so ``frozen_reach`` reads 0.81. Both cases need a wider bank, or a tank with less of
+its capacitance in cmim, so that every corner's span covers the output range with the drift on both sides. This is a
 new cut of the oscillator and is not done here (``crossing_band_cover``).
 
 19.3 Operating point of the PFD at ss and −40 °C
@@ -2429,10 +1291,11 @@ block has no dead zone at this crossing, and the miss belongs to the bench's int
 19.5 CML stage at ss, 1.14 V, −40 °C
 ------------------------------------
 
-At ss_cold_low the extracted CML 2/3 stage divided every command right up to 4.25 GHz and its shifter up to
-4.20 GHz, against the 4.4 GHz of the stage's own rows. The oscillator's bands there end at 3.861 GHz, so the
-chain keeps 8.8 % of headroom in use. The stage is drawn, and a faster stage at this crossing needs a new cut of its
-layout, so the case stays open (``crossing_cml_cold``).
+At ss_cold_low the extracted CML 2/3 stage divided every command right up to 4.25 GHz and its shifter up to 4.20
+GHz, against the 4.4 GHz of the stage's own rows. The oscillator's bands there end at 3.861 GHz, so the chain keeps
+8.8 % of headroom in use. The stage, its bias and the shifter draw 3.89 mW there, more than at slow, and which of
+its latches or the shifter sets the limit was not traced. The stage is drawn, and a faster stage at this crossing
+needs a new cut of its layout, so the case stays open (``crossing_cml_cold``).
 
 19.6 Divider count at 4.0 GHz at ff, 1.14 V, 125 °C
 ---------------------------------------------------
@@ -2440,8 +1303,8 @@ layout, so the case stays open (``crossing_cml_cold``).
 At ff_hot_low the divider chain counted 30 input cycles for P = 15 at 4.0 GHz with the word changed 0.3 ns after
 the falling FB edge, and it counted 30 for P = 13 in the lead cycles before it. At 3.6 GHz every count was right,
 and a trial of the top words at 3.8 GHz counted every cycle right. The oscillator's bands end at 3.777 GHz at
-this crossing, so the chain does not see 4.0 GHz there. The row keeps the loop bench's 4.0 GHz and stays missed
-at this crossing (``crossing_divider_top``).
+this crossing, so the chain does not see 4.0 GHz there. Which cell lost the count was not traced. The row keeps
+the loop bench's 4.0 GHz and stays missed at this crossing (``crossing_divider_top``).
 
 19.7 Filter preset switches leak at ff and 125 °C
 -------------------------------------------------
