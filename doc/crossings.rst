@@ -29,16 +29,33 @@ with the largest passives the lowest.
 Each bench has a configuration ``benches/crossings_BENCH.toml`` that includes the crossings from
 ``benches/crossings_corners.toml`` and repeats the cells, the ``[spice]`` settings and the bench of
 ``signoff/pll.toml``. Its rows carry the limits of the locked rows that judge the same figures. ``make
-crossings-BENCH`` runs one configuration, one corner at a time, and ``make -k crossings`` runs them all. Every
-run below is on the circuits of commit b6e7086, which no later commit changes, on 22 December 2026. The figures
-come from the schematics, with the drawn CML 2/3 stage extracted.
+crossings-BENCH`` runs one configuration, one corner at a time, and ``make -k crossings`` runs them all.
+
+Every run was made on 22 December 2026 on the circuits of commit b6e7086, which no later commit changes. The
+figures come from the schematics, with the drawn CML 2/3 stage extracted. The runs are listed in the table below,
+each with the commit that holds its configuration as run.
+
+========  ====================================================================  =======  =========
+Bench     Command                                                               Commit   End (UTC)
+========  ====================================================================  =======  =========
+osc       ``signoff run benches/crossings.toml -j 1``                           5b94496  03:09
+startup   ``signoff run benches/crossings_startup.toml -j 1``                   d98abd3  03:21
+varactor  ``signoff run benches/crossings_varactor.toml -j 1``                  d98abd3  03:01
+pfd       ``signoff run benches/crossings_pfd.toml -j 1``                       d98abd3  02:49
+pfd       ``signoff sim benches/crossings_pfd.toml pfd --corner ss_cold_low     4afa95c  02:58
+          --out build/signoff/crossings_pfd_cold``
+cml       ``signoff run benches/crossings_cml.toml -j 1``                       4afa95c  03:24
+divider   ``signoff run benches/crossings_divider.toml -j 1``                   4afa95c  03:11
+model     ``signoff run benches/crossings_model.toml -j 1``                     5bff5f8  MODEL_END
+========  ====================================================================  =======  =========
+
+The oscillator's configuration was renamed ``crossings_osc.toml`` after its run, with the same contents.
 
 2 Oscillator
 ============
 
-The ``osc`` bench (``signoff run benches/crossings.toml -j 1`` on commit 5b94496, since renamed
-``crossings_osc.toml``) gave the figures below. Overlap is the least over the adjacent pairs, rotation is read
-after the kick and after the backward start, and the CPU is the bench's own.
+The ``osc`` bench (``make crossings-osc``) gave the figures below. Overlap is the least over the adjacent pairs,
+rotation is read after the kick and after the backward start, and the CPU is the bench's own.
 
 =============  ==========  ==========  ===========  ===============  ========  =========  =====  ====
 Crossing       f_low       f_high      Overlap (%)  Rotation (°)     Frozen    Plate max  CPU    Rows

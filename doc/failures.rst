@@ -1303,8 +1303,11 @@ needs a new cut of its layout, so the case stays open (``crossing_cml_cold``).
 At ff_hot_low the divider chain counted 30 input cycles for P = 15 at 4.0 GHz with the word changed 0.3 ns after
 the falling FB edge, and it counted 30 for P = 13 in the lead cycles before it. At 3.6 GHz every count was right,
 and a trial of the top words at 3.8 GHz counted every cycle right. The oscillator's bands end at 3.777 GHz at
-this crossing, so the chain does not see 4.0 GHz there. Which cell lost the count was not traced. The row keeps
-the loop bench's 4.0 GHz and stays missed at this crossing (``crossing_divider_top``).
+this crossing, so the chain does not see 4.0 GHz there. The CML 2/3 stage divided by 2 in every cycle of the run,
+so it missed each command to divide by 3, while the cml bench finds it right to 4.6 GHz at this crossing. The
+miss is taken to be the window of 13.4, in which the stage misses commands that reach it late in the input
+cycle, but the command's timing in this run was not traced. The row keeps the loop bench's 4.0 GHz and stays missed at this crossing
+(``crossing_divider_top``).
 
 19.7 Filter preset switches leak at ff and 125 °C
 -------------------------------------------------
