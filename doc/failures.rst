@@ -1322,3 +1322,14 @@ gain moves the lock point by about 170 ps and adds to the reference spur. No cor
 125 °C. Longer or stacked switch devices would cut the leakage, but the filter cell sits in the model, loop and
 noise benches, whose runs at tt do not fit in this work, so the case is not mended and stays open
 (``crossing_filter_leakage``).
+
+19.8 CML stage starts late at ss, 1.14 V, −40 °C
+------------------------------------------------
+
+The model bench also stopped at ss_cold_low, in its short divider run at word 13, which counts from 5 ns after the
+supplies rise: the first FB cycle counted 34 input cycles and the next two 29. The CML 2/3 stage toggled only
+three times in its first 8 ns and divided by 2 and 3 as commanded from about 10 ns on, so its bias comes up later
+at this crossing than the run allows. The divider bench, which counts from 8 ns and drops two lead cycles, counted
+every cycle right there. A start that takes about 10 ns does not matter to the loop, whose band search begins
+microseconds later, but the model bench can't read the divider's latency at this crossing until its short run
+counts from later (``crossing_model_runs``).
