@@ -46,7 +46,7 @@ pfd       ``signoff sim benches/crossings_pfd.toml pfd --corner ss_cold_low     
           --out build/signoff/crossings_pfd_cold``
 cml       ``signoff run benches/crossings_cml.toml -j 1``                       4afa95c  03:24
 divider   ``signoff run benches/crossings_divider.toml -j 1``                   4afa95c  03:11
-model     ``signoff run benches/crossings_model.toml -j 1``                     5bff5f8  MODEL_END
+model     ``signoff run benches/crossings_model.toml -j 1``                     5bff5f8  03:41
 ========  ====================================================================  =======  =========
 
 The oscillator's configuration was renamed ``crossings_osc.toml`` after its run, with the same contents.
@@ -174,9 +174,37 @@ same words at 3.8 GHz counted every cycle right (design failures 19.6).
 8 Filter and loop model
 =======================
 
-The loop filter is drawn from the kit's resistors and MIM capacitors only, so its values follow the res and cap
-corners. The ``model`` bench reads them at the corner and judges the loop's bandwidth, phase margin and lock time
-with them (``make crossings-model``).
+The loop filter is drawn from the kit's resistors and MIM capacitors, with transistor switches that preset its
+nodes, so its values follow the res and cap corners. The ``model`` bench fits the filter, pump, detector, divider
+and oscillator at the corner and judges the loop's bandwidth, phase margin and lock time with them
+(``make crossings-model``). It stopped at every crossing before it gave a loop figure, for the reasons listed in
+the table below.
+
+=============  ============================================================  ===================
+Crossing       Where the bench stopped                                       Design failures
+=============  ============================================================  ===================
+ss_cold_low    divider latency run, first FB cycle counted 34 at word 13     19.8
+ff_hot_low     filter fit, 27.3 % of the test current unexplained            19.7
+ss_hot_bcs     band prediction, no band near 3.52 GHz                        19.2
+ff_cold_wcs    band prediction, no band near 3.60 GHz                        19.2
+=============  ============================================================  ===================
+
+The filter's own AC fit (``pllsim/fits.py``, preset off, on the configuration's netlists) was run alone at each
+crossing. It gave the values below, with the share of the test current that the five-element network leaves
+unexplained. At ff_hot_low the preset switches leak about 1 µA into the filter nodes, and no network of five
+elements fits.
+
+=============  =======  =======  =======  =======  =======  ============
+Crossing       R1 (kΩ)  C1 (pF)  C2 (pF)  R3 (kΩ)  C3 (pF)  Residual (%)
+=============  =======  =======  =======  =======  =======  ============
+ss_cold_low    11.73    79.0     0.612    4.95     0.400    0.03
+ff_hot_low     —        —        —        —        —        **27.3**
+ss_hot_bcs     10.87    71.2     0.555    4.66     0.371    0.55
+ff_cold_wcs    12.89    86.9     0.672    5.43     0.428    0.03
+=============  =======  =======  =======  =======  =======  ============
+
+The loop and noise benches were not run at the crossings. Each takes longer than the model bench and fits the
+same blocks at the corner first.
 
 9 Adding a bench
 ================

@@ -1241,7 +1241,9 @@ The oscillator bench at ss_cold_low again held a backward start at 315.1° for t
 forward at 45.0°, as in 9.10. The lag of the direction cells does not cause it: a small-signal trial of one
 ``rtw_dir`` cell at 3.6 GHz, inputs and outputs held at VDD/2, gives a lag of 43.4° there against 45.9° at tt. Its
 transconductance falls instead, to 1.15 mS against 2.93 mS at tt and 1.93 mS at slow, because the raised
-threshold of ss devices at −40 °C leaves little overdrive at a 0.57 V common mode.
+threshold of ss devices at −40 °C leaves little overdrive at a 0.57 V common mode. The same deck at 1.26 V, with
+the injected wave kept at its 1.14 V current, held at 315.0° as well, so the case follows the temperature and not
+the supply.
 
 Trials of the bench's own backward deck at ss_cold_low, with the four devices of every direction cell widened and
 the lag resistor shortened in proportion so that the lag stays put, gave these results:
