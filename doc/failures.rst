@@ -1318,12 +1318,12 @@ The model bench stopped at ff_hot_low, because the filter cell's AC response no 
 and C3 network (27.3 % of the test current against 2 %). An operating-point trial of the ``lpf`` cell with its pump
 node held at VDD/2 and the preset off finds 1.0 µA flowing out of the cell there, against 1.6 nA at tt, 32 nA at
 slow and 0.9 nA at fast. It comes from the six PMOS and six NMOS preset switches (40 µm and 20 µm at 0.13 µm),
-which are off in lock: with the PMOS switches made ten times longer the cell sinks 0.58 µA, and with the NMOS
-switches made longer it sources 2.2 µA. In lock the pump must cancel that current, which at the pump's 46.5 µA
-gain moves the lock point by about 170 ps and adds to the reference spur. No corner of CI holds fast devices at
-125 °C. Longer or stacked switch devices would cut the leakage, but the filter cell sits in the model, loop and
-noise benches, whose runs at tt do not fit in this work, so the case is not mended and stays open
-(``crossing_filter_leakage``).
+which are off in lock. In the same trial the current scales with the switch width (0.51 µA at half width and
+0.25 µA at a quarter) and rises with the length (2.8 µA at 0.26 µm and the same width), so narrower switches, not
+longer ones, would cut it. In lock the pump must cancel that current, which at the pump's 46.5 µA gain moves the
+lock point by about 170 ps and adds to the reference spur. No corner of CI holds fast devices at 125 °C. Narrower
+switches change the preset levels and times, and the filter cell sits in the model, loop and noise benches, whose
+runs at tt do not fit in this work, so the case is not mended and stays open (``crossing_filter_leakage``).
 
 19.8 CML stage starts late at ss, 1.14 V, −40 °C
 ------------------------------------------------
