@@ -1262,7 +1262,8 @@ tt, and the power row is already missed there, so the case is not mended and sta
 The bands span 450 to 480 MHz at every crossing, but most of the tank is cmim, so the cap corner moves them all
 together. With the same devices, supply and temperature, the bands at ss_hot_bcs lie about 7 % above those of the
 slow corner, which has wcs passives. At ff_cold_wcs the bands reach only 3.188 to 3.647 GHz, so no band serves 3.68
-GHz and the oscillator bench stops. At ss_hot_bcs they reach 3.515 to 3.989 GHz. Band 15 then serves both 3.52 and
+GHz and the oscillator bench stops. Trial sweeps at ff with wcs passives put band 0's top below 3.68 GHz at every
+pair of supply (1.14 or 1.26 V) and temperature (−40 or 125 °C), at 3.670 GHz at best. At ss_hot_bcs they reach 3.515 to 3.989 GHz. Band 15 then serves both 3.52 and
 3.60 GHz, and when it is calibrated at −40 °C, 1.26 V for 3.52 GHz and held at 125 °C, 1.14 V, it moves 27.6 MHz up
 with no lower band behind it, so ``frozen_reach`` reads 0.81. Both cases need a wider bank, or a tank with less of
 its capacitance in cmim, so that every corner's span covers the output range with the drift on both sides. This is a
