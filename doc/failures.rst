@@ -1252,8 +1252,9 @@ the lag resistor shortened in proportion so that the lag stays put, gave these r
 - 1.5 times (13.5 µm NMOS): forward at 45.0° from 5 ns on, released at 0.083;
 - 2 times (18 µm NMOS): forward at 45.0° from 5 ns on, released at 0.071.
 
-By the 2.5 mW that 9.3 measured for 6 µm more NMOS in each cell, 1.5 times (4.5 µm more) would cost roughly 2 mW at
-tt, and the power row is already missed there, so the case is not mended and stays open
+A trial sweep of every band at tt (1.2 V, VCTRL 0.84 V) with the 1.5 times cells drew 24.8 mW from the oscillator's
+supply against 22.7 mW, and ran 43 to 54 MHz lower. The power row is already missed at tt, and the lower bands would
+widen the gap at ff with wcs passives (19.2), so the case is not mended and stays open
 (``crossing_backward_start``).
 
 19.2 Band cover at the passives crossings
