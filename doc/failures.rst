@@ -1245,12 +1245,16 @@ threshold of ss devices at −40 °C leaves little overdrive at a 0.57 V common 
 the injected wave kept at its 1.14 V current, held at 315.0° as well, so the case follows the temperature and not
 the supply.
 
-Trials of the bench's own backward deck at ss_cold_low, with the four devices of every direction cell widened and
-the lag resistor shortened in proportion so that the lag stays put, gave these results:
+Trials of the bench's own backward deck at ss_cold_low widened the four devices of every direction cell and
+shortened the lag resistor in proportion, so that the lag stayed put. Their results are listed below.
 
-- 1.25 times (11.25 µm NMOS): held at 315.1° to the end, released at 0.090 of full swing;
-- 1.5 times (13.5 µm NMOS): forward at 45.0° from 5 ns on, released at 0.083;
-- 2 times (18 µm NMOS): forward at 45.0° from 5 ns on, released at 0.071.
+======  ==========  ================  =================================
+Width   NMOS (µm)   Release (swing)   Rotation
+======  ==========  ================  =================================
+1.25    11.25       0.090             held at 315.1° to the end
+1.5     13.5        0.083             forward (45.0°) from 5 ns on
+2       18          0.071             forward (45.0°) from 5 ns on
+======  ==========  ================  =================================
 
 A trial sweep of every band at tt (1.2 V, VCTRL 0.84 V) with the 1.5 times cells drew 24.8 mW from the oscillator's
 supply against 22.7 mW, and ran 43 to 54 MHz lower. The power row is already missed at tt, and the lower bands would
