@@ -24,11 +24,20 @@ ff_cold_wcs    ff       wcs                   1.26        −40 °C
 
 The passives crossings keep the supply and temperature of the sign-off corner with the same devices, so that only
 the passives move against it. Slow devices with the smallest passives give the highest bands, and fast devices
-with the largest passives the lowest, and these two supply and temperature pairs are the worst for the band cover.
-At ss with bcs passives band 15 reaches down to 3.515 GHz at 125 °C, 1.14 V and to 3.481 GHz at −40 °C, 1.26 V
-(the oscillator bench's own sweeps). At ff with wcs passives, trial sweeps of every band at VCTRL = VDD − 0.3 V gave
-band 0 a top of 3.647 GHz at −40 °C, 1.26 V, 3.648 GHz at 125 °C, 1.26 V, 3.664 GHz at 125 °C, 1.14 V and
-3.670 GHz at −40 °C, 1.14 V.
+with the largest passives give the lowest. Of the supply and temperature pairs, these two are the worst for the
+band cover, as the table below shows. The ss rows come from the oscillator bench's own sweeps at ss_hot_bcs, and
+the ff rows from trial sweeps of every band with the ff_cold_wcs netlists.
+
+=========  ===========  ==========  ===========  ===================================
+Devices    Passives     Supply (V)  Temperature  Band edge (GHz)
+=========  ===========  ==========  ===========  ===================================
+ss         bcs          1.14        125 °C       3.515, bottom of band 15 at 0.3 V
+ss         bcs          1.26        −40 °C       3.481, bottom of band 15 at 0.3 V
+ff         wcs          1.26        −40 °C       3.647, top of band 0 at VDD − 0.3 V
+ff         wcs          1.26        125 °C       3.648, top of band 0 at VDD − 0.3 V
+ff         wcs          1.14        125 °C       3.664, top of band 0 at VDD − 0.3 V
+ff         wcs          1.14        −40 °C       3.670, top of band 0 at VDD − 0.3 V
+=========  ===========  ==========  ===========  ===================================
 
 Each bench has a configuration ``benches/crossings_BENCH.toml`` that includes the crossings from
 ``benches/crossings_corners.toml`` and repeats the cells, the ``[spice]`` settings and the bench of
