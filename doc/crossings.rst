@@ -54,9 +54,7 @@ Bench     Command                                                               
 osc       ``signoff run benches/crossings.toml -j 1``                           5b94496  03:09
 startup   ``signoff run benches/crossings_startup.toml -j 1``                   d98abd3  03:21
 varactor  ``signoff run benches/crossings_varactor.toml -j 1``                  d98abd3  03:01
-pfd       ``signoff run benches/crossings_pfd.toml -j 1``                       d98abd3  02:49
-pfd       ``signoff sim benches/crossings_pfd.toml pfd --corner ss_cold_low     4afa95c  02:58
-          --out build/signoff/crossings_pfd_cold``
+pfd       ``signoff run benches/crossings_pfd.toml -j 1``                       164adb0  03:59
 cml       ``signoff run benches/crossings_cml.toml -j 1``                       4afa95c  03:24
 divider   ``signoff run benches/crossings_divider.toml -j 1``                   4afa95c  03:11
 model     ``signoff run benches/crossings_model.toml -j 1``                     5bff5f8  03:41
@@ -129,15 +127,15 @@ Crossing       Gain   Lock    Dead zone  Stuck  Reset   Window   Window  Window 
                (µA)   point   (ps)              margin  misses   margin  width   (min)
                       (ps)                      (ps)             (ps)    (cyc.)
 =============  =====  ======  =========  =====  ======  =======  ======  ======  =====  ====
-ss_cold_low    46.2   392     0          0      173     0        389     175     2.24   pass
-ff_hot_low     46.5   460     0          0      109     0        337     195     2.31   pass
-ss_hot_bcs     49.7   457     **4**      0      173     0        434     243     2.10   fail
-ff_cold_wcs    49.8   420     0          0      90      0        147     121     2.25   pass
+ss_cold_low    46.2   392     0          0      173     0        389     175     2.17   pass
+ff_hot_low     46.5   460     0          0      109     0        337     195     1.90   pass
+ss_hot_bcs     49.7   457     **4**      0      173     0        434     243     1.83   fail
+ff_cold_wcs    49.8   420     0          0      90      0        147     121     2.23   pass
 =============  =====  ======  =========  =====  ======  =======  ======  ======  =====  ====
 
-The first run stopped at ss_cold_low, where the operating point failed (design failures 19.3). The row for that
-crossing comes from ``signoff sim benches/crossings_pfd.toml pfd --corner ss_cold_low``, with ``noopiter`` in the
-configuration. The 4 ps at ss_hot_bcs lies in the bench's integration error, as design failures 19.4 shows.
+A first run without ``noopiter`` stopped at ss_cold_low, where the operating point failed (design failures 19.3),
+and gave the other three crossings within 0.5 ps and 0.03 µA of the table. The 4 ps at ss_hot_bcs lies in the
+bench's integration error, as design failures 19.4 shows.
 
 6 CML stage and shifter
 =======================
