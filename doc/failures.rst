@@ -1292,7 +1292,7 @@ The detector bench read a dead zone of 4 ps at ss_hot_bcs, where the charge rose
 error against 0.20 fC at the pump's gain. A trial of the same sweep with 2 ps steps near zero, at the bench's
 relative tolerance of 1e-4 and 50 ps largest step, gave steps of 19 to 120 µA around a gain of 49.6 µA, so the
 charge scatters by about 0.05 fC from one error to the next. With a relative tolerance of 1e-5 and a 5 ps largest
-step every step lay between 46 and 61 µA and the dead zone read 0, at 3.9 times the CPU (175 s against 45 s). The
+step every step lay between 44 and 63 µA and the dead zone read 0, at 3.9 times the CPU (175 s against 45 s). The
 block has no dead zone at this crossing, and the miss belongs to the bench's integration. A bench that resolves a
 4 ps step needs the tighter settings near zero error.
 
