@@ -1257,3 +1257,116 @@ there. The loop bench adds this figure to the analog blocks, so the ``power`` ro
 about 35.7 mW with run C11's analog figure. Gating the clocks of the idle blocks in lock would remove about a third
 of the logic's power, and a lock detector with fewer registers more. The RTL is unchanged here, and the row stays
 open.
+
+19 Crossings
+============
+
+The figures in this section come from the crossing runs of the benches (Crossings of the ranges, section 1) on the
+circuits of commit b6e7086, schematics with the drawn CML 2/3 stage extracted, unless a note names a trial.
+
+19.1 Backward wave held at ss, 1.14 V, −40 °C
+---------------------------------------------
+
+The oscillator bench at ss_cold_low again held a backward start at 315.1° for the whole 20 ns, while a kick started
+forward at 45.0°, as in 9.10. The lag of the direction cells does not cause it: a small-signal trial of one
+``rtw_dir`` cell at 3.6 GHz, inputs and outputs held at VDD/2, gives a lag of 43.4° there against 45.9° at tt. Its
+transconductance falls instead, to 1.15 mS against 2.93 mS at tt and 1.93 mS at slow, because the raised
+threshold of ss devices at −40 °C leaves little overdrive at a 0.57 V common mode. The same deck at 1.26 V, with
+the injected wave kept at its 1.14 V current, held at 315.0° as well, so the case follows the temperature and not
+the supply.
+
+Trials of the bench's own backward deck at ss_cold_low widened the four devices of every direction cell and
+shortened the lag resistor in proportion, so that the lag stayed put. Their results are listed below.
+
+======  ==========  ================  =================================
+Width   NMOS (µm)   Release (swing)   Rotation
+======  ==========  ================  =================================
+1.25    11.25       0.090             held at 315.1° to the end
+1.5     13.5        0.083             forward (45.0°) from 5 ns on
+2       18          0.071             forward (45.0°) from 5 ns on
+======  ==========  ================  =================================
+
+A trial sweep of every band at tt (1.2 V, VCTRL 0.84 V) with the 1.5 times cells drew 24.8 mW from the oscillator's
+supply against 22.7 mW, and ran 43 to 54 MHz lower. The power row is already missed at tt, and the lower bands would
+widen the gap at ff with wcs passives (19.2), so the case is not mended and stays open
+(``crossing_backward_start``).
+
+19.2 Band cover at the passives crossings
+-----------------------------------------
+
+The bands span 450 to 480 MHz at every crossing, but most of the tank is cmim, so the cap corner moves them all
+together. With the same devices, supply and temperature, the bands at ss_hot_bcs lie about 7 % above those of the
+slow corner, which has wcs passives. At ff_cold_wcs the bands reach only 3.188 to 3.647 GHz, so no band serves 3.68
+GHz and the oscillator bench stops. Trial sweeps at ff with wcs passives put band 0's top below 3.68 GHz at every
+pair of supply (1.14 or 1.26 V) and temperature (−40 or 125 °C), at 3.670 GHz at best. At ss_hot_bcs they reach 3.515 to 3.989 GHz. Band 15 then serves both 3.52 and
+3.60 GHz, and when it is calibrated at −40 °C, 1.26 V for 3.52 GHz and held at 125 °C, 1.14 V, it moves 27.6 MHz up
+with no lower band behind it, so ``frozen_reach`` reads 0.81. Both cases need a wider bank, or a tank with less of
+its capacitance in cmim, so that every corner's span covers the output range with the drift on both sides. This is a
+new cut of the oscillator and is not done here (``crossing_band_cover``).
+
+19.3 Operating point of the PFD at ss and −40 °C
+------------------------------------------------
+
+The detector bench stopped at ss_cold_low because ngspice found no operating point. Its first Newton step gave
+NaN on every node of the PFD block's kit flip-flops, and gmin and source stepping then failed too. The same deck
+failed at 1.2 V, and each flip-flop, gate and delay cell alone converged, so it is a convergence failure of the
+whole block, not a fault of a cell. With ``noopiter`` the simulator starts from gmin stepping and finds the point,
+after which every detector row is met at that crossing. The option is set in the crossing configurations that
+hold the PFD (``crossings_pfd.toml`` and ``crossings_model.toml``). The CI corners converge without it, so the
+benches in ``signoff/pll.toml`` are unchanged, but any future corner at ss and −40 °C will need it.
+
+19.4 Dead zone from integration error at ss_hot_bcs
+---------------------------------------------------
+
+The detector bench read a dead zone of 4 ps at ss_hot_bcs, where the charge rose 0.10 fC from 0 to +4 ps of
+error against 0.20 fC at the pump's gain. A trial of the same sweep with 2 ps steps near zero, at the bench's
+relative tolerance of 1e-4 and 50 ps largest step, gave steps of 19 to 120 µA around a gain of 49.6 µA, so the
+charge scatters by about 0.05 fC from one error to the next. With a relative tolerance of 1e-5 and a 5 ps largest
+step every step lay between 44 and 63 µA and the dead zone read 0, at 3.9 times the CPU (175 s against 45 s). The
+block has no dead zone at this crossing, and the miss belongs to the bench's integration. A bench that resolves a
+4 ps step needs the tighter settings near zero error.
+
+19.5 CML stage at ss, 1.14 V, −40 °C
+------------------------------------
+
+At ss_cold_low the extracted CML 2/3 stage divided every command right up to 4.25 GHz and its shifter up to 4.20
+GHz, against the 4.4 GHz of the stage's own rows. The oscillator's bands there end at 3.861 GHz, so the chain keeps
+8.8 % of headroom in use. The stage, its bias and the shifter draw 3.89 mW there, more than at slow, and which of
+its latches or the shifter sets the limit was not traced. The stage is drawn, and a faster stage at this crossing
+needs a new cut of its layout, so the case stays open (``crossing_cml_cold``).
+
+19.6 Divider count at 4.0 GHz at ff, 1.14 V, 125 °C
+---------------------------------------------------
+
+At ff_hot_low the divider chain counted 30 input cycles for P = 15 at 4.0 GHz with the word changed 0.3 ns after
+the falling FB edge, and it counted 30 for P = 13 in the lead cycles before it. At 3.6 GHz every count was right,
+and a trial of the top words at 3.8 GHz counted every cycle right. The oscillator's bands end at 3.777 GHz at
+this crossing, so the chain does not see 4.0 GHz there. The CML 2/3 stage divided by 2 in every cycle of the run,
+so it missed each command to divide by 3, while the cml bench finds it right to 4.6 GHz at this crossing. The
+miss is taken to be the window of 13.4, in which the stage misses commands that reach it late in the input
+cycle, but the command's timing in this run was not traced. The row keeps the loop bench's 4.0 GHz and stays missed at this crossing
+(``crossing_divider_top``).
+
+19.7 Filter preset switches leak at ff and 125 °C
+-------------------------------------------------
+
+The model bench stopped at ff_hot_low, because the filter cell's AC response no longer fitted the R1, C1, C2, R3
+and C3 network (27.3 % of the test current against 2 %). An operating-point trial of the ``lpf`` cell with its pump
+node held at VDD/2 and the preset off finds 1.0 µA flowing out of the cell there, against 1.6 nA at tt, 32 nA at
+slow and 0.9 nA at fast. It comes from the six PMOS and six NMOS preset switches (40 µm and 20 µm at 0.13 µm),
+which are off in lock. In the same trial the current scales with the switch width (0.51 µA at half width and
+0.25 µA at a quarter) and rises with the length (2.8 µA at 0.26 µm and the same width), so narrower switches, not
+longer ones, would cut it. In lock the pump must cancel that current, which at the pump's 46.5 µA gain moves the
+lock point by about 170 ps and adds to the reference spur. No corner of CI holds fast devices at 125 °C. Narrower
+switches change the preset levels and times, and the filter cell sits in the model, loop and noise benches, whose
+runs at tt do not fit in this work, so the case is not mended and stays open (``crossing_filter_leakage``).
+
+19.8 CML stage starts late at ss, 1.14 V, −40 °C
+------------------------------------------------
+
+The model bench also stopped at ss_cold_low, in its short divider run at word 13, which counts from 5 ns after the
+supplies rise. The CML 2/3 stage toggled only four times in its first 8 ns, and the FB cycle from 10.1 ns counted 34
+input cycles (16 stage periods, two of them by 3) against 29. From the FB edge at 19.6 ns on every cycle counted
+29. The divider bench, which counts from 8 ns and drops two lead cycles, counted every cycle right there. A start
+that takes about 20 ns does not matter to the loop, whose band search begins microseconds later, but the model bench
+can't read the divider's latency at this crossing until its short run counts from later (``crossing_model_runs``).
