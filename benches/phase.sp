@@ -2,7 +2,7 @@
 * phase.sp  spacing of the eight buffered oscillator phases
 * ============================================================================
 .param band=6 level={vdd/2}
-.param fdrive=3.6e9 drive=200u ramp=0.3n release=0.6n fall=0.1n
+.param fdrive=3.6e9 drive=1.2m ramp=0.3n release=0.6n fall=0.1n
 .include "../spice/rtw_osc.sp"
 
 * ---------------------------------------------------------------- lock search settings
@@ -54,7 +54,8 @@ xwdivb0  divb0   0 cparasitic C=15f
 
 * ---------------------------------------------------------------- forward wave
 * A line of inductors can't be preset by node voltages alone, so currents at 3.6 GHz build a
-* forward wave (node k lags node k-1 by 22.5 deg) for 0.6 ns and then let go.
+* forward wave (node k lags node k-1 by 22.5 deg) for 0.6 ns and then let go. At 1.2 mA the
+* line is near full swing by then even at slow.
 .func envelope(t) {t < ramp ? 0.5 - 0.5*cos(pi*t/ramp) : (t < release - fall ? 1 : (t < release ? 0.5 + 0.5*cos(pi*(t - release + fall)/fall) : 0))}
 bwavea0 0 xosc.a0 i={drive}*envelope(time)*sin(2*pi*fdrive*time - 0*pi/8)
 bwaveb0 0 xosc.b0 i=-{drive}*envelope(time)*sin(2*pi*fdrive*time - 0*pi/8)
@@ -80,8 +81,9 @@ set wr_vecnames
 option noinit
 
 * ---------------------------------------------------------------- lock search
-* Two short runs at 50 steps a cycle. The first picks the band from the frequency at mid
-* window, and the second sets VCTRL within it. Control variables carry the choice across
+* Two short runs. The first picks the band from the frequency at mid window, at 50 steps a
+* cycle. The second sets VCTRL within the band at the phase run's 200 steps a cycle, because
+* the step alone moves the frequency by up to 40 MHz. Control variables carry the choice across
 * the runs, because each run opens a plot of its own.
 set code = 6
 set level = $&mid
@@ -111,7 +113,7 @@ set level = $&level
 alterparam band = $code
 alterparam level = $level
 reset
-tran 5p 1.6n 0 5p
+tran 1.389p 1.6n 0 1.389p
 rusage time
 meas tran tfirst when v(xosc.a0)=v(xosc.b0) rise=1 td=0.8n
 meas tran tlast when v(xosc.a0)=v(xosc.b0) rise=3 td=0.8n
