@@ -1226,3 +1226,62 @@ The ``loop`` bench's settling runs hold the transistor PFD, so the window's dela
 REF cycle there too. In run C11 the settling run at tt took 115,031 time points against 72,155 in run C10, and the
 bench's CPU rose from 31.5, 28.0 and 36.0 to 50.3, 46.5 and 52.3 minutes at tt, slow and fast. The window stays in
 the block that the loop runs, and the cost stands in the open CPU budget.
+
+
+18 Phase spacing
+================
+
+18.1 Tap buffer mismatch sets the spacing
+-----------------------------------------
+
+The ``phase_spacing`` row is missed at every corner (``phase`` bench, schematic, ten samples a corner on commit
+f9b72f5). Every sample's worst pair lies between 2.59 and 7.65° at tt, 4.53 and 16.93° at slow and 1.92 and 4.89°
+at fast, against 3°. The architecture budgeted a standard deviation of 0.6° for each spacing, while over the ten
+samples it is 2.5 to 4.7° at tt, 5.2 to 9.0° at slow and 1.6 to 3.1° at fast.
+
+Trial decks on the bench's own samples (the phase run alone, at the lock point that the sample found) split the
+error by cell with the kit's ``mm_ok = 0`` on the others. The line nodes themselves stay within 0.06° of 45° under
+full mismatch at tt, and with every cell but ``rtw_buf`` matched the buffer outputs keep 2.6 to 3.1° RMS, while
+mismatch in the gain, direction, varactor, bank, bias and divider cells alone gives at most 0.18°. The tap buffer
+takes 82 ps from the line's crossing to its output's crossing at tt, and its output edge into 30 fF rises at
+21 V/ns, so a spread of 2 % in its drive moves a tap by about 1.6 ps (2.1°). Both stages add to it. With mismatch in
+the first stage alone the worst pair of one sample read 3.3°, and in the second stage alone 2.5°. With mismatch on
+one kit parameter at a time in the buffers, the length spread gives 1.5° RMS, the threshold spread 1.3° and the
+mobility spread 0.6°. The kit draws the length and width offsets (2 nm and 4 nm) once per instance and does not
+scale them with area or fingers, so every device at L = 0.13 µm carries about 1.5 % of drive spread whatever its
+width.
+
+Each sizing trial was run at the worst slow samples (5, 10 and 1) with every cell's mismatch on:
+
+1. Every buffer device twice as wide, finger counts doubled: worst 5.49, 7.23 and 9.30° (16.93, 14.37 and 11.89° as
+   drawn), and at tt sample 5 2.63° against 7.65°. The oscillator's supply rose from 22.45 to 24.24 mW at tt and the
+   frequency at the same band and VCTRL fell by 8 MHz. The power row is already missed, so this does not stand.
+2. Four times as wide: 4.38 and 5.38° at slow samples 5 and 10, with 23.5 mW at slow against 18.9 mW as drawn. The
+   gain over twice as wide is small, because the length offset, which width does not reduce, now dominates.
+3. Output stage at L = 0.26 µm with its width doubled, and both stages at 1.5 times the length and width: the output
+   stage at twice the length no longer swings through VDD/2 at slow, and at 1.5 times the spacing still moves by 0.9
+   to 1.5° over the last three cycles of the run.
+
+The buffers stay as drawn, and the row stays open. Within the power row no sizing of the present two-stage buffer
+reaches 3°, because the error scales with the buffer's delay times its drive spread and the length offset sets a
+floor on the spread. Closing the row needs a tap buffer with much less delay into its load, or a lighter load than
+30 fF.
+
+18.2 Phase run started too weakly at slow
+-----------------------------------------
+
+The first ``phase`` deck built its forward wave with 200 µA for 0.6 ns. At slow the line was still far from full
+swing at release, the buffers toggled only after about 1.8 ns, and the spacing still moved by 8.3° over the last
+three cycles of a 3.2 ns run, which the measurement rejects. At 1.2 mA the line's differential amplitude at slow is
+0.76 V from 0.4 ns and 0.93 V from 1.6 ns, against 0.94 V settled, and the spacing settles within 0.06° 2.3 ns after
+the start. The phase run now reads its last three cycles after 2.3 ns at every corner.
+
+18.3 Lock search read at the wrong step
+---------------------------------------
+
+The lock search first ran both of its short runs at 50 steps a cycle. At fast the phase run at 200 steps a cycle
+then ran 40 MHz below the frequency that the search had read, and the band came out as 11 against the oscillator
+bench's 9. The second search run now uses the phase run's step, and the band at fast is 9. The phase run still reads
+7 to 15 MHz below 3.60 GHz, because the frequency falls as the amplitude settles after the search's window. This
+does not matter for the figure. At tt sample 1, two bands either side of the lock band, or VCTRL at 0.45 or 0.75 V,
+moved the frequency by up to 53 MHz and the worst spacing by at most 0.10°.

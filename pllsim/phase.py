@@ -14,7 +14,7 @@ from .measure import MeasurementError
 TAPS    = 8
 IDEAL   = 360.0 / TAPS
 CYCLES  = 3         # whole cycles of ck0 that are averaged
-STEADY  = 0.2       # a pair may move this much over those cycles
+STEADY  = 0.3       # a pair may move this much over those cycles, a tenth of the row's limit
 
 
 @dataclass
