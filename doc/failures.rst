@@ -1234,38 +1234,57 @@ the block that the loop runs, and the cost stands in the open CPU budget.
 18.1 Tap buffer mismatch sets the spacing
 -----------------------------------------
 
-The ``phase_spacing`` row is missed at every corner (``phase`` bench, schematic, ten samples a corner on commit
-f9b72f5). Every sample's worst pair lies between 2.59 and 7.65° at tt, 4.53 and 16.93° at slow and 1.92 and 4.89°
-at fast, against 3°. The architecture budgeted a standard deviation of 0.6° for each spacing, while over the ten
-samples it is 2.5 to 4.7° at tt, 5.2 to 9.0° at slow and 1.6 to 3.1° at fast.
+With the first cut of ``rtw_buf`` (input stage 2.4/1.2 µm, output stage 6/3 µm) the ``phase_spacing`` row was missed
+at every corner (``phase`` bench, schematic, ten samples a corner on commit f9b72f5). The worst pair of each sample
+lay between 2.59 and 7.65° at tt, 4.53 and 16.93° at slow and 1.92 and 4.89° at fast, against 3°. The architecture
+budgeted a standard deviation of 0.6° for each spacing, while over the ten samples it was 2.5 to 4.7° at tt, 5.2 to
+9.0° at slow and 1.6 to 3.1° at fast.
 
 Trial decks on the bench's own samples (the phase run alone, at the lock point that the sample found) split the
 error by cell with the kit's ``mm_ok = 0`` on the others. The line nodes themselves stay within 0.06° of 45° under
 full mismatch at tt, and with every cell but ``rtw_buf`` matched the buffer outputs keep 2.6 to 3.1° RMS, while
-mismatch in the gain, direction, varactor, bank, bias and divider cells alone gives at most 0.18°. The tap buffer
-takes 82 ps from the line's crossing to its output's crossing at tt, and its output edge into 30 fF rises at
-21 V/ns, so a spread of 2 % in its drive moves a tap by about 1.6 ps (2.1°). Both stages add to it. With mismatch in
-the first stage alone the worst pair of one sample read 3.3°, and in the second stage alone 2.5°. With mismatch on
-one kit parameter at a time in the buffers, the length spread gives 1.5° RMS, the threshold spread 1.3° and the
-mobility spread 0.6°. The kit draws the length and width offsets (2 nm and 4 nm) once per instance and does not
-scale them with area or fingers, so every device at L = 0.13 µm carries about 1.5 % of drive spread whatever its
-width.
+mismatch in the gain, direction, varactor, bank, bias and divider cells alone gives at most 0.18°. The first cut
+took 82 ps from the line's crossing to its output's crossing at tt, and its output edge into 30 fF rose at 21 V/ns,
+so a spread of 2 % in its drive moved a tap by about 1.6 ps (2.1°). With mismatch in the first stage alone the worst
+pair of one sample read 3.3°, and in the second stage alone 2.5°. With mismatch on one kit parameter at a time in
+the buffers, the length spread gives 1.5° RMS, the threshold spread 1.3° and the mobility spread 0.6°. The kit draws
+the length and width offsets (2 nm and 4 nm) once per instance and does not scale them with area or fingers, so
+every device at L = 0.13 µm carries about 1.5 % of drive spread whatever its width.
 
-Each sizing trial was run at the worst slow samples (5, 10 and 1) with every cell's mismatch on:
+Each sizing trial was run at the worst slow samples of the first cut (5, 10 and 1, which read 16.93, 14.37 and
+11.89°) with every cell's mismatch on. Supply figures are the oscillator's own supply at the sample's lock point.
 
-1. Every buffer device twice as wide, finger counts doubled: worst 5.49, 7.23 and 9.30° (16.93, 14.37 and 11.89° as
-   drawn), and at tt sample 5 2.63° against 7.65°. The oscillator's supply rose from 22.45 to 24.24 mW at tt and the
-   frequency at the same band and VCTRL fell by 8 MHz. The power row is already missed, so this does not stand.
-2. Four times as wide: 4.38 and 5.38° at slow samples 5 and 10, with 23.5 mW at slow against 18.9 mW as drawn. The
-   gain over twice as wide is small, because the length offset, which width does not reduce, now dominates.
+1. Every buffer device twice as wide: 5.49, 7.23 and 9.30°, and 2.63° against 7.65° at tt sample 5, where the
+   supply rose from 22.45 to 24.24 mW. The power row is already missed, so this does not stand.
+2. Four times as wide: 4.38 and 5.38° at slow samples 5 and 10, at 23.5 mW against 18.9 mW. The gain over twice as
+   wide is small, because the length offset, which width does not reduce, now dominates.
 3. Output stage at L = 0.26 µm with its width doubled, and both stages at 1.5 times the length and width: the output
    stage at twice the length no longer swings through VDD/2 at slow, and at 1.5 times the spacing still moves by 0.9
    to 1.5° over the last three cycles of the run.
+4. Tap loads of 15 fF in place of 30 fF, buffers as drawn: 15.11 and 12.37° at slow samples 5 and 10. The load is
+   not what sets the spread.
+5. Input stage alone twice as wide: 4.22° at slow sample 5, at 0.58 mW more. The output stage at twice the width
+   with the input stage as drawn does not settle, because its gates slow the input stage's edge further.
+6. Input stage twice as wide and output stage at 0.75 of its width: 3.41 and 4.85° at slow samples 5 and 10, and
+   2.12° at tt sample 5, where the supply fell from 22.45 to 22.32 mW. The bands move down by about 9 MHz.
+7. Input stage three times as wide, output stage at 0.75: 2.48 and 3.98° at slow samples 5 and 10, at 0.3 mW more
+   than trial 6 at slow.
 
-The buffers stay as drawn, and the row stays open. Within the power row no sizing of the present two-stage buffer
-reaches 3°, because the error scales with the buffer's delay times its drive spread and the length offset sets a
-floor on the spread. Closing the row needs a tap buffer with much less delay into its load, or a lighter load than
-30 fF.
+The slow edge at the output stage's gates, which the input stage drives, is the main source of the spread: the first
+cut's input stage drove gates 2.5 times its own width. Trial 6 is now drawn in ``rtw_buf`` (input stage 4.8/2.4 µm,
+output stage 4.5/2.25 µm), because it adds no supply current. Without mismatch at tt sample 5's lock band and VCTRL,
+the oscillator's supply reads 22.30 mW against 22.42 mW with the first cut, and the frequency 9 MHz lower. The
+``startup`` bench at slow still meets osc_start and start_rotation with the new buffers.
+
+The divider tap buffer ``rtw_dbuf`` keeps the first cut's input stage. With the new one there too, the matched
+ring's spacing read 0.01° at slow, but the ``cml`` bench at slow read toggle_max 3.6 GHz against 4.5 GHz in run C11,
+with the stage wrong at 3.8 and 4.0 GHz: the faster clock edges move commands into the window of 13.4. Node 1 is
+therefore loaded a little less than the others, and the matched ring's spacing reads up to 0.24° at slow.
+
+With the drawn buffer the row is still missed, at 4.69° at tt, 7.46° at slow and 3.41° at fast (the ``phase`` bench
+on the commit that carries this note), and stays open. A wider input stage helps less and less, because of the
+length offset, and costs current, so meeting 3° at slow needs a tap buffer of less delay into its load than two
+inverters at L = 0.13 µm can give within the power row.
 
 18.2 Phase run started too weakly at slow
 -----------------------------------------
