@@ -1444,7 +1444,7 @@ runs at tt do not fit in this work, so the case is not mended and stays open (``
 
 The model bench also stopped at ss_cold_low, in its short divider run at word 13, which counts from 5 ns after the
 supplies rise. The CML 2/3 stage toggled only four times in its first 8 ns, and the FB cycle from 10.1 ns counted 34
-input cycles (16 stage periods, two of them by 3) against 29. From the FB edge at 19.6 ns on every cycle counted
-29. The divider bench, which counts from 8 ns and drops two lead cycles, counted every cycle right there. A start
+input cycles (16 stage periods, two of them by 3) against 29. From the FB edge at 19.6 ns on, every cycle
+counted 29. The divider bench, which counts from 8 ns and drops two lead cycles, counted every cycle right there. A start
 that takes about 20 ns does not matter to the loop, whose band search begins microseconds later, but the model bench
 can't read the divider's latency at this crossing until its short run counts from later (``crossing_model_runs``).
