@@ -57,15 +57,16 @@ def level_run(vdd, vctrl, codes, folder, name, charge=False):
     return frequencies, _load(table, step, vctrl)
 
 
-def settled_run(vdd, vctrl, band, folder, name, options=()):
+def settled_run(vdd, vctrl, band, folder, name, options=(), first=SETTLED_FIRST, apart=SETTLED_APART,
+                after=CHARGE_AFTER):
     """One band at one VCTRL level, read once the varactor gates have settled: frequencies in
-    two windows SETTLED_APART apart, which must agree within SETTLED_AGREE, then a small step
-    on VCTRL and the varactor load it finds. Returns (frequency of the later window, that of
-    the earlier, load in F, (accepted time points, analysis time in s)). options are lines put
-    ahead of the circuit, such as the integration settings of the deck that the fit serves."""
-    first = SETTLED_FIRST
-    second = first + SETTLED_APART
-    step = max(second + SETTLED_SPAN, CHARGE_AFTER)
+    two windows apart (s) apart from first (s), which must agree within SETTLED_AGREE, then a
+    small step on VCTRL no earlier than after (s) and the varactor load it finds. Returns
+    (frequency of the later window, that of the earlier, load in F, (accepted time points,
+    analysis time in s)). options are lines put ahead of the circuit, such as the integration
+    settings of the deck that the fit serves."""
+    second = first + apart
+    step = max(second + SETTLED_SPAN, after)
     stop = step + CHARGE_WAIT
     lines = list(options) + oscillator.oscillator(vdd, vctrl, [(0.0, band)]) + oscillator.kick()
     _step_control(lines, vctrl, step)
