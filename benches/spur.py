@@ -136,6 +136,8 @@ def main():
     say("pump_mismatch_pct", 100 * (up - down) / icp)
     say("pump_bleed_pct", 100 * bleed / icp)
     say("pfd_lock_ps", lock * 1e12)
+    report.note("the pump and charge-sweep figures come from decks of their own, which draw their own devices "
+                "under mismatch; lock_offset_ps is the locked run's")
 
     # ------------------------------------------------------------ locked run
     figures = locked_spur(tuning, target, icp, bleed / icp, lock, vdd, folder / "lock")

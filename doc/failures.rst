@@ -1226,3 +1226,27 @@ The ``loop`` bench's settling runs hold the transistor PFD, so the window's dela
 REF cycle there too. In run C11 the settling run at tt took 115,031 time points against 72,155 in run C10, and the
 bench's CPU rose from 31.5, 28.0 and 36.0 to 50.3, 46.5 and 52.3 minutes at tt, slow and fast. The window stays in
 the block that the loop runs, and the cost stands in the open CPU budget.
+
+
+17 Reference spur
+=================
+
+17.1 Locked run that was not yet periodic
+-----------------------------------------
+
+The first locked runs of the ``spur`` bench started REF ahead of FB by the bleed's share of a period (398 ps at tt),
+where the behavioural pump balances. The transistor PFD and pump balance later, near 470 ps at tt, and the loop's
+R1·C1 tail moved towards that point for microseconds. After 48 REF cycles the 125 MHz line of VCTRL still grew by
+2 to 4 % in every 8-cycle window (trial runs of the bench at tt). The bench now starts the loop at the lock point
+of a short charge sweep of the transistor PFD and pump (433 ps at tt). The line then moves by less than 1 % between
+the last two windows, and the reading fails where it moves by more than 5 %.
+
+17.2 Modulator start kick at a fractional ratio
+-----------------------------------------------
+
+At N = 28.75 the first FB edge after the modulator's reset came 815 ps after REF, against 182 to 604 ps in the
+repeating pattern that follows. The first words after reset give short cycles (ratio 28), so the first edge
+sits about 1.5 VCO periods behind the mean line of the edges after it. The extra UP charge moved VCTRL by 7 mV, and the loop had not recovered within 48 cycles (trial run of the bench at
+tt). The pump's charge in each cycle is set by the bleed whatever the ratio, so the 125 MHz line is the same to
+first order at a fractional ratio (-62.4 dBc on that unsettled record against -61.7 dBc at N = 29). The bench
+runs the integer ratio N = 29, which holds the reference line alone.
