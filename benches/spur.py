@@ -32,6 +32,8 @@ SPAN        = 0.1               # settled runs this far either side of mid windo
 GAIN_FIRST  = 10e-9
 GAIN_APART  = 4e-9
 GAIN_STEP   = 15e-9
+# The gain runs are timed on rising edges alone: under mismatch the half periods of ck0 - ck4
+# differ, and a 1 ns window timed on both edges read up to 5 MHz off.
 # The transistor PFD and pump lock REF further ahead of FB than the bleed's share of a period.
 # The loop starts at the lock point of a short charge sweep around it, because its slow tail
 # would take microseconds to move there.
@@ -53,7 +55,7 @@ def gain_runs(vdd, levels, target, folder):
     for _ in range(BAND_TRIES):
         with ThreadPoolExecutor(WORKERS) as pool:
             running = [pool.submit(fits.settled_run, vdd, level, band, folder, f"band{band}_{index}",
-                                   closedloop.OPTIONS, GAIN_FIRST, GAIN_APART, GAIN_STEP)
+                                   closedloop.OPTIONS, GAIN_FIRST, GAIN_APART, GAIN_STEP, ("rising",))
                        for index, level in enumerate(levels)]
             settled = [job.result() for job in running]
         frequencies = [run[0] for run in settled]
@@ -94,6 +96,8 @@ def locked_spur(tuning, target, icp, bleed, lock, vdd, folder):
         raise measure.MeasurementError(f"{edges.size} REF edges in the locked run, {PERIODS} expected")
     line = refspur.reference_line(time, table["v(vctrl)"], edges[0], FREF, WINDOW)
     pump_line = refspur.reference_line(time, table["v(pump)"], edges[0], FREF, WINDOW)
+    # The spur takes the settled gain. A step on VCTRL moves the oscillator by about half of it
+    # within 1 ns and by the rest over several ns, so the figure is an upper bound at 125 MHz.
     figures = {f"lock_{name}": value for name, value in statistics.items()}
     figures.update(lock_offset_ps=model.lock_offset(table, loop, edges[-2 * WINDOW - 1]) * 1e12,
                    pump_ripple_mv=pump_line.amplitude * 1e3,

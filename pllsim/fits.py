@@ -58,12 +58,12 @@ def level_run(vdd, vctrl, codes, folder, name, charge=False):
 
 
 def settled_run(vdd, vctrl, band, folder, name, options=(), first=SETTLED_FIRST, apart=SETTLED_APART,
-                after=CHARGE_AFTER):
+                after=CHARGE_AFTER, edges=("rising", "falling")):
     """One band at one VCTRL level, read once the varactor gates have settled: frequencies in
     two windows apart (s) apart from first (s), which must agree within SETTLED_AGREE, then a
     small step on VCTRL no earlier than after (s) and the varactor load it finds. Returns
     (frequency of the later window, that of the earlier, load in F, (accepted time points,
-    analysis time in s)). options are lines put ahead of the circuit, such as the integration
+    analysis time in s)). edges are the crossings of ck0 - ck4 that time the windows. options are lines put ahead of the circuit, such as the integration
     settings of the deck that the fit serves."""
     second = first + apart
     step = max(second + SETTLED_SPAN, after)
@@ -74,7 +74,7 @@ def settled_run(vdd, vctrl, band, folder, name, options=(), first=SETTLED_FIRST,
     data = f"{name}.dat"
     log = ngspice.run(oscillator.deck(name, lines, probes, stop, data), folder, name)
     table = ngspice.read_table(Path(folder) / data)
-    early, late = settled_frequency(table, first, second)
+    early, late = settled_frequency(table, first, second, edges=edges)
     return late, early, _load(table, step, vctrl), _statistics(log)
 
 
@@ -87,11 +87,11 @@ def _step_control(lines, vctrl, step):
                          f"{vctrl + CHARGE_STEP:.6g})")
 
 
-def settled_frequency(table, first, second, span=SETTLED_SPAN, agree=SETTLED_AGREE):
+def settled_frequency(table, first, second, span=SETTLED_SPAN, agree=SETTLED_AGREE, edges=("rising", "falling")):
     """Frequencies (Hz) in the windows starting at first and second, which must agree within
-    agree. Returns (earlier, later)."""
-    early = oscillator.frequency(table, first, first + span)
-    late = oscillator.frequency(table, second, second + span)
+    agree, timed on edges of ck0 - ck4. Returns (earlier, later)."""
+    early = oscillator.frequency(table, first, first + span, edges)
+    late = oscillator.frequency(table, second, second + span, edges)
     if not abs(late - early) <= agree:
         raise measure.MeasurementError(f"{early / 1e9:.6f} GHz at {first * 1e9:.1f} ns and {late / 1e9:.6f} GHz "
                                        f"at {second * 1e9:.1f} ns: not settled")

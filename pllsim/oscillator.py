@@ -156,16 +156,19 @@ def _column(table, probe):
 
 # ---------------------------------------------------------------- figures of one run
 
-def frequency(table, start, stop):
+def frequency(table, start, stop, edges=("rising", "falling")):
     """Oscillation frequency from the differential tap ck0 - ck4, timed on both
-    edges so that a window of 1.5 cycles still holds three crossings."""
+    edges so that a window of 1.5 cycles still holds three crossings. Under
+    mismatch the two half periods differ, so a short window timed on both edges
+    reads high or low by whether it holds an odd count of them; edges=("rising",)
+    times whole periods only."""
     time = _column(table, "time")
     difference = _column(table, "v(ck0)") - _column(table, "v(ck4)")
-    edges = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, edge) for edge in ("rising", "falling")]))
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise MeasurementError(f"{edges.size} crossings of ck0 - ck4 in {start:.3g}-{stop:.3g} s, at least 3 are needed")
-    return float((edges.size - 1) / (2 * (edges[-1] - edges[0])))
+    found = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, edge) for edge in edges]))
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 3:
+        raise MeasurementError(f"{found.size} crossings of ck0 - ck4 in {start:.3g}-{stop:.3g} s, at least 3 are needed")
+    return float((found.size - 1) / (len(edges) * (found[-1] - found[0])))
 
 
 def rotation(table, vdd, start, stop):
