@@ -443,3 +443,27 @@ def test_condition_judges_the_frozen_bands_at_the_other_end():
         assert case["higher"] == pytest.approx(highest - case["target"] + 40e6)
         # 0.7 of a 20 MHz step is less than the drift, so only the higher side needs reach
         assert case["ratio"] == pytest.approx(case["higher"] / (0.7 * 20e6 + 40e6))
+
+
+def uneven_taps(frequency, share, stop=3e-9):
+    """ck0 - ck4 whose high half lasts share of each period, as under mismatch."""
+    time = np.linspace(0.0, stop, 60001)
+    phase = (frequency * time) % 1.0
+    # a ramp up in the first share of the period and down in the rest crosses zero at 0 and share
+    difference = np.where(phase < share, np.sin(np.pi * phase / share), -np.sin(np.pi * (phase - share) / (1 - share)))
+    return {"time": time, "v(ck0)": 0.5 * difference, "v(ck4)": -0.5 * difference}
+
+
+@pytest.mark.parametrize("start", [0.1e-9, 0.23e-9, 0.37e-9, 0.51e-9])
+def test_rising_edges_time_uneven_halves(start):
+    table = uneven_taps(3.6e9, 0.46)
+    assert oscillator.frequency(table, start, start + 1e-9, ("rising",)) == pytest.approx(3.6e9, rel=1e-5)
+    # both edges read off by a share of the uneven half period in some windows
+    readings = [oscillator.frequency(table, begin, begin + 1e-9) for begin in np.linspace(0.1e-9, 0.4e-9, 13)]
+    assert max(abs(reading / 3.6e9 - 1) for reading in readings) > 1e-3
+
+
+def test_rising_edges_need_three():
+    table = uneven_taps(3.6e9, 0.46)
+    with pytest.raises(MeasurementError):
+        oscillator.frequency(table, 0.1e-9, 0.5e-9, ("rising",))
