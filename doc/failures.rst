@@ -1250,3 +1250,11 @@ sits about 1.5 VCO periods behind the mean line of the edges after it. The extra
 tt). The pump's charge in each cycle is set by the bleed whatever the ratio, so the 125 MHz line is the same to
 first order at a fractional ratio (-62.4 dBc on that unsettled record against -61.7 dBc at N = 29). The bench
 runs the integer ratio N = 29, which holds the reference line alone.
+
+17.3 Gain runs read off under mismatch
+--------------------------------------
+
+Two of the first five mismatch samples at tt stopped in the gain runs, whose 1 ns windows at 10 and 14 ns read up
+to 7 MHz apart (``spur`` bench with samples at tt). Under mismatch the two half periods of ck0 - ck4 differ, and a
+window timed on both edges reads high or low by whether it holds an odd or even count of half periods. The gain
+runs are now timed on rising edges alone, which gives steady readings on the same waveforms.
