@@ -1238,8 +1238,9 @@ The first locked runs of the ``spur`` bench started REF ahead of FB by the bleed
 where the behavioural pump balances. The transistor PFD and pump balance later, near 470 ps at tt, and the loop's
 R1·C1 tail moved towards that point for microseconds. After 48 REF cycles the 125 MHz line of VCTRL still grew by
 2 to 4 % in every 8-cycle window (trial runs of the bench at tt). The bench now starts the loop at the lock point
-of a short charge sweep of the transistor PFD and pump (433 ps at tt). The line then moves by less than 1 % between
-the last two windows, and the reading fails where it moves by more than 5 %.
+of a short charge sweep of the transistor PFD and pump (433 ps at tt). In a run of 40 cycles the line then moves
+by at most 2.8 % between the last two windows (tt, slow and fast, each with five mismatch samples), and the
+reading fails where it moves by more than 5 %.
 
 17.2 Modulator start kick at a fractional ratio
 -----------------------------------------------
