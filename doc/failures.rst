@@ -1258,6 +1258,40 @@ about 35.7 mW with run C11's analog figure. Gating the clocks of the idle blocks
 of the logic's power, and a lock detector with fewer registers more. The RTL is unchanged here, and the row stays
 open.
 
+
+17 Reference spur
+=================
+
+17.1 Locked run that was not yet periodic
+-----------------------------------------
+
+The first locked runs of the ``spur`` bench started REF ahead of FB by the bleed's share of a period (398 ps at tt),
+where the behavioural pump balances. The transistor PFD and pump balance later, near 470 ps at tt, and the loop's
+R1·C1 tail moved towards that point for microseconds. After 48 REF cycles the 125 MHz line of VCTRL still grew by
+2 to 4 % in every 8-cycle window (trial runs of the bench at tt). The bench now starts the loop at the lock point
+of a short charge sweep of the transistor PFD and pump (433 ps at tt). In a run of 40 cycles the line then moves
+by at most 2.8 % between the last two windows (tt, slow and fast, each with five mismatch samples), and the
+reading fails where it moves by more than 5 %.
+
+17.2 Modulator start kick at a fractional ratio
+-----------------------------------------------
+
+At N = 28.75 the first FB edge after the modulator's reset came 815 ps after REF, against 182 to 604 ps in the
+repeating pattern that follows. The first words after reset give short cycles (ratio 28), so the first edge
+sits about 1.5 VCO periods behind the mean line of the edges after it. The extra UP charge moved VCTRL by 7 mV, and the loop had not recovered within 48 cycles (trial run of the bench at
+tt). The pump's charge in each cycle is set by the bleed whatever the ratio, so the 125 MHz line is the same to
+first order at a fractional ratio (-62.4 dBc on that unsettled record against -61.7 dBc at N = 29). The bench
+runs the integer ratio N = 29, which holds the reference line alone.
+
+17.3 Gain runs read off under mismatch
+--------------------------------------
+
+Two of the first five mismatch samples at tt stopped in the gain runs, whose 1 ns windows at 10 and 14 ns read up
+to 7 MHz apart (``spur`` bench with samples at tt). Under mismatch the two half periods of ck0 - ck4 differ, and a
+window timed on both edges reads high or low by whether it holds an odd or even count of half periods. The gain
+runs are now timed on rising edges alone, which gives steady readings on the same waveforms.
+
+
 18 Phase spacing
 ================
 
