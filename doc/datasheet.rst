@@ -278,38 +278,101 @@ ten cycles hold every analog block as transistors. That bench runs its varactors
 .. include:: results.rst
    :end-before: .. open items
 
-5 Results of runs in progress
-=============================
+5 Logic, spur, phase spacing and crossings
+==========================================
 
 5.1 Routed logic
 ----------------
 
-The logic's OpenROAD flow is not built yet. Its area, cell count, slack, violations and power, with a plot of the
-routed block, will be placed here.
+``pll_ctrl`` is synthesised, placed and routed by the PDK platform's stock OpenROAD flow (``flow/run.sh``, run by
+the ``flow`` bench and by ``make flow``). The flow times the slow and fast Liberty corners in one run with a 5 %
+derate, early and late, under ``rtl/pll_ctrl.sdc``: REF at 8 ns, every FB path at 3.9 ns except the modulator's at
+6.7 ns, and paths to falling-edge registers at a quarter of the FB period. A trial of the divider deck at 4 GHz over
+tt, slow and fast gave an FB high share of at least 0.48 at ratio 16 and 0.69 at ratio 27, so a quarter period is
+the tighter bound. The logic's power is read from the routed netlist at the typical Liberty corner with REF and FB
+at 125 MHz and a data activity of 0.1 a cycle. It is committed in ``flow/logic_power.txt``, added by the ``loop``
+bench to the supply power of the analog blocks, and checked against each fresh flow run.
 
-.. results pending: flow
+The routed block is summarised below, from the ``flow`` bench run outside CI on a clone whose path holds a space
+(commit b4db661, 8.9 CPU minutes). The rows ``logic_routed``, ``logic_setup`` and ``logic_hold`` in section 4 give
+the CI run's figures.
+
+==========================================  ==================
+Figure                                      Value
+==========================================  ==================
+Cells, fill excluded                        3,335 (493 registers)
+Cell area                                   56,858 µm²
+Utilisation                                 46 %
+Detailed-route DRC and antenna violations   0
+Worst setup slack, slow and fast            0.182 ns (slow)
+Worst hold slack, slow and fast             0.041 ns (fast)
+Logic power at the typical corner           7.49 mW
+==========================================  ==================
+
+Flip-flops and the clock tree take 95 % of the logic's power. The lock detector (204 registers) and the modulator
+(64) run in lock, while 164 registers of the search are idle there, so gating their clocks in lock would save about
+a third of it. This is not built, and the power row stays open.
+
+.. figure:: img/pll_ctrl_routed.png
+
+   The routed ``pll_ctrl``, drawn by ``layout/plot_flow.py`` from the flow's GDS.
 
 5.2 Reference spur
 ------------------
 
-The reference spur will be measured on the pump and filter in lock with the oscillator's measured gain, with and
-without mismatch, and placed here.
+The ``spur`` bench runs the PFD, pump, bias and filter as transistors in lock at N = 29 (3.625 GHz, integer, dither
+off), with the oscillator replaced by the phase-domain model at the gain and varactor load measured at the corner.
+Two settled transistor oscillator runs at mid window ± 0.1 V on the band that serves 3.60 GHz give KVCO and an
+exponential C(VCTRL). The locked run starts at the lock voltage and at the lock point of the transistor detector's
+charge sweep, and lasts 40 REF cycles. The 125 MHz line of VCTRL is fitted over whole REF periods in the last two
+8-cycle windows, which must agree within 5 %, and a sinusoidal ripple of peak A gives a sideband of
+20 log10(KVCO A / (2 fref)). The settled KVCO is used, so the figure is an upper bound. The pump's charge per cycle is
+set by the bleed, so a fractional ratio gives the same line to first order (−62.4 dBc at N = 28.75 against −61.7 dBc
+at N = 29 in a trial).
 
-.. results pending: spur
+The runs below were made outside CI on commit 0118258, five mismatch samples at each corner. The rows ``ref_spur``
+and ``ref_spur_mismatch`` in section 4 give the CI run's figures.
+
+=======  ===========  ================  =============  ========================
+Corner   Nominal      Five samples      KVCO (MHz/V)   Lock point, samples (ps)
+=======  ===========  ================  =============  ========================
+tt       −61.6 dBc    −61.9 to −61.4    336            444 to 516
+slow     −63.7 dBc    −63.9 to −63.3    365            457 to 539
+fast     −59.2 dBc    −59.5 to −58.8    320            445 to 509
+=======  ===========  ================  =============  ========================
+
+The ripple is set by R3 against C3 and the varactors' load (about 2.3 pF), which together attenuate it by about
+18 dB.
 
 5.3 Phase spacing
 -----------------
 
-The spacing of the eight phases at the buffer outputs, worst over a mismatch run at every corner, will be placed
-here. No duty-cycle or phase trim is built, so the row is judged before any trim.
+The ``phase`` deck runs the oscillator with its eight tap buffers into 30 fF and the CML stage on the divider tap.
+Its own control block finds the band and VCTRL for 3.60 GHz, starts a forward wave with currents at 3.6 GHz for
+0.6 ns, and reads the rising VDD/2 crossings of CK0 to CK7 over the last three whole cycles from 2.3 ns, at 200
+steps a cycle. The figure is the worst absolute difference from 45° of the eight adjacent pairs, before any trim. No duty-cycle or
+phase trim is built.
 
-.. results pending: phase
+The ten mismatch samples of each corner, from runs outside CI on commit 4c06bc6, are listed below. The row
+``phase_spacing`` in section 4 gives the CI run's figures.
+
+=======  ==========================================================  ======
+Corner   Worst pair of samples 1 to 10 (°)                           Worst
+=======  ==========================================================  ======
+tt       3.81 2.17 3.85 2.27 2.13 4.69 4.56 3.00 2.80 3.09           4.69
+slow     5.67 5.60 5.59 2.94 3.41 7.46 6.36 4.93 3.08 4.87           7.46
+fast     2.92 1.56 2.79 1.76 1.50 3.41 3.24 2.14 2.24 2.34           3.41
+=======  ==========================================================  ======
+
+The row is missed. Runs with the PDK's mismatch switched off in all but one group of cells show that the tap
+buffers set the spread: the line nodes stay within 0.06° and every other cell gives at most 0.18°. The PDK draws its
+length offset once an instance whatever the width, so every device at L = 0.13 µm keeps about 1.5 % of drive
+spread. The buffer's input stage was widened to 4.8/2.4 µm and its output stage narrowed to 4.5/2.25 µm, which
+halved the error at no supply current (the first buffer read 7.65, 16.93 and 4.89°). Meeting 3° at slow needs a
+buffer of much less delay into its load, or the per-phase trim left to a later step.
 
 5.4 Crossings
 -------------
-
-The runs at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors)
-will be placed here.
 
 .. results pending: crossings
 
