@@ -446,7 +446,7 @@ now released by a falling-edge flip-flop that takes the raw reset.
 The modulator's accumulator path took 4.4 ns against the 3.9 ns FB period of the search at slow. The modulator is
 held in reset through the search, so it is timed at the lock rate by a multicycle exception. The first exception
 matched nothing, because OpenSTA's ``get_cells -hierarchical modulator/*`` found no cells; the constraints now use
-``get_pins modulator/*/D``.
+``get_pins modulator/*/D``. That pattern in turn matched nothing in the flow's flat netlist (16.1).
 
 7 Layout of the CML 2/3 stage
 =============================
