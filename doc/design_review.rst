@@ -125,7 +125,7 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - The flow constrains every path active in the search to a 3.9 ns FB period, and falling-edge paths to the
        divider's worst duty cycle.
      - The constraints are in ``rtl/pll_ctrl.sdc``. A plain Yosys mapping timed in OpenSTA against the slow
-       library met them on every data path. The flow is not built, so the case stays pending.
+       library met them on every data path. The stock flow now times them (section 4, R13).
 
 2 Review of the first landing
 =============================
@@ -470,8 +470,8 @@ The second table lists the findings of the same review in the logic and the reco
      - low
      - The modulator's paths are timed at 6.7 ns and its falling-edge word at a quarter of that. The word's carry
        sum is registered on the rising edge, so that word meets it (design failures 14.4).
-     - The flow that reads the constraints is not built: open (``logic_setup``, ``logic_hold``,
-       ``fb_search_constraint``).
+     - ``flow`` bench, rows ``logic_setup`` and ``logic_hold`` at the slow and fast corners in the final run
+       (section 4): covered.
    * - S20
      - A missing reference was reported as lock: with REF held low or high, lock read 1 and loss 0 through the
        outage while VCTRL collapsed, because every register of ``lock_detect`` is clocked by REF.
@@ -512,3 +512,85 @@ The second table lists the findings of the same review in the logic and the reco
        ``PROBE_BANDS``.
      - The GDS before and after the renames XOR empty on every layer, the netlists are byte-identical, the ``cml``
        bench at tt gives the same figures, and the tests pass: covered.
+
+4 Findings of the flow, spur, phase and crossing runs
+=====================================================
+
+The routed logic, the reference spur, the phase spacing over mismatch and each block's shortest bench at the
+crossings of the ranges were built or run last. Their benches found the cases below, each kept with its run.
+*Open* means that the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R13
+     - (first review) The search clocks ``freq_count`` at up to 256 MHz while the FB constraint in lock is 8 ns.
+     - medium
+     - Every FB path at 3.9 ns except the modulator's at 6.7 ns, falling-edge paths at a quarter period, below the
+       divider's high share of 0.48 at ratio 16 and 0.69 at ratio 27 in a trial of the divider deck at 4 GHz.
+     - ``flow`` bench, rows ``logic_setup`` and ``logic_hold`` at the slow and fast corners with a 5 % derate, in
+       the final run; a copy of the constraints with FB at 2.0 ns misses setup by 1.016 ns (design failures
+       16.2): covered.
+   * - T1
+     - The modulator's exception matched no register of the flow's flat netlist and was dropped without a message,
+       so the first flow run timed the modulator at the search rate and missed setup by 0.37 ns.
+     - low
+     - The constraints find the modulator's registers under their flat names and stop the run when none is found.
+     - Every ``flow`` run (design failures 16.1): covered.
+   * - T2
+     - The routed logic draws 7.49 mW at the typical corner, so the supply power is about 35.7 mW against 28 mW.
+       Flip-flops and the clock tree take 95 % of it, and 164 registers of the search are idle in lock.
+     - high
+     - Clock gating of the idle blocks in lock would save about a third of the logic's share. Not built.
+     - ``loop`` bench ``power_mw`` with the committed logic figure that the ``flow`` bench checks: open
+       (``power``, design failures 16.3).
+   * - T3
+     - The tap buffers' mismatch put the worst phase spacing at 7.65, 16.93 and 4.89° at tt, slow and fast. The
+       first buffer's input stage drove gates 2.5 times its own width, and the PDK's per-instance length offset
+       gives every device at L = 0.13 µm about 1.5 % of drive spread.
+     - high
+     - Input stage at 4.8/2.4 µm and output stage at 4.5/2.25 µm, at no added supply current: 4.69, 7.46 and
+       3.41°. Seven sizings were weighed (design failures 18.1).
+     - ``phase`` bench, row ``phase_spacing`` with ten samples at every corner: open.
+   * - T4
+     - The spur bench's oscillator frequency, timed on both edges in a 1 ns window, read up to 7 MHz off under
+       mismatch, where the halves of a tap's period differ.
+     - low
+     - The gain runs time rising edges alone (design failures 17.3).
+     - ``tests/test_oscillator.py`` (taps with uneven half periods) and the ``spur`` bench with five samples at
+       every corner: covered.
+   * - T5
+     - The behavioural loop puts the lock point at the bleed's share of the REF period (398 ps at tt), while the
+       transistor PFD and pump lock near 460 to 480 ps, because the pump's output settles within each pulse.
+     - low
+     - The spur bench starts its locked run at the lock point of the transistor charge sweep (design failures
+       17.1). The model's lock point is not mended.
+     - ``spur`` bench: covered there. Elsewhere open (``model_lock_offset``).
+   * - T6
+     - At the crossings: a backward start holds at ss, −40 °C; no band serves 3.68 GHz at ff with wcs passives, and
+       a frozen band's reach is 0.81 at ss with bcs passives; the CML stage misses commands at 4.0 GHz at ff,
+       1.14 V, 125 °C and reaches 4.25 GHz at ss, 1.14 V, −40 °C; the filter's preset switches leak 1.0 µA at ff,
+       125 °C; the model bench stops at every crossing.
+     - high
+     - None drawn; each stands with its cause and the trials weighed (design failures 19).
+     - ``make crossings``, recorded in the datasheet: open (``crossing_*`` entries).
+   * - T7
+     - The PFD's kit flip-flops found no operating point at ss, −40 °C (not a condition of the three corners).
+     - low
+     - The crossing configurations give ngspice ``noopiter``.
+     - ``make crossings-pfd`` at every crossing (design failures 19.3): covered.
+   * - T8
+     - The first CML 2/3 stage takes its modulus input at CMOS levels: the CMOS 2/3 cell's modout and the stage's
+       p input drive a CMOS nand and inverter whose outputs switch the first modulus latch directly, so the chain
+       has no separate CMOS-to-CML shifter (``cmos2cml``).
+     - low
+     - Kept: the latch's input pair is switched fully by rail-to-rail levels, and the stage's bench and the
+       divider fits count every ratio right at the three corners.
+     - ``cml`` bench row ``toggle_max`` and the ``loop`` bench's divider counts: covered; the command window of
+       the stage stands apart (``cml_command_window``).
