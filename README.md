@@ -222,7 +222,7 @@ start bit is written. The table lists them.
 | 2 | FRACTION | 19:0 N_frac | read/write | 838861 | fraction of N in units of 2^−20 |
 | 3 | BAND | 3:0 band code, 4 override | read/write | 8, 0 | with override set the search is skipped and this band is used |
 | 4 | PUMP | 2:0 pump code | read/write | 1 | Icp = 25 µA × (code + 1) |
-| 5 | STATUS | 0 searching, 1 band found, 2 lock, 3 sticky loss, 4 cal_fail, 11:8 band in use | read | 0 | |
+| 5 | STATUS | 0 searching, 1 band found, 2 lock, 3 sticky loss, 4 cal_fail, 11:8 band in use | read | 0x00800 | the band in use is 8 after reset |
 
 The ports of `pll_ctrl` are listed below.
 
@@ -246,11 +246,20 @@ The drawn CML stage alone (DRC, LVS, extraction, its `cml` bench and the contact
     signoff run signoff/cml_div23.toml
     make layout
 
-The oscillator bench at the four crossings of the ranges, and the CML stage with its shifter at ss, 1.14 V, 125 °C
-with bcs passives, outside CI:
+Each block's shortest bench at the four crossings of the ranges, outside CI, all of them or one
+(`benches/crossings_BENCH.toml`):
 
-    make crossings
-    make crossings-cml
+    make -k crossings
+    make crossings-osc
+
+The logic through the kit platform's stock OpenROAD flow, which also rewrites the committed logic power and the plot
+of the routed block:
+
+    make flow
+
+The datasheet's results and open items from a sign-off run's reports:
+
+    build/venv/bin/python doc/make_results.py --run NAME --commit HASH build/signoff/pll build/signoff/cml_div23
 
 The tests, which `.ci/run` calls:
 
@@ -264,7 +273,8 @@ row. Only a last line of `SIGNOFF PASS` means signed off;
 ## 5 Tools
 
 The project needs ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation library
-(`ivlng`), Icarus Verilog 13, OpenVAF, xschem, Magic, KLayout's Python module (in `$PYTHON_EXE` or `python3`), GNU
+(`ivlng`), Icarus Verilog 13, OpenVAF, xschem, Magic, KLayout and its Python module (in `$PYTHON_EXE` or `python3`),
+Yosys with `read_slang`, OpenROAD and OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME`, GNU
 make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. Python
 packages are pinned in `requirements.txt` and installed into `build/venv` by `make venv`.
 
@@ -277,10 +287,11 @@ The table lists the project's folders.
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `spice/` | hand-written SPICE levels above the leaves: `rtw_osc`, `divider`, `pll_analog` |
 | `rtl/` | synthesisable SystemVerilog: `pll_ctrl` with `sequencer`, `band_search`, `freq_count`, `lock_detect`, `regs` and `mash11`, and the constraints `pll_ctrl.sdc` |
+| `flow/` | the logic's stock OpenROAD flow: its configuration, hooks, run script and the committed logic power |
 | `model/` | Verilog-A phase-domain oscillator and divider (fitted and banded), behavioural PFD, pump and filter, d_cosim wrappers |
-| `layout/` | the Magic script of the CML 2/3 stage, the EXTBlock step over its resistors and the layout plot |
+| `layout/` | the Magic script of the CML 2/3 stage, the EXTBlock step over its resistors, and the plots of the stage and of the routed logic |
 | `pllsim/` | bench code and measurements in Python |
-| `benches/` | command benches `osc`, `startup`, `varactor`, `pfd`, `model`, `noise`, `logic` and `loop`, the stage deck `cml.sp` with its post script, the crossings configurations, and the plot scripts behind `doc/img` |
+| `benches/` | command benches `osc`, `startup`, `varactor`, `pfd`, `model`, `noise`, `logic`, `loop`, `spur` and `flow`, the decks `cml.sp` and `phase.sp` with their post scripts, the divider bench and the crossings configurations, and the plot scripts behind `doc/img` |
 | `signoff/` | `pll.toml` and `cml_div23.toml` with their locked limits files `pll.limits.toml` and `cml_div23.limits.toml`, and the open list `pending` |
 | `tests/` | tests of the measurements, the model loop and the modulator, with their inputs and Icarus testbenches in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures and plots |
+| `doc/` | the datasheet with its generated results and their generator, the crossings, the design review, design failures and plots |
