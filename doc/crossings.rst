@@ -44,9 +44,10 @@ Each bench has a configuration ``benches/crossings_BENCH.toml`` that includes th
 ``signoff/pll.toml``. Its rows carry the limits of the locked rows that judge the same figures. ``make
 crossings-BENCH`` runs one configuration, one corner at a time, and ``make -k crossings`` runs them all.
 
-Every run was made on 22 December 2026 on the circuits of commit b6e7086, which no later commit changes. The
-figures come from the schematics, with the drawn CML 2/3 stage extracted. The runs are listed in the table below,
-each with the commit that holds its configuration as run.
+Every run was made on 22 December 2026. The first seven benches ran on the circuits of commit b6e7086. The spur
+and phase benches ran on those of commit 4c06bc6, in which only the tap buffers differ (a wider input stage and a
+smaller output stage, design failures 18.1). The figures come from the schematics, with the drawn CML 2/3 stage
+extracted. The runs are listed in the table below, each with the commit that holds its configuration as run.
 
 ========  ====================================================================  =======  =========
 Bench     Command                                                               Commit   End (UTC)
@@ -58,6 +59,8 @@ pfd       ``signoff run benches/crossings_pfd.toml -j 1``                       
 cml       ``signoff run benches/crossings_cml.toml -j 1``                       4afa95c  03:24
 divider   ``signoff run benches/crossings_divider.toml -j 1``                   4afa95c  03:11
 model     ``signoff run benches/crossings_model.toml -j 1``                     5bff5f8  03:41
+phase     ``signoff run benches/crossings_phase.toml -j 1``                     0ef3bd9  04:29
+spur      ``signoff run benches/crossings_spur.toml -j 1``                      0ef3bd9  04:39
 ========  ====================================================================  =======  =========
 
 The oscillator's configuration was renamed ``crossings_osc.toml`` after its run, with the same contents.
@@ -217,10 +220,77 @@ ff_cold_wcs    12.89    86.9     0.672    5.43     0.428    0.03
 The loop and noise benches were not run at the crossings. Each takes longer than the model bench and fits the
 same blocks at the corner first.
 
-9 Adding a bench
+9 Reference spur
 ================
+
+The ``spur`` bench (``make crossings-spur``) measures the oscillator's gain and varactor load in one band from two
+settled runs, sweeps the transistor PFD and pump around the lock point, and then runs the transistor PFD, pump,
+bias and filter locked at N = 29 (3.625 GHz) for 40 REF periods. Its configuration adds ``noopiter`` to the
+``[spice]`` options of ``signoff/pll.toml``, as the other crossing configurations that hold the PFD do (design
+failures 19.3). The figures are listed in the table below. Pump mismatch is up against down as a share of their
+mean, and the lock offset is that of the locked run.
+
+=============  ====  =====  ========  ========  =======  ======  =======  =======  =====  ====
+Crossing       Band  VLOCK  KVCO      Pump      PFD      Lock    VCTRL    Spur     CPU    Rows
+                     (V)    (MHz/V)   mismatch  lock     offset  ripple   (dBc)    (min)
+                                      (%)       (ps)     (ps)    (µV)
+=============  ====  =====  ========  ========  =======  ======  =======  =======  =====  ====
+ss_cold_low    6     0.524  349.9     −1.13     396      383     481      −63.4    3.19   pass
+ff_hot_low     5     0.740  330.2     −2.30     461      447     547      −62.8    3.64   pass
+ss_hot_bcs     —     —      —         —         —        —       —        —        —      fail
+ff_cold_wcs    —     —      —         —         —        —       —        —        —      fail
+=============  ====  =====  ========  ========  =======  ======  =======  =======  =====  ====
+
+At the passives crossings the bench stopped before its locked run. It starts its band search in the band that
+serves 3.60 GHz at the CI corner of the same name, or in band 6 elsewhere, and tries three bands. The bands of
+these crossings lie far from band 6, so every try missed (design failures 19.9). The same script, started in the
+band that the phase bench found at 3.60 GHz, gave the trial figures below on the configuration's netlists. Both
+trials would meet the row.
+
+=============  ====  =====  ========  ========  =======  ======  =======  =======  =====
+Trial          Band  VLOCK  KVCO      Pump      PFD      Lock    VCTRL    Spur     CPU
+                     (V)    (MHz/V)   mismatch  lock     offset  ripple   (dBc)    (min)
+                                      (%)       (ps)     (ps)    (µV)
+=============  ====  =====  ========  ========  =======  ======  =======  =======  =====
+ss_hot_bcs     14    0.630  344.7     −2.64     459      477     728      −60.0    2.43
+ff_cold_wcs    0     0.862  324.8     −1.78     421      492     582      −62.4    3.33
+=============  ====  =====  ========  ========  =======  ======  =======  =======  =====
+
+At ff_cold_wcs even band 0 needs 0.862 V for 3.625 GHz, so the trial there also let the lock voltage lie 0.2 V
+outside the gain levels (0.53 and 0.73 V) instead of 0.1 V. Its KVCO is extrapolated that far, and the locked run
+ended 71 ps after the detector's lock point, still moving.
+
+The locked run lasts 40 REF periods from the detector's lock point, which is too short for the loop to follow the
+1 µA leakage of the filter's preset switches at ff_hot_low (design failures 19.7). That leakage would move the
+lock point by about 170 ps. The pump would then deliver 3.6 µA on average against the bleed's 2.6 µA, which raises
+the ripple by about 3 dB and leaves the row met.
+
+10 Phase spacing
+================
+
+The ``phase`` bench (``make crossings-phase``) searches the band and VCTRL for 3.60 GHz and reads the eight
+spacings at the tap buffer outputs into 30 fF. It ran once at each crossing without mismatch, and the mismatch run
+of ten samples stays at the CI corners. The figures are given in the table below.
+
+=============  ====  ==========  ==========  ===========  =====  ====
+Crossing       Band  Frequency   Worst pair  Spacing      CPU    Rows
+                     (GHz)                   error (°)    (min)
+=============  ====  ==========  ==========  ===========  =====  ====
+ss_cold_low    9     3.586       ck5→ck6     0.133        0.64   pass
+ff_hot_low     3     3.595       ck5→ck6     0.096        0.49   pass
+ss_hot_bcs     14    3.589       ck5→ck6     0.188        0.67   pass
+ff_cold_wcs    0     3.592       ck0→ck1     0.058        0.77   pass
+=============  ====  ==========  ==========  ===========  =====  ====
+
+Without mismatch the spacings repeat every four taps, and the settled wave moved by 0.006° at most. The errors
+therefore stay far under the 3° limit at every crossing, while at the CI corners the tap buffers' mismatch sets
+the row (design failures 18.1). The frequency lies 5 to 14 MHz below 3.60 GHz because the amplitude settles after
+the search's window, as at the CI corners.
+
+11 Adding a bench
+=================
 
 A bench is added to the crossings by a configuration ``benches/crossings_BENCH.toml`` that includes
 ``benches/crossings_corners.toml`` and copies the bench's ``[library]``, ``[spice]``, ``[[bench]]`` and rows from
 ``signoff/pll.toml``, with each row renamed ``crossing_ROW``. The Makefile finds it by its name, so ``make
-crossings-BENCH`` runs it and ``make crossings`` includes it. The spur and phase benches will be added this way.
+crossings-BENCH`` runs it and ``make crossings`` includes it.

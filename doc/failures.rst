@@ -1482,3 +1482,22 @@ input cycles (16 stage periods, two of them by 3) against 29. From the FB edge a
 counted 29. The divider bench, which counts from 8 ns and drops two lead cycles, counted every cycle right there. A start
 that takes about 20 ns does not matter to the loop, whose band search begins microseconds later, but the model bench
 can't read the divider's latency at this crossing until its short run counts from later (``crossing_model_runs``).
+
+19.9 Spur bench finds no band at the passives crossings
+-------------------------------------------------------
+
+The spur bench stopped at ss_hot_bcs and at ff_cold_wcs with no figure, because no band within three tries put
+the lock voltage for 3.625 GHz (N = 29) within 0.1 V of its two gain levels. The bench takes its first band from
+the CI corner of the same name and falls back to band 6, the band at tt. At ss_hot_bcs bands 6, 7 and 8 ran at
+about 3.68 to 3.80 GHz between 0.47 and 0.67 V, and at ff_cold_wcs bands 6, 5 and 4 ran at about 3.39 to 3.49 GHz
+between 0.53 and 0.73 V. The circuits are not at fault at ss_hot_bcs. A trial of the same script started in band
+14, where the phase bench locks 3.60 GHz at that crossing, locked at 0.630 V and gave −60.0 dBc.
+
+At ff_cold_wcs the bench can't lock 3.625 GHz even from the right band. Band 0, the highest, ran at 3.517 GHz at
+0.53 V and 3.582 GHz at 0.73 V, so its lock voltage lies at 0.862 V. That is inside the pump's window (up to 0.96
+V), but 0.13 V above the upper gain level, and no band puts it nearer the middle. This is the band cover of 19.2,
+whose band 0 ends at 3.647 GHz. A trial from band 0 with the reach widened to 0.2 V gave −62.4 dBc, from a gain
+extrapolated beyond its runs.
+
+The bench needs a first band taken from the corner's own sweep, or a search that steps by the measured band
+spacing, before the crossings can run it unattended. The bench is not changed here (``crossing_spur_band``).
