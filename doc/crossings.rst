@@ -227,8 +227,8 @@ The ``spur`` bench (``make crossings-spur``) measures the oscillator's gain and 
 settled runs, sweeps the transistor PFD and pump around the lock point, and then runs the transistor PFD, pump,
 bias and filter locked at N = 29 (3.625 GHz) for 40 REF periods. Its configuration adds ``noopiter`` to the
 ``[spice]`` options of ``signoff/pll.toml``, as the other crossing configurations that hold the PFD do (design
-failures 19.3). The figures are listed in the table below. Pump mismatch is up against down as a share of their
-mean, and the lock offset is that of the locked run.
+failures 19.3). The figures are listed in the table below. Pump mismatch is the up current less the down current
+as a share of their mean, and the lock offset is that of the locked run.
 
 =============  ====  =====  ========  ========  =======  ======  =======  =======  =====  ====
 Crossing       Band  VLOCK  KVCO      Pump      PFD      Lock    VCTRL    Spur     CPU    Rows
