@@ -374,7 +374,46 @@ buffer of much less delay into its load, or the per-phase trim left to a later s
 5.4 Crossings
 -------------
 
-.. results pending: crossings
+The three sign-off corners tie process, supply, temperature and passives together. Each block's shortest bench was
+run once, outside CI, at four crossings of the ranges: ss_cold_low (ss, 1.14 V, −40 °C), ff_hot_low (ff, 1.14 V,
+125 °C), ss_hot_bcs (ss, 1.14 V, 125 °C, bcs resistors, capacitors and HBT) and ff_cold_wcs (ff, 1.26 V, −40 °C,
+wcs). Each bench has a configuration ``benches/crossings_BENCH.toml`` whose rows carry the locked rows' limits, run
+by ``make crossings-BENCH``. The figures come from the schematics with the CML 2/3 stage extracted. The summary
+below gives each bench's deciding figures, with misses in bold. Every run is listed, with its commit and the full
+tables, in the crossings record (*Crossings of the ranges*, section 1).
+
+========  ======================  ======================  ======================  ======================
+Bench     ss_cold_low             ff_hot_low              ss_hot_bcs              ff_cold_wcs
+========  ======================  ======================  ======================  ======================
+osc       3.384–3.861 GHz,        3.326–3.777 GHz,        3.515–3.989 GHz,        **no band reaches
+          **backward start        rotation 45.0°,         **frozen reach 0.81**   3.68 GHz** (3.188–
+          holds at 315°**         frozen reach 1.65                               3.647 GHz)
+startup   2.75 ns, 45.0°          2.47 ns, 45.0°          3.18 ns, 45.0°          1.70 ns, 45.0°
+varactor  Q 16.6                  Q 16.1                  Q 15.7                  Q 19.4
+pfd       dead zone 0,            dead zone 0,            **dead zone 4 ps**      dead zone 0,
+          window margin 389 ps    window margin 337 ps    (integration scatter)   window margin 147 ps
+cml       **stage 4.25 GHz,       stage 4.60 GHz,         **stage 3.60 GHz**,     stage 4.70 GHz,
+          shifter 4.20 GHz**      shifter 4.45 GHz        shifter 4.65 GHz        shifter 4.70 GHz
+divider   every count right       **P = 15 counts 30      every count right       every count right
+                                  at 4.0 GHz**
+model     **stopped**: divider    **stopped**: filter     **stopped**: band       **stopped**: band
+          latency run             leaks 1.0 µA            prediction              prediction
+spur      −63.4 dBc               −62.8 dBc               **no band found**       **no band found**
+                                                          (trial −60.0 dBc)       (trial −62.4 dBc)
+phase     0.13° (no mismatch)     0.10° (no mismatch)     0.19° (no mismatch)     0.06° (no mismatch)
+========  ======================  ======================  ======================  ======================
+
+The oscillator's misses come from two causes. At ss and −40 °C the direction cells' gain falls to 1.15 mS against
+2.93 mS at tt, so a backward wave is not turned. Cells 1.5 times as wide turn it within 5 ns but cost 2.1 mW at tt
+against a power row that is already missed. Most of the tank is cap_cmim, so the cap corner moves every band
+together: the fast devices with the largest capacitors end at 3.647 GHz, and the slow devices with the smallest
+start at 3.515 GHz, where a band calibrated cold drifts 27.6 MHz up when hot. A wider bank or less of the tank in
+cap_cmim would serve both. At ss with bcs passives the CML stage misses modulus commands that reach it late in an input
+cycle from 3.8 GHz on, below that crossing's band top, which stands open with the stage's command window. The
+divider's miss at ff, 1.14 V, 125 °C lies at 4.0 GHz, above that crossing's band top (3.777 GHz), and the stage's
+4.25 GHz at ss, −40 °C is 10 % above the band top there. The filter's preset switches leak 1.0 µA at ff and
+125 °C (1.6 nA at tt), which moves the lock point by about 170 ps. The spur bench's misses are its own band search,
+and the model bench stops where these circuits do. Each miss stands in the open items with its design failure note.
 
 6 Plots
 =======

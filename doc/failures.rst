@@ -76,7 +76,7 @@ bench, row ``rotation``). The direction devices shrank from 16/32 µm to 6/12 µ
 ----------------------------------
 
 A kick at band 8 and mid window decayed to nothing at ss, 1.14 V and −40 °C, and the supply drew 1.8 mA. The
-tail-less cells had their gates at mid rail, where Vtn + |Vtp| at ss and cold leaves them nearly off. The gates of
+tail-less cells had their gates at mid rail, where Vtn + \|Vtp\| at ss and cold leaves them nearly off. The gates of
 ``rtw_gm`` are now AC-coupled by cap_cmim and biased through rppd from a resistor-fed reference pair in
 ``rtw_vbias``, so their current holds over the corners. Band 15, the slowest to start, then started within the limit
 of row ``osc_start`` at ss, 1.14 V, −40 °C (``startup`` bench). The row now judges a start at −40 and 125 °C at every
@@ -627,7 +627,7 @@ rail was tried before (1.9) and sagged when bits turned off. The plates now take
 through a transmission gate a bit. A first rail of two 4 kΩ legs and 2 × 20 pF sagged from 0.63 to 0.56 V when bit
 3 turned off and did not recover within the window (trial deck at fast), and a source follower with 40 pF held no
 better, since it could not sit above 0.65 V. The rail is now a wide PMOS diode from VDD with a 0.2 mA standing
-current and 40 pF, which sits one |Vgs| below the supply (about 0.77 V at fast), so a dip leaves the off plates well
+current and 40 pF, which sits one \|Vgs\| below the supply (about 0.77 V at fast), so a dip leaves the off plates well
 clear of ground.
 
 9.6 Lopsided KVCO over the window

@@ -198,5 +198,4 @@ def test_datasheet_includes_the_results_and_the_pending_marks():
     assert text.count(".. include:: results.rst") == 2
     assert f":end-before: {make_results.OPEN_MARK}" in text
     assert f":start-after: {make_results.OPEN_MARK}" in text
-    for name in ("crossings",):
-        assert f"\n.. results pending: {name}\n" in text
+    assert ".. results pending:" not in text
