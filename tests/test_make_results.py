@@ -193,7 +193,7 @@ def test_committed_open_items_follow_the_pending_list():
     assert listed == [key for _, entries in pending for key, _ in entries]
 
 
-def test_datasheet_includes_the_results_and_the_pending_marks():
+def test_datasheet_includes_the_results_and_no_pending_mark():
     text = (ROOT / "doc" / "datasheet.rst").read_text()
     assert text.count(".. include:: results.rst") == 2
     assert f":end-before: {make_results.OPEN_MARK}" in text
