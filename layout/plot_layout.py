@@ -16,7 +16,9 @@ CAPTION = (63, 63)
 WIDTH = 800
 
 
-def main(gds, png):
+def render(gds, png, shown, caption, width, margin, below, size, drop, text_size=None):
+    """Draws the layers in shown with a caption of size µm, drop µm under the cell. The view
+    keeps margin µm at the sides and below times margin at top and bottom."""
     layer_properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     if not os.path.isfile(gds):
         sys.exit(f"{gds}: no layout")
@@ -26,9 +28,8 @@ def main(gds, png):
     layout.read(gds)
     top = layout.top_cell()
     box = top.dbbox()
-    caption = layout.layer(*CAPTION)
-    text = f"{top.name}: drawn layout from layout/{top.name}.tcl, not extracted"
-    top.shapes(caption).insert(db.DText(text, db.DTrans(box.left, box.bottom - 1.5), 0.8, 0))
+    label = layout.layer(*CAPTION)
+    top.shapes(label).insert(db.DText(caption.format(name=top.name), db.DTrans(box.left, box.bottom - drop), size, 0))
     scratch = png + ".gds"
     layout.write(scratch)
 
@@ -36,16 +37,17 @@ def main(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "1.2")
+    if text_size is not None:
+        view.set_config("default-text-size", text_size)
     view.set_config("text-color", "#000000")
     view.set_config("text-font", "0")
     view.load_layout(scratch, True)
     view.load_layer_props(layer_properties)
-    shown = set(SHOWN)
+    visible = set(shown)
     node = view.begin_layers()
     while not node.at_end():
         layer = node.current()
-        layer.visible = (layer.source_layer, layer.source_datatype) in shown
+        layer.visible = (layer.source_layer, layer.source_datatype) in visible
         node.next()
     note = lay.LayerProperties()
     note.source = f"{CAPTION[0]}/{CAPTION[1]}@1"
@@ -53,11 +55,16 @@ def main(gds, png):
     note.frame_color = 0x000000
     view.insert_layer(view.end_layers(), note)
     view.max_hier()
-    view.zoom_box(box.enlarged(1.0, 3.0).moved(0, -1.0))
-    height = int(WIDTH * (box.height() + 6.0) / (box.width() + 2.0))
-    view.save_image(png, WIDTH, height)
+    view.zoom_box(box.enlarged(margin, below * margin).moved(0, -margin))
+    height = int(width * (box.height() + 2 * below * margin) / (box.width() + 2 * margin))
+    view.save_image(png, width, height)
     os.remove(scratch)
-    print(f"{png}: {WIDTH} x {height} px")
+    print(f"{png}: {width} x {height} px")
+
+
+def main(gds, png):
+    render(gds, png, SHOWN, "{name}: drawn layout from layout/{name}.tcl, not extracted", WIDTH,
+           margin=1.0, below=3.0, size=0.8, drop=1.5, text_size="1.2")
 
 
 if __name__ == "__main__":
