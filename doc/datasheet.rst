@@ -353,23 +353,25 @@ Its own control block finds the band and VCTRL for 3.60 GHz, starts a forward wa
 steps a cycle. The figure is the worst absolute difference from 45° of the eight adjacent pairs, before any trim. No duty-cycle or
 phase trim is built.
 
-The ten mismatch samples of each corner, from runs outside CI on commit 4c06bc6, are listed below. The row
-``phase_spacing`` in section 4 gives the CI run's figures.
+The ten mismatch samples of each corner, from runs outside CI on commit f9b72f5 with the drawn tap buffer, are
+listed below. The row ``phase_spacing`` in section 4 gives the CI run's figures.
 
 =======  ==========================================================  ======
 Corner   Worst pair of samples 1 to 10 (°)                           Worst
 =======  ==========================================================  ======
-tt       3.81 2.17 3.85 2.27 2.13 4.69 4.56 3.00 2.80 3.09           4.69
-slow     5.67 5.60 5.59 2.94 3.41 7.46 6.36 4.93 3.08 4.87           7.46
-fast     2.92 1.56 2.79 1.76 1.50 3.41 3.24 2.14 2.24 2.34           3.41
+tt       5.31 6.54 5.47 2.59 7.65 3.51 3.69 4.61 6.21 7.41           7.65
+slow     11.89 11.00 11.77 4.53 16.93 7.27 7.59 9.18 9.92 14.37      16.93
+fast     3.35 4.45 3.31 1.92 4.54 2.59 2.47 2.90 4.39 4.89           4.89
 =======  ==========================================================  ======
 
 The row is missed. Runs with the PDK's mismatch switched off in all but one group of cells show that the tap
 buffers set the spread: the line nodes stay within 0.06° and every other cell gives at most 0.18°. The PDK draws its
 length offset once an instance whatever the width, so every device at L = 0.13 µm keeps about 1.5 % of drive
-spread. The buffer's input stage was widened to 4.8/2.4 µm and its output stage narrowed to 4.5/2.25 µm, which
-halved the error at no supply current (the first buffer read 7.65, 16.93 and 4.89°). Meeting 3° at slow needs a
-buffer of much less delay into its load, or the per-phase trim left to a later step.
+spread, and the buffer's input stage drives gates 2.5 times its own width, which slows the edge where the spread
+arises. An input stage twice as wide with the output stage at 0.75 of its width roughly halved the error (4.69,
+7.46 and 3.41°) at no added current, but its gate capacitance lowered the bands by 9 MHz and cost the band search
+for 3.68 GHz at slow, so it was taken out. Meeting 3° needs that buffer with the tank's other capacitance cut to
+keep the bands in place, or the per-phase trim left to a later step.
 
 5.4 Crossings
 -------------

@@ -555,8 +555,9 @@ crossings of the ranges were built or run last. Their benches found the cases be
        first buffer's input stage drove gates 2.5 times its own width, and the PDK's per-instance length offset
        gives every device at L = 0.13 µm about 1.5 % of drive spread.
      - high
-     - Input stage at 4.8/2.4 µm and output stage at 4.5/2.25 µm, at no added supply current: 4.69, 7.46 and
-       3.41°. Seven sizings were weighed (design failures 18.1).
+     - Seven sizings were weighed. The best at no added current (input stage 4.8/2.4 µm, output stage
+       4.5/2.25 µm) read 4.69, 7.46 and 3.41° but lowered the bands by 9 MHz, which cost the search for 3.68 GHz
+       at slow in run C14, so the first buffer stands (design failures 18.1).
      - ``phase`` bench, row ``phase_spacing`` with ten samples at every corner: open.
    * - T4
      - The spur bench's oscillator frequency, timed on both edges in a 1 ns window, read up to 7 MHz off under

@@ -1335,20 +1335,21 @@ Each sizing trial was run at the worst slow samples of the first cut (5, 10 and 
    than trial 6 at slow.
 
 The slow edge at the output stage's gates, which the input stage drives, is the main source of the spread: the first
-cut's input stage drove gates 2.5 times its own width. Trial 6 is now drawn in ``rtw_buf`` (input stage 4.8/2.4 µm,
-output stage 4.5/2.25 µm), because it adds no supply current. Without mismatch at tt sample 5's lock band and VCTRL,
-the oscillator's supply reads 22.30 mW against 22.42 mW with the first cut, and the frequency 9 MHz lower. The
-``startup`` bench at slow still meets osc_start and start_rotation with the new buffers.
+cut's input stage drove gates 2.5 times its own width. Trial 6 (input stage 4.8/2.4 µm, output stage 4.5/2.25 µm)
+adds no supply current, and without mismatch at tt sample 5's lock band and VCTRL the oscillator's supply read
+22.30 mW against 22.42 mW with the first cut. Over ten samples a corner it read 4.69° at tt, 7.46° at slow and 3.41°
+at fast. The divider tap buffer ``rtw_dbuf`` could not take the same input stage: with it the ``cml`` bench at slow
+read toggle_max 3.6 GHz, because the faster clock edges move commands into the window of 13.4.
 
-The divider tap buffer ``rtw_dbuf`` keeps the first cut's input stage. With the new one there too, the matched
-ring's spacing read 0.01° at slow, but the ``cml`` bench at slow read toggle_max 3.6 GHz against 4.5 GHz in run C11,
-with the stage wrong at 3.8 and 4.0 GHz: the faster clock edges move commands into the window of 13.4. Node 1 is
-therefore loaded a little less than the others, and the matched ring's spacing reads up to 0.24° at slow.
-
-With the drawn buffer the row is still missed, at 4.69° at tt, 7.46° at slow and 3.41° at fast (the ``phase`` bench
-on the commit that carries this note), and stays open. A wider input stage helps less and less, because of the
-length offset, and costs current, so meeting 3° at slow needs a tap buffer of less delay into its load than two
-inverters at L = 0.13 µm can give within the power row.
+Trial 6 was drawn and run whole in CI (run C14), and taken out again. Its wider input stage adds gate capacitance
+at every line node, so the bands fell by about 9 MHz, and at slow band 0 topped out at 3.737 GHz against 3.746 GHz
+before. The band search's end-band recount for 3.68 GHz needs the band's edge to beat the target by the largest
+drift plus 0.2 step, so the ``model`` bench's search at slow ended in cal_fail and gave no bandwidth, margin, lock
+time or drift-ramp figure there. In the same run ``lock_cycles`` at fast fell from 10 to 9. The first cut of
+``rtw_buf`` stands, so the row is missed at the first cut's figures (7.65°, 16.93° and 4.89° on commit f9b72f5, and
+the final run's figures in the datasheet). A buffer of less delay spread needs the tank's other capacitance cut by
+the buffer's added input capacitance, so that the bands keep their place, and every oscillator row run again. That
+was not done, so the row stays open.
 
 18.2 Phase run started too weakly at slow
 -----------------------------------------

@@ -101,9 +101,8 @@ xbank7_0 a7 b7 band0 plate0 vss rtw_bank m=1
 * ---------------------------------------------------------------- buffers
 xbufa0 a0 ck0 vdd vss rtw_buf
 xbufb0 b0 ck4 vdd vss rtw_buf
-* The divider taps have a buffer of their own (four stages into the CML cell's clock pins).
-* Its input stage is half as wide as the tap buffer's, because a faster edge there moves the
-* CML stage's command window at slow, so node 1 is loaded a little less than the others.
+* The divider taps have a buffer of their own (four stages into the CML cell's clock pins)
+* with the same input stage, so node 1 is loaded as every other node.
 xbufa1 a1 divp vdd vss rtw_dbuf
 xbufb1 b1 divn vdd vss rtw_dbuf
 xbufa2 a2 ck1 vdd vss rtw_buf

@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=mid1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {the tap buffer's first input stage, half as wide as its present one: a faster edge here moves the CML stage's command window at slow, so node 1 is loaded a little less than the tapped nodes} 50 -20 0 0 0.2 0.2 {}
+T {as the tap buffer's input stage: the line node sees the same load} 50 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=mid1}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=in}
