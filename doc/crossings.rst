@@ -44,10 +44,12 @@ Each bench has a configuration ``benches/crossings_BENCH.toml`` that includes th
 ``signoff/pll.toml``. Its rows carry the limits of the locked rows that judge the same figures. ``make
 crossings-BENCH`` runs one configuration, one corner at a time, and ``make -k crossings`` runs them all.
 
-Every run was made on 22 December 2026. The first seven benches ran on the circuits of commit b6e7086. The spur
-and phase benches ran on those of commit 4c06bc6, in which only the tap buffers differ (a wider input stage and a
-smaller output stage, design failures 18.1). The figures come from the schematics, with the drawn CML 2/3 stage
-extracted. The runs are listed in the table below, each with the commit that holds its configuration as run.
+Every run was made on 22 December 2026. The first seven benches and the phase bench ran on the circuits of the
+final design (commits b6e7086 and af06b82 hold the same circuits). The spur bench ran on those of commit 4c06bc6,
+whose tap buffers had a wider input stage and were taken out again (design failures 18.1); a rerun on the final
+circuits was stopped unfinished to leave the machine to the last CI run. The spur bench's locked run holds only the
+PFD, pump, bias and filter, and the buffers reach it only through the oscillator's measured gain and load. The
+figures come from the schematics, with the drawn CML 2/3 stage extracted. The runs are listed in the table below, each with the commit that holds its configuration as run.
 
 ========  ====================================================================  =======  =========
 Bench     Command                                                               Commit   End (UTC)
@@ -59,7 +61,7 @@ pfd       ``signoff run benches/crossings_pfd.toml -j 1``                       
 cml       ``signoff run benches/crossings_cml.toml -j 1``                       4afa95c  03:24
 divider   ``signoff run benches/crossings_divider.toml -j 1``                   4afa95c  03:11
 model     ``signoff run benches/crossings_model.toml -j 1``                     5bff5f8  03:41
-phase     ``signoff run benches/crossings_phase.toml -j 1``                     0ef3bd9  04:29
+phase     ``signoff run benches/crossings_phase.toml -j 1``                     af06b82  05:10
 spur      ``signoff run benches/crossings_spur.toml -j 1``                      0ef3bd9  04:39
 ========  ====================================================================  =======  =========
 
@@ -270,22 +272,24 @@ the ripple by about 3 dB and leaves the row met.
 
 The ``phase`` bench (``make crossings-phase``) searches the band and VCTRL for 3.60 GHz and reads the eight
 spacings at the tap buffer outputs into 30 fF. It ran once at each crossing without mismatch, and the mismatch run
-of ten samples stays at the CI corners. The figures are given in the table below.
+of ten samples stays at the CI corners. The figures are given in the table below, from the run on commit af06b82
+with the drawn tap buffer.
 
 =============  ====  ==========  ==========  ===========  =====  ====
 Crossing       Band  Frequency   Worst pair  Spacing      CPU    Rows
                      (GHz)                   error (°)    (min)
 =============  ====  ==========  ==========  ===========  =====  ====
-ss_cold_low    9     3.586       ck5→ck6     0.133        0.64   pass
-ff_hot_low     3     3.595       ck5→ck6     0.096        0.49   pass
-ss_hot_bcs     14    3.589       ck5→ck6     0.188        0.67   pass
-ff_cold_wcs    0     3.592       ck0→ck1     0.058        0.77   pass
+ss_cold_low    9     3.585       ck1→ck2     0.012        0.66   pass
+ff_hot_low     4     3.593       ck6→ck7     0.008        0.52   pass
+ss_hot_bcs     15    3.587       ck1→ck2     0.027        0.59   pass
+ff_cold_wcs    0     3.591       ck6→ck7     0.006        0.64   pass
 =============  ====  ==========  ==========  ===========  =====  ====
 
-Without mismatch the spacings repeat every four taps, and the settled wave moved by 0.006° at most. The errors
-therefore stay far under the 3° limit at every crossing, while at the CI corners the tap buffers' mismatch sets
-the row (design failures 18.1). The frequency lies 5 to 14 MHz below 3.60 GHz because the amplitude settles after
-the search's window, as at the CI corners.
+Without mismatch the settled wave moved by 0.006° at most over the cycles read. The errors therefore stay far under
+the 3° limit at every crossing, while at the CI corners the tap buffers' mismatch sets the row (design failures
+18.1). The frequency lies 7 to 15 MHz below 3.60 GHz because the amplitude settles after the search's window, as at
+the CI corners. An earlier run on commit 4c06bc6, whose tap buffers had a wider input stage and which were taken out
+again, read 0.06 to 0.19°, because the divider tap's node was then loaded a little less than the others.
 
 11 Adding a bench
 =================

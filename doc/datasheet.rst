@@ -402,7 +402,7 @@ model     **stopped**: divider    **stopped**: filter     **stopped**: band     
           latency run             leaks 1.0 µA            prediction              prediction
 spur      −63.4 dBc               −62.8 dBc               **no band found**       **no band found**
                                                           (trial −60.0 dBc)       (trial −62.4 dBc)
-phase     0.13° (no mismatch)     0.10° (no mismatch)     0.19° (no mismatch)     0.06° (no mismatch)
+phase     0.012° (no mismatch)    0.008° (no mismatch)    0.027° (no mismatch)    0.006° (no mismatch)
 ========  ======================  ======================  ======================  ======================
 
 The oscillator's misses come from two causes. At ss and −40 °C the direction cells' gain falls to 1.15 mS against
