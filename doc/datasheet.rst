@@ -381,7 +381,8 @@ run once, outside CI, at four crossings of the ranges: ss_cold_low (ss, 1.14 V, 
 125 °C), ss_hot_bcs (ss, 1.14 V, 125 °C, bcs resistors, capacitors and HBT) and ff_cold_wcs (ff, 1.26 V, −40 °C,
 wcs). Each bench has a configuration ``benches/crossings_BENCH.toml`` whose rows carry the locked rows' limits, run
 by ``make crossings-BENCH``. The figures come from the schematics with the CML 2/3 stage extracted. The summary
-below gives each bench's deciding figures, with misses in bold. Every run is listed, with its commit and the full
+below gives each bench's deciding figures, with misses in bold. Every bench ran on the final circuits except
+the spur bench, which ran with the wider tap buffers that were later taken out (section 5.3). Every run is listed, with its commit and the full
 tables, in the crossings record (*Crossings of the ranges*, section 1).
 
 ========  ======================  ======================  ======================  ======================
