@@ -76,8 +76,8 @@ The divider divides by 16 + P, with P from 0 to 15. Its first 2/3 cell is CML (`
 drawn block of the design. Its clock buffer and modulus latches take the divider tap's outputs directly, so they
 switch at the crossing of the pair whatever its duty cycle. A CML-to-CMOS shifter (``cml2cmos``) feeds three CMOS
 2/3 cells (``div23``), and the last cell's output is FB. The CML stage is drawn in Magic by ``layout/cml_div23.tcl``
-on 38.0 × 31.6 µm, and passed DRC and LVS in run C13. Every bench that holds the stage simulates its extracted netlist. The first cell takes
-its modulus input at CMOS levels, so the chain has no CMOS-to-CML shifter.
+on 38.0 × 31.6 µm, and passed DRC and LVS in run C15. Every bench that holds the stage simulates its extracted
+netlist. The first cell takes its modulus input at CMOS levels, so the chain has no CMOS-to-CML shifter.
 
 1.4 Detector, pump and filter
 -----------------------------
@@ -423,23 +423,23 @@ and the model bench stops where these circuits do. Each miss stands in the open 
 
 .. figure:: img/osc_tuning_tt.png
 
-   Tuning curves of the sixteen bands at tt over the pump's output window, from the ``osc`` bench of run C11
+   Tuning curves of the sixteen bands at tt over the pump's output window, from the ``osc`` bench of run C15
    (schematic, CML stage extracted). The shaded band is the output range.
 
 .. figure:: img/lock_tt.png
 
-   Timing error at each REF edge in the settling run at tt, from the ``loop`` bench of run C11 (schematic PFD,
+   Timing error at each REF edge in the settling run at tt, from the ``loop`` bench of run C15 (schematic PFD,
    pump, bias and filter with the oscillator and divider fitted at the corner).
 
 .. figure:: img/noise_slow.png
 
-   Closed-loop phase noise at 3.60 GHz by source at slow, from the ``noise`` bench of run C11. It is a model
+   Closed-loop phase noise at 3.60 GHz by source at slow, from the ``noise`` bench of run C15. It is a model
    estimate from impulse sensitivity and device noise (.noise), not a simulated noise.
 
 .. figure:: img/cml_div23_layout.png
 
    Layout of the CML 2/3 stage, drawn by ``layout/plot_layout.py`` from the GDS that ``make layout`` builds. The
-   same layout passed DRC and LVS and was extracted in run C13.
+   same layout passed DRC and LVS and was extracted in run C15.
 
 7 Changes from the 90 nm, 15 GHz original
 =========================================

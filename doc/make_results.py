@@ -220,10 +220,17 @@ def outside(value, low, high):
     return (low is not None and value < low) or (high is not None and value > high)
 
 
+SAMPLES = "samples"
+
+
 def corner_cell(entries, low, high):
     """Text of one corner's cell, the worst of each condition, and whether any value misses."""
-    by_condition = {}
+    # mismatch samples of a corner are judged together, by their worst
+    by_condition, samples = {}, set()
     for condition, value in entries:
+        if re.fullmatch(r"sample \d+", condition):
+            samples.add(condition)
+            condition = SAMPLES
         by_condition.setdefault(condition, []).append(value)
 
     parts, missed = [], False
@@ -233,7 +240,10 @@ def corner_cell(entries, low, high):
         text = span(*figures) if len(set(figures)) > 1 else number(figures[0])
         if any(outside(value, low, high) for value in figures):
             text = f"**{text}**"
-        parts.append(f"{text} at {condition_text(condition)}" if condition else text)
+        if condition == SAMPLES:
+            parts.append(f"{text} over {len(samples)} samples")
+        else:
+            parts.append(f"{text} at {condition_text(condition)}" if condition else text)
     return ", ".join(parts), missed
 
 

@@ -116,6 +116,15 @@ def test_cell_marks_only_the_value_that_misses():
     assert (text, missed) == ("3.5", False)
 
 
+@pytest.mark.parametrize("values", [[7.65, 2.59, 4.6], [2.59, 4.6, 7.65]])
+def test_mismatch_samples_give_their_worst(values):
+    entries = [(f"sample {index + 1}", value) for index, value in enumerate(values)]
+    text, missed = make_results.corner_cell(entries, None, 3.0)
+    assert (text, missed) == ("**7.65** over 3 samples", True)
+    text, missed = make_results.corner_cell([(c, -v) for c, v in entries], None, -40.0)
+    assert (text, missed) == ("**−2.59** over 3 samples", True)
+
+
 # ---------------------------------------------------------------- bad inputs
 def test_missing_report_fails(tmp_path, capsys):
     run = demo_project(tmp_path, report=None)

@@ -50,38 +50,41 @@ that holds the stage (`osc`, `startup`, `model`, `noise`, `loop` and `cml`) simu
 
 ## 2 Results
 
-Every figure below comes from one run, C11: `.ci/run` on a clean clone of commit 71c107a, beside a copy of the shared
-folder, with an empty HOME, CI set, and a path that holds a space and capitals (section 2.1). The transistor figures
+Every figure below comes from one run, C15: `.ci/run` on a clean clone of commit af06b82, beside a copy of the shared
+folder, with an empty HOME, CI set, and a path that holds a space and capitals (section 2.1). The datasheet
+(`doc/datasheet.rst`, section 4) lists the same figures, generated from that run's reports. The transistor figures
 come from schematics (kit models, junction areas, estimated wire loads), except the CML 2/3 stage, which every bench
-that holds it simulates from its extracted layout (Magic, capacitance only). The oscillator, startup, varactor and
-noise benches run the varactors on `rfmode=1`. The `loop` bench runs its oscillator fits and its ten transistor
-cycles on `rfmode=0` together, because `rfmode=1` takes the ten cycles at fast past the run's limit. Model figures
-come from the behavioural loop with its parameters measured from those netlists at the corner. The `loop` bench's
-settling runs hold the PFD, pump, bias and filter as transistors with the oscillator and divider fitted at the
-corner, and its ten cycles hold every analog block as transistors. The jitter is a model estimate from impulse
-sensitivity and device noise, not a simulated random jitter. The table lists every binding row of the
-specification; a row marked *not built* has no bench yet and stands in `signoff/pending`.
+that holds it simulates from its extracted layout (Magic, capacitance only). The oscillator, startup, varactor,
+phase and noise benches run the varactors on `rfmode=1`. The `loop` bench runs its oscillator fits and its ten
+transistor cycles on `rfmode=0` together, because `rfmode=1` takes the ten cycles at fast past the run's limit.
+Model figures come from the behavioural loop with its parameters measured from those netlists at the corner. The
+`loop` bench's settling runs hold the PFD, pump, bias and filter as transistors with the oscillator and divider
+fitted at the corner, and its ten cycles hold every analog block as transistors. The jitter is a model estimate from
+impulse sensitivity and device noise, not a simulated random jitter. The table lists every binding row of the
+specification; a figure in bold misses its limit and stands in `signoff/pending`.
 
 | Row (limit) | tt | slow | fast | Bench, source |
 |---|---|---|---|---|
 | band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.346 | 3.276 | 3.419 | `osc`, schematic |
 | band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.817 | 3.746 | 3.885 | `osc`, schematic |
 | band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 651 | 405 | 834 | `osc`, schematic |
-| rotation, from a kick and from a backward start (40–50°) | 45.0, 45.0 | 44.9, 45.0 | 45.0, 45.0 | `osc`, schematic |
-| phase_spacing, worst over ten mismatch samples (≤ 3°) | not built | not built | not built | `phase` |
-| ref_spur and ref_spur_mismatch (≤ −40 dBc) | not built | not built | not built | `spur` |
+| rotation, from a kick and from a backward start (40–50°) | 45.0, 45.0 | 44.9, 45.0 | 45.0 | `osc`, schematic |
+| phase_spacing, worst over ten mismatch samples (≤ 3°) | **7.65** | **16.93** | **4.89** | `phase`, schematic |
+| ref_spur, at 125 MHz (≤ −40 dBc) | −61.6 | −63.7 | −59.1 | `spur`, schematic with the oscillator's measured gain |
+| ref_spur_mismatch, worst of five samples (≤ −40 dBc) | −61.4 | −63.3 | −58.8 | `spur`, schematic |
 | bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.30–1.60 | 1.32–1.73 | 1.20–1.66 | `model`, model |
 | phase_margin, every serving band and frequency (≥ 55°) | 59.3 | 58.0 | 58.5 | `model`, model |
 | lock_time from the start bit, search included (≤ 20 µs) | 12.20 | 14.76 | 12.28 | `model`, model |
 | lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 2.36 | 2.31 | 1.98 | `loop`, settling runs |
-| lock_cycles_typical and lock_cycles (10 of 10) | **9** (unmet) | 10 | 10 | `loop`, ten cycles |
+| lock_cycles_typical and lock_cycles (10 of 10) | **9** | 10 | 10 | `loop`, ten cycles |
 | model_settle, model against transistors (≤ 20 %) | 4.2 | 5.1 | 3.7 | `loop` |
 | model_peak, model against transistors (≤ 20 %) | 2.6 | 4.2 | 3.8 | `loop` |
-| power, ten-cycle run (≤ 28 mW, tt only) | **28.20** (unmet) |  |  | `loop`, ten cycles |
+| power, analog blocks in the ten-cycle run and the routed logic (≤ 28 mW, tt only) | **35.69** |  |  | `loop` and `flow` |
 | jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.41 |  | `noise`, model estimate |
 | frac_spur, stretch row, bound where no line is found (≤ −50 dBc) | −55.7 | −56.7 | −53.7 | `model`, model |
 | logic_bench failures (0), logic_cal_fail cases (≥ 1), logic_reset unknowns (0) | 0, 4, 0 | | | `logic`, model and Icarus |
-| logic_routed, logic_setup, logic_hold | not built | | | flow |
+| logic_routed, detailed-route DRC and antenna violations (0) | 0 | | | `flow`, routed logic |
+| logic_setup and logic_hold, worst over the slow and fast corners with a 5 % derate (≥ 0 ns) | 0.182, 0.041 | | | `flow`, routed logic |
 | toggle_max, CML 2/3 stage alone (≥ 4.4 GHz) | 4.7 | 4.5 | 4.7 | `cml`, extracted layout |
 
 The rows of the project's own configurations are listed below.
@@ -109,45 +112,35 @@ The following figures of the same run are not judged by any row.
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
 | band serving 3.52, 3.60 and 3.68 GHz | 10, 6, 2 | 6, 3, 0 | 14, 9, 5 | `osc` |
-| bank step (MHz) | 20.1 | 21.1 | 18.8 | `osc` |
-| KVCO of the band serving 3.60 GHz at its lock voltage (MHz/V) | 289 | 316 | 274 | `osc` |
 | KVCO spread over the three lock points (%) | 6.9 | 4.0 | 6.8 | `osc` |
 | oscillator power at 3.60 and 3.68 GHz (mW) | 22.5, 22.5 | 18.9, 18.9 | 25.7, 26.2 | `osc` |
 | PFD reset pulse, and the lock point that the bleed sets (ps) | 442, 433 | 626, 450 | 318, 428 | `pfd` |
 | PFD phase window, lead and lag limits (ps) | 180, 1170 | 250, 1690 | 130, 840 | `pfd` |
-| integrated fractional noise at 3.52, 3.60 and 3.68 GHz (ps) | 1.01, 1.25, 0.90 | 0.95, 1.20, 0.83 | 1.08, 1.34, 1.00 | `model`, model |
-| ten cycles: model against transistors, worst cycle (ps) | 7.2 | 7.5 | 8.9 | `loop` |
-| power split: oscillator, divider, pump with detector (mW) | 22.69, 5.16, 0.35 | 19.02, 3.94, 0.28 | 25.71, 6.37, 0.44 | `loop`, ten cycles |
-| CML stage with its bias and shifter, power at 3.6 GHz (mW); shifter current (mA) | 4.61; 1.78 | 3.50; 1.48 | 5.72; 2.04 | `cml`, extracted layout |
+| power split: oscillator, divider, pump with detector, routed logic at the typical corner (mW) | 22.69, 5.16, 0.35, 7.49 | 19.02, 3.94, 0.28, 7.49 | 25.71, 6.37, 0.44, 7.49 | `loop`, ten cycles, and `flow` |
 
-The jitter estimate at slow (`noise` bench) is 1.33, 1.41 and 1.28 ps at 3.52, 3.60 and 3.68 GHz. At 3.60 GHz the
-modulator's quantisation noise gives 53.8 % of the variance, the pump and its bias 38.0 %, the filter's resistors
-7.1 %, the oscillator 0.7 % (its free-running phase noise is −119.3 dBc/Hz at 1 MHz), the reference 0.3 % and the
-PFD and divider less than 0.1 %. The reference is an assumed floor of −150 dBc/Hz at 125 MHz. The oscillator's
-phase noise is simulated at the 3.60 GHz lock point only and scaled by the square of the frequency to the other two.
+The routed logic (`flow` bench, the kit platform's stock OpenROAD flow) holds 3,335 cells, 493 of them registers, on
+56,858 µm² of cell area at 46 % utilisation. Its power at the typical corner, with REF and FB at 125 MHz and a data
+activity of 0.1 a cycle, is 7.49 mW, which the `loop` bench adds to the analog blocks' supply power. Flip-flops and
+the clock tree take 95 % of it, and gating the clocks of the search's 164 registers, idle in lock, would save about
+a third (design failures 16.3).
 
-The drawn CML 2/3 stage measures 38.0 × 31.6 µm (1,202 µm²), passes the kit's DRC deck and matches its schematic in
-LVS. Its bench steps the input by 0.2 GHz from 3.0 GHz and by 50 MHz above 4.0 GHz, loads the shifter with a
-`div23` cell, and finds both the stage and the shifter right to 4.4 GHz at slow. At ss, 1.14 V, 125 °C with bcs
-passives (`make crossings-cml`, run once outside CI on commit 5c3c585) the shifter follows to 4.65 GHz, while the
-stage misses modulus commands from 3.8 to 4.0 GHz (design failures 13.4).
+The phase spacing is set by the tap buffers' mismatch. A buffer with a wider input stage roughly halved it (4.69,
+7.46 and 3.41° in run C14) at no added current, but lowered the bands by 9 MHz, so the band search for 3.68 GHz at
+slow ended in cal_fail in that run; it was taken out, and the first buffer stands (design failures 18.1).
 
-At the crossings (`make crossings`, run once outside CI on commit 150a149, schematic) the bands reach
-3.384–3.861 GHz at ss, 1.14 V, −40 °C, where a kick starts forward but a backward start holds at 315° for the whole
-20 ns run; 3.326–3.777 GHz at ff, 1.14 V, 125 °C, with rotation 45.0° from both starts and a frozen reach of 1.65;
-and 3.515–3.989 GHz at ss, 1.14 V, 125 °C with bcs passives, only 5 MHz past 3.52 GHz, with a frozen reach of 0.81.
-At ff, 1.26 V, −40 °C with wcs passives the bench stopped, because at 125 °C and 1.14 V with the same devices and
-passives no band reaches 3.68 GHz. These misses stand in `signoff/pending` (design failures 9.9 and 9.10).
+Each block's shortest bench was also run once outside CI at four crossings of the ranges (`make crossings`). The
+start-up, varactor and phase spacing hold at all four; the oscillator, the CML stage, the divider, the model and
+the spur bench miss at some. The datasheet (section 5.4) and `doc/crossings.rst` give the figures and their runs,
+and every miss stands in `signoff/pending`.
 
-The whole of C11 took 325 core-minutes (the shell's `times` for the processes that it waited for, user and system)
-and 56 minutes on 8 cores, against the 140 core-minutes and 40 minutes aimed at. The budget is set so that a 2-core
+The whole of C15 took 489 core-minutes (the shell's `times` for the processes that it waited for, user and system)
+and 82 minutes on 8 cores, against the 180 core-minutes and 30 minutes aimed at. The budget is set so that a 2-core
 machine finishes within CI's 120 minutes with a quarter left for the build, the tests and uneven packing. The `loop`
-bench takes 50.3, 46.5 and 52.3 CPU minutes at tt, slow and fast, the `osc` bench 17.0, 9.8 and 13.8, the `model`
-bench 12.4, 12.7 and 14.3 (nearly all of it transistor oscillator sweeps), the `noise` bench 10.4 at slow, the nine
-`startup` runs 1.4 to 2.8 each, the `logic` bench 5.0, the `pfd` bench 1.7 to 2.0 and the `cml` bench about 3 a
-corner, and the `bias_resistor` and `direction_node` faults run the `model` bench and the `startup` runs again. The
-`loop` bench read 31.5, 28.0 and 36.0 in run C10, before the PFD's phase window: its delay chain and flops take the
-settling run at tt from 72,155 to 115,031 time points. The case stands in `signoff/pending` (`ci_cpu_budget`).
+bench takes 60.0, 56.1 and 62.5 CPU minutes at tt, slow and fast, the `spur` bench 65 over its 18 runs (2.5 to 4.5
+each), the `model` bench 14.5, 14.7 and 16.8, the `osc` bench 19.3, 10.6 and 15.5, the `phase` deck 32 over its 30
+samples, the nine `startup` runs 23, the `noise` bench 12.5, the `flow` bench 9.2, the `cml` bench 8.4, the `pfd`
+bench 6.5 and the `logic` bench 5.3, and the three faults rerun the `model` bench, the `startup` runs and the `logic`
+bench. The case stands in `signoff/pending` (`ci_cpu_budget`).
 
 ![Tuning curves at tt](doc/img/osc_tuning_tt.png)
 
@@ -157,36 +150,27 @@ settling run at tt from 72,155 to 115,031 time points. The case stands in `signo
 
 ![Layout of the CML 2/3 stage](doc/img/cml_div23_layout.png)
 
+![Routed control logic](doc/img/pll_ctrl_routed.png)
+
 ### 2.1 Final run
 
-C11 is `.ci/run` on a clean clone of commit 71c107a in a folder named `C11 Clock Gen`, beside a copy of the shared
-folder, with an empty HOME and CI set, under `env -i`. The build and 600 tests passed with 3 listed misses, and
+C15 is `.ci/run` on a clean clone of commit af06b82 in a folder named `C15 Clock Gen`, beside a copy of the shared
+folder, with an empty HOME and CI set, under `env -i`. The build and 681 tests passed with 3 listed misses, and
 `signoff/cml_div23.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the `cml` bench at three corners and the
 contact fault). `signoff/pll.toml` ran every bench at every corner and caught the three planted faults
 (`direction_node` fails `start_rotation`, `bias_resistor` fails `bandwidth`, `search_compare` fails the logic
-bench), and 31 of its 40 specification items passed. The nine that failed all stand in `signoff/pending`: the six
-rows that have no bench, `power` at tt and `lock_cycles_typical` and `lock_cycles` at tt. C11 ended in SIGNOFF OPEN
-with exit code 0. The commits after 71c107a change the REF watchdog alone, which now trips after five silent FB
-edges once lock has been seen, add six locked cases to the `logic` bench, and change this README,
-`doc/failures.rst`, `doc/design_review.rst`, the plots and the reasons of open items. C13, `.ci/run` on a clean
-clone of 4b73602, in a folder named `C13 Clock Gen` under the same conditions, passed the build and 600 tests, ended
-`signoff/cml_div23.toml` in SIGNOFF PASS and `signoff/pll.toml` in SIGNOFF OPEN with the three faults caught, and
-every one of its 40 specification items read as in C11. It took 366 core-minutes and 61 minutes; the same benches
-take a few CPU minutes more or less from run to run as the machine's cores are shared. One commit after C13 sets the
-CPU limit on the running ngspice or vvp process from outside instead of in a function run before it starts, which is
-not safe beside the benches' worker threads; on it the tests passed and the `logic`, `pfd` and `startup` benches at
-tt printed C13's figures. CI was not run on it whole.
+bench), and 36 of its 40 specification items passed. The four that failed stand in `signoff/pending`:
+`phase_spacing`, `power`, and `lock_cycles_typical` and `lock_cycles` at tt. C15 ended in SIGNOFF OPEN with exit
+code 0. The commits after af06b82 change only documents, the plots, the reasons in `signoff/pending` and the
+generated results, whose keys are those of the run.
 
-The run before it, C10 on commit 40c1984, shared its 8 cores with three other jobs, and the `model` bench at fast
-and the `noise` bench at slow ran past their wall-clock time-outs (design failures 5.11), so every simulation is
-now bounded by its CPU time. The ten-cycle check was also run once outside CI on a copy whose oscillator VCTRL pin
-was cut from the filter, at fast: it scored 0 (design failures 11.13).
+The run before it, C14 on commit 5fbbc8f, held tap buffers with a wider input stage. Its `model` bench's band search
+for 3.68 GHz at slow ended in cal_fail, so the buffers were taken out again (design failures 18.1).
 
 The tuning curves, the lock transient and the phase noise by source are drawn by `make plots`
-(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C11's `osc` and `loop` runs at tt
+(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C15's `osc` and `loop` runs at tt
 and its `noise` run at slow. The layout plot (`layout/plot_layout.py`) is drawn from the GDS that `make layout`
-builds.
-
+builds, and the routed logic's plot (`layout/plot_flow.py`) from the GDS that `make flow` builds.
 
 ## 3 Logic and registers
 
