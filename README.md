@@ -161,8 +161,9 @@ contact fault). `signoff/pll.toml` ran every bench at every corner and caught th
 (`direction_node` fails `start_rotation`, `bias_resistor` fails `bandwidth`, `search_compare` fails the logic
 bench), and 36 of its 40 specification items passed. The four that failed stand in `signoff/pending`:
 `phase_spacing`, `power`, and `lock_cycles_typical` and `lock_cycles` at tt. C15 ended in SIGNOFF OPEN with exit
-code 0. The commits after af06b82 change only documents, the plots, the reasons in `signoff/pending` and the
-generated results, whose keys are those of the run.
+code 0. The commits after af06b82 change documents, the plots, the reasons in `signoff/pending`, and the results
+generator, which now judges a row's mismatch samples by their worst, with a test. On the last of them the 683 tests
+passed with the same 3 listed misses; no bench was run on it, as no bench, circuit or configuration changed.
 
 The run before it, C14 on commit 5fbbc8f, held tap buffers with a wider input stage. Its `model` bench's band search
 for 3.68 GHz at slow ended in cal_fail, so the buffers were taken out again (design failures 18.1).
