@@ -63,8 +63,9 @@ def settled_run(vdd, vctrl, band, folder, name, options=(), first=SETTLED_FIRST,
     two windows apart (s) apart from first (s), which must agree within SETTLED_AGREE, then a
     small step on VCTRL no earlier than after (s) and the varactor load it finds. Returns
     (frequency of the later window, that of the earlier, load in F, (accepted time points,
-    analysis time in s)). edges are the crossings of ck0 - ck4 that time the windows. options are lines put ahead of the circuit, such as the integration
-    settings of the deck that the fit serves."""
+    analysis time in s)). edges are the crossings of ck0 - ck4 that time the windows. options
+    are lines put ahead of the circuit, such as the integration settings of the deck that the fit
+    serves."""
     second = first + apart
     step = max(second + SETTLED_SPAN, after)
     stop = step + CHARGE_WAIT
