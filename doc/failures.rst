@@ -1246,6 +1246,11 @@ The flow was run once on a copy of the constraints with the FB period at 2.0 ns 
 the ``flow`` bench gave a worst setup slack of -1.016 ns at slow and -0.410 ns at fast on that run, so
 ``logic_setup`` fails on it, while violations and hold slack stayed in their limits.
 
+A second copy added a hold uncertainty of 0.5 ns on every clock to ``flow/final_report.tcl`` alone, after the flow's
+own repair, as a clock skew that the repair never saw would (commit c01d3de with that edit, ``signoff sim
+signoff/pll.toml flow``). The bench read a worst hold slack of -0.359 ns, so ``logic_hold`` fails on it, while setup
+stayed at 0.182 ns. No copy was run that breaks ``logic_routed``: a routing or antenna violation was not planted.
+
 16.3 Logic power
 ----------------
 
@@ -1291,6 +1296,16 @@ to 7 MHz apart (``spur`` bench with samples at tt). Under mismatch the two half 
 window timed on both edges reads high or low by whether it holds an odd or even count of half periods. The gain
 runs are now timed on rising edges alone, which gives steady readings on the same waveforms.
 
+
+17.4 Pump that only sources
+---------------------------
+
+The ``spur`` bench was run once at tt on a copy of ``xschem/cp.sch`` whose DN gate takes ``vss`` in place of
+``dn``, so that the down current always goes to the dummy branch and the pump only sources (commit c01d3de with
+that edit, ``signoff sim signoff/pll.toml spur --corner tt --samples 0``). The bench stopped at its pump check
+("pump down current is not positive over the window"), so ``ref_spur`` gave no value at tt and fails. A pump whose
+UP mirror is doubled was weighed and not used as a planted case, because the lock point moves until the charge in
+each cycle matches the bleed, so the 125 MHz line barely moves.
 
 18 Phase spacing
 ================
