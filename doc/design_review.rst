@@ -595,3 +595,10 @@ crossings of the ranges were built or run last. Their benches found the cases be
        divider fits count every ratio right at the three corners.
      - ``cml`` bench row ``toggle_max`` and the ``loop`` bench's divider counts: covered; the command window of
        the stage stands apart (``cml_command_window``).
+   * - T9
+     - The reference spur and the routed logic's hold slack had no run that shows their rows fail on a broken
+       design.
+     - low
+     - A copy whose pump only sources, and a copy with a 0.5 ns hold uncertainty added after the flow's repair.
+     - ``spur`` at tt stops at its pump check and ``ref_spur`` gives no value; ``flow`` reads −0.359 ns hold
+       slack (design failures 16.2 and 17.4): covered. No copy breaks ``logic_routed``: open in reading only.
