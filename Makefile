@@ -47,7 +47,7 @@ build/osdi/%.osdi: model/%.va
 	openvaf -o $@ $<
 
 # ---------------------------------------------------------------- logic
-CONTROL := rtl/mash11.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/regs.sv \
+CONTROL := rtl/clock_gate.sv rtl/mash11.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/regs.sv \
            rtl/pll_ctrl.sv
 
 rtl: build/rtl/mash11_cosim.vvp build/rtl/mash11_word.vvp build/rtl/pll_ctrl_cosim.vvp \

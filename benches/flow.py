@@ -2,6 +2,7 @@
 # flow.py  routed logic through the stock ORFS flow
 # ============================================================================
 import argparse
+import os
 import resource
 import subprocess
 import sys
@@ -14,14 +15,37 @@ from pllsim import flow, ngspice, report  # noqa: E402
 
 ROOT        = Path(__file__).resolve().parent.parent
 SCRIPT      = ROOT / "flow" / "run.sh"
+BENCH       = ROOT / "flow" / "lock_activity_tb.sv"
 STEP_CPU_S  = 20 * 60       # CPU limit of each tool the flow starts
+SIM_CPU_S   = 120
+SCOPE       = "lock_activity_tb.dut"
 
 
-def run_flow(work):
+def lock_activity(work):
+    """Simulate the RTL into lock and write the activity of its locked window for flow/power.tcl."""
+    folder = work / "lock_activity"
+    folder.mkdir(parents=True, exist_ok=True)
+    image, dump = folder / "lock_activity_tb.vvp", folder / "lock_activity.vcd"
+    dump.unlink(missing_ok=True)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), *sources], check=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+dump={dump}"], capture_output=True, text=True,
+                          cwd=folder, check=True, preexec_fn=lambda: resource.setrlimit(
+                              resource.RLIMIT_CPU, (SIM_CPU_S, SIM_CPU_S + 5)))
+    window = flow.activity_window(done.stdout)
+    activity = flow.vcd_activity(dump.read_text(), *window, SCOPE)
+    tcl = work / "lock_activity.tcl"
+    flow.write_activity_tcl(activity, window, f"{BENCH.name} and the RTL", tcl)
+    return tcl, window
+
+
+def run_flow(work, activity):
     """Run the flow into work with each of its processes held to STEP_CPU_S of CPU time."""
     log = work / "run.log"
+    environment = dict(os.environ, LOCK_ACTIVITY=str(activity))
     with open(log, "w") as output:
-        child = subprocess.Popen([str(SCRIPT), str(work)], stdout=output, stderr=subprocess.STDOUT, cwd=ROOT)
+        child = subprocess.Popen([str(SCRIPT), str(work)], stdout=output, stderr=subprocess.STDOUT, cwd=ROOT,
+                                 env=environment)
         # Set on the running script from outside, so that every tool it starts inherits it.
         try:
             resource.prlimit(child.pid, resource.RLIMIT_CPU, (STEP_CPU_S, STEP_CPU_S + 5))
@@ -48,7 +72,10 @@ def main():
     work = (options.work or ngspice.work_folder("flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     wall, cpu = clock.monotonic(), children_cpu()
-    run_flow(work)
+    activity, window = lock_activity(work)
+    report.say("activity_window_start_ns", window[0], 6)
+    report.say("activity_window_ns", window[1] - window[0], 6)
+    run_flow(work, activity)
     report.say("flow_wall_s", clock.monotonic() - wall, 4)
     report.say("flow_cpu_s", children_cpu() - cpu, 4)
 
@@ -62,7 +89,8 @@ def main():
     # run that moves away from it fails here.
     fresh = figures["logic_power_mw"]
     if options.write:
-        flow.write_power_file(fresh, "typical corner, ref and fb at 8 ns, data activity 0.1 a cycle")
+        flow.write_power_file(fresh, f"typical corner, ref and fb at 8 ns, activity of the locked RTL simulation "
+                                     f"({BENCH.name}, {window[1] - window[0]:.0f} ns window)")
     committed = flow.read_power_file()
     report.say("logic_power_committed_mw", committed, 6)
     report.say("cpu_min", report.cpu_minutes(), 4)

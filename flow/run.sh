@@ -10,6 +10,8 @@ mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 
 : "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
+: "${LOCK_ACTIVITY:?LOCK_ACTIVITY must name the locked activity that benches/flow.py writes}"
+test -s "$LOCK_ACTIVITY"
 
 # The flow's make and scripts split paths at spaces, so a clone or work folder
 # whose path holds one is run from a staged copy and moved back afterwards.

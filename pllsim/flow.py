@@ -156,6 +156,184 @@ def supply_sum_mw(analog_watts, logic_mw):
     return sum(analog_watts.values()) * 1e3 + logic_mw
 
 
+# ---------------------------------------------------------------- locked activity
+
+TIME_UNITS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
+
+
+def _vcd_header(text):
+    """Time unit (ns), {id: [(path, msb, lsb)]}, the ids of parameters and other variables
+    that are not signals, and the offset where the values start."""
+    scale = None
+    variables, others = {}, set()
+    scopes = []
+    tokens = re.finditer(r"\$(\w+)(.*?)\$end", text, re.S)
+    for token in tokens:
+        keyword, body = token.group(1), token.group(2).split()
+        if keyword == "timescale":
+            match = re.fullmatch(r"(\d+)\s*(s|ms|us|ns|ps|fs)", "".join(body))
+            if not match:
+                raise FlowReportError(f"unread VCD timescale: {' '.join(body)}")
+            scale = int(match.group(1)) * TIME_UNITS[match.group(2)]
+        elif keyword == "scope":
+            if len(body) != 2:
+                raise FlowReportError(f"unread VCD scope: {' '.join(body)}")
+            scopes.append(body[1])
+        elif keyword == "upscope":
+            if not scopes:
+                raise FlowReportError("VCD upscope without a scope")
+            scopes.pop()
+        elif keyword == "var" and len(body) > 2 and body[0] not in ("wire", "reg", "logic"):
+            others.add(body[2])
+        elif keyword == "var":
+            if len(body) not in (4, 5):
+                raise FlowReportError(f"unread VCD variable: {' '.join(body)}")
+            width, code, name = int(body[1]), body[2], body[3]
+            msb, lsb = None, None
+            if len(body) == 5:
+                bounds = re.fullmatch(r"\[(\d+)(?::(\d+))?\]", body[4])
+                if not bounds:
+                    raise FlowReportError(f"unread VCD range: {body[4]}")
+                msb = int(bounds.group(1))
+                lsb = int(bounds.group(2)) if bounds.group(2) is not None else msb
+                if abs(msb - lsb) + 1 != width:
+                    raise FlowReportError(f"VCD variable {name} has width {width} and range {body[4]}")
+            elif width != 1:
+                raise FlowReportError(f"VCD variable {name} has width {width} and no range")
+            variables.setdefault(code, []).append((".".join(scopes + [name]), msb, lsb))
+        elif keyword == "enddefinitions":
+            if scale is None or not variables:
+                raise FlowReportError("the VCD header has no timescale or no variables")
+            return scale, variables, others, token.end()
+    raise FlowReportError("the VCD has no end of definitions")
+
+
+def vcd_activity(text, start_ns, stop_ns, scope):
+    """{bit: (transitions per ns, share of time high)} over start_ns to stop_ns for every
+    variable under scope, named from there with bit indices ('detector.ref_count[3]').
+    An unknown value inside the window or a window with no values fails."""
+    if not stop_ns > start_ns:
+        raise FlowReportError(f"empty activity window {start_ns} to {stop_ns} ns")
+    scale, variables, others, offset = _vcd_header(text)
+    prefix = scope + "."
+    start, stop = round(start_ns / scale), round(stop_ns / scale)
+    values, changes = {}, []
+    time = None
+    tokens = iter(text[offset:].split())
+    for token in tokens:
+        if token[0] == "#":
+            time = int(token[1:])
+        elif token == "$comment":
+            for token in tokens:
+                if token == "$end":
+                    break
+        elif token[0] == "$":
+            continue
+        elif token[0] in "bB":
+            code = next(tokens, None)
+            if code is None:
+                raise FlowReportError(f"VCD vector value {token} has no variable")
+            if code not in others:
+                changes.append((time, code, token[1:].lower()))
+        elif token[0] in "01xzXZ" and len(token) > 1:
+            if token[1:] not in others:
+                changes.append((time, token[1:], token[0].lower()))
+        else:
+            raise FlowReportError(f"unread VCD value: {token}")
+    if not changes or changes[0][0] is None or changes[0][0] > start:
+        raise FlowReportError(f"the VCD holds no values at {start_ns} ns")
+
+    def bits(code, value):
+        width = max(abs(msb - lsb) + 1 if msb is not None else 1 for _, msb, lsb in variables[code])
+        return value.rjust(width, "0" if value[0] in "01" else value[0])[-width:]
+
+    toggles, high, last = {}, {}, {}
+    for time, code, value in changes:
+        if time > stop:
+            break
+        if code not in variables:
+            raise FlowReportError(f"VCD value for an undeclared variable {code}")
+        value = bits(code, value)
+        time = max(time, start)
+        old = values.get(code)
+        if old is not None:
+            span = time - last[code]
+            if span > 0 and any(bit not in "01" for bit in old):
+                raise FlowReportError(f"unknown value of {variables[code][0][0]} at {last[code] * scale} ns")
+            high[code] = [h + span * (bit == "1") for h, bit in zip(high[code], old)]
+            toggles[code] = [n + (a != b and time > start) for n, a, b in zip(toggles[code], old, value)]
+        else:
+            high[code], toggles[code] = [0.0] * len(value), [0] * len(value)
+        values[code], last[code] = value, time
+    window = stop - start
+    window_ns = window * scale
+    activity = {}
+    for code, old in values.items():
+        span = stop - last[code]
+        if span > 0 and any(bit not in "01" for bit in old):
+            raise FlowReportError(f"unknown value of {variables[code][0][0]} at {last[code] * scale} ns")
+        high[code] = [h + span * (bit == "1") for h, bit in zip(high[code], old)]
+        for path, msb, lsb in variables[code]:
+            if not path.startswith(prefix):
+                continue
+            name = path[len(prefix):]
+            if msb is None:
+                activity[name] = (toggles[code][-1] / window_ns, high[code][-1] / window)
+                continue
+            step = 1 if msb >= lsb else -1
+            for position, index in enumerate(range(msb, lsb - step, -step)):
+                activity[f"{name}[{index}]"] = (toggles[code][position] / window_ns,
+                                                high[code][position] / window)
+    if not activity:
+        raise FlowReportError(f"the VCD has no variable under {scope}")
+    return activity
+
+
+def activity_window(output):
+    """Start and stop (ns) of the locked window from the output of lock_activity_tb."""
+    rows = re.findall(rf"^lock_activity window_ns ({NUMBER}) ({NUMBER})\s*$", output, re.M)
+    if len(rows) != 1:
+        lines = [line for line in output.splitlines() if line.startswith("lock_activity")]
+        raise FlowReportError("the locked simulation gave no single window: " + ("; ".join(lines) or "no output"))
+    return float(rows[0][0]), float(rows[0][1])
+
+
+def widths(activity):
+    """{register name: bit count} of the bits in an activity table."""
+    counts = {}
+    for name in activity:
+        base = re.sub(r"\[\d+\]$", "", name)
+        counts[base] = counts.get(base, 0) + 1
+    return counts
+
+
+def write_activity_tcl(activity, window, source, path):
+    """The locked activity as Tcl dicts for flow/power.tcl: lock_bits holds the transitions per
+    ns and the share high of each bit, lock_widths the bit count of each register."""
+    lines = [f"# Generated by benches/flow.py from {source}; not edited by hand.",
+             f"set lock_window_ns {{{window[0]:.1f} {window[1]:.1f}}}",
+             "set lock_bits {"]
+    lines += [f"    {{{name}}} {{{density:.6g} {duty:.6g}}}" for name, (density, duty) in sorted(activity.items())]
+    lines += ["}", "set lock_widths {"]
+    lines += [f"    {{{name}}} {count}" for name, count in sorted(widths(activity).items())]
+    lines += ["}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def activity_counts(text):
+    """Registers annotated from the locked simulation and registers left to propagation,
+    from the header of the power report."""
+    found = {}
+    for key in ("registers_annotated", "registers_propagated"):
+        rows = re.findall(rf"^{key}\s+(\d+)\s*$", text, re.M)
+        if len(rows) != 1:
+            raise FlowReportError(f"the power report has no single {key} line")
+        found[key] = int(rows[0])
+    if found["registers_annotated"] == 0:
+        raise FlowReportError("the power report annotates no register from the locked simulation")
+    return found["registers_annotated"], found["registers_propagated"]
+
+
 # ---------------------------------------------------------------- run
 
 def figures(work):
@@ -166,6 +344,8 @@ def figures(work):
     route_log = _read(logs / "5_2_route.log")
     drc = route_violations(_read(reports / "5_route_drc.rpt"), route_log)
     antenna = antenna_violations(route_log, _read(reports / "drt_antennas.log"))
+    power = _read(reports / "6_power_typ.rpt")
+    annotated, propagated = activity_counts(power)
     return {
         "violations":       drc + antenna,
         "drc_violations":   drc,
@@ -175,5 +355,7 @@ def figures(work):
         "cells":            count,
         "cell_area_um2":    area,
         "utilisation_pct":  utilisation,
-        "logic_power_mw":   total_power_mw(_read(reports / "6_power_typ.rpt")),
+        "logic_power_mw":   total_power_mw(power),
+        "registers_locked": annotated,
+        "registers_propagated": propagated,
     }

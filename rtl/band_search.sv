@@ -49,6 +49,7 @@ module band_search #(
     logic        reaches, first_reaches, take_second;
     logic [3:0]  chosen_code;
     logic [27:0] chosen_scaled;
+    logic        busy, search_clk;
 
     // ------------------------------------------------------------ compare
     // A count at ratio 16 over 2^w REF cycles is N * 2^(w - 4), so it is
@@ -71,8 +72,15 @@ module band_search #(
     // by the counter, so no count from before reaches the new search.
     assign count_abort = start || abort;
 
+    // ------------------------------------------------------------ clock gate
+    // Idle, the search holds its result and waits for a start or an abort.
+    // The done and count_start pulses must still be ended.
+    assign busy = start || abort || state != IDLE || done || count_start;
+
+    clock_gate gate (.clk, .enable (busy), .gated_clk (search_clk));
+
     // ------------------------------------------------------------ sequence
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= IDLE;
             wait_cycles    <= '0;

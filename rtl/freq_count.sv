@@ -30,12 +30,21 @@ module freq_count #(
     logic        window_fb;
     logic        ready_fb;
     logic [10:0] edges;
+    logic        window_clk, count_clk;
 
     // ------------------------------------------------------------ REF side
     // The window is a level that FB samples through two flops on both of its
     // edges, so the FB window is exactly as long as the REF one to within one
     // FB cycle. The count is read only after FB has shown that it stopped.
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    // Idle, only a start, a pending start or an abort moves the REF side,
+    // and the done pulse must still be ended.
+    clock_gate window_gate (
+        .clk       (ref_clk),
+        .enable    (start || abort || pending || state != IDLE || done),
+        .gated_clk (window_clk)
+    );
+
+    always_ff @(posedge window_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             state   <= IDLE;
             cycles  <= '0;
@@ -101,13 +110,19 @@ module freq_count #(
     assign window_fb = window_sync[1];
 
     always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+        if (!fb_rst_n) window_sync <= '0;
+        else           window_sync <= {window_sync[0], window};
+    end
+
+    // The counter and its flag move only in a window and one cycle after.
+    clock_gate count_gate (.clk (fb_clk), .enable (window_fb || ready_fb), .gated_clk (count_clk));
+
+    always_ff @(posedge count_clk or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
-            window_sync <= '0;
-            ready_fb    <= 1'b0;
-            edges       <= '0;
+            ready_fb <= 1'b0;
+            edges    <= '0;
         end else begin
-            window_sync <= {window_sync[0], window};
-            ready_fb    <= window_fb;
+            ready_fb <= window_fb;
             if (window_fb) edges <= ready_fb ? edges + 11'd1 : 11'd1;
         end
     end

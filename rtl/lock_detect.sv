@@ -23,14 +23,22 @@ module lock_detect (
     localparam int SILENT_FB   = 16;    // FB cycles with no REF/4 change
     localparam int SILENT_LOCK = 5;     // the same once lock has been seen
 
-    logic [1:0]  run_sync;
-    logic [15:0] fb_count, fb_gray;
+    // The counts wrap, and only their difference is read. It moves by at
+    // most a count or two in a REF cycle, so 8 bits alias only after a REF
+    // gap of 254 cycles, far past the watchdog's 16 FB edges.
+    localparam int COUNT_BITS  = 8;
 
-    logic [15:0] gray_meta, gray_sync, fb_binary, fb_seen;
-    logic [15:0] ref_count, ref_late, ref_seen;
-    logic [15:0] offset, base, difference;
+    typedef logic [COUNT_BITS-1:0] count_t;
+
+    logic [1:0]  run_sync;
+    count_t      fb_count, fb_gray;
+
+    count_t      gray_meta, gray_sync, fb_binary;
+    count_t      ref_count;
+    count_t      offset, base, difference;
     logic [3:0]  warm;
     logic        based;
+    logic        pull_in, pull_in_clk;
     logic [8:0]  stable;
     logic        near, far, rebase;
 
@@ -57,7 +65,7 @@ module lock_detect (
             fb_gray  <= '0;
         end else begin
             run_sync <= {run_sync[0], run};
-            fb_count <= run_sync[1] ? fb_count + 16'd1 : 16'd0;
+            fb_count <= run_sync[1] ? fb_count + 1'b1 : '0;
             fb_gray  <= fb_count ^ (fb_count >> 1);
         end
     end
@@ -67,62 +75,62 @@ module lock_detect (
         if (!ref_rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
-            fb_seen   <= '0;
         end else begin
             gray_meta <= fb_gray;
             gray_sync <= gray_meta;
-            fb_seen   <= fb_binary;
         end
     end
 
-    for (genvar i = 0; i < 16; i++) begin : gray_to_binary
-        assign fb_binary[i] = ^gray_sync[15:i];
+    for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_to_binary
+        assign fb_binary[i] = ^gray_sync[COUNT_BITS-1:i];
     end
 
     // ------------------------------------------------------------ REF count
-    // The FB count reaches REF three flops late, so it is compared with the
-    // REF count of two cycles before. Its start is later than REF's by the
-    // run synchronizer, so the difference is taken against a base read a few
-    // cycles after release, and read again whenever it is off before lock,
-    // because a slip or a short REF gap in pull-in would otherwise keep it
-    // off for good. Each subtraction has its own register stage to keep the
-    // REF paths short.
+    // The FB count reaches REF two flops late, and its start is later than
+    // REF's by the run synchronizer. The difference is therefore taken
+    // against a base read a few cycles after release, and read again
+    // whenever it is off before lock, because a slip or a short REF gap in
+    // pull-in would otherwise keep it off for good.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             ref_count <= '0;
-            ref_late  <= '0;
-            ref_seen  <= '0;
             offset    <= '0;
-            warm      <= '0;
-            based     <= 1'b0;
-            base      <= '0;
         end else if (clear || !run) begin
             ref_count <= '0;
-            ref_late  <= '0;
-            ref_seen  <= '0;
             offset    <= '0;
-            warm      <= '0;
-            based     <= 1'b0;
-            base      <= '0;
         end else begin
-            ref_count <= ref_count + 16'd1;
-            ref_late  <= ref_count;
-            ref_seen  <= ref_late;
-            offset    <= fb_seen - ref_seen;
-            if (!based) begin
-                warm <= warm + 4'd1;
-                if (warm == 4'(BASE_CYCLES)) begin
-                    based <= 1'b1;
-                    base  <= offset;
-                end
-            end else if (rebase) begin
-                base <= offset;
+            ref_count <= ref_count + 1'b1;
+            offset    <= fb_binary - ref_count;
+        end
+    end
+
+    // The base and its warm-up count move only before lock or loss.
+    assign pull_in = clear || !run || !based || !lock_ref && !loss_ref;
+
+    clock_gate gate (.clk (ref_clk), .enable (pull_in), .gated_clk (pull_in_clk));
+
+    always_ff @(posedge pull_in_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            warm  <= '0;
+            based <= 1'b0;
+            base  <= '0;
+        end else if (clear || !run) begin
+            warm  <= '0;
+            based <= 1'b0;
+            base  <= '0;
+        end else if (!based) begin
+            warm <= warm + 4'd1;
+            if (warm == 4'(BASE_CYCLES)) begin
+                based <= 1'b1;
+                base  <= offset;
             end
+        end else if (rebase) begin
+            base <= offset;
         end
     end
 
     assign difference = offset - base;
-    assign near   = difference == 16'd0 || difference == 16'd1 || difference == 16'hFFFF;
+    assign near   = difference == count_t'(0) || difference == count_t'(1) || difference == '1;
     assign far    = !near;
     assign rebase = far && !lock_ref && !loss_ref;
 

@@ -44,6 +44,7 @@ module pll_ctrl (
     logic [2:0]  request_sync;
     logic        ack_fb;
     logic [1:0]  ack_sync;
+    logic        word_clk, load_clk, load;
 
     logic        search_start, search_done, search_cal_fail;
     logic [3:0]  search_band;
@@ -96,23 +97,31 @@ module pll_ctrl (
     // ------------------------------------------------------------ ratio word
     // The word is taken with the start bit and held for the whole run, so
     // the search target and the modulator agree, and FB loads it by
-    // handshake once REF has held it for the bias time.
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)  word_ref <= {5'd28, 20'd838861};
-        else if (start)  word_ref <= {n_int, n_frac};
+    // handshake once REF has held it for the bias time. Both copies take a
+    // clock only when they load.
+    clock_gate word_gate (.clk (ref_clk), .enable (start), .gated_clk (word_clk));
+
+    always_ff @(posedge word_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) word_ref <= {5'd28, 20'd838861};
+        else            word_ref <= {n_int, n_frac};
     end
 
     always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+        if (!fb_rst_n) request_sync <= '0;
+        else           request_sync <= {request_sync[1:0], word_request};
+    end
+
+    assign load = request_sync[2] != request_sync[1];
+
+    clock_gate load_gate (.clk (fb_clk), .enable (load), .gated_clk (load_clk));
+
+    always_ff @(posedge load_clk or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
-            request_sync <= '0;
-            ack_fb       <= 1'b0;
-            word_fb      <= {5'd28, 20'd838861};
+            ack_fb  <= 1'b0;
+            word_fb <= {5'd28, 20'd838861};
         end else begin
-            request_sync <= {request_sync[1:0], word_request};
-            if (request_sync[2] != request_sync[1]) begin
-                word_fb <= word_ref;
-                ack_fb  <= request_sync[1];
-            end
+            word_fb <= word_ref;
+            ack_fb  <= request_sync[1];
         end
     end
 

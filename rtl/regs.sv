@@ -34,8 +34,14 @@ module regs (
     localparam logic [2:0] PUMP     = 3'd4;
     localparam logic [2:0] STATUS   = 3'd5;
 
+    logic write_clk;
+
     // ------------------------------------------------------------ writes
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The registers take a clock only with a write, and once more to end the
+    // start pulse.
+    clock_gate gate (.clk, .enable (write || start), .gated_clk (write_clk));
+
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             start         <= 1'b0;
             n_int         <= 5'd28;

@@ -47,9 +47,18 @@ module sequencer #(
     logic [10:0] lock_wait;
     logic        locked;
     logic        override;
+    logic        busy, sequence_clk;
+
+    // ------------------------------------------------------------ clock gate
+    // Idle, failed and locked, the sequence waits for a start alone. The
+    // pulses of search_start and clear must still be ended.
+    assign busy = start || search_start || clear
+               || state == BIAS || state == SEARCH || state == LOAD || state == RUN && !locked;
+
+    clock_gate gate (.clk, .enable (busy), .gated_clk (sequence_clk));
 
     // ------------------------------------------------------------ states
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequence_clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             cycles       <= '0;

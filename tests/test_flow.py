@@ -142,6 +142,126 @@ def test_committed_power_file_reads():
     assert flow.read_power_file() > 0
 
 
+def test_activity_counts_read():
+    assert flow.activity_counts(case("flow_power.rpt")) == (357, 26)
+
+
+def test_activity_counts_missing_fails():
+    text = case("flow_power.rpt").replace("registers_propagated 26\n", "")
+    with pytest.raises(FlowReportError, match="registers_propagated"):
+        flow.activity_counts(text)
+
+
+def test_no_register_annotated_fails():
+    with pytest.raises(FlowReportError, match="no register"):
+        flow.activity_counts(case("flow_power.rpt").replace("registers_annotated 357", "registers_annotated 0"))
+
+
+# ---------------------------------------------------------------- locked activity
+# A 4 ns clock from 100 ns, a two-bit count on its rising edges, a flag high
+# from 4 to 16 ns of every 16 ns and a bus held at 2. The window runs from
+# 100 to 140 ns, so the flag is high for 28 ns of it, and changes outside the
+# window must not count.
+
+def vcd(unknown_at=None, timescale="1ns", factor=1):
+    lines = [f"$timescale {timescale} $end",
+             "$scope module tb $end", "$scope module dut $end",
+             "$var wire 1 ! clk $end",
+             "$var reg 2 \" count [1:0] $end",
+             "$var reg 1 # flag $end",
+             "$var wire 2 % held [1:0] $end",
+             "$var parameter 32 & WIDTH $end",
+             "$upscope $end", "$upscope $end",
+             "$var wire 1 ' outside $end",
+             "$enddefinitions $end",
+             "$comment Show the parameter values. $end",
+             "$dumpall", "b10 &", "$end",
+             f"#{90 * factor}", "$dumpvars", "x!", "bx \"", "0#", "b10 %", "0'", "$end",
+             f"#{100 * factor}", "0!", "b0 \""]
+    count = 0
+    for step in range(1, 26):
+        time = 100 + 2 * step
+        lines.append(f"#{time * factor}")
+        lines.append(f"{step % 2}!")
+        if step % 2:
+            count = (count + 1) % 4
+            lines.append(f"b{count:b} \"")
+        if (time - 100) % 16 == 4:
+            lines.append("1#")
+        if (time - 100) % 16 == 0:
+            lines.append("0#")
+        if unknown_at == time:
+            lines.append("x#")
+    return "\n".join(lines) + "\n"
+
+
+def test_activity_known_answer():
+    activity = flow.vcd_activity(vcd(), 100.0, 140.0, "tb.dut")
+    assert activity["clk"] == pytest.approx((0.5, 0.5))
+    assert activity["count[0]"][0] == pytest.approx(10 / 40)
+    assert activity["count[1]"][0] == pytest.approx(5 / 40)
+    assert activity["flag"] == pytest.approx((5 / 40, 28 / 40))
+    assert activity["held[1]"] == (0.0, 1.0)
+    assert activity["held[0]"] == (0.0, 0.0)
+    assert "WIDTH" not in activity and "outside" not in activity
+
+
+def test_activity_in_picoseconds():
+    activity = flow.vcd_activity(vcd(timescale="1ps", factor=1000), 100.0, 140.0, "tb.dut")
+    assert activity["clk"] == pytest.approx((0.5, 0.5))
+    assert activity["count[1]"][0] == pytest.approx(5 / 40)
+
+
+def test_changes_after_the_window_not_counted():
+    short = flow.vcd_activity(vcd(), 100.0, 120.0, "tb.dut")
+    assert short["clk"][0] == pytest.approx(0.5)
+    assert short["count[1]"][0] == pytest.approx(2 / 20)
+
+
+def test_unknown_in_the_window_fails():
+    with pytest.raises(FlowReportError, match="unknown value of tb.dut.flag"):
+        flow.vcd_activity(vcd(unknown_at=110), 100.0, 140.0, "tb.dut")
+
+
+def test_window_before_the_values_fails():
+    with pytest.raises(FlowReportError, match="no values at 80"):
+        flow.vcd_activity(vcd(), 80.0, 140.0, "tb.dut")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(FlowReportError, match="unread VCD value"):
+        flow.vcd_activity(vcd().replace("#104\n", "#104\nq!\n"), 100.0, 140.0, "tb.dut")
+
+
+def test_vcd_without_timescale_fails():
+    with pytest.raises(FlowReportError, match="timescale"):
+        flow.vcd_activity(vcd().replace("$timescale 1ns $end\n", ""), 100.0, 140.0, "tb.dut")
+
+
+def test_wrong_scope_fails():
+    with pytest.raises(FlowReportError, match="no variable under tb.core"):
+        flow.vcd_activity(vcd(), 100.0, 140.0, "tb.core")
+
+
+def test_activity_window_read():
+    assert flow.activity_window("lock_activity window_ns 3812.0 19812.0\n") == (3812.0, 19812.0)
+
+
+def test_activity_window_missing_fails():
+    with pytest.raises(FlowReportError, match="no lock within"):
+        flow.activity_window("lock_activity no lock within 20000 ns\n")
+
+
+def test_activity_tcl_lists_bits_and_widths(tmp_path):
+    path = tmp_path / "lock_activity.tcl"
+    flow.write_activity_tcl({"count[1]": (0.125, 0.5), "count[0]": (0.25, 0.5), "flag": (0.05, 0.75)},
+                            (100.0, 140.0), "test", path)
+    text = path.read_text()
+    assert "set lock_window_ns {100.0 140.0}" in text
+    assert "{count[0]} {0.25 0.5}" in text and "{flag} {0.05 0.75}" in text
+    assert "{count} 2" in text and "{flag} 1" in text
+
+
 # ---------------------------------------------------------------- whole run
 
 def test_missing_report_fails(tmp_path):
