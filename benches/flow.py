@@ -39,6 +39,18 @@ def lock_activity(work):
     return tcl, window
 
 
+def revision():
+    """Commit of the RTL and flow scripts that a run used, marked when they hold uncommitted changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT,
+                              check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--", "rtl", "flow", ":!flow/logic_power.txt"],
+                                 capture_output=True, text=True, cwd=ROOT, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "of no git checkout"
+    return f"{head} with uncommitted changes" if changes else head
+
+
 def run_flow(work, activity):
     """Run the flow into work with each of its processes held to STEP_CPU_S of CPU time."""
     log = work / "run.log"
@@ -89,8 +101,8 @@ def main():
     # run that moves away from it fails here.
     fresh = figures["logic_power_mw"]
     if options.write:
-        flow.write_power_file(fresh, f"typical corner, ref and fb at 8 ns, activity of the locked RTL simulation "
-                                     f"({BENCH.name}, {window[1] - window[0]:.0f} ns window)")
+        flow.write_power_file(fresh, f"commit {revision()}, typical corner, ref and fb at 8 ns, activity of the "
+                                     f"locked RTL simulation ({BENCH.name}, {window[1] - window[0]:.0f} ns window)")
     committed = flow.read_power_file()
     report.say("logic_power_committed_mw", committed, 6)
     report.say("cpu_min", report.cpu_minutes(), 4)
