@@ -1517,3 +1517,88 @@ extrapolated beyond its runs.
 
 The bench needs a first band taken from the corner's own sweep, or a search that steps by the measured band
 spacing, before the crossings can run it unattended. The bench is not changed here (``crossing_spur_band``).
+
+
+21 Logic power in lock
+======================
+
+21.1 Idle blocks clocked in lock
+--------------------------------
+
+In lock only the lock detector, the REF watchdog, the modulator and a few synchronizers have work to do, yet all 493
+registers of commit 559a6de took both clocks in every cycle, and the flip-flops and the clock tree drew 95 % of the
+logic's 7.49 mW (16.3). The band search, the frequency counter's REF and FB sides, the sequencer, the register file,
+the ratio word on either side and the lock detector's base now sit behind the kit's integrated clock gate
+(``sg13g2_lgcp_1``), instantiated in ``rtl/clock_gate.sv`` under the synthesis define with a latch-and-AND model for
+Icarus. Each gate's enable is true in every cycle in which one of its registers could change, so the logic is
+cycle for cycle the same as before. The ``logic`` bench (tt, commit bc09429) reads 0 failures, 4 cal_fail cases,
+0 unknowns in reset, 0 missed restarts and 0 missed no-lock cases, and the RTL tests pass. In the routed netlist of
+that commit 217 of the 383 registers stop in lock and 166 take a clock.
+
+21.2 Static activity that hides the gates
+-----------------------------------------
+
+The flow's power step gave every net a global activity of 0.1 a cycle. OpenSTA then skips its activity propagation,
+and every pin of the clock network takes the full clock activity, gated or not. On the gated netlist of commit
+bc09429 that step read 5.74 mW (trial run of the ``flow`` bench), a saving that the registers cut in 21.3
+explain, while the gates showed none. The power step now takes the activity of the locked state from the RTL. The testbench
+``flow/lock_activity_tb.sv`` runs the control logic with an ideal oscillator at N = 28.8 and band 8 forced into lock
+(about 2.8 µs), and dumps a VCD from 1 µs after lock for 16 µs. ``benches/flow.py`` reads it into transitions per ns
+and the share of time high for every bit, and ``flow/power.tcl`` sets those on every input and on the output of every
+register whose RTL width matches the netlist. The rest, which are registers that synthesis merged or held constant,
+the gates' enables, the gated clocks and all combinational nets, are propagated by OpenSTA, which carries each gate's
+enable into its gated clock. The report states the window and the counts of annotated and propagated registers, and
+the ``flow`` bench fails when they are missing or when no register is annotated.
+
+The figures below were read by this power step on the typical Liberty corner with REF and FB at 125 MHz. The
+routed results are the ``flow`` bench's own, and the trial runs used the bench's script on copies of the RTL.
+
+==========================================  =========  =====================  ========  ===================
+Logic                                       Registers  Activity               Power     Run
+==========================================  =========  =====================  ========  ===================
+Commit 559a6de                              493        0.1 a cycle            7.49 mW   flow bench
+Commit 559a6de                              493        locked RTL simulation  7.91 mW   trial, same routing
+Clock gates only, 16-bit lock counts        487        locked RTL simulation  5.05 mW   trial run
+Clock gates and cuts (bc09429)              383        0.1 a cycle            5.74 mW   trial run
+Clock gates and cuts (bc09429)              383        locked RTL simulation  3.28 mW   make flow
+==========================================  =========  =====================  ========  ===================
+
+The locked activity raises the ungated logic from 7.49 to 7.91 mW, because the lock detector's counts and the
+modulator's accumulators switch more often than 0.1 a cycle. The gates remove 2.86 mW of that and the cuts a further
+1.77 mW.
+
+21.3 Lock detector registers
+----------------------------
+
+The lock detector carried its FB and REF counts at 16 bits through ten registers, with a REF count delayed twice
+and a decoded FB count registered once more, to keep the Gray decode and two 16-bit subtractions apart (6.5). Only
+the difference of the counts is read, and it moves by a count or two in a REF cycle, so the counts now wrap at 8 bits.
+They alias only after a jump of 254 counts, which only a REF gap of about 2 µs could give, and the watchdog has then
+reported the gap after 16 FB edges. The delayed REF counts and the registered FB count are gone. Their fixed delay is
+taken up by the base, which is read 12 cycles after release as before. At 8 bits the decode, the subtraction and the
+compare fit in one REF cycle. The 104 registers cut are 8 bits of each of the seven remaining counts and the three
+16-bit stages. Synthesis no longer encodes the states of the band search and the counter one-hot behind their gates,
+which accounts for the other six of the 110 registers fewer. No other register was cut, because the modulator's accumulators set its resolution and the gated
+blocks' registers cost little in lock.
+
+21.4 Word path behind the load gate
+-----------------------------------
+
+The trial with the gates alone missed setup at slow by 0.024 ns, on the path from the FB copy of the ratio word to the
+falling-edge word ``modulator.p[3]``. That path has a quarter of the lock period (1.675 ns), and the load gate's own
+clock tree delays its launch by about 1.2 ns. With the cuts the same path leads at 0.107 ns and is the worst setup
+path of commit bc09429 (``flow`` bench, hold 0.028 ns, 0 violations, routed again unchanged by ``make flow`` on
+commit 61e4e77). The margin is small, and a later change to
+the placement can take it away. The word is loaded only while the modulator is held in reset, so a multicycle
+exception on that path would be sound, but it was not added here.
+
+21.5 Routing row on a broken copy
+---------------------------------
+
+A copy without the antenna repair would not break ``logic_routed``, because the global router finds no antenna
+violation on this design before any repair (``grt_antennas.log`` of commit bc09429). A copy of commit 61e4e77 whose
+``flow/config.mk`` stops detailed routing after its first iteration (``DETAILED_ROUTE_END_ITERATION = 1``) was run once
+through ``benches/flow.py`` outside CI. The router's log ended at 330 violations, the DRC report listed the same 330,
+and the bench printed ``violations = 330``, so ``logic_routed`` fails on it. Slack and power stayed as on the clean run
+(setup 0.113 ns, hold 0.028 ns, 3.28 mW). The copy is not part of ``signoff/pll.toml``.
+
