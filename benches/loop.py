@@ -224,13 +224,17 @@ def main():
     # and C1 nodes by it, so the filter is in balance once the oscillator runs. The whole loop
     # held up to the release then sets the common level on the oscillator's frequency there,
     # and the lock voltage of the predictions is VCTRL where that level puts it.
+    # The held oscillator and filter run on to the end of the cycles as well, because its
+    # frequency at fixed VCTRL still falls there and the predictions carry that drift.
     model_lock = predicted[0]
     settled = closedloop.Lock(band=band, code=PUMP_CODE, n_int=N_INT, n_frac=N_FRAC, dither=DITHER,
                               pump=vlock, vctrl=vlock, c1=vlock, offset=model_lock.lock_offset)
-    with Phase("hold"), ThreadPoolExecutor(1) as pool:
+    with Phase("hold"), ThreadPoolExecutor(2) as pool:
         first = pool.submit(closedloop.hold_run, settled, folder / "hold", vdd, "hold_0", False).result()
         balanced = replace(settled, vctrl=vlock - first.jump)
+        drifting = pool.submit(closedloop.drift_run, balanced, folder / "hold", vdd, closedloop.run_stop(balanced))
         second = pool.submit(closedloop.hold_run, balanced, folder / "hold", vdd, "hold_1").result()
+        drift = drifting.result()
     shift = -(second.frequency - target) / kvco_lock
     lock = replace(balanced, pump=vlock + shift, c1=vlock + shift, vctrl=vlock + shift - first.jump)
     vstart = second.pin + shift
@@ -246,7 +250,8 @@ def main():
     # ------------------------------------------------------------ settling runs and ten cycles, side by side
     transistor = replace(base, phase_error=PHASE_ERROR, stop=stop, transistors=model.BLOCKS, c1_node="xlpf.c1")
     with Phase("loop"), ThreadPoolExecutor(WORKERS) as pool:
-        cycling = pool.submit(closedloop.cycles, lock, folder / "cycles", kvco_lock, vstart, closedloop.STEPS, vdd)
+        cycling = pool.submit(closedloop.cycles, lock, folder / "cycles", kvco_lock, vstart, drift,
+                              closedloop.STEPS, vdd)
         jobs = [pool.submit(model.run, replace(transistor, phase_error=sign * PHASE_ERROR),
                             folder / f"settle_{'plus' if sign > 0 else 'minus'}", header=ngspice.header(),
                             netlist=[ngspice.netlist()], minutes=40) for sign in signs]
@@ -289,6 +294,7 @@ def main():
     say("cycles_first_ref_ns", result.first_ref * 1e9)
     say("cycles_start_ghz", result.start_frequency / 1e9, 7)
     say("cycles_start_offset_mhz", correction.start_offset / 1e6)
+    say("cycles_drift_last_mhz", result.drift[-1] / 1e6)
     say("vctrl_start_v", result.vctrl_start)
     say("cycles_kink_floor_mv_per_ns", result.kink_floor * 1e-6)
     say("cycles_rotation_deg", result.rotation)

@@ -89,6 +89,7 @@ class Result:
     pin: str               # probe of the oscillator's VCTRL pin
     statistics: dict       # ngspice's own figures of the run
     first_index: int       # FB edge after reset that pairs with the first REF edge
+    drift: np.ndarray      # Hz, held oscillator's change at fixed VCTRL from HOLD_WINDOW, each cycle
 
     @property
     def passed(self):
@@ -292,18 +293,25 @@ def mean_line_shift(observed, high_at_reset, lock):
 
 # ---------------------------------------------------------------- the runs
 
-def cycles(lock, folder, kvco, vlock, steps=STEPS, vdd=None):
+def run_stop(lock, steps=STEPS):
+    """End (s) of the ten-cycle run."""
+    period = 1 / 125e6
+    earliest = PROBE_STOP + PLACE_AFTER + RELEASE
+    return earliest + (CYCLES + 1) * period + abs(steps[1]) + abs(lock.offset) + 1e-9
+
+
+def cycles(lock, folder, kvco, vlock, drift, steps=STEPS, vdd=None):
     """One run: the loop held from the start state lock up to PROBE_STOP, then the reference
     placed at the lock point less steps[0] (REF earlier), moved by steps[1] from edge
     SECOND_AFTER on, and ten cycles measured. vlock (V) is the transistor oscillator's own lock
-    voltage and kvco (Hz/V) its slope there, for the predicted corrections."""
+    voltage and kvco (Hz/V) its slope there, for the predicted corrections. drift is the held
+    oscillator and filter of drift_run, whose frequency at fixed VCTRL the prediction follows."""
     vdd = ngspice.vdd() if vdd is None else vdd
     period = 1 / 125e6
     frequency = lock.ratio * 125e6
     pin = oscillator_pin()
     placement = line_shift(lock) / frequency - lock.offset - steps[0]
-    earliest = PROBE_STOP + PLACE_AFTER + RELEASE
-    stop = earliest + (CYCLES + 1) * period + abs(steps[1]) + abs(lock.offset) + 1e-9
+    stop = run_stop(lock, steps)
     table, anchor, first_ref, figures = _simulate(lock, placement, stop, vdd, Path(folder), "cycles", pin)
     time = table["time"]
 
@@ -334,13 +342,14 @@ def cycles(lock, folder, kvco, vlock, steps=STEPS, vdd=None):
     floor = measure.kink_floor(time, table[pin], quiet, window=window)
     checks = measure.ten_cycle_check(ref, fb, words, vco, time, table[pin], lock.offset, floor, window)
 
-    # corrections predicted from N fref and the measured gain
+    # corrections predicted from N fref, the measured gain and the oscillator's drift
     before = fb_all[fb_all < release]
     if before.size < 2:
         raise LoopError("no whole FB cycle before the release")
     start_frequency = 1 / measure.period(time, table["v(divp)"], vdd / 2, before[-2], before[-1])
     vctrl_mean = np.array([_mean(time, table[pin], low, high) for low, high in zip(fb[:-1], fb[1:])])
-    predicted = frequency + kvco * (vctrl_mean - vlock)
+    moved = drift_change(drift, kvco, fb[:-1], fb[1:])
+    predicted = frequency + kvco * (vctrl_mean - vlock) + moved
     correction = measure.correction_check(ref, fb, checks.counts, vco, lock.ratio, lock.offset, predicted,
                                           start_frequency)
 
@@ -351,7 +360,7 @@ def cycles(lock, folder, kvco, vlock, steps=STEPS, vdd=None):
     rotation = measure.phase_deg(time, table["v(ck1)"], table["v(ck0)"], vdd / 2, ref[0], ref[CYCLES - 1])
     return Result(checks, power, ref, fb, words, first_ref, float(anchor), vctrl, rotation, correction,
                   float(start_frequency), floor, pin, figures,
-                  int(np.searchsorted(fb_all, first_ref - period / 2, side="right")))
+                  int(np.searchsorted(fb_all, first_ref - period / 2, side="right")), moved)
 
 
 def _mean(time, value, start, stop):
@@ -426,6 +435,48 @@ def hold_run(lock, folder, vdd, name="hold", full=True):
 def _jump(table, lock, pin="v(vctrl)"):
     starts = np.arange(JUMP_SPAN[0], JUMP_SPAN[1], 0.5e-9)
     return float(max(_mean(table["time"], table[pin], begin, begin + 1e-9) for begin in starts) - lock.pump)
+
+
+# ---------------------------------------------------------------- drift of the held oscillator
+
+@dataclass(frozen=True)
+class Drift:
+    time: np.ndarray       # s
+    vctrl: np.ndarray      # V at the oscillator's pin
+    edges: np.ndarray      # s, rising edges of ck0
+
+
+def drift_run(lock, folder, vdd, stop, name="drift"):
+    """The held oscillator and filter from the balanced start lock up to stop, the end of the
+    ten-cycle run. The varactor gates' bias keeps settling for about 100 ns after the kick, so
+    the oscillator's frequency at fixed VCTRL still falls through the ten cycles."""
+    ngspice.run(hold_deck(lock, vdd, stop, f"{name}.dat"), folder, name)
+    table = ngspice.read_table(Path(folder) / f"{name}.dat")
+    time = table["time"]
+    return Drift(time, table["v(vctrl)"], measure.crossings(time, table["v(ck0)"], vdd / 2, "rising"))
+
+
+def _drift_window(record, kvco, start, stop):
+    edges = record.edges[(record.edges >= start) & (record.edges <= stop)]
+    if edges.size < 3:
+        raise LoopError(f"{edges.size} oscillator edges of the drift run between {start:.4e} and {stop:.4e} s")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    return frequency - kvco * _mean(record.time, record.vctrl, edges[0], edges[-1])
+
+
+def drift_change(record, kvco, starts, stops):
+    """Frequency change (Hz) at fixed VCTRL of the held oscillator from HOLD_WINDOW, where the
+    hold sets the lock voltage, to each window from starts to stops. The VCTRL that the filter
+    spreads in the held run is taken out with kvco (Hz/V)."""
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if record.edges.size < 3 or starts.shape != stops.shape or starts.size == 0 or np.any(stops <= starts):
+        raise LoopError("the drift run needs oscillator edges and windows that end after they start")
+    if record.time[0] > HOLD_WINDOW[0] or record.time[-1] < stops.max():
+        raise LoopError(f"the drift run spans {record.time[0]:.4e} to {record.time[-1]:.4e} s, "
+                        f"not {HOLD_WINDOW[0]:.4e} to {stops.max():.4e} s")
+    reference = _drift_window(record, kvco, *HOLD_WINDOW)
+    return np.array([_drift_window(record, kvco, start, stop) - reference for start, stop in zip(starts, stops)])
 
 
 # ---------------------------------------------------------------- the same cycles on the model

@@ -89,3 +89,49 @@ def test_second_step_only_while_ref_is_low():
 def test_model_cycles_need_an_edge_after_the_anchor(tmp_path):
     with pytest.raises(closedloop.LoopError):
         closedloop.model_cycles(model.Loop(), lock(), tmp_path, closedloop.ANCHOR)
+
+
+# ---------------------------------------------------------------- drift of the held oscillator
+
+def drift_record(step_hz=-2e6, ramp_v=0.0, at=30e-9, stop=120e-9):
+    """Oscillator at 3.6 GHz that changes by step_hz at at, while VCTRL rises by ramp_v from at to
+    at + 10 ns and then holds."""
+    before = np.arange(0.0, at, 1 / 3.6e9)
+    after = before[-1] + np.arange(1, int((stop - before[-1]) * (3.6e9 + step_hz)) + 1) / (3.6e9 + step_hz)
+    time = np.linspace(0.0, stop, 12001)
+    vctrl = 0.56 + ramp_v * np.clip((time - at) / 10e-9, 0.0, 1.0)
+    return closedloop.Drift(time, vctrl, np.concatenate((before, after)))
+
+
+def test_drift_follows_the_oscillator():
+    change = closedloop.drift_change(drift_record(), 250e6, [40e-9, 90e-9], [48e-9, 98e-9])
+    assert change == pytest.approx([-2e6, -2e6], abs=0.05e6)
+    early = closedloop.drift_change(drift_record(), 250e6, [19e-9], [25e-9])
+    assert early == pytest.approx([0.0], abs=0.05e6)
+
+
+def test_drift_takes_out_the_held_vctrl():
+    # VCTRL 4 mV higher at 250 MHz/V with the frequency steady is a drift of -1 MHz at fixed VCTRL.
+    change = closedloop.drift_change(drift_record(step_hz=0.0, ramp_v=4e-3), 250e6, [60e-9], [68e-9])
+    assert change == pytest.approx([-1e6], abs=0.05e6)
+    rising = closedloop.drift_change(drift_record(step_hz=1e6, ramp_v=0.0), 250e6, [60e-9], [68e-9])
+    assert rising == pytest.approx([1e6], abs=0.05e6)
+
+
+def test_drift_outside_the_run_fails():
+    record = drift_record(stop=80e-9)
+    with pytest.raises(closedloop.LoopError):
+        closedloop.drift_change(record, 250e6, [90e-9], [98e-9])
+    with pytest.raises(closedloop.LoopError):
+        closedloop.drift_change(record, 250e6, [60e-9], [50e-9])
+    with pytest.raises(closedloop.LoopError):
+        closedloop.drift_change(closedloop.Drift(record.time, record.vctrl, np.array([])), 250e6, [40e-9], [48e-9])
+    late = closedloop.Drift(record.time[record.time > 20e-9], record.vctrl[record.time > 20e-9], record.edges)
+    with pytest.raises(closedloop.LoopError):
+        closedloop.drift_change(late, 250e6, [40e-9], [48e-9])
+
+
+def test_run_stop_covers_the_cycles():
+    stop = closedloop.run_stop(lock())
+    earliest = closedloop.PROBE_STOP + closedloop.PLACE_AFTER + closedloop.RELEASE
+    assert stop > earliest + (closedloop.CYCLES + 1) * 8e-9
