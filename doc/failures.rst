@@ -1517,3 +1517,44 @@ extrapolated beyond its runs.
 
 The bench needs a first band taken from the corner's own sweep, or a search that steps by the measured band
 spacing, before the crossings can run it unattended. The bench is not changed here (``crossing_spur_band``).
+
+22 Ten transistor cycles, prediction offset
+===========================================
+
+22.1 Oscillator drift through the ten cycles
+--------------------------------------------
+
+The ``loop`` bench at tt read 9 of 10 cycles in runs C9, C10, C11, C13 and C15. In cycle 7 FB moved +1.5 ps against
+−0.3 ps predicted, and over the ten cycles FB moved by 0.92 of the prediction plus 1.9 ps, a frequency about 0.86 MHz
+below the prediction, while the start read +0.06 MHz. The bench's fits, holds and ten-cycle deck were run alone
+outside CI at tt (schematic, commit 559a6de) and gave the same cycle figures. The VCO frequency of each FB cycle, less
+N·fref and the gain times VCTRL less its lock value, read −0.88, −1.10, −1.46, −1.62, −1.63, −1.05, −0.78, −0.80,
+−0.65 and −0.44 MHz.
+
+The cause is the oscillator itself. Each varactor gate is coupled to the line by a cap_cmim and biased through an 80
+µm ``rppd``, a network that settles in about 25 ns, and the gates' bias keeps moving for about 100 ns after the kick.
+The oscillator alone in band 7 with VCTRL held at 0.562 V by a source read 3.60021 GHz over 20 to 24 ns and 3.59808
+GHz over 110 to 114 ns. The held oscillator and filter from the ten cycles' own start kept their frequency within 0.35
+MHz from 22 to 110 ns while VCTRL rose from 558.6 to 563.0 mV, as the filter spread the varactors' charge, so at fixed
+VCTRL the oscillator fell by about 1.4 MHz over the cycles. The hold sets the lock voltage at 18 to 26 ns, and the
+prediction took the oscillator as it stood there. The other causes weighed do not act on the agreement. The pump's
+bleed, the lock point of 460 to 480 ps against the model's 398 ps and the ripple across R1 all move FB through VCTRL
+at the oscillator's pin, which the prediction reads. The integration offset of ``osc_integration_offset`` is common to
+the fits, the holds and the ten cycles, whose level the whole-loop hold sets.
+
+The held oscillator and filter now run on from the balanced start to the end of the ten-cycle run, at the cost of one
+oscillator deck (about 3 CPU minutes at tt) beside the whole-loop hold. Each cycle's prediction adds that run's change
+in frequency at fixed VCTRL from the hold window to the cycle, with the VCTRL that the held filter spreads taken out
+at the measured gain. The prediction's share, floor and least movement are unchanged. Measured again on the same
+ten-cycle waveform, the drift read −0.42 to −1.50 MHz, cycle 7 moved +1.50 ps against +2.62 ps predicted, and all ten
+cycles agreed. FB now moves by 0.87 of the prediction less 0.55 ps.
+
+22.2 Varactor gates behind a fast VCTRL change
+----------------------------------------------
+
+After the drift is carried, FB still moves +1.0 to −2.4 ps from the prediction, and the sign follows VCTRL's history
+(tt, the same run). It is not a constant offset. Each VCTRL change couples into the varactor gates and decays through
+their bias resistors. A share of 0.16 of each change of VCTRL, decaying in 25 ns, brings the cycles' frequency
+residual to 0.11 MHz rms. The share and time constant agree with the gate network's capacitive division and RC. The
+prediction does not carry this term, because the share and time constant would need their own transistor run, and the
+5 ps floor already covers the gates' settling.

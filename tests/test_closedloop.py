@@ -1,5 +1,5 @@
 # ============================================================================
-# test_closedloop.py  tests of the ten-cycle run's reference placement
+# test_closedloop.py  tests of the ten-cycle run's placement and prediction
 # ============================================================================
 import numpy as np
 import pytest
