@@ -1545,9 +1545,14 @@ the fits, the holds and the ten cycles, whose level the whole-loop hold sets.
 The held oscillator and filter now run on from the balanced start to the end of the ten-cycle run, at the cost of one
 oscillator deck (about 3 CPU minutes at tt) beside the whole-loop hold. Each cycle's prediction adds that run's change
 in frequency at fixed VCTRL from the hold window to the cycle, with the VCTRL that the held filter spreads taken out
-at the measured gain. The prediction's share, floor and least movement are unchanged. Measured again on the same
-ten-cycle waveform, the drift read −0.42 to −1.50 MHz, cycle 7 moved +1.50 ps against +2.62 ps predicted, and all ten
-cycles agreed. FB now moves by 0.87 of the prediction less 0.55 ps.
+at the measured gain. The prediction's share, floor and least movement are unchanged. Measured again at commit cdcb461
+on the same ten-cycle waveform, the drift read −0.42 to −1.50 MHz, cycle 7 moved +1.50 ps against +2.62 ps predicted,
+and all ten cycles agreed. FB now moves by 0.87 of the prediction less 0.55 ps. The whole ``loop`` bench at tt (commit
+cdcc34a, schematic, 57.1 CPU minutes, signoff sim outside CI) then read 10 of 10 with the same cycle figures, a drift
+of −1.50 MHz at the last cycle and a start of +0.06 MHz. The fits, holds and ten cycles run alone in the same way at
+slow and fast (commit cdcb461) read 10 of 10 at both. The drift over the ten cycles reached −0.88 MHz at slow and
+−1.80 MHz at fast, and cycle 7 moved +1.49 ps against +3.03 ps predicted at slow and +2.37 ps against +3.77 ps at
+fast.
 
 22.2 Varactor gates behind a fast VCTRL change
 ----------------------------------------------
