@@ -33,6 +33,9 @@ RAMP_CORNER   = "slow"
 RAMP_START    = 14e-6            # after the loop has locked at every corner
 RAMP_LENGTH   = 100e-6
 RAMP_HOLD     = 4e-6             # the lock detector judges two windows after the ramp
+# The level runs step VCTRL for the varactor load once their last band is read (24 to 28 ns at tt)
+# rather than at 30 ns, but never before LOAD_AFTER.
+LOAD_AFTER    = 15e-9
 
 
 # ---------------------------------------------------------------- loop
@@ -171,7 +174,7 @@ def main():
         filtering = pool.submit(fits.filter_run, vdd, folder / "lpf")
         resetting = pool.submit(fits.pfd_run, vdd, folder / "pfd")
         dividing = pool.submit(fits.divider_run, vdd, folder / "div")
-        levels, known, loads, last = fits.tuning(pool, vdd, folder / "osc")
+        levels, known, loads, last = fits.tuning(pool, vdd, folder / "osc", LOAD_AFTER)
         say("varactor_band", last)
         serving = blocks.search_bands(known[1], TARGETS)
         codes = sorted({code for bands in serving.values() for code in bands})

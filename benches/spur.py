@@ -27,11 +27,11 @@ PUMP_CODE   = 1                 # 50 uA, the code the filter is solved for
 FIRST_BAND  = {"tt": 6, "slow": 3, "fast": 9}    # bands that serve 3.60 GHz in the osc bench
 BAND_TRIES  = 3
 SPAN        = 0.1               # settled runs this far either side of mid window
-# The gain runs are read earlier than the loop bench's fits, which halves their CPU. Against the
-# full-length runs at tt this moved the gain by 0.4 % and the varactor load by 1.5 %.
-GAIN_FIRST  = 10e-9
-GAIN_APART  = 4e-9
-GAIN_STEP   = 15e-9
+# The gain runs are read earlier than the loop bench's fits, which takes them from 33 to 15 ns.
+# Against the full-length runs at tt this moved the gain by 0.4 % and the varactor load by 1.5 %.
+GAIN_FIRST  = 8e-9
+GAIN_APART  = 3e-9
+GAIN_STEP   = 12e-9
 # The gain runs are timed on rising edges alone: under mismatch the half periods of ck0 - ck4
 # differ, and a 1 ns window timed on both edges read up to 5 MHz off.
 # The transistor PFD and pump lock REF further ahead of FB than the bleed's share of a period.

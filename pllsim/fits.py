@@ -34,15 +34,15 @@ DIVIDER_STOP  = 40e-9            # the first cycle after the start is long at sl
 
 # ---------------------------------------------------------------- oscillator
 
-def level_run(vdd, vctrl, codes, folder, name, charge=False):
+def level_run(vdd, vctrl, codes, folder, name, charge=False, after=CHARGE_AFTER):
     """Frequencies of the bands at one VCTRL level, stepping the band code as the
     oscillator bench does. With charge, the last band is held until at least
-    CHARGE_AFTER, the run ends with a small step on VCTRL, and the varactor load
+    after (s), the run ends with a small step on VCTRL, and the varactor load
     there is returned as well."""
     steps, windows, stop = oscillator.schedule(codes)
     lines = oscillator.oscillator(vdd, vctrl, steps) + oscillator.kick()
     probes = ["v(ck0)", "v(ck4)"]
-    step = max(stop, CHARGE_AFTER) if charge else stop
+    step = max(stop, after) if charge else stop
     if charge:
         _step_control(lines, vctrl, step)
         stop = step + CHARGE_WAIT
@@ -118,10 +118,11 @@ def _load(table, step, vctrl):
     return load
 
 
-def tuning(pool, vdd, folder):
+def tuning(pool, vdd, folder, after=CHARGE_AFTER):
     """The bands near each target at three levels, chosen from the probe bands at
-    mid window. Returns (levels, measured frequencies by code at each level,
-    varactor loads at the levels, the band whose load is measured)."""
+    mid window, with the varactor load stepped no earlier than after (s). Returns
+    (levels, measured frequencies by code at each level, varactor loads at the
+    levels, the band whose load is measured)."""
     low, high = oscillator.MARGIN, vdd - oscillator.MARGIN
     levels = (low, 0.5 * (low + high), high)
     probed, _ = pool.submit(level_run, vdd, levels[1], list(PROBE_CODES), folder, "probe").result()
@@ -131,7 +132,7 @@ def tuning(pool, vdd, folder):
     jobs = []
     for index, level in enumerate(levels):
         codes = [code for code in candidates if code not in known[index] and code != last] + [last]
-        jobs.append(pool.submit(level_run, vdd, level, codes, folder, f"level{index}", charge=True))
+        jobs.append(pool.submit(level_run, vdd, level, codes, folder, f"level{index}", charge=True, after=after))
     loads = []
     for index, job in enumerate(jobs):
         frequencies, load = job.result()
