@@ -28,7 +28,8 @@ FIRST_BAND  = {"tt": 6, "slow": 3, "fast": 9}    # bands that serve 3.60 GHz in 
 BAND_TRIES  = 3
 SPAN        = 0.1               # settled runs this far either side of mid window
 # The gain runs are read earlier than the loop bench's fits, which takes them from 33 to 15 ns.
-# Against the full-length runs at tt this moved the gain by 0.4 % and the varactor load by 1.5 %.
+# At tt, windows at 10 and 14 ns moved the gain by 0.4 % and the varactor load by 1.5 % against the
+# full-length runs, and these windows move them by 0.04 % and 0.7 to 1.2 % more.
 GAIN_FIRST  = 8e-9
 GAIN_APART  = 3e-9
 GAIN_STEP   = 12e-9

@@ -1517,3 +1517,106 @@ extrapolated beyond its runs.
 
 The bench needs a first band taken from the corner's own sweep, or a search that steps by the measured band
 spacing, before the crossings can run it unattended. The bench is not changed here (``crossing_spur_band``).
+
+
+23 CI time, fourth pass
+=======================
+
+23.1 Where the loop bench spends its time
+-----------------------------------------
+
+On commit 559a6de the ``loop`` bench at tt (``signoff sim signoff/pll.toml loop --corner tt --samples 0``, on two
+cores shared with other simulations) took 54.7 CPU minutes: 5.5 in the block fits, 0.3 in the two model runs, 2.7
+in the two hold runs and 46.1 in the phase that runs the two settling runs beside the ten cycles. By ngspice's own
+times the settling runs take about 70 % of that phase and the ten cycles 30 %. Each settling run accepted about
+115,000 time points and rejected about 50,000 over its 4.37 µs, some 300 steps in every REF cycle. The ten cycles
+accepted 31,624 and rejected 6,091. In the fits the 13-band probe took 5,712 points and each of the four settled
+runs 6,626, with none rejected. Every row figure matched run C15 (lock_settle 2.36 µs, model_settle 4.2 %,
+model_peak 2.6 %, nine of ten cycles, cycles_start +0.06 MHz, power 35.69 mW).
+
+ngspice's "Total analysis time", which the benches print as ``*_cpu_s``, is elapsed time. In the five mismatch
+samples of one ``spur`` run at tt, on two shared cores, the first gain run read from 42 to 508 s for 4,824 to 5,003
+points. Only the benches' ``cpu_min``, read from the operating system, counts CPU.
+
+23.2 Integration settings of the transistor loop decks
+------------------------------------------------------
+
+The ``spur`` bench's locked run holds the same transistor PFD, pump, bias and filter as the settling runs in a
+deck that takes about a minute, so its tt deck of commit 559a6de served for trials. It accepted 9,359 and rejected
+3,479 points over 40 REF cycles, at steps of 30 to 40 ps all through each cycle. trtol at 10, itl4 at 40, xmu at
+0.3, rshunt of 1 TΩ and the oscillator model's step bound switched off each left both counts within 1 %. Gear
+integration took 13,431 and 5,166 points and 38 % more CPU. A largest step of 0.25 or 1 ns in place of 0.1 ns cut
+the accepted points by 7 to 9 %, left the rejected ones as they were and moved the spur by 0.02 dB. With the
+behavioural PFD in place of the transistor one the deck took 30 s of CPU against 82 s beside it, at 12,205 and
+3,220 points, so the cost lies in evaluating the PFD and its window at every point rather than in the step
+control. No setting was found that cuts it, and the settling runs and locked run were left as they were.
+
+23.3 Spur bench
+---------------
+
+The two gain runs of every spur run took 18 ns each (windows at 10 and 14 ns, load step at 15 ns), and the
+frequency still falls by 0.1 to 0.3 MHz a nanosecond there. They now read windows at 8 and 11 ns and step the
+load at 12 ns, so each run takes 15 ns. At tt the two gain runs fell from 11,383 to 9,397 time points (17 %),
+the gain moved from 336.09 to 335.95 MHz/V and the loads by 0.7 and 1.2 %. The bench read 3.04 CPU minutes at tt
+before (commit 559a6de) and 3.01 after, but the second run shared two cores with other simulations, so the
+estimate in the open list takes the time points. The figures of commit 9752c6c are listed below against run C15.
+The five mismatch samples were run at tt only.
+
+================================  ==========  ==========  ==========
+Figure                            tt          slow        fast
+================================  ==========  ==========  ==========
+ref_spur, C15 (dBc)               −61.6       −63.7       −59.1
+ref_spur, 9752c6c (dBc)           −61.5       −63.7       −59.0
+ref_spur_mismatch, C15 (dBc)      −61.4       −63.3       −58.8
+ref_spur_mismatch, 9752c6c (dBc)  −61.3
+window drift (MHz)                0.73        0.48        0.84
+================================  ==========  ==========  ==========
+
+The window drift is the larger difference of the two windows in the nominal run, against the 1 MHz that the bench
+accepts, and it read 0.53 to 0.68 MHz in the five samples at tt. At fast the same record puts the old windows, 4 ns
+apart, near 0.9 MHz, so the margin is about what it was.
+
+The locked run was also read short. The coherent fit takes the last two of its 8-cycle windows, and the same tt
+record cut to 16, 24, 32 and 40 cycles gave −62.05, −61.88, −61.68 and −61.57 dBc, because the line still grows
+by about 1 % a window. A shorter run would read low, so the 40 cycles stay.
+
+23.4 Model bench
+----------------
+
+The three level runs of the ``model`` bench held their last band until 30 ns before the load step, while their
+bands are read by 24 to 28 ns. They now step the load once the last band is read, no earlier than 15 ns. At tt the
+oscillator runs of commit 559a6de took 52,611 time points in all, 31,529 of them in the three level runs of 33 ns.
+Commit 9752c6c ran them for 31.4, 26.9 and 31.4 ns at tt, and the oscillator runs took 49,542 points (6 % fewer).
+The loads moved by 0.9 to 1.2 %. Its figures are listed below against run C15, with the tt run of commit 559a6de
+beside them.
+
+=============================  ==============  ==============  ==============  ==============
+Figure                         tt, 559a6de     tt              slow            fast
+=============================  ==============  ==============  ==============  ==============
+bandwidth, C15 (MHz)                           1.30–1.60       1.32–1.73       1.20–1.66
+bandwidth (MHz)                1.302–1.598     1.302–1.598     1.323–1.734     1.204–1.661
+phase_margin, C15 (deg)                        59.3            58.0            58.5
+phase_margin (deg)             59.34           59.31           57.87           58.23
+lock_time, C15 (µs)                            12.20           14.76           12.28
+lock_time (µs)                 12.20           12.20           14.76           12.28
+frac_spur, C15 (dBc)                           −55.7           −56.7           −53.7
+frac_spur (dBc)                −55.70          −55.62          −56.44          −53.88
+bench CPU (min)                14.5            12.0            12.6            13.0
+=============================  ==============  ==============  ==============  ==============
+
+The drift ramp at slow held. Against C15 the phase margin moved by up to 0.3° and the fractional spur bound by
+up to 0.3 dB, which follow the loads, and every row keeps its margin. The bench CPU figures come from two cores shared with other
+simulations and vary by more than the cut, so the estimate in the open list takes the change in time points.
+
+23.5 Cuts left for a later pass
+-------------------------------
+
+The ``loop`` bench was not changed, because each change to it needs about 165 CPU minutes of runs at the three
+corners. Its fits read 13 bands in a 28.5 ns probe and four settled runs of 33 ns. Reading the settled runs at 8 and
+11 ns, as the spur bench now does, would save about 2.5 CPU minutes a corner, but the frequency at 0.6 V still falls
+from 3.6115 GHz at 8 ns to 3.6098 GHz at 25 ns, so the lock voltage of the fit would move by about 6 mV and the ten
+cycles' start with it. The settling runs, about 32 CPU minutes at tt, stop 2 µs after the model's later settling
+time. Cutting that tail moved the settling figures by 7 to 12 % in 5.10, and the cost of each step lies in the
+transistor PFD (23.2). The ``model`` bench's level runs could hold only the serving bands at the low and high
+levels, which would save about another 5 % of its oscillator points, but the band search would then run on more
+filled bands, and that was not tried.
