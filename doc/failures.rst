@@ -1605,7 +1605,9 @@ bench CPU (min)                14.5            12.0            12.6            1
 =============================  ==============  ==============  ==============  ==============
 
 The drift ramp at slow held. Against C15 the phase margin moved by up to 0.3° and the fractional spur bound by
-up to 0.3 dB, which follow the loads, and every row keeps its margin. The bench CPU figures come from two cores shared with other
+up to 0.3 dB, which follow the loads, and every row keeps its margin. With the ``bias_resistor`` fault's patch
+applied, the bench at tt on commit 9752c6c read a bandwidth of 2.43 to 2.98 MHz at all 27 lock points, so the
+fault still fails ``bandwidth``. It was not run at slow and fast. The bench CPU figures come from two cores shared with other
 simulations and vary by more than the cut, so the estimate in the open list takes the change in time points.
 
 23.5 Cuts left for a later pass
