@@ -601,4 +601,53 @@ crossings of the ranges were built or run last. Their benches found the cases be
      - low
      - A copy whose pump only sources, and a copy with a 0.5 ns hold uncertainty added after the flow's repair.
      - ``spur`` at tt stops at its pump check and ``ref_spur`` gives no value; ``flow`` reads −0.359 ns hold
-       slack (design failures 16.2 and 17.4): covered. No copy breaks ``logic_routed``: open in reading only.
+       slack (design failures 16.2 and 17.4): covered. A copy whose detailed route stops after its first
+       iteration reads 330 violations, so ``logic_routed`` fails on it (design failures 21.5): covered.
+
+5 Findings of the phase, power, ten-cycle and CI-time work
+==========================================================
+
+Four binding rows stood unmet after every part of the specification was built: the phase spacing, the power, the
+ten transistor cycles at tt and CI's CPU time. The work on them found the cases below. *Open* means that the case
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - U1
+     - PHASE_ROW
+   * - U2
+     - In lock every register of the logic took both clocks, and the flow read its power at a global activity of
+       0.1, which charges a gated clock at the full rate, so gating could not show (7.49 mW).
+     - high
+     - Eight clock gates (the kit's ``sg13g2_lgcp_1``) stop the band search, the frequency counter, the
+       sequencer, the register file, the ratio words and the lock detector's base in lock; the lock counts are
+       cut to 8 bits (493 to 383 registers); the flow reads each input and register's activity from a locked
+       Icarus run of the logic. The logic reads 3.28 mW, and the power row stays open on the analog share.
+     - ``flow`` bench (0 violations, setup 0.107 ns at slow, hold 0.028 ns at fast) and ``logic`` bench (every
+       row met), the activity reader's tests, design failures 21: covered. ``power``: open.
+   * - U3
+     - The ten-cycle prediction took the oscillator's frequency at the hold's lock voltage as fixed, while the
+       varactor gates' bias keeps settling for about 100 ns after the kick, so the oscillator ran up to 1.6 MHz
+       below the prediction by the last cycle and cycle 7, whose predicted movement crosses zero, failed at tt
+       (runs C9 to C15).
+     - medium
+     - A held oscillator and filter run lasts to the end of the ten cycles, and each cycle's prediction carries
+       its drift at fixed VCTRL. The share, floor and least movement of the agreement test are unchanged.
+     - ``loop`` bench, ten cycles (10 of 10 at tt outside CI), the drift tests of the closed-loop suite, design
+       failures 22: CYCLES_STATE.
+   * - U4
+     - CI takes about 480 core-minutes against 180, so a machine of 2 cores would not finish within its 120
+       minutes. The loop bench's settling runs spend about 32 of its 55 CPU minutes at tt on the transistor PFD
+       and its window at some 300 steps a REF cycle.
+     - high
+     - The spur bench's gain runs and the model bench's level runs end once their figures are read (17 % and
+       6 % fewer time points). No integration setting tried cuts the settling runs.
+     - Per-bench CPU and time points in design failures 23: open (``ci_cpu_budget``).
+
