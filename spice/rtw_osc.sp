@@ -107,19 +107,19 @@ xbufa1 a1 divp vdd vss rtw_dbuf
 xbufb1 b1 divn vdd vss rtw_dbuf
 xbufa2 a2 ck1 vdd vss rtw_buf
 xbufb2 b2 ck5 vdd vss rtw_buf
-xbufa3 a3 dummy3a vdd vss rtw_buf
-xbufb3 b3 dummy3b vdd vss rtw_buf
+xbufa3 a3 vdd vss rtw_bufload
+xbufb3 b3 vdd vss rtw_bufload
 xbufa4 a4 ck2 vdd vss rtw_buf
 xbufb4 b4 ck6 vdd vss rtw_buf
-xbufa5 a5 dummy5a vdd vss rtw_buf
-xbufb5 b5 dummy5b vdd vss rtw_buf
+xbufa5 a5 vdd vss rtw_bufload
+xbufb5 b5 vdd vss rtw_bufload
 xbufa6 a6 ck3 vdd vss rtw_buf
 xbufb6 b6 ck7 vdd vss rtw_buf
-xbufa7 a7 dummy7a vdd vss rtw_buf
-xbufb7 b7 dummy7b vdd vss rtw_buf
+xbufa7 a7 vdd vss rtw_bufload
+xbufb7 b7 vdd vss rtw_bufload
 
-* The dummy buffers on nodes 3, 5 and 7 load their nodes as a tap buffer does; their outputs
-* drive only the buffer's own output wire. A 30 fF load there would load no line node (the
-* first inverter isolates it) and cost 0.16 mW each at 3.6 GHz.
+* Nodes 3, 5 and 7 carry a tap buffer's input stage and the gates of its output stage
+* without the output devices, so they load the line as the tapped nodes do and draw no
+* output-stage current.
 
 .ends rtw_osc

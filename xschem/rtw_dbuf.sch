@@ -9,13 +9,13 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=mid1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {as the tap buffer's input stage: the line node sees the same load} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as the tap buffer's input stage (two 3 um pull-ups, two 4.5 um pull-downs), so the line node sees the same load} 50 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=mid1}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
@@ -73,3 +73,15 @@ C {sg13g2_pr/cap_cpara.sym} 2800 400 0 0 {name=C4 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 2800 370 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 2800 430 0 0 {name=l40 lab=vss}
 T {output wire inside the cell} 2850 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M9 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l41 lab=mid1}
+C {lab_pin.sym} -20 600 0 0 {name=l42 lab=in}
+C {lab_pin.sym} 20 570 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 20 600 0 0 {name=l44 lab=vdd}
+T {second pull-up of the input stage} 50 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M10 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l45 lab=mid1}
+C {lab_pin.sym} -20 800 0 0 {name=l46 lab=in}
+C {lab_pin.sym} 20 830 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l48 lab=vss}
+T {second pull-down of the input stage} 50 780 0 0 0.2 0.2 {}

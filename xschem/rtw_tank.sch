@@ -8,7 +8,7 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=a}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=b}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vss}
 T {Fixed tank capacitance at one line node, drawn between the lines so that it follows the cap corner with the bank and the varactors.} -400 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=3.45e-6 l=3.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b}
 T {about 27 fF: centres the bands between 3.52 and 3.68 GHz over the corners (osc bench)} 50 -20 0 0 0.2 0.2 {}
