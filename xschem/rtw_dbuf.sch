@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {divider tap buffer: four inverters with fan-out under 2 each; out follows in} -400 -480 0 0 0.3 0.3 {}
+T {divider tap buffer: four inverters with fan-out under 2 each, and a load inverter on the input; out follows in} -400 -480 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=mid1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {as the tap buffer's input stage (two 3 um pull-ups, two 4.5 um pull-downs), so the line node sees the same load} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage as drawn before the tap buffers grew, so the clock's delay, duty cycle and edges into the CML stage stay as they were} 50 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=mid1}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
@@ -73,15 +73,27 @@ C {sg13g2_pr/cap_cpara.sym} 2800 400 0 0 {name=C4 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 2800 370 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 2800 430 0 0 {name=l40 lab=vss}
 T {output wire inside the cell} 2850 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M9 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l41 lab=mid1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M9 l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l41 lab=load1}
 C {lab_pin.sym} -20 600 0 0 {name=l42 lab=in}
 C {lab_pin.sym} 20 570 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l44 lab=vdd}
-T {second pull-up of the input stage} 50 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M10 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l45 lab=mid1}
+T {load inverter: with M1 it makes up the tap buffer's 6 um of input pull-up, so node 1 carries the same load as every other node} 50 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M10 l=0.13u w=7.8u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l45 lab=load1}
 C {lab_pin.sym} -20 800 0 0 {name=l46 lab=in}
 C {lab_pin.sym} 20 830 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l48 lab=vss}
-T {second pull-down of the input stage} 50 780 0 0 0.2 0.2 {}
+T {with M2 it makes up the tap buffer's 9 um of input pull-down} 50 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 l=0.13u w=7.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 380 600 0 0 {name=l50 lab=load1}
+C {lab_pin.sym} 420 570 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 420 600 0 0 {name=l52 lab=vdd}
+T {gate load of the load inverter, the tap buffer's output pull-up gates scaled by its share of the input stage} 450 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M12 l=0.13u w=3.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 380 800 0 0 {name=l54 lab=load1}
+C {lab_pin.sym} 420 830 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 420 800 0 0 {name=l56 lab=vss}
+T {as above, for the pull-down gates} 450 780 0 0 0.2 0.2 {}

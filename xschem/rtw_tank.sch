@@ -11,7 +11,7 @@ T {Fixed tank capacitance at one line node, drawn between the lines so that it f
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=3.45e-6 l=3.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b}
-T {about 27 fF: centres the bands between 3.52 and 3.68 GHz over the corners (osc bench)} 50 -20 0 0 0.2 0.2 {}
+T {about 18 fF: 27 fF centred the bands between 3.52 and 3.68 GHz over the corners (osc bench), less the 9 fF that the tap buffers' wider input stages add across the lines} 50 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=vss}
