@@ -1517,3 +1517,112 @@ extrapolated beyond its runs.
 
 The bench needs a first band taken from the corner's own sweep, or a search that steps by the measured band
 spacing, before the crossings can run it unattended. The bench is not changed here (``crossing_spur_band``).
+
+
+20 Tap buffers and phase spacing, second pass
+=============================================
+
+The trials below ran outside CI on a trial deck that holds the eight tap buffers alone, each driven by the line
+waveform of its node. That waveform was recorded at the ``phase`` bench's lock point at the corner on the first cut,
+with node k delayed by k/16 of a cycle, and the kit's mismatch libraries drew twelve fixed seeds. With the first cut
+this deck read the worst pair at 7.81° at tt, 16.82° at slow and 4.88° at fast over twenty seeds, against 7.65°,
+16.93° and 4.89° in run C15, so it ranks sizings as the bench does. The figures are the standard deviation of every
+spacing over the twelve seeds, the worst pair over those seeds, and the supply power of the eight tap buffers at
+slow. The first cut read 6.24°, 16.82° and 2.0 mW at slow.
+
+20.1 Input stage threshold sets the rising edge
+-----------------------------------------------
+
+The row reads rising edges only. With mismatch on one device of a buffer at a time (input stage 9.6/4.8 µm, output
+stage 9/4.5 µm, 3.24° in all at slow), the input stage's NMOS gave 2.52° and the output stage's PMOS 1.45°, while the
+other two devices gave 0.25° and 0.34°. With the threshold offset of the input NMOS set to zero its share fell to
+0.83°, and with the length offset set to zero it did not fall. The line's edge at VDD/2 rises at 15 V/ns at slow
+against 23 V/ns at tt, and the input stage switches below VDD/2, so a threshold offset of 7 mV in a 2.4 µm device
+moves the edge by about 1.4 ps. The input stage needs gate area, and an NMOS wider than its PMOS.
+
+20.2 Devices split without more area
+------------------------------------
+
+The first cut with its input stage split into two devices and its output stage into three, at the same widths, read
+8.98° of deviation at slow with a worst pair of 25.15°. The narrower fingers drive less, the output no longer reached
+1.06 V at slow, and the spacing moved by 0.45 to 0.72° over the last three cycles, so the edges carried memory of
+the cycle before. Splitting helps only where the length offset dominates (20.5).
+
+20.3 Longer chains
+------------------
+
+Three stages (2.4/1.2, 6/3 and 15/7.5 µm) read 6.81° at slow with a worst pair of 20.28°, three stages from 3.6/1.8 µm
+at a taper of 2.5 read 5.98° and 14.10° at 5.26 mW, and four stages read 8.48°. Each added stage brings its own
+offsets and delay, and the kit does not scale the length offset with width, so a longer chain spreads more.
+
+20.4 Cross-coupled complementary outputs
+----------------------------------------
+
+Weak inverters between the outputs of a tap pair (ck\ *k* and ck\ *k+4*) were tried on a buffer of input stage
+9.6/4.8 µm and output stage 9/4.5 µm, which read 1.54° and a worst pair of 3.81° at slow without them. Inverters of
+2/1 µm read 1.82° and 5.42°, of 4/2 µm 1.94° and 5.70°, a 2/1 µm pair between the first stages' outputs 1.72° and
+6.04°, and both together 1.85° and 4.33°, at 0.5 to 0.9 mW more. The small inverters bring offsets of their own, and
+each edge now fights the other output's latch, so the pairs are not held together. A phase-averaging ring between
+adjacent outputs was not tried, because the buffer of 20.5 meets the row without one.
+
+20.5 Wider input stage and a split output stage
+-----------------------------------------------
+
+An input stage with NMOS wider than PMOS and output stages of 12/6 µm read 1.13° at slow (8/12 µm) and 1.15° (12/12
+µm), and there the output PMOS gave 0.91° of it, 0.20° of that once its length offset was set to zero. Splitting the
+output stage into separate devices, each with its own offset, gave the following at slow.
+
+============================================  ==========  ==========  ==========
+Input stage P/N (µm), output stage P/N (µm)   Deviation   Worst pair  Power
+============================================  ==========  ==========  ==========
+8/12 in one, 12/6 in four                     0.83°       2.13°       3.77 mW
+8/12 in two, 12/6 in six                      0.82°       2.02°       3.94 mW
+6/9 in two, 10/5 in five                      0.85°       2.06°       3.41 mW
+5/7.5 in two, 9/4.5 in six                    1.26°       4.17°       3.09 mW
+4/6 in two, 8/4 in four                       1.83°       4.45°       2.74 mW
+============================================  ==========  ==========  ==========
+
+The third line is now drawn. The dummy buffers on nodes 3, 5 and 7 are now ``rtw_bufload``, the same input stage
+into the gates of the output stage with no output devices, and the divider buffer ``rtw_dbuf`` takes the same input
+stage ahead of its own three stages. The input stages add the equivalent of about 9 fF across the lines at each node, so
+the tank's cmim fell from 4.2 to 3.45 µm square (27 to 18 fF). The ``phase`` bench's short search at band 6 and mid VCTRL read
+3.6069, 3.5415 and 3.6633 GHz at tt, slow and fast at 3.35 µm, and 3.6008, 3.5350 and 3.6575 GHz at 3.5 µm, against
+3.6023, 3.5324 and 3.6655 GHz on the first cut. The gate capacitance and the cmim follow the corners differently,
+so no one size holds all three corners within 2 MHz. The size of 3.45 µm is drawn.
+
+20.6 Divider buffer with the tap buffer's input stage
+-----------------------------------------------------
+
+With the new input stage as the first stage of ``rtw_dbuf`` the ``cml`` bench at slow read toggle_max 3.8 GHz and
+shifter_max 4.0 GHz against 4.5 and 4.4 GHz in run C15 (commit 77882ec, ``signoff sim signoff/cml_div23.toml cml
+--corner slow --samples 0``). The stronger first stage, whose NMOS is wider than its PMOS, changes the clock's delay
+and duty cycle into the CML stage, as the wider first stage of 18.1 did. The divider buffer now keeps its first
+stage of 2.4/1.2 µm, and a load inverter of 3.6/7.8 µm beside it on the same input, loaded by its share of the output
+stage's gates, makes up the tap buffer's input widths, so node 1 still carries the load of every other node. The
+same run then read 4.5 and 4.4 GHz (commit 000b6a7).
+
+
+20.7 One sample of ten beyond the row at slow
+---------------------------------------------
+
+The buffers of 20.5 first ran in the ``phase`` bench with the divider buffer of the tap input stage (commit
+77882ec), and the worst pair read 1.38° at tt, 1.82° at slow and 1.05° at fast over ten samples a corner. The load
+inverter of 20.6 adds instances ahead of the tap buffers in the netlist, so the kit draws every later offset in a
+new order and the samples are new ones. On commit f92c7df nine samples at slow read 0.90 to 1.57° and sample 10
+read 3.77°, between ck1 and ck2 (48.77°), and the same sample read 2.04° at tt on the same pair, against 0.41 to
+1.57° for the other nine. The spread of each spacing over the ten samples at slow is 0.5 to 1.5°, so the row at
+3° holds the bulk of the draws with little room for the tail, and one device drawn far out in the buffer of ck1 or
+ck2 is enough to miss it. The device was not traced, and the fast corner was not run again on this commit. A wider
+output stage, split further, or a ring that averages adjacent outputs through passive parts is the next step.
+
+20.8 Lock run too short at slow
+-------------------------------
+
+With the buffers of 20.5 the bands at slow rise by 4 to 9 MHz (``osc`` bench, commit 77882ec, 3.280 to 3.755 GHz
+against 3.276 to 3.746 GHz in run C15). The ``model`` bench's band search at slow then found its bands for all three
+targets and did not end in cal_fail, but its lock run for 3.68 GHz settled at 15.2 µs, inside the final quarter of
+its 20 µs run, so the bench stopped and gave no bandwidth, margin, lock time, spur or drift-ramp figure at slow
+(commit 000b6a7). In run C15 the lock time at slow read 14.76 µs. The lock time limit is 20 µs, and a 20 µs run can't
+judge any lock after 15 µs, so the lock run now lasts 27 µs. On commit f92c7df the bench at slow gave every figure: bandwidth 1.31 to 1.75 MHz,
+phase margin 58.4° at least, lock time 15.36 µs, fractional spur −57.0 dBc and the drift ramp held, at 15.5 CPU
+minutes.

@@ -101,8 +101,9 @@ xbank7_0 a7 b7 band0 plate0 vss rtw_bank m=1
 * ---------------------------------------------------------------- buffers
 xbufa0 a0 ck0 vdd vss rtw_buf
 xbufb0 b0 ck4 vdd vss rtw_buf
-* The divider taps have a buffer of their own (four stages into the CML cell's clock pins)
-* with the same input stage, so node 1 is loaded as every other node.
+* The divider taps have a buffer of their own (four stages into the CML cell's clock pins).
+* Its first stage and a load inverter beside it add up to the tap buffer's input stage, so
+* node 1 is loaded as every other node.
 xbufa1 a1 divp vdd vss rtw_dbuf
 xbufb1 b1 divn vdd vss rtw_dbuf
 xbufa2 a2 ck1 vdd vss rtw_buf
