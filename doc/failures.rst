@@ -1607,13 +1607,14 @@ same run then read 4.5 and 4.4 GHz (commit 000b6a7).
 
 The buffers of 20.5 first ran in the ``phase`` bench with the divider buffer of the tap input stage (commit
 77882ec), and the worst pair read 1.38° at tt, 1.82° at slow and 1.05° at fast over ten samples a corner. The load
-inverter of 20.6 adds instances ahead of the tap buffers in the netlist, so the kit draws every later offset in a
-new order and the samples are new ones. On commit f92c7df nine samples at slow read 0.90 to 1.57° and sample 10
-read 3.77°, between ck1 and ck2 (48.77°), and the same sample read 2.04° at tt on the same pair, against 0.41 to
-1.57° for the other nine. The spread of each spacing over the ten samples at slow is 0.5 to 1.5°, so the row at
-3° holds the bulk of the draws with little room for the tail, and one device drawn far out in the buffer of ck1 or
-ck2 is enough to miss it. The device was not traced, and the fast corner was not run again on this commit. A wider
-output stage, split further, or a ring that averages adjacent outputs through passive parts is the next step.
+inverter of 20.6 adds instances ahead of most tap buffers in the netlist, so the kit draws every later offset in a
+new order and the samples are new ones. On commit 000b6a7 nine samples at slow read 0.90 to 1.57° and sample 10 read
+3.77°, between ck1 and ck2 (48.77°). On commit f92c7df, whose netlist is the same, that sample read 2.04° at tt on
+the same pair, against 0.41 to 1.57° for the other nine. The spread of each spacing over the ten samples at slow is
+0.5 to 1.5°, so the row at 3° holds the bulk of the draws with little room for the tail, and one device drawn far
+out in the buffer of ck1 or ck2 is enough to miss it. The device was not traced, and the fast corner was not run
+again on this netlist. A wider output stage, split further, or a ring that averages adjacent outputs through passive
+parts is the next step.
 
 20.8 Lock run too short at slow
 -------------------------------
