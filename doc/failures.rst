@@ -1623,7 +1623,7 @@ With the buffers of 20.5 the bands at slow rise by 4 to 9 MHz (``osc`` bench, co
 against 3.276 to 3.746 GHz in run C15). The ``model`` bench's band search at slow then found its bands for all three
 targets and did not end in cal_fail, but its lock run for 3.68 GHz settled at 15.2 µs, inside the final quarter of
 its 20 µs run, so the bench stopped and gave no bandwidth, margin, lock time, spur or drift-ramp figure at slow
-(commit 000b6a7). In run C15 the lock time at slow read 14.76 µs. The lock time limit is 20 µs, and a 20 µs run can't
-judge any lock after 15 µs, so the lock run now lasts 27 µs. On commit f92c7df the bench at slow gave every figure: bandwidth 1.31 to 1.75 MHz,
-phase margin 58.4° at least, lock time 15.36 µs, fractional spur −57.0 dBc and the drift ramp held, at 15.5 CPU
-minutes.
+(commit 000b6a7). In run C15 the lock time at slow read 14.76 µs. The lock time limit is 20 µs, and a 20 µs run
+can't judge any lock after 15 µs, so the lock run now lasts 27 µs. On commit f92c7df the bench at slow gave every
+figure: bandwidth 1.31 to 1.75 MHz, phase margin 58.4° at least, lock time 15.36 µs, fractional spur −57.0 dBc and
+the drift ramp held, at 15.5 CPU minutes.
