@@ -621,7 +621,16 @@ stands in ``signoff/pending``.
      - Fix
      - Test or run, and its state
    * - U1
-     - PHASE_ROW
+     - The tap buffer took 82 ps from the line's crossing to its output at tt, so a 2 % drive spread moved a tap
+       1.6 ps, and the taps stood 7.65, 16.93 and 4.89° apart in the worst of ten samples (run C15). The input
+       NMOS's threshold offset and the output PMOS's length offset set the rising edge.
+     - high
+     - The input stage is widened with its NMOS wider than its PMOS (6/9 µm in two devices), the output stage is
+       drawn as five separate devices (10/5 µm), the dummy taps keep the input stage into a gate load
+       (``rtw_bufload``), and the tank's cmim is cut from 4.2 to 3.45 µm square to keep the bands in place. Longer
+       chains and cross-coupled output pairs spread more and are not drawn. The buffers draw about 2 mW more.
+     - ``phase`` bench, ten samples a corner: 2.04° at tt and 3.77° at slow in one sample of ten (design failures
+       20): open (``phase_spacing``).
    * - U2
      - In lock every register of the logic took both clocks, and the flow read its power at a global activity of
        0.1, which charges a gated clock at the full rate, so gating could not show (7.49 mW).
@@ -640,8 +649,8 @@ stands in ``signoff/pending``.
      - medium
      - A held oscillator and filter run lasts to the end of the ten cycles, and each cycle's prediction carries
        its drift at fixed VCTRL. The share, floor and least movement of the agreement test are unchanged.
-     - ``loop`` bench, ten cycles (10 of 10 at tt outside CI), the drift tests of the closed-loop suite, design
-       failures 22: CYCLES_STATE.
+     - ``loop`` bench, ten cycles: 10 of 10 at tt, slow and fast in the whole bench outside CI on the circuits
+       of commit 0205672; the drift tests of the closed-loop suite; design failures 22: covered.
    * - U4
      - CI takes about 480 core-minutes against 180, so a machine of 2 cores would not finish within its 120
        minutes. The loop bench's settling runs spend about 32 of its 55 CPU minutes at tt on the transistor PFD
