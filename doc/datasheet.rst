@@ -65,9 +65,13 @@ builds up. The varactors are ``sg13_lv_nmos`` devices in inversion, AC-coupled t
 the pump's output window of 0.3 V to VDD − 0.3 V. The bank's off plates are held near 0.75 V by a rail of their own
 (``rtw_plate``) to keep them within the 1.6 V rating of the switches.
 
-Every node is loaded alike. Nodes 0, 2, 4 and 6 of both lines drive the eight tap buffers (two CMOS inverters
-into 30 fF), nodes 3, 5 and 7 drive dummy buffers, and node 1 drives the divider tap buffer (``rtw_dbuf``), whose
-first stage is the tap buffer's own. CK\ *k* lags CK0 by *k* × 45°.
+Every node is loaded alike. Nodes 0, 2, 4 and 6 of both lines drive the eight tap buffers (``rtw_buf``, two CMOS
+inverters into 30 fF). The input stage's NMOS (9 µm) is wider than its PMOS (6 µm), because its threshold offset
+sets the rising edge where the line's edge is slow, and the output stage (10/5 µm) is drawn as five separate devices
+so that each length offset moves the edge by a fifth. Nodes 3, 5 and 7 carry the same input stage into a gate load
+alone (``rtw_bufload``). Node 1 drives the divider tap buffer (``rtw_dbuf``), whose first stage keeps the edge rate
+that the CML stage was drawn for, and a load inverter beside it makes up the tap buffer's input stage. CK\ *k* lags
+CK0 by *k* × 45°.
 
 1.3 Divider
 -----------
@@ -271,7 +275,9 @@ the xschem netlists with the PDK's models, junction areas and estimated wire loa
 from its extracted layout (Magic, capacitance only) in every bench that holds it. Model figures come from the
 behavioural loop, whose parameters are measured at the same corner on those netlists. The ``loop`` bench's settling
 runs hold the PFD, pump, bias and filter as transistors with the oscillator and divider fitted at the corner, and its
-ten cycles hold every analog block as transistors. That bench runs its varactors on ``rfmode=0``, because
+ten cycles hold every analog block as transistors. Each cycle's predicted FB movement carries the frequency drift
+of a held oscillator and filter run over the same span, because the varactor gates' bias keeps settling for about
+100 ns after the start (design failures 22). That bench runs its varactors on ``rfmode=0``, because
 ``rfmode=1`` takes the ten cycles at fast past the run's limit, while the ``osc``, ``startup``, ``varactor`` and
 ``noise`` benches run ``rfmode=1``.
 
@@ -289,29 +295,37 @@ the ``flow`` bench and by ``make flow``). The flow times the slow and fast Liber
 derate, early and late, under ``rtl/pll_ctrl.sdc``: REF at 8 ns, every FB path at 3.9 ns except the modulator's at
 6.7 ns, and paths to falling-edge registers at a quarter of the FB period. A trial of the divider deck at 4 GHz over
 tt, slow and fast gave an FB high share of at least 0.48 at ratio 16 and 0.69 at ratio 27, so a quarter period is
-the tighter bound. The logic's power is read from the routed netlist at the typical Liberty corner with REF and FB
-at 125 MHz and a data activity of 0.1 a cycle. It is committed in ``flow/logic_power.txt``, added by the ``loop``
-bench to the supply power of the analog blocks, and checked against each fresh flow run.
+the tighter bound.
 
-The routed block is summarised below, from the ``flow`` bench run outside CI on a clone whose path holds a space
-(commit b4db661, 8.9 CPU minutes). The rows ``logic_routed``, ``logic_setup`` and ``logic_hold`` in section 4 give
-the CI run's figures.
+In lock only the lock detector, the REF watchdog, the modulator and a few synchronizers have work to do. Eight clock
+gates (the PDK's ``sg13g2_lgcp_1``, ``rtl/clock_gate.sv``) stop the band search, the frequency counter, the
+sequencer, the register file, the ratio words and the lock detector's base whenever none of their registers can
+change, so 217 of the 383 registers take no clock in lock. The logic's power is read from the routed netlist at the
+typical Liberty corner with REF and FB at 125 MHz and the activity of the locked state: an Icarus run of the logic
+(``flow/lock_activity_tb.sv``) locks and records 16 µs, and each input and each register whose width matches the
+netlist takes its toggle density and high share from that record (357 registers), while OpenSTA propagates the
+rest through the gates and the gated clocks. The figure is committed in ``flow/logic_power.txt``, added by the
+``loop`` bench to the supply power of the analog blocks, and checked against each fresh flow run.
+
+The routed block is summarised below, from ``make flow`` on commit 61e4e77 (the ``flow`` bench under ``signoff
+sim`` gave the same figures). The rows ``logic_routed``, ``logic_setup`` and ``logic_hold`` in section 4 give the
+CI run's figures.
 
 ==========================================  ==================
 Figure                                      Value
 ==========================================  ==================
-Cells, fill excluded                        3,335 (493 registers)
-Cell area                                   56,858 µm²
+Cells, fill excluded                        2,708 (383 registers, 8 clock gates)
+Cell area                                   44,968 µm²
 Utilisation                                 46 %
 Detailed-route DRC and antenna violations   0
-Worst setup slack, slow and fast            0.182 ns (slow)
-Worst hold slack, slow and fast             0.041 ns (fast)
-Logic power at the typical corner           7.49 mW
+Worst setup slack, slow and fast            0.107 ns (slow)
+Worst hold slack, slow and fast             0.028 ns (fast)
+Logic power at the typical corner, locked   3.28 mW
 ==========================================  ==================
 
-Flip-flops and the clock tree take 95 % of the logic's power. The lock detector (204 registers) and the modulator
-(64) run in lock, while 164 registers of the search are idle there, so gating their clocks in lock would save about
-a third of it. This is not built, and the power row stays open.
+Without the gates and with the 16-bit lock counts of the first cut, the same reading gave 7.91 mW (design failures
+21). The worst setup path runs from the FB copy of the ratio word, whose clock gate delays its launch, to the
+modulator's output.
 
 .. figure:: img/pll_ctrl_routed.png
 

@@ -660,3 +660,10 @@ stands in ``signoff/pending``.
        6 % fewer time points). No integration setting tried cuts the settling runs.
      - Per-bench CPU and time points in design failures 23: open (``ci_cpu_budget``).
 
+   * - U5
+     - The ``model`` bench's lock run lasted 20 µs and judges a lock only where the last quarter of the run is
+       settled, so a lock after 15 µs could not be judged against the 20 µs limit. With the tap buffers of U1 the
+       3.68 GHz lock at slow settled at 15.2 µs and the bench stopped with no figure.
+     - medium
+     - The lock run lasts 27 µs; the lock time limit and the settling rule are unchanged.
+     - ``model`` bench at slow: lock time 15.36 µs, every row met (design failures 20.8): covered.

@@ -41,8 +41,12 @@ flat over the pump's window, and the bank's off plates sit on a rail of their ow
 code 1 (50 µA) into R1 11.8 kΩ, C1 79 pF, C2 0.6 pF, R3 5.0 kΩ and C3 0.28 pF, to which the varactors add their
 load at the lock point.
 
-The divider taps node 1 through a buffer of four inverters whose first stage is the phase buffers' own, so every
-node carries the same load. The first 2/3 cell is CML: its clock buffer and its four modulus latches take the tap
+Each phase buffer is two inverters into 30 fF. Its input stage has an NMOS of 9 µm and a PMOS of 6 µm, each drawn
+as two devices, because the NMOS's threshold offset sets the rising edge where the line's edge is slow. Its output
+stage (10/5 µm) is five separate devices, each with its own length offset. Nodes 3, 5 and 7 carry the same input
+stage into a gate load alone (`rtw_bufload`). The divider taps node 1 through a buffer of four inverters, whose first
+stage and a load inverter beside it add up to the phase buffer's input stage, so every node carries the same load.
+The first 2/3 cell is CML: its clock buffer and its four modulus latches take the tap
 buffers' outputs directly, so they switch at the crossing of the pair whatever its duty cycle, and a divide by 3
 holds the clock buffer for one cycle. A converter to CMOS levels feeds three CMOS 2/3 cells. The CML stage is the
 one drawn block: `layout/cml_div23.tcl` draws it in Magic from the kit's devices (38.0 × 31.6 µm), and every bench
