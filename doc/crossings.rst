@@ -44,10 +44,11 @@ Each bench has a configuration ``benches/crossings_BENCH.toml`` that includes th
 ``signoff/pll.toml``. Its rows carry the limits of the locked rows that judge the same figures. ``make
 crossings-BENCH`` runs one configuration, one corner at a time, and ``make -k crossings`` runs them all.
 
-Every run was made on 22 December 2026. The first seven benches and the phase bench ran on the circuits of the
-final design (commits b6e7086 and af06b82 hold the same circuits). The spur bench ran on those of commit 4c06bc6,
-whose tap buffers had a wider input stage and were taken out again (design failures 18.1); a rerun on the final
-circuits was stopped unfinished to leave the machine to the last CI run. The spur bench's locked run holds only the
+Every run was made on 22 December 2026. The first seven benches and the phase bench ran on the circuits of run
+C15 (commits b6e7086 and af06b82 hold the same circuits). The tap buffers were redrawn after these runs (datasheet,
+section 5.3), and no crossing was run again on the new buffers. The spur bench ran on those of commit 4c06bc6,
+whose tap buffers had a wider input stage and were taken out again (design failures 18.1); a rerun on the circuits
+of run C15 was stopped unfinished to leave the machine to that CI run. The spur bench's locked run holds only the
 PFD, pump, bias and filter, and the buffers reach it only through the oscillator's measured gain and load. The
 figures come from the schematics, with the drawn CML 2/3 stage extracted. The runs are listed in the table below, each with the commit that holds its configuration as run.
 

@@ -80,7 +80,7 @@ The divider divides by 16 + P, with P from 0 to 15. Its first 2/3 cell is CML (`
 drawn block of the design. Its clock buffer and modulus latches take the divider tap's outputs directly, so they
 switch at the crossing of the pair whatever its duty cycle. A CML-to-CMOS shifter (``cml2cmos``) feeds three CMOS
 2/3 cells (``div23``), and the last cell's output is FB. The CML stage is drawn in Magic by ``layout/cml_div23.tcl``
-on 38.0 × 31.6 µm, and passed DRC and LVS in run C15. Every bench that holds the stage simulates its extracted
+on 38.0 × 31.6 µm, and passed DRC and LVS in run C16. Every bench that holds the stage simulates its extracted
 netlist. The first cell takes its modulus input at CMOS levels, so the chain has no CMOS-to-CML shifter.
 
 1.4 Detector, pump and filter
@@ -367,25 +367,25 @@ Its own control block finds the band and VCTRL for 3.60 GHz, starts a forward wa
 steps a cycle. The figure is the worst absolute difference from 45° of the eight adjacent pairs, before any trim. No duty-cycle or
 phase trim is built.
 
-The ten mismatch samples of each corner, from runs outside CI on commit f9b72f5 with the drawn tap buffer, are
-listed below. The row ``phase_spacing`` in section 4 gives the CI run's figures.
+The ten mismatch samples of each corner, from run C16 (commit 625620d), are listed below.
 
 =======  ==========================================================  ======
 Corner   Worst pair of samples 1 to 10 (°)                           Worst
 =======  ==========================================================  ======
-tt       5.31 6.54 5.47 2.59 7.65 3.51 3.69 4.61 6.21 7.41           7.65
-slow     11.89 11.00 11.77 4.53 16.93 7.27 7.59 9.18 9.92 14.37      16.93
-fast     3.35 4.45 3.31 1.92 4.54 2.59 2.47 2.90 4.39 4.89           4.89
+tt       0.97 0.66 0.78 0.76 0.96 0.41 1.07 0.83 0.62 2.04           2.04
+slow     1.55 0.98 0.91 1.03 1.57 0.90 1.40 1.31 1.08 3.77           3.77
+fast     0.69 0.47 0.60 0.57 0.71 0.31 0.80 0.59 0.49 1.46           1.46
 =======  ==========================================================  ======
 
-The row is missed. Runs with the PDK's mismatch switched off in all but one group of cells show that the tap
-buffers set the spread: the line nodes stay within 0.06° and every other cell gives at most 0.18°. The PDK draws its
-length offset once an instance whatever the width, so every device at L = 0.13 µm keeps about 1.5 % of drive
-spread, and the buffer's input stage drives gates 2.5 times its own width, which slows the edge where the spread
-arises. An input stage twice as wide with the output stage at 0.75 of its width roughly halved the error (4.69,
-7.46 and 3.41°) at no added current, but its gate capacitance lowered the bands by 9 MHz and cost the band search
-for 3.68 GHz at slow, so it was taken out. Meeting 3° needs that buffer with the tank's other capacitance cut to
-keep the bands in place, or the per-phase trim left to a later step.
+The row is missed at slow by sample 10, whose worst pair is CK1 to CK2 at every corner. Runs with the PDK's
+mismatch switched off in all but one group of cells show that the tap buffers set the spread: the line nodes stay
+within 0.06° and every other cell gives at most 0.18°. In the buffer the input NMOS's threshold offset and the
+output PMOS's length offset set the rising edge, because the line's edge is slow at slow (15 V/ns at VDD/2). The
+input stage is therefore wider in its NMOS (9 µm) than in its PMOS (6 µm), and the output stage is drawn as five
+devices, since the PDK draws one length offset an instance whatever the width. The first buffer read 7.65, 16.93
+and 4.89° in run C15. Longer chains and cross-coupled output pairs spread more (design failures 20). A wider or
+further split output stage, a passive averaging ring between adjacent outputs, or a per-phase trim is the next
+step.
 
 5.4 Crossings
 -------------
@@ -395,9 +395,10 @@ run once, outside CI, at four crossings of the ranges: ss_cold_low (ss, 1.14 V, 
 125 °C), ss_hot_bcs (ss, 1.14 V, 125 °C, bcs resistors, capacitors and HBT) and ff_cold_wcs (ff, 1.26 V, −40 °C,
 wcs). Each bench has a configuration ``benches/crossings_BENCH.toml`` whose rows carry the locked rows' limits, run
 by ``make crossings-BENCH``. The figures come from the schematics with the CML 2/3 stage extracted. The summary
-below gives each bench's deciding figures, with misses in bold. Every bench ran on the final circuits except
-the spur bench, which ran with the wider tap buffers that were later taken out (section 5.3). Every run is listed, with its commit and the full
-tables, in the crossings record (*Crossings of the ranges*, section 1).
+below gives each bench's deciding figures, with misses in bold. The benches ran on the circuits of run C15, with
+the first tap buffers, except the spur bench, which ran with an earlier trial buffer. None was run again on the tap
+buffers of section 5.3. Every run is listed, with its commit and the full tables, in the crossings record
+(*Crossings of the ranges*, section 1).
 
 ========  ======================  ======================  ======================  ======================
 Bench     ss_cold_low             ff_hot_low              ss_hot_bcs              ff_cold_wcs
@@ -437,23 +438,23 @@ and the model bench stops where these circuits do. Each miss stands in the open 
 
 .. figure:: img/osc_tuning_tt.png
 
-   Tuning curves of the sixteen bands at tt over the pump's output window, from the ``osc`` bench of run C15
+   Tuning curves of the sixteen bands at tt over the pump's output window, from the ``osc`` bench of run C16
    (schematic, CML stage extracted). The shaded band is the output range.
 
 .. figure:: img/lock_tt.png
 
-   Timing error at each REF edge in the settling run at tt, from the ``loop`` bench of run C15 (schematic PFD,
+   Timing error at each REF edge in the settling run at tt, from the ``loop`` bench of run C16 (schematic PFD,
    pump, bias and filter with the oscillator and divider fitted at the corner).
 
 .. figure:: img/noise_slow.png
 
-   Closed-loop phase noise at 3.60 GHz by source at slow, from the ``noise`` bench of run C15. It is a model
+   Closed-loop phase noise at 3.60 GHz by source at slow, from the ``noise`` bench of run C16. It is a model
    estimate from impulse sensitivity and device noise (.noise), not a simulated noise.
 
 .. figure:: img/cml_div23_layout.png
 
    Layout of the CML 2/3 stage, drawn by ``layout/plot_layout.py`` from the GDS that ``make layout`` builds. The
-   same layout passed DRC and LVS and was extracted in run C15.
+   same layout passed DRC and LVS and was extracted in run C16.
 
 7 Changes from the 90 nm, 15 GHz original
 =========================================

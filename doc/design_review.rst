@@ -629,8 +629,8 @@ stands in ``signoff/pending``.
        drawn as five separate devices (10/5 µm), the dummy taps keep the input stage into a gate load
        (``rtw_bufload``), and the tank's cmim is cut from 4.2 to 3.45 µm square to keep the bands in place. Longer
        chains and cross-coupled output pairs spread more and are not drawn. The buffers draw about 2 mW more.
-     - ``phase`` bench, ten samples a corner: 2.04° at tt and 3.77° at slow in one sample of ten (design failures
-       20): open (``phase_spacing``).
+     - ``phase`` bench in run C16, ten samples a corner: 2.04, 3.77 and 1.46° at tt, slow and fast, the slow figure
+       from one sample of ten (design failures 20): open (``phase_spacing``).
    * - U2
      - In lock every register of the logic took both clocks, and the flow read its power at a global activity of
        0.1, which charges a gated clock at the full rate, so gating could not show (7.49 mW).
@@ -639,8 +639,8 @@ stands in ``signoff/pending``.
        sequencer, the register file, the ratio words and the lock detector's base in lock; the lock counts are
        cut to 8 bits (493 to 383 registers); the flow reads each input and register's activity from a locked
        Icarus run of the logic. The logic reads 3.28 mW, and the power row stays open on the analog share.
-     - ``flow`` bench (0 violations, setup 0.107 ns at slow, hold 0.028 ns at fast) and ``logic`` bench (every
-       row met), the activity reader's tests, design failures 21: covered. ``power``: open.
+     - ``flow`` bench in run C16 (0 violations, setup 0.107 ns at slow, hold 0.028 ns at fast, 3.28 mW) and
+       ``logic`` bench (every row met), the activity reader's tests, design failures 21: covered. ``power``: open.
    * - U3
      - The ten-cycle prediction took the oscillator's frequency at the hold's lock voltage as fixed, while the
        varactor gates' bias keeps settling for about 100 ns after the kick, so the oscillator ran up to 1.6 MHz
@@ -650,7 +650,7 @@ stands in ``signoff/pending``.
      - A held oscillator and filter run lasts to the end of the ten cycles, and each cycle's prediction carries
        its drift at fixed VCTRL. The share, floor and least movement of the agreement test are unchanged.
      - ``loop`` bench, ten cycles: 10 of 10 at tt, slow and fast in the whole bench outside CI on the circuits
-       of commit 0205672; the drift tests of the closed-loop suite; design failures 22: covered.
+       of commit 0205672 and in run C16; the drift tests of the closed-loop suite; design failures 22: covered.
    * - U4
      - CI takes about 480 core-minutes against 180, so a machine of 2 cores would not finish within its 120
        minutes. The loop bench's settling runs spend about 32 of its 55 CPU minutes at tt on the transistor PFD
@@ -658,7 +658,8 @@ stands in ``signoff/pending``.
      - high
      - The spur bench's gain runs and the model bench's level runs end once their figures are read (17 % and
        6 % fewer time points). No integration setting tried cuts the settling runs.
-     - Per-bench CPU and time points in design failures 23: open (``ci_cpu_budget``).
+     - Per-bench CPU and time points in design failures 23; run C16 took 518 core-minutes: open
+       (``ci_cpu_budget``).
 
    * - U5
      - The ``model`` bench's lock run lasted 20 µs and judges a lock only where the last quarter of the run is
@@ -666,4 +667,4 @@ stands in ``signoff/pending``.
        3.68 GHz lock at slow settled at 15.2 µs and the bench stopped with no figure.
      - medium
      - The lock run lasts 27 µs; the lock time limit and the settling rule are unchanged.
-     - ``model`` bench at slow: lock time 15.36 µs, every row met (design failures 20.8): covered.
+     - ``model`` bench at slow in run C16: lock time 15.37 µs, every row met (design failures 20.8): covered.

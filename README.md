@@ -54,7 +54,7 @@ that holds the stage (`osc`, `startup`, `model`, `noise`, `loop` and `cml`) simu
 
 ## 2 Results
 
-Every figure below comes from one run, C15: `.ci/run` on a clean clone of commit af06b82, beside a copy of the shared
+Every figure below comes from one run, C16: `.ci/run` on a clean clone of commit 625620d, beside a copy of the shared
 folder, with an empty HOME, CI set, and a path that holds a space and capitals (section 2.1). The datasheet
 (`doc/datasheet.rst`, section 4) lists the same figures, generated from that run's reports. The transistor figures
 come from schematics (kit models, junction areas, estimated wire loads), except the CML 2/3 stage, which every bench
@@ -69,39 +69,39 @@ specification; a figure in bold misses its limit and stands in `signoff/pending`
 
 | Row (limit) | tt | slow | fast | Bench, source |
 |---|---|---|---|---|
-| band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.346 | 3.276 | 3.419 | `osc`, schematic |
-| band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.817 | 3.746 | 3.885 | `osc`, schematic |
-| band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 651 | 405 | 834 | `osc`, schematic |
-| rotation, from a kick and from a backward start (40–50°) | 45.0, 45.0 | 44.9, 45.0 | 45.0 | `osc`, schematic |
-| phase_spacing, worst over ten mismatch samples (≤ 3°) | **7.65** | **16.93** | **4.89** | `phase`, schematic |
-| ref_spur, at 125 MHz (≤ −40 dBc) | −61.6 | −63.7 | −59.1 | `spur`, schematic with the oscillator's measured gain |
-| ref_spur_mismatch, worst of five samples (≤ −40 dBc) | −61.4 | −63.3 | −58.8 | `spur`, schematic |
-| bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.30–1.60 | 1.32–1.73 | 1.20–1.66 | `model`, model |
-| phase_margin, every serving band and frequency (≥ 55°) | 59.3 | 58.0 | 58.5 | `model`, model |
-| lock_time from the start bit, search included (≤ 20 µs) | 12.20 | 14.76 | 12.28 | `model`, model |
-| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 2.36 | 2.31 | 1.98 | `loop`, settling runs |
-| lock_cycles_typical and lock_cycles (10 of 10) | **9** | 10 | 10 | `loop`, ten cycles |
-| model_settle, model against transistors (≤ 20 %) | 4.2 | 5.1 | 3.7 | `loop` |
-| model_peak, model against transistors (≤ 20 %) | 2.6 | 4.2 | 3.8 | `loop` |
-| power, analog blocks in the ten-cycle run and the routed logic (≤ 28 mW, tt only) | **35.69** |  |  | `loop` and `flow` |
+| band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.347 | 3.280 | 3.414 | `osc`, schematic |
+| band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.819 | 3.755 | 3.879 | `osc`, schematic |
+| band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 667 | 379 | 846 | `osc`, schematic |
+| rotation, from a kick and from a backward start (40–50°) | 45.0, 45.0 | 45.0 | 45.0, 45.0 | `osc`, schematic |
+| phase_spacing, worst over ten mismatch samples (≤ 3°) | 2.04 | **3.77** | 1.46 | `phase`, schematic |
+| ref_spur, at 125 MHz (≤ −40 dBc) | −61.4 | −63.6 | −58.9 | `spur`, schematic with the oscillator's measured gain |
+| ref_spur_mismatch, worst of five samples (≤ −40 dBc) | −61.2 | −63.3 | −58.6 | `spur`, schematic |
+| bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.31–1.60 | 1.31–1.74 | 1.23–1.65 | `model`, model |
+| phase_margin, every serving band and frequency (≥ 55°) | 59.3 | 58.2 | 58.1 | `model`, model |
+| lock_time from the start bit, search included (≤ 20 µs) | 12.33 | 15.37 | 12.28 | `model`, model |
+| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 2.38 | 2.81 | 2.11 | `loop`, settling runs |
+| lock_cycles_typical and lock_cycles (10 of 10) | 10 | 10 | 10 | `loop`, ten cycles |
+| model_settle, model against transistors (≤ 20 %) | 4.8 | 4.7 | 13.7 | `loop` |
+| model_peak, model against transistors (≤ 20 %) | 2.5 | 3.3 | 2.5 | `loop` |
+| power, analog blocks in the ten-cycle run and the routed logic (≤ 28 mW, tt only) | **33.56** |  |  | `loop` and `flow` |
 | jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.41 |  | `noise`, model estimate |
-| frac_spur, stretch row, bound where no line is found (≤ −50 dBc) | −55.7 | −56.7 | −53.7 | `model`, model |
+| frac_spur, stretch row, bound where no line is found (≤ −50 dBc) | −54.9 | −56.8 | −54.1 | `model`, model |
 | logic_bench failures (0), logic_cal_fail cases (≥ 1), logic_reset unknowns (0) | 0, 4, 0 | | | `logic`, model and Icarus |
 | logic_routed, detailed-route DRC and antenna violations (0) | 0 | | | `flow`, routed logic |
-| logic_setup and logic_hold, worst over the slow and fast corners with a 5 % derate (≥ 0 ns) | 0.182, 0.041 | | | `flow`, routed logic |
+| logic_setup and logic_hold, worst over the slow and fast corners with a 5 % derate (≥ 0 ns) | 0.107, 0.028 | | | `flow`, routed logic |
 | toggle_max, CML 2/3 stage alone (≥ 4.4 GHz) | 4.7 | 4.5 | 4.7 | `cml`, extracted layout |
 
 The rows of the project's own configurations are listed below.
 
 | Row (limit) | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| osc_start, slowest of three VCTRL levels at −40 and 125 °C (≤ 6 ns) | 2.06, 2.63 | 3.16, 4.87 | 1.44, 1.65 | `startup` |
-| start_rotation, CK1 after CK0 after each kick start (40–50°) | 45.0 | 45.0 | 45.0 | `startup` |
-| frozen_reach, least reach over need of a frozen band (≥ 1) | 1.75 | 1.47 | 1.58 | `osc` |
-| plate_max, highest off-plate voltage of the bank (≤ 1.6 V) | 1.13 | 1.00 | 1.25 | `osc` |
+| osc_start, slowest of three VCTRL levels at −40 and 125 °C (≤ 6 ns) | 2.10, 2.66 | 3.23, 5.15 | 1.45, 1.67 | `startup` |
+| start_rotation, CK1 after CK0 after each kick start (40–50°) | 45.0 | 44.9 | 45.0 | `startup` |
+| frozen_reach, least reach over need of a frozen band (≥ 1) | 1.75 | 1.51 | 1.72 | `osc` |
+| plate_max, highest off-plate voltage of the bank (≤ 1.6 V) | 1.12 | 0.98 | 1.24 | `osc` |
 | varactor_q, least branch Q at 3.6 GHz under `rfmode=1` (≥ 15) | 17.4 | 16.3 | 18.9 | `varactor` |
 | drift_ramp, loop held through a −58.8 MHz drift at 3.569 GHz (1) |  | 1 |  | `model`, model |
-| cycles_start, ten cycles' start from N·fref (within ±1 MHz) | +0.06 | +0.13 | +0.10 | `loop` |
+| cycles_start, ten cycles' start from N·fref (within ±1 MHz) | −0.02 | +0.19 | −0.04 | `loop` |
 | pfd_monotonic, pfd_dead_zone (ps), pfd_stuck (cycles), at code 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | `pfd` |
 | pfd_reset_margin, reset held past the later output (ps) | 124 | 177 | 88 | `pfd` |
 | pfd_window_misses, window misses over 4096 locked cycles at six ratios (0) | 0 | 0 | 0 | `pfd` |
@@ -115,36 +115,40 @@ The following figures of the same run are not judged by any row.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| band serving 3.52, 3.60 and 3.68 GHz | 10, 6, 2 | 6, 3, 0 | 14, 9, 5 | `osc` |
-| KVCO spread over the three lock points (%) | 6.9 | 4.0 | 6.8 | `osc` |
-| oscillator power at 3.60 and 3.68 GHz (mW) | 22.5, 22.5 | 18.9, 18.9 | 25.7, 26.2 | `osc` |
+| band serving 3.52, 3.60 and 3.68 GHz | 10, 6, 2 | 7, 3, 0 | 14, 9, 5 | `osc` |
+| KVCO spread over the three lock points (%) | 7.0 | 5.2 | 6.5 | `osc` |
+| oscillator power at 3.60 and 3.68 GHz (mW) | 24.6, 24.7 | 20.9, 20.9 | 28.1, 28.6 | `osc` |
 | PFD reset pulse, and the lock point that the bleed sets (ps) | 442, 433 | 626, 450 | 318, 428 | `pfd` |
 | PFD phase window, lead and lag limits (ps) | 180, 1170 | 250, 1690 | 130, 840 | `pfd` |
-| power split: oscillator, divider, pump with detector, routed logic at the typical corner (mW) | 22.69, 5.16, 0.35, 7.49 | 19.02, 3.94, 0.28, 7.49 | 25.71, 6.37, 0.44, 7.49 | `loop`, ten cycles, and `flow` |
+| power split: oscillator, divider, pump with detector, routed logic at the typical corner (mW) | 24.77, 5.16, 0.35, 3.28 | 20.99, 3.93, 0.28, 3.28 | 28.08, 6.37, 0.44, 3.28 | `loop`, ten cycles, and `flow` |
 
-The routed logic (`flow` bench, the kit platform's stock OpenROAD flow) holds 3,335 cells, 493 of them registers, on
-56,858 µm² of cell area at 46 % utilisation. Its power at the typical corner, with REF and FB at 125 MHz and a data
-activity of 0.1 a cycle, is 7.49 mW, which the `loop` bench adds to the analog blocks' supply power. Flip-flops and
-the clock tree take 95 % of it, and gating the clocks of the search's 164 registers, idle in lock, would save about
-a third (design failures 16.3).
+The routed logic (`flow` bench, the kit platform's stock OpenROAD flow) holds 2,708 cells, 383 of them registers, on
+44,968 µm² of cell area at 46 % utilisation. Eight clock gates stop the search, the counter, the sequencer, the
+register file, the ratio words and the lock detector's base in lock, so 217 registers take no clock there. Its power
+at the typical corner, with REF and FB at 125 MHz and the activity of a locked Icarus run of the logic, is 3.28 mW
+(7.49 mW in C15, before the gates and at a flat activity of 0.1), which the `loop` bench adds to the analog blocks'
+supply power. The power row stays open because the analog blocks alone draw 30.28 mW at tt.
 
-The phase spacing is set by the tap buffers' mismatch. A buffer with a wider input stage roughly halved it (4.69,
-7.46 and 3.41° in run C14) at no added current, but lowered the bands by 9 MHz, so the band search for 3.68 GHz at
-slow ended in cal_fail in that run; it was taken out, and the first buffer stands (design failures 18.1).
+The phase spacing is set by the tap buffers' mismatch. The buffer now has an input stage whose NMOS is wider than
+its PMOS and an output stage of five separate devices, which brought the worst of ten samples from 7.65, 16.93 and
+4.89° (C15) to 2.04, 3.77 and 1.46°, at about 2 mW more in the oscillator. At slow one sample of ten misses (ck1 to
+ck2); the other nine read 0.90 to 1.57° (design failures 20).
 
 Each block's shortest bench was also run once outside CI at four crossings of the ranges (`make crossings`). The
 start-up, varactor and phase spacing hold at all four; the oscillator, the CML stage, the divider, the model and
 the spur bench miss at some. The datasheet (section 5.4) and `doc/crossings.rst` give the figures and their runs,
 and every miss stands in `signoff/pending`.
 
-The whole of C15 took 489 core-minutes (the shell's `times` for the processes that it waited for, user and system)
-and 82 minutes on 8 cores, against the 180 core-minutes and 30 minutes aimed at. The budget is set so that a 2-core
+The whole of C16 took 518 core-minutes (the shell's `times` for the processes that it waited for, user and system)
+and 89 minutes on 8 cores, against the 180 core-minutes and 30 minutes aimed at. The budget is set so that a 2-core
 machine finishes within CI's 120 minutes with a quarter left for the build, the tests and uneven packing. The `loop`
-bench takes 60.0, 56.1 and 62.5 CPU minutes at tt, slow and fast, the `spur` bench 65 over its 18 runs (2.5 to 4.5
-each), the `model` bench 14.5, 14.7 and 16.8, the `osc` bench 19.3, 10.6 and 15.5, the `phase` deck 32 over its 30
-samples, the nine `startup` runs 23, the `noise` bench 12.5, the `flow` bench 9.2, the `cml` bench 8.4, the `pfd`
-bench 6.5 and the `logic` bench 5.3, and the three faults rerun the `model` bench, the `startup` runs and the `logic`
-bench. The case stands in `signoff/pending` (`ci_cpu_budget`).
+bench takes 70.5, 61.9 and 67.4 CPU minutes at tt, slow and fast, most of it in its two settling runs, where the
+transistor PFD is evaluated at some 300 steps a REF cycle. The `spur` bench takes 60.1 over its 18 runs, the `model`
+bench 18.2, 15.5 and 16.6, the `osc` bench 21.0, 12.2 and 17.0, the `phase` deck 35.6 over its 30 samples, the nine
+`startup` runs 26.0, the `noise` bench 14.4, the `flow` bench 10.2, the `pfd` bench 6.3 and the `logic` bench 5.7,
+and the three faults rerun the `model` bench, the `startup` runs and the `logic` bench. The spur and model benches'
+oscillator runs were shortened, but the held oscillator run of the ten cycles and the new tap buffers added more.
+The case stands in `signoff/pending` (`ci_cpu_budget`, design failures 23).
 
 ![Tuning curves at tt](doc/img/osc_tuning_tt.png)
 
@@ -158,22 +162,22 @@ bench. The case stands in `signoff/pending` (`ci_cpu_budget`).
 
 ### 2.1 Final run
 
-C15 is `.ci/run` on a clean clone of commit af06b82 in a folder named `C15 Clock Gen`, beside a copy of the shared
-folder, with an empty HOME and CI set, under `env -i`. The build and 681 tests passed with 3 listed misses, and
+C16 is `.ci/run` on a clean clone of commit 625620d in a folder named `C16 Clock Gen`, beside a copy of the shared
+folder, with an empty HOME and CI set, under `env -i`. The build and 701 tests passed with 3 listed misses, and
 `signoff/cml_div23.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the `cml` bench at three corners and the
 contact fault). `signoff/pll.toml` ran every bench at every corner and caught the three planted faults
 (`direction_node` fails `start_rotation`, `bias_resistor` fails `bandwidth`, `search_compare` fails the logic
-bench), and 36 of its 40 specification items passed. The four that failed stand in `signoff/pending`:
-`phase_spacing`, `power`, and `lock_cycles_typical` and `lock_cycles` at tt. C15 ended in SIGNOFF OPEN with exit
-code 0. The commits after af06b82 change documents, the plots, the reasons in `signoff/pending`, and the results
-generator, which now judges a row's mismatch samples by their worst, with a test. On the last of them the 683 tests
-passed with the same 3 listed misses; no bench was run on it, as no bench, circuit or configuration changed.
+bench), and 38 of its 40 specification items passed. The two that failed stand in `signoff/pending`:
+`phase_spacing` at slow and `power`. C16 ended in SIGNOFF OPEN with exit code 0. The ten transistor cycles read 10
+of 10 at every corner, as the whole `loop` bench had read outside CI on the same circuits before the run. The
+commits after 625620d change documents, the plots, the generated results and the reasons in `signoff/pending`; no
+bench, circuit or configuration changed.
 
-The run before it, C14 on commit 5fbbc8f, held tap buffers with a wider input stage. Its `model` bench's band search
-for 3.68 GHz at slow ended in cal_fail, so the buffers were taken out again (design failures 18.1).
+The run before it, C15 on commit af06b82, held the first tap buffers and the ungated logic: phase spacing 7.65,
+16.93 and 4.89°, power 35.69 mW, and the ten cycles 9 of 10 at tt.
 
 The tuning curves, the lock transient and the phase noise by source are drawn by `make plots`
-(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C15's `osc` and `loop` runs at tt
+(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C16's `osc` and `loop` runs at tt
 and its `noise` run at slow. The layout plot (`layout/plot_layout.py`) is drawn from the GDS that `make layout`
 builds, and the routed logic's plot (`layout/plot_flow.py`) from the GDS that `make flow` builds.
 
