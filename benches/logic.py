@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pllsim import logicloop, ngspice  # noqa: E402
-from pllsim.logicloop import FREF, PRESET_MARGIN, V0, BandTable, Case  # noqa: E402
+from pllsim.logicloop import FREF, TAPS, V0, BandTable, Case  # noqa: E402
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases"
@@ -55,9 +55,10 @@ class LoopCase:
 def loop_cases():
     # An end band passes its recount only where its preset edge beats the target by the search's margin.
     edge = logicloop.edge_margin()
-    low_15 = float(TT.at(15, PRESET_MARGIN)) + edge
-    high_0 = float(LOW.at(0, 1.2 - PRESET_MARGIN)) - edge
-    step_15, step_0 = edge_step(TT, 15, PRESET_MARGIN), edge_step(LOW, 0, 1.2 - PRESET_MARGIN)
+    low_tap, high_tap = TAPS[0] * 1.2, TAPS[-1] * 1.2
+    low_15 = float(TT.at(15, low_tap)) + edge
+    high_0 = float(LOW.at(0, high_tap)) - edge
+    step_15, step_0 = edge_step(TT, 15, low_tap), edge_step(LOW, 0, high_tap)
     start_band = logicloop.best_band(TT, 28.8 * FREF)
     second = ratio_of(float(TT.at(start_band - 2, V0)))
 

@@ -33,6 +33,7 @@ RAMP_CORNER   = "slow"
 RAMP_START    = 14e-6            # after the loop has locked at every corner
 RAMP_LENGTH   = 100e-6
 RAMP_HOLD     = 4e-6             # the lock detector judges two windows after the ramp
+BEYOND        = 0.3              # steps past the top band's reach less the search's margin: must end in cal_fail
 # The level runs step VCTRL for the varactor load once their last band is read (24 to 28 ns at tt)
 # rather than at 30 ns, but never before LOAD_AFTER.
 LOAD_AFTER    = 15e-9
@@ -80,12 +81,12 @@ def drifted_points(points, drifts, low, high):
     return moved, outside
 
 
-def ramp_run(table, drift, filter, icp, bleed, vdd, folder):
+def ramp_run(table, drift, filter, icp, bleed, vdd, taps, folder):
     """Lock at RAMP_TARGET, then move the oscillator by drift (Hz) over RAMP_LENGTH at fixed VCTRL.
     Returns the final VCTRL, whether the loop ends locked with no loss after the ramp, and the run."""
     ratio = RAMP_TARGET / FREF
     case = logicloop.Case(table=table, ratio=ratio, stop=RAMP_START + RAMP_LENGTH + RAMP_HOLD, filter=filter,
-                          icp=icp, code=PUMP_CODE, bleed=bleed / icp, vdd=vdd,
+                          icp=icp, code=PUMP_CODE, bleed=bleed / icp, vdd=vdd, taps=taps,
                           ramp=(RAMP_START, RAMP_LENGTH, drift))
     # The run writes about 0.5 GB of traces, so they are not kept.
     result = logicloop.run(case, folder, minutes=20, keep=False)
@@ -108,13 +109,35 @@ def band_table(levels, known):
     return logicloop.BandTable(np.array(levels), np.array(rows).T), sorted(filled)
 
 
-def lock_run(table, target, filter, icp, bleed, vdd, folder):
-    """Lock from reset with the band search: the case, its result and the lock time."""
+def lock_run(table, target, filter, icp, bleed, vdd, taps, folder):
+    """Lock from reset with the band search: the case, its result and the lock time, or None where
+    the search ends in cal_fail."""
     ratio = target / FREF
     case = logicloop.Case(table=table, ratio=ratio, stop=LOCK_STOP, filter=filter, icp=icp, code=PUMP_CODE,
-                          bleed=bleed / icp, vdd=vdd)
+                          bleed=bleed / icp, vdd=vdd, taps=taps)
     result = logicloop.run(case, folder)
+    if logicloop.final(result.time, result.status["calfail"]):
+        return case, result, None
     return case, result, logicloop.lock_time_of(result, case.start_time(), ratio * FREF)
+
+
+def edge_counts(table, target, vdd, taps):
+    """An end band's frequency at its preset tap and what the search's recount asks of it (Hz), for a
+    target beyond that band's mid-window frequency, else None."""
+    margin, middle = logicloop.edge_margin(), taps[1] * vdd
+    if target > table.at(0, middle):
+        return 0, float(table.at(0, taps[-1] * vdd)), target + margin
+    if target < table.at(logicloop.BANDS - 1, middle):
+        return logicloop.BANDS - 1, float(table.at(logicloop.BANDS - 1, taps[0] * vdd)), target - margin
+    return None
+
+
+def beyond_target(table, vdd, taps):
+    """A target BEYOND steps past the top band's frequency at the high tap less the search's margin,
+    which no band holds after the drift."""
+    tap = taps[-1] * vdd
+    step = float(table.at(0, tap)) - float(table.at(1, tap))
+    return float(table.at(0, tap)) - logicloop.edge_margin() + BEYOND * step
 
 
 # ---------------------------------------------------------------- fractional spur
@@ -174,6 +197,7 @@ def main():
         filtering = pool.submit(fits.filter_run, vdd, folder / "lpf")
         resetting = pool.submit(fits.pfd_run, vdd, folder / "pfd")
         dividing = pool.submit(fits.divider_run, vdd, folder / "div")
+        tapping = pool.submit(fits.preset_taps, vdd, folder / "taps")
         levels, known, loads, last = fits.tuning(pool, vdd, folder / "osc", LOAD_AFTER)
         say("varactor_band", last)
         serving = blocks.search_bands(known[1], TARGETS)
@@ -183,6 +207,7 @@ def main():
         filter, residual = filtering.result()
         widths = resetting.result()
         latency = dividing.result()
+        taps = tapping.result()
 
     say("cpu_blocks_min", cpu_minutes(), 3)
 
@@ -207,6 +232,8 @@ def main():
     say("pfd_reset_up_ps", widths["up"] * 1e12)
     say("pfd_reset_dn_ps", widths["dn"] * 1e12)
     say("divider_latency_ns", latency * 1e9)
+    for name, tap in zip(("low", "mid", "high"), taps):
+        say(f"preset_{name}_v", tap * vdd)
 
     # ------------------------------------------------------------ loop arithmetic
     points = blocks.lock_points(levels, curves, serving, low, high)
@@ -251,16 +278,38 @@ def main():
     table, filled = band_table(levels, known)
     say("bands_filled", len(filled))
     values = dict(r1=loaded.r1, c1=loaded.c1, c2=loaded.c2, r3=loaded.r3, c3=loaded.c3)
+    for target in TARGETS:
+        found = edge_counts(table, target, vdd, taps)
+        if found:
+            code, count, needed = found
+            tag = f"b{code:02d}_at{target / 1e6:.0f}"
+            say(f"edge_{tag}_ghz", count / 1e9, 6)
+            say(f"edge_need_{tag}_ghz", needed / 1e9, 6)
+    beyond = beyond_target(table, vdd, taps)
     with ThreadPoolExecutor(WORKERS) as pool:
-        locking = [pool.submit(lock_run, table, target, values, icp, bleed, vdd, folder / f"lock{index}")
+        locking = [pool.submit(lock_run, table, target, values, icp, bleed, vdd, taps, folder / f"lock{index}")
                    for index, target in enumerate(TARGETS)]
-        runs = []
+        refusing = pool.submit(lock_run, table, beyond, values, icp, bleed, vdd, taps, folder / "beyond")
+        runs, failed = [], []
         for target, job in zip(TARGETS, locking):
             case, result, lock = job.result()
-            say(f"lock_{target / 1e6:.0f}_us", lock * 1e6)
+            tag = f"{target / 1e6:.0f}"
+            say(f"calfail_at{tag}", int(lock is None))
+            if lock is None:
+                failed.append(tag)
+                continue
+            say(f"lock_{tag}_us", lock * 1e6)
             say("lock_us", lock * 1e6)
             runs.append((target, case, result, lock))
+        case, result, _ = refusing.result()
+        problems = logicloop.cal_fail_problems(result, case.start_time())
+        say("edge_beyond_ghz", beyond / 1e9, 6)
+        say("edge_beyond_refused", int(not problems))
+        for problem in problems:
+            report.note(f"{beyond / 1e9:.4f} GHz, beyond the top band: {problem}")
     say("cpu_lock_min", cpu_minutes(), 3)
+    if failed:
+        raise measure.MeasurementError(f"the band search ended in cal_fail at {', '.join(failed)} MHz")
 
     # ------------------------------------------------------------ fractional spur and noise
     corner = dict(filter=filter, loads_at=loads_at, pumps=pumps[PUMP_CODE], latency=latency,
@@ -294,10 +343,11 @@ def main():
     say("frac_spur_dbc", chosen.bound)
 
     # ------------------------------------------------------------ drift ramp after lock
-    if os.environ.get("SIGNOFF_CORNER") == RAMP_CORNER:
-        # calibrated hot and running cold: the bands fall by the drift at a fixed VCTRL
+    # Calibrated hot and running cold: the bands fall by the drift at a fixed VCTRL. The ramp starts
+    # from the hot end, so the slow corner's runs at other temperatures leave it out.
+    if os.environ.get("SIGNOFF_CORNER") == RAMP_CORNER and float(os.environ.get("SIGNOFF_TEMP", "nan")) == DRIFT[1][0]:
         drift = -max(drifts.values(), key=abs)
-        vctrl, held, result = ramp_run(table, drift, values, icp, bleed, vdd, folder / "ramp")
+        vctrl, held, result = ramp_run(table, drift, values, icp, bleed, vdd, taps, folder / "ramp")
         say("drift_ramp_mhz", drift / 1e6)
         say("drift_ramp_band", logicloop.band_at(result.time, result.band, result.time[-1]))
         say("drift_ramp_vctrl_v", vctrl)

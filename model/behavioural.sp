@@ -23,8 +23,9 @@ nbias en ibias vdd vss cp_bias_behaviour
 
 * ---------------------------------------------------------------- filter
 .subckt lpf_model in vctrl preset sel1 sel0 vdd vss r1=12k c1=60p c2=0.6p r3=14k c3=1.1p
++ low=0.268 mid=0.501 high=0.733
 nlpf in vctrl n1 preset sel1 sel0 vdd vss lpf_behaviour
-.model lpf_behaviour lpf_va r1={r1} c1={c1} c2={c2} r3={r3} c3={c3}
+.model lpf_behaviour lpf_va r1={r1} c1={c1} c2={c2} r3={r3} c3={c3} low={low} mid={mid} high={high}
 .ends
 
 * ---------------------------------------------------------------- oscillator and divider

@@ -18,7 +18,9 @@ module lpf_va(in, vctrl, n1, preset, sel1, sel0, vdd, vss);
     parameter real r3      = 8.5e3 from (0:inf);
     parameter real c3      = 1.6e-12 from (0:inf);
     parameter real rpreset = 600.0 from (0:inf);
-    parameter real vmargin = 0.3;                  // low and high taps from the rails
+    parameter real low     = 0.268 from (0:1);     // preset taps, fractions of the supply
+    parameter real mid     = 0.501 from (0:1);
+    parameter real high    = 0.733 from (0:1);
     parameter real vsharp  = 0.02 from (0:inf);
 
     real supply, level, select1, select0, tap, g;
@@ -43,8 +45,7 @@ module lpf_va(in, vctrl, n1, preset, sel1, sel0, vdd, vss);
         // sel1 sel0: 00 low tap, 01 mid window, 10 high tap, 11 mid window
         select1 = logic((V(sel1, vss) - level) / vsharp);
         select0 = logic((V(sel0, vss) - level) / vsharp);
-        tap = select0 * 0.5 * supply
-            + (1.0 - select0) * ((1.0 - select1) * vmargin + select1 * (supply - vmargin));
+        tap = supply * (select0 * mid + (1.0 - select0) * ((1.0 - select1) * low + select1 * high));
         g = logic((V(preset, vss) - level) / vsharp) / rpreset;
         I(n1, vss)    <+ g * (V(n1, vss) - tap);
         I(vctrl, vss) <+ g * (V(vctrl, vss) - tap);

@@ -26,11 +26,12 @@ def _vector(name, values, minimum=1):
 
 # ---------------------------------------------------------------- band choice
 
-def predict_bands(codes, frequencies, targets, neighbours=1, bands=16):
+def predict_bands(codes, frequencies, targets, neighbours=1, bands=16, beyond=3):
     """Band codes that the search may end in for each target, from a few bands
     measured at mid window: the two codes whose predicted frequencies bracket
     the target and neighbours more on either side. The bank adds capacitance in
-    proportion to the code, so 1/f^2 is close to linear in it."""
+    proportion to the code, so 1/f^2 is close to linear in it. A target up to
+    beyond steps past an end band is served by that band at its preset edge."""
     codes = _vector("codes", codes, 2)
     frequencies = _vector("probe frequencies", frequencies, 2)
     targets = _vector("targets", targets)
@@ -44,8 +45,9 @@ def predict_bands(codes, frequencies, targets, neighbours=1, bands=16):
     chosen = set()
     for target in targets:
         position = (target ** -2 - line[1]) / line[0]
-        if not -1 < position < bands:
+        if not -beyond < position < bands - 1 + beyond:
             raise MeasurementError(f"no band is predicted near {target / 1e9:.3f} GHz")
+        position = min(max(position, 0.0), bands - 1.0)
         first = max(0, math.floor(position) - neighbours)
         last = min(bands - 1, math.ceil(position) + neighbours)
         chosen.update(range(first, last + 1))

@@ -5,6 +5,7 @@
 corner's leaf netlist, shared by the model and noise benches. Units are SI.
 A run that fails, or a waveform that does not give a figure, raises.
 """
+import math
 from pathlib import Path
 
 import numpy as np
@@ -164,6 +165,24 @@ def filter_run(vdd, folder):
                                  table["outr"] + 1j * table["outi"])
 
 
+def preset_taps(vdd, folder):
+    """Low, mid and high preset taps of the filter cell as fractions of the supply, from its
+    operating point with the preset on and VCTRL unloaded."""
+    selects = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}
+    circuit = [f"vdd vdd 0 {vdd}", f"vpreset preset 0 {vdd}"]
+    for name, (sel1, sel0) in selects.items():
+        circuit += [f"vsel1_{name} sel1_{name} 0 {vdd * sel1}", f"vsel0_{name} sel0_{name} 0 {vdd * sel0}",
+                    f"xlpf_{name} in_{name} vctrl_{name} preset sel1_{name} sel0_{name} vdd 0 lpf"]
+    commands = ["op", *[f"let tap_{name} = v(vctrl_{name}) / {vdd}" for name in selects],
+                f"print {' '.join(f'tap_{name}' for name in selects)}"]
+    log = ngspice.run(ngspice.deck("filter preset taps", circuit, commands), folder, "taps")
+    found = ngspice.values(log)
+    taps = tuple(found.get(f"tap_{name}", math.nan) for name in selects)
+    if not all(0 < tap < 1 for tap in taps) or not taps[0] < taps[1] < taps[2]:
+        raise measure.MeasurementError(f"preset taps {taps} are not rising fractions of the supply")
+    return taps
+
+
 # ---------------------------------------------------------------- PFD
 
 def pfd_run(vdd, folder):
@@ -177,7 +196,10 @@ def pfd_run(vdd, folder):
                "vc2 code2 0 0", f"vc1 code1 0 {vdd}", f"vc0 code0 0 {vdd}", f"vout out 0 {vdd / 2}",
                "xpfd ref fb hold up dn miss vdd 0 pfd",
                "xbias en ibias vdd 0 cp_bias",
-               "xcp up dn en out ibias code2 code1 code0 vdd 0 cp"]
+               "xcp up dn en out ibias code2 code1 code0 vdd 0 cp",
+               # The detector's flip-flops are bistable, and at ss, -40 C and 1.26 V the operating point
+               # found no solution without this guess.
+               ".nodeset v(up)=0 v(dn)=0"]
     commands = ngspice.transient(["v(up)", "v(dn)"], PFD_STEP, stop, "pfd.dat")
     ngspice.run(ngspice.deck("PFD reset pulse", circuit, commands), folder, "pfd")
     table = ngspice.read_table(Path(folder) / "pfd.dat")

@@ -33,7 +33,7 @@ REF_SHARPNESS = REF_EDGE * math.pi * FREF / 1.0986123
 FIRST_START   = 8
 START_DELAY   = 5
 SETTLE_BAND   = 50e-12
-PRESET_MARGIN = 0.3
+TAPS          = (0.268, 0.501, 0.733)   # preset taps of xschem/lpf.sch at tt (fits.preset_taps), of VDD
 STATUS        = ("lock", "loss", "calfail", "found", "searching")
 
 # filter of xschem/lpf.sch at tt, wire loads in C3 and no varactor load
@@ -121,9 +121,9 @@ def search_residual(table, target, band, vctrl=V0):
     return abs(target - here) / step
 
 
-def reach(table, vdd=1.2):
-    """Lowest and highest frequency (Hz) that any band reaches inside the preset window."""
-    return float(table.at(BANDS - 1, PRESET_MARGIN)), float(table.at(0, vdd - PRESET_MARGIN))
+def reach(table, vdd=1.2, taps=TAPS):
+    """Frequencies (Hz) of the lowest band at the low preset tap and of the highest band at the high one."""
+    return float(table.at(BANDS - 1, taps[0] * vdd)), float(table.at(0, taps[-1] * vdd))
 
 
 def edge_margin(path=SEARCH):
@@ -153,7 +153,8 @@ class Case:
     (REF cycle and ratio), a forced band code, a frequency kick (start, length, Hz) or a ramp of the
     oscillator's frequency that then holds (start, length, Hz), a REF stop (start and length in s,
     level 0 or 1), and the loop's
-    filter, pump current at the pump code written by the logic, bleed and supply."""
+    filter, pump current at the pump code written by the logic, bleed, supply and the filter's preset
+    taps (low, mid and high, as fractions of the supply)."""
     table: BandTable
     ratio: float
     stop: float = 30e-6
@@ -168,6 +169,7 @@ class Case:
     code: int = 1
     bleed: float = 0.05
     vdd: float = 1.2
+    taps: tuple = TAPS
     max_step: float = 1e-9
 
     @property
@@ -230,7 +232,10 @@ def deck(case):
     bands = " ".join(f"fmid_{band}={_number(middle)} gain_{band}={_number(gain)} curve_{band}={_number(curve)}"
                      for band, (middle, gain, curve) in enumerate(case.table.fit()))
     fnom = case.ratio * FREF
-    filter_values = " ".join(f"{key}={_number(value)}" for key, value in case.filter.items())
+    if len(case.taps) != 3 or not 0 < case.taps[0] < case.taps[1] < case.taps[2] < 1:
+        raise LoopError(f"preset taps {case.taps!r} are not three rising fractions of the supply")
+    filter_values = " ".join([*(f"{key}={_number(value)}" for key, value in case.filter.items()),
+                              *(f"{key}={_number(value)}" for key, value in zip(("low", "mid", "high"), case.taps))])
     if case.kick:
         begin, length, hertz = case.kick
         level = hertz / 1e9
@@ -480,7 +485,7 @@ def cal_fail_problems(result, start):
     return problems
 
 
-def sweep_problems(table, lines, residual=0.7, margin=0.25, vdd=1.2, edge=None):
+def sweep_problems(table, lines, residual=0.7, margin=0.25, vdd=1.2, edge=None, taps=TAPS):
     """Problems and the worst residual (steps) of a search sweep. Each line reads
     'search ratio=WORD band=B cal_fail=F cycles=C'. Beyond the mid-window frequency of an end band, its
     reach is taken edge (Hz, the search's EDGE_MARGIN unless given) inside its preset edge. Targets that
@@ -489,10 +494,10 @@ def sweep_problems(table, lines, residual=0.7, margin=0.25, vdd=1.2, edge=None):
     frequencies must end within residual steps."""
     pattern = re.compile(r"^search ratio=(\d+) band=(\d+) cal_fail=([01]) cycles=(\d+)$")
     edge = edge_margin() if edge is None else edge
-    low, high = reach(table, vdd)
+    low, high = reach(table, vdd, taps)
     bottom, top = float(table.at(BANDS - 1, V0)), float(table.at(0, V0))
-    low_step = abs(float(table.at(BANDS - 2, PRESET_MARGIN)) - low)
-    high_step = abs(high - float(table.at(1, vdd - PRESET_MARGIN)))
+    low_step = abs(float(table.at(BANDS - 2, taps[0] * vdd)) - low)
+    high_step = abs(high - float(table.at(1, taps[-1] * vdd)))
     low, high = low + edge, high - edge
     problems, worst, seen = [], 0.0, 0
     for line in lines:

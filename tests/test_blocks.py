@@ -60,6 +60,14 @@ def test_predict_bands_out_of_reach_raises():
         blocks.predict_bands(PROBES, bands(PROBES, 0.6), [5e9])
 
 
+def test_predict_bands_end_band_serves_a_target_beyond_it():
+    top, bottom = bands([0, 1], 0.6), bands([15, 14], 0.6)
+    assert blocks.predict_bands(PROBES, bands(PROBES, 0.6), [top[0] + 1.5 * (top[0] - top[1])]) == [0, 1]
+    assert blocks.predict_bands(PROBES, bands(PROBES, 0.6), [bottom[0] - 1.5 * (bottom[1] - bottom[0])]) == [14, 15]
+    with pytest.raises(MeasurementError):
+        blocks.predict_bands(PROBES, bands(PROBES, 0.6), [top[0] + 4 * (top[0] - top[1])])
+
+
 def middle_of(codes):
     return {code: float(bands([code], 0.6)[0]) for code in codes}
 
@@ -339,3 +347,26 @@ def test_settled_frequency_of_a_fast_drift_raises(rate):
 def test_settled_frequency_without_a_window_raises():
     with pytest.raises(MeasurementError):
         fits.settled_frequency(drifting(0.0, stop=20e-9), 15e-9, 25e-9)
+
+
+# ---------------------------------------------------------------- preset taps
+def taps_from(monkeypatch, log):
+    monkeypatch.setattr(fits.ngspice, "deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(fits.ngspice, "run", lambda *args, **kwargs: log)
+    return fits.preset_taps(1.2, "unused")
+
+
+def test_preset_taps_read_from_the_operating_point(monkeypatch):
+    log = "tap_low = 2.678500e-01\ntap_mid = 5.009700e-01\ntap_high = 7.326200e-01\n"
+    assert taps_from(monkeypatch, log) == pytest.approx((0.26785, 0.50097, 0.73262))
+
+
+@pytest.mark.parametrize("log", [
+    "tap_low = 7.3e-01\ntap_mid = 5.0e-01\ntap_high = 2.7e-01\n",
+    "tap_low = 2.7e-01\ntap_high = 7.3e-01\n",
+    "tap_low = 2.7e-01\ntap_mid = 5.0e-01\ntap_high = 1.2e+00\n",
+    "tap_low = 2.7e-01\ntap_mid = nan\ntap_high = 7.3e-01\n",
+])
+def test_preset_taps_out_of_order_or_missing_raise(monkeypatch, log):
+    with pytest.raises(MeasurementError):
+        taps_from(monkeypatch, log)

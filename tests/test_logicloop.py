@@ -103,9 +103,12 @@ def test_best_band_and_reach():
     table = linear_table(step=40e6, top=3.9e9)
     assert logicloop.best_band(table, 3.9e9 - 3 * 40e6 - 15e6) == 3
     assert logicloop.best_band(table, 3.9e9 - 3 * 40e6 - 25e6) == 4
-    low, high = logicloop.reach(table, vdd=1.2)
+    low, high = logicloop.reach(table, vdd=1.2, taps=(0.25, 0.5, 0.75))
     assert low == pytest.approx(3.9e9 - 15 * 40e6 - 0.3 * 140e6)
     assert high == pytest.approx(3.9e9 + 0.3 * 140e6)
+    low, high = logicloop.reach(table, vdd=1.0, taps=(0.25, 0.5, 0.75))
+    assert low == pytest.approx(3.9e9 - 15 * 40e6 - 0.35 * 140e6)
+    assert high == pytest.approx(3.9e9 + 0.15 * 140e6)
 
 
 def test_split_ratio():
@@ -231,6 +234,17 @@ def test_deck_needs_the_logic_image(monkeypatch, tmp_path, table):
     monkeypatch.setattr(logicloop, "CONTROL", tmp_path / "missing.vvp")
     with pytest.raises(LoopError):
         logicloop.deck(logicloop.Case(table, 28.8))
+
+
+def test_deck_passes_the_preset_taps(table):
+    deck = logicloop.deck(logicloop.Case(table, 28.8, taps=(0.26, 0.5, 0.74)))
+    assert "lpf_model r1=" in deck and "low=0.26 mid=0.5 high=0.74" in deck
+
+
+@pytest.mark.parametrize("taps", [(0.74, 0.5, 0.26), (0.26, 0.74), (0.0, 0.5, 0.74), (0.26, 0.5, 1.2)])
+def test_deck_refuses_taps_out_of_order(table, taps):
+    with pytest.raises(LoopError):
+        logicloop.deck(logicloop.Case(table, 28.8, taps=taps))
 
 
 # ---------------------------------------------------------------- end band margin

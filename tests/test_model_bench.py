@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllsim import blocks
+from pllsim import blocks, logicloop
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -47,3 +47,43 @@ def test_drift_past_the_window_is_listed(bench):
 def test_drift_of_an_unmeasured_band_fails(bench):
     with pytest.raises(KeyError):
         bench.drifted_points([point(3.6e9, code=5)], {4: 50e6}, 0.3, 0.9)
+
+
+# ---------------------------------------------------------------- end-band recount
+def linear_table(top=3.75e9, step=30e6, gain=200e6):
+    """Band b at v: top - b * step + gain * (v - 0.6)."""
+    vctrl = np.array([0.3, 0.6, 0.9])
+    rows = [[top - band * step + gain * (v - 0.6) for v in vctrl] for band in range(logicloop.BANDS)]
+    return logicloop.BandTable(vctrl, np.array(rows))
+
+
+TAPS = (0.25, 0.5, 0.75)
+
+
+def test_edge_counts_at_the_high_tap(bench):
+    # at 1.2 V the mid tap is 0.6 V and the high tap 0.9 V
+    code, count, needed = bench.edge_counts(linear_table(), 3.76e9, 1.2, TAPS)
+    assert code == 0
+    assert count == pytest.approx(3.75e9 + 0.3 * 200e6)
+    assert needed == pytest.approx(3.76e9 + logicloop.edge_margin())
+
+
+def test_edge_counts_at_the_low_tap(bench):
+    bottom = 3.75e9 - 15 * 30e6
+    code, count, needed = bench.edge_counts(linear_table(), bottom - 10e6, 1.2, TAPS)
+    assert code == 15
+    assert count == pytest.approx(bottom - 0.3 * 200e6)
+    assert needed == pytest.approx(bottom - 10e6 - logicloop.edge_margin())
+
+
+def test_edge_counts_follow_the_supply(bench):
+    # at 1.0 V the mid tap is 0.5 V, where band 0 gives 3.73 GHz, and the high tap 0.75 V
+    assert bench.edge_counts(linear_table(), 3.74e9, 1.2, TAPS) is None
+    code, count, _ = bench.edge_counts(linear_table(), 3.74e9, 1.0, TAPS)
+    assert (code, count) == (0, pytest.approx(3.75e9 + 0.15 * 200e6))
+
+
+def test_beyond_target_passes_the_top_reach_less_the_margin(bench):
+    beyond = bench.beyond_target(linear_table(), 1.2, TAPS)
+    assert beyond == pytest.approx(3.75e9 + 0.3 * 200e6 - logicloop.edge_margin() + 0.3 * 30e6)
+    assert beyond < bench.beyond_target(linear_table(top=3.80e9), 1.2, TAPS)
