@@ -78,10 +78,10 @@ def loop_cases():
     gap = 12 / FREF
 
     return [
-        LoopCase("lock_28p16", Case(TT, 28.16, stop=11.5e-6), "lock"),
-        LoopCase("lock_29p44", Case(TT, 29.44, stop=11.5e-6), "lock"),
-        LoopCase("lock_28p8_slip_restart", Case(TT, 28.8, stop=24e-6, again_at=1525, ratio2=second,
-                                                kick=(11.8e-6, 100e-9, 2.5 * 28.8 / 100e-9)),
+        LoopCase("lock_28p16", Case(TT, 28.16, stop=12.5e-6), "lock"),
+        LoopCase("lock_29p44", Case(TT, 29.44, stop=12.5e-6), "lock"),
+        LoopCase("lock_28p8_slip_restart", Case(TT, 28.8, stop=25e-6, again_at=1650, ratio2=second,
+                                                kick=(12.8e-6, 100e-9, 2.5 * 28.8 / 100e-9)),
                  "slip", ratio2=second),
         LoopCase("band15_reach", Case(TT, ratio_of(low_15 + 0.5 * step_15), stop=13.8e-6), "lock", band=15),
         LoopCase("band15_miss", Case(TT, ratio_of(low_15 - 0.5 * step_15), stop=13e-6), "cal_fail"),

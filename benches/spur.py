@@ -24,7 +24,7 @@ N_INT       = 29                # 3.625 GHz
 N_FRAC      = 0
 DITHER      = 0
 PUMP_CODE   = 1                 # 50 uA, the code the filter is solved for
-FIRST_BAND  = {"tt": 6, "slow": 3, "fast": 9}    # bands that serve 3.60 GHz in the osc bench
+FIRST_BAND  = {"tt": 7, "slow": 4, "fast": 10}   # bands that serve 3.60 GHz in the osc bench
 BAND_TRIES  = 3
 SPAN        = 0.1               # settled runs this far either side of mid window
 # The gain runs are read earlier than the loop bench's fits, which takes them from 33 to 15 ns.

@@ -170,8 +170,8 @@ stays low in this mode.
 2.6 Calibration failure
 -----------------------
 
-A search that ends in band 0 or 15 counts that band once more with the preset at the window edge on the target's
-side, when the target lies beyond it. The band passes only when its edge beats the target by the largest drift
+A search that ends in band 0 or 15 counts that band once more with the preset at its tap on the target's side
+(0.27 VDD or 0.73 VDD), when the target lies beyond it. The band passes only when its edge beats the target by the largest drift
 from calibration to running plus 0.2 bank step (58.8 MHz and 5.8 MHz). Otherwise cal_fail is set, the preset and
 band are held, the PFD is held, the pump is off and no lock is claimed. A loop that shows no lock within 2048 REF
 cycles (16.4 µs) of release also sets cal_fail, whether its band was searched or forced, and the preset is then
@@ -533,7 +533,10 @@ common-source buffers (section III.3).
 The original has no bank. Here the 4-bit binary cap_cmim bank sets the band, each bit's weight taken as its
 measured on-minus-off step. Its off plates are biased from a rail near 0.75 V to keep them within the switches'
 rating (row ``plate_max``), and a band frozen after the search must keep its reach when temperature and supply
-drift (row ``frozen_reach``).
+drift (row ``frozen_reach``). The unit bit is a pair of 3.30 µm cap_cmim squares with a 5.5 µm switch, and the
+fixed cap_cmim between the lines is 2.1 µm square. That split puts band 0 above 3.68 GHz at mid window with slow
+devices and passives at −40 °C and 1.26 V, where it runs slowest, while band 15 stays below 3.52 GHz with fast
+devices and passives at 125 °C and 1.14 V (row ``lock_top_cold``, design failures 24.1).
 
 7.6 Duty-cycle trim
 -------------------

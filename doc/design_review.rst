@@ -668,3 +668,49 @@ stands in ``signoff/pending``.
      - medium
      - The lock run lasts 27 µs; the lock time limit and the settling rule are unchanged.
      - ``model`` bench at slow in run C16: lock time 15.37 µs, every row met (design failures 20.8): covered.
+
+6 Findings of the top band's recount at the cold end
+====================================================
+
+A start at 3.68 GHz with ss devices and wcs passives at −40 °C and 1.26 V ended in cal_fail, although band 0 holds
+3.68 GHz at both ends of the ranges at that process. The work on it found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - V1
+     - At ss with wcs passives, −40 °C and 1.26 V band 0 runs 3.645 GHz at mid window and 3.728 GHz at the
+       filter's high preset tap, so the end-band recount misses 3.68 GHz plus its 64.6 MHz margin by 16 MHz,
+       sets cal_fail and claims no lock. No sign-off corner or crossing held slow devices, slow passives, cold
+       and the high supply together.
+     - high
+     - The bank's unit grew from 3.15 to 3.30 µm square with its switch from 5.0 to 5.5 µm, and the tank's
+       cap_cmim was cut from 3.45 to 2.1 µm square, so band 0 rises by about 45 MHz and band 15 keeps its place.
+       The end-band rule and its margin are unchanged.
+     - Row ``lock_top_cold`` (``model`` bench at slow with −40 °C and 1.26 V): cal_fail on the netlists of commit
+       58276e5, 11.9 µs on the widened bank (signoff sim outside CI); rows ``beyond_top_refused`` at every corner
+       and ``beyond_top_refused_cold``, a target 0.3 step beyond band 0's reach less the margin, end in cal_fail
+       (design failures 24.1): covered.
+   * - V2
+     - The behavioural filter preset VCTRL to 0.3 V and VDD − 0.3 V, while the filter's dividers give 0.268 and
+       0.733 of the supply, so at 1.26 V the model's recount read band 0 some 9 MHz higher than the transistors'.
+     - medium
+     - The ``model`` bench reads the three taps from the filter cell's operating point at its corner, and the
+       behavioural filter takes them as fractions of the supply.
+     - ``model`` bench figures ``preset_low_v``, ``preset_mid_v`` and ``preset_high_v``; tests of the tap reader
+       (known taps, taps out of order, a missing or non-numeric tap) and of the loop deck (design failures 24.2):
+       covered.
+   * - V3
+     - The ``model`` bench stopped before its loop figures when a target lay more than a step beyond an end band
+       at mid window, and the reset-pulse fit of the PFD found no operating point at ss, −40 °C, 1.26 V.
+     - medium
+     - The band prediction takes an end band for a target up to three steps beyond it; a nodeset holds UP and DN
+       low at the PFD fit's first point.
+     - The runs of V1 reach the lock runs at that condition; tests of the prediction at both ends and beyond
+       three steps (design failures 24.3 and 24.4): covered.

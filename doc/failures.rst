@@ -1863,3 +1863,63 @@ time. Cutting that tail moved the settling figures by 7 to 12 % in 5.10, and the
 transistor PFD (23.2). The ``model`` bench's level runs could hold only the serving bands at the low and high
 levels, which would save about another 5 % of its oscillator points, but the band search would then run on more
 filled bands, and that was not tried.
+
+
+24 Top band at the cold end of the slow process
+===============================================
+
+24.1 End-band recount refused 3.68 GHz
+--------------------------------------
+
+With ss devices and the slow corner's wcs passives, at −40 °C and 1.26 V, a start at N = 29.44 ended in cal_fail.
+Band 0 ran below 3.68 GHz at mid window, so the search ended there and counted it again at the filter's high preset
+tap. The ``model`` bench at that condition on the netlists of commit 58276e5 (signoff sim outside CI) read band 0 at
+3.6448 GHz at mid window and 3.7282 GHz at the high tap (0.924 V), against the 3.74458 GHz that the recount asks,
+3.68 GHz plus the search's end-band margin of 64.6 MHz. The lock runs at 3.52 and 3.60 GHz locked in 11.2 and
+12.2 µs, and the one at 3.68 GHz set cal_fail. Neither sign-off corner holds this case. The slow corner runs at
+125 °C and 1.14 V, where band 0 reaches 3.755 GHz at the window's top (run C16), and the ``ss_cold_low`` crossing
+keeps typical passives, whose bands reach 3.861 GHz.
+
+The margin covers a band calibrated hot and run cold, where it falls by up to 58.8 MHz at a fixed VCTRL. The search
+cannot tell a cold part from a hot one, and at this condition band 0 reached 3.7373 GHz at the window's top (trial
+deck), 57 MHz above 3.68 GHz, which is less than that drift plus 0.2 step. The end-band rule was therefore kept, and the bank was widened at its top instead. The
+bank's unit capacitors grew from 3.15 to 3.30 µm square and its switches from 5.0 to 5.5 µm, so each bit's
+on-minus-off step rose from 5.4 to 5.9 fF at the same on-state Q of 48 (AC, tt). The tank's cap_cmim was cut from
+3.45 to 2.1 µm square (18 to 7 fF) by the same amount, so band 15 keeps its place and band 0 rises. In trial decks
+at that condition band 0 at the high tap rose from 3.7289 to 3.7734 GHz and at mid window from 3.6414 to 3.6827
+GHz, and at ff with bcs passives, 125 °C and 1.14 V band 15 at the low tap moved from 3.4490 to 3.4507 GHz. The
+``model`` bench at the cold condition on the new netlists then read band 0 at 3.6862 GHz at mid window, so the
+search serves 3.68 GHz in band 0 without a recount, and locked 3.52, 3.60 and 3.68 GHz in 11.1, 10.9 and 11.9 µs.
+A target of 3.7151 GHz, 0.3 step beyond band 0 at the high tap less the margin, still ended in cal_fail.
+
+24.2 Preset taps of the model
+-----------------------------
+
+The behavioural filter put its low and high preset taps at 0.3 V and VDD − 0.3 V, while the filter's dividers give
+0.268, 0.501 and 0.733 of the supply (operating point, tt; 0.267 to 0.270 and 0.731 to 0.735 over the corners). At
+1.26 V the model's high tap stood 36 mV above the filter's, about 9 MHz of band 0 at the top of the window, so the
+model's recount was kinder than the transistors'. The ``model`` bench now reads the three taps from the filter
+cell's operating point at its corner (``preset_low_v``, ``preset_mid_v`` and ``preset_high_v``), and the
+behavioural filter takes them as fractions of its supply. The logic bench and its checks use the taps at tt.
+
+With the taps moved, the logic bench's lock at N = 28.16 came at 11.73 µs against 11.09 µs, in the same band 9,
+and so after the end of its 11.5 µs run, and the slip case's first lock at N = 28.8 (11.88 µs) came after its kick
+at 11.8 µs. Both cases failed ``logic_bench``. The lock cases now run for 12.5 µs, and the slip case kicks at
+12.8 µs and starts again at 13.2 µs. Each still requires lock within 20 µs.
+
+24.3 Model bench at an end band
+-------------------------------
+
+The ``model`` bench could not reach the case of 24.1. Its band prediction stopped with "no band is predicted near
+3.680 GHz" because the target lay more than a step beyond band 0 at mid window, and a lock run that ended in
+cal_fail stopped the bench with no figure. The prediction now takes an end band for a target up to three steps
+beyond it. The bench prints the end band's frequency at its preset tap beside what the recount needs for each
+target beyond an end band, prints ``calfail_at`` for each lock run, and fails after its other figures when a search
+ends in cal_fail.
+
+24.4 Operating point of the PFD fit
+-----------------------------------
+
+At ss, −40 °C and 1.26 V the ``model`` bench's reset-pulse run of the PFD with the pump as its load stopped at its
+first operating point (timestep too small, every node NaN). The PFD alone and the pump alone each converged there.
+A nodeset of UP and DN low, the state that a held detector rests in, gives the operating point at every corner.

@@ -10,20 +10,20 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=bias}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
 T {One bank bit, placed with m = 1, 2, 4 and 8. Bottom plates are biased through R1 and R2 from the bit's line of rtw_plate: vss when on, the mid-supply plate rail when off. The line swing coupled onto an off plate then stays between the rails, so the switch junctions stay reverse biased and the plate peak stays within the core device's rating.} -400 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=3.15e-6 l=3.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=pa}
-T {about 15 fF: an on-minus-off step of 5.4 fF differential at 3.6 GHz (AC, tt)} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=3.15e-6 l=3.15e-6 m=1 spiceprefix=X}
+T {about 17 fF: an on-minus-off step of 5.9 fF differential at 3.6 GHz (AC, tt), 10 % more than the 3.15 um cut, which widens the bands at their top} 50 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=b}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=pb}
 T {same as C1} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M1 l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M1 l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l5 lab=pa}
 C {lab_pin.sym} 280 100 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 320 130 0 0 {name=l7 lab=pb}
 C {lab_pin.sym} 320 100 0 0 {name=l8 lab=vss}
-T {on-state Q 48 at 3.6 GHz; its junctions hold an off plate to 0.71 of the line swing (AC, tt)} 350 80 0 0 0.2 0.2 {}
+T {scaled with C1, so the on-state Q stays 48 at 3.6 GHz; its junctions hold an off plate to 0.71 of the line swing (AC, tt)} 350 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=pa}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=bias}
