@@ -33,7 +33,7 @@ RAMP_CORNER   = "slow"
 RAMP_START    = 14e-6            # after the loop has locked at every corner
 RAMP_LENGTH   = 100e-6
 RAMP_HOLD     = 4e-6             # the lock detector judges two windows after the ramp
-BEYOND        = 0.3              # steps past the top band's reach less the search's margin: must end in cal_fail
+BEYOND        = 0.3              # steps past the top band's reach less the drift: must end in cal_fail
 # The level runs step VCTRL for the varactor load once their last band is read (24 to 28 ns at tt)
 # rather than at 30 ns, but never before LOAD_AFTER.
 LOAD_AFTER    = 15e-9
@@ -132,12 +132,12 @@ def edge_counts(table, target, vdd, taps):
     return None
 
 
-def beyond_target(table, vdd, taps):
-    """A target BEYOND steps past the top band's frequency at the high tap less the search's margin,
-    which no band holds after the drift."""
+def beyond_target(table, vdd, taps, drift):
+    """A target BEYOND steps past the top band's frequency at the high tap less the drift (Hz), which
+    no band holds once the drift has moved it."""
     tap = taps[-1] * vdd
     step = float(table.at(0, tap)) - float(table.at(1, tap))
-    return float(table.at(0, tap)) - logicloop.edge_margin() + BEYOND * step
+    return float(table.at(0, tap)) - abs(drift) + BEYOND * step
 
 
 # ---------------------------------------------------------------- fractional spur
@@ -285,7 +285,7 @@ def main():
             tag = f"b{code:02d}_at{target / 1e6:.0f}"
             say(f"edge_{tag}_ghz", count / 1e9, 6)
             say(f"edge_need_{tag}_ghz", needed / 1e9, 6)
-    beyond = beyond_target(table, vdd, taps)
+    beyond = beyond_target(table, vdd, taps, max(drifts.values(), key=abs))
     with ThreadPoolExecutor(WORKERS) as pool:
         locking = [pool.submit(lock_run, table, target, values, icp, bleed, vdd, taps, folder / f"lock{index}")
                    for index, target in enumerate(TARGETS)]

@@ -1890,7 +1890,8 @@ at that condition band 0 at the high tap rose from 3.7289 to 3.7734 GHz and at m
 GHz, and at ff with bcs passives, 125 °C and 1.14 V band 15 at the low tap moved from 3.4490 to 3.4507 GHz. The
 ``model`` bench at the cold condition on the new netlists then read band 0 at 3.6862 GHz at mid window, so the
 search serves 3.68 GHz in band 0 without a recount, and locked 3.52, 3.60 and 3.68 GHz in 11.1, 10.9 and 11.9 µs.
-A target of 3.7151 GHz, 0.3 step beyond band 0 at the high tap less the margin, still ended in cal_fail.
+A target 0.3 step beyond band 0 at the high tap less the largest drift that the bench measures still ends in
+cal_fail (row ``beyond_top_refused_cold``).
 
 24.2 Preset taps of the model
 -----------------------------

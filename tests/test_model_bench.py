@@ -83,7 +83,9 @@ def test_edge_counts_follow_the_supply(bench):
     assert (code, count) == (0, pytest.approx(3.75e9 + 0.15 * 200e6))
 
 
-def test_beyond_target_passes_the_top_reach_less_the_margin(bench):
-    beyond = bench.beyond_target(linear_table(), 1.2, TAPS)
-    assert beyond == pytest.approx(3.75e9 + 0.3 * 200e6 - logicloop.edge_margin() + 0.3 * 30e6)
-    assert beyond < bench.beyond_target(linear_table(top=3.80e9), 1.2, TAPS)
+def test_beyond_target_passes_the_top_reach_less_the_drift(bench):
+    beyond = bench.beyond_target(linear_table(), 1.2, TAPS, 50e6)
+    assert beyond == pytest.approx(3.75e9 + 0.3 * 200e6 - 50e6 + 0.3 * 30e6)
+    assert bench.beyond_target(linear_table(), 1.2, TAPS, -50e6) == pytest.approx(beyond)
+    assert beyond < bench.beyond_target(linear_table(top=3.80e9), 1.2, TAPS, 50e6)
+    assert beyond > bench.beyond_target(linear_table(), 1.2, TAPS, 60e6)
