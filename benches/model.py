@@ -109,16 +109,20 @@ def band_table(levels, known):
     return logicloop.BandTable(np.array(levels), np.array(rows).T), sorted(filled)
 
 
+def start_run(table, target, filter, icp, bleed, vdd, taps, folder):
+    """A run from reset with the band search: the case and its result."""
+    case = logicloop.Case(table=table, ratio=target / FREF, stop=LOCK_STOP, filter=filter, icp=icp, code=PUMP_CODE,
+                          bleed=bleed / icp, vdd=vdd, taps=taps)
+    return case, logicloop.run(case, folder)
+
+
 def lock_run(table, target, filter, icp, bleed, vdd, taps, folder):
     """Lock from reset with the band search: the case, its result and the lock time, or None where
     the search ends in cal_fail."""
-    ratio = target / FREF
-    case = logicloop.Case(table=table, ratio=ratio, stop=LOCK_STOP, filter=filter, icp=icp, code=PUMP_CODE,
-                          bleed=bleed / icp, vdd=vdd, taps=taps)
-    result = logicloop.run(case, folder)
+    case, result = start_run(table, target, filter, icp, bleed, vdd, taps, folder)
     if logicloop.final(result.time, result.status["calfail"]):
         return case, result, None
-    return case, result, logicloop.lock_time_of(result, case.start_time(), ratio * FREF)
+    return case, result, logicloop.lock_time_of(result, case.start_time(), target)
 
 
 def edge_counts(table, target, vdd, taps):
@@ -289,7 +293,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         locking = [pool.submit(lock_run, table, target, values, icp, bleed, vdd, taps, folder / f"lock{index}")
                    for index, target in enumerate(TARGETS)]
-        refusing = pool.submit(lock_run, table, beyond, values, icp, bleed, vdd, taps, folder / "beyond")
+        refusing = pool.submit(start_run, table, beyond, values, icp, bleed, vdd, taps, folder / "beyond")
         runs, failed = [], []
         for target, job in zip(TARGETS, locking):
             case, result, lock = job.result()
@@ -301,7 +305,7 @@ def main():
             say(f"lock_{tag}_us", lock * 1e6)
             say("lock_us", lock * 1e6)
             runs.append((target, case, result, lock))
-        case, result, _ = refusing.result()
+        case, result = refusing.result()
         problems = logicloop.cal_fail_problems(result, case.start_time())
         say("edge_beyond_ghz", beyond / 1e9, 6)
         say("edge_beyond_refused", int(not problems))

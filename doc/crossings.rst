@@ -90,6 +90,13 @@ for 3.52 GHz, it drifts 27.6 MHz up at 125 °C, 1.14 V with no lower band to fal
 At ff_cold_wcs the bench stopped after its first two sweeps, because no band reaches 3.68 GHz. The band edges in
 that row are read from those two sweeps (band 15 at VCTRL 0.3 V and band 0 at 0.96 V).
 
+The bank was later widened at its top (design failures 24.1), and the oscillator bench was run again at
+ff_cold_wcs alone on commit 35d5461 (``signoff sim benches/crossings_osc.toml osc --corner ff_cold_wcs``, 16.0 CPU
+minutes). The bands then span 3.189 to 3.691 GHz, so band 0 reaches 3.68 GHz, with an overlap of at least 583 % of
+a step, rotation at 45.0° from both starts and a plate maximum of 1.26 V. Band 0, searched hot for 3.68 GHz and run
+cold, reaches 0.90 of its need, so ``crossing_frozen_reach`` fails there. The other crossings were not run again on
+the widened bank.
+
 3 Oscillator start-up
 =====================
 

@@ -396,16 +396,17 @@ run once, outside CI, at four crossings of the ranges: ss_cold_low (ss, 1.14 V, 
 wcs). Each bench has a configuration ``benches/crossings_BENCH.toml`` whose rows carry the locked rows' limits, run
 by ``make crossings-BENCH``. The figures come from the schematics with the CML 2/3 stage extracted. The summary
 below gives each bench's deciding figures, with misses in bold. The benches ran on the circuits of run C15, with
-the first tap buffers, except the spur bench, which ran with an earlier trial buffer. None was run again on the tap
-buffers of section 5.3. Every run is listed, with its commit and the full tables, in the crossings record
+the first tap buffers and the bank before its top was widened, except the spur bench, which ran with an earlier
+trial buffer. Only the oscillator bench at ff_cold_wcs was run again, on the widened bank (its figures below). None
+was run again on the tap buffers of section 5.3. Every run is listed, with its commit and the full tables, in the crossings record
 (*Crossings of the ranges*, section 1).
 
 ========  ======================  ======================  ======================  ======================
 Bench     ss_cold_low             ff_hot_low              ss_hot_bcs              ff_cold_wcs
 ========  ======================  ======================  ======================  ======================
-osc       3.384–3.861 GHz,        3.326–3.777 GHz,        3.515–3.989 GHz,        **no band reaches
-          **backward start        rotation 45.0°,         **frozen reach 0.81**   3.68 GHz** (3.188–
-          holds at 315°**         frozen reach 1.65                               3.647 GHz)
+osc       3.384–3.861 GHz,        3.326–3.777 GHz,        3.515–3.989 GHz,        3.189–3.691 GHz,
+          **backward start        rotation 45.0°,         **frozen reach 0.81**   **frozen reach 0.90**
+          holds at 315°**         frozen reach 1.65                               (widened bank)
 startup   2.75 ns, 45.0°          2.47 ns, 45.0°          3.18 ns, 45.0°          1.70 ns, 45.0°
 varactor  Q 16.6                  Q 16.1                  Q 15.7                  Q 19.4
 pfd       dead zone 0,            dead zone 0,            **dead zone 4 ps**      dead zone 0,
@@ -424,9 +425,10 @@ phase     0.012° (no mismatch)    0.008° (no mismatch)    0.027° (no mismatch
 The oscillator's misses come from two causes. At ss and −40 °C the direction cells' gain falls to 1.15 mS against
 2.93 mS at tt, so a backward wave is not turned. Cells 1.5 times as wide turn it within 5 ns but cost 2.1 mW at tt
 against a power row that is already missed. Most of the tank is cap_cmim, so the cap corner moves every band
-together: the fast devices with the largest capacitors end at 3.647 GHz, and the slow devices with the smallest
-start at 3.515 GHz, where a band calibrated cold drifts 27.6 MHz up when hot. A wider bank or less of the tank in
-cap_cmim would serve both. At ss with bcs passives the CML stage misses modulus commands that reach it late in an input
+together. With the first bank the fast devices with the largest capacitors ended at 3.647 GHz, and the slow devices
+with the smallest start at 3.515 GHz, where a band calibrated cold drifts 27.6 MHz up when hot. The bank widened at
+its top (section 7.5) takes the fast devices with the largest capacitors to 3.691 GHz, but band 0 there, searched
+hot for 3.68 GHz and run cold, reaches only 0.90 of its need. At ss with bcs passives the CML stage misses modulus commands that reach it late in an input
 cycle from 3.8 GHz on, below that crossing's band top, which stands open with the stage's command window. The
 divider's miss at ff, 1.14 V, 125 °C lies at 4.0 GHz, above that crossing's band top (3.777 GHz), and the stage's
 4.25 GHz at ss, −40 °C is 10 % above the band top there. The filter's preset switches leak 1.0 µA at ff and

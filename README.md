@@ -37,9 +37,11 @@ Each −Gm cell is a pair of tail-less inverters whose gates are AC-coupled to t
 resistor-fed reference pair, so the cells start at ss, 1.14 V and −40 °C. Each direction cell drives its node from
 the complementary line two nodes back through an RC lag of 46°, which meets the forward wave in phase and the
 backward wave in quadrature. Each node carries two varactor sections with staggered gate biases, which keeps KVCO
-flat over the pump's window, and the bank's off plates sit on a rail of their own near 0.75 V. The pump runs at
-code 1 (50 µA) into R1 11.8 kΩ, C1 79 pF, C2 0.6 pF, R3 5.0 kΩ and C3 0.28 pF, to which the varactors add their
-load at the lock point.
+flat over the pump's window, and the bank's off plates sit on a rail of their own near 0.75 V. The bank's unit bit
+is a pair of 3.30 µm cap_cmim squares with a 5.5 µm switch, and the fixed cap_cmim between the lines is only 2.1 µm
+square, so band 0 runs above 3.68 GHz at mid window even with slow devices and passives at −40 °C and 1.26 V. The
+pump runs at code 1 (50 µA) into R1 11.8 kΩ, C1 79 pF, C2 0.6 pF, R3 5.0 kΩ and C3 0.28 pF, to which the varactors
+add their load at the lock point.
 
 Each phase buffer is two inverters into 30 fF. Its input stage has an NMOS of 9 µm and a PMOS of 6 µm, each drawn
 as two devices, because the NMOS's threshold offset sets the rising edge where the line's edge is slow. Its output
