@@ -695,8 +695,8 @@ A start at 3.68 GHz with ss devices and wcs passives at −40 °C and 1.26 V end
        The end-band rule and its margin are unchanged.
      - Row ``lock_top_cold`` (``model`` bench at slow with −40 °C and 1.26 V): cal_fail on the netlists of commit
        58276e5, 11.9 µs on the widened bank (signoff sim outside CI); rows ``beyond_top_refused`` at every corner
-       and ``beyond_top_refused_cold``, a target 0.3 step beyond band 0's reach less the measured drift, end in cal_fail
-       (design failures 24.1): covered.
+       and ``beyond_top_refused_cold``, a target 0.3 step beyond band 0's reach less the measured drift, end in cal_fail,
+       and fail on a copy of the search without its margin (design failures 24.1): covered.
    * - V2
      - The behavioural filter preset VCTRL to 0.3 V and VDD − 0.3 V, while the filter's dividers give 0.268 and
        0.733 of the supply, so at 1.26 V the model's recount read band 0 some 9 MHz higher than the transistors'.

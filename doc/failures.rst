@@ -1891,7 +1891,9 @@ GHz, and at ff with bcs passives, 125 °C and 1.14 V band 15 at the low tap move
 ``model`` bench at the cold condition on the new netlists then read band 0 at 3.6862 GHz at mid window, so the
 search serves 3.68 GHz in band 0 without a recount, and locked 3.52, 3.60 and 3.68 GHz in 11.1, 10.9 and 11.9 µs.
 A target 0.3 step beyond band 0 at the high tap less the largest drift that the bench measures still ends in
-cal_fail (row ``beyond_top_refused_cold``).
+cal_fail (row ``beyond_top_refused_cold``). On a copy of the search with its end-band margin set to 0 the ``model``
+bench at tt (commit 0996c93 with that change, signoff sim outside CI) found band 0 for 3.8251 GHz and set no
+cal_fail, so ``beyond_top_refused`` read 0 and failed.
 
 24.2 Preset taps of the model
 -----------------------------
