@@ -27,6 +27,9 @@ AFTER_SETTLE = 2e-6             # settling runs stop this long after the model's
                                 # last quarter that sets the final value lies past the slow tail
 PROBE_BANDS  = tuple(range(13, 0, -1))  # descending, so each band step switches few bits on
 FIT_POINTS   = 3
+# The varactor gates still pull the frequency down by about 1 MHz between 15 and 25 ns at fast, so the
+# settled fits read their two windows from 25 ns.
+FIT_FIRST    = 25e-9
 WORKERS      = 3
 
 
@@ -144,7 +147,7 @@ def main():
         detecting = pool.submit(detector.run, folder / "pfd", detector.SHORT, vdd)
         band, f_probe = probing.result()
         running = [pool.submit(fits.settled_run, vdd, level, band, folder / "osc", f"fit_{index}",
-                               closedloop.OPTIONS) for index, level in enumerate(levels)]
+                               closedloop.OPTIONS, first=FIT_FIRST) for index, level in enumerate(levels)]
         settled = [job.result() for job in running]
         frequencies = np.array([run[0] for run in settled])
         loads = np.array([run[2] for run in settled])
@@ -152,7 +155,7 @@ def main():
 
         # The lock run sits on the guess, and the cubic through all four runs gives the lock voltage.
         lock_run = pool.submit(fits.settled_run, vdd, guess, band, folder / "osc", "lock",
-                               closedloop.OPTIONS).result()
+                               closedloop.OPTIONS, first=FIT_FIRST).result()
         f_guess, f_guess_early, load_guess, _ = lock_run
         coefficients = oscillator_fit(levels + [guess], np.append(frequencies, f_guess), target, vdd)
         vlock = lock_voltage(coefficients, target, vdd)

@@ -201,7 +201,7 @@ def main():
         filtering = pool.submit(fits.filter_run, vdd, folder / "lpf")
         resetting = pool.submit(fits.pfd_run, vdd, folder / "pfd")
         dividing = pool.submit(fits.divider_run, vdd, folder / "div")
-        tapping = pool.submit(fits.preset_taps, vdd, folder / "taps")
+        presetting = pool.submit(pump.preset, folder / "taps")
         levels, known, loads, last = fits.tuning(pool, vdd, folder / "osc", LOAD_AFTER)
         say("varactor_band", last)
         serving = blocks.search_bands(known[1], TARGETS)
@@ -211,7 +211,7 @@ def main():
         filter, residual = filtering.result()
         widths = resetting.result()
         latency = dividing.result()
-        taps = tapping.result()
+        taps = tuple(presetting.result()[name] / vdd for name in ("low", "mid", "high"))
 
     say("cpu_blocks_min", cpu_minutes(), 3)
 

@@ -703,9 +703,9 @@ A start at 3.68 GHz with ss devices and wcs passives at −40 °C and 1.26 V end
      - medium
      - The ``model`` bench reads the three taps from the filter cell's operating point at its corner, and the
        behavioural filter takes them as fractions of the supply.
-     - ``model`` bench figures ``preset_low_v``, ``preset_mid_v`` and ``preset_high_v``; tests of the tap reader
-       (known taps, taps out of order, a missing or non-numeric tap) and of the loop deck (design failures 24.2):
-       covered.
+     - ``model`` bench figures ``preset_low_v``, ``preset_mid_v`` and ``preset_high_v``; tests of the preset run's
+       reader (known taps, taps out of order, a missing or non-numeric tap) and of the loop deck (design failures
+       24.2): covered.
    * - V3
      - The ``model`` bench stopped before its loop figures when a target lay more than a step beyond an end band
        at mid window, and the reset-pulse fit of the PFD found no operating point at ss, −40 °C, 1.26 V.

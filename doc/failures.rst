@@ -1901,9 +1901,10 @@ cal_fail, so ``beyond_top_refused`` read 0 and failed.
 The behavioural filter put its low and high preset taps at 0.3 V and VDD − 0.3 V, while the filter's dividers give
 0.268, 0.501 and 0.733 of the supply (operating point, tt; 0.267 to 0.270 and 0.731 to 0.735 over the corners). At
 1.26 V the model's high tap stood 36 mV above the filter's, about 9 MHz of band 0 at the top of the window, so the
-model's recount was kinder than the transistors'. The ``model`` bench now reads the three taps from the filter
-cell's operating point at its corner (``preset_low_v``, ``preset_mid_v`` and ``preset_high_v``), and the
-behavioural filter takes them as fractions of its supply. The logic bench and its checks use the taps at tt.
+model's recount was kinder than the transistors'. The ``model`` bench now reads the three taps at its corner from
+the operating point of the filter with the PFD held and the pump off, the run that the ``loop`` bench already
+makes (``preset_low_v``, ``preset_mid_v`` and ``preset_high_v``), and the behavioural filter takes them as
+fractions of its supply. The logic bench and its checks use the taps at tt.
 
 With the taps moved, the logic bench's lock at N = 28.16 came at 11.73 µs against 11.09 µs, in the same band 9,
 and so after the end of its 11.5 µs run, and the slip case's first lock at N = 28.8 (11.88 µs) came after its kick
@@ -1926,3 +1927,13 @@ ends in cal_fail.
 At ss, −40 °C and 1.26 V the ``model`` bench's reset-pulse run of the PFD with the pump as its load stopped at its
 first operating point (timestep too small, every node NaN). The PFD alone and the pump alone each converged there.
 A nodeset of UP and DN low, the state that a held detector rests in, gives the operating point at every corner.
+
+24.5 Loop bench fit at fast on the widened bank
+-----------------------------------------------
+
+In the first whole CI run on the widened bank (run C17, commit 0996c93) the ``loop`` bench at fast stopped in its
+fits: the settled run at the guessed lock voltage read 3.599909 GHz at 15 ns and 3.598881 GHz at 25 ns, 1.03 MHz
+apart against the 1 MHz that a settled fit allows. With 11 fF less fixed capacitance at each node the varactors
+carry a larger share of the tank, so the drift of their gate bias after the kick moves the frequency a little more.
+The fits now read their two windows from 25 ns, 10 ns apart as before, and the agreement they must reach is
+unchanged. The ten cycles' start is set by the whole-loop hold's own frequency, so the later windows do not move it.

@@ -5,7 +5,6 @@
 corner's leaf netlist, shared by the model and noise benches. Units are SI.
 A run that fails, or a waveform that does not give a figure, raises.
 """
-import math
 from pathlib import Path
 
 import numpy as np
@@ -163,24 +162,6 @@ def filter_run(vdd, folder):
     current = 1.0 - vin / FILTER_BIAS
     return blocks.filter_from_ac(frequency, current, vin, table["c1r"] + 1j * table["c1i"],
                                  table["outr"] + 1j * table["outi"])
-
-
-def preset_taps(vdd, folder):
-    """Low, mid and high preset taps of the filter cell as fractions of the supply, from its
-    operating point with the preset on and VCTRL unloaded."""
-    selects = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}
-    circuit = [f"vdd vdd 0 {vdd}", f"vpreset preset 0 {vdd}"]
-    for name, (sel1, sel0) in selects.items():
-        circuit += [f"vsel1_{name} sel1_{name} 0 {vdd * sel1}", f"vsel0_{name} sel0_{name} 0 {vdd * sel0}",
-                    f"xlpf_{name} in_{name} vctrl_{name} preset sel1_{name} sel0_{name} vdd 0 lpf"]
-    commands = ["op", *[f"let tap_{name} = v(vctrl_{name}) / {vdd}" for name in selects],
-                f"print {' '.join(f'tap_{name}' for name in selects)}"]
-    log = ngspice.run(ngspice.deck("filter preset taps", circuit, commands), folder, "taps")
-    found = ngspice.values(log)
-    taps = tuple(found.get(f"tap_{name}", math.nan) for name in selects)
-    if not all(0 < tap < 1 for tap in taps) or not taps[0] < taps[1] < taps[2]:
-        raise measure.MeasurementError(f"preset taps {taps} are not rising fractions of the supply")
-    return taps
 
 
 # ---------------------------------------------------------------- PFD

@@ -348,25 +348,3 @@ def test_settled_frequency_without_a_window_raises():
     with pytest.raises(MeasurementError):
         fits.settled_frequency(drifting(0.0, stop=20e-9), 15e-9, 25e-9)
 
-
-# ---------------------------------------------------------------- preset taps
-def taps_from(monkeypatch, log):
-    monkeypatch.setattr(fits.ngspice, "deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(fits.ngspice, "run", lambda *args, **kwargs: log)
-    return fits.preset_taps(1.2, "unused")
-
-
-def test_preset_taps_read_from_the_operating_point(monkeypatch):
-    log = "tap_low = 2.678500e-01\ntap_mid = 5.009700e-01\ntap_high = 7.326200e-01\n"
-    assert taps_from(monkeypatch, log) == pytest.approx((0.26785, 0.50097, 0.73262))
-
-
-@pytest.mark.parametrize("log", [
-    "tap_low = 7.3e-01\ntap_mid = 5.0e-01\ntap_high = 2.7e-01\n",
-    "tap_low = 2.7e-01\ntap_high = 7.3e-01\n",
-    "tap_low = 2.7e-01\ntap_mid = 5.0e-01\ntap_high = 1.2e+00\n",
-    "tap_low = 2.7e-01\ntap_mid = nan\ntap_high = 7.3e-01\n",
-])
-def test_preset_taps_out_of_order_or_missing_raise(monkeypatch, log):
-    with pytest.raises(MeasurementError):
-        taps_from(monkeypatch, log)

@@ -71,3 +71,26 @@ def test_runs_refuse_without_signoff(monkeypatch, tmp_path):
 def test_code_out_of_range():
     with pytest.raises(ValueError):
         pump.currents(8)
+
+
+# ---------------------------------------------------------------- preset taps
+def preset_from(monkeypatch, log):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(pump, "_deck", lambda *args: "")
+    monkeypatch.setattr(pump.ngspice, "run", lambda *args, **kwargs: log)
+    return pump.preset("unused")
+
+
+def test_preset_reads_each_tap(monkeypatch):
+    log = "preset_low = 3.214200e-01\npreset_mid = 6.011640e-01\npreset_high = 8.791440e-01\n"
+    assert preset_from(monkeypatch, log) == pytest.approx({"low": 0.32142, "mid": 0.601164, "high": 0.879144})
+
+
+@pytest.mark.parametrize("log", [
+    "preset_low = 8.79e-01\npreset_mid = 6.01e-01\npreset_high = 3.21e-01\n",
+    "preset_low = 3.21e-01\npreset_high = 8.79e-01\n",
+    "preset_low = 3.21e-01\npreset_mid = nan\npreset_high = 8.79e-01\n",
+])
+def test_preset_out_of_order_or_missing_raises(monkeypatch, log):
+    with pytest.raises(SimulationError):
+        preset_from(monkeypatch, log)

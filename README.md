@@ -191,7 +191,7 @@ the modulator on, and clears the running count and the sticky loss. A count wind
 result. During the search the PFD is held, both pump currents go to the dummy and VCTRL sits at the mid preset. The
 chain divides by 16, and FB is counted in windows of 128 REF cycles for bits 3 to 1 and 256 for bit 0 and for a last
 compare with the neighbour band, which keeps the nearer band. An end band (0 or 15) is counted once more with the
-preset at the window edge on the target's side when the target lies beyond it, and passes only when its edge beats
+preset at its tap on the target's side (0.27 or 0.73 VDD) when the target lies beyond it, and passes only when its edge beats
 the target by the largest drift from calibration to running plus 0.2 step (58.8 MHz and 5.8 MHz); a target that no
 band reaches ends in cal_fail with the preset held and no lock claimed. A loop that shows no lock within 2048 REF
 cycles of release sets cal_fail, whether its band was searched or forced, and with the band override set band found
