@@ -80,7 +80,7 @@ The divider divides by 16 + P, with P from 0 to 15. Its first 2/3 cell is CML (`
 drawn block of the design. Its clock buffer and modulus latches take the divider tap's outputs directly, so they
 switch at the crossing of the pair whatever its duty cycle. A CML-to-CMOS shifter (``cml2cmos``) feeds three CMOS
 2/3 cells (``div23``), and the last cell's output is FB. The CML stage is drawn in Magic by ``layout/cml_div23.tcl``
-on 38.0 × 31.6 µm, and passed DRC and LVS in run C16. Every bench that holds the stage simulates its extracted
+on 38.0 × 31.6 µm, and passed DRC and LVS in run C18. Every bench that holds the stage simulates its extracted
 netlist. The first cell takes its modulus input at CMOS levels, so the chain has no CMOS-to-CML shifter.
 
 1.4 Detector, pump and filter
@@ -367,25 +367,25 @@ Its own control block finds the band and VCTRL for 3.60 GHz, starts a forward wa
 steps a cycle. The figure is the worst absolute difference from 45° of the eight adjacent pairs, before any trim. No duty-cycle or
 phase trim is built.
 
-The ten mismatch samples of each corner, from run C16 (commit 625620d), are listed below.
+The ten mismatch samples of each corner, from run C18 (commit eb6bf01), are listed below.
 
 =======  ==========================================================  ======
 Corner   Worst pair of samples 1 to 10 (°)                           Worst
 =======  ==========================================================  ======
-tt       0.97 0.66 0.78 0.76 0.96 0.41 1.07 0.83 0.62 2.04           2.04
-slow     1.55 0.98 0.91 1.03 1.57 0.90 1.40 1.31 1.08 3.77           3.77
-fast     0.69 0.47 0.60 0.57 0.71 0.31 0.80 0.59 0.49 1.46           1.46
+tt       0.98 0.66 0.79 0.76 0.97 0.41 1.08 0.83 0.62 2.05           2.05
+slow     1.56 1.01 0.93 1.02 1.58 0.91 1.39 1.30 1.09 3.81           3.81
+fast     0.69 0.47 0.60 0.58 0.71 0.31 0.80 0.60 0.49 1.47           1.47
 =======  ==========================================================  ======
 
-The row is missed at slow by sample 10, whose worst pair is CK1 to CK2 at every corner. Runs with the PDK's
-mismatch switched off in all but one group of cells show that the tap buffers set the spread: the line nodes stay
-within 0.06° and every other cell gives at most 0.18°. In the buffer the input NMOS's threshold offset and the
-output PMOS's length offset set the rising edge, because the line's edge is slow at slow (15 V/ns at VDD/2). The
-input stage is therefore wider in its NMOS (9 µm) than in its PMOS (6 µm), and the output stage is drawn as five
-devices, since the PDK draws one length offset an instance whatever the width. The first buffer read 7.65, 16.93
-and 4.89° in run C15. Longer chains and cross-coupled output pairs spread more (design failures 20). A wider or
-further split output stage, a passive averaging ring between adjacent outputs, or a per-phase trim is the next
-step.
+The row is missed at slow by sample 10, whose worst pair is CK1 to CK2 at every corner. Runs with the PDK's mismatch
+switched off in all but one group of cells show that the tap buffers set the spread: the line nodes stay within
+0.06° and every other cell gives at most 0.18°. In the buffer the input NMOS's threshold offset and the output
+PMOS's length offset set the rising edge, because the line's edge is slow at slow (15 V/ns at VDD/2). The input
+stage is therefore wider in its NMOS (9 µm) than in its PMOS (6 µm), and the output stage is drawn as five devices,
+since the PDK draws one length offset an instance whatever the width. The first buffer read 7.65, 16.93 and 4.89° in
+run C15, and the same buffers on the bank before it was widened read 2.04, 3.77 and 1.46° in run C16. Longer chains
+and cross-coupled output pairs spread more (design failures 20). A wider or further split output stage, a passive
+averaging ring between adjacent outputs, or a per-phase trim is the next step.
 
 5.4 Crossings
 -------------
@@ -440,23 +440,23 @@ and the model bench stops where these circuits do. Each miss stands in the open 
 
 .. figure:: img/osc_tuning_tt.png
 
-   Tuning curves of the sixteen bands at tt over the pump's output window, from the ``osc`` bench of run C16
+   Tuning curves of the sixteen bands at tt over the pump's output window, from the ``osc`` bench of run C18
    (schematic, CML stage extracted). The shaded band is the output range.
 
 .. figure:: img/lock_tt.png
 
-   Timing error at each REF edge in the settling run at tt, from the ``loop`` bench of run C16 (schematic PFD,
+   Timing error at each REF edge in the settling run at tt, from the ``loop`` bench of run C18 (schematic PFD,
    pump, bias and filter with the oscillator and divider fitted at the corner).
 
 .. figure:: img/noise_slow.png
 
-   Closed-loop phase noise at 3.60 GHz by source at slow, from the ``noise`` bench of run C16. It is a model
+   Closed-loop phase noise at 3.60 GHz by source at slow, from the ``noise`` bench of run C18. It is a model
    estimate from impulse sensitivity and device noise (.noise), not a simulated noise.
 
 .. figure:: img/cml_div23_layout.png
 
    Layout of the CML 2/3 stage, drawn by ``layout/plot_layout.py`` from the GDS that ``make layout`` builds. The
-   same layout passed DRC and LVS and was extracted in run C16.
+   same layout passed DRC and LVS and was extracted in run C18.
 
 7 Changes from the 90 nm, 15 GHz original
 =========================================

@@ -56,7 +56,7 @@ that holds the stage (`osc`, `startup`, `model`, `noise`, `loop` and `cml`) simu
 
 ## 2 Results
 
-Every figure below comes from one run, C16: `.ci/run` on a clean clone of commit 625620d, beside a copy of the shared
+Every figure below comes from one run, C18: `.ci/run` on a clean clone of commit eb6bf01, beside a copy of the shared
 folder, with an empty HOME, CI set, and a path that holds a space and capitals (section 2.1). The datasheet
 (`doc/datasheet.rst`, section 4) lists the same figures, generated from that run's reports. The transistor figures
 come from schematics (kit models, junction areas, estimated wire loads), except the CML 2/3 stage, which every bench
@@ -71,23 +71,23 @@ specification; a figure in bold misses its limit and stands in `signoff/pending`
 
 | Row (limit) | tt | slow | fast | Bench, source |
 |---|---|---|---|---|
-| band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.347 | 3.280 | 3.414 | `osc`, schematic |
-| band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.819 | 3.755 | 3.879 | `osc`, schematic |
-| band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 667 | 379 | 846 | `osc`, schematic |
+| band_low, lowest band at VCTRL 0.3 V (≤ 3.52 GHz) | 3.348 | 3.282 | 3.415 | `osc`, schematic |
+| band_high, highest band at VCTRL VDD − 0.3 V (≥ 3.68 GHz) | 3.862 | 3.800 | 3.919 | `osc`, schematic |
+| band_overlap, worst neighbour overlap (≥ 33.4 % of a step) | 584 | 319 | 749 | `osc`, schematic |
 | rotation, from a kick and from a backward start (40–50°) | 45.0, 45.0 | 45.0 | 45.0, 45.0 | `osc`, schematic |
-| phase_spacing, worst over ten mismatch samples (≤ 3°) | 2.04 | **3.77** | 1.46 | `phase`, schematic |
-| ref_spur, at 125 MHz (≤ −40 dBc) | −61.4 | −63.6 | −58.9 | `spur`, schematic with the oscillator's measured gain |
-| ref_spur_mismatch, worst of five samples (≤ −40 dBc) | −61.2 | −63.3 | −58.6 | `spur`, schematic |
-| bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.31–1.60 | 1.31–1.74 | 1.23–1.65 | `model`, model |
-| phase_margin, every serving band and frequency (≥ 55°) | 59.3 | 58.2 | 58.1 | `model`, model |
-| lock_time from the start bit, search included (≤ 20 µs) | 12.33 | 15.37 | 12.28 | `model`, model |
-| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 2.38 | 2.81 | 2.11 | `loop`, settling runs |
+| phase_spacing, worst over ten mismatch samples (≤ 3°) | 2.05 | **3.81** | 1.47 | `phase`, schematic |
+| ref_spur, at 125 MHz (≤ −40 dBc) | −61.4 | −63.7 | −58.9 | `spur`, schematic with the oscillator's measured gain |
+| ref_spur_mismatch, worst of five samples (≤ −40 dBc) | −61.2 | −63.4 | −58.6 | `spur`, schematic |
+| bandwidth, every serving band and frequency (1.0–2.0 MHz) | 1.31–1.57 | 1.26–1.68 | 1.20–1.67 | `model`, model |
+| phase_margin, every serving band and frequency (≥ 55°) | 59.0 | 58.4 | 58.2 | `model`, model |
+| lock_time from the start bit, search included (≤ 20 µs) | 12.03 | 11.56 | 12.29 | `model`, model |
+| lock_settle_typical and lock_settle, worse start sign (≤ 10 µs) | 2.21 | 2.99 | 1.92 | `loop`, settling runs |
 | lock_cycles_typical and lock_cycles (10 of 10) | 10 | 10 | 10 | `loop`, ten cycles |
-| model_settle, model against transistors (≤ 20 %) | 4.8 | 4.7 | 13.7 | `loop` |
-| model_peak, model against transistors (≤ 20 %) | 2.5 | 3.3 | 2.5 | `loop` |
-| power, analog blocks in the ten-cycle run and the routed logic (≤ 28 mW, tt only) | **33.56** |  |  | `loop` and `flow` |
-| jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.41 |  | `noise`, model estimate |
-| frac_spur, stretch row, bound where no line is found (≤ −50 dBc) | −54.9 | −56.8 | −54.1 | `model`, model |
+| model_settle, model against transistors (≤ 20 %) | 0.8 | 3.8 | 4.5 | `loop` |
+| model_peak, model against transistors (≤ 20 %) | 3.0 | 1.9 | 3.5 | `loop` |
+| power, analog blocks in the ten-cycle run and the routed logic (≤ 28 mW, tt only) | **33.54** |  |  | `loop` and `flow` |
+| jitter, 10 kHz to 62.5 MHz, worst target (≤ 3 ps, slow only; stretch ≤ 2 ps) |  | 1.40 |  | `noise`, model estimate |
+| frac_spur, stretch row, bound where no line is found (≤ −50 dBc) | −54.7 | −55.3 | −54.4 | `model`, model |
 | logic_bench failures (0), logic_cal_fail cases (≥ 1), logic_reset unknowns (0) | 0, 4, 0 | | | `logic`, model and Icarus |
 | logic_routed, detailed-route DRC and antenna violations (0) | 0 | | | `flow`, routed logic |
 | logic_setup and logic_hold, worst over the slow and fast corners with a 5 % derate (≥ 0 ns) | 0.107, 0.028 | | | `flow`, routed logic |
@@ -97,13 +97,15 @@ The rows of the project's own configurations are listed below.
 
 | Row (limit) | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| osc_start, slowest of three VCTRL levels at −40 and 125 °C (≤ 6 ns) | 2.10, 2.66 | 3.23, 5.15 | 1.45, 1.67 | `startup` |
-| start_rotation, CK1 after CK0 after each kick start (40–50°) | 45.0 | 44.9 | 45.0 | `startup` |
-| frozen_reach, least reach over need of a frozen band (≥ 1) | 1.75 | 1.51 | 1.72 | `osc` |
+| osc_start, slowest of three VCTRL levels at −40 and 125 °C (≤ 6 ns) | 2.10, 2.66 | 3.22, 5.16 | 1.44, 1.66 | `startup` |
+| start_rotation, CK1 after CK0 after each kick start (40–50°) | 45.0 | 45.0 | 45.0 | `startup` |
+| frozen_reach, least reach over need of a frozen band (≥ 1) | 1.68 | 1.34 | 1.75 | `osc` |
 | plate_max, highest off-plate voltage of the bank (≤ 1.6 V) | 1.12 | 0.98 | 1.24 | `osc` |
 | varactor_q, least branch Q at 3.6 GHz under `rfmode=1` (≥ 15) | 17.4 | 16.3 | 18.9 | `varactor` |
-| drift_ramp, loop held through a −58.8 MHz drift at 3.569 GHz (1) |  | 1 |  | `model`, model |
-| cycles_start, ten cycles' start from N·fref (within ±1 MHz) | −0.02 | +0.19 | −0.04 | `loop` |
+| drift_ramp, loop held through a −51.5 MHz drift at 3.569 GHz (1) |  | 1 |  | `model`, model |
+| lock_top_cold, lock at 3.68 GHz with ss devices and wcs passives at −40 °C and 1.26 V (≤ 20 µs) |  | 11.90 |  | `model`, model |
+| beyond_top_refused and beyond_top_refused_cold, a target beyond band 0's reach less the drift ends in cal_fail (1) | 1 | 1, 1 | 1 | `model`, model |
+| cycles_start, ten cycles' start from N·fref (within ±1 MHz) | −0.09 | +0.12 | −0.05 | `loop` |
 | pfd_monotonic, pfd_dead_zone (ps), pfd_stuck (cycles), at code 1 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | `pfd` |
 | pfd_reset_margin, reset held past the later output (ps) | 124 | 177 | 88 | `pfd` |
 | pfd_window_misses, window misses over 4096 locked cycles at six ratios (0) | 0 | 0 | 0 | `pfd` |
@@ -117,39 +119,47 @@ The following figures of the same run are not judged by any row.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| band serving 3.52, 3.60 and 3.68 GHz | 10, 6, 2 | 7, 3, 0 | 14, 9, 5 | `osc` |
-| KVCO spread over the three lock points (%) | 7.0 | 5.2 | 6.5 | `osc` |
-| oscillator power at 3.60 and 3.68 GHz (mW) | 24.6, 24.7 | 20.9, 20.9 | 28.1, 28.6 | `osc` |
+| band serving 3.52, 3.60 and 3.68 GHz | 10, 7, 3 | 8, 4, 1 | 14, 10, 6 | `osc` |
+| KVCO spread over the three lock points (%) | 6.8 | 8.1 | 6.7 | `osc` |
+| oscillator power at 3.60 and 3.68 GHz (mW) | 24.6, 24.6 | 20.9, 20.9 | 28.0, 28.6 | `osc` |
 | PFD reset pulse, and the lock point that the bleed sets (ps) | 442, 433 | 626, 450 | 318, 428 | `pfd` |
 | PFD phase window, lead and lag limits (ps) | 180, 1170 | 250, 1690 | 130, 840 | `pfd` |
-| power split: oscillator, divider, pump with detector, routed logic at the typical corner (mW) | 24.77, 5.16, 0.35, 3.28 | 20.99, 3.93, 0.28, 3.28 | 28.08, 6.37, 0.44, 3.28 | `loop`, ten cycles, and `flow` |
+| power split: oscillator, divider, pump with detector, routed logic at the typical corner (mW) | 24.76, 5.16, 0.35, 3.28 | 20.97, 3.93, 0.28, 3.28 | 28.04, 6.37, 0.44, 3.28 | `loop`, ten cycles, and `flow` |
 
 The routed logic (`flow` bench, the kit platform's stock OpenROAD flow) holds 2,708 cells, 383 of them registers, on
 44,968 µm² of cell area at 46 % utilisation. Eight clock gates stop the search, the counter, the sequencer, the
 register file, the ratio words and the lock detector's base in lock, so 217 registers take no clock there. Its power
 at the typical corner, with REF and FB at 125 MHz and the activity of a locked Icarus run of the logic, is 3.28 mW
 (7.49 mW in C15, before the gates and at a flat activity of 0.1), which the `loop` bench adds to the analog blocks'
-supply power. The power row stays open because the analog blocks alone draw 30.28 mW at tt.
+supply power. The power row stays open because the analog blocks alone draw 30.26 mW at tt.
 
 The phase spacing is set by the tap buffers' mismatch. The buffer now has an input stage whose NMOS is wider than
 its PMOS and an output stage of five separate devices, which brought the worst of ten samples from 7.65, 16.93 and
-4.89° (C15) to 2.04, 3.77 and 1.46°, at about 2 mW more in the oscillator. At slow one sample of ten misses (ck1 to
-ck2); the other nine read 0.90 to 1.57° (design failures 20).
+4.89° (C15) to 2.04, 3.77 and 1.46° (C16), at about 2 mW more in the oscillator. On the widened bank (design
+failures 24.1) they read 2.05, 3.81 and 1.47°. At slow one sample of ten misses; the other nine read 0.91 to 1.58°
+(design failures 20).
+
+Band 0 used to run below 3.68 GHz at mid window with ss devices and wcs passives at −40 °C and 1.26 V, and its
+recount at the high preset tap missed 3.68 GHz plus the search's end-band margin, so a start there ended in
+cal_fail. The bank's unit bit was widened and the fixed tank capacitance cut, which raised band 0 by about 45 MHz
+and left band 15 in place. The row `lock_top_cold` holds that case, and `beyond_top_refused` holds a target that no
+band can serve after the drift, which must still end in cal_fail (design failures 24). The power and phase figures
+moved from 33.56 mW and 3.77° (C16) to 33.54 mW and 3.81°.
 
 Each block's shortest bench was also run once outside CI at four crossings of the ranges (`make crossings`). The
 start-up, varactor and phase spacing hold at all four; the oscillator, the CML stage, the divider, the model and
 the spur bench miss at some. The datasheet (section 5.4) and `doc/crossings.rst` give the figures and their runs,
 and every miss stands in `signoff/pending`.
 
-The whole of C16 took 518 core-minutes (the shell's `times` for the processes that it waited for, user and system)
-and 89 minutes on 8 cores, against the 180 core-minutes and 30 minutes aimed at. The budget is set so that a 2-core
+The whole of C18 took 648 core-minutes (the shell's `times` for the processes that it waited for, user and system)
+and 106 minutes on 8 cores, against the 180 core-minutes and 30 minutes aimed at. The budget is set so that a 2-core
 machine finishes within CI's 120 minutes with a quarter left for the build, the tests and uneven packing. The `loop`
-bench takes 70.5, 61.9 and 67.4 CPU minutes at tt, slow and fast, most of it in its two settling runs, where the
-transistor PFD is evaluated at some 300 steps a REF cycle. The `spur` bench takes 60.1 over its 18 runs, the `model`
-bench 18.2, 15.5 and 16.6, the `osc` bench 21.0, 12.2 and 17.0, the `phase` deck 35.6 over its 30 samples, the nine
-`startup` runs 26.0, the `noise` bench 14.4, the `flow` bench 10.2, the `pfd` bench 6.3 and the `logic` bench 5.7,
-and the three faults rerun the `model` bench, the `startup` runs and the `logic` bench. The spur and model benches'
-oscillator runs were shortened, but the held oscillator run of the ten cycles and the new tap buffers added more.
+bench takes 80.5, 76.1 and 85.3 CPU minutes at tt, slow and fast, most of it in its two settling runs, where the
+transistor PFD is evaluated at some 300 steps a REF cycle. The `spur` bench takes 77.8 over its 18 runs, the `model`
+bench 21.1, 19.8 and 23.0 and 15.2 more for its run at −40 °C and 1.26 V, the `osc` bench 26.6, 15.9 and 21.5, the
+`phase` deck 46.7 over its 30 samples, the nine `startup` runs 28.2, the `noise` bench 19.0, the `flow` bench
+12.7, the `pfd` bench 7.2 and the `logic` bench 6.7, and the three faults rerun the `model` bench, the `startup` runs
+and the `logic` bench.
 The case stands in `signoff/pending` (`ci_cpu_budget`, design failures 23).
 
 ![Tuning curves at tt](doc/img/osc_tuning_tt.png)
@@ -164,22 +174,23 @@ The case stands in `signoff/pending` (`ci_cpu_budget`, design failures 23).
 
 ### 2.1 Final run
 
-C16 is `.ci/run` on a clean clone of commit 625620d in a folder named `C16 Clock Gen`, beside a copy of the shared
-folder, with an empty HOME and CI set, under `env -i`. The build and 701 tests passed with 3 listed misses, and
+C18 is `.ci/run` on a clean clone of commit eb6bf01 in a folder named `C18 Clock Gen`, beside a copy of the shared
+folder, with an empty HOME and CI set, under `env -i`. The build and 715 tests passed with 3 listed misses, and
 `signoff/cml_div23.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the `cml` bench at three corners and the
 contact fault). `signoff/pll.toml` ran every bench at every corner and caught the three planted faults
 (`direction_node` fails `start_rotation`, `bias_resistor` fails `bandwidth`, `search_compare` fails the logic
-bench), and 38 of its 40 specification items passed. The two that failed stand in `signoff/pending`:
-`phase_spacing` at slow and `power`. C16 ended in SIGNOFF OPEN with exit code 0. The ten transistor cycles read 10
-of 10 at every corner, as the whole `loop` bench had read outside CI on the same circuits before the run. The
-commits after 625620d change documents, the plots, the generated results and the reasons in `signoff/pending`; no
-bench, circuit or configuration changed.
+bench), and 41 of its 43 specification items passed. The two that failed stand in `signoff/pending`:
+`phase_spacing` at slow and `power`. C18 ended in SIGNOFF OPEN with exit code 0. The commits after eb6bf01
+change documents, the plots, the generated results and the reasons in `signoff/pending`; no bench, circuit or
+configuration changed.
 
-The run before it, C15 on commit af06b82, held the first tap buffers and the ungated logic: phase spacing 7.65,
-16.93 and 4.89°, power 35.69 mW, and the ten cycles 9 of 10 at tt.
+The run before it, C17 on commit 0996c93, held the same circuits, and its `loop` bench at fast stopped in its fits
+(design failures 24.5), so it gave no verdict. C16 on commit 625620d held the bank before it was widened. C15 on
+commit af06b82 held the first tap buffers and the ungated logic: phase spacing 7.65, 16.93 and 4.89°, power 35.69
+mW, and the ten cycles 9 of 10 at tt.
 
 The tuning curves, the lock transient and the phase noise by source are drawn by `make plots`
-(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C16's `osc` and `loop` runs at tt
+(`benches/plot_tuning.py`, `benches/plot_lock.py`, `benches/plot_noise.py`) from C18's `osc` and `loop` runs at tt
 and its `noise` run at slow. The layout plot (`layout/plot_layout.py`) is drawn from the GDS that `make layout`
 builds, and the routed logic's plot (`layout/plot_flow.py`) from the GDS that `make flow` builds.
 
