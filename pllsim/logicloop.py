@@ -33,7 +33,7 @@ REF_SHARPNESS = REF_EDGE * math.pi * FREF / 1.0986123
 FIRST_START   = 8
 START_DELAY   = 5
 SETTLE_BAND   = 50e-12
-TAPS          = (0.268, 0.501, 0.733)   # preset taps of xschem/lpf.sch at tt (fits.preset_taps), of VDD
+TAPS          = (0.268, 0.501, 0.733)   # preset taps of xschem/lpf.sch at tt (pump.preset), of VDD
 STATUS        = ("lock", "loss", "calfail", "found", "searching")
 
 # filter of xschem/lpf.sch at tt, wire loads in C3 and no varactor load
