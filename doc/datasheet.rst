@@ -486,8 +486,9 @@ Output buffers                resistor-loaded (100 Ω) CS stages    CMOS inverte
 The receiver needs 3.52–3.68 GHz from a 125 MHz reference, a quarter of the original's frequency. The original
 tunes over its whole range with varactors alone, at 1.7 GHz/V on average (section IV). A loop with a bandwidth of
 1 to 2 MHz and a MASH 1-1 modulator needs a much lower and flatter KVCO, so this design covers process, supply
-and temperature with a 4-bit bank spanning 16 to 18 % and leaves the varactors about two bank steps. The search
-picks the band before each lock.
+and temperature with a 4-bit bank whose bands reach past both edges of the output range at every corner (rows
+``band_low`` and ``band_high``). The varactors cover several bank steps in every band, so adjacent bands overlap
+widely (row ``band_overlap``). The search picks the band before each lock.
 
 7.2 Line length and segmentation
 --------------------------------

@@ -91,7 +91,8 @@ The table lists the first review (R1 to R10) and a second review of the plan (R1
      - The coverage budget left out the line's ``cparasitic`` and the bank switches' off capacitance, so the top
        band at slow reached only 3.69 GHz.
      - medium
-     - Bank span of 16 to 18 %, each bit's weight taken as its measured on-minus-off step.
+     - A 4-bit binary cap_cmim bank sized on the oscillator's simulated bands, with the switches' off capacitance
+       and the line's ``cparasitic`` in the netlist (datasheet, section 7.5).
      - ``osc`` bench ``f_high_ghz`` and ``overlap_pct`` at slow: covered. Crossing runs outside CI: pending.
    * - R10
      - CI time was undercounted, and a carrier-level settling run of 10 µs needs about 0.7 M points.
@@ -714,3 +715,22 @@ A start at 3.68 GHz with ss devices and wcs passives at −40 °C and 1.26 V end
        low at the PFD fit's first point.
      - The runs of V1 reach the lock runs at that condition; tests of the prediction at both ends and beyond
        three steps (design failures 24.3 and 24.4): covered.
+
+7 Findings of the datasheet's tuning plan
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - W1
+     - Datasheet section 7.1 gave the plan's 16 to 18 % bank span and two steps of varactor reach; adjacent bands
+       overlap by more than three steps.
+     - low
+     - Section 7.1 and R9 cite the rows instead.
+     - Rows ``band_low``, ``band_high`` and ``band_overlap``, run C18: covered.
