@@ -488,7 +488,7 @@ tunes over its whole range with varactors alone, at 1.7 GHz/V on average (sectio
 1 to 2 MHz and a MASH 1-1 modulator needs a much lower and flatter KVCO, so this design covers process, supply
 and temperature with a 4-bit bank whose bands reach past both edges of the output range at every corner (rows
 ``band_low`` and ``band_high``). The varactors cover several bank steps in every band, so adjacent bands overlap
-widely (row ``band_overlap``). The search picks the band before each lock.
+widely (row ``band_overlap``; run C18, schematic). The search picks the band before each lock.
 
 7.2 Line length and segmentation
 --------------------------------

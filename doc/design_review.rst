@@ -733,4 +733,4 @@ A start at 3.68 GHz with ss devices and wcs passives at −40 °C and 1.26 V end
        overlap by more than three steps.
      - low
      - Section 7.1 and R9 cite the rows instead.
-     - Rows ``band_low``, ``band_high`` and ``band_overlap``, run C18: covered.
+     - Rows ``band_low``, ``band_high`` and ``band_overlap``, run C18 (schematic): covered.
